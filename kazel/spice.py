@@ -1,0 +1,99 @@
+# ==============================================================================
+# spice.py                 ngspice runs at the locked corners
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "kazel.limits.toml"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(name, mismatch=False):
+    """Model and corner lines as the sign-off command writes them, for runs outside it."""
+    corner = corners()[name]
+    root = os.environ["PDK_ROOT"]
+    end = "_mismatch" if mismatch else ""
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    diode = process if process in ("ss", "ff") else "tt"
+    lines = [
+        f".lib {root}/{MODELS}/cornerMOSlv.lib mos_{process}{end}",
+        f".lib {root}/{MODELS}/cornerMOShv.lib mos_{process}{end}",
+        f".lib {root}/{MODELS}/cornerRES.lib res_{res}{end}",
+        f".lib {root}/{MODELS}/cornerCAP.lib cap_{cap}{end}",
+        f".lib {root}/{MODELS}/cornerHBT.lib hbt_{hbt}{end}",
+        f".lib {root}/{MODELS}/cornerDIO.lib dio_{diode}",
+        f".include {root}/{MODELS}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open input file|no such command|^Undefined parameter|"
+                   r"Too (few|many) parameters for subcircuit|could not find a valid modelname",
+                   re.I | re.M)
+
+
+def spiceinit(folder):
+    """Start-up file of every run: OSDI devices, one thread, full precision."""
+    root = os.environ["PDK_ROOT"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(Path(root, OSDI).glob("*.osdi"))]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, minutes=30):
+    """Run one deck in batch mode in its folder; raise on any simulator error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = Path(deck).resolve()
+    log = folder / (deck.stem + ".log")
+    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True,
+                          text=True, timeout=minutes * 60)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    found = ERROR.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0) if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck.name}: {reason}; see {log}")
+    return text
+
+
+def values(text):
+    """Figures printed as 'name = number'."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        found[match.group(1)] = float(match.group(2))
+    return found

@@ -1,0 +1,127 @@
+* ==============================================================================
+* retimer.sp               8:4 CMOS-latch retimer
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Inverter
+* ------------------------------------------------------------------------------
+
+.subckt retimer_inverter y a vdd vss wn=0.5u wp=1u l=0.13u
+xm1 y a vss vss sg13_lv_nmos w={wn} l={l} ng=1
+xm2 y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1
+.ends retimer_inverter
+
+* ------------------------------------------------------------------------------
+* Transmission gate, on while g is high
+* ------------------------------------------------------------------------------
+
+.subckt retimer_pass a b g gb vdd vss
+xm1 a g  b vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ half unit, drives one inverter input
+xm2 a gb b vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice xm1 for equal rise and fall
+.ends retimer_pass
+
+* ------------------------------------------------------------------------------
+* Flip-flop, captures on the rising edge of ck
+* ------------------------------------------------------------------------------
+
+.subckt retimer_flop d ck ckb q vdd vss
+
+* master, open while ck is low
+xp1 d  m1 ckb ck vdd vss retimer_pass
+xi1 m2 m1 vdd vss retimer_inverter                              $ half unit at FO2, 48 ps at slow, invdelay_slow.csv
+xi2 mk m2 vdd vss retimer_inverter wn=0.3u wp=0.3u l=0.26u      $ keeper, long channel so xp1 overrides it
+xp2 mk m1 ck ckb vdd vss retimer_pass
+
+* slave, open while ck is high
+xp3 m2 s1 ck ckb vdd vss retimer_pass
+xi3 q  s1 vdd vss retimer_inverter wn=0.7u wp=1.4u              $ drives up to two passes and 5 fF of wire
+xi4 sk q  vdd vss retimer_inverter wn=0.3u wp=0.3u l=0.26u      $ keeper, long channel so xp3 overrides it
+xp4 sk s1 ckb ck vdd vss retimer_pass
+.ends retimer_flop
+
+* ------------------------------------------------------------------------------
+* Latch, transparent while g is high
+* ------------------------------------------------------------------------------
+
+.subckt retimer_latch d g gb q vdd vss
+xp1 d  l1 g gb vdd vss retimer_pass
+xi1 l2 l1 vdd vss retimer_inverter                              $ half unit, FO3
+xi2 lk l2 vdd vss retimer_inverter wn=0.3u wp=0.3u l=0.26u      $ keeper, long channel so xp1 overrides it
+xp2 lk l1 gb g vdd vss retimer_pass
+xi3 q  l2 vdd vss retimer_inverter wn=1u wp=2u                  $ unit into 14 fF, 50 ps at typical, invdelay_typical.csv
+.ends retimer_latch
+
+* ------------------------------------------------------------------------------
+* Mux, b while s is high
+* ------------------------------------------------------------------------------
+
+.subckt retimer_mux a b s sb y vdd vss
+xp1 a y sb s vdd vss retimer_pass
+xp2 b y s sb vdd vss retimer_pass
+.ends retimer_mux
+
+* ------------------------------------------------------------------------------
+* Retimer
+* ------------------------------------------------------------------------------
+
+.subckt retimer d0 d1 d2 d3 d4 d5 d6 d7 clkb ph0 ph1 ph2 ph3 n0 n1 n2 n3 vdd vss
+
+* byte clock buffer
+xi1 cn clkb vdd vss retimer_inverter wn=2u wp=4u       $ 2 units into 12 flops, xi2 and 15 fF, about FO9
+xi2 cp cn   vdd vss retimer_inverter wn=3u wp=6u       $ 3 units, same load as xi1 plus s01 input
+
+* select for bits 2 and 3
+* Taken from the clkb pin ahead of the flop clock buffer, because the bit-2
+* latch closes 1 ns after ph0 rises and clkb already lags ph0 by the divider.
+xi8 c23b clkb vdd vss retimer_inverter wn=1u wp=2u     $ unit, two pass gates only
+
+* phase inverters
+xi3 ph0b ph0 vdd vss retimer_inverter                  $ half unit, one latch each
+xi4 ph1b ph1 vdd vss retimer_inverter
+xi5 ph2b ph2 vdd vss retimer_inverter
+xi6 ph3b ph3 vdd vss retimer_inverter
+
+* byte flops B, falling clkb
+xf0 d0 cn cp b0 vdd vss retimer_flop
+xf1 d1 cn cp b1 vdd vss retimer_flop
+xf2 d2 cn cp b2 vdd vss retimer_flop
+xf3 d3 cn cp b3 vdd vss retimer_flop
+xf4 d4 cn cp b4 vdd vss retimer_flop
+xf5 d5 cn cp b5 vdd vss retimer_flop
+xf6 d6 cn cp b6 vdd vss retimer_flop
+xf7 d7 cn cp b7 vdd vss retimer_flop
+
+* upper nibble flops U, rising clkb
+xf8  b4 cp cn u0 vdd vss retimer_flop
+xf9  b5 cp cn u1 vdd vss retimer_flop
+xf10 b6 cp cn u2 vdd vss retimer_flop
+xf11 b7 cp cn u3 vdd vss retimer_flop
+
+* select for bits 0 and 1, clkb on rising ph2
+xf12 cp ph2 ph2b s01 vdd vss retimer_flop
+xi7  s01b s01 vdd vss retimer_inverter                 $ half unit, two pass gates
+
+* bit muxes
+xm0 b0 u0 s01  s01b k0 vdd vss retimer_mux
+xm1 b1 u1 s01  s01b k1 vdd vss retimer_mux
+xm2 u2 b2 clkb c23b k2 vdd vss retimer_mux
+xm3 u3 b3 clkb c23b k3 vdd vss retimer_mux
+
+* bit latches, each closed through its own slot
+xl0 k0 ph2 ph2b n0 vdd vss retimer_latch
+xl1 k1 ph3 ph3b n1 vdd vss retimer_latch
+xl2 k2 ph0 ph0b n2 vdd vss retimer_latch
+xl3 k3 ph1 ph1b n3 vdd vss retimer_latch
+
+* wire loads
+xc1  cn  vss cparasitic c=15f
+xc2  cp  vss cparasitic c=15f
+xc3  n0  vss cparasitic c=10f
+xc4  n1  vss cparasitic c=10f
+xc5  n2  vss cparasitic c=10f
+xc6  n3  vss cparasitic c=10f
+xc7  ph0 vss cparasitic c=5f
+xc8  ph1 vss cparasitic c=5f
+xc9  ph2 vss cparasitic c=5f
+xc10 ph3 vss cparasitic c=5f
+.ends retimer

@@ -1,0 +1,87 @@
+* ==============================================================================
+* serializer.sp            Quarter-rate 4:1 mux and q/qb pre-driver
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Slot branch, low while n, early and late are high
+* ------------------------------------------------------------------------------
+
+.subckt serializer_branch y n early late vdd vss
+xm1 y  late  s2  vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ opens the slot, 3-stack at 2/3 of a 1u drive
+xm2 s2 early s1  vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ same as xm1
+xm3 s1 n     vss vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ same as xm1, data settled before the slot
+xm4 y  late  vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1   $ weak pull-up
+xm5 y  early vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1   $ closes the slot, sized for equal bit widths
+xm6 y  n     vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1   $ weak pull-up
+.ends serializer_branch
+
+* ------------------------------------------------------------------------------
+* NAND4 pull-down stack, a on top
+* ------------------------------------------------------------------------------
+
+.subckt serializer_stack y a b c d vdd vss
+xm1 y  a k1  vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ four 4-stacks pull as one 2u device
+xm2 k1 b k2  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm3 k2 c k3  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm4 k3 d vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+.ends serializer_stack
+
+* ------------------------------------------------------------------------------
+* Inverter
+* ------------------------------------------------------------------------------
+
+.subckt serializer_inverter y a vdd vss wn=0.5u wp=1u ng=1
+xm1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
+xm2 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}
+.ends serializer_inverter
+
+* ------------------------------------------------------------------------------
+* Serializer
+* ------------------------------------------------------------------------------
+
+.subckt serializer n0 n1 n2 n3 ph0 ph1 ph2 ph3 q qb vdd vss
+
+* slot branches
+xb0 y0 n0 ph3 ph0 vdd vss serializer_branch
+xb1 y1 n1 ph0 ph1 vdd vss serializer_branch
+xb2 y2 n2 ph1 ph2 vdd vss serializer_branch
+xb3 y3 n3 ph2 ph3 vdd vss serializer_branch
+
+* slot merge
+* The NAND4 pull-down is four stacks with the inputs rotated, so every slot
+* sees the same stack position. A single stack gave 40 ps of slot-to-slot spread.
+xm1 x y0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ rise matches the branch fall, equal bit widths
+xm2 x y1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm3 x y2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm4 x y3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xs0 x y0 y1 y2 y3 vdd vss serializer_stack
+xs1 x y1 y2 y3 y0 vdd vss serializer_stack
+xs2 x y2 y3 y0 y1 vdd vss serializer_stack
+xs3 x y3 y0 y1 y2 vdd vss serializer_stack
+
+* true and complement split
+xi1 xb x  vdd vss serializer_inverter wn=1u   wp=2u        $ unit, FO2 into the split, invdelay_typical.csv
+xi2 ta xb vdd vss serializer_inverter wn=0.5u wp=1u        $ half unit, same delay as the pass gate
+xm5 xb vdd ca vss sg13_lv_nmos w=0.5u l=0.13u ng=1         $ always-on pass gate in place of xi2
+xm6 xb vss ca vdd sg13_lv_pmos w=0.7u l=0.13u ng=1         $ trimmed for q/qb skew under 5 ps
+
+* gain stage
+xi3 tb ta vdd vss serializer_inverter wn=1.2u wp=2.4u      $ FO3.3 to the output stage
+xi4 cb ca vdd vss serializer_inverter wn=1.2u wp=2.4u
+xk1 tb cb vdd vss serializer_inverter wn=0.3u wp=0.6u      $ weak cross-couple, a quarter of xi3
+xk2 cb tb vdd vss serializer_inverter wn=0.3u wp=0.6u
+
+* output stage
+xi5 q  tb vdd vss serializer_inverter wn=4u wp=8u ng=4     $ 4 units into 100 fF, about 105 ps at slow, invdelay_slow.csv
+xi6 qb cb vdd vss serializer_inverter wn=4u wp=8u ng=4
+xk3 q  qb vdd vss serializer_inverter wn=1u wp=2u          $ cross-couple at a quarter of xi5, aligns q and qb
+xk4 qb q  vdd vss serializer_inverter wn=1u wp=2u
+
+* wire loads
+xc1 ph0 vss cparasitic c=6f
+xc2 ph1 vss cparasitic c=6f
+xc3 ph2 vss cparasitic c=6f
+xc4 ph3 vss cparasitic c=6f
+xc5 x   vss cparasitic c=3f
+xc6 xb  vss cparasitic c=3f
+.ends serializer

@@ -1,0 +1,84 @@
+* ==============================================================================
+* ctlreg.sp                Retiming register for the driver controls
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Flip-flop
+* ------------------------------------------------------------------------------
+
+.subckt ctlreg_flop d clock clock_bar q vdd vss
+
+* input buffer
+xm1  d_bar      d          vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ keeps the logic's wire off the pass gate
+xm2  d_bar      d          vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* master, open while clkb is low
+xm3  master     clock_bar  d_bar vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm4  master     clock      d_bar vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm5  master_out master     vss   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm6  master_out master     vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm7  master_fb  master_out vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm8  master_fb  master_out vdd   vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm9  master     clock      master_fb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm10 master     clock_bar  master_fb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* slave, open while clkb is high
+xm11 slave      clock      master_out vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm12 slave      clock_bar  master_out vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm13 slave_out  slave      vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xm14 slave_out  slave      vdd   vdd sg13_lv_pmos w=3.1u l=0.13u ng=1  $ threshold sets rise against fall, within 3 ps by simulation
+xm15 slave_fb   slave_out  vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm16 slave_fb   slave_out  vdd   vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm17 slave      clock_bar  slave_fb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm18 slave      clock      slave_fb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* output driver
+xm19 q          slave_out  vss   vss sg13_lv_nmos w=3u   l=0.13u ng=2  $ FO3 into 45 fF of wire and segment gates
+xm20 q          slave_out  vdd   vdd sg13_lv_pmos w=6u   l=0.13u ng=4
+.ends
+
+* ------------------------------------------------------------------------------
+* Top
+* ------------------------------------------------------------------------------
+
+.subckt ctlreg pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en clkb
++ qpu0 qpu1 qpu2 qpu3 qpd0 qpd1 qpd2 qpd3 qpost0 qpost1 qpost2 qpost3 qen vdd vss
+
+* clock tree
+xm1  clock_bar  clkb       vss vss sg13_lv_nmos w=4u   l=0.13u ng=2  $ FO5 into 90 fF, invdelay_typical.csv
+xm2  clock_bar  clkb       vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=4
+xm3  clock      clock_bar  vss vss sg13_lv_nmos w=4u   l=0.13u ng=2
+xm4  clock      clock_bar  vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=4
+xc1  clock      vss cparasitic c=30f                                   $ trunk along the 13 flops
+xc2  clock_bar  vss cparasitic c=30f
+
+* flops
+xflop_pu0    pu0    clock clock_bar qpu0    vdd vss ctlreg_flop
+xflop_pu1    pu1    clock clock_bar qpu1    vdd vss ctlreg_flop
+xflop_pu2    pu2    clock clock_bar qpu2    vdd vss ctlreg_flop
+xflop_pu3    pu3    clock clock_bar qpu3    vdd vss ctlreg_flop
+xflop_pd0    pd0    clock clock_bar qpd0    vdd vss ctlreg_flop
+xflop_pd1    pd1    clock clock_bar qpd1    vdd vss ctlreg_flop
+xflop_pd2    pd2    clock clock_bar qpd2    vdd vss ctlreg_flop
+xflop_pd3    pd3    clock clock_bar qpd3    vdd vss ctlreg_flop
+xflop_post0  post0  clock clock_bar qpost0  vdd vss ctlreg_flop
+xflop_post1  post1  clock clock_bar qpost1  vdd vss ctlreg_flop
+xflop_post2  post2  clock clock_bar qpost2  vdd vss ctlreg_flop
+xflop_post3  post3  clock clock_bar qpost3  vdd vss ctlreg_flop
+xflop_en     en     clock clock_bar qen     vdd vss ctlreg_flop
+
+* wire loads
+xc_pu0    qpu0    vss cparasitic c=20f   $ row wire past the 12 segments
+xc_pu1    qpu1    vss cparasitic c=20f
+xc_pu2    qpu2    vss cparasitic c=20f
+xc_pu3    qpu3    vss cparasitic c=20f
+xc_pd0    qpd0    vss cparasitic c=20f
+xc_pd1    qpd1    vss cparasitic c=20f
+xc_pd2    qpd2    vss cparasitic c=20f
+xc_pd3    qpd3    vss cparasitic c=20f
+xc_post0  qpost0  vss cparasitic c=20f
+xc_post1  qpost1  vss cparasitic c=20f
+xc_post2  qpost2  vss cparasitic c=20f
+xc_post3  qpost3  vss cparasitic c=20f
+xc_en     qen     vss cparasitic c=20f
+.ends

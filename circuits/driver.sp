@@ -1,0 +1,39 @@
+* ==============================================================================
+* driver.sp                Twelve segments on the two pads
+* ==============================================================================
+
+.subckt driver m mb p pb pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en outp outn vdd vss
+
+* main segments
+xs0  m mb p pb vss   pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+xs1  m mb p pb vss   pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+xs2  m mb p pb vss   pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+xs3  m mb p pb vss   pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+xs4  m mb p pb vss   pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+xs5  m mb p pb vss   pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+xs6  m mb p pb vss   pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+xs7  m mb p pb vss   pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+
+* post segments, thermometer
+xs8  m mb p pb post0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+xs9  m mb p pb post1 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+xs10 m mb p pb post2 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+xs11 m mb p pb post3 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vdd vss segment
+
+* wire loads
+xcm    m    vss cparasitic c=25f               $ data trunk over 12 segments, about 200 um
+xcmb   mb   vss cparasitic c=25f
+xcp    p    vss cparasitic c=25f
+xcpb   pb   vss cparasitic c=25f
+xcoutp outp vss cparasitic c=30f               $ wide output bus to the pad
+xcoutn outn vss cparasitic c=30f
+xcpu0  pu0  vss cparasitic c=15f
+xcpu1  pu1  vss cparasitic c=15f
+xcpu2  pu2  vss cparasitic c=15f
+xcpu3  pu3  vss cparasitic c=15f
+xcpd0  pd0  vss cparasitic c=15f
+xcpd1  pd1  vss cparasitic c=15f
+xcpd2  pd2  vss cparasitic c=15f
+xcpd3  pd3  vss cparasitic c=15f
+xcen   en   vss cparasitic c=15f
+.ends driver

@@ -1,0 +1,45 @@
+* ==============================================================================
+* calref.sp                Comparator reference divider and input select
+* ==============================================================================
+
+.subckt calref calpad calmid sel vin vref vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference divider
+* ------------------------------------------------------------------------------
+
+* At 10 kohm a leg, vref still held 1.1 mV of the last reset kick at the next strobe,
+* so the legs are 5 kohm and vref settles as fast as vin.
+xr1  vdd  vref vss rppd w=4u l=77u b=0                  $ 5 kohm, 120 uA, rppd_typical.csv
+xr2  vref vss  vss rppd w=4u l=77u b=0                  $ matched to xr1, 308 um2 for the ratio sigma
+xc1  vref vss  cap_cmim w=32u l=32u                      $ 1.5 pF against kickback, equal to xc2
+
+* ------------------------------------------------------------------------------
+* Select buffer
+* ------------------------------------------------------------------------------
+
+xm1  sel_bar  sel     vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm2  sel_bar  sel     vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm3  sel_buf  sel_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm4  sel_buf  sel_bar vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Input select
+* ------------------------------------------------------------------------------
+
+* calpad while sel is low
+xm5  calpad   sel_bar vin vss sg13_lv_nmos w=2u l=0.13u ng=2    $ both halves conduct at VDD/2
+xm6  calpad   sel_buf vin vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* calmid while sel is high
+xm7  calmid   sel_buf vin vss sg13_lv_nmos w=2u l=0.13u ng=2
+xm8  calmid   sel_bar vin vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* The comparator's pair kicks about 60 fC into each input at every strobe. Equal
+* capacitors on vin and vref hold the kick near 40 mV and common to both inputs.
+xc2  vin      vss cap_cmim w=32u l=32u
+
+xc3  vin      vss cparasitic c=20f                                $ route to the comparator
+xc4  vref     vss cparasitic c=20f
+
+.ends calref

@@ -1,0 +1,85 @@
+* ==============================================================================
+* comparator.sp            StrongARM comparator with SR latch
+* ==============================================================================
+
+.subckt comparator vin vref cmp_clk cmp_out vdd vss
+
+* ------------------------------------------------------------------------------
+* Clock buffer
+* ------------------------------------------------------------------------------
+
+xm1  clock_bar cmp_clk vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ light load on the logic's clock wire
+xm2  clock_bar cmp_clk vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm3  clock     clock_bar vss vss sg13_lv_nmos w=2u  l=0.13u ng=2    $ FO4 into tail and reset gates, invdelay_slow.csv
+xm4  clock     clock_bar vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=4
+xc1  clock     vss cparasitic c=8f                                   $ clock wire across the latch
+
+* ------------------------------------------------------------------------------
+* StrongARM latch
+* ------------------------------------------------------------------------------
+
+* tail and input pair
+xm5  tail      clock     vss  vss sg13_lv_nmos w=3u   l=0.13u ng=2  $ narrow tail lowers the pair's overdrive, raising its gain
+xm6  in_drain  vin       tail vss sg13_lv_nmos w=40u  l=0.6u  ng=20 $ 24 um2 at 3.9 mV um gives 1.1 mV pair sigma
+xm7  ref_drain vref      tail vss sg13_lv_nmos w=40u  l=0.6u  ng=20 $ matched to xm6
+
+* regenerative pair
+xm8  in_latch  ref_latch in_drain  vss sg13_lv_nmos w=8u l=0.5u ng=4 $ 4 um2, its offset is divided by the pair gain
+xm9  ref_latch in_latch  ref_drain vss sg13_lv_nmos w=8u l=0.5u ng=4
+xm10 in_latch  ref_latch vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4       $ 4 um2 at 2.2 mV um
+xm11 ref_latch in_latch  vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
+
+* reset switches
+xm12 in_latch  clock vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          $ full precharge within half of a 64 ns strobe period
+xm13 ref_latch clock vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm14 in_drain  clock vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm15 ref_drain clock vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+xc2  in_latch  vss cparasitic c=2f
+xc3  ref_latch vss cparasitic c=2f
+
+* ------------------------------------------------------------------------------
+* Latch node buffers
+* ------------------------------------------------------------------------------
+
+* Both latch nodes sit high at every strobe, so these inverters load them the same
+* way whatever the last decision was. A NAND input on the latch node instead loaded
+* it by the held state and gave several mV of hysteresis.
+xm16 in_pulse  in_latch  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ low threshold, ignores the common-mode dip
+xm17 in_pulse  in_latch  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm18 ref_pulse ref_latch vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm19 ref_pulse ref_latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm20 set_bar   in_pulse  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm21 set_bar   in_pulse  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm22 reset_bar ref_pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm23 reset_bar ref_pulse vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* SR latch
+* ------------------------------------------------------------------------------
+
+xm24 held       set_bar   vdd        vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm25 held       held_bar  vdd        vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm26 held       set_bar   set_node   vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm27 set_node   held_bar  vss        vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm28 held_bar   reset_bar vdd        vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm29 held_bar   held      vdd        vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm30 held_bar   reset_bar reset_node vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm31 reset_node held      vss        vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Output buffer
+* ------------------------------------------------------------------------------
+
+xm32 out_bar   held      vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ matched by the dummy on held_bar
+xm33 out_bar   held      vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm34 cmp_out   out_bar   vss vss sg13_lv_nmos w=2u   l=0.13u ng=2  $ drives the synchroniser and its wire
+xm35 cmp_out   out_bar   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=4
+
+* The dummy inverter gives held_bar the same load as held, so the latch flips evenly.
+xm36 dummy     held_bar  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm37 dummy     held_bar  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+
+xc4  cmp_out   vss cparasitic c=15f                                   $ route to the logic
+
+.ends comparator

@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile                 KAZEL build, benches and checks
+# ==============================================================================
+
+PYTHON ?= python3
+CORNER ?= typical
+OUT    ?= build/lane/$(CORNER)
+
+.PHONY: setup tables channel lane test signoff pending check clean
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ------------------------------------------------------------------------------
+# Generated sources
+# ------------------------------------------------------------------------------
+
+tables: setup
+	$(PYTHON) sizing/tables.py
+
+channel: setup
+	$(PYTHON) channel/rlgc.py
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+lane: setup
+	$(PYTHON) benches/lane.py --corner $(CORNER) --out $(OUT)
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/kazel.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# The pending list is printed whatever the verdict, and the verdict decides.
+check: test
+	signoff run signoff/kazel.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

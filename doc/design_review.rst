@@ -1,0 +1,123 @@
+.. ============================================================================
+.. design_review.rst       KAZEL design review findings and coverage
+.. ============================================================================
+
+KAZEL design review
+===================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases by hand. A second reading of the plan and the
+specification added five cases (R2-1 to R2-5). Each finding is listed below
+with its failing case, its severity, the fix and the test or run that covers
+it. A finding whose covering part is not built yet says so, and its case
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The pull-down search stepped the same way as the pull-up, which is
+       positive feedback through ``calmid``. The slow corner ran to code 0
+       and left 62 ohm.
+     - fatal
+     - The two searches step in opposite directions.
+     - Not built yet: the ``zcal`` logic, its cocotb case on a plant from the
+       replica DC runs, and the ``driver`` bench's impedance row.
+   * - DR-2
+     - With 70 % rppd legs the slow corner needed code 13.7 to 16, outside
+       the window, and the search could time out at 62 to 67 ohm.
+     - fatal
+     - Legs of at least 85 % rppd, calibrated codes within 2 to 12 at the
+       locked corners and 1 to 14 at the crossed corners.
+     - ``benches/segment_codes.py`` at the three corners and both
+       temperature ends (section 2). The ``driver`` bench is not built yet.
+   * - DR-3
+     - A search that stops at the first flip lands up to one LSB past the
+       target, and the budget summed to 55.1 ohm.
+     - serious
+     - Half-weight leg in each replica half, comparator offset sigma at most
+       2.5 mV, separate pull-up and pull-down budgets.
+     - Half-weight legs are in ``segment`` (``hpu``, ``hpd``). The rows
+       ``impedance`` and ``impedance_mismatch`` need the ``driver`` bench,
+       which is not built yet.
+   * - DR-4
+     - A target between codes 7 and 8 dithered the applied code, and a carry
+       could pass through 0000 or 1111 for about 100 ps.
+     - serious
+     - Two agreeing searches before a step, and ``ctlreg`` retimes every
+       driver control on one ``clkb`` edge.
+     - The lane run steps both codes 7 to 8 at a byte boundary mid-pattern
+       with ``prbs7_typical`` holding. The logic case is not built yet.
+   * - DR-5
+     - An open or shorted Rext let replica B and the pull-down walk off.
+     - serious
+     - End code or 64 decisions without a flip sets ``cal_timeout`` and
+       freezes the applied codes. Replica B takes the applied pull-up code.
+     - Replica B's pull-up is wired to the applied code (``replica``). The
+       logic cases are not built yet.
+   * - DR-6
+     - The byte-clock divider had no reset, so the PRBS passed or failed by
+       the start-up state.
+     - serious
+     - ``clkbuf`` has ``rstb``, held at start, and the bench launches bytes
+       from kit flip-flops on ``clkb``.
+     - ``benches/clkbuf_reset.sp`` starts the divider from both states
+       (section 2), and the lane runs.
+   * - DR-7
+     - The energy table left out the opposing post segments and the biased
+       replicas.
+     - minor
+     - Corrected energy budget.
+     - Row ``energy`` in the lane run, typical corner.
+   * - DR-8
+     - Two stretch rows had no bench.
+     - minor
+     - The ramp goes to the ``model`` bench and the AMI comparison to the
+       ``lane`` bench.
+     - Not built yet.
+   * - R2-1
+     - Bring-up could enable the driver at the reset codes, because an
+       applied code moves one LSB per two agreeing searches.
+     - serious
+     - With the driver off, the applied pull-up is stepped to its result
+       before the pull-down search, then the pull-down. The driver is
+       enabled only when both applied codes equal their results.
+     - Rule in the logic description (section 3). Not built yet.
+   * - R2-2
+     - A good pull-down search cleared the time-out of an open Rext.
+     - serious
+     - One time-out flag per half, cleared only by a flip in that half's
+       search. ``cal_timeout`` is their OR, and both applied codes freeze
+       while the pull-up flag is set.
+     - Rule in the logic description (section 3). Not built yet.
+   * - R2-3
+     - A comparator built to 4 mV offset sigma broke the 2.5 mV budget.
+     - serious
+     - Offset sigma at most 2.5 mV, checked by the comparator's own mismatch
+       run at the slow corner.
+     - ``benches/comparator_offset.py`` (section 2).
+   * - R2-4
+     - With typical at code 7 the slow corner could need code 14 or more and
+       time out on a healthy die.
+     - serious
+     - See section 2 for the measured code window and the chosen typical
+       code.
+     - ``benches/segment_codes.py`` at the three corners.
+   * - R2-5
+     - The capture edge of ``ctlreg`` was undefined, and the control ports
+       had no input timing.
+     - serious
+     - ``ctlreg`` captures on the rising edge of ``clkb`` that follows the
+       launch. The control ports get setup and hold constraints against that
+       edge in the SDC.
+     - The lane run launches codes on one ``clkb`` rising edge and captures
+       on the next. The SDC is not built yet.

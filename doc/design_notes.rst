@@ -110,3 +110,27 @@ Late pull-up release (``benches/driver_check.py``)
    With 0.36 um of NAND PMOS a unit, the pull-up legs turned off 17 ps after
    the pull-down legs turned on, so the fall took 56 ps against a 40 ps rise.
    At 0.7 um a unit the fall takes 49 ps.
+
+Pad strap outside the sign-off's devices (``signoff run``)
+   The pad joined ``core`` to ``pad`` with the kit's ``Rparasitic`` wire
+   model, which the sign-off does not take as a kit device, so every lane run
+   stopped before simulation. The strap is now a kit ``rsil`` bar, 40 um by
+   0.5 um (0.3 ohm), and the pad metal load was cut to 146 fF to keep the
+   cell at 204.7 fF (``benches/pad_cap.sp``, typical).
+
+1.6 Lane
+~~~~~~~~
+
+Lane run time (``benches/lane.py``, typical)
+   The first transistor lane deck used a 2 ps largest step and the default
+   sparse solver. It holds about 4000 PSP MOSFETs, at about 11 us an
+   evaluation, and 3 ns took 9 minutes, so a 140 ns run would have taken
+   hours. KLU cut the matrix factor time from 35 ms to 2 ms an iteration, a
+   10 ps largest step cut the time points by four, and the run stops after
+   137 compared bits (88 ns). The typical lane now takes 36 CPU minutes.
+
+Off-chip parts on kit resistors (``benches/lane.py``)
+   The first lane deck made Rext and the far-end termination from kit rppd
+   bars, which move by 10 % with the resistor corner. Rext is an off-chip
+   1 % part and the termination belongs to the receiver model, so both are
+   plain resistors of 604 and 50 ohm.

@@ -102,16 +102,21 @@ stands in ``signoff/pending``.
    * - R2-3
      - A comparator built to 4 mV offset sigma broke the 2.5 mV budget.
      - serious
-     - Offset sigma at most 2.5 mV, checked by the comparator's own mismatch
-       run at the slow corner.
-     - ``benches/comparator_offset.py`` (section 2).
+     - The comparator's rule is an offset sigma of at most 2.5 mV. Its input
+       pair is 40 um by 0.6 um and its latch devices 8 um by 0.5 um, which
+       gives 1.58 mV at the slow corner.
+     - ``benches/comparator_offset.py``, 20 mismatch samples at the slow
+       corner (section 2).
    * - R2-4
-     - With typical at code 7 the slow corner could need code 14 or more and
-       time out on a healthy die.
-     - serious
-     - See section 2 for the measured code window and the chosen typical
-       code.
-     - ``benches/segment_codes.py`` at the three corners.
+     - With typical at code 7 and a 4 % LSB, the slow corner was estimated to
+       need code 14 or more and time out on a healthy die.
+     - none
+     - No change. The estimate assumed a larger transistor share than the
+       legs have (8 to 10.5 %). The slow corner calibrates at code 10 (about
+       10.4), and 11.5 with a 4 % calibration error. The fast corner's LSB of
+       4.4 % is budgeted.
+     - ``benches/segment_codes.py`` at the three corners and at -40 C and
+       125 C (section 2).
    * - R2-5
      - The capture edge of ``ctlreg`` was undefined, and the control ports
        had no input timing.

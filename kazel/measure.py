@@ -1,0 +1,220 @@
+# ==============================================================================
+# measure.py               Bit errors, eye and energy of a lane run
+# ==============================================================================
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+@dataclass
+class Eye:
+    delay: float
+    errors: int
+    compared: int
+    height: float
+    width: float
+    heights: np.ndarray
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with one time scale and a name row."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no waveform file {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no waveform")
+    columns = ["time"] + list(names)
+    if len(lines[0]) != len(columns):
+        raise MeasurementError(f"{path} has columns {lines[0]}, expected {columns}")
+    if any(len(line) != len(columns) for line in lines[1:]):
+        raise MeasurementError(f"{path} has rows of unequal length")
+    try:
+        table = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path} holds a value that is not a number: {error}") from None
+    result = {name: table[:, k] for k, name in enumerate(columns)}
+    check_wave(result["time"], *(result[name] for name in names))
+    return result
+
+
+def check_wave(time, *waves):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasurementError("a waveform needs at least two time points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must be finite and strictly increasing")
+    for wave in waves:
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise MeasurementError("a waveform and its time scale differ in length")
+        if not np.all(np.isfinite(wave)):
+            raise MeasurementError("a waveform holds a value that is not finite")
+
+
+def check_bits(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise MeasurementError("the sent bit list is empty")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("the sent bit list holds a value other than 0 or 1")
+    return bits.astype(int)
+
+
+def check_window(time, window):
+    begin, end = window
+    if not begin < end:
+        raise MeasurementError(f"empty window {window}")
+    if begin < time[0] or end > time[-1]:
+        raise MeasurementError(f"window {window} lies outside the waveform {time[0]:.4g} to {time[-1]:.4g}")
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def crossings(time, wave, level, rising=True):
+    """Times where the waveform crosses the level, by linear interpolation."""
+    check_wave(time, wave)
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(wave, dtype=float) - level
+    if rising:
+        index = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
+    else:
+        index = np.nonzero((above[:-1] >= 0) & (above[1:] < 0))[0]
+    fraction = above[index] / (above[index] - above[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# ------------------------------------------------------------------------------
+# Bits and eye
+# ------------------------------------------------------------------------------
+
+def sampled(time, wave, bits, origin, ui, delay, window):
+    """Samples of every sent bit whose sampling time falls in the window."""
+    at = origin + np.arange(bits.size) * ui + delay
+    keep = (at >= window[0]) & (at <= window[1])
+    return np.interp(at[keep], time, wave), bits[keep]
+
+
+def opening(values, sent):
+    ones = values[sent == 1]
+    zeros = values[sent == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasurementError("the compared bits hold only one level")
+    return ones.min() - zeros.max()
+
+
+def agreement(values, sent):
+    if sent.size == 0:
+        return -np.inf
+    return np.mean(np.where(values > 0, 1, -1) * (2 * sent - 1))
+
+
+def eye(time, wave, bits, origin, ui, window, steps=32, longest=40):
+    """Latency, errors and eye of a differential waveform against the sent bits.
+
+    Bit k is launched at origin + k * ui. The delay is scanned in steps of
+    ui / steps up to longest bits, and the delay whose sampled signs agree best
+    with the bits, and among those the one with the largest opening, is kept.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    check_wave(time, wave)
+    bits = check_bits(bits)
+    check_window(time, window)
+    if not ui > 0 or steps < 2 or longest < 1:
+        raise MeasurementError("unit interval, steps and search length must be positive")
+
+    # correlation over every delay
+    grid = np.arange(longest * steps + 1) * ui / steps
+    scores = np.array([agreement(*sampled(time, wave, bits, origin, ui, delay, window)) for delay in grid])
+    if not np.isfinite(scores.max()):
+        raise MeasurementError("no sent bit falls in the window")
+    candidates = grid[scores >= scores.max() - 1e-12]
+    heights = np.array([opening(*sampled(time, wave, bits, origin, ui, delay, window))
+                        for delay in candidates])
+
+    # A de-emphasised eye has a flat top as wide as half a UI, set by its steady
+    # bits, so the middle of the delays within 1% of the best height is taken.
+    top = candidates[heights >= heights.max() - 0.01 * abs(heights.max())]
+    best = top[top.size // 2]
+
+    # open phases on either side of the best delay
+    phases = best + (np.arange(2 * steps + 1) - steps) * ui / steps
+    scan = np.array([opening(*sampled(time, wave, bits, origin, ui, delay, window)) for delay in phases])
+    width = 0
+    if scan[steps] > 0:
+        closed = np.nonzero(scan <= 0)[0]
+        left = closed[closed < steps].max() if np.any(closed < steps) else -1
+        right = closed[closed > steps].min() if np.any(closed > steps) else 2 * steps + 1
+        width = min(right - left - 1, steps)
+
+    values, sent = sampled(time, wave, bits, origin, ui, best, window)
+    errors = int(np.count_nonzero((values > 0).astype(int) != sent))
+    return Eye(delay=best, errors=errors, compared=int(sent.size), height=float(scan[steps]),
+               width=width / steps, heights=scan)
+
+
+# ------------------------------------------------------------------------------
+# Energy
+# ------------------------------------------------------------------------------
+
+def energy_per_bit(time, current, supply, start, ui, count):
+    """Supply energy over count bits from start, divided by count (joules)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_wave(time, current)
+    if not supply > 0 or not ui > 0 or int(count) != count or count < 1:
+        raise MeasurementError("supply, unit interval and bit count must be positive")
+    stop = start + count * ui
+    check_window(time, (start, stop))
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    drawn = np.interp(grid, time, current)
+    charge = np.sum(np.diff(grid) * (drawn[1:] + drawn[:-1]) / 2)
+    return supply * charge / count
+
+
+# ------------------------------------------------------------------------------
+# Eye diagram
+# ------------------------------------------------------------------------------
+
+def plot_eye(path, time, wave, origin, ui, delay, window, title):
+    """Far-end eye folded over two unit intervals, centred on the sampling delay."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    check_wave(time, wave)
+    check_window(time, window)
+    grid = np.arange(window[0], window[1], ui / 64)
+    values = np.interp(grid, time, wave)
+    phase = (grid - origin - delay + ui) % (2 * ui)
+    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+
+    figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=120)
+    for piece_time, piece_value in zip(np.split(phase, breaks), np.split(values, breaks)):
+        axes.plot((piece_time - ui) / ui, piece_value * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
+    axes.axvline(0, color="tab:red", linewidth=0.8)
+    axes.set_xlim(-1, 1)
+    axes.set_xlabel("time from sampling point (UI)")
+    axes.set_ylabel("far-end differential (mV)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    pyplot.close(figure)

@@ -1,0 +1,238 @@
+# ==============================================================================
+# test_measure.py          Known-answer tests of the lane measurements
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kazel import lane, measure  # noqa: E402
+
+UI        = 0.5e-9
+ORIGIN    = 2e-9
+LATENCY   = 210 / 32 * UI     # on the 1/32 UI grid
+AMPLITUDE = 0.3
+BITS      = np.array(lane.prbs7(200))
+WINDOW    = (ORIGIN + LATENCY + 8 * UI, ORIGIN + LATENCY + 190 * UI)
+
+
+def triangle(bits, amplitude=AMPLITUDE):
+    """NRZ whose edges span a whole UI, so the eye peaks at exactly one delay."""
+    centres = ORIGIN + LATENCY + np.arange(len(bits)) * UI
+    time = np.arange(0, centres[-1] + 2 * UI, UI / 64)
+    levels = np.where(np.asarray(bits) == 1, amplitude, -amplitude)
+    return time, np.interp(time, centres, levels)
+
+
+def jittered(bits, jitter, rise):
+    """NRZ with linear edges, each edge jitter/2 early or late by a seeded draw."""
+    bits = np.asarray(bits)
+    time = np.arange(0, ORIGIN + LATENCY + (len(bits) + 2) * UI, UI / 256)
+    levels = np.where(bits == 1, AMPLITUDE, -AMPLITUDE)
+    signs = np.random.default_rng(1).choice([-1, 1], size=len(bits))
+    wave = np.full(time.shape, levels[0])
+    for k in range(1, len(bits)):
+        step = levels[k] - levels[k - 1]
+        crossing = ORIGIN + LATENCY + (k - 0.5) * UI + signs[k] * jitter / 2
+        wave += step * np.clip((time - crossing) / rise + 0.5, 0, 1)
+    return time, wave
+
+
+# ------------------------------------------------------------------------------
+# Pattern
+# ------------------------------------------------------------------------------
+
+def test_prbs7_period_and_balance():
+    bits = lane.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert any(bits[k:k + 7] == [1] * 7 for k in range(127))
+    assert not any(bits[k:k + 7] == [0] * 7 for k in range(127))
+
+
+def test_post_stream_is_main_one_bit_late():
+    main, bytes_main, bytes_post = lane.streams()
+    post = [bit for byte in bytes_post for bit in byte]
+    assert post[1:] == main[:-1]
+    assert bytes_post[3][0] == bytes_main[2][7]
+
+
+# ------------------------------------------------------------------------------
+# Bits and eye
+# ------------------------------------------------------------------------------
+
+def test_clean_nrz_gives_latency_height_and_no_errors():
+    time, wave = triangle(BITS)
+    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    assert eye.delay == pytest.approx(LATENCY, abs=1e-15)
+    assert eye.errors == 0
+    assert eye.compared >= 127
+    assert eye.height == pytest.approx(2 * AMPLITUDE, rel=0.02)
+
+
+def test_other_latency_is_found():
+    time, wave = triangle(BITS)
+    late = 3 * UI
+    eye = measure.eye(time + late, wave, BITS, ORIGIN, UI, (WINDOW[0] + late, WINDOW[1]))
+    assert eye.delay == pytest.approx(LATENCY + late, abs=1e-15)
+    assert eye.errors == 0
+
+
+@pytest.mark.parametrize("index", [40, 150])
+def test_flipped_bit_gives_one_error(index):
+    sent = BITS.copy()
+    sent[index] ^= 1
+    time, wave = triangle(sent)
+    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    assert eye.errors == 1
+    assert eye.delay == pytest.approx(LATENCY, abs=1e-15)
+    assert eye.height < 0
+
+
+def test_inverted_waveform_gives_errors():
+    time, wave = triangle(BITS)
+    eye = measure.eye(time, -wave, BITS, ORIGIN, UI, WINDOW)
+    assert eye.errors > eye.compared // 4
+    assert eye.height < 0
+
+
+@pytest.mark.parametrize("index", [30, 160])
+def test_weakest_one_sets_the_height(index):
+    index = index if BITS[index] == 1 else index + int(np.argmax(BITS[index:]))
+    time, wave = triangle(BITS)
+    centre = ORIGIN + LATENCY + index * UI
+    wave = wave - 0.2 * np.clip(1 - np.abs(time - centre) / UI, 0, 1)
+    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    assert eye.height == pytest.approx(2 * AMPLITUDE - 0.2, rel=0.02)
+
+
+@pytest.mark.parametrize("index", [30, 160])
+def test_strongest_zero_sets_the_height(index):
+    index = index if BITS[index] == 0 else index + int(np.argmin(BITS[index:]))
+    time, wave = triangle(BITS)
+    centre = ORIGIN + LATENCY + index * UI
+    wave = wave + 0.15 * np.clip(1 - np.abs(time - centre) / UI, 0, 1)
+    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    assert eye.height == pytest.approx(2 * AMPLITUDE - 0.15, rel=0.02)
+
+
+@pytest.mark.parametrize("jitter", [9 / 32, 17 / 32])
+def test_eye_width_of_jittered_linear_edges(jitter):
+    time, wave = jittered(BITS, jitter * UI, rise=0.3 * UI)
+    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    assert eye.errors == 0
+    assert eye.width == pytest.approx(1 - jitter, abs=1e-9)
+    assert eye.delay == pytest.approx(LATENCY, abs=UI / 32)
+
+
+def test_eye_width_of_clean_nrz_is_nearly_one():
+    time, wave = triangle(BITS)
+    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    assert eye.width == pytest.approx(31 / 32)
+
+
+# ------------------------------------------------------------------------------
+# Energy
+# ------------------------------------------------------------------------------
+
+def test_constant_current_energy():
+    time = np.linspace(0, 100e-9, 2001)
+    current = np.full(time.shape, 10e-3)
+    energy = measure.energy_per_bit(time, current, 1.2, 10e-9, UI, 120)
+    assert energy == pytest.approx(1.2 * 10e-3 * UI, rel=1e-9)
+
+
+def test_energy_counts_only_its_window():
+    time = np.linspace(0, 100e-9, 20001)
+    current = np.where(time < 50e-9, 10e-3, 30e-3)
+    energy = measure.energy_per_bit(time, current, 1.2, 40e-9, UI, 40)
+    assert energy == pytest.approx(1.2 * UI * (20 * 10e-3 + 20 * 30e-3) / 40, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def test_rising_and_falling_crossings():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = 0.6 + 0.6 * np.sin(2 * np.pi * time / 4e-9)
+    rising = measure.crossings(time, wave, 0.6, rising=True)
+    falling = measure.crossings(time, wave, 0.6, rising=False)
+    assert rising == pytest.approx([4e-9, 8e-9], abs=1e-12)
+    assert falling == pytest.approx([2e-9, 6e-9, 10e-9][:falling.size], abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Bad inputs
+# ------------------------------------------------------------------------------
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_empty_file_raises(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path, ["v(a)"])
+
+
+@pytest.mark.parametrize("body", [
+    "time v(a)\n0 1\n1e-9 x\n2e-9 3\n",
+    "time v(a)\n0 1\n1e-9 2 5\n2e-9 3\n",
+    "time v(a)\n0 1\n2e-9 2\n1e-9 3\n",
+    "time v(a) v(b)\n0 1 2\n1e-9 2 3\n2e-9 3 4\n",
+    "time v(a)\n0 1\n1e-9 nan\n2e-9 3\n",
+])
+def test_garbled_file_raises(tmp_path, body):
+    path = tmp_path / "garbled.txt"
+    path.write_text(body)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path, ["v(a)"])
+
+
+def test_good_file_reads(tmp_path):
+    path = tmp_path / "good.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 2e-9 3\n")
+    table = measure.read_table(path, ["v(a)"])
+    assert table["v(a)"] == pytest.approx([1, 2, 3])
+
+
+def test_bad_eye_inputs_raise():
+    time, wave = triangle(BITS)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(time, wave, [], ORIGIN, UI, WINDOW)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(time, wave, np.full(BITS.shape, 2), ORIGIN, UI, WINDOW)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(time, wave[:-1], BITS, ORIGIN, UI, WINDOW)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(time[::-1], wave, BITS, ORIGIN, UI, WINDOW)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(time, wave, BITS, ORIGIN, UI, (WINDOW[0], time[-1] + 1e-9))
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(time, np.ones(time.shape), np.ones(BITS.shape, dtype=int), ORIGIN, UI, WINDOW)
+
+
+def test_bad_energy_inputs_raise():
+    time = np.linspace(0, 100e-9, 201)
+    current = np.full(time.shape, 1e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_per_bit(time, current, 1.2, 90e-9, UI, 40)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_per_bit(time, current[:-1], 1.2, 10e-9, UI, 40)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_per_bit(time, current, 1.2, 10e-9, UI, 0)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_per_bit(time, np.where(time > 5e-8, np.nan, current), 1.2, 10e-9, UI, 40)
+
+
+def test_eye_picture_is_written(tmp_path):
+    time, wave = triangle(BITS)
+    path = tmp_path / "eye.png"
+    measure.plot_eye(path, time, wave, ORIGIN, UI, LATENCY, WINDOW, "test")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kazel import spice  # noqa: E402
+from kazel.lane import prbs7  # noqa: E402,F401
 
 UI        = 0.5e-9
 PERIOD    = 2e-9
@@ -26,18 +27,6 @@ SIGNALS   = ["q", "qb", "n0", "n1", "n2", "n3", "ph0", "ph1", "ph2", "ph3", "clk
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
-
-def prbs7(count, state=0x7F):
-    """PRBS7 bits, x^7 + x^6 + 1."""
-    if not 0 < state < 128:
-        raise ValueError("PRBS7 state must be 1 to 127")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
-
 
 def data_source(name, bits, vdd, edge=50e-12):
     """PWL for one flop D pin, changing midway between launching edges."""

@@ -272,7 +272,59 @@ the 50.3 ohm centre).
 5. Lane
 -------
 
-LANE_SECTION
+The lane cell ``tx`` contains the clock buffers, two retimers, two
+serializers, ``ctlreg``, the driver, both replicas, ``calref``, the
+comparator and three pads. The lane bench (``benches/lane.py``) builds the
+corner's whole transistor deck. Its four phases come through kit
+``sg13g2_buf_4`` cells with 50 ps edges, ``rstb`` holds the divider until
+6 ns, and the bytes and codes are launched from kit ``sg13g2_dfrbp_1``
+flip-flops on ``clkb``. The bench's own cells sit on a supply of their own,
+so the energy figure counts the IP alone. The far end is 200 fF a pad and
+2 x 50 ohm to a centre tap held by 10 pF, and Rext is 604 ohm on the
+calibration pad.
+
+The following table gives the figures of the sign-off run
+(``signoff run signoff/kazel.toml``, bench ``lane``). The tap is fixed at
+two post segments, and both codes step from 7 to 8 mid-pattern at every
+corner. Each run takes 32 to 35 CPU minutes in ngspice with KLU and a 10 ps
+largest step, for 88 ns of simulated time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - PRBS7 errors / bits compared
+     - 0 / 137
+     - 0 / 136
+     - 0 / 137
+   * - far-end eye height (mV)
+     - 505.7
+     - 461.1
+     - 549.4
+   * - far-end eye width (UI)
+     - 0.969
+     - 0.969
+     - 0.969
+   * - energy per bit (pJ)
+     - 9.78
+     - 8.28
+     - 11.47
+   * - first ``clkb`` edge after reset (ns)
+     - 7.422
+     - 7.582
+     - 7.315
+
+The run is noiseless and short, so it shows that the lane carries data but
+proves no error rate. The eye figures of the slow corner are on the
+serializer's schematic with the fixed tap. The specification holds them with
+the trained tap and the extracted serializer, which are not built yet. The
+eye plots in ``doc/figures`` were drawn by ``kazel.lane.plot`` from the
+waveforms of this run.
+
+.. image:: figures/eye_typical.png
 
 6. Logic
 --------

@@ -126,3 +126,38 @@ stands in ``signoff/pending``.
        edge in the SDC.
      - The lane run launches codes on one ``clkb`` rising edge and captures
        on the next. The SDC is not built yet.
+
+2. Covering runs
+----------------
+
+The following table gives the runs that cover the findings so far, with
+their figures. Every run is on transistor schematics with estimated wire
+loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 38 50
+
+   * - Finding
+     - Run
+     - Result
+   * - DR-6
+     - ``benches/clkbuf_reset.sp`` at typical, slow and fast, divider
+       started low and high with ``rstb`` held until 6 ns
+     - The first ``clkb`` edge comes at the same time from both starts
+       (0.001, 0.003 and 0 ps apart). Without reset the two starts are
+       2000 ps apart, so the start state does take hold.
+   * - DR-2, R2-4
+     - ``benches/segment_codes.py`` at typical, slow and fast, and at the
+       typical process at -40 C and 125 C
+     - Calibrated codes 7, 10 and 4, and 7 and 8. Every leg keeps at least
+       89.5 % of its resistance in rppd.
+   * - R2-3
+     - ``benches/comparator_offset.py --corner slow --samples 20``
+     - Offset sigma 1.58 mV and mean 0.31 mV at the slow corner. At
+       typical, 1.61 mV over 10 samples.
+   * - DR-4, DR-7
+     - ``benches/lane.py`` under ``signoff run``, typical corner
+     - No errors in 137 bits at typical (136 and 137 at slow and fast), with
+       both codes stepping 7 to 8 through a carry mid-pattern. Energy
+       9.78 pJ/bit at typical with both replicas biased.

@@ -59,6 +59,8 @@ PROBES = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(clkb)", "i(vsupply)"]
 
 def prbs7(count, state=0x7F):
     """PRBS7 (x^7 + x^6 + 1) bits in the order they are sent."""
+    if not 0 < state < 128:
+        raise ValueError("PRBS7 state must be 1 to 127")
     bits = []
     for _ in range(count):
         new = ((state >> 6) ^ (state >> 5)) & 1

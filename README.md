@@ -58,7 +58,33 @@ its source (schematic, model or extracted layout). All lane figures come from
 transistor schematics of every block with estimated wire loads. Silicon
 figures of a short run are noiseless: a PRBS7 run proves no low error rate.
 
-RESULTS_TABLE
+The lane runs below are the `lane` bench of `signoff run signoff/kazel.toml`
+(`benches/lane.py`), PRBS7 at 2.0 Gb/s through the pads, the channel model and
+the far-end model. The tap is fixed at post[3:0] = 0011 (two of twelve
+segments on the post-cursor), and both codes step from 7 to 8 at byte 11, at
+every corner, because the logic that finds the codes is not built yet.
+
+| Figure | Typical | Slow | Fast | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 | 0 | 0 | schematic | `lane` bench |
+| PRBS7 bits compared | 137 | 136 | 137 | at least 127 | schematic | `lane` bench |
+| far-end eye height (mV) | 505.7 | 461.1 | 549.4 | at least 180, slow | schematic, fixed tap | `lane` bench |
+| far-end eye width (UI) | 0.969 | 0.969 | 0.969 | at least 0.6, slow | schematic, fixed tap | `lane` bench |
+| energy per bit (pJ) | 9.78 | 8.28 | 11.47 | at most 14, typical | schematic | `lane` bench |
+| channel loss at 1 GHz (dB) | 6.20 | | | 6.0 to 6.5 | channel model | `channel` bench |
+| pad capacitance (fF) | 204.7 | 222.2 | 187.5 | 200 to 210, typical | schematic | `benches/pad_cap.sp` |
+| calibrated code, pull-up / pull-down | 7 / 7 | 10 / 10 | 4 / 4 | 2 to 12 | schematic | `benches/segment_codes.py` |
+| driver impedance a side at the calibrated code (ohm) | 50.4 to 50.7 | 51.2 | not run | 45 to 55 | schematic | `benches/driver_check.py` |
+| de-emphasis, four post segments (dB) | 9.51 | 9.50 | not run | at least 6.0, slow | schematic | `benches/driver_check.py` |
+| comparator offset sigma (mV) | 1.61 | 1.58 | not run | at most 2.5 | schematic, mismatch | `benches/comparator_offset.py` |
+
+The eye rows of the specification are held at the slow corner with the
+trained tap and the extracted serializer. The figures above use the fixed tap
+and the serializer's schematic, so they stand as a first look. The driver
+figures come from the block benches, not yet from the sign-off's `driver`
+bench. The typical far-end eye is shown below.
+
+![Far-end eye at the typical corner](doc/figures/eye_typical.png)
 
 Rows of the specification that are not met or not built yet are listed in
 `signoff/pending`, which CI prints.

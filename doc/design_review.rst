@@ -8,9 +8,9 @@ KAZEL design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases by hand. A second reading of the plan and the
-specification added five cases (R2-1 to R2-5). Each finding is listed below
+The plan was checked against the specification before design work, by
+working concrete cases through it by hand. A second reading of the plan and
+the specification added five cases (R2-1 to R2-5). Each finding is listed below
 with its failing case, its severity, the fix and the test or run that covers
 it. A finding whose covering part is not built yet says so, and its case
 stands in ``signoff/pending``.

@@ -134,3 +134,15 @@ Off-chip parts on kit resistors (``benches/lane.py``)
    bars, which move by 10 % with the resistor corner. Rext is an off-chip
    1 % part and the termination belongs to the receiver model, so both are
    plain resistors of 604 and 50 ohm.
+
+Stand-in node names (``tests/test_lane_standins.py``)
+   In the XSPICE stand-ins of the kit cells, inner nodes named ``a``, ``x``
+   and ``q`` merged with the pins ``A``, ``X`` and ``Q``, because ngspice node
+   names are not case sensitive. The outputs sat undefined and ``clkb``
+   never toggled. Inner nodes no longer repeat a pin name.
+
+Sampling point off centre (``tests/test_measure.py``)
+   Taking the first phase of largest eye height put the sampling point
+   0.3 UI off centre, because a de-emphasised eye has a flat top. The
+   sampling point is now the middle of the phases within 1 % of the best
+   height.

@@ -101,7 +101,8 @@ make lane
 make check
 ```
 
-`make lane CORNER=slow` runs another corner, and `benches/lane.py --eye
+`make lane` takes about 35 CPU minutes, because the deck holds about 4000
+PSP MOSFETs. `make lane CORNER=slow` runs another corner, and `benches/lane.py --eye
 FILE.png` writes the far-end eye. `make tables` and `make channel` rebuild the
 generated sizing tables and channel netlist.
 

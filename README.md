@@ -55,8 +55,8 @@ by the testbench's kit flip-flops, which launch the bytes and codes on `clkb`.
 
 The table below gives every figure measured so far, the run that made it and
 its source (schematic, model or extracted layout). All lane figures come from
-transistor schematics of every block with estimated wire loads. Silicon
-figures of a short run are noiseless: a PRBS7 run proves no low error rate.
+transistor schematics of every block with estimated wire loads. The
+simulations are noiseless, and a short PRBS7 run proves no low error rate.
 
 The lane runs below are the `lane` bench of `signoff run signoff/kazel.toml`
 (`benches/lane.py`), PRBS7 at 2.0 Gb/s through the pads, the channel model and

@@ -10,7 +10,7 @@
 
 * At 10 kohm a leg, vref still held 1.1 mV of the last reset kick at the next strobe,
 * so the legs are 5 kohm and vref settles as fast as vin.
-xr1  vdd  vref vss rppd w=4u l=77u b=0                  $ 5 kohm, 120 uA, rppd_typical.csv
+xr1  vdd  vref vss rppd w=4u l=77u b=0                  $ 5 kohm, 19.25 sq at 256.8 ohm/sq, 120 uA, rppd_typical.csv
 xr2  vref vss  vss rppd w=4u l=77u b=0                  $ matched to xr1, 308 um2 for the ratio sigma
 xc1  vref vss  cap_cmim w=32u l=32u                      $ 1.5 pF against kickback, equal to xc2
 
@@ -18,7 +18,7 @@ xc1  vref vss  cap_cmim w=32u l=32u                      $ 1.5 pF against kickba
 * Select buffer
 * ------------------------------------------------------------------------------
 
-xm1  sel_bar  sel     vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm1  sel_bar  sel     vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ static select, half-unit buffers
 xm2  sel_bar  sel     vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xm3  sel_buf  sel_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm4  sel_buf  sel_bar vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1

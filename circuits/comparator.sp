@@ -8,9 +8,9 @@
 * Clock buffer
 * ------------------------------------------------------------------------------
 
-xm1  clock_bar cmp_clk vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ light load on the logic's clock wire
+xm1  clock_bar cmp_clk vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ light load on the logic's clock wire, 2.2 fF, Cgg at 0.6 V, gmid_{nmos,pmos}_typical.csv
 xm2  clock_bar cmp_clk vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm3  clock     clock_bar vss vss sg13_lv_nmos w=2u  l=0.13u ng=2    $ FO4 into tail and reset gates, invdelay_slow.csv
+xm3  clock     clock_bar vss vss sg13_lv_nmos w=2u  l=0.13u ng=2    $ FO2 into tail and reset gates, 48 ps at slow, row 2,0 of invdelay_slow.csv
 xm4  clock     clock_bar vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=4
 xc1  clock     vss cparasitic c=8f                                   $ clock wire across the latch
 
@@ -30,7 +30,7 @@ xm10 in_latch  ref_latch vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4       $ 4 um2 at 
 xm11 ref_latch in_latch  vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 
 * reset switches
-xm12 in_latch  clock vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          $ full precharge within half of a 64 ns strobe period
+xm12 in_latch  clock vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          $ precharge within half of the 64 ns strobe period, 2.6k, row 0.000 of ron_slow.csv
 xm13 ref_latch clock vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm14 in_drain  clock vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm15 ref_drain clock vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -45,11 +45,11 @@ xc3  ref_latch vss cparasitic c=2f
 * Both latch nodes sit high at every strobe, so these inverters load them the same
 * way whatever the last decision was. A NAND input on the latch node instead loaded
 * it by the held state and gave several mV of hysteresis.
-xm16 in_pulse  in_latch  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ low threshold, ignores the common-mode dip
+xm16 in_pulse  in_latch  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ low threshold against the common-mode dip, ID/W at 1.2 V in gmid_{nmos,pmos}_typical.csv
 xm17 in_pulse  in_latch  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xm18 ref_pulse ref_latch vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xm19 ref_pulse ref_latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm20 set_bar   in_pulse  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm20 set_bar   in_pulse  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ half unit into the SR latch, FO1.4, rows 1,0 and 2,0 of invdelay_typical.csv
 xm21 set_bar   in_pulse  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xm22 reset_bar ref_pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm23 reset_bar ref_pulse vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
@@ -58,7 +58,7 @@ xm23 reset_bar ref_pulse vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 * SR latch
 * ------------------------------------------------------------------------------
 
-xm24 held       set_bar   vdd        vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm24 held       set_bar   vdd        vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ NAND latch, 1u throughout, one decision per 64 ns
 xm25 held       held_bar  vdd        vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm26 held       set_bar   set_node   vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm27 set_node   held_bar  vss        vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -73,7 +73,7 @@ xm31 reset_node held      vss        vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 xm32 out_bar   held      vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ matched by the dummy on held_bar
 xm33 out_bar   held      vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm34 cmp_out   out_bar   vss vss sg13_lv_nmos w=2u   l=0.13u ng=2  $ drives the synchroniser and its wire
+xm34 cmp_out   out_bar   vss vss sg13_lv_nmos w=2u   l=0.13u ng=2  $ drives the synchroniser and its wire, about FO2, row 2,0 of invdelay_typical.csv
 xm35 cmp_out   out_bar   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=4
 
 * The dummy inverter gives held_bar the same load as held, so the latch flips evenly.

@@ -9,31 +9,31 @@
 .subckt ctlreg_flop d clock clock_bar q vdd vss
 
 * input buffer
-xm1  d_bar      d          vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ keeps the logic's wire off the pass gate
+xm1  d_bar      d          vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ keeps the logic's wire off the pass gate, about FO4, row 4,0 of invdelay_typical.csv
 xm2  d_bar      d          vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * master, open while clkb is low
-xm3  master     clock_bar  d_bar vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm3  master     clock_bar  d_bar vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ half-unit pass, 1.4k, row 0.000 of ron_typical.csv
 xm4  master     clock      d_bar vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm5  master_out master     vss   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm5  master_out master     vss   vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ unit, about FO2 through xm11, row 2,0 of invdelay_typical.csv
 xm6  master_out master     vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xm7  master_fb  master_out vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm7  master_fb  master_out vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ weak keeper, the pass gates override it
 xm8  master_fb  master_out vdd   vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xm9  master     clock      master_fb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm10 master     clock_bar  master_fb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * slave, open while clkb is high
-xm11 slave      clock      master_out vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm11 slave      clock      master_out vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ slave pass, 697 ohm, row 0.000 of ron_typical.csv
 xm12 slave      clock_bar  master_out vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm13 slave_out  slave      vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xm13 slave_out  slave      vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1  $ drives 3 units, about FO3, rows 2,0 and 4,0 of invdelay_typical.csv
 xm14 slave_out  slave      vdd   vdd sg13_lv_pmos w=3.1u l=0.13u ng=1  $ threshold sets rise against fall, within 3 ps by simulation
-xm15 slave_fb   slave_out  vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm15 slave_fb   slave_out  vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ weak keeper, the pass gates override it
 xm16 slave_fb   slave_out  vdd   vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xm17 slave      clock_bar  slave_fb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm18 slave      clock      slave_fb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * output driver
-xm19 q          slave_out  vss   vss sg13_lv_nmos w=3u   l=0.13u ng=2  $ FO3 into 45 fF of wire and segment gates
+xm19 q          slave_out  vss   vss sg13_lv_nmos w=3u   l=0.13u ng=2  $ FO3 into 45 fF of wire and segment gates, rows 2,0 and 4,0 of invdelay_typical.csv
 xm20 q          slave_out  vdd   vdd sg13_lv_pmos w=6u   l=0.13u ng=4
 .ends
 
@@ -45,9 +45,9 @@ xm20 q          slave_out  vdd   vdd sg13_lv_pmos w=6u   l=0.13u ng=4
 + qpu0 qpu1 qpu2 qpu3 qpd0 qpd1 qpd2 qpd3 qpost0 qpost1 qpost2 qpost3 qen vdd vss
 
 * clock tree
-xm1  clock_bar  clkb       vss vss sg13_lv_nmos w=4u   l=0.13u ng=2  $ FO5 into 90 fF, invdelay_typical.csv
+xm1  clock_bar  clkb       vss vss sg13_lv_nmos w=4u   l=0.13u ng=2  $ FO5 into 90 fF, 56 ps, rows 4,0 and 8,0 of invdelay_typical.csv
 xm2  clock_bar  clkb       vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=4
-xm3  clock      clock_bar  vss vss sg13_lv_nmos w=4u   l=0.13u ng=2
+xm3  clock      clock_bar  vss vss sg13_lv_nmos w=4u   l=0.13u ng=2  $ FO4 into 70 fF, 48 ps, row 4,0 of invdelay_typical.csv
 xm4  clock      clock_bar  vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=4
 xc1  clock      vss cparasitic c=30f                                   $ trunk along the 13 flops
 xc2  clock_bar  vss cparasitic c=30f

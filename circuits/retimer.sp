@@ -16,8 +16,8 @@ xm2 y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1
 * ------------------------------------------------------------------------------
 
 .subckt retimer_pass a b g gb vdd vss
-xm1 a g  b vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ half unit, drives one inverter input
-xm2 a gb b vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice xm1 for equal rise and fall
+xm1 a g  b vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ half unit, drives one inverter input, 1.4k, row 0.000 of ron_typical.csv
+xm2 a gb b vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice xm1 for equal rise and fall, 1.9k, row 0.000 of ron_typical.csv
 .ends retimer_pass
 
 * ------------------------------------------------------------------------------
@@ -28,13 +28,13 @@ xm2 a gb b vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice xm1 for equal rise and
 
 * master, open while ck is low
 xp1 d  m1 ckb ck vdd vss retimer_pass
-xi1 m2 m1 vdd vss retimer_inverter                              $ half unit at FO2, 48 ps at slow, invdelay_slow.csv
+xi1 m2 m1 vdd vss retimer_inverter                              $ half unit at FO2, 48 ps at slow, row 2,0 of invdelay_slow.csv
 xi2 mk m2 vdd vss retimer_inverter wn=0.3u wp=0.3u l=0.26u      $ keeper, long channel so xp1 overrides it
 xp2 mk m1 ck ckb vdd vss retimer_pass
 
 * slave, open while ck is high
 xp3 m2 s1 ck ckb vdd vss retimer_pass
-xi3 q  s1 vdd vss retimer_inverter wn=0.7u wp=1.4u              $ drives up to two passes and 5 fF of wire
+xi3 q  s1 vdd vss retimer_inverter wn=0.7u wp=1.4u              $ drives up to two passes and 5 fF of wire, about FO4, row 4,0 of invdelay_typical.csv
 xi4 sk q  vdd vss retimer_inverter wn=0.3u wp=0.3u l=0.26u      $ keeper, long channel so xp3 overrides it
 xp4 sk s1 ckb ck vdd vss retimer_pass
 .ends retimer_flop
@@ -45,10 +45,10 @@ xp4 sk s1 ckb ck vdd vss retimer_pass
 
 .subckt retimer_latch d g gb q vdd vss
 xp1 d  l1 g gb vdd vss retimer_pass
-xi1 l2 l1 vdd vss retimer_inverter                              $ half unit, FO3
+xi1 l2 l1 vdd vss retimer_inverter                              $ half unit, FO3, 41 ps, rows 2,0 and 4,0 of invdelay_typical.csv
 xi2 lk l2 vdd vss retimer_inverter wn=0.3u wp=0.3u l=0.26u      $ keeper, long channel so xp1 overrides it
 xp2 lk l1 gb g vdd vss retimer_pass
-xi3 q  l2 vdd vss retimer_inverter wn=1u wp=2u                  $ unit into 14 fF, 50 ps at typical, invdelay_typical.csv
+xi3 q  l2 vdd vss retimer_inverter wn=1u wp=2u                  $ unit into 14 fF, 44 ps at typical, row 1,10 of invdelay_typical.csv
 .ends retimer_latch
 
 * ------------------------------------------------------------------------------
@@ -67,16 +67,16 @@ xp2 b y s sb vdd vss retimer_pass
 .subckt retimer d0 d1 d2 d3 d4 d5 d6 d7 clkb ph0 ph1 ph2 ph3 n0 n1 n2 n3 vdd vss
 
 * byte clock buffer
-xi1 cn clkb vdd vss retimer_inverter wn=2u wp=4u       $ 2 units into 12 flops, xi2 and 15 fF, about FO9
-xi2 cp cn   vdd vss retimer_inverter wn=3u wp=6u       $ 3 units, same load as xi1 plus s01 input
+xi1 cn clkb vdd vss retimer_inverter wn=2u wp=4u       $ 2 units into 12 flops, xi2 and 15 fF, about FO9, rows 8,0 and 16,0 of invdelay_typical.csv
+xi2 cp cn   vdd vss retimer_inverter wn=3u wp=6u       $ 3 units into 12 flops, 15 fF and xf12, about FO5, rows 4,0 and 8,0 of invdelay_typical.csv
 
 * select for bits 2 and 3
 * Taken from the clkb pin ahead of the flop clock buffer, because the bit-2
 * latch closes 1 ns after ph0 rises and clkb already lags ph0 by the divider.
-xi8 c23b clkb vdd vss retimer_inverter wn=1u wp=2u     $ unit, two pass gates only
+xi8 c23b clkb vdd vss retimer_inverter wn=1u wp=2u     $ unit, two pass gates only, FO1, row 1,0 of invdelay_typical.csv
 
 * phase inverters
-xi3 ph0b ph0 vdd vss retimer_inverter                  $ half unit, one latch each
+xi3 ph0b ph0 vdd vss retimer_inverter                  $ half unit, one latch each, FO1, row 1,0 of invdelay_typical.csv
 xi4 ph1b ph1 vdd vss retimer_inverter
 xi5 ph2b ph2 vdd vss retimer_inverter
 xi6 ph3b ph3 vdd vss retimer_inverter
@@ -99,7 +99,7 @@ xf11 b7 cp cn u3 vdd vss retimer_flop
 
 * select for bits 0 and 1, clkb on rising ph2
 xf12 cp ph2 ph2b s01 vdd vss retimer_flop
-xi7  s01b s01 vdd vss retimer_inverter                 $ half unit, two pass gates
+xi7  s01b s01 vdd vss retimer_inverter                 $ half unit, two pass gates, FO2, row 2,0 of invdelay_typical.csv
 
 * bit muxes
 xm0 b0 u0 s01  s01b k0 vdd vss retimer_mux

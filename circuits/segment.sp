@@ -41,24 +41,24 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 
 * gate drivers
 xgb d en gb vdd vss segment_nand2 wn=8u   wp=12.6u ngn=8 ngp=8  $ 18 units, 0.45u nmos and 0.7u pmos a unit
-xg0 d c0 g0 vdd vss segment_nand2 wn=0.5u wp=0.7u              $ unit, 40 ps gate edge into 2 fF
-xg1 d c1 g1 vdd vss segment_nand2 wn=1u   wp=1.4u
-xg2 d c2 g2 vdd vss segment_nand2 wn=2u   wp=2.8u  ngn=2 ngp=2
-xg3 d c3 g3 vdd vss segment_nand2 wn=4u   wp=5.6u  ngn=4 ngp=4
+xg0 d c0 g0 vdd vss segment_nand2 wn=0.5u wp=0.7u              $ unit, 40 ps gate edge into 2 fF, near row 2,0 of invdelay_typical.csv
+xg1 d c1 g1 vdd vss segment_nand2 wn=1u   wp=1.4u              $ 2 units
+xg2 d c2 g2 vdd vss segment_nand2 wn=2u   wp=2.8u  ngn=2 ngp=2  $ 4 units
+xg3 d c3 g3 vdd vss segment_nand2 wn=4u   wp=5.6u  ngn=4 ngp=4  $ 8 units
 xgh d ch gh vdd vss segment_nand2 wn=0.3u wp=0.4u              $ half unit
 
 * legs
 xmb db gb vdd vdd sg13_lv_pmos w=27u   l=0.13u ng=18   $ 18 units
-xm0 d0 g0 vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1    $ unit, 1.3k of a 15.1k leg near 30 mV, ron_typical.csv
-xm1 d1 g1 vdd vdd sg13_lv_pmos w=3u    l=0.13u ng=2
-xm2 d2 g2 vdd vdd sg13_lv_pmos w=6u    l=0.13u ng=4
-xm3 d3 g3 vdd vdd sg13_lv_pmos w=12u   l=0.13u ng=8
+xm0 d0 g0 vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1    $ unit, 1.3k of a 15.1k leg near 30 mV, row 0.030 of ron_typical.csv
+xm1 d1 g1 vdd vdd sg13_lv_pmos w=3u    l=0.13u ng=2    $ 2 units
+xm2 d2 g2 vdd vdd sg13_lv_pmos w=6u    l=0.13u ng=4    $ 4 units
+xm3 d3 g3 vdd vdd sg13_lv_pmos w=12u   l=0.13u ng=8    $ 8 units
 xmh dh gh vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1    $ half unit
-xrb db out vss rppd w=1u   l=2.72u  b=0                $ 769 ohm, 1/18 of the unit bar
-xr0 d0 out vss rppd w=0.5u l=27u    b=0                $ 13.85k, narrowest bar, rppd_typical.csv
+xrb db out vss rppd w=1u   l=2.72u  b=0                $ 769 ohm, 1/18 of the unit bar, rows 2 and 5 um of rppd_typical.csv
+xr0 d0 out vss rppd w=0.5u l=27u    b=0                $ 13.85k by simulation, narrowest bar, 256.8 ohm/sq sheet of rppd_typical.csv
 xr1 d1 out vss rppd w=0.5u l=13.36u b=0                $ 6.92k
 xr2 d2 out vss rppd w=0.5u l=6.54u  b=0                $ 3.46k
-xr3 d3 out vss rppd w=1u   l=6.47u  b=0                $ 1.73k
+xr3 d3 out vss rppd w=1u   l=6.47u  b=0                $ 1.73k, rows 5 and 10 um of rppd_typical.csv
 xrh dh out vss rppd w=0.5u l=54.28u b=0                $ 27.7k
 
 * wire loads
@@ -77,20 +77,20 @@ xcg2 g2 vss cparasitic c=2f
 
 * gate drivers
 xgb d kb gb vdd vss segment_nor2 wn=3.6u  wp=10.8u ngn=4 ngp=6  $ 18 units, 0.2u nmos and 0.6u pmos a unit
-xg0 d k0 g0 vdd vss segment_nor2 wn=0.2u  wp=0.6u              $ unit, 40 ps gate edge into 1 fF
-xg1 d k1 g1 vdd vss segment_nor2 wn=0.4u  wp=1.2u
-xg2 d k2 g2 vdd vss segment_nor2 wn=0.8u  wp=2.4u  ngp=2
-xg3 d k3 g3 vdd vss segment_nor2 wn=1.6u  wp=4.8u  ngn=2 ngp=4
+xg0 d k0 g0 vdd vss segment_nor2 wn=0.2u  wp=0.6u              $ unit, 40 ps gate edge into 1 fF, near row 2,0 of invdelay_typical.csv
+xg1 d k1 g1 vdd vss segment_nor2 wn=0.4u  wp=1.2u              $ 2 units
+xg2 d k2 g2 vdd vss segment_nor2 wn=0.8u  wp=2.4u  ngp=2       $ 4 units
+xg3 d k3 g3 vdd vss segment_nor2 wn=1.6u  wp=4.8u  ngn=2 ngp=4  $ 8 units
 xgh d kh gh vdd vss segment_nor2 wn=0.15u wp=0.4u              $ half unit
 
 * legs
 xmb db gb vss vss sg13_lv_nmos w=10.8u l=0.13u ng=18   $ 18 units
-xm0 d0 g0 vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1    $ unit, 1.2k of a 15.1k leg near 25 mV, ron_typical.csv
-xm1 d1 g1 vss vss sg13_lv_nmos w=1.2u  l=0.13u ng=2
-xm2 d2 g2 vss vss sg13_lv_nmos w=2.4u  l=0.13u ng=4
-xm3 d3 g3 vss vss sg13_lv_nmos w=4.8u  l=0.13u ng=8
+xm0 d0 g0 vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1    $ unit, 1.2k of a 15.1k leg near 25 mV, rows 0.000 and 0.030 of ron_typical.csv
+xm1 d1 g1 vss vss sg13_lv_nmos w=1.2u  l=0.13u ng=2    $ 2 units
+xm2 d2 g2 vss vss sg13_lv_nmos w=2.4u  l=0.13u ng=4    $ 4 units
+xm3 d3 g3 vss vss sg13_lv_nmos w=4.8u  l=0.13u ng=8    $ 8 units
 xmh dh gh vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1    $ half unit
-xrb out db vss rppd w=1u   l=2.72u  b=0
+xrb out db vss rppd w=1u   l=2.72u  b=0                $ same bars as the pull-up half
 xr0 out d0 vss rppd w=0.5u l=27u    b=0
 xr1 out d1 vss rppd w=0.5u l=13.36u b=0
 xr2 out d2 vss rppd w=0.5u l=6.54u  b=0
@@ -109,11 +109,11 @@ xcg2 g2 vss cparasitic c=2f
 * ------------------------------------------------------------------------------
 
 .subckt segment_side main post sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh out vdd vss
-xs1 main selb s1 vdd vss segment_nand2 wn=0.4u wp=0.4u           $ 1 fF input pin, the serializer drives 12
+xs1 main selb s1 vdd vss segment_nand2 wn=0.4u wp=0.4u           $ 1.2 fF input pin, the serializer drives 12, Cgg at 0.6 V, gmid_{nmos,pmos}_typical.csv
 xs2 post sel  s2 vdd vss segment_nand2 wn=0.4u wp=0.4u
-xs3 s1   s2   s3 vdd vss segment_nand2 wn=1u   wp=1u
-xb1 s3 b1 vdd vss segment_inv wn=1.5u wp=3u  ngn=1 ngp=2           $ fanout 5, invdelay_typical.csv
-xb2 b1 d  vdd vss segment_inv wn=8u   wp=16u ngn=4 ngp=8           $ 96 fF of gate inputs and spine, 45 ps edge
+xs3 s1   s2   s3 vdd vss segment_nand2 wn=1u   wp=1u               $ about FO4 into xb1, row 4,0 of invdelay_typical.csv
+xb1 s3 b1 vdd vss segment_inv wn=1.5u wp=3u  ngn=1 ngp=2           $ FO5.6, 60 ps, rows 4,0 and 8,0 of invdelay_typical.csv
+xb2 b1 d  vdd vss segment_inv wn=8u   wp=16u ngn=4 ngp=8           $ 96 fF of gates and 24 fF of spine, FO3.4, rows 2,0 and 4,0 of invdelay_typical.csv
 xup d en u0 u1 u2 u3 uh out vdd vss segment_pullup
 xdn d enb k0 k1 k2 k3 kh out vdd vss segment_pulldown
 xcs3 s3  vss cparasitic c=2f

@@ -7,11 +7,11 @@
 * ------------------------------------------------------------------------------
 
 .subckt serializer_branch y n early late vdd vss
-xm1 y  late  s2  vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ opens the slot, 3-stack at 2/3 of a 1u drive
+xm1 y  late  s2  vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ opens the slot, 3-stack at 2/3 of a 1u drive, 1.05k by row 0.000 of ron_typical.csv
 xm2 s2 early s1  vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ same as xm1
 xm3 s1 n     vss vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ same as xm1, data settled before the slot
 xm4 y  late  vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1   $ weak pull-up
-xm5 y  early vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1   $ closes the slot, sized for equal bit widths
+xm5 y  early vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1   $ closes the slot, sized for equal bit widths by simulation
 xm6 y  n     vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1   $ weak pull-up
 .ends serializer_branch
 
@@ -20,7 +20,7 @@ xm6 y  n     vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1   $ weak pull-up
 * ------------------------------------------------------------------------------
 
 .subckt serializer_stack y a b c d vdd vss
-xm1 y  a k1  vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ four 4-stacks pull as one 2u device
+xm1 y  a k1  vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ four 4-stacks pull as one 2u device, 349 ohm, row 0.000 of ron_typical.csv
 xm2 k1 b k2  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 xm3 k2 c k3  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 xm4 k3 d vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
@@ -50,7 +50,7 @@ xb3 y3 n3 ph2 ph3 vdd vss serializer_branch
 * slot merge
 * The NAND4 pull-down is four stacks with the inputs rotated, so every slot
 * sees the same stack position. A single stack gave 40 ps of slot-to-slot spread.
-xm1 x y0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ rise matches the branch fall, equal bit widths
+xm1 x y0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ rise matches the branch fall, equal bit widths by simulation
 xm2 x y1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xm3 x y2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xm4 x y3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -60,19 +60,19 @@ xs2 x y2 y3 y0 y1 vdd vss serializer_stack
 xs3 x y3 y0 y1 y2 vdd vss serializer_stack
 
 * true and complement split
-xi1 xb x  vdd vss serializer_inverter wn=1u   wp=2u        $ unit, FO2 into the split, invdelay_typical.csv
-xi2 ta xb vdd vss serializer_inverter wn=0.5u wp=1u        $ half unit, same delay as the pass gate
-xm5 xb vdd ca vss sg13_lv_nmos w=0.5u l=0.13u ng=1         $ always-on pass gate in place of xi2
-xm6 xb vss ca vdd sg13_lv_pmos w=0.7u l=0.13u ng=1         $ trimmed for q/qb skew under 5 ps
+xi1 xb x  vdd vss serializer_inverter wn=1u   wp=2u        $ unit, FO2 into the split, 34 ps, row 2,0 of invdelay_typical.csv
+xi2 ta xb vdd vss serializer_inverter wn=0.5u wp=1u        $ half unit, matched to the pass gate delay by simulation
+xm5 xb vdd ca vss sg13_lv_nmos w=0.5u l=0.13u ng=1         $ always-on pass gate in place of xi2, 1.4k, row 0.000 of ron_typical.csv
+xm6 xb vss ca vdd sg13_lv_pmos w=0.7u l=0.13u ng=1         $ trimmed by simulation for q/qb skew under 5 ps
 
 * gain stage
-xi3 tb ta vdd vss serializer_inverter wn=1.2u wp=2.4u      $ FO3.3 to the output stage
+xi3 tb ta vdd vss serializer_inverter wn=1.2u wp=2.4u      $ FO3.3 to the output stage, 43 ps, rows 2,0 and 4,0 of invdelay_typical.csv
 xi4 cb ca vdd vss serializer_inverter wn=1.2u wp=2.4u
 xk1 tb cb vdd vss serializer_inverter wn=0.3u wp=0.6u      $ weak cross-couple, a quarter of xi3
 xk2 cb tb vdd vss serializer_inverter wn=0.3u wp=0.6u
 
 * output stage
-xi5 q  tb vdd vss serializer_inverter wn=4u wp=8u ng=4     $ 4 units into 100 fF, about 105 ps at slow, invdelay_slow.csv
+xi5 q  tb vdd vss serializer_inverter wn=4u wp=8u ng=4     $ 4 units into 100 fF, about 104 ps at slow, rows 1,20 and 1,50 of invdelay_slow.csv
 xi6 qb cb vdd vss serializer_inverter wn=4u wp=8u ng=4
 xk3 q  qb vdd vss serializer_inverter wn=1u wp=2u          $ cross-couple at a quarter of xi5, aligns q and qb
 xk4 qb q  vdd vss serializer_inverter wn=1u wp=2u

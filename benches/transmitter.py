@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# transmitter.py           Driver, model and lane benches at one corner
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kazel import bench  # noqa: E402
+
+STAGES = ("driver", "model", "lane")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in STAGES:
+        print(f"usage: transmitter.py {'|'.join(STAGES)}", file=sys.stderr)
+        return 2
+    stage = sys.argv[1]
+    run = bench.from_environment()
+    watch = bench.Stopwatch()
+    print(f"# {stage} bench at corner {run.corner}, vdd {run.vdd:g} V, {run.temp:g} C")
+
+    # Each bench finds its own codes; benches share no results.
+    from kazel import calibration
+    found = calibration.calibrate(run)
+    found.report()
+    watch.lap("calibration")
+
+    if stage == "driver":
+        from kazel import driver
+        driver.measure(run, found)
+        watch.lap("driver")
+        return 0
+
+    from kazel import model
+    trained = model.build(run, found)
+    trained.report()
+    watch.lap("model")
+    if stage == "model":
+        bench.figure("ramp_impedance_error_pct", calibration.ramp(run, found))
+        watch.lap("temperature ramp")
+        return 0
+
+    from kazel import lane
+    lane.measure(run, found, trained)
+    watch.lap("lane")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:  # any failed step voids the run
+        print(f"transmitter: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -4,7 +4,6 @@
 
 PYTHON ?= python3
 CORNER ?= typical
-OUT    ?= build/lane/$(CORNER)
 
 .PHONY: setup tables channel lane test signoff pending check clean
 
@@ -30,7 +29,7 @@ channel: setup
 # ------------------------------------------------------------------------------
 
 lane: setup
-	$(PYTHON) benches/lane.py --corner $(CORNER) --out $(OUT)
+	signoff sim signoff/kazel.toml lane --corner $(CORNER) --out build/signoff/lane-$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -2,28 +2,33 @@
 * segment.sp               SST driver segment with trim legs
 * ==============================================================================
 
+* Every subcircuit below takes a weight, which reaches each device as m or as a
+* scaled capacitance. ngspice-45 ignores an m on an instance of a subcircuit
+* that declares parameters, so a weight of k must be passed down this way to
+* stand for k segments driven alike.
+
 * ------------------------------------------------------------------------------
 * Gates
 * ------------------------------------------------------------------------------
 
-.subckt segment_inv a y vdd vss wn=0.3u wp=0.6u ngn=1 ngp=1
-xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
-xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp}
+.subckt segment_inv a y vdd vss wn=0.3u wp=0.6u ngn=1 ngp=1 weight=1
+xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m={weight}
+xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
 .ends segment_inv
 
 * input a is the data pin, placed next to the output
-.subckt segment_nand2 a b y vdd vss wn=0.4u wp=0.4u ngn=1 ngp=1
-xmn1 y a n1 vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
-xmn2 n1 b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
-xmp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp}
-xmp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp}
+.subckt segment_nand2 a b y vdd vss wn=0.4u wp=0.4u ngn=1 ngp=1 weight=1
+xmn1 y a n1 vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m={weight}
+xmn2 n1 b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m={weight}
+xmp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
+xmp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
 .ends segment_nand2
 
-.subckt segment_nor2 a b y vdd vss wn=0.2u wp=0.6u ngn=1 ngp=1
-xmp1 y a n1 vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp}
-xmp2 n1 b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp}
-xmn1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
-xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
+.subckt segment_nor2 a b y vdd vss wn=0.2u wp=0.6u ngn=1 ngp=1 weight=1
+xmp1 y a n1 vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
+xmp2 n1 b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
+xmn1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m={weight}
+xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m={weight}
 .ends segment_nor2
 
 * ------------------------------------------------------------------------------
@@ -34,38 +39,38 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 * bars would put about 90 fF of bar capacitance on the pad per half. The bars
 * of the heavy legs are short and wide, so their contact heads carry up to 9%
 * of the bar and track the unit bar within 1% over corners and temperature.
-.subckt segment_pullup d en c0 c1 c2 c3 ch out vdd vss
+.subckt segment_pullup d en c0 c1 c2 c3 ch out vdd vss weight=1
 
 * The NAND pull-up is sized so that the pull-up leg lets go as the pull-down
 * leg arrives. At half this width it let go 17 ps late and the pad fell in 56 ps.
 
 * gate drivers
-xgb d en gb vdd vss segment_nand2 wn=8u   wp=12.6u ngn=8 ngp=8  $ 18 units, 0.45u nmos and 0.7u pmos a unit
-xg0 d c0 g0 vdd vss segment_nand2 wn=0.5u wp=0.7u              $ unit, 40 ps gate edge into 2 fF, near row 2,0 of invdelay_typical.csv
-xg1 d c1 g1 vdd vss segment_nand2 wn=1u   wp=1.4u              $ 2 units
-xg2 d c2 g2 vdd vss segment_nand2 wn=2u   wp=2.8u  ngn=2 ngp=2  $ 4 units
-xg3 d c3 g3 vdd vss segment_nand2 wn=4u   wp=5.6u  ngn=4 ngp=4  $ 8 units
-xgh d ch gh vdd vss segment_nand2 wn=0.3u wp=0.4u              $ half unit
+xgb d en gb vdd vss segment_nand2 wn=8u   wp=12.6u ngn=8 ngp=8 weight={weight}  $ 18 units, 0.45u nmos and 0.7u pmos a unit
+xg0 d c0 g0 vdd vss segment_nand2 wn=0.5u wp=0.7u              weight={weight}  $ unit, 40 ps gate edge into 2 fF, near row 2,0 of invdelay_typical.csv
+xg1 d c1 g1 vdd vss segment_nand2 wn=1u   wp=1.4u              weight={weight}  $ 2 units
+xg2 d c2 g2 vdd vss segment_nand2 wn=2u   wp=2.8u  ngn=2 ngp=2 weight={weight}  $ 4 units
+xg3 d c3 g3 vdd vss segment_nand2 wn=4u   wp=5.6u  ngn=4 ngp=4 weight={weight}  $ 8 units
+xgh d ch gh vdd vss segment_nand2 wn=0.3u wp=0.4u              weight={weight}  $ half unit
 
 * legs
-xmb db gb vdd vdd sg13_lv_pmos w=27u   l=0.13u ng=18   $ 18 units
-xm0 d0 g0 vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1    $ unit, 1.3k of a 15.1k leg near 30 mV, row 0.030 of ron_typical.csv
-xm1 d1 g1 vdd vdd sg13_lv_pmos w=3u    l=0.13u ng=2    $ 2 units
-xm2 d2 g2 vdd vdd sg13_lv_pmos w=6u    l=0.13u ng=4    $ 4 units
-xm3 d3 g3 vdd vdd sg13_lv_pmos w=12u   l=0.13u ng=8    $ 8 units
-xmh dh gh vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1    $ half unit
-xrb db out vss rppd w=1u   l=2.72u  b=0                $ 769 ohm, 1/18 of the unit bar, rows 2 and 5 um of rppd_typical.csv
-xr0 d0 out vss rppd w=0.5u l=27u    b=0                $ 13.85k by simulation, narrowest bar, 256.8 ohm/sq sheet of rppd_typical.csv
-xr1 d1 out vss rppd w=0.5u l=13.36u b=0                $ 6.92k
-xr2 d2 out vss rppd w=0.5u l=6.54u  b=0                $ 3.46k
-xr3 d3 out vss rppd w=1u   l=6.47u  b=0                $ 1.73k, rows 5 and 10 um of rppd_typical.csv
-xrh dh out vss rppd w=0.5u l=54.28u b=0                $ 27.7k
+xmb db gb vdd vdd sg13_lv_pmos w=27u   l=0.13u ng=18 m={weight}  $ 18 units
+xm0 d0 g0 vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  m={weight}  $ unit, 1.3k of a 15.1k leg near 30 mV, row 0.030 of ron_typical.csv
+xm1 d1 g1 vdd vdd sg13_lv_pmos w=3u    l=0.13u ng=2  m={weight}  $ 2 units
+xm2 d2 g2 vdd vdd sg13_lv_pmos w=6u    l=0.13u ng=4  m={weight}  $ 4 units
+xm3 d3 g3 vdd vdd sg13_lv_pmos w=12u   l=0.13u ng=8  m={weight}  $ 8 units
+xmh dh gh vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1  m={weight}  $ half unit
+xrb db out vss rppd w=1u   l=2.72u  b=0 m={weight}               $ 769 ohm, 1/18 of the unit bar, rows 2 and 5 um of rppd_typical.csv
+xr0 d0 out vss rppd w=0.5u l=27u    b=0 m={weight}               $ 13.85k by simulation, narrowest bar, 256.8 ohm/sq sheet of rppd_typical.csv
+xr1 d1 out vss rppd w=0.5u l=13.36u b=0 m={weight}               $ 6.92k
+xr2 d2 out vss rppd w=0.5u l=6.54u  b=0 m={weight}               $ 3.46k
+xr3 d3 out vss rppd w=1u   l=6.47u  b=0 m={weight}               $ 1.73k, rows 5 and 10 um of rppd_typical.csv
+xrh dh out vss rppd w=0.5u l=54.28u b=0 m={weight}               $ 27.7k
 
 * wire loads
-xcd  d  vss cparasitic c=12f                          $ data spine along the leg row, 80 um
-xcgb gb vss cparasitic c=6f
-xcg3 g3 vss cparasitic c=3f
-xcg2 g2 vss cparasitic c=2f
+xcd  d  vss cparasitic c={12f*weight}                            $ data spine along the leg row, 80 um
+xcgb gb vss cparasitic c={6f*weight}
+xcg3 g3 vss cparasitic c={3f*weight}
+xcg2 g2 vss cparasitic c={2f*weight}
 .ends segment_pullup
 
 * ------------------------------------------------------------------------------
@@ -73,85 +78,104 @@ xcg2 g2 vss cparasitic c=2f
 * ------------------------------------------------------------------------------
 
 * Inputs kb, k0..k3, kh are active low leg enables.
-.subckt segment_pulldown d kb k0 k1 k2 k3 kh out vdd vss
+.subckt segment_pulldown d kb k0 k1 k2 k3 kh out vdd vss weight=1
 
 * gate drivers
-xgb d kb gb vdd vss segment_nor2 wn=3.6u  wp=10.8u ngn=4 ngp=6  $ 18 units, 0.2u nmos and 0.6u pmos a unit
-xg0 d k0 g0 vdd vss segment_nor2 wn=0.2u  wp=0.6u              $ unit, 40 ps gate edge into 1 fF, near row 2,0 of invdelay_typical.csv
-xg1 d k1 g1 vdd vss segment_nor2 wn=0.4u  wp=1.2u              $ 2 units
-xg2 d k2 g2 vdd vss segment_nor2 wn=0.8u  wp=2.4u  ngp=2       $ 4 units
-xg3 d k3 g3 vdd vss segment_nor2 wn=1.6u  wp=4.8u  ngn=2 ngp=4  $ 8 units
-xgh d kh gh vdd vss segment_nor2 wn=0.15u wp=0.4u              $ half unit
+xgb d kb gb vdd vss segment_nor2 wn=3.6u  wp=10.8u ngn=4 ngp=6 weight={weight}  $ 18 units, 0.2u nmos and 0.6u pmos a unit
+xg0 d k0 g0 vdd vss segment_nor2 wn=0.2u  wp=0.6u              weight={weight}  $ unit, 40 ps gate edge into 1 fF, near row 2,0 of invdelay_typical.csv
+xg1 d k1 g1 vdd vss segment_nor2 wn=0.4u  wp=1.2u              weight={weight}  $ 2 units
+xg2 d k2 g2 vdd vss segment_nor2 wn=0.8u  wp=2.4u  ngp=2       weight={weight}  $ 4 units
+xg3 d k3 g3 vdd vss segment_nor2 wn=1.6u  wp=4.8u  ngn=2 ngp=4 weight={weight}  $ 8 units
+xgh d kh gh vdd vss segment_nor2 wn=0.15u wp=0.4u              weight={weight}  $ half unit
 
 * legs
-xmb db gb vss vss sg13_lv_nmos w=10.8u l=0.13u ng=18   $ 18 units
-xm0 d0 g0 vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1    $ unit, 1.2k of a 15.1k leg near 25 mV, rows 0.000 and 0.030 of ron_typical.csv
-xm1 d1 g1 vss vss sg13_lv_nmos w=1.2u  l=0.13u ng=2    $ 2 units
-xm2 d2 g2 vss vss sg13_lv_nmos w=2.4u  l=0.13u ng=4    $ 4 units
-xm3 d3 g3 vss vss sg13_lv_nmos w=4.8u  l=0.13u ng=8    $ 8 units
-xmh dh gh vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1    $ half unit
-xrb out db vss rppd w=1u   l=2.72u  b=0                $ same bars as the pull-up half
-xr0 out d0 vss rppd w=0.5u l=27u    b=0
-xr1 out d1 vss rppd w=0.5u l=13.36u b=0
-xr2 out d2 vss rppd w=0.5u l=6.54u  b=0
-xr3 out d3 vss rppd w=1u   l=6.47u  b=0
-xrh out dh vss rppd w=0.5u l=54.28u b=0
+xmb db gb vss vss sg13_lv_nmos w=10.8u l=0.13u ng=18 m={weight}  $ 18 units
+xm0 d0 g0 vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1  m={weight}  $ unit, 1.2k of a 15.1k leg near 25 mV, rows 0.000 and 0.030 of ron_typical.csv
+xm1 d1 g1 vss vss sg13_lv_nmos w=1.2u  l=0.13u ng=2  m={weight}  $ 2 units
+xm2 d2 g2 vss vss sg13_lv_nmos w=2.4u  l=0.13u ng=4  m={weight}  $ 4 units
+xm3 d3 g3 vss vss sg13_lv_nmos w=4.8u  l=0.13u ng=8  m={weight}  $ 8 units
+xmh dh gh vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  m={weight}  $ half unit
+xrb out db vss rppd w=1u   l=2.72u  b=0 m={weight}               $ same bars as the pull-up half
+xr0 out d0 vss rppd w=0.5u l=27u    b=0 m={weight}
+xr1 out d1 vss rppd w=0.5u l=13.36u b=0 m={weight}
+xr2 out d2 vss rppd w=0.5u l=6.54u  b=0 m={weight}
+xr3 out d3 vss rppd w=1u   l=6.47u  b=0 m={weight}
+xrh out dh vss rppd w=0.5u l=54.28u b=0 m={weight}
 
 * wire loads
-xcd  d  vss cparasitic c=12f
-xcgb gb vss cparasitic c=6f
-xcg3 g3 vss cparasitic c=3f
-xcg2 g2 vss cparasitic c=2f
+xcd  d  vss cparasitic c={12f*weight}
+xcgb gb vss cparasitic c={6f*weight}
+xcg3 g3 vss cparasitic c={3f*weight}
+xcg2 g2 vss cparasitic c={2f*weight}
 .ends segment_pulldown
 
 * ------------------------------------------------------------------------------
 * One side: data select, buffer, both halves
 * ------------------------------------------------------------------------------
 
-.subckt segment_side main post sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh out vdd vss
-xs1 main selb s1 vdd vss segment_nand2 wn=0.4u wp=0.4u           $ 1.2 fF input pin, the serializer drives 12, Cgg at 0.6 V, gmid_{nmos,pmos}_typical.csv
-xs2 post sel  s2 vdd vss segment_nand2 wn=0.4u wp=0.4u
-xs3 s1   s2   s3 vdd vss segment_nand2 wn=1u   wp=1u               $ about FO4 into xb1, row 4,0 of invdelay_typical.csv
-xb1 s3 b1 vdd vss segment_inv wn=1.5u wp=3u  ngn=1 ngp=2           $ FO5.6, 60 ps, rows 4,0 and 8,0 of invdelay_typical.csv
-xb2 b1 d  vdd vss segment_inv wn=8u   wp=16u ngn=4 ngp=8           $ 96 fF of gates and 24 fF of spine, FO3.4, rows 2,0 and 4,0 of invdelay_typical.csv
-xup d en u0 u1 u2 u3 uh out vdd vss segment_pullup
-xdn d enb k0 k1 k2 k3 kh out vdd vss segment_pulldown
-xcs3 s3  vss cparasitic c=2f
-xcb1 b1  vss cparasitic c=2f
-xco  out vss cparasitic c=6f                                    $ leg row to segment output, 50 um
+.subckt segment_side main post sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh out vdd vss weight=1
+xs1 main selb s1 vdd vss segment_nand2 wn=0.4u wp=0.4u          weight={weight}  $ 1.2 fF input pin, the serializer drives 12, Cgg at 0.6 V, gmid_{nmos,pmos}_typical.csv
+xs2 post sel  s2 vdd vss segment_nand2 wn=0.4u wp=0.4u          weight={weight}
+xs3 s1   s2   s3 vdd vss segment_nand2 wn=1u   wp=1u            weight={weight}  $ about FO4 into xb1, row 4,0 of invdelay_typical.csv
+xb1 s3 b1 vdd vss segment_inv wn=1.5u wp=3u  ngn=1 ngp=2        weight={weight}  $ FO5.6, 60 ps, rows 4,0 and 8,0 of invdelay_typical.csv
+xb2 b1 d  vdd vss segment_inv wn=8u   wp=16u ngn=4 ngp=8        weight={weight}  $ 96 fF of gates and 24 fF of spine, FO3.4, rows 2,0 and 4,0 of invdelay_typical.csv
+xup d en u0 u1 u2 u3 uh out vdd vss segment_pullup              weight={weight}
+xdn d enb k0 k1 k2 k3 kh out vdd vss segment_pulldown           weight={weight}
+xcs3 s3  vss cparasitic c={2f*weight}
+xcb1 b1  vss cparasitic c={2f*weight}
+xco  out vss cparasitic c={6f*weight}                                            $ leg row to segment output, 50 um
 .ends segment_side
+
+* ------------------------------------------------------------------------------
+* Code and enable gating
+* ------------------------------------------------------------------------------
+
+* The driver places one of these for all twelve cores at weight 12, so each
+* core sees the drive of a gate set of its own.
+.subckt segment_gate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en
++ u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss weight=1
+xie en  enb  vdd vss segment_inv   weight={weight}   $ static levels, default gate sizes
+xa0 pu0 en a0 vdd vss segment_nand2 weight={weight}
+xa1 pu1 en a1 vdd vss segment_nand2 weight={weight}
+xa2 pu2 en a2 vdd vss segment_nand2 weight={weight}
+xa3 pu3 en a3 vdd vss segment_nand2 weight={weight}
+xah hpu en ah vdd vss segment_nand2 weight={weight}
+xu0 a0 u0 vdd vss segment_inv      weight={weight}
+xu1 a1 u1 vdd vss segment_inv      weight={weight}
+xu2 a2 u2 vdd vss segment_inv      weight={weight}
+xu3 a3 u3 vdd vss segment_inv      weight={weight}
+xuh ah uh vdd vss segment_inv      weight={weight}
+xk0 pd0 en k0 vdd vss segment_nand2 weight={weight}
+xk1 pd1 en k1 vdd vss segment_nand2 weight={weight}
+xk2 pd2 en k2 vdd vss segment_nand2 weight={weight}
+xk3 pd3 en k3 vdd vss segment_nand2 weight={weight}
+xkh hpd en kh vdd vss segment_nand2 weight={weight}
+xcen  en  vss cparasitic c={3f*weight}
+xcenb enb vss cparasitic c={3f*weight}
+.ends segment_gate
+
+* ------------------------------------------------------------------------------
+* Core: both sides behind the gating
+* ------------------------------------------------------------------------------
+
+.subckt segment_core m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss weight=1
+xis sel selb vdd vss segment_inv weight={weight}     $ static level, default gate sizes
+xsp m  pb sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp vdd vss segment_side weight={weight}
+xsn mb p  sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outn vdd vss segment_side weight={weight}
+xcsel selb vss cparasitic c={3f*weight}
+.ends segment_core
 
 * ------------------------------------------------------------------------------
 * Segment
 * ------------------------------------------------------------------------------
 
-.subckt segment m mb p pb sel pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en outp outn vdd vss
-
-* static enables
-xis sel selb vdd vss segment_inv                      $ static levels, default gate sizes
-xie en  enb  vdd vss segment_inv
-xa0 pu0 en a0 vdd vss segment_nand2
-xa1 pu1 en a1 vdd vss segment_nand2
-xa2 pu2 en a2 vdd vss segment_nand2
-xa3 pu3 en a3 vdd vss segment_nand2
-xah hpu en ah vdd vss segment_nand2
-xu0 a0 u0 vdd vss segment_inv
-xu1 a1 u1 vdd vss segment_inv
-xu2 a2 u2 vdd vss segment_inv
-xu3 a3 u3 vdd vss segment_inv
-xuh ah uh vdd vss segment_inv
-xk0 pd0 en k0 vdd vss segment_nand2
-xk1 pd1 en k1 vdd vss segment_nand2
-xk2 pd2 en k2 vdd vss segment_nand2
-xk3 pd3 en k3 vdd vss segment_nand2
-xkh hpd en kh vdd vss segment_nand2
-
-* sides
-xsp m  pb sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp vdd vss segment_side
-xsn mb p  sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outn vdd vss segment_side
-
-* wire loads
-xcsel selb vss cparasitic c=3f
-xcen  en   vss cparasitic c=3f
-xcenb enb  vss cparasitic c=3f
+* The sides sit at this level, as in the core, so that the benches that probe
+* the legs (xsp.xup.db and the like) keep their node names.
+.subckt segment m mb p pb sel pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en outp outn vdd vss weight=1
+xgate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss
++ segment_gate weight={weight}
+xis sel selb vdd vss segment_inv weight={weight}
+xsp m  pb sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp vdd vss segment_side weight={weight}
+xsn mb p  sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outn vdd vss segment_side weight={weight}
+xcsel selb vss cparasitic c={3f*weight}
 .ends segment

@@ -1,0 +1,387 @@
+# ==============================================================================
+# calibration.py           Codes from the calibration logic on the replica plant
+# ==============================================================================
+
+import json
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from kazel import bench, logic_model
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+SOURCES = ("clocks", "synchroniser", "prbs", "ser16to8", "regs", "zcal", "sequencer", "kazel_logic")
+
+TARGET_OHM   = 50.3      # a driver side, Rext / 12
+CLKB_NS      = 4.0       # 250 MHz byte clock
+DECISION_NS  = 2.0       # comparator decision after its strobe
+BRING_UP     = 8000      # words allowed for a bring-up
+RAMP_COLD    = -40.0
+RAMP_HOT     = 125.0
+RAMP_STROBES = 6000      # strobes of the ramp, about 230 search pairs
+RAMP_SETTLE  = 400       # strobes held at each end
+
+
+class CalibrationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Comparator on the plant
+# ------------------------------------------------------------------------------
+
+class Comparator:
+    """Decision of the comparator on the replica plant.
+
+    The offset follows kazel.replica.comparator_offset: the node must lie more
+    than the offset above vref for cmp_out to go high."""
+
+    def __init__(self, plant, offset=0.0):
+        self.plant = plant
+        self.offset = float(offset)
+        self.cache = {}
+
+    def node(self, codes, temp):
+        if codes["calsel"]:
+            return self.plant.calmid(codes["bpu"], codes["bpd"], codes["bhalf"], temp)
+        return self.plant.calpad(codes["apu"], codes["ahalf"], temp)
+
+    def decide(self, codes, temp):
+        key = (codes["calsel"], codes["apu"], codes["ahalf"], codes["bpu"], codes["bpd"],
+               codes["bhalf"], float(temp))
+        if key not in self.cache:
+            level = self.node(codes, temp) - self.plant.vref(temp)
+            self.cache[key] = int(level > self.offset)
+            if len(self.cache) > 4096:
+                self.cache.clear()
+        return self.cache[key]
+
+
+def impedance_error_pct(plant, code_pu, code_pd, temp):
+    """Larger deviation of the two halves of a side from the target, in percent."""
+    up, down = plant.impedance(code_pu, code_pd, temp)
+    return 100 * max(abs(up - TARGET_OHM), abs(down - TARGET_OHM)) / TARGET_OHM
+
+
+# ------------------------------------------------------------------------------
+# Model loop
+# ------------------------------------------------------------------------------
+
+def model_loop(logic, comparator, temperature, words, stop=None, on_strobe=None):
+    """Run the logic model on the plant for up to a number of words.
+
+    temperature(strobe, en) gives the plant's temperature at each strobe, and
+    stop(logic) ends the run early. Returns the words run."""
+    strobe = 0
+    for word in range(words):
+        while True:
+            logic.clkb_edge()
+            if logic.clkw:
+                break
+        if logic.count == 4:
+            temp = temperature(strobe, logic.en)
+            codes = {name: getattr(logic, name) for name in
+                     ("calsel", "apu", "ahalf", "bpu", "bpd", "bhalf")}
+            logic.cmp_out = comparator.decide(codes, temp)
+            if on_strobe:
+                on_strobe(strobe, temp, logic)
+            strobe += 1
+        if stop and stop(logic):
+            return word + 1
+    return words
+
+
+# ------------------------------------------------------------------------------
+# RTL loop
+# ------------------------------------------------------------------------------
+
+PORTS = logic_model.OUTPUTS
+
+
+def port(dut, name):
+    value = getattr(dut, name).value
+    if not value.is_resolvable:
+        raise CalibrationError(f"{name} is unknown: {value}")
+    return value.to_unsigned()
+
+
+async def reset(dut):
+    """Clock running, every input known, reset released between clkb edges."""
+    dut.rstb.value = 0
+    dut.cmp_out.value = 0
+    dut.word.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+    cocotb.start_soon(Clock(dut.clkb, CLKB_NS, unit="ns").start())
+    for _ in range(3):
+        await FallingEdge(dut.clkb)
+    dut.rstb.value = 1
+
+
+class Loop:
+    """The RTL on the plant, one word at a time, optionally beside the model.
+
+    At every rising edge of the word clock the outputs are read and compared
+    with the model, and at every strobe the plant's decision is driven onto
+    cmp_out after the comparator's decision time."""
+
+    def __init__(self, dut, comparator, temperature, model=None):
+        self.dut = dut
+        self.comparator = comparator
+        self.temperature = temperature
+        self.model = model
+        self.strobe = 0
+        self.word = 0
+        self.last = None
+        self.pending = None
+        self.writing = False
+        self.mismatches = []
+        self.changes = []        # (word, name, old, new) of pu and pd
+
+    def read(self):
+        return {name: port(self.dut, name) for name in PORTS}
+
+    def write(self, address, data):
+        """Register write taken at the next word edge."""
+        self.pending = (address, data)
+
+    async def step(self):
+        await RisingEdge(self.dut.word_clk)
+        await ReadOnly()
+        now = self.read()
+        self.word += 1
+
+        if self.model is not None:
+            while True:
+                self.model.clkb_edge()
+                if self.model.clkw:
+                    break
+            expected = self.model.outputs()
+            if expected != now and len(self.mismatches) < 20:
+                differ = {k: (now[k], expected[k]) for k in now if now[k] != expected[k]}
+                self.mismatches.append((self.word, differ))
+
+        if self.last is not None:
+            for name in ("pu", "pd"):
+                if now[name] != self.last[name]:
+                    self.changes.append((self.word, name, self.last[name], now[name]))
+        rose = now["cmp_clk"] and not (self.last or {}).get("cmp_clk", 0)
+        self.last = now
+
+        await Timer(1, unit="ns")
+        if self.pending is not None or self.writing:
+            address, data = self.pending if self.pending is not None else (0, 0)
+            self.writing = self.pending is not None
+            self.dut.reg_addr.value = address
+            self.dut.reg_wdata.value = data
+            self.dut.reg_we.value = int(self.writing)
+            if self.model is not None:
+                self.model.reg_addr, self.model.reg_wdata = address, data
+                self.model.reg_we = int(self.writing)
+            self.pending = None
+
+        if rose:
+            temp = self.temperature(self.strobe, now["en"])
+            decision = self.comparator.decide(now, temp)
+            await Timer(DECISION_NS - 1, unit="ns")
+            self.dut.cmp_out.value = decision
+            if self.model is not None:
+                self.model.cmp_out = decision
+            self.strobe += 1
+        return now
+
+    async def run(self, words, stop=None):
+        """Up to a number of words, or until stop(outputs, loop) holds."""
+        now = None
+        for _ in range(words):
+            now = await self.step()
+            if stop and stop(now, self):
+                break
+        return now
+
+    async def read_register(self, address):
+        """Register read between word edges; the address is left set."""
+        self.dut.reg_addr.value = address
+        if self.model is not None:
+            self.model.reg_addr = address
+        await Timer(1, unit="ns")
+        value = self.dut.reg_rdata.value
+        if not value.is_resolvable:
+            raise CalibrationError(f"register {address} reads unknown: {value}")
+        return value.to_unsigned()
+
+
+def finished(now, loop):
+    """Bring-up over: the driver is enabled or the sequencer sits in its fault state."""
+    return now["en"] == 1 or now["cal_timeout"] == 1
+
+
+# ------------------------------------------------------------------------------
+# Bring-up in Icarus
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def bring_up(dut):
+    """Bring-up of the RTL on a saved plant; settings and result as JSON files."""
+    settings = json.loads(Path(os.environ["KAZEL_BRING_UP"]).read_text())
+    sys.path.insert(0, str(ROOT))
+    from kazel import replica
+    plant = replica.Plant.load(settings["plant"])
+    comparator = Comparator(plant, settings["offset"])
+    temp = settings["temp"]
+
+    await reset(dut)
+    loop = Loop(dut, comparator, lambda strobe, en: temp)
+    now = await loop.run(BRING_UP, finished)
+    await Timer(1, unit="ns")
+    status = await loop.read_register(logic_model.STATUS)
+    result = {"pull_up": now["pu"], "pull_down": now["pd"], "en": now["en"],
+              "cal_timeout": now["cal_timeout"], "state": status & 7,
+              "words": loop.word, "strobes": loop.strobe}
+    Path(settings["result"]).write_text(json.dumps(result))
+
+
+def build(folder):
+    """Icarus build of the logic, in its own folder."""
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.build(sources=[RTL / f"{name}.sv" for name in SOURCES], hdl_toplevel="kazel_logic",
+                 build_dir=Path(folder), timescale=("1ns", "1ps"), build_args=["-g2012"],
+                 log_file=Path(folder) / "build.log")
+    return runner
+
+
+def test_run(runner, folder, module, testcase=None, env=None, paths=()):
+    """One cocotb run; returns its results file."""
+    folder = Path(folder)
+    python_path = [str(ROOT), *map(str, paths)]
+    if os.environ.get("PYTHONPATH"):
+        python_path.append(os.environ["PYTHONPATH"])
+    extra = {"PYTHONPATH": os.pathsep.join(python_path), **(env or {})}
+    results = folder / f"results_{module.split('.')[-1]}.xml"
+    if results.exists():
+        results.unlink()
+    runner.test(test_module=module, hdl_toplevel="kazel_logic", testcase=testcase,
+                test_dir=folder, build_dir=folder, extra_env=extra, results_xml=str(results),
+                log_file=folder / f"{module.split('.')[-1]}.log", seed=1)
+    if not results.is_file():
+        raise CalibrationError(f"cocotb wrote no results in {folder}")
+    return results
+
+
+def rtl_bring_up(plant, temp, offset, folder):
+    """Applied codes at the end of an RTL bring-up on the plant."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    plant_file = folder / "plant.json"
+    plant.save(plant_file)
+    result_file = folder / "bring_up.json"
+    if result_file.exists():
+        result_file.unlink()
+    settings = folder / "settings.json"
+    settings.write_text(json.dumps({"plant": str(plant_file), "offset": offset, "temp": temp,
+                                    "result": str(result_file)}))
+    runner = build(folder)
+    test_run(runner, folder, "kazel.calibration", "bring_up",
+             env={"KAZEL_BRING_UP": str(settings)})
+    if not result_file.is_file():
+        raise CalibrationError(f"the bring-up run wrote no result; see {folder}")
+    return json.loads(result_file.read_text())
+
+
+# ------------------------------------------------------------------------------
+# Interface of the benches
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Calibration:
+    pull_up: int
+    pull_down: int
+    plant: object
+    offset: float
+    temp: float
+    target: tuple
+    words: int
+    cpu: float = 0.0
+    notes: list = field(default_factory=list)
+
+    def report(self):
+        print(f"# calibration: RTL bring-up in Icarus on the replica plant at {self.temp:g} C, "
+              f"comparator offset {1e3 * self.offset:.2f} mV, {self.words} words")
+        bench.figure("code_pu", self.pull_up)
+        bench.figure("code_pd", self.pull_down)
+        bench.figure("target_pu", round(self.target[0], 3))
+        bench.figure("target_pd", round(self.target[1], 3))
+
+
+def calibrate(run):
+    """Replica and comparator runs at the run's corner, then the RTL bring-up on them."""
+    from kazel import replica
+    watch = bench.Stopwatch()
+    folder = run.part("calibration")
+    plant = replica.characterise(run, folder / "plant")
+    offset = replica.comparator_offset(run, folder / "offset")
+    result = rtl_bring_up(plant, run.temp, offset, folder / "logic")
+    cpu = watch.lap("calibration: replica, comparator and RTL bring-up")
+    if result["cal_timeout"] or not result["en"]:
+        raise CalibrationError(
+            f"bring-up at {run.corner} ended without enabling the driver: state "
+            f"{logic_model.STATES[result['state']]}, cal_timeout {result['cal_timeout']}, "
+            f"codes {result['pull_up']} / {result['pull_down']}")
+    return Calibration(pull_up=result["pull_up"], pull_down=result["pull_down"], plant=plant,
+                       offset=offset, temp=run.temp, target=plant.target(run.temp),
+                       words=result["words"], cpu=cpu)
+
+
+def ramp_schedule(strobes=RAMP_STROBES, settle=RAMP_SETTLE):
+    """Temperature at each strobe: held cold through bring-up, ramped, held hot."""
+    begun = {}
+
+    def temperature(strobe, en):
+        if "at" not in begun:
+            if not en:
+                return RAMP_COLD
+            begun["at"] = strobe
+        elapsed = strobe - begun["at"] - settle
+        if elapsed <= 0:
+            return RAMP_COLD
+        return min(RAMP_HOT, RAMP_COLD + (RAMP_HOT - RAMP_COLD) * elapsed / strobes)
+
+    return temperature
+
+
+def ramp(run, found):
+    """Worst impedance error, in percent, through a -40 to 125 C ramp under background
+    calibration. The logic is the Python model, which the logic bench holds bit for bit
+    against the RTL."""
+    watch = bench.Stopwatch()
+    plant, offset = found.plant, found.offset
+    comparator = Comparator(plant, offset)
+    logic = logic_model.Logic()
+    temperature = ramp_schedule()
+    worst = {"pct": 0.0, "temp": None, "codes": None}
+
+    def on_strobe(strobe, temp, logic):
+        if not logic.en:
+            return
+        error = impedance_error_pct(plant, logic.pu, logic.pd, temp)
+        if error > worst["pct"]:
+            worst.update(pct=error, temp=temp, codes=(logic.pu, logic.pd))
+
+    limit = 8 * (RAMP_STROBES + 2 * RAMP_SETTLE) + BRING_UP
+    model_loop(logic, comparator, temperature, limit, on_strobe=on_strobe)
+    if not logic.en or logic.cal_timeout:
+        raise CalibrationError(f"the ramp at {run.corner} ended with en {logic.en}, "
+                               f"cal_timeout {logic.cal_timeout}")
+    print(f"# ramp: Python logic model, {RAMP_STROBES} strobes from {RAMP_COLD:g} to "
+          f"{RAMP_HOT:g} C, worst {worst['pct']:.2f} % at {worst['temp']:.1f} C with codes "
+          f"{worst['codes'][0]} / {worst['codes'][1]}, final codes {logic.pu} / {logic.pd}")
+    watch.lap("temperature ramp")
+    return worst["pct"]

@@ -1,0 +1,346 @@
+# ==============================================================================
+# logic_model.py           Bit-by-bit model of the transmitter logic
+# ==============================================================================
+
+"""Cycle model of rtl/kazel_logic.sv.
+
+Every register of the RTL has an attribute of the same name here, and
+clkb_edge() and word_edge() give their values after one rising edge of clkb
+and of the word clock. A check that compares the two needs no tolerance.
+"""
+
+# ------------------------------------------------------------------------------
+# Registers and states
+# ------------------------------------------------------------------------------
+
+CTRL, CODES, STATUS, TIMEOUT = 0, 1, 2, 3
+
+IDLE, PU_SEARCH, PU_APPLY, PD_SEARCH, PD_APPLY, RUN, FAULT = range(7)
+STATES = ("idle", "pu_search", "pu_apply", "pd_search", "pd_apply", "run", "fault")
+
+LIMIT      = 64      # decisions a search may take without a flip
+STROBE     = 8       # words a comparator strobe period
+VOTES      = 4       # strobes a decision
+RESET_CODE = 7
+
+MASK31 = (1 << 31) - 1
+
+
+def ctrl_word(enable=1, external=0, long=0, tap=0, cal_enable=1, background=1):
+    """CTRL register value from its fields."""
+    return (enable & 1) | (external & 1) << 1 | (long & 1) << 2 | (tap & 7) << 3 \
+        | (cal_enable & 1) << 6 | (background & 1) << 7
+
+
+def thermometer(tap):
+    return (0b1111 >> (4 - tap)) & 0b1111
+
+
+# ------------------------------------------------------------------------------
+# Pattern
+# ------------------------------------------------------------------------------
+
+def prbs_advance(history, long):
+    """Next 16 bits (bit 0 first) and the new history; history bit k is the bit sent k + 1 ago."""
+    bits = 0
+    for i in range(16):
+        if long:
+            fresh = ((history >> 27) ^ (history >> 30)) & 1
+        else:
+            fresh = ((history >> 5) ^ (history >> 6)) & 1
+        bits |= fresh << i
+        history = ((history << 1) | fresh) & MASK31
+    return bits, history
+
+
+def prbs_reference(order, count):
+    """First count bits of PRBS7 or PRBS31 from an all-ones start, by the recurrence."""
+    taps = {7: (6, 7), 31: (28, 31)}[order]
+    sent = [1] * 31
+    out = []
+    for _ in range(count):
+        fresh = sent[-taps[0]] ^ sent[-taps[1]]
+        sent.append(fresh)
+        out.append(fresh)
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+class Logic:
+    """Registers of kazel_logic after reset; inputs are attributes set between edges."""
+
+    def __init__(self):
+        # inputs
+        self.cmp_out = 0
+        self.word = 0
+        self.reg_addr = 0
+        self.reg_wdata = 0
+        self.reg_we = 0
+
+        # clocks
+        self.clkw = 0
+        self.phase = 0
+        self.count = 0
+
+        # data path
+        self.history = MASK31
+        self.word_in = 0
+        self.data = 0
+        self.upper = 0
+        self.dm = 0
+        self.dp = 0
+
+        # registers
+        self.enable = 1
+        self.external = 0
+        self.long = 0
+        self.tap = 0
+        self.cal_enable = 1
+        self.background = 1
+        self.limit = LIMIT
+        self.post = 0
+
+        # synchroniser
+        self.meta = 0
+        self.cmp = 0
+
+        # zcal
+        self.busy = 0
+        self.done = 0
+        self.side = 0
+        self.calsel = 0
+        self.votes = 0
+        self.highs = 0
+        self.decisions = 0
+        self.first = 1
+        self.last_weak = 0
+        self.halving = 0
+        self.apu = RESET_CODE
+        self.bpd = RESET_CODE
+        self.ahalf = 0
+        self.bhalf = 0
+        self.flag_pu = 0
+        self.flag_pd = 0
+        self.previous = [RESET_CODE, RESET_CODE]
+        self.valid = [0, 0]
+        self.target = [RESET_CODE, RESET_CODE]
+        self.pu = RESET_CODE
+        self.pd = RESET_CODE
+
+        # sequencer
+        self.state = IDLE
+        self.next_side = 0
+        self.en = 0
+
+    # --------------------------------------------------------------------------
+    # Combinational outputs
+    # --------------------------------------------------------------------------
+
+    @property
+    def cmp_clk(self):
+        return (self.count >> 2) & 1
+
+    @property
+    def tick(self):
+        return int(self.count == STROBE - 1)
+
+    @property
+    def bpu(self):
+        return self.pu
+
+    @property
+    def cal_timeout(self):
+        return self.flag_pu | self.flag_pd
+
+    @property
+    def settled(self):
+        return int((self.flag_pu or self.pu == self.target[0])
+                   and (self.flag_pu or self.flag_pd or self.pd == self.target[1]))
+
+    @property
+    def start(self):
+        return int(self.state in (PU_SEARCH, PD_SEARCH)
+                   or (self.state == RUN and self.cal_enable and self.background and self.settled))
+
+    @property
+    def start_side(self):
+        if self.state == PU_SEARCH:
+            return 0
+        if self.state == PD_SEARCH:
+            return 1
+        return self.next_side
+
+    @property
+    def reg_rdata(self):
+        if self.reg_addr == CTRL:
+            return ctrl_word(self.enable, self.external, self.long, self.tap, self.cal_enable,
+                             self.background)
+        if self.reg_addr == CODES:
+            return self.pu | self.pd << 4 | self.apu << 8 | self.bpd << 12
+        if self.reg_addr == STATUS:
+            return self.state | int(self.state == RUN) << 3 | self.cal_timeout << 4 \
+                | self.flag_pu << 5 | self.flag_pd << 6
+        return self.limit
+
+    def outputs(self):
+        """Every output port of kazel_logic but the bytes."""
+        return {name: int(getattr(self, name)) for name in OUTPUTS}
+
+    # --------------------------------------------------------------------------
+    # Edges
+    # --------------------------------------------------------------------------
+
+    def clkb_edge(self):
+        """One rising edge of clkb; the word clock rises on every second one."""
+        following = (self.data & 0xFF) if self.phase else self.upper
+        if self.phase:
+            self.upper = self.data >> 8
+        self.dp = ((following << 1) & 0xFF) | (self.dm >> 7)
+        self.dm = following
+        self.phase ^= 1
+        self.clkw ^= 1
+        if self.clkw:
+            self.word_edge()
+
+    def word_edge(self):
+        """One rising edge of the word clock, every register from its value before the edge."""
+        tick, start, start_side = self.tick, self.start, self.start_side
+        direct = int(self.state != RUN)
+        settled, done, state = self.settled, self.done, self.state
+        flag_pu, flag_pd = self.flag_pu, self.flag_pd
+        target = list(self.target)
+        enable, cal_enable, tap = self.enable, self.cal_enable, self.tap
+
+        # data path
+        pattern, self.history = prbs_advance(self.history, self.long)
+        self.data = self.word_in if self.external else pattern
+        self.word_in = self.word & 0xFFFF
+
+        # calibration, then the synchroniser that feeds it
+        self.search(tick, start, start_side, direct)
+        self.cmp, self.meta = self.meta, self.cmp_out & 1
+
+        # applied codes, one LSB a word
+        if not flag_pu:
+            self.pu += (self.pu < target[0]) - (self.pu > target[0])
+            if not flag_pd:
+                self.pd += (self.pd < target[1]) - (self.pd > target[1])
+
+        # sequencer
+        self.en = int(bool(enable) and state == RUN)
+        if state == IDLE:
+            self.state = PU_SEARCH if cal_enable else RUN
+        elif state == PU_SEARCH:
+            if done:
+                self.state = FAULT if flag_pu else PU_APPLY
+        elif state == PU_APPLY:
+            if settled:
+                self.state = PD_SEARCH
+        elif state == PD_SEARCH:
+            if done:
+                self.state = FAULT if flag_pd else PD_APPLY
+        elif state == PD_APPLY:
+            if settled:
+                self.state = RUN
+        elif state == RUN:
+            if done:
+                self.next_side ^= 1
+        else:
+            self.state = FAULT
+
+        # registers
+        self.post = thermometer(tap)
+        if self.reg_we:
+            data = self.reg_wdata
+            if self.reg_addr == CTRL:
+                self.enable = data & 1
+                self.external = (data >> 1) & 1
+                self.long = (data >> 2) & 1
+                self.tap = min((data >> 3) & 7, 4)
+                self.cal_enable = (data >> 6) & 1
+                self.background = (data >> 7) & 1
+            elif self.reg_addr == TIMEOUT:
+                self.limit = data & 0x7F
+
+        self.count = (self.count + 1) % STROBE
+
+    def search(self, tick, start, start_side, direct):
+        """zcal's search register updates for one word edge."""
+        self.done = 0
+        if not self.busy:
+            if start and tick:
+                self.busy = 1
+                self.side = self.calsel = start_side
+                self.votes = self.highs = self.decisions = 0
+                self.first = 1
+                self.halving = 0
+                if start_side:
+                    self.bpd = self.pd
+                else:
+                    self.apu = self.pu
+            return
+        if not tick:
+            return
+
+        # The pull-up is weak while calpad sits below vref, the pull-down
+        # while calmid sits above it.
+        weak_sample = self.cmp if self.side else 1 - self.cmp
+        ones = self.highs + weak_sample
+        if self.votes != VOTES - 1:
+            self.votes += 1
+            self.highs = ones
+            return
+
+        weak = int(ones >= 3)
+        side = self.side
+        code = self.bpd if side else self.apu
+        flip = (not self.first) and weak != self.last_weak
+        self.votes = self.highs = 0
+        self.first = 0
+        self.last_weak = weak
+
+        if self.halving:
+            report = code + 1 if weak else code
+            end_code = report in (0, 15)
+            self.busy, self.done = 0, 1
+            self.ahalf = self.bhalf = 0
+            agreed = self.valid[side] and self.previous[side] == report
+            if side:
+                self.flag_pd = int(end_code)
+            else:
+                self.flag_pu = int(end_code)
+            self.valid[side] = int(not end_code)
+            self.previous[side] = report
+            if not end_code and (direct or agreed):
+                self.target[side] = report
+        elif flip:
+            self.halving = 1
+            lower = code if weak else code - 1
+            if side:
+                self.bpd, self.bhalf = lower, 1
+            else:
+                self.apu, self.ahalf = lower, 1
+        else:
+            self.decisions = (self.decisions + 1) & 0x7F
+            timed_out = (weak and code == 15) or (not weak and code == 0) \
+                or self.decisions >= self.limit
+            if timed_out:
+                self.busy, self.done = 0, 1
+                if side:
+                    self.flag_pd = 1
+                else:
+                    self.flag_pu = 1
+                self.valid[side] = 0
+            else:
+                step = 1 if weak else -1
+                if side:
+                    self.bpd += step
+                else:
+                    self.apu += step
+
+
+OUTPUTS = ("pu", "pd", "post", "en", "apu", "ahalf", "bpu", "bpd", "bhalf", "calsel", "cmp_clk",
+           "cal_timeout")

@@ -11,6 +11,7 @@ from pathlib import Path
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from kazel import bench, logic_model
 
@@ -108,7 +109,7 @@ def port(dut, name):
     value = getattr(dut, name).value
     if not value.is_resolvable:
         raise CalibrationError(f"{name} is unknown: {value}")
-    return value.to_unsigned()
+    return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
 
 
 async def reset(dut):
@@ -139,6 +140,7 @@ class Loop:
         self.model = model
         self.strobe = 0
         self.word = 0
+        self.rise_ps = -1
         self.last = None
         self.pending = None
         self.writing = False
@@ -154,6 +156,7 @@ class Loop:
 
     async def step(self):
         await RisingEdge(self.dut.word_clk)
+        self.rise_ps = get_sim_time("ps")
         await ReadOnly()
         now = self.read()
         self.word += 1
@@ -212,10 +215,7 @@ class Loop:
         if self.model is not None:
             self.model.reg_addr = address
         await Timer(1, unit="ns")
-        value = self.dut.reg_rdata.value
-        if not value.is_resolvable:
-            raise CalibrationError(f"register {address} reads unknown: {value}")
-        return value.to_unsigned()
+        return port(self.dut, "reg_rdata")
 
 
 def finished(now, loop):
@@ -261,10 +261,11 @@ def build(folder):
 def test_run(runner, folder, module, testcase=None, env=None, paths=()):
     """One cocotb run; returns its results file."""
     folder = Path(folder)
-    python_path = [str(ROOT), *map(str, paths)]
-    if os.environ.get("PYTHONPATH"):
-        python_path.append(os.environ["PYTHONPATH"])
-    extra = {"PYTHONPATH": os.pathsep.join(python_path), **(env or {})}
+    # The runner hands the simulator this process's sys.path as PYTHONPATH.
+    for path in (ROOT, *paths):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    extra = dict(env or {})
     results = folder / f"results_{module.split('.')[-1]}.xml"
     if results.exists():
         results.unlink()

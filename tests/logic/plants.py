@@ -98,8 +98,9 @@ class Rext:
 # ------------------------------------------------------------------------------
 
 class Dithering(calibration.Comparator):
-    """Offset that changes sign at every new half-weight decision, so a target on a
-    code boundary is reported alternately as the code below and the code above."""
+    """Pull-up offset that changes sign at every new half-weight decision of replica A,
+    so a target on a code boundary is reported alternately as the code below and the
+    code above. The pull-down sees no offset."""
 
     def __init__(self, plant, swing):
         super().__init__(plant, 0.0)
@@ -109,12 +110,13 @@ class Dithering(calibration.Comparator):
         self.halves = 0
 
     def decide(self, codes, temp):
-        half = codes["ahalf"] or codes["bhalf"]
-        if half and not self.halved:
+        level = self.node(codes, temp) - self.plant.vref(temp)
+        if codes["calsel"]:
+            return int(level > 0)
+        if codes["ahalf"] and not self.halved:
             self.sign = -self.sign
             self.halves += 1
-        self.halved = half
-        level = self.node(codes, temp) - self.plant.vref(temp)
+        self.halved = codes["ahalf"]
         return int(level > self.sign * self.swing)
 
 

@@ -25,7 +25,7 @@ DECISION_NS  = 2.0       # comparator decision after its strobe
 BRING_UP     = 8000      # words allowed for a bring-up
 RAMP_COLD    = -40.0
 RAMP_HOT     = 125.0
-RAMP_STROBES = 6000      # strobes of the ramp, about 230 search pairs
+RAMP_STROBES = 3000      # strobes of the ramp, about 115 search pairs
 RAMP_SETTLE  = 400       # strobes held at each end
 
 
@@ -56,12 +56,13 @@ class Comparator:
     def decide(self, codes, temp):
         key = (codes["calsel"], codes["apu"], codes["ahalf"], codes["bpu"], codes["bpd"],
                codes["bhalf"], float(temp))
-        if key not in self.cache:
-            level = self.node(codes, temp) - self.plant.vref(temp)
-            self.cache[key] = int(level > self.offset)
-            if len(self.cache) > 4096:
-                self.cache.clear()
-        return self.cache[key]
+        if key in self.cache:
+            return self.cache[key]
+        if len(self.cache) > 4096:
+            self.cache.clear()
+        level = self.node(codes, temp) - self.plant.vref(temp)
+        self.cache[key] = decision = int(level > self.offset)
+        return decision
 
 
 def impedance_error_pct(plant, code_pu, code_pd, temp):
@@ -112,15 +113,21 @@ def port(dut, name):
     return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
 
 
+CLOCKS = {}
+
+
 async def reset(dut):
     """Clock running, every input known, reset released between clkb edges."""
+    await Timer(1, unit="ns")
     dut.rstb.value = 0
     dut.cmp_out.value = 0
     dut.word.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0
-    cocotb.start_soon(Clock(dut.clkb, CLKB_NS, unit="ns").start())
+    clock = CLOCKS.get(id(dut))
+    if clock is None or clock.done():
+        CLOCKS[id(dut)] = cocotb.start_soon(Clock(dut.clkb, CLKB_NS, unit="ns").start())
     for _ in range(3):
         await FallingEdge(dut.clkb)
     dut.rstb.value = 1
@@ -178,8 +185,8 @@ class Loop:
         rose = now["cmp_clk"] and not (self.last or {}).get("cmp_clk", 0)
         self.last = now
 
-        await Timer(1, unit="ns")
         if self.pending is not None or self.writing:
+            await Timer(1, unit="ns")
             address, data = self.pending if self.pending is not None else (0, 0)
             self.writing = self.pending is not None
             self.dut.reg_addr.value = address
@@ -189,11 +196,14 @@ class Loop:
                 self.model.reg_addr, self.model.reg_wdata = address, data
                 self.model.reg_we = int(self.writing)
             self.pending = None
+            waited = 1
+        else:
+            waited = 0
 
         if rose:
             temp = self.temperature(self.strobe, now["en"])
             decision = self.comparator.decide(now, temp)
-            await Timer(DECISION_NS - 1, unit="ns")
+            await Timer(DECISION_NS - waited, unit="ns")
             self.dut.cmp_out.value = decision
             if self.model is not None:
                 self.model.cmp_out = decision
@@ -211,6 +221,7 @@ class Loop:
 
     async def read_register(self, address):
         """Register read between word edges; the address is left set."""
+        await Timer(1, unit="ns")
         self.dut.reg_addr.value = address
         if self.model is not None:
             self.model.reg_addr = address

@@ -351,9 +351,11 @@ async def temperature_ramp(dut):
     assert now["en"] == 1, "bring-up failed at -40 C"
     assert (now["pu"], now["pd"]) == cold, f"cold codes {now['pu']} / {now['pd']}, sweep {cold}"
     while loop.strobe < strobes and loop.word < words:
+        strobe = loop.strobe
         now = await loop.step()
-        temp = temperature(loop.strobe, 1)
-        worst = max(worst, calibration.impedance_error_pct(plant, now["pu"], now["pd"], temp))
+        if loop.strobe != strobe:
+            temp = temperature(strobe, 1)
+            worst = max(worst, calibration.impedance_error_pct(plant, now["pu"], now["pd"], temp))
     log(dut, f"ramp on the {SETTINGS['ramp_corner']} plant: codes {cold} at -40 C to "
              f"{now['pu']} / {now['pd']} at 125 C (sweep {hot}), {len(loop.changes)} steps, "
              f"worst impedance error {worst:.2f} %, {loop.word} words")

@@ -1,0 +1,298 @@
+# ==============================================================================
+# characterise.py          Edge characterisation deck and its runs
+# ==============================================================================
+
+import math
+import os
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from kazel import measure, spice
+
+ROOT = spice.ROOT
+DRIVER = ROOT / "circuits" / "driver.sp"
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+UI            = 0.5e-9
+PHASE_PERIOD  = 2e-9
+BYTE_PERIOD   = 4e-9
+EDGE          = 50e-12
+FIRST_PHASE   = 1e-9       # first ck0 rising edge, so bit b sits at 1 ns + b UI
+RESET_RELEASE = 2e-9       # between ck0 edges, so the next one starts clkb
+FIRST_CAPTURE = 3e-9       # first clkb rising edge, where ctlreg takes code 0
+STEP          = 20e-12     # largest time step
+SEGMENTS      = 12
+TAPS          = range(5)
+CODES         = range(16)
+
+# ------------------------------------------------------------------------------
+# Pattern
+# ------------------------------------------------------------------------------
+
+# One byte a code: a rising edge, three high bits, a falling edge and four low
+# bits. OFFSET places the byte so that ctlreg moves the legs in the low bits,
+# between the falling edge's record and the next rising edge.
+BYTE          = (0, 1, 1, 1, 0, 0, 0, 0)
+OFFSET        = 4          # bit index of the first bit of a byte, modulo 8
+PRE           = 0.25       # UI of baseline kept before each bit boundary
+RECORD        = 3          # UI kept after each bit boundary
+SAMPLE        = 5e-12      # edge record grid
+FIXED_STOP    = 16e-9      # end of a run at fixed codes, after two whole bytes
+
+
+def bit(index):
+    return BYTE[(index - OFFSET) % 8]
+
+
+def stepped_stop():
+    """End of a stepped run: the last code's falling edge and its record."""
+    last = FIRST_CAPTURE + CODES[-1] * BYTE_PERIOD
+    first = int(math.ceil((last - FIRST_PHASE) / UI))
+    fall = next(b for b in range(first, first + 16) if bit(b - 1) == 1 and bit(b) == 0)
+    return FIRST_PHASE + (fall + RECORD + 1) * UI
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def ports(netlist, cell):
+    """Port names of a subcircuit in the cell netlist, continuation lines joined."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise FileNotFoundError(f"no subcircuit {cell} in {netlist}")
+
+
+def instance(name, cell, names, nets):
+    """Instance lines with each port on its own net; a port not given keeps its name."""
+    pins = [nets.get(port, port) for port in names]
+    return [f"{name} " + " ".join(pins[:16]), "+ " + " ".join(pins[16:]) + f" {cell}"]
+
+
+def seconds(value):
+    return f"{value * 1e9:.4f}n"
+
+
+def levels_source(name, changes):
+    """PWL of (time, level) changes with 50 ps edges, from level changes[0] at 0."""
+    points = [(0.0, changes[0][1])]
+    for time, level in changes[1:]:
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+    text = " ".join(f"{seconds(time)} {'{vdd}' if level else '0'}" for time, level in points)
+    return f"v{name} {name}_source 0 pwl({text})"
+
+
+def nibble_flops(stop):
+    """Kit flops that launch the serializer nibbles, one for each slot.
+
+    The flop of slot i is clocked by ph(i-1), so bit b leaves it one UI before
+    its own slot and holds until three UI after. The post stream is the main
+    stream one bit later, so the post serializer's slot i takes the main flop
+    of slot i-1, which still holds that bit through the post slot.
+    """
+    lines = []
+    count = int(stop / UI) + 8
+    for slot in range(4):
+        changes = [(0.0, 0)]
+        for index in range(slot, count, 4):
+            # D moves to bit index midway between two captures
+            changes.append((FIRST_PHASE + (index - 3) * UI, bit(index)))
+        clock = f"ph{(slot - 1) % 4}"
+        lines += [levels_source(f"n{slot}", changes),
+                  f"xbuffer_n{slot} n{slot}_d n{slot}_source vddb 0 sg13g2_buf_1",
+                  f"xflop_n{slot} nm{slot} nm{slot}_bar {clock} n{slot}_d reset vddb 0 sg13g2_dfrbp_1"]
+    return lines
+
+
+def code_inputs(name, codes):
+    """Code bits into ctlreg through kit buffers, moving midway between clkb edges."""
+    lines = []
+    for index in range(4):
+        changes = [(0.0, (codes[0] >> index) & 1)]
+        for edge, code in enumerate(codes):
+            changes.append((FIRST_CAPTURE + (edge - 0.5) * BYTE_PERIOD, (code >> index) & 1))
+        lines += [levels_source(f"{name}{index}", changes),
+                  f"xbuffer_{name}{index} {name}{index} {name}{index}_source vddb 0 sg13g2_buf_1"]
+    return lines
+
+
+def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False, stdcell=None):
+    """Characterisation deck at one tap setting.
+
+    With no codes given, both codes step through 0 to 15, one byte each; with
+    codes the deck holds them for a short run. full=True puts the 12-segment
+    driver in place of the two weighted segments.
+    """
+    if tap not in TAPS:
+        raise ValueError(f"tap {tap} outside 0 to 4")
+    if (pull_up is None) != (pull_down is None):
+        raise ValueError("give both codes or neither")
+    stdcell = Path(stdcell or Path(os.environ["PDK_ROOT"]) / spice.STDCELL)
+    needed = [header, netlist, stdcell] + ([DRIVER] if full else [])
+    for path in needed:
+        if not Path(path).is_file():
+            raise FileNotFoundError(f"characterisation input missing: {path}")
+
+    if pull_up is None:
+        stop = stepped_stop()
+        codes = {"pu": list(CODES), "pd": None}
+    else:
+        for code in (pull_up, pull_down):
+            if code not in CODES:
+                raise ValueError(f"code {code} outside 0 to 15")
+        stop = FIXED_STOP
+        codes = {"pu": [pull_up], "pd": None if pull_down == pull_up else [pull_down]}
+    up = "cu"
+    down = "cu" if codes["pd"] is None else "cd"
+    tie = {1: "high", 0: "low"}
+    thermometer = [1 if index < tap else 0 for index in range(4)]
+
+    lines = [
+        f"KAZEL edge characterisation, tap {tap}, {'full driver' if full else 'weighted segments'}",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        *([f".include {DRIVER}"] if full else []),
+        f".include {stdcell}",
+        "",
+        "* supplies",
+        "vsupply vdd  0 {vdd}",
+        "vbench  vddb 0 {vdd}",
+        "vmiddle middle 0 {vdd/2}",
+        "",
+        "* phases",
+    ]
+    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        delay = FIRST_PHASE + k * UI
+        width = PHASE_PERIOD / 2 - EDGE
+        lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {seconds(delay)} 50p 50p {seconds(width)} 2n)",
+                  f"xbuffer_{name} {name} {name}_source vddb 0 sg13g2_buf_4"]
+    lines += [
+        "",
+        "* reset, released between ck0 edges",
+        f"vrstb rstb_source 0 pwl(0 0 {seconds(RESET_RELEASE)} 0 {seconds(RESET_RELEASE + EDGE)} {{vdd}})",
+        "xbuffer_rstb rstb rstb_source vddb 0 sg13g2_buf_4",
+        "xbuffer_reset reset rstb_source vddb 0 sg13g2_buf_4",
+        "xtie_high high vddb 0 sg13g2_tiehi",
+        "xtie_low  low  vddb 0 sg13g2_tielo",
+        "",
+        "* nibbles",
+        *nibble_flops(stop),
+        "",
+        "* codes",
+        *code_inputs("cu", codes["pu"]),
+        *(code_inputs("cd", codes["pd"]) if codes["pd"] else []),
+    ]
+
+    pu = " ".join(f"qpu{index}" for index in range(4))
+    pd = " ".join(f"qpd{index}" for index in range(4))
+    lines += [
+        "",
+        "* serializers and controls, wired as in the lane",
+        "xclock ck0 ck90 ck180 ck270 rstb ph0 ph1 ph2 ph3 clkb vdd 0 clkbuf",
+        "xsermain nm0 nm1 nm2 nm3 ph0 ph1 ph2 ph3 m mb vdd 0 serializer",
+        "xserpost nm3 nm0 nm1 nm2 ph0 ph1 ph2 ph3 p pb vdd 0 serializer",
+*instance("xcontrol", "ctlreg", ports(netlist, "ctlreg"), {
+            **{f"pu{index}": f"{up}{index}" for index in range(4)},
+            **{f"pd{index}": f"{down}{index}" for index in range(4)},
+            **{f"post{index}": tie[level] for index, level in enumerate(thermometer)},
+            "en": "high", "clkb": "clkb", "rstb": "rstb", "vss": "0",
+        }),
+        "",
+    ]
+    if full:
+        lines += ["* driver",
+                  f"xdriver m mb p pb {pu} {pd} qpost0 qpost1 qpost2 qpost3 qen outp outn vdd 0 driver"]
+    else:
+        # The weight reaches every device of the segment as a parameter,
+        # because ngspice ignores an m on a subcircuit instance.
+        lines += ["* driver as one main and one post segment carrying 12 - k and k",
+                  f"xmain m mb p pb low {pu} {pd} low low qen outp outn vdd 0 segment weight={SEGMENTS - tap}"]
+        if tap:
+            lines.append(f"xpost m mb p pb qpost0 {pu} {pd} low low qen outp outn vdd 0 segment weight={tap}")
+        lines += ["* wire loads of the driver parent",
+                  *(f"xw{net} {net} 0 cparasitic c=25f" for net in ("m", "mb", "p", "pb")),
+                  *(f"xw{net} {net} 0 cparasitic c=30f" for net in ("outp", "outn")),
+                  *(f"xw{net}{bit} {net}{bit} 0 cparasitic c=15f" for net in ("qpu", "qpd") for bit in range(4)),
+                  "xwqen_driver qen 0 cparasitic c=15f"]
+    lines += [
+        "",
+        "* wire loads of the lane parent",
+        *(f"xwph{k} ph{k} 0 cparasitic c=30f" for k in range(4)),
+        "xwclkb clkb 0 cparasitic c=40f",
+        *(f"xwl{net} {net} 0 cparasitic c=10f" for net in ("m", "mb", "p", "pb")),
+        *(f"xwl{net} {net} 0 cparasitic c=20f"
+          for net in [f"qpu{bit}" for bit in range(4)] + [f"qpd{bit}" for bit in range(4)]
+          + [f"qpost{bit}" for bit in range(4)] + ["qen", "outp", "outn"]),
+        "",
+        "* pads and characterisation load, 50 ohm to VDD/2 and 200 fF a side",
+        "xpadp txp outp vdd 0 pad",
+        "xpadn txn outn vdd 0 pad",
+        "rloadp txp middle 50",
+        "rloadn txn middle 50",
+        "cloadp txp 0 200f",
+        "cloadn txn 0 200f",
+        "",
+        ".option klu",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(PROBES),
+        f"tran {seconds(STEP)} {seconds(stop)} 0 {seconds(STEP)}",
+        f"wrdata {Path(output).name} " + " ".join(PROBES),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+PROBES = (["v(txp)", "v(txn)", "v(m)", "v(clkb)"] + [f"v(qpu{index})" for index in range(4)]
+          + [f"v(qpd{index})" for index in range(4)])
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Job:
+    name: str
+    folder: Path
+    text: str
+
+
+def job(run, name, tap, **options):
+    folder = run.part(name)
+    output = folder / "waves.txt"
+    output.unlink(missing_ok=True)
+    return Job(name, folder, deck(run.header, run.netlist, output, tap, **options))
+
+
+def simulate(job, minutes=10):
+    path = job.folder / "deck.sp"
+    path.write_text(job.text)
+    spice.run(path, job.folder, minutes=minutes)
+    return measure.read_table(job.folder / "waves.txt", PROBES)
+
+
+def simulate_all(jobs, workers):
+    """Runs the jobs in parallel workers; returns their waves and the summed ngspice CPU time."""
+    if not 1 <= workers <= 5:
+        raise ValueError("between 1 and 5 workers")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        waves = list(pool.map(simulate, jobs))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return {job.name: wave for job, wave in zip(jobs, waves)}, cpu

@@ -1,0 +1,629 @@
+# ==============================================================================
+# model.py                 Lane model from characterised driver edges
+# ==============================================================================
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from kazel import bench, characterise, measure, spice
+
+ROOT = spice.ROOT
+CHANNEL = ROOT / "channel" / "channel.sp"
+FIGURE = ROOT / "doc" / "figures" / "training_corners.png"
+
+UI        = characterise.UI
+SAMPLE    = characterise.SAMPLE
+TAPS      = characterise.TAPS
+CODES     = characterise.CODES
+SIDES     = ("p", "n")
+KINDS     = ("rise", "fall")
+
+# ------------------------------------------------------------------------------
+# Loads and channel transfer
+# ------------------------------------------------------------------------------
+
+LOAD         = 50.0        # ohm to VDD/2, characterisation load
+LOAD_CAP     = 200e-15     # F, characterisation load
+TERMINATION  = 50.0        # ohm a side to the centre tap, far end
+CENTRE_TAP   = "w=81.6u l=81.6u"   # cap_cmim, 10 pF
+CORE_WIRES   = 122e-15     # F, output bus 30 fF, lane strap 20 fF, 12 segment rows of 6 fF
+RECORD       = 20e-9       # s, far-end record of one edge, sets the 50 MHz sweep step
+SWEEP_STOP   = 20e9        # Hz; the edges hold nothing of note above it
+
+# ------------------------------------------------------------------------------
+# Training and error-rate estimate
+# ------------------------------------------------------------------------------
+
+PERIODS        = 3         # PRBS7 periods in a model pattern, the first one discarded
+PATTERN_BITS   = 4         # D, bits of each pattern: the decided bit and three before it
+JITTER_RMS     = 5e-12     # s, random jitter at the sampler
+NOISE_RMS      = 10e-3     # V, noise at the far end, differential
+JITTER_NODES   = 41
+
+
+class ModelError(ValueError):
+    pass
+
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) bits in the order they are sent."""
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+# ------------------------------------------------------------------------------
+# Edge table
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Edge:
+    """One single-ended pad edge: steady levels and a 0 to 1 shape on the record grid."""
+    before: float
+    after: float
+    shape: np.ndarray
+
+    @property
+    def step(self):
+        return self.after - self.before
+
+
+def _check_edge(edge, what):
+    shape = np.asarray(edge.shape, dtype=float)
+    if shape.ndim != 1 or shape.size < 8 or not np.all(np.isfinite(shape)):
+        raise ModelError(f"{what}: shape is not a finite record")
+    if not (math.isfinite(edge.before) and math.isfinite(edge.after)):
+        raise ModelError(f"{what}: levels are not finite")
+    if abs(shape[0]) > 0.02 or abs(shape[-1] - 1) > 0.02:
+        raise ModelError(f"{what}: shape runs {shape[0]:.3f} to {shape[-1]:.3f}, not 0 to 1")
+    return Edge(float(edge.before), float(edge.after), shape)
+
+
+@dataclass
+class EdgeTable:
+    """Pad edges into the characterisation load, by tap, code, side and kind.
+
+    A rising pad edge belongs to the pull-up code and a falling one to the
+    pull-down code. Time zero of every record lies PRE unit intervals after
+    its start, on the bit boundary of the bench phases.
+    """
+    corner: str
+    vdd: float
+    edges: dict = field(default_factory=dict)        # (tap, code, side, kind) -> Edge
+
+    def edge(self, tap, code, side, kind):
+        key = (tap, code, side, kind)
+        if key not in self.edges:
+            raise ModelError(f"no {kind} edge on side {side} at tap {tap}, code {code}")
+        return self.edges[key]
+
+    def check(self, taps=TAPS):
+        for tap in taps:
+            for code in CODES:
+                for side in SIDES:
+                    for kind in KINDS:
+                        edge = _check_edge(self.edge(tap, code, side, kind), f"tap {tap} code {code} {side} {kind}")
+                        rising = (kind == "rise") == (side == "p")
+                        if kind == "rise" and not edge.step > 0 or kind == "fall" and not edge.step < 0:
+                            raise ModelError(f"tap {tap} code {code} side {side}: {kind} edge "
+                                             f"moves {edge.step * 1e3:+.1f} mV")
+                        del rising
+        return self
+
+    def save(self, path):
+        rows = [{"tap": tap, "code": code, "side": side, "kind": kind,
+                 "before": edge.before, "after": edge.after, "shape": [round(v, 6) for v in edge.shape]}
+                for (tap, code, side, kind), edge in sorted(self.edges.items())]
+        Path(path).write_text(json.dumps({"corner": self.corner, "vdd": self.vdd, "ui": UI,
+                                          "sample": SAMPLE, "edges": rows}))
+
+    @classmethod
+    def load(cls, path, taps=TAPS):
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"no edge table {path}")
+        try:
+            data = json.loads(path.read_text())
+            if data["ui"] != UI or data["sample"] != SAMPLE:
+                raise ModelError(f"{path} was written for another UI or record grid")
+            table = cls(corner=str(data["corner"]), vdd=float(data["vdd"]))
+            for row in data["edges"]:
+                key = (int(row["tap"]), int(row["code"]), str(row["side"]), str(row["kind"]))
+                table.edges[key] = Edge(float(row["before"]), float(row["after"]),
+                                        np.asarray(row["shape"], dtype=float))
+        except (ValueError, KeyError, TypeError) as error:
+            raise ModelError(f"garbled edge table {path}: {error}") from None
+        return table.check(taps)
+
+
+# ------------------------------------------------------------------------------
+# Edges from the characterisation runs
+# ------------------------------------------------------------------------------
+
+def record_grid():
+    return np.arange(-characterise.PRE * UI, characterise.RECORD * UI + SAMPLE / 2, SAMPLE)
+
+
+def bit_origins(crossings):
+    """Bit boundaries of the bench phases just before each serializer crossing.
+
+    Every crossing lags its boundary by the same latency, to within a small
+    part of a UI, so the common fraction is taken out before rounding.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size == 0:
+        raise ModelError("no serializer edge to place on the bit grid")
+    phase = (crossings - characterise.FIRST_PHASE) / UI
+    angle = np.angle(np.mean(np.exp(2j * math.pi * phase)))
+    lag = (angle / (2 * math.pi)) % 1.0
+    origins = characterise.FIRST_PHASE + np.round(phase - lag) * UI
+    spread = np.abs(crossings - origins - lag * UI)
+    if np.max(spread) > 0.2 * UI:
+        raise ModelError(f"serializer edges spread {np.max(spread) / UI:.2f} UI about their bit grid")
+    return origins
+
+
+def cut(time, wave, origin, kind, what):
+    """One pad edge around its bit origin, checked to be steady at both ends."""
+    grid = origin + record_grid()
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise ModelError(f"{what}: record outside the run")
+    values = np.interp(grid, time, wave)
+    before, after = values[0], values[-1]
+    step = after - before
+    if (kind == "rise") != (step > 0) or abs(step) < 0.05:
+        raise ModelError(f"{what}: {kind} edge moves {step * 1e3:+.1f} mV")
+    settle = int(round(0.25 * UI / SAMPLE))
+    for end, value in ((values[:settle], before), (values[-settle:], after)):
+        if np.max(np.abs(end - value)) > 0.01 * abs(step):
+            raise ModelError(f"{what}: the pad is not steady at the ends of the record")
+    return Edge(float(before), float(after), (values - before) / step)
+
+
+def edges_of_run(waves, vdd, tap, codes):
+    """Rising and falling pad edges of one stepped run, one code a byte.
+
+    codes lists the code at each byte whose edges are kept, in order; the
+    last such byte is the last one with data, because the tail bytes are low.
+    """
+    time = waves["time"]
+    rises = measure.crossings(time, waves["v(m)"], vdd / 2, rising=True)
+    falls = measure.crossings(time, waves["v(m)"], vdd / 2, rising=False)
+    rises = rises[rises > characterise.FIRST_LAUNCH]
+    falls = falls[falls > characterise.FIRST_LAUNCH]
+    if rises.size < len(codes) or falls.size < len(codes):
+        raise ModelError(f"tap {tap}: {rises.size} rising and {falls.size} falling serializer edges "
+                         f"for {len(codes)} codes")
+    rises, falls = rises[-len(codes):], falls[-len(codes):]
+    if np.any(falls < rises):
+        raise ModelError(f"tap {tap}: serializer edges out of order")
+    origins_rise = bit_origins(rises)
+    origins_fall = bit_origins(falls)
+
+    # the code bit 0 must be settled and right at both edges
+    changes = np.concatenate([measure.crossings(time, waves["v(qpu0)"], vdd / 2, rising=r) for r in (True, False)])
+    table = {}
+    for code, rise, fall in zip(codes, origins_rise, origins_fall):
+        span = (rise - characterise.PRE * UI, fall + characterise.RECORD * UI)
+        if np.any((changes > span[0]) & (changes < span[1])):
+            raise ModelError(f"tap {tap}, code {code}: ctlreg changes the code inside the edge records")
+        level = np.interp((rise + fall) / 2, time, waves["v(qpu0)"]) > vdd / 2
+        if level != bool(code & 1):
+            raise ModelError(f"tap {tap}, code {code}: ctlreg holds the wrong code")
+        for side, wave in (("p", waves["v(txp)"]), ("n", waves["v(txn)"])):
+            # data rising lifts txp and drops txn
+            table[(tap, code, side, "rise" if side == "p" else "fall")] = cut(
+                time, wave, rise, "rise" if side == "p" else "fall", f"tap {tap} code {code} {side}")
+            table[(tap, code, side, "fall" if side == "p" else "rise")] = cut(
+                time, wave, fall, "fall" if side == "p" else "rise", f"tap {tap} code {code} {side}")
+    return table
+
+
+def source_impedance(table, pull_up, pull_down, vdd):
+    """Driver impedance of one side from its tap-0 levels into 50 ohm to VDD/2."""
+    middle = vdd / 2
+    high = table.edge(0, pull_up, "p", "rise").after
+    low = table.edge(0, pull_down, "p", "fall").after
+    if not (middle < high < vdd and 0 < low < middle):
+        raise ModelError(f"pad levels {low:.3f} and {high:.3f} V do not bracket VDD/2")
+    up = LOAD * (vdd - high) / (high - middle)
+    down = LOAD * low / (middle - low)
+    return up, down
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+AC_DECK = """KAZEL model transfers, characterisation load and lane
+.include {header}
+.include {netlist}
+.include {channel}
+vsupply vdd 0 {{vdd}}
+vmiddle middle 0 {{vdd/2}}
+
+* characterisation load behind the driver's source impedance
+vsc sc 0 dc {{vdd/2}} ac 1
+rsc sc cc {source}
+ccc cc 0 {wires}
+xpadc padc cc vdd 0 pad
+rlc padc middle {load}
+clc padc 0 {load_cap}
+
+* lane: pads, channel and far end
+vsp sp 0 dc {{vdd/2}} ac 0.5
+vsn sn 0 dc {{vdd/2}} ac -0.5
+rsp sp cp {source}
+rsn sn cn {source}
+ccp cp 0 {wires}
+ccn cn 0 {wires}
+xpadp txp cp vdd 0 pad
+xpadn txn cn vdd 0 pad
+xchannel txp txn rxp rxn 0 channel
+xpad_rxp rxp rxp vdd 0 pad
+xpad_rxn rxn rxn vdd 0 pad
+rterm_rxp rxp centre {termination}
+rterm_rxn rxn centre {termination}
+xcentre centre 0 cap_cmim {centre}
+
+.control
+set wr_singlescale
+ac lin {points} 0 {stop}
+let loaded = v(padc)
+let far = v(rxp) - v(rxn)
+wrdata transfer.txt loaded far
+quit
+.endc
+.end
+"""
+
+
+def transfers(run, folder, source):
+    """Pad over source voltage in the characterisation load, and far-end
+    differential over differential source voltage in the lane, from 0 Hz."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / "transfer.txt"
+    output.unlink(missing_ok=True)
+    points = int(round(SWEEP_STOP * RECORD)) + 1
+    deck = folder / "transfer.sp"
+    deck.write_text(AC_DECK.format(header=Path(run.header).resolve(), netlist=Path(run.netlist).resolve(),
+                                   channel=CHANNEL, source=f"{source:.4g}", wires=f"{CORE_WIRES:.4g}",
+                                   load=LOAD, load_cap=f"{LOAD_CAP:.4g}", termination=TERMINATION,
+                                   centre=CENTRE_TAP, points=points, stop=f"{SWEEP_STOP:g}"))
+    spice.run(deck, folder)
+    table = read_transfer(output)
+    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+
+
+def read_transfer(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no transfer table {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"garbled transfer table {path}: {error}") from None
+    if table.shape[0] < 8 or table.shape[1] != 5 or not np.all(np.isfinite(table)):
+        raise ModelError(f"transfer table {path} has shape {table.shape}")
+    return table
+
+
+def conversion(frequencies, loaded, far):
+    """Far-end differential over pad differential in the characterisation load."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    step = frequencies[1] - frequencies[0]
+    if frequencies[0] != 0 or not np.allclose(np.diff(frequencies), step, rtol=1e-6):
+        raise ModelError("transfers must start at 0 Hz on a uniform grid")
+    if np.any(np.abs(loaded) < 1e-6):
+        raise ModelError("the characterisation load transfer vanishes")
+    return np.asarray(far) / np.asarray(loaded)
+
+
+def far_step(shape, frequencies, transfer, sample=SAMPLE):
+    """Response of a transfer to a record that runs from 0 to a steady end.
+
+    The record's derivative is filtered by FFT over the length of the sweep
+    grid and summed again. The transfer is cut above its last frequency, so a
+    shape must hold nothing of note there.
+    """
+    shape = np.asarray(shape, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    length = 1.0 / (frequencies[1] - frequencies[0])
+    count = int(round(length / sample))
+    if shape.size > count // 2:
+        raise ModelError("edge record longer than half the transfer's time span")
+    slope = np.zeros(count)
+    slope[1:shape.size] = np.diff(shape)
+    spectrum = np.fft.rfft(slope)
+    grid = np.fft.rfftfreq(count, sample)
+    inside = grid <= frequencies[-1]
+    gain = np.zeros(grid.size, dtype=complex)
+    gain[inside] = (np.interp(grid[inside], frequencies, transfer.real)
+                    + 1j * np.interp(grid[inside], frequencies, transfer.imag))
+    response = np.cumsum(np.fft.irfft(spectrum * gain, count)) + shape[0] * transfer[0].real
+    return response
+
+
+# ------------------------------------------------------------------------------
+# Superposition
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Lane:
+    """Far-end differential responses of the four pad edges at one code pair and tap."""
+    tap: int
+    low: float                  # far-end differential with data held low
+    rise: np.ndarray            # far-end change for a data rise, on the record grid from -PRE UI
+    fall: np.ndarray
+
+    def waveform(self, bits, ui=UI):
+        bits = measure.check_bits(bits)
+        if not math.isclose(ui, UI, rel_tol=1e-9):
+            raise ModelError(f"the edges were characterised at {UI * 1e9:g} ns a bit, not {ui * 1e9:g}")
+        start = -characterise.PRE * UI
+        length = self.rise.size
+        steps = int(round(ui / SAMPLE))
+        count = bits.size * steps + length
+        wave = np.full(count, self.low)
+        previous = 0
+        for index, bit in enumerate(bits):
+            if bit != previous:
+                response = self.rise if bit else self.fall
+                first = index * steps
+                wave[first:first + length] += response
+                wave[first + length:] += response[-1]
+            previous = bit
+        time = start + np.arange(count) * SAMPLE
+        return time, wave
+
+
+def lane_model(table, pull_up, pull_down, tap, frequencies, transfer):
+    """Superposition parts at one code pair and tap; levels from the steady pads."""
+    rise_p = table.edge(tap, pull_up, "p", "rise")
+    fall_p = table.edge(tap, pull_down, "p", "fall")
+    rise_n = table.edge(tap, pull_up, "n", "rise")
+    fall_n = table.edge(tap, pull_down, "n", "fall")
+    swing_p = rise_p.after - fall_p.after
+    swing_n = rise_n.after - fall_n.after
+    if not (swing_p > 0 and swing_n > 0):
+        raise ModelError(f"tap {tap}: pad swings {swing_p:.3f} and {swing_n:.3f} V")
+    gain = transfer[0].real
+    parts = {name: far_step(edge.shape, frequencies, transfer)
+             for name, edge in (("rise_p", rise_p), ("fall_p", fall_p), ("rise_n", rise_n), ("fall_n", fall_n))}
+
+    # data rising lifts txp and drops txn; data falling does the opposite
+    rise = swing_p * parts["rise_p"] + swing_n * parts["fall_n"]
+    fall = -swing_p * parts["fall_p"] - swing_n * parts["rise_n"]
+    low = gain * (fall_p.after - rise_n.after)
+    return Lane(tap=tap, low=low, rise=rise, fall=fall)
+
+
+def model_eye(lane):
+    """Eye of a model lane on PRBS7, the first period discarded."""
+    bits = prbs7(127 * PERIODS)
+    time, wave = lane.waveform(bits, UI)
+    window = (127 * UI, (len(bits) - 0.5) * UI)
+    return measure.eye(time, wave, bits, 0.0, UI, window), time, wave, bits
+
+
+# ------------------------------------------------------------------------------
+# Error-rate estimate
+# ------------------------------------------------------------------------------
+
+def log_q(x):
+    """Natural log of the Gaussian tail Q(x), without underflow."""
+    if x < 30:
+        return math.log(0.5 * math.erfc(x / math.sqrt(2)))
+    return -x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log1p(-1 / x ** 2 + 3 / x ** 4)
+
+
+def log_sum(values):
+    top = max(values)
+    if top == -math.inf:
+        return top
+    return top + math.log(sum(math.exp(value - top) for value in values))
+
+
+def error_rate(time, wave, bits, origin, ui, delay, window, jitter=JITTER_RMS, noise=NOISE_RMS,
+               depth=PATTERN_BITS):
+    """log10 of the pattern-weighted error rate at the sampling delay.
+
+    The bits in the window are grouped into patterns of depth bits (the
+    decided bit and those before it). A pattern i of weight P_i = M_i / N has
+    the error rate of its weakest sample, the Gaussian tail of its distance
+    from 0 V in the noise, averaged over a Gaussian sampling jitter; the rate
+    is the sum of P_i times that.
+    """
+    bits = measure.check_bits(bits)
+    if not (jitter >= 0 and noise > 0 and depth >= 1):
+        raise ModelError("jitter, noise and pattern length must be positive")
+    nodes, weights = np.polynomial.hermite_e.hermegauss(JITTER_NODES)
+    weights = weights / weights.sum()
+    at = origin + np.arange(bits.size) * ui + delay
+    keep = np.nonzero((at >= window[0]) & (at <= window[1]) & (np.arange(bits.size) >= depth - 1))[0]
+    if keep.size == 0:
+        raise ModelError("no bit falls in the window")
+    worst = {}
+    counts = {}
+    for index in keep:
+        pattern = tuple(bits[index - depth + 1:index + 1])
+        sign = 1 if bits[index] else -1
+        values = sign * np.interp(at[index] + nodes * jitter, time, wave)
+        rate = log_sum([math.log(w) + log_q(v / noise) for w, v in zip(weights, values)])
+        worst[pattern] = max(worst.get(pattern, -math.inf), rate)
+        counts[pattern] = counts.get(pattern, 0) + 1
+    total = keep.size
+    return log_sum([math.log(counts[p] / total) + worst[p] for p in worst]) / math.log(10), len(worst), total
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Trained:
+    corner: str
+    pull_up: int
+    pull_down: int
+    tap: int
+    eye: measure.Eye
+    heights: dict
+    equivalence_pct: float
+    ber_log10: float
+    patterns: int
+    bits_estimated: int
+    cpu_seconds: float
+    lane: Lane
+
+    def waveform(self, bits, ui):
+        """Far-end differential of a bit stream, bit k launched at k * ui."""
+        return self.lane.waveform(bits, ui)
+
+    def report(self):
+        print(f"# model at corner {self.corner}, codes {self.pull_up}/{self.pull_down}, "
+              f"eye heights by tap: " + ", ".join(f"k={k} {h * 1e3:.1f} mV" for k, h in sorted(self.heights.items())))
+        print(f"# error-rate estimate: random jitter {JITTER_RMS * 1e12:g} ps rms, noise {NOISE_RMS * 1e3:g} mV rms, "
+              f"{PATTERN_BITS}-bit patterns ({self.patterns} seen), {self.bits_estimated} model bits simulated")
+        print(f"# equivalence: 12-segment driver against the weighted deck, both edges, percent of the swing")
+        print(f"# characterisation and model ngspice CPU {self.cpu_seconds:.0f} s")
+        bench.figure("tap", self.tap)
+        bench.figure("eye_height_mv", self.eye.height * 1e3)
+        bench.figure("eye_width_ui", self.eye.width)
+        bench.figure("equivalence_pct", self.equivalence_pct)
+        bench.figure("ber_log10_estimate", self.ber_log10)
+
+
+# ------------------------------------------------------------------------------
+# Equivalence of the weighted deck
+# ------------------------------------------------------------------------------
+
+def equivalence(full, weighted, vdd):
+    """Largest pad difference over the last rising and falling edge, in percent of the swing."""
+    time = weighted["time"]
+    rises = measure.crossings(time, weighted["v(m)"], vdd / 2, rising=True)
+    falls = measure.crossings(time, weighted["v(m)"], vdd / 2, rising=False)
+    if rises.size == 0 or falls.size == 0:
+        raise ModelError("the equivalence run shows no serializer edge")
+    rise = bit_origins(rises[-1:])[0]
+    fall = bit_origins(falls[falls > rise][:1])[0] if np.any(falls > rise) else None
+    if fall is None:
+        raise ModelError("the equivalence run ends before its last falling edge")
+    worst = 0.0
+    for probe in ("v(txp)", "v(txn)"):
+        span = np.concatenate([origin + record_grid() for origin in (rise, fall)])
+        if span[-1] > min(time[-1], full["time"][-1]):
+            raise ModelError("the equivalence record runs past the end of a run")
+        reference = np.interp(span, full["time"], full[probe])
+        reduced = np.interp(span, time, weighted[probe])
+        swing = np.max(reference) - np.min(reference)
+        if swing < 0.05:
+            raise ModelError(f"{probe} of the full driver swings only {swing * 1e3:.1f} mV")
+        worst = max(worst, float(np.max(np.abs(reduced - reference)) / swing))
+    return 100 * worst
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+def workers():
+    import os
+    value = int(os.environ.get("KAZEL_MODEL_WORKERS", "5"))
+    if not 1 <= value <= 5:
+        raise ModelError("KAZEL_MODEL_WORKERS must be 1 to 5")
+    return value
+
+
+def characterise_corner(run):
+    """Edge table of the corner from one stepped run a tap, in parallel workers."""
+    jobs = [characterise.job(run, f"edges_k{tap}", tap) for tap in TAPS]
+    waves, cpu = characterise.simulate_all(jobs, workers())
+    table = EdgeTable(corner=run.corner, vdd=run.vdd)
+    for tap in TAPS:
+        table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap, list(CODES)))
+    return table.check(), cpu
+
+
+def build(run, found):
+    pull_up, pull_down = int(found.pull_up), int(found.pull_down)
+    for code in (pull_up, pull_down):
+        if code not in CODES:
+            raise ModelError(f"found code {code} outside 0 to 15")
+
+    # edges
+    table, cpu = characterise_corner(run)
+    table.save(run.part("model") / "edges.json")
+    print(f"# edge characterisation: {len(TAPS)} runs, ngspice CPU {cpu:.0f} s", flush=True)
+
+    # channel
+    up, down = source_impedance(table, pull_up, pull_down, run.vdd)
+    source = (up + down) / 2
+    before = bench.cpu_seconds()
+    frequencies, loaded, far = transfers(run, run.part("model_transfer"), source)
+    cpu += bench.cpu_seconds() - before
+    transfer = conversion(frequencies, loaded, far)
+    print(f"# source impedance {up:.1f} ohm up, {down:.1f} ohm down; far-end DC gain {transfer[0].real:.3f}")
+
+    # training
+    lanes, eyes = {}, {}
+    for tap in TAPS:
+        lanes[tap] = lane_model(table, pull_up, pull_down, tap, frequencies, transfer)
+        eyes[tap] = model_eye(lanes[tap])
+    heights = {tap: eyes[tap][0].height for tap in TAPS}
+    tap = max(TAPS, key=lambda k: heights[k])
+    eye, time, wave, bits = eyes[tap]
+
+    # equivalence at the found codes and trained tap
+    jobs = [characterise.job(run, "equivalence_full", tap, pull_up=pull_up, pull_down=pull_down, full=True),
+            characterise.job(run, "equivalence_weighted", tap, pull_up=pull_up, pull_down=pull_down)]
+    waves, spent = characterise.simulate_all(jobs, min(2, workers()))
+    cpu += spent
+    percent = equivalence(waves["equivalence_full"], waves["equivalence_weighted"], run.vdd)
+
+    # estimate
+    window = (127 * UI, (len(bits) - 0.5) * UI)
+    ber, patterns, counted = error_rate(time, wave, bits, 0.0, UI, eye.delay, window)
+
+    trained = Trained(corner=run.corner, pull_up=pull_up, pull_down=pull_down, tap=tap, eye=eye,
+                      heights=heights, equivalence_pct=percent, ber_log10=ber, patterns=patterns,
+                      bits_estimated=counted, cpu_seconds=cpu, lane=lanes[tap])
+    plot_training({run.corner: heights}, run.part("model") / "training.png")
+    return trained
+
+
+# ------------------------------------------------------------------------------
+# Figure
+# ------------------------------------------------------------------------------
+
+def plot_training(traces, path):
+    """Model eye height against the post tap, one trace a corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(4.0, 2.8), dpi=100)
+    for corner, heights in sorted(traces.items()):
+        taps = sorted(heights)
+        values = [heights[k] * 1e3 for k in taps]
+        line, = axes.plot(taps, values, marker="o", label=corner)
+        best = taps[int(np.argmax(values))]
+        axes.plot([best], [max(values)], marker="*", markersize=12, color=line.get_color())
+    axes.axhline(180, color="gray", linestyle=":", linewidth=1)
+    axes.set_xticks(list(TAPS))
+    axes.set_xlabel("post-cursor segments k")
+    axes.set_ylabel("model eye height (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    pyplot.close(figure)
+    return path

@@ -1,0 +1,235 @@
+# ==============================================================================
+# test_model.py            Lane model: edges, superposition, channel, estimate
+# ==============================================================================
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kazel import characterise, measure, model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+UI = model.UI
+SAMPLE = model.SAMPLE
+
+
+def ramp_shape(start_ui, rise_ui):
+    """0 to 1 ramp on the record grid, starting start_ui after the bit boundary."""
+    grid = model.record_grid() / UI
+    return np.clip((grid - start_ui) / rise_ui, 0, 1)
+
+
+def flat_transfer(gain=1.0, delay=0.0, stop=20e9, step=50e6):
+    frequencies = np.arange(0, stop + step / 2, step)
+    return frequencies, gain * np.exp(-2j * math.pi * frequencies * delay)
+
+
+# ------------------------------------------------------------------------------
+# Superposition
+# ------------------------------------------------------------------------------
+
+def test_edge_pair_superposes_to_known_bit():
+    rise = 0.8 * ramp_shape(0.2, 0.2)
+    fall = -0.8 * ramp_shape(0.4, 0.2)
+    lane = model.Lane(tap=0, low=-0.4, rise=rise, fall=fall)
+    time, wave = lane.waveform([0, 1, 1, 0, 0], UI)
+
+    # high from 0.4 UI after bit 1 to 0.6 UI after bit 3, low elsewhere
+    assert np.interp(0.5 * UI, time, wave) == pytest.approx(-0.4)
+    assert np.interp(2.0 * UI, time, wave) == pytest.approx(0.4)
+    assert np.interp(3.3 * UI, time, wave) == pytest.approx(0.4)
+    assert np.interp(3.5 * UI, time, wave) == pytest.approx(0.0, abs=1e-9)
+    assert np.interp(4.5 * UI, time, wave) == pytest.approx(-0.4)
+
+
+def test_swapped_edges_change_the_wave():
+    rise = 0.8 * ramp_shape(0.2, 0.2)
+    fall = -0.8 * ramp_shape(0.4, 0.2)
+    bits = [0, 1, 0, 1, 1, 0]
+    _, right = model.Lane(0, -0.4, rise, fall).waveform(bits, UI)
+    _, swapped = model.Lane(0, -0.4, -fall, -rise).waveform(bits, UI)
+    assert np.max(np.abs(right - swapped)) > 0.3
+
+
+def test_waveform_refuses_another_bit_time():
+    lane = model.Lane(0, -0.4, ramp_shape(0.2, 0.2), -ramp_shape(0.2, 0.2))
+    with pytest.raises(model.ModelError):
+        lane.waveform([0, 1, 0], 0.4e-9)
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+def test_channel_with_known_delay_and_loss():
+    frequencies, transfer = flat_transfer(gain=0.5, delay=300e-12)
+    shape = ramp_shape(0.2, 0.1)
+    response = model.far_step(shape, frequencies, transfer)
+    time = model.record_grid()[0] + np.arange(response.size) * SAMPLE
+    assert response[-1] == pytest.approx(0.5, abs=0.01)
+    middle = measure.crossings(time, response, 0.25)[0]
+    assert middle == pytest.approx(0.25 * UI + 300e-12, abs=3e-12)
+
+
+def test_conversion_divides_out_the_characterisation_load():
+    frequencies = np.arange(0, 1e9 + 1, 50e6)
+    loaded = 0.5 / (1 + 1j * frequencies / 5e9)
+    far = 0.25 / (1 + 1j * frequencies / 5e9)
+    assert np.allclose(model.conversion(frequencies, loaded, far), 0.5)
+    with pytest.raises(model.ModelError):
+        model.conversion(frequencies + 1e6, loaded, far)
+
+
+def test_transfer_table_missing_or_garbled(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_transfer(tmp_path / "none.txt")
+    with pytest.raises(model.ModelError):
+        model.read_transfer(CASES / "model_transfer_garbled.txt")
+
+
+# ------------------------------------------------------------------------------
+# Edge table and the lane at a code pair
+# ------------------------------------------------------------------------------
+
+def synthetic_table(taps=(0,)):
+    """Pads of 0.3 to 0.9 V on side p and 0.32 to 0.88 V on side n, every code alike."""
+    table = model.EdgeTable(corner="typical", vdd=1.2)
+    shape = ramp_shape(0.3, 0.2)
+    for tap in taps:
+        for code in model.CODES:
+            table.edges[(tap, code, "p", "rise")] = model.Edge(0.3, 0.9, shape)
+            table.edges[(tap, code, "p", "fall")] = model.Edge(0.9, 0.3, shape)
+            table.edges[(tap, code, "n", "rise")] = model.Edge(0.32, 0.88, shape)
+            table.edges[(tap, code, "n", "fall")] = model.Edge(0.88, 0.32, shape)
+    return table
+
+
+def test_lane_levels_follow_both_sides():
+    frequencies, transfer = flat_transfer(gain=0.5)
+    lane = model.lane_model(synthetic_table(), 7, 7, 0, frequencies, transfer)
+    time, wave = lane.waveform([0, 0, 1, 1, 1, 1, 0, 0, 0, 0], UI)
+    high = 0.5 * (0.9 - 0.32)
+    low = 0.5 * (0.3 - 0.88)
+    assert np.interp(4.8 * UI, time, wave) == pytest.approx(high, abs=2e-3)
+    assert np.interp(9.8 * UI, time, wave) == pytest.approx(low, abs=2e-3)
+
+
+def test_lane_wrong_side_sign_is_caught():
+    table = synthetic_table()
+    table.edges[(0, 7, "n", "rise")] = model.Edge(0.88, 0.32, ramp_shape(0.3, 0.2))
+    with pytest.raises(model.ModelError):
+        table.check(taps=(0,))
+
+
+def test_edge_table_round_trip(tmp_path):
+    path = tmp_path / "edges.json"
+    synthetic_table().save(path)
+    again = model.EdgeTable.load(path, taps=(0,))
+    assert again.edge(0, 3, "n", "fall").after == pytest.approx(0.32)
+
+
+def test_edge_table_missing_or_garbled(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.EdgeTable.load(tmp_path / "none.json", taps=(0,))
+    with pytest.raises(model.ModelError):
+        model.EdgeTable.load(CASES / "model_edges_garbled.json", taps=(0,))
+    path = tmp_path / "short.json"
+    synthetic_table().save(path)
+    data = json.loads(path.read_text())
+    data["edges"] = data["edges"][:-1]
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.EdgeTable.load(path, taps=(0,))
+
+
+# ------------------------------------------------------------------------------
+# Edges from a run
+# ------------------------------------------------------------------------------
+
+def test_bit_origins_take_out_the_common_lag():
+    boundaries = characterise.FIRST_PHASE + np.array([9, 17, 25]) * UI
+    found = model.bit_origins(boundaries + np.array([0.31, 0.29, 0.33]) * UI)
+    assert np.allclose(found, boundaries)
+    with pytest.raises(model.ModelError):
+        model.bit_origins(boundaries + np.array([0.1, 0.5, 0.3]) * UI)
+
+
+def test_cut_keeps_levels_and_refuses_a_wrong_kind():
+    time = np.arange(0, 10e-9, 1e-12)
+    origin = 4e-9
+    wave = 0.3 + 0.6 * np.clip((time - origin - 0.3 * UI) / (0.1 * UI), 0, 1)
+    edge = model.cut(time, wave, origin, "rise", "test")
+    assert (edge.before, edge.after) == (pytest.approx(0.3), pytest.approx(0.9))
+    with pytest.raises(model.ModelError):
+        model.cut(time, wave, origin, "fall", "test")
+
+
+def test_source_impedance_from_levels():
+    table = model.EdgeTable(corner="typical", vdd=1.2)
+    table.edges[(0, 7, "p", "rise")] = model.Edge(0.3, 0.9, ramp_shape(0.3, 0.2))
+    table.edges[(0, 8, "p", "fall")] = model.Edge(0.9, 0.25, ramp_shape(0.3, 0.2))
+    up, down = model.source_impedance(table, 7, 8, 1.2)
+    assert up == pytest.approx(50.0)
+    assert down == pytest.approx(50 * 0.25 / 0.35)
+
+
+# ------------------------------------------------------------------------------
+# Equivalence
+# ------------------------------------------------------------------------------
+
+def equivalence_waves(offset):
+    time = np.arange(0, 16e-9, 2e-12)
+    boundaries = characterise.FIRST_PHASE + np.array([21, 24]) * UI
+    data = np.where((time > boundaries[0] + 0.3 * UI) & (time < boundaries[1] + 0.3 * UI), 1.2, 0)
+    pad = 0.3 + 0.6 * data / 1.2
+    return {"time": time, "v(m)": data, "v(txp)": pad + offset, "v(txn)": 1.2 - pad}
+
+
+def test_equivalence_of_known_offset():
+    full = equivalence_waves(0.0)
+    assert model.equivalence(full, equivalence_waves(0.0), 1.2) == pytest.approx(0.0)
+    assert model.equivalence(full, equivalence_waves(0.012), 1.2) == pytest.approx(2.0, rel=0.01)
+    assert model.equivalence(equivalence_waves(0.012), full, 1.2) == pytest.approx(2.0, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Error-rate estimate
+# ------------------------------------------------------------------------------
+
+def steady_wave(bits, amplitude):
+    time = np.arange(0, (len(bits) + 1) * UI, UI / 16)
+    wave = np.array([amplitude[bit] for bit in bits] + [amplitude[bits[-1]]])
+    return time, np.repeat(wave, 16)[:time.size]
+
+
+def test_error_rate_of_known_level():
+    bits = model.prbs7(127)
+    time, wave = steady_wave(bits, {0: -0.05, 1: 0.05})
+    log10, patterns, count = model.error_rate(time, wave, bits, 0.0, UI, UI / 2, (0, 127 * UI),
+                                              jitter=0.0, noise=0.01)
+    assert log10 == pytest.approx(math.log10(0.5 * math.erfc(5 / math.sqrt(2))), abs=0.01)
+    assert patterns == 16 and count == 124
+
+
+def test_error_rate_takes_the_weaker_level_in_both_orders():
+    bits = model.prbs7(127)
+    for weak in (0, 1):
+        levels = {weak: 0.03 * (1 if weak else -1), 1 - weak: 0.06 * (-1 if weak else 1)}
+        time, wave = steady_wave(bits, levels)
+        log10, _, _ = model.error_rate(time, wave, bits, 0.0, UI, UI / 2, (0, 127 * UI),
+                                       jitter=0.0, noise=0.01)
+        share = sum(bits[3:]) / 124 if weak else 1 - sum(bits[3:]) / 124
+        expected = math.log10(share * 0.5 * math.erfc(3 / math.sqrt(2)))
+        assert log10 == pytest.approx(expected, abs=0.05)
+
+
+def test_error_rate_tail_has_no_underflow():
+    assert model.log_q(30 - 1e-9) == pytest.approx(model.log_q(30 + 1e-9), abs=1e-3)
+    assert math.isfinite(model.log_q(200))

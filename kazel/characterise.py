@@ -40,7 +40,7 @@ CODES         = range(16)
 # bits. OFFSET places the byte so that ctlreg moves the legs in the low bits,
 # between the falling edge's record and the next rising edge.
 BYTE          = (0, 1, 1, 1, 0, 0, 0, 0)
-OFFSET        = 4          # bit index of the first bit of a byte, modulo 8
+OFFSET        = 5          # bit index of the first bit of a byte, modulo 8
 PRE           = 0.25       # UI of baseline kept before each bit boundary
 RECORD        = 3          # UI kept after each bit boundary
 SAMPLE        = 5e-12      # edge record grid
@@ -56,7 +56,7 @@ def stepped_stop():
     last = FIRST_CAPTURE + CODES[-1] * BYTE_PERIOD
     first = int(math.ceil((last - FIRST_PHASE) / UI))
     fall = next(b for b in range(first, first + 16) if bit(b - 1) == 1 and bit(b) == 0)
-    return FIRST_PHASE + (fall + RECORD + 1) * UI
+    return FIRST_PHASE + (fall + RECORD + 2) * UI
 
 
 # ------------------------------------------------------------------------------

@@ -90,9 +90,12 @@ def _check_edge(edge, what):
 class EdgeTable:
     """Pad edges into the characterisation load, by tap, code, side and kind.
 
-    A rising pad edge belongs to the pull-up code and a falling one to the
-    pull-down code. Time zero of every record lies PRE unit intervals after
-    its start, on the bit boundary of the bench phases.
+    The kind names the pad's intended direction: txp rises and txn falls when
+    the data rises. A rising pad edge belongs to the pull-up code and a
+    falling one to the pull-down code. Time zero of every record lies PRE
+    unit intervals after its start, on the bit boundary of the bench phases.
+    The direction is not enforced, so a pad that moves the wrong way reaches
+    the eye and closes it there.
     """
     corner: str
     vdd: float
@@ -109,12 +112,7 @@ class EdgeTable:
             for code in CODES:
                 for side in SIDES:
                     for kind in KINDS:
-                        edge = _check_edge(self.edge(tap, code, side, kind), f"tap {tap} code {code} {side} {kind}")
-                        rising = (kind == "rise") == (side == "p")
-                        if kind == "rise" and not edge.step > 0 or kind == "fall" and not edge.step < 0:
-                            raise ModelError(f"tap {tap} code {code} side {side}: {kind} edge "
-                                             f"moves {edge.step * 1e3:+.1f} mV")
-                        del rising
+                        _check_edge(self.edge(tap, code, side, kind), f"tap {tap} code {code} {side} {kind}")
         return self
 
     def save(self, path):
@@ -178,8 +176,8 @@ def cut(time, wave, origin, kind, what):
     values = np.interp(grid, time, wave)
     before, after = values[0], values[-1]
     step = after - before
-    if (kind == "rise") != (step > 0) or abs(step) < 0.05:
-        raise ModelError(f"{what}: {kind} edge moves {step * 1e3:+.1f} mV")
+    if abs(step) < 0.05:
+        raise ModelError(f"{what}: {kind} edge moves only {step * 1e3:+.1f} mV")
     settle = int(round(0.25 * UI / SAMPLE))
     for end, value in ((values[:settle], before), (values[-settle:], after)):
         if np.max(np.abs(end - value)) > 0.01 * abs(step):
@@ -187,42 +185,56 @@ def cut(time, wave, origin, kind, what):
     return Edge(float(before), float(after), (values - before) / step)
 
 
-def edges_of_run(waves, vdd, tap, codes):
+def held_code(waves, prefix, at, vdd):
+    """Code on ctlreg's outputs at one time."""
+    return sum(int(np.interp(at, waves["time"], waves[f"v(q{prefix}{index})"]) > vdd / 2) << index
+               for index in range(4))
+
+
+def edges_of_run(waves, vdd, tap, codes=CODES):
     """Rising and falling pad edges of one stepped run, one code a byte.
 
-    codes lists the code at each byte whose edges are kept, in order; the
-    last such byte is the last one with data, because the tail bytes are low.
+    Each byte's code is read from ctlreg's outputs, and no code bit may move
+    inside the byte's edge records. The last byte of each code is kept.
     """
     time = waves["time"]
     rises = measure.crossings(time, waves["v(m)"], vdd / 2, rising=True)
     falls = measure.crossings(time, waves["v(m)"], vdd / 2, rising=False)
-    rises = rises[rises > characterise.FIRST_LAUNCH]
-    falls = falls[falls > characterise.FIRST_LAUNCH]
-    if rises.size < len(codes) or falls.size < len(codes):
-        raise ModelError(f"tap {tap}: {rises.size} rising and {falls.size} falling serializer edges "
-                         f"for {len(codes)} codes")
-    rises, falls = rises[-len(codes):], falls[-len(codes):]
-    if np.any(falls < rises):
+    rises = rises[rises > characterise.FIRST_CAPTURE]
+    if rises.size == 0:
+        raise ModelError(f"tap {tap}: no serializer edge after the first clkb edge")
+    falls = falls[falls > rises[0]]
+    count = min(rises.size, falls.size)
+    rises, falls = rises[:count], falls[:count]
+    if np.any(falls < rises) or np.any(rises[1:] < falls[:-1]):
         raise ModelError(f"tap {tap}: serializer edges out of order")
     origins_rise = bit_origins(rises)
     origins_fall = bit_origins(falls)
 
-    # the code bit 0 must be settled and right at both edges
-    changes = np.concatenate([measure.crossings(time, waves["v(qpu0)"], vdd / 2, rising=r) for r in (True, False)])
-    table = {}
-    for code, rise, fall in zip(codes, origins_rise, origins_fall):
+    changes = np.concatenate([measure.crossings(time, waves[f"v(q{half}{index})"], vdd / 2, rising=rising)
+                              for half in ("pu", "pd") for index in range(4) for rising in (True, False)])
+    kept = {}
+    for rise, fall in zip(origins_rise, origins_fall):
         span = (rise - characterise.PRE * UI, fall + characterise.RECORD * UI)
-        if np.any((changes > span[0]) & (changes < span[1])):
-            raise ModelError(f"tap {tap}, code {code}: ctlreg changes the code inside the edge records")
-        level = np.interp((rise + fall) / 2, time, waves["v(qpu0)"]) > vdd / 2
-        if level != bool(code & 1):
-            raise ModelError(f"tap {tap}, code {code}: ctlreg holds the wrong code")
+        if span[1] > time[-1] or np.any((changes > span[0]) & (changes < span[1])):
+            continue
+        up, down = (held_code(waves, half, (rise + fall) / 2, vdd) for half in ("pu", "pd"))
+        if up != down:
+            raise ModelError(f"tap {tap}: ctlreg holds codes {up} and {down} in a stepped run")
+        kept[up] = (rise, fall)
+    missing = [code for code in codes if code not in kept]
+    if missing:
+        raise ModelError(f"tap {tap}: no clean byte at codes {missing}")
+
+    table = {}
+    for code in codes:
+        rise, fall = kept[code]
         for side, wave in (("p", waves["v(txp)"]), ("n", waves["v(txn)"])):
             # data rising lifts txp and drops txn
-            table[(tap, code, side, "rise" if side == "p" else "fall")] = cut(
-                time, wave, rise, "rise" if side == "p" else "fall", f"tap {tap} code {code} {side}")
-            table[(tap, code, side, "fall" if side == "p" else "rise")] = cut(
-                time, wave, fall, "fall" if side == "p" else "rise", f"tap {tap} code {code} {side}")
+            up_kind, down_kind = ("rise", "fall") if side == "p" else ("fall", "rise")
+            what = f"tap {tap} code {code} {side}"
+            table[(tap, code, side, up_kind)] = cut(time, wave, rise, up_kind, what)
+            table[(tap, code, side, down_kind)] = cut(time, wave, fall, down_kind, what)
     return table
 
 
@@ -231,10 +243,10 @@ def source_impedance(table, pull_up, pull_down, vdd):
     middle = vdd / 2
     high = table.edge(0, pull_up, "p", "rise").after
     low = table.edge(0, pull_down, "p", "fall").after
-    if not (middle < high < vdd and 0 < low < middle):
-        raise ModelError(f"pad levels {low:.3f} and {high:.3f} V do not bracket VDD/2")
-    up = LOAD * (vdd - high) / (high - middle)
-    down = LOAD * low / (middle - low)
+    if not (0 < high < vdd and 0 < low < vdd) or min(abs(high - middle), abs(low - middle)) < 0.01:
+        raise ModelError(f"pad levels {low:.3f} and {high:.3f} V give no impedance")
+    up = LOAD * (middle - abs(high - middle)) / abs(high - middle)
+    down = LOAD * (middle - abs(middle - low)) / abs(middle - low)
     return up, down
 
 
@@ -393,8 +405,6 @@ def lane_model(table, pull_up, pull_down, tap, frequencies, transfer):
     fall_n = table.edge(tap, pull_down, "n", "fall")
     swing_p = rise_p.after - fall_p.after
     swing_n = rise_n.after - fall_n.after
-    if not (swing_p > 0 and swing_n > 0):
-        raise ModelError(f"tap {tap}: pad swings {swing_p:.3f} and {swing_n:.3f} V")
     gain = transfer[0].real
     parts = {name: far_step(edge.shape, frequencies, transfer)
              for name, edge in (("rise_p", rise_p), ("fall_p", fall_p), ("rise_n", rise_n), ("fall_n", fall_n))}
@@ -548,7 +558,7 @@ def characterise_corner(run):
     waves, cpu = characterise.simulate_all(jobs, workers())
     table = EdgeTable(corner=run.corner, vdd=run.vdd)
     for tap in TAPS:
-        table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap, list(CODES)))
+        table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap))
     return table.check(), cpu
 
 
@@ -558,10 +568,14 @@ def build(run, found):
         if code not in CODES:
             raise ModelError(f"found code {code} outside 0 to 15")
 
-    # edges
     table, cpu = characterise_corner(run)
     table.save(run.part("model") / "edges.json")
     print(f"# edge characterisation: {len(TAPS)} runs, ngspice CPU {cpu:.0f} s", flush=True)
+    return train(run, pull_up, pull_down, table, cpu)
+
+
+def train(run, pull_up, pull_down, table, cpu):
+    """Channel, training, equivalence and estimate on a corner's edge table."""
 
     # channel
     up, down = source_impedance(table, pull_up, pull_down, run.vdd)

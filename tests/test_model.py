@@ -121,11 +121,15 @@ def test_lane_levels_follow_both_sides():
     assert np.interp(9.8 * UI, time, wave) == pytest.approx(low, abs=2e-3)
 
 
-def test_lane_wrong_side_sign_is_caught():
+def test_lane_wrong_side_sign_closes_the_eye():
+    frequencies, transfer = flat_transfer(gain=0.5)
     table = synthetic_table()
-    table.edges[(0, 7, "n", "rise")] = model.Edge(0.88, 0.32, ramp_shape(0.3, 0.2))
-    with pytest.raises(model.ModelError):
-        table.check(taps=(0,))
+    for kind, levels in (("rise", (0.88, 0.32)), ("fall", (0.32, 0.88))):
+        table.edges[(0, 7, "n", kind)] = model.Edge(*levels, ramp_shape(0.3, 0.2))
+    lane = model.lane_model(table, 7, 7, 0, frequencies, transfer)
+    time, wave = lane.waveform([0, 0, 1, 1, 1, 1, 0, 0, 0, 0], UI)
+    assert np.interp(4.8 * UI, time, wave) == pytest.approx(0.5 * (0.9 - 0.88), abs=2e-3)
+    assert np.interp(9.8 * UI, time, wave) == pytest.approx(0.5 * (0.3 - 0.32), abs=2e-3)
 
 
 def test_edge_table_round_trip(tmp_path):
@@ -161,14 +165,17 @@ def test_bit_origins_take_out_the_common_lag():
         model.bit_origins(boundaries + np.array([0.1, 0.5, 0.3]) * UI)
 
 
-def test_cut_keeps_levels_and_refuses_a_wrong_kind():
+def test_cut_keeps_levels_and_refuses_a_flat_record():
     time = np.arange(0, 10e-9, 1e-12)
     origin = 4e-9
     wave = 0.3 + 0.6 * np.clip((time - origin - 0.3 * UI) / (0.1 * UI), 0, 1)
     edge = model.cut(time, wave, origin, "rise", "test")
     assert (edge.before, edge.after) == (pytest.approx(0.3), pytest.approx(0.9))
     with pytest.raises(model.ModelError):
-        model.cut(time, wave, origin, "fall", "test")
+        model.cut(time, 0.3 + 0.02 * (wave - 0.3), origin, "rise", "test")
+    late = 0.3 + 0.6 * np.clip((time - origin - 3.1 * UI) / (0.1 * UI), 0, 1)
+    with pytest.raises(model.ModelError):
+        model.cut(time, late, origin, "rise", "test")
 
 
 def test_source_impedance_from_levels():
@@ -233,3 +240,40 @@ def test_error_rate_takes_the_weaker_level_in_both_orders():
 def test_error_rate_tail_has_no_underflow():
     assert model.log_q(30 - 1e-9) == pytest.approx(model.log_q(30 + 1e-9), abs=1e-3)
     assert math.isfinite(model.log_q(200))
+
+
+# ------------------------------------------------------------------------------
+# Stepped run
+# ------------------------------------------------------------------------------
+
+def stepped_waves(settle=0.7e-9):
+    """Three bytes of the characterisation pattern, one code each, pads that follow the code."""
+    vdd = 1.2
+    time = np.arange(0, 16e-9, 1e-12)
+    grid = (time - characterise.FIRST_PHASE) / UI
+    index = np.floor(grid - 1.2).astype(int)
+    data = np.array([characterise.bit(b) for b in index])
+    captures = characterise.FIRST_CAPTURE + np.arange(3) * characterise.BYTE_PERIOD
+    changes = captures + settle
+    code = np.searchsorted(changes, time) - 1
+    code = np.clip(code, 0, 2)
+    high, low = 0.85 + 0.01 * code, 0.35 - 0.01 * code
+    pad = np.where(data == 1, high, low)
+    waves = {"time": time, "v(m)": data * vdd, "v(txp)": pad, "v(txn)": 1.2 - pad}
+    for half in ("pu", "pd"):
+        for bit in range(4):
+            waves[f"v(q{half}{bit})"] = ((code >> bit) & 1) * vdd
+    return waves
+
+
+def test_stepped_run_gives_each_code_its_levels():
+    table = model.edges_of_run(stepped_waves(), 1.2, 0, codes=range(3))
+    for code in range(3):
+        assert table[(0, code, "p", "rise")].after == pytest.approx(0.85 + 0.01 * code)
+        assert table[(0, code, "p", "fall")].after == pytest.approx(0.35 - 0.01 * code)
+        assert table[(0, code, "n", "fall")].after == pytest.approx(1.2 - 0.85 - 0.01 * code)
+
+
+def test_stepped_run_with_code_change_inside_an_edge_fails():
+    with pytest.raises(model.ModelError, match="no clean byte"):
+        model.edges_of_run(stepped_waves(settle=1.9e-9), 1.2, 0, codes=range(3))

@@ -1,0 +1,116 @@
+# ==============================================================================
+# test_characterise.py     Characterisation deck text and its timing
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kazel import characterise  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+NETLIST = CASES / "model_ctlreg_ports.sp"
+UI = characterise.UI
+
+
+@pytest.fixture
+def inputs(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=1.2\n.temp 25\n")
+    stdcell = tmp_path / "stdcell.sp"
+    stdcell.write_text("* kit cells\n")
+    return header, stdcell
+
+
+def lines_of(text, start):
+    return [line for line in text.splitlines() if line.startswith(start)]
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def test_weights_follow_the_tap(inputs):
+    header, stdcell = inputs
+    text = characterise.deck(header, NETLIST, "waves.txt", 3, stdcell=stdcell)
+    assert lines_of(text, "xmain")[0].endswith("segment weight=9")
+    assert lines_of(text, "xpost")[0].endswith("segment weight=3")
+    assert lines_of(text, "xpost")[0].split()[5] == "qpost0"
+    assert lines_of(text, "xmain")[0].split()[5] == "low"
+
+
+def test_no_post_segment_at_tap_zero(inputs):
+    header, stdcell = inputs
+    text = characterise.deck(header, NETLIST, "waves.txt", 0, stdcell=stdcell)
+    assert lines_of(text, "xmain")[0].endswith("segment weight=12")
+    assert not lines_of(text, "xpost")
+
+
+def test_cells_come_before_the_driver_parent(inputs):
+    header, stdcell = inputs
+    text = characterise.deck(header, NETLIST, "waves.txt", 2, 7, 8, full=True, stdcell=stdcell)
+    includes = lines_of(text, ".include")
+    assert includes[0].endswith("header.sp") and includes[1].endswith(NETLIST.name)
+    assert includes[2].endswith("driver.sp")
+    assert lines_of(text, "xdriver") and not lines_of(text, "xmain")
+    assert ".tran" not in text and "tran " in text
+
+
+def test_register_ports_by_name(inputs):
+    header, stdcell = inputs
+    text = characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell)
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("xcontrol"))
+    control = (lines[first] + " " + lines[first + 1].lstrip("+ ")).split()
+    ports = characterise.ports(NETLIST, "ctlreg")
+    pins = dict(zip(ports, control[1:]))
+    assert control[-1] == "ctlreg" and len(control) == len(ports) + 2
+    assert pins["rstb"] == "rstb" and pins["clkb"] == "clkb" and pins["vss"] == "0"
+    assert [pins[f"post{index}"] for index in range(4)] == ["high", "low", "low", "low"]
+    assert pins["pu0"] == "cu0" and pins["pd0"] == "cd0"
+
+
+def test_refuses_bad_settings(inputs, tmp_path):
+    header, stdcell = inputs
+    with pytest.raises(ValueError):
+        characterise.deck(header, NETLIST, "waves.txt", 5, stdcell=stdcell)
+    with pytest.raises(ValueError):
+        characterise.deck(header, NETLIST, "waves.txt", 2, 16, 7, stdcell=stdcell)
+    with pytest.raises(ValueError):
+        characterise.deck(header, NETLIST, "waves.txt", 2, 7, None, stdcell=stdcell)
+    with pytest.raises(FileNotFoundError):
+        characterise.deck(header, tmp_path / "none.sp", "waves.txt", 2, stdcell=stdcell)
+    with pytest.raises(FileNotFoundError):
+        characterise.ports(NETLIST, "nocell")
+    with pytest.raises(ValueError):
+        characterise.simulate_all([], 6)
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+def test_nibble_flops_carry_the_byte_pattern():
+    lines = characterise.nibble_flops(20e-9)
+    sources = [line for line in lines if line.startswith("vn")]
+    assert len(sources) == 4
+    sent = [characterise.bit(index) for index in range(16)]
+    assert sum(sent[:8]) == 3 and sum(sent[8:]) == 3
+    assert sent[:8] == list(characterise.BYTE[-characterise.OFFSET:] + characterise.BYTE[:-characterise.OFFSET])
+
+
+def test_codes_move_between_capture_edges():
+    lines = characterise.code_inputs("cu", [0, 1, 2, 3])
+    bit0 = lines[0]
+    assert "5.0000n 0 5.0500n {vdd}" in bit0
+    assert "9.0000n {vdd} 9.0500n 0" in bit0
+
+
+def test_stepped_run_ends_after_the_last_code():
+    stop = characterise.stepped_stop()
+    last = characterise.FIRST_CAPTURE + 15 * characterise.BYTE_PERIOD
+    assert last + characterise.BYTE_PERIOD / 2 < stop < last + 2 * characterise.BYTE_PERIOD

@@ -85,7 +85,7 @@ def cocotb_cases(folder, corners):
     settings.write_text(json.dumps({"corners": corners, "ramp_corner": RAMP}))
     sim = folder / "sim"
     runner = calibration.build(sim)
-    path = calibration.test_run(runner, sim, "logic_cases", env={"KAZEL_LOGIC_CASES": str(settings)},
+    path = calibration.cocotb_run(runner, sim, "logic_cases", env={"KAZEL_LOGIC_CASES": str(settings)},
                                 paths=[CASES.parent])
     return results(path, declared_cases())
 

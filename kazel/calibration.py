@@ -242,7 +242,6 @@ def finished(now, loop):
 async def bring_up(dut):
     """Bring-up of the RTL on a saved plant; settings and result as JSON files."""
     settings = json.loads(Path(os.environ["KAZEL_BRING_UP"]).read_text())
-    sys.path.insert(0, str(ROOT))
     from kazel import replica
     plant = replica.Plant.load(settings["plant"])
     comparator = Comparator(plant, settings["offset"])
@@ -250,8 +249,8 @@ async def bring_up(dut):
 
     await reset(dut)
     loop = Loop(dut, comparator, lambda strobe, en: temp)
-    now = await loop.run(BRING_UP, finished)
-    await Timer(1, unit="ns")
+    await loop.run(BRING_UP, finished)
+    now = await loop.run(2)
     status = await loop.read_register(logic_model.STATUS)
     result = {"pull_up": now["pu"], "pull_down": now["pd"], "en": now["en"],
               "cal_timeout": now["cal_timeout"], "state": status & 7,
@@ -262,16 +261,17 @@ async def bring_up(dut):
 def build(folder):
     """Icarus build of the logic, in its own folder."""
     from cocotb_tools.runner import get_runner
+    folder = Path(folder).resolve()
     runner = get_runner("icarus")
     runner.build(sources=[RTL / f"{name}.sv" for name in SOURCES], hdl_toplevel="kazel_logic",
                  build_dir=Path(folder), timescale=("1ns", "1ps"), build_args=["-g2012"],
-                 log_file=Path(folder) / "build.log")
+                 always=True, log_file=Path(folder) / "build.log")
     return runner
 
 
-def test_run(runner, folder, module, testcase=None, env=None, paths=()):
+def cocotb_run(runner, folder, module, testcase=None, env=None, paths=()):
     """One cocotb run; returns its results file."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     # The runner hands the simulator this process's sys.path as PYTHONPATH.
     for path in (ROOT, *paths):
         if str(path) not in sys.path:
@@ -290,7 +290,7 @@ def test_run(runner, folder, module, testcase=None, env=None, paths=()):
 
 def rtl_bring_up(plant, temp, offset, folder):
     """Applied codes at the end of an RTL bring-up on the plant."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     plant_file = folder / "plant.json"
     plant.save(plant_file)
@@ -301,7 +301,7 @@ def rtl_bring_up(plant, temp, offset, folder):
     settings.write_text(json.dumps({"plant": str(plant_file), "offset": offset, "temp": temp,
                                     "result": str(result_file)}))
     runner = build(folder)
-    test_run(runner, folder, "kazel.calibration", "bring_up",
+    cocotb_run(runner, folder, "kazel.calibration", "bring_up",
              env={"KAZEL_BRING_UP": str(settings)})
     if not result_file.is_file():
         raise CalibrationError(f"the bring-up run wrote no result; see {folder}")

@@ -241,3 +241,32 @@ def test_results_garbled_file_fails(tmp_path):
         logic.results(path, ["first"])
     with pytest.raises(logic.LogicBenchError):
         logic.results(tmp_path / "missing.xml", ["first"])
+
+
+# ------------------------------------------------------------------------------
+# Calibration interface
+# ------------------------------------------------------------------------------
+
+def fake_calibration(monkeypatch, tmp_path, result):
+    from kazel import bench, replica
+    plant = plants.SegmentPlant(7.2, 7.0)
+    monkeypatch.setattr(replica, "characterise", lambda run, folder: plant)
+    monkeypatch.setattr(replica, "comparator_offset", lambda run, folder: 1e-3)
+    monkeypatch.setattr(calibration, "rtl_bring_up", lambda plant, temp, offset, folder: result)
+    return bench.Run(header=tmp_path / "header.sp", netlist=tmp_path / "cells.sp", folder=tmp_path,
+                     corner="typical", vdd=1.2, temp=25.0)
+
+
+def test_calibrate_returns_the_applied_codes(monkeypatch, tmp_path):
+    run = fake_calibration(monkeypatch, tmp_path, {"pull_up": 7, "pull_down": 6, "en": 1,
+                                                   "cal_timeout": 0, "state": 5, "words": 211})
+    found = calibration.calibrate(run)
+    assert (found.pull_up, found.pull_down, found.offset) == (7, 6, 1e-3)
+    assert found.target == pytest.approx((7.2, 6.8))
+
+
+def test_calibrate_raises_on_a_time_out(monkeypatch, tmp_path):
+    run = fake_calibration(monkeypatch, tmp_path, {"pull_up": 7, "pull_down": 7, "en": 0,
+                                                   "cal_timeout": 1, "state": 6, "words": 400})
+    with pytest.raises(calibration.CalibrationError, match="fault"):
+        calibration.calibrate(run)

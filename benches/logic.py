@@ -83,10 +83,15 @@ def results(path, names):
 def cocotb_cases(folder, corners):
     settings = folder / "cases.json"
     settings.write_text(json.dumps({"corners": corners, "ramp_corner": RAMP}))
+    notes = Path(f"{settings}.notes")
+    if notes.exists():
+        notes.unlink()
     sim = folder / "sim"
     runner = calibration.build(sim)
     path = calibration.cocotb_run(runner, sim, "logic_cases", env={"KAZEL_LOGIC_CASES": str(settings)},
-                                paths=[CASES.parent])
+                                  paths=[CASES.parent])
+    for line in (notes.read_text().splitlines() if notes.exists() else []):
+        print(f"# {line}")
     return results(path, declared_cases())
 
 

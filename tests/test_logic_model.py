@@ -127,9 +127,10 @@ def test_pull_up_flag_stays_through_good_pull_down_searches():
     assert (logic.en, logic.pu) == (1, 8)
     plant.state = "open"
     comparator = plants.Cleared(plant)
-    done_pd = []
+    flags = []
     calibration.model_loop(logic, comparator, lambda strobe, en: 25.0, 6000,
-                           on_strobe=lambda strobe, temp, logic: done_pd.append(logic.flag_pd))
+                           on_strobe=lambda strobe, temp, logic: flags.append(logic.cal_timeout))
+    assert 1 in flags and all(flags[flags.index(1):])
     assert logic.flag_pu == 1 and logic.flag_pd == 0 and logic.cal_timeout == 1
     assert (logic.pu, logic.pd, logic.en) == (8, 8, 1)
 

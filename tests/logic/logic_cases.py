@@ -15,6 +15,7 @@ from kazel.calibration import Comparator, Loop, port, reset
 from kazel.logic_model import CODES, CTRL, STATUS, TIMEOUT, Logic, ctrl_word
 
 SETTINGS = plants.load_cases(os.environ["KAZEL_LOGIC_CASES"])
+NOTES    = os.environ["KAZEL_LOGIC_CASES"] + ".notes"
 TARGET_BAND = 0.1        # a target this near a half code may round either way
 SEED        = 20261
 
@@ -62,10 +63,8 @@ def check_model(loop):
 
 
 def check_steps(loop):
-    words = {}
     for word, name, old, new in loop.changes:
         assert abs(new - old) == 1, f"{name} stepped {old} to {new} at word {word}"
-        words.setdefault(word, []).append(name)
 
 
 async def watch_edges(dut, loop, name, errors):
@@ -96,7 +95,10 @@ async def bring_up(loop, words=calibration.BRING_UP):
 
 
 def log(dut, text):
+    """Log line, also kept for the bench's own output."""
     dut._log.info(text)
+    with open(NOTES, "a") as handle:
+        handle.write(text + "\n")
 
 
 # ------------------------------------------------------------------------------

@@ -57,6 +57,8 @@ module zcal (
 
     // The pull-up is weak while calpad sits below vref, the pull-down while
     // calmid sits above it, so the two searches step in opposite senses.
+    // Three or four weak strobes of four make a weak decision, and a two-two
+    // split counts as strong.
     assign sample_weak = side ? cmp : ~cmp;
     assign ones        = highs + {2'd0, sample_weak};
     assign too_weak    = (ones >= 3'd3);

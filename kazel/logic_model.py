@@ -4,9 +4,10 @@
 
 """Cycle model of rtl/kazel_logic.sv.
 
-Every register of the RTL has an attribute of the same name here, and
-clkb_edge() and word_edge() give their values after one rising edge of clkb
-and of the word clock. A check that compares the two needs no tolerance.
+Every register of the RTL has an attribute here, by the same name where the
+RTL keeps one a half and as a list indexed by side (0 pull-up, 1 pull-down)
+where it keeps two. clkb_edge() and word_edge() give their values after one
+rising edge of clkb and of the word clock, so a comparison needs no tolerance.
 """
 
 # ------------------------------------------------------------------------------

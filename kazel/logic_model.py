@@ -4,9 +4,9 @@
 
 """Cycle model of rtl/kazel_logic.sv.
 
-Every register of the RTL has an attribute here, by the same name where the
-RTL keeps one a half and as a list indexed by side (0 pull-up, 1 pull-down)
-where it keeps two. clkb_edge() and word_edge() give their values after one
+Each register of the RTL has an attribute of the same name here, except the
+results of the two halves (previous, valid, target), which are lists indexed
+by side (0 pull-up, 1 pull-down). clkb_edge() and word_edge() give their values after one
 rising edge of clkb and of the word clock, so a comparison needs no tolerance.
 """
 

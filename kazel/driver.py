@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import numbers
 import os
 from pathlib import Path
 
@@ -111,7 +112,7 @@ def at(grid, values, point):
 # ------------------------------------------------------------------------------
 
 def code_nets(code, name):
-    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 15:
+    if not isinstance(code, numbers.Integral) or isinstance(code, bool) or not 0 <= code <= 15:
         raise DriverError(f"{name} code must be an integer from 0 to 15, got {code!r}")
     return ["high" if (code >> bit) & 1 else "low" for bit in range(4)]
 
@@ -144,9 +145,8 @@ def deck(header, netlist, vdd, pull_up, pull_down, tables, cells=None):
              f".include {DRIVER}",
              f".include {cells}",
              "",
-             "* Direct Newton never converges from a cold start on the full driver, and",
-             "* source stepping reaches the operating point in a third of the iterations",
-             "* of gmin stepping.",
+             "* A cold start of the full driver meets a singular matrix, and source",
+             "* stepping then needs less than half the iterations of gmin stepping.",
              ".option klu gminsteps=0",
              "",
              "* supply and static controls",

@@ -190,8 +190,8 @@ def deck(header, netlist, vdd, pull_up, pull_down, tables, cells=None):
                   f"dc vterm {low:.6g} {high + STEP / 2:.6g} {STEP:.6g}",
                   f"wrdata {tables[name]} " + " ".join(DC_PROBES)]
 
-    # Both ports are driven at once. The pads couple only through static
-    # controls, about 1e-8 of the signal at 1 GHz at typical.
+    # Both ports are driven at once. The pads couple only through the static
+    # controls, which moved either impedance by less than 1e-7 at typical.
     for name, (main, post) in AC_STATES.items():
         lines += [f"alter vmain dc={main * vdd:.6g}",
                   f"alter vpost dc={post * vdd:.6g}",
@@ -255,6 +255,8 @@ def states(tables, vdd):
 
 def dc_figures(found):
     """Impedance of each pad both ways, and the k = 4 de-emphasis."""
+
+    # chord through the load points either side of 50 ohm to VDD/2
     ohms = {}
     for name, ways in (("transition_high", ("high", "low")), ("transition_low", ("low", "high"))):
         points = found[name]
@@ -263,7 +265,9 @@ def dc_figures(found):
                 [points[0][f"v({pad})"], points[2][f"v({pad})"]],
                 [points[0][f"i({port})"], points[2][f"i({port})"]])
 
-    # levels at the middle termination point, exactly VDD/2
+    # The DC levels at the middle point (exactly VDD/2) are the settled
+    # transition and steady bits, so the ratio leaves out the edges and the
+    # 200 fF of the characterisation load, which do not change a settled level.
     levels = {}
     for name in ("transition_high", "steady_high"):
         middle = found[name][1]

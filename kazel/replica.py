@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import json
-import math
 import os
 import re
 import sys
@@ -23,7 +22,7 @@ REXT     = 604.0       # off-chip reference, ohm
 SEGMENTS = 12          # segments a driver side
 LOW      = 0.2         # sweep span, fraction of vdd
 HIGH     = 0.8
-STEPS    = 72          # 10 mV steps at 1.2 V
+STEPS    = 24          # 30 mV steps at 1.2 V, linear between them
 STRAP_MA = 1.0         # test current through the pad strap
 
 
@@ -416,12 +415,25 @@ wrdata {waves} v(cmp_clk) difference v(cmp_out) v(calpad)
 """
 
 
+def pad_flip(waves, divided, vdd):
+    """Flip point of the pad against the divider's DC output, or None without a flip."""
+    method = offset_bench()
+    _, decision, edges = method.decisions(waves, vdd, method.PERIOD_NS * 1e-9)
+    if decision.min() == decision.max():
+        return None
+    ramp = method.read_table(waves, ["time", "v(calpad)"])
+    pad = numpy.interp(edges - 0.05e-9, ramp["time"], ramp["v(calpad)"])
+    return float(method.flip_point(pad - divided, decision))
+
+
 def comparator_offset(run, folder):
     """Pad voltage less the divider's DC output where decisions flip, in volts."""
     method = offset_bench()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     watch = bench.Stopwatch()
+
+    # the ramp widens twice at most when it holds no flip
     for attempt in range(3):
         span = method.SPAN_MV * 2 ** attempt * 1e-3
         waves = folder / "waves.txt"
@@ -433,13 +445,8 @@ def comparator_offset(run, folder):
         found = re.search(r"^v\(vref\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
         if not found:
             raise PlantError(f"divider operating point missing from {folder}")
-        divided = float(found.group(1))
-        _, decision, edges = method.decisions(waves, run.vdd, method.PERIOD_NS * 1e-9)
-        if decision.min() == decision.max():
-            continue
-        ramp = method.read_table(waves, ["time", "v(calpad)"])
-        pad = numpy.interp(edges - 0.05e-9, ramp["time"], ramp["v(calpad)"])
-        offset = method.flip_point(pad - divided, decision)
-        watch.lap(f"comparator offset at {run.corner}")
-        return float(offset)
+        offset = pad_flip(waves, float(found.group(1)), run.vdd)
+        if offset is not None:
+            watch.lap(f"comparator offset at {run.corner}")
+            return offset
     raise PlantError(f"no flip within +-{4 * method.SPAN_MV} mV at {run.corner}")

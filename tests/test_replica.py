@@ -225,6 +225,48 @@ def test_bad_sweep_table_fails(tmp_path, fault):
 
 
 # ------------------------------------------------------------------------------
+# Comparator offset from a waveform file
+# ------------------------------------------------------------------------------
+
+def offset_waves(path, flip, divided=0.6, vdd=VDD, period=64e-9, cycles=30):
+    """Strobe, a pad ramp about the divider and decisions that flip at divided + flip."""
+    time = numpy.arange(0, (cycles + 1) * period, period / 64)
+    clock = numpy.where((time % period) >= period / 2, vdd, 0.0)
+    pad = numpy.interp(time, [0, time[-1]], [divided - 6e-3, divided + 6e-3])
+    output = numpy.zeros_like(time)
+    for edge in numpy.arange(period / 2, time[-1], period):
+        level = numpy.interp(edge, time, pad)
+        output[time >= edge + 1e-9] = vdd if level > divided + flip else 0.0
+    names = ["time", "v(cmp_clk)", "difference", "v(cmp_out)", "v(calpad)"]
+    numpy.savetxt(path, numpy.column_stack([time, clock, pad - divided - 1e-3, output, pad]),
+                  header=" ".join(names), comments="")
+
+
+@pytest.mark.parametrize("flip", [-2.1e-3, 1.3e-3])
+def test_pad_flip_known_offset(tmp_path, flip):
+    path = tmp_path / "waves.txt"
+    offset_waves(path, flip)
+    assert replica.pad_flip(path, 0.6, VDD) == pytest.approx(flip, abs=0.25e-3)
+
+
+def test_pad_flip_without_flip(tmp_path):
+    path = tmp_path / "waves.txt"
+    offset_waves(path, 9e-3)
+    assert replica.pad_flip(path, 0.6, VDD) is None
+
+
+def test_pad_flip_bad_file_fails(tmp_path):
+    method = replica.offset_bench()
+    path = tmp_path / "waves.txt"
+    offset_waves(path, 0.0)
+    path.write_text(path.read_text().replace("v(calpad)", "v(other)", 1))
+    with pytest.raises(method.ExtractionError):
+        replica.pad_flip(path, 0.6, VDD)
+    with pytest.raises(method.ExtractionError):
+        replica.pad_flip(tmp_path / "missing.txt", 0.6, VDD)
+
+
+# ------------------------------------------------------------------------------
 # Transistors at the typical corner
 # ------------------------------------------------------------------------------
 
@@ -278,3 +320,8 @@ def test_plant_against_direct_replica(tmp_path):
     assert 5.0 < pull_up < 9.0 and 5.0 < pull_down < 9.0
     up, down = plant.impedance(7, 7, 25)
     assert 45 < up < 56 and 45 < down < 56
+
+
+def test_systematic_offset_at_typical(tmp_path):
+    offset = replica.comparator_offset(typical_run(tmp_path), tmp_path / "offset")
+    assert abs(offset) < 2e-3

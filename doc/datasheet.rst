@@ -329,21 +329,214 @@ waveforms of this run.
 6. Logic
 --------
 
-The logic is not built yet. It will hold the word clock, the PRBS7 and PRBS31
-generators, the 16:8 stage, the register block, the impedance calibration
-(``zcal``), the bring-up sequencer and a two-flop synchroniser for
-``cmp_out``. Its design must keep the following rules, which came from the
-second review of the plan.
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file:
+``kazel_logic`` (top), ``clocks``, ``prbs``, ``ser16to8``, ``regs``,
+``zcal``, ``sequencer`` and ``synchroniser``. It runs on the word clock,
+which is ``clkb`` from the lane divided by two (125 MHz), and hands the lane a
+main byte and a post byte on every rising ``clkb`` edge (250 MHz). Bit 0 of a
+byte is sent first, and the post byte is the main stream one bit later
+(``p[i] = m[i-1]``, with ``p[0]`` from bit 7 of the previous main byte).
 
-* Bring-up applies the calibrated codes before the driver is enabled. With
-  ``en`` low, the applied pull-up code is stepped to the pull-up search
-  result before the pull-down search starts, and the applied pull-down code
-  is then stepped to its result. ``en`` is asserted only when both applied
-  codes equal their results.
-* Each half has its own time-out flag, which only a flip in that half's own
-  search clears. ``cal_timeout`` is the OR of the two flags, and both applied
-  codes are frozen while the pull-up flag is set, so an open Rext stays
-  flagged while pull-down searches succeed.
-* ``ctlreg`` captures on the rising edge of ``clkb`` that follows the launch
-  of a control. The SDC constrains every control port for setup and hold
-  against that edge, as it does the byte ports.
+6.1 Ports
+~~~~~~~~~
+
+The top level has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 50
+
+   * - Port
+     - Dir
+     - Function
+   * - ``clkb``, ``rstb``
+     - in
+     - byte clock from ``clkbuf``, asynchronous active-low reset
+   * - ``word[15:0]``
+     - in
+     - external data word, used when CTRL selects the word input
+   * - ``reg_addr[1:0]``, ``reg_wdata[15:0]``, ``reg_we``, ``reg_rdata[15:0]``
+     - in, out
+     - register port on the word clock, reads combinational from the address
+   * - ``cmp_out``
+     - in
+     - comparator decision, through a two-flop synchroniser
+   * - ``word_clk``
+     - out
+     - word clock for the word source and the register host
+   * - ``dm[7:0]``, ``dp[7:0]``
+     - out
+     - main and post bytes to the two retimers
+   * - ``pu[3:0]``, ``pd[3:0]``, ``post[3:0]``, ``en``
+     - out
+     - applied codes, tap as a thermometer on segments 8 to 11, driver enable,
+       all to ``ctlreg``
+   * - ``apu[3:0]``, ``ahalf``, ``bpu[3:0]``, ``bpd[3:0]``, ``bhalf``
+     - out
+     - replica codes and half-weight legs (``bpu`` is always the applied
+       pull-up code)
+   * - ``calsel``, ``cmp_clk``
+     - out
+     - comparator input select (high selects ``calmid``), strobe at the word
+       clock divided by 8
+   * - ``cal_timeout``
+     - out
+     - OR of the two time-out flags
+
+6.2 Registers
+~~~~~~~~~~~~~
+
+The registers are 16 bits wide and are written on the word clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 10 40 10 8
+
+   * - Addr
+     - Register
+     - Bits
+     - Field
+     - Reset
+     - Access
+   * - 0
+     - CTRL
+     - 0
+     - driver enable request
+     - 1
+     - RW
+   * - 0
+     - CTRL
+     - 1
+     - data source (0 PRBS, 1 word input)
+     - 0
+     - RW
+   * - 0
+     - CTRL
+     - 2
+     - PRBS length (0 PRBS7, 1 PRBS31)
+     - 0
+     - RW
+   * - 0
+     - CTRL
+     - 5:3
+     - tap setting, 0 to 4 post segments (5 to 7 store 4)
+     - 0
+     - RW
+   * - 0
+     - CTRL
+     - 6
+     - calibration enable
+     - 1
+     - RW
+   * - 0
+     - CTRL
+     - 7
+     - background calibration enable
+     - 1
+     - RW
+   * - 1
+     - CODES
+     - 3:0, 7:4, 11:8, 15:12
+     - applied pull-up, applied pull-down, replica A pull-up, replica B
+       pull-down
+     - 7 each
+     - RO
+   * - 2
+     - STATUS
+     - 2:0
+     - state (0 idle, 1 pull-up search, 2 pull-up apply, 3 pull-down search,
+       4 pull-down apply, 5 run, 6 fault)
+     - 0
+     - RO
+   * - 2
+     - STATUS
+     - 3, 4, 5, 6
+     - done, ``cal_timeout``, pull-up flag, pull-down flag
+     - 0
+     - RO
+   * - 3
+     - TIMEOUT
+     - 6:0
+     - decisions allowed without a flip
+     - 64
+     - RW
+
+6.3 Calibration sequence
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Calibration starts by itself when reset is released. The sequencer searches
+replica A's pull-up with the driver disabled and steps the applied pull-up
+code to the result, one LSB a word. It then searches replica B's pull-down,
+whose pull-up always carries the applied pull-up code, and steps the applied
+pull-down code to that result. ``en`` is asserted only in the run state, which
+is reached when both applied codes equal their results. With calibration
+disabled, the driver is enabled at codes 7 and 7.
+
+A search starts from the applied code and steps its replica one LSB a
+decision. The pull-up steps down while ``calpad`` is above ``vref`` and the
+pull-down steps up while ``calmid`` is above it, so the two searches move in
+opposite senses. A decision is the majority of four ``cmp_clk`` strobes, and
+a 2 to 2 split counts as strong. When the decision flips between codes c and
+c + 1, one more decision is taken at code c with the half-weight leg on, and
+the search reports whichever code lies nearer the target.
+
+In the run state the searches repeat, alternating between the halves. An
+applied code moves one LSB toward its result on a word boundary, and only
+after two successive searches of that half agree, so a target on a code
+boundary cannot make the applied code dither. The controls are launched on a
+rising ``clkb`` edge and ``ctlreg`` captures them on the next one, so every
+driver control changes on one edge.
+
+A search that would step past code 0 or 15, reports 0 or 15, or takes the
+TIMEOUT limit of decisions without a flip sets that half's time-out flag, so
+the usable codes are 1 to 14. Each flag is cleared only by a flip in its own
+half's search. Both applied codes are frozen while the pull-up flag is set,
+and the pull-down code also while its own flag is set. A time-out at bring-up
+leaves the driver disabled and the sequencer in its fault state, which only
+reset leaves. An open Rext drives the pull-up search to code 0 and a shorted
+one to code 15, and both end in ``cal_timeout`` with the codes frozen at 7.
+
+6.4 Logic bench
+~~~~~~~~~~~~~~~
+
+The ``logic`` bench (``benches/logic.py``) runs 19 cocotb cases on Icarus and
+a reset test. Every case runs the RTL and the bit-by-bit Python model
+(``kazel/logic_model.py``) side by side and compares them on every word, with
+a plant of replica and comparator built from the replica DC runs
+(``kazel/replica.py``) at the typical, slow and fast corners, and at five
+temperatures at the typical corner. The reset test fails on any unknown output
+after reset.
+
+The table below gives the cases and their results from ``signoff sim
+signoff/kazel.toml logic``, which printed ``failures = 0``, ``tests = 20`` and
+``reset_unknowns = 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40
+
+   * - Case
+     - Result
+   * - PRBS7 and PRBS31 words, both byte streams
+     - equal to the model and to the recurrences, PRBS7 equal to the lane
+       bench's pattern
+   * - bring-up on the typical, slow and fast plants
+     - codes 7/7, 10/10 and 4/4 (unrounded targets 7.15/6.89, 10.46/9.99,
+       4.30/4.17), ``en`` only at equal codes
+   * - comparator offset of plus and minus 7.5 mV (3 sigma)
+     - codes 8/7 and 7/8, impedance error 2.79 % and 3.28 %
+   * - -40 to 125 C ramp on the typical plant, background calibration
+     - 7/7 to 8/8 in two steps of one LSB on word boundaries
+   * - plant on a code boundary
+     - reports alternate 8 and 7, applied code stays at 7
+   * - open and shorted Rext, at bring-up and in operation
+     - ``cal_timeout``, codes frozen at 7 while good pull-down searches ask
+       for 9
+   * - plant targets of 14.3, 0.7 and 14.7
+     - codes 14, 1 and a time-out
+   * - register writes and reads, tap change on a word boundary
+     - equal to the model
+
+The -40 to 125 C ramp is compressed into 3000 comparator strobes, and the
+comparator clock and the decision limit keep their hardware values.
+

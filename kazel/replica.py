@@ -211,6 +211,18 @@ def fraction_code(levels, goal):
     return low + (goal - levels[low]) / (levels[low + 1] - levels[low])
 
 
+def nearest(levels, half, goal):
+    """Code a search reports on levels that rise with the code: of the two codes
+    about the goal, the lower one when its half-weight level already passes it."""
+    below = [code for code in CODES if levels[code] < goal]
+    if not below:
+        return CODES[0]
+    code = below[-1]
+    if code == CODES[-1]:
+        return code
+    return code if half(code) > goal else code + 1
+
+
 class Plant:
     """Replica A and B, divider and driver side at the run's corner, by temperature."""
 
@@ -298,14 +310,14 @@ class Plant:
     def nearest_pull_up(self, temp):
         """Pull-up code a search reports, the half-weight leg splitting c and c+1."""
         goal = self.vref(temp)
-        levels = [self.calpad(code, 0, temp) for code in CODES]
-        below = [code for code in CODES if levels[code] < goal]
-        if not below:
-            return 0
-        code = below[-1]
-        if code == CODES[-1]:
-            return code
-        return code if self.calpad(code, 1, temp) > goal else code + 1
+        return nearest([self.calpad(code, 0, temp) for code in CODES],
+                       lambda code: self.calpad(code, 1, temp), goal)
+
+    def nearest_pull_down(self, temp):
+        """Pull-down code a search reports against the reported pull-up code."""
+        goal, applied = self.vref(temp), self.nearest_pull_up(temp)
+        return nearest([-self.calmid(applied, code, 0, temp) for code in CODES],
+                       lambda code: -self.calmid(applied, code, 1, temp), -goal)
 
     def target(self, temp):
         """Unrounded pull-up and pull-down codes, the pull-down against the reported pull-up."""

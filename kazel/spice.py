@@ -97,3 +97,28 @@ def values(text):
     for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         found[match.group(1)] = float(match.group(2))
     return found
+
+
+def crossing_header(process, vdd, temp, res="typ", cap="typ", hbt="typ", mismatch=False):
+    """Model and corner lines for any crossing of process, passives, supply and temperature."""
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"no MOS corner {process!r}")
+    for name, value in (("res", res), ("cap", cap), ("hbt", hbt)):
+        if value not in ("typ", "bcs", "wcs"):
+            raise ValueError(f"no {name} corner {value!r}")
+    root = os.environ["PDK_ROOT"]
+    end = "_mismatch" if mismatch else ""
+    diode = process if process in ("ss", "ff") else "tt"
+    lines = [
+        f".lib {root}/{MODELS}/cornerMOSlv.lib mos_{process}{end}",
+        f".lib {root}/{MODELS}/cornerMOShv.lib mos_{process}{end}",
+        f".lib {root}/{MODELS}/cornerRES.lib res_{res}{end}",
+        f".lib {root}/{MODELS}/cornerCAP.lib cap_{cap}{end}",
+        f".lib {root}/{MODELS}/cornerHBT.lib hbt_{hbt}{end}",
+        f".lib {root}/{MODELS}/cornerDIO.lib dio_{diode}",
+        f".include {root}/{MODELS}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]
+    return "\n".join(lines) + "\n"

@@ -103,6 +103,15 @@ def test_nearest_code_both_sides_of_half():
     assert reported(7.6) == 8
 
 
+@pytest.mark.parametrize("code, expected", [(6.9, 7), (7.1, 7), (6.6, 7), (6.4, 6), (7.6, 8), (-0.4, 0),
+                                            (15.4, 15)])
+def test_nearest_pull_down_both_sides_of_half(code, expected):
+    # pull-down at code x matches the reported pull-up code 7
+    plant = linear_plant(pull_down_scale=(7.25 + code) / 14.25)
+    assert plant.nearest_pull_up(25) == 7
+    assert plant.nearest_pull_down(25) == expected
+
+
 @pytest.mark.parametrize("levels, goal, expected", [
     ([0.50 + 0.01 * code for code in range(16)], 0.5725, 7.25),
     ([0.65 - 0.01 * code for code in range(16)], 0.5725, 7.75),

@@ -40,7 +40,8 @@ xm2 out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=8
 * ctlreg with its data drivers and segment loads
 * ------------------------------------------------------------------------------
 
-.subckt bench_ctlreg rise fall clkb vdd vss
+.subckt bench_ctlreg rise fall clkb rstb_source vdd vss
+xdrst rstb  rstb_source vdd vss sg13g2_buf_1
 xd0  pu0   fall vdd vss sg13g2_buf_1
 xd1  pu1   fall vdd vss sg13g2_buf_1
 xd2  pu2   fall vdd vss sg13g2_buf_1
@@ -55,7 +56,7 @@ xd10 post2 rise vdd vss sg13g2_buf_1
 xd11 post3 rise vdd vss sg13g2_buf_1
 xd12 en    rise vdd vss sg13g2_buf_1
 
-xctlreg pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en clkb
+xctlreg pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en clkb rstb
 + qpu0 qpu1 qpu2 qpu3 qpd0 qpd1 qpd2 qpd3 qpost0 qpost1 qpost2 qpost3 qen vdd vss ctlreg
 
 * 12 segment pre-driver gates of about 1.5 fF on each output
@@ -97,7 +98,7 @@ vfall  fall 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 8n 0 8.05n {vdd})
 * ------------------------------------------------------------------------------
 
 xclocking ck0_source ck90_source ck180_source ck270_source rstb_source clkb vdd vdd 0 bench_clocking
-xregister rise fall clkb vdd 0 bench_ctlreg
+xregister rise fall clkb rstb_source vdd 0 bench_ctlreg
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -6,7 +6,10 @@
 * Flip-flop
 * ------------------------------------------------------------------------------
 
-.subckt ctlreg_flop d clock clock_bar q vdd vss
+* clears=1 holds q low and sets=1 holds q high while reset is high. The reset
+* device only overrides the slave's weak keeper. clkbuf holds clkb low in
+* reset, so the slave pass gate is off then and nothing stronger fights it.
+.subckt ctlreg_flop d clock clock_bar release reset q vdd vss clears=0 sets=0
 
 * input buffer
 xm1  d_bar      d          vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ keeps the logic's wire off the pass gate, about FO4, row 4,0 of invdelay_typical.csv
@@ -31,6 +34,11 @@ xm15 slave_fb   slave_out  vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ weak ke
 xm16 slave_fb   slave_out  vdd   vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xm17 slave      clock_bar  slave_fb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm18 slave      clock      slave_fb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+.if (clears == 1)
+xm21 slave      reset      vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ overrides the weak keeper only
+.elseif (sets == 1)
+xm21 slave      release    vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+.endif
 
 * output driver
 xm19 q          slave_out  vss   vss sg13_lv_nmos w=3u   l=0.13u ng=2  $ FO3 into 45 fF of wire and segment gates, rows 2,0 and 4,0 of invdelay_typical.csv
@@ -41,7 +49,7 @@ xm20 q          slave_out  vdd   vdd sg13_lv_pmos w=6u   l=0.13u ng=4
 * Top
 * ------------------------------------------------------------------------------
 
-.subckt ctlreg pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en clkb
+.subckt ctlreg pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en clkb rstb
 + qpu0 qpu1 qpu2 qpu3 qpd0 qpd1 qpd2 qpd3 qpost0 qpost1 qpost2 qpost3 qen vdd vss
 
 * clock tree
@@ -52,20 +60,28 @@ xm4  clock      clock_bar  vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=4
 xc1  clock      vss cparasitic c=30f                                   $ trunk along the 13 flops
 xc2  clock_bar  vss cparasitic c=30f
 
-* flops
-xflop_pu0    pu0    clock clock_bar qpu0    vdd vss ctlreg_flop
-xflop_pu1    pu1    clock clock_bar qpu1    vdd vss ctlreg_flop
-xflop_pu2    pu2    clock clock_bar qpu2    vdd vss ctlreg_flop
-xflop_pu3    pu3    clock clock_bar qpu3    vdd vss ctlreg_flop
-xflop_pd0    pd0    clock clock_bar qpd0    vdd vss ctlreg_flop
-xflop_pd1    pd1    clock clock_bar qpd1    vdd vss ctlreg_flop
-xflop_pd2    pd2    clock clock_bar qpd2    vdd vss ctlreg_flop
-xflop_pd3    pd3    clock clock_bar qpd3    vdd vss ctlreg_flop
-xflop_post0  post0  clock clock_bar qpost0  vdd vss ctlreg_flop
-xflop_post1  post1  clock clock_bar qpost1  vdd vss ctlreg_flop
-xflop_post2  post2  clock clock_bar qpost2  vdd vss ctlreg_flop
-xflop_post3  post3  clock clock_bar qpost3  vdd vss ctlreg_flop
-xflop_en     en     clock clock_bar qen     vdd vss ctlreg_flop
+* reset, both polarities along the row
+xm5  reset      rstb       vss vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ static, into three or six small reset devices
+xm6  reset      rstb       vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm7  release    reset      vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm8  release    reset      vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xc3  reset      vss cparasitic c=20f
+xc4  release    vss cparasitic c=20f
+
+* flops, reset to codes 0111 with en low; post keeps its state
+xflop_pu0    pu0    clock clock_bar release reset qpu0    vdd vss ctlreg_flop sets=1
+xflop_pu1    pu1    clock clock_bar release reset qpu1    vdd vss ctlreg_flop sets=1
+xflop_pu2    pu2    clock clock_bar release reset qpu2    vdd vss ctlreg_flop sets=1
+xflop_pu3    pu3    clock clock_bar release reset qpu3    vdd vss ctlreg_flop clears=1
+xflop_pd0    pd0    clock clock_bar release reset qpd0    vdd vss ctlreg_flop sets=1
+xflop_pd1    pd1    clock clock_bar release reset qpd1    vdd vss ctlreg_flop sets=1
+xflop_pd2    pd2    clock clock_bar release reset qpd2    vdd vss ctlreg_flop sets=1
+xflop_pd3    pd3    clock clock_bar release reset qpd3    vdd vss ctlreg_flop clears=1
+xflop_post0  post0  clock clock_bar release reset qpost0  vdd vss ctlreg_flop
+xflop_post1  post1  clock clock_bar release reset qpost1  vdd vss ctlreg_flop
+xflop_post2  post2  clock clock_bar release reset qpost2  vdd vss ctlreg_flop
+xflop_post3  post3  clock clock_bar release reset qpost3  vdd vss ctlreg_flop
+xflop_en     en     clock clock_bar release reset qen     vdd vss ctlreg_flop clears=1
 
 * wire loads
 xc_pu0    qpu0    vss cparasitic c=20f   $ row wire past the 12 segments

@@ -24,8 +24,8 @@ xretpost dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 clkb ph0 ph1 ph2 ph3 np0 np1 np2 np3 vd
 xsermain nm0 nm1 nm2 nm3 ph0 ph1 ph2 ph3 m mb vdd vss serializer
 xserpost np0 np1 np2 np3 ph0 ph1 ph2 ph3 p pb vdd vss serializer
 
-* driver controls
-xcontrol pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en clkb
+* driver controls, reset with the divider to codes 0111 and en low
+xcontrol pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en clkb rstb
 + qpu0 qpu1 qpu2 qpu3 qpd0 qpd1 qpd2 qpd3 qpost0 qpost1 qpost2 qpost3 qen vdd vss ctlreg
 
 * driver and output pads

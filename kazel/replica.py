@@ -235,6 +235,7 @@ class Plant:
         for temp, table in self.curves.items():
             check_curves(table, f"the plant at {temp:g} C")
         self.temps = sorted(self.curves)
+        self.solved = {}
 
     # interpolation in temperature
 
@@ -280,13 +281,20 @@ class Plant:
 
         return bisect(balance, grid[0], grid[-1])
 
+    def remember(self, key, solve):
+        if key not in self.solved:
+            self.solved[key] = solve()
+        return self.solved[key]
+
     def calpad(self, code, half, temp):
         """Calibration pad in volts, replica A's pull-up against Rext."""
-        return self.at(temp, lambda table: self.calpad_at(table, code, half))
+        return self.remember(("calpad", code, half, float(temp), self.rext), lambda: self.at(
+            temp, lambda table: self.calpad_at(table, code, half)))
 
     def calmid(self, code_pu, code_pd, half, temp):
         """Replica B's midpoint in volts, the half-weight leg on its pull-down."""
-        return self.at(temp, lambda table: self.calmid_at(table, code_pu, code_pd, half))
+        return self.remember(("calmid", code_pu, code_pd, half, float(temp)), lambda: self.at(
+            temp, lambda table: self.calmid_at(table, code_pu, code_pd, half)))
 
     def vref(self, temp):
         return self.at(temp, lambda table: table["vref"])

@@ -121,12 +121,41 @@ def agreement(values, sent):
     return np.mean(np.where(values > 0, 1, -1) * (2 * sent - 1))
 
 
+def zero_crossings(time, wave, window):
+    """Interpolated 0 V crossings of a differential waveform inside the window."""
+    both = np.concatenate([crossings(time, wave, 0.0, rising=True), crossings(time, wave, 0.0, rising=False)])
+    both = np.sort(both)
+    return both[(both >= window[0]) & (both <= window[1])]
+
+
+def gap_around(phases, ui, phase):
+    """Gap between crossing phases, folded modulo ui, that holds phase, as (start, length).
+
+    The crossings that bound an eye fold into one cluster on the circle of a
+    unit interval, and the eye is the gap left between its ends. The gap is
+    picked by a phase known to lie in the eye, because a cluster with more
+    than half a unit interval of jitter can hold a wider gap of its own.
+    """
+    folded = np.sort(np.mod(phases, ui))
+    if folded.size == 0:
+        raise MeasurementError("the waveform has no 0 V crossing in the window")
+    ends = np.append(folded[1:], folded[0] + ui)
+    inside = np.mod(phase - folded, ui) <= ends - folded
+    index = int(np.nonzero(inside)[0][0])
+    return folded[index], ends[index] - folded[index]
+
+
 def eye(time, wave, bits, origin, ui, window, steps=32, longest=40):
     """Latency, errors and eye of a differential waveform against the sent bits.
 
-    Bit k is launched at origin + k * ui. The delay is scanned in steps of
-    ui / steps up to longest bits, and the delay whose sampled signs agree best
-    with the bits, and among those the one with the largest opening, is kept.
+    Bit k is launched at origin + k * ui. The latency is the delay, scanned in
+    steps of ui / steps up to longest bits, whose sampled signs agree best with
+    the bits. The interpolated 0 V crossings, folded modulo ui, leave a gap
+    around that delay, and the sampling phase is its middle, the midpoint
+    between the two crossing clusters that bound the eye. The width is that
+    gap, the unit interval less the spread of the crossings, and the height
+    is the weakest one less the strongest zero at the sampling phase. A
+    vertically closed eye has no width.
     """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
@@ -136,34 +165,69 @@ def eye(time, wave, bits, origin, ui, window, steps=32, longest=40):
     if not ui > 0 or steps < 2 or longest < 1:
         raise MeasurementError("unit interval, steps and search length must be positive")
 
-    # correlation over every delay
+    # latency by correlation over every delay
     grid = np.arange(longest * steps + 1) * ui / steps
     scores = np.array([agreement(*sampled(time, wave, bits, origin, ui, delay, window)) for delay in grid])
     if not np.isfinite(scores.max()):
         raise MeasurementError("no sent bit falls in the window")
     candidates = grid[scores >= scores.max() - 1e-12]
-    heights = np.array([opening(*sampled(time, wave, bits, origin, ui, delay, window))
-                        for delay in candidates])
+    aligned = candidates[candidates.size // 2]
 
-    # A de-emphasised eye has a flat top as wide as half a UI, set by its steady
-    # bits, so the middle of the delays within 1% of the best height is taken.
-    top = candidates[heights >= heights.max() - 0.01 * abs(heights.max())]
-    best = top[top.size // 2]
+    # sampling phase between the crossing clusters around the aligned delay
+    start, gap = gap_around(zero_crossings(time, wave, window) - origin, ui, aligned)
+    phase = start + gap / 2
+    delay = phase + ui * np.round((aligned - phase) / ui)
 
-    # open phases on either side of the best delay
-    phases = best + (np.arange(2 * steps + 1) - steps) * ui / steps
-    scan = np.array([opening(*sampled(time, wave, bits, origin, ui, delay, window)) for delay in phases])
-    width = 0
-    if scan[steps] > 0:
-        closed = np.nonzero(scan <= 0)[0]
-        left = closed[closed < steps].max() if np.any(closed < steps) else -1
-        right = closed[closed > steps].min() if np.any(closed > steps) else 2 * steps + 1
-        width = min(right - left - 1, steps)
-
-    values, sent = sampled(time, wave, bits, origin, ui, best, window)
+    values, sent = sampled(time, wave, bits, origin, ui, delay, window)
+    height = opening(values, sent)
     errors = int(np.count_nonzero((values > 0).astype(int) != sent))
-    return Eye(delay=best, errors=errors, compared=int(sent.size), height=float(scan[steps]),
-               width=width / steps, heights=scan)
+    offsets = (np.arange(2 * steps + 1) - steps) * ui / steps
+    heights = np.array([opening(*sampled(time, wave, bits, origin, ui, delay + offset, window))
+                        for offset in offsets])
+    return Eye(delay=float(delay), errors=errors, compared=int(sent.size), height=float(height),
+               width=float(gap / ui) if height > 0 else 0.0, heights=heights)
+
+
+# ------------------------------------------------------------------------------
+# Edge balance
+# ------------------------------------------------------------------------------
+
+def common_mode_swing(time, positive, negative, window):
+    """Peak-to-peak of (positive + negative) / 2 inside the window, in volts."""
+    time = np.asarray(time, dtype=float)
+    check_wave(time, positive, negative)
+    check_window(time, window)
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("the window holds fewer than two time points")
+    middle = (np.asarray(positive, dtype=float)[inside] + np.asarray(negative, dtype=float)[inside]) / 2
+    return float(middle.max() - middle.min())
+
+
+def edge_offset(time, wave, origin, ui, delay, window):
+    """Mean rising less mean falling 0 V crossing time, in seconds.
+
+    Each crossing is folded to within half a unit interval of the cluster
+    centre, half a unit interval from the eye's sampling delay, so a cluster
+    that straddles the fold still averages correctly. Positive when the
+    rising crossings of the differential come later than the falling ones.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    check_wave(time, wave)
+    check_window(time, window)
+    if not ui > 0:
+        raise MeasurementError("the unit interval must be positive")
+    rising = crossings(time, wave, 0.0, rising=True)
+    falling = crossings(time, wave, 0.0, rising=False)
+    rising = rising[(rising >= window[0]) & (rising <= window[1])]
+    falling = falling[(falling >= window[0]) & (falling <= window[1])]
+    if rising.size == 0 or falling.size == 0:
+        raise MeasurementError("the window holds no rising or no falling 0 V crossing")
+    centre = origin + delay + ui / 2
+    rising = np.mod(rising - centre + ui / 2, ui) - ui / 2
+    falling = np.mod(falling - centre + ui / 2, ui) - ui / 2
+    return float(rising.mean() - falling.mean())
 
 
 # ------------------------------------------------------------------------------

@@ -27,8 +27,11 @@ def triangle(bits, amplitude=AMPLITUDE):
     return time, np.interp(time, centres, levels)
 
 
-def jittered(bits, jitter, rise):
-    """NRZ with linear edges, each edge jitter/2 early or late by a seeded draw."""
+def jittered(bits, jitter, rise, rising_shift=0.0, falling_shift=0.0):
+    """NRZ with linear edges, each edge jitter/2 early or late by a seeded draw.
+
+    Rising and falling edges can be moved apart by their own shifts.
+    """
     bits = np.asarray(bits)
     time = np.arange(0, ORIGIN + LATENCY + (len(bits) + 2) * UI, UI / 256)
     levels = np.where(bits == 1, AMPLITUDE, -AMPLITUDE)
@@ -36,9 +39,16 @@ def jittered(bits, jitter, rise):
     wave = np.full(time.shape, levels[0])
     for k in range(1, len(bits)):
         step = levels[k] - levels[k - 1]
-        crossing = ORIGIN + LATENCY + (k - 0.5) * UI + signs[k] * jitter / 2
+        shift = rising_shift if step > 0 else falling_shift
+        crossing = ORIGIN + LATENCY + (k - 0.5) * UI + signs[k] * jitter / 2 + shift
         wave += step * np.clip((time - crossing) / rise + 0.5, 0, 1)
     return time, wave
+
+
+def bump(time, index, size, half_width=0.4 * UI):
+    """Triangle on bit index that leaves the 0 V crossings half a UI away alone."""
+    centre = ORIGIN + LATENCY + index * UI
+    return size * np.clip(1 - np.abs(time - centre) / half_width, 0, 1)
 
 
 # ------------------------------------------------------------------------------
@@ -103,9 +113,8 @@ def test_inverted_waveform_gives_errors():
 def test_weakest_one_sets_the_height(index):
     index = index if BITS[index] == 1 else index + int(np.argmax(BITS[index:]))
     time, wave = triangle(BITS)
-    centre = ORIGIN + LATENCY + index * UI
-    wave = wave - 0.2 * np.clip(1 - np.abs(time - centre) / UI, 0, 1)
-    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    eye = measure.eye(time, wave - bump(time, index, 0.2), BITS, ORIGIN, UI, WINDOW)
+    assert eye.delay == pytest.approx(LATENCY, abs=1e-15)
     assert eye.height == pytest.approx(2 * AMPLITUDE - 0.2, rel=0.02)
 
 
@@ -113,9 +122,8 @@ def test_weakest_one_sets_the_height(index):
 def test_strongest_zero_sets_the_height(index):
     index = index if BITS[index] == 0 else index + int(np.argmin(BITS[index:]))
     time, wave = triangle(BITS)
-    centre = ORIGIN + LATENCY + index * UI
-    wave = wave + 0.15 * np.clip(1 - np.abs(time - centre) / UI, 0, 1)
-    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    eye = measure.eye(time, wave + bump(time, index, 0.15), BITS, ORIGIN, UI, WINDOW)
+    assert eye.delay == pytest.approx(LATENCY, abs=1e-15)
     assert eye.height == pytest.approx(2 * AMPLITUDE - 0.15, rel=0.02)
 
 
@@ -128,10 +136,66 @@ def test_eye_width_of_jittered_linear_edges(jitter):
     assert eye.delay == pytest.approx(LATENCY, abs=UI / 32)
 
 
-def test_eye_width_of_clean_nrz_is_nearly_one():
+def test_eye_width_of_clean_nrz_is_one():
     time, wave = triangle(BITS)
     eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
-    assert eye.width == pytest.approx(31 / 32)
+    assert eye.width == pytest.approx(1.0, abs=1e-9)
+
+
+# Edges of 0.6 V in 0.3 UI slew at 2 V/UI, so a 100 mV offset moves the
+# rising crossings 0.05 UI one way and the falling ones 0.05 UI the other.
+@pytest.mark.parametrize("offset", [0.1, -0.1])
+def test_offset_narrows_the_width(offset):
+    time, wave = jittered(BITS, 0.0, rise=0.3 * UI)
+    eye = measure.eye(time, wave + offset, BITS, ORIGIN, UI, WINDOW)
+    assert eye.errors == 0
+    assert eye.width == pytest.approx(0.9, abs=1e-6)
+    assert eye.delay == pytest.approx(LATENCY, abs=1e-15)
+    assert eye.height == pytest.approx(2 * AMPLITUDE, abs=1e-9)
+
+
+@pytest.mark.parametrize("rising, falling", [(0.1, -0.05), (-0.05, 0.1)])
+def test_unequal_rising_and_falling_crossings(rising, falling):
+    time, wave = jittered(BITS, 0.0, rise=0.3 * UI, rising_shift=rising * UI, falling_shift=falling * UI)
+    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    assert eye.errors == 0
+    assert eye.width == pytest.approx(0.85, abs=1e-6)
+    assert eye.delay == pytest.approx(LATENCY + 0.025 * UI, abs=1e-15)
+
+
+@pytest.mark.parametrize("rising, falling", [(0.12, 0.0), (0.0, 0.12)])
+def test_late_edge_moves_the_sampling_phase_its_way(rising, falling):
+    time, wave = jittered(BITS, 0.0, rise=0.3 * UI, rising_shift=rising * UI, falling_shift=falling * UI)
+    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    assert eye.width == pytest.approx(0.88, abs=1e-6)
+    assert eye.delay == pytest.approx(LATENCY + 0.06 * UI, abs=1e-15)
+
+
+def test_height_plateau_off_the_crossing_midpoint():
+    # Every bit is scaled by 1.5 between 0.7 and 0.9 UI after its leading
+    # boundary, a plateau 0.3 UI past the crossing midpoint. The crossings stay
+    # at the boundaries, so the height is taken at the midpoint, not on the
+    # plateau, where the eye is 0.9 V high.
+    time, wave = jittered(BITS, 0.0, rise=0.3 * UI)
+    phase = np.mod((time - ORIGIN - LATENCY) / UI + 0.5, 1.0)
+    scale = np.interp(phase, [0, 0.6, 0.7, 0.9, 1.0], [1.0, 1.0, 1.5, 1.5, 1.0])
+    eye = measure.eye(time, wave * scale, BITS, ORIGIN, UI, WINDOW)
+    assert eye.delay == pytest.approx(LATENCY, abs=1e-15)
+    assert eye.height == pytest.approx(2 * AMPLITUDE, abs=1e-9)
+    assert eye.width == pytest.approx(1.0, abs=1e-6)
+    assert eye.heights.max() == pytest.approx(3 * AMPLITUDE, abs=1e-9)
+
+
+def test_crossings_wrapping_the_fold_give_one_cluster():
+    # This latency puts the middle of the crossing cluster on a multiple of
+    # the UI from the origin, so the fold splits it and it must still be read
+    # as one cluster.
+    late = 15 / 16 * UI
+    time, wave = jittered(BITS, 9 / 32 * UI, rise=0.3 * UI)
+    eye = measure.eye(time + late, wave, BITS, ORIGIN, UI, (WINDOW[0] + late, WINDOW[1]))
+    assert eye.errors == 0
+    assert eye.width == pytest.approx(1 - 9 / 32, abs=1e-9)
+    assert eye.delay == pytest.approx(LATENCY + late, abs=UI / 256)
 
 
 # ------------------------------------------------------------------------------
@@ -200,6 +264,12 @@ def test_good_file_reads(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 2e-9 3\n")
     table = measure.read_table(path, ["v(a)"])
     assert table["v(a)"] == pytest.approx([1, 2, 3])
+
+
+def test_waveform_without_a_crossing_raises():
+    time, wave = triangle(BITS)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(time, wave + 1.0, BITS, ORIGIN, UI, WINDOW)
 
 
 def test_bad_eye_inputs_raise():

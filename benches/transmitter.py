@@ -24,8 +24,8 @@ def main():
     print(f"# {stage} bench at corner {run.corner}, vdd {run.vdd:g} V, {run.temp:g} C")
 
     # Each bench finds its own codes; benches share no results.
-    from kazel import calibration
-    found = calibration.calibrate(run)
+    from kazel import calibration, replica
+    found = calibration.calibrate(run, replica.TEMPS if stage == "model" else None)
     found.report()
     watch.lap("calibration")
 

@@ -333,12 +333,16 @@ class Calibration:
         bench.figure("target_pd", round(self.target[1], 3))
 
 
-def calibrate(run):
-    """Replica and comparator runs at the run's corner, then the RTL bring-up on them."""
+def calibrate(run, temps=None):
+    """Replica and comparator runs at the run's corner, then the RTL bring-up on them.
+
+    The plant holds the run's own temperature unless more are asked for, as the
+    temperature ramp does.
+    """
     from kazel import replica
     watch = bench.Stopwatch()
     folder = run.part("calibration")
-    plant = replica.characterise(run, folder / "plant")
+    plant = replica.characterise(run, folder / "plant", temps=temps or (run.temp,))
     offset = replica.comparator_offset(run, folder / "offset")
     result = rtl_bring_up(plant, run.temp, offset, folder / "logic")
     cpu = watch.lap("calibration: replica, comparator and RTL bring-up")

@@ -51,9 +51,15 @@ def bit(index):
     return BYTE[(index - OFFSET) % 8]
 
 
+def stepped_codes():
+    """Code taken at each clkb edge. The pads leave high impedance during the
+    first byte, so code 0 is held for two bytes."""
+    return [CODES[0]] + list(CODES)
+
+
 def stepped_stop():
     """End of a stepped run: the last code's falling edge and its record."""
-    last = FIRST_CAPTURE + CODES[-1] * BYTE_PERIOD
+    last = FIRST_CAPTURE + (len(stepped_codes()) - 1) * BYTE_PERIOD
     first = int(math.ceil((last - FIRST_PHASE) / UI))
     fall = next(b for b in range(first, first + 16) if bit(b - 1) == 1 and bit(b) == 0)
     return FIRST_PHASE + (fall + RECORD + 2) * UI
@@ -146,7 +152,7 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
 
     if pull_up is None:
         stop = stepped_stop()
-        codes = {"pu": list(CODES), "pd": None}
+        codes = {"pu": stepped_codes(), "pd": None}
     else:
         for code in (pull_up, pull_down):
             if code not in CODES:

@@ -13,7 +13,7 @@ from kazel import bench, characterise, measure, spice
 
 ROOT = spice.ROOT
 CHANNEL = ROOT / "channel" / "channel.sp"
-FIGURE = ROOT / "doc" / "figures" / "training_corners.png"
+FIGURE = ROOT / "doc" / "figures" / "training_taps.png"
 
 UI        = characterise.UI
 SAMPLE    = characterise.SAMPLE

@@ -112,5 +112,5 @@ def test_codes_move_between_capture_edges():
 
 def test_stepped_run_ends_after_the_last_code():
     stop = characterise.stepped_stop()
-    last = characterise.FIRST_CAPTURE + 15 * characterise.BYTE_PERIOD
+    last = characterise.FIRST_CAPTURE + 16 * characterise.BYTE_PERIOD
     assert last + characterise.BYTE_PERIOD / 2 < stop < last + 2 * characterise.BYTE_PERIOD

@@ -4,6 +4,7 @@
 
 import json
 import math
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -475,7 +476,7 @@ def error_rate(time, wave, bits, origin, ui, delay, window, jitter=JITTER_RMS, n
 
 
 # ------------------------------------------------------------------------------
-# Build
+# Result
 # ------------------------------------------------------------------------------
 
 @dataclass
@@ -516,23 +517,34 @@ class Trained:
 # ------------------------------------------------------------------------------
 
 def equivalence(full, weighted, vdd):
-    """Largest pad difference over the last rising and falling edge, in percent of the swing."""
+    """Largest pad difference over the last rising and falling edge, in percent of the swing.
+
+    The difference is taken at the full driver run's own time points. Its
+    steps reach 16 ps on a 60 ps edge, so a linear interpolation of that run
+    alone would stand 3% of the swing off its own solution.
+    """
     time = weighted["time"]
     rises = measure.crossings(time, weighted["v(m)"], vdd / 2, rising=True)
     falls = measure.crossings(time, weighted["v(m)"], vdd / 2, rising=False)
     if rises.size == 0 or falls.size == 0:
         raise ModelError("the equivalence run shows no serializer edge")
     rise = bit_origins(rises[-1:])[0]
-    fall = bit_origins(falls[falls > rise][:1])[0] if np.any(falls > rise) else None
-    if fall is None:
+    if not np.any(falls > rise):
         raise ModelError("the equivalence run ends before its last falling edge")
+    fall = bit_origins(falls[falls > rise][:1])[0]
+    if fall + characterise.RECORD * UI > min(time[-1], full["time"][-1]):
+        raise ModelError("the equivalence record runs past the end of a run")
+
+    points = full["time"]
+    inside = np.zeros(points.size, dtype=bool)
+    for origin in (rise, fall):
+        inside |= (points >= origin - characterise.PRE * UI) & (points <= origin + characterise.RECORD * UI)
+    if np.count_nonzero(inside) < 16:
+        raise ModelError("the full driver run has too few points on its edges")
     worst = 0.0
     for probe in ("v(txp)", "v(txn)"):
-        span = np.concatenate([origin + record_grid() for origin in (rise, fall)])
-        if span[-1] > min(time[-1], full["time"][-1]):
-            raise ModelError("the equivalence record runs past the end of a run")
-        reference = np.interp(span, full["time"], full[probe])
-        reduced = np.interp(span, time, weighted[probe])
+        reference = full[probe][inside]
+        reduced = np.interp(points[inside], time, weighted[probe])
         swing = np.max(reference) - np.min(reference)
         if swing < 0.05:
             raise ModelError(f"{probe} of the full driver swings only {swing * 1e3:.1f} mV")
@@ -545,7 +557,6 @@ def equivalence(full, weighted, vdd):
 # ------------------------------------------------------------------------------
 
 def workers():
-    import os
     value = int(os.environ.get("KAZEL_MODEL_WORKERS", "5"))
     if not 1 <= value <= 5:
         raise ModelError("KAZEL_MODEL_WORKERS must be 1 to 5")

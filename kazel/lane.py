@@ -4,11 +4,14 @@
 
 import os
 import re
+import resource
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from kazel import measure, spice
+from kazel import bench, spice
+from kazel import measure as signals
 
 ROOT = spice.ROOT
 CELLS = ["clkbuf", "ctlreg", "retimer", "serializer", "segment", "calref", "comparator", "pad"]
@@ -28,11 +31,11 @@ PHASE_PERIOD  = 2e-9
 BYTE_PERIOD   = 4e-9
 EDGE          = 50e-12
 FIRST_PHASE   = 1e-9       # first ck0 rising edge
-RESET_RELEASE = 6e-9       # between ck0 edges, so the next one starts clkb
-FIRST_LAUNCH  = 7e-9       # ck0 edge that gives the first clkb rising edge
-STOP          = 88e-9      # 137 compared bits after start-up and latency
+RESET_RELEASE = 2.5e-9     # while ck0 is low, so the next ck0 edge starts clkb
+FIRST_LAUNCH  = 3e-9       # ck0 edge that gives the first clkb rising edge
+STOP          = 78e-9      # at least 127 compared bits after start-up and latency
 STEP          = 10e-12     # largest time step; edges are refined by the truncation error
-SETTLE        = 12e-9      # from the first launch to the first compared sample
+SETTLE        = 10e-9      # from the first launch to the first compared sample
 CMP_PERIOD    = 64e-9      # word clock divided by 8
 CMP_START     = 10e-9
 CHECKPOINT    = 10e-9
@@ -41,16 +44,64 @@ CHECKPOINT    = 10e-9
 # Controls
 # ------------------------------------------------------------------------------
 
-CODE_BEFORE   = 7
-CODE_AFTER    = 8
-CODE_LAUNCH   = 11                   # clkb edge that launches the new codes, mid-pattern
-POST_TAP      = (1, 1, 0, 0)         # post0..post3, two of twelve segments on the post-cursor
-REPLICA       = 7
+STEP_BYTE     = 10                   # clkb edge that launches the stepped codes, a word boundary mid-pattern
 RESISTOR_REXT = 604                  # off-chip 1 % part, so it holds at every corner
 RESISTOR_TERM = 50                   # receiver termination of the far-end model
 CENTRE_TAP    = "w=81.6u l=81.6u"    # 10 pF
+CODES         = range(1, 15)         # usable codes; an end code means a calibration fault
+SEGMENTS      = 12
 
 PROBES = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(clkb)", "i(vsupply)"]
+
+
+
+def stepped(code):
+    """Code one LSB away that flips the most bits, upwards on a tie, within the usable codes."""
+    if code not in CODES:
+        raise ValueError(f"code {code} is outside the usable codes {CODES.start} to {CODES.stop - 1}")
+    return max((other for other in (code + 1, code - 1) if other in CODES),
+               key=lambda other: (bin(other ^ code).count("1"), other > code))
+
+
+@dataclass(frozen=True)
+class Controls:
+    """Codes before and after the live step, the byte that launches it, and the tap."""
+    pull_up: int = 7
+    pull_down: int = 7
+    pull_up_after: int = 8
+    pull_down_after: int = 8
+    step_byte: int = STEP_BYTE
+    tap: int = 2
+
+    def __post_init__(self):
+        for code in (self.pull_up, self.pull_down, self.pull_up_after, self.pull_down_after):
+            if code not in CODES:
+                raise ValueError(f"code {code} is outside the usable codes")
+        if abs(self.pull_up_after - self.pull_up) != 1 or abs(self.pull_down_after - self.pull_down) != 1:
+            raise ValueError("the live step moves each code by one LSB")
+        if self.step_byte % 2 or self.step_byte < 2:
+            raise ValueError(f"byte {self.step_byte} is not a word boundary after the first word")
+        if not 0 <= self.tap <= 4:
+            raise ValueError(f"tap {self.tap} is outside 0 to 4")
+
+    @classmethod
+    def from_codes(cls, pull_up, pull_down, tap, step_byte=STEP_BYTE):
+        return cls(int(pull_up), int(pull_down), stepped(int(pull_up)), stepped(int(pull_down)),
+                   step_byte, int(tap))
+
+    def post(self):
+        """post0..post3 in thermometer order."""
+        return [1 if bit < self.tap else 0 for bit in range(4)]
+
+    def bits(self, stop=STOP):
+        """Level of every pull-up and pull-down code bit at each clkb edge, by pin."""
+        found = {}
+        for half, before, after in (("pu", self.pull_up, self.pull_up_after),
+                                    ("pd", self.pull_down, self.pull_down_after)):
+            for bit in range(4):
+                found[f"{half}{bit}"] = tuple((before if n < self.step_byte else after) >> bit & 1
+                                              for n in range(launches(stop)))
+        return found
 
 
 # ------------------------------------------------------------------------------
@@ -83,11 +134,6 @@ def streams(stop=STOP):
     return main, bytes_main, bytes_post
 
 
-def codes(stop=STOP):
-    """Pull-up and pull-down code launched at each clkb edge."""
-    return [CODE_BEFORE if n < CODE_LAUNCH else CODE_AFTER for n in range(launches(stop))]
-
-
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -114,7 +160,8 @@ def flop(name, levels):
             f"xflop_{name} {name} {name}_n clock {name}_d reset vddb 0 sg13g2_dfrbp_1\n")
 
 
-def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP, stdcell=None):
+def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP, stdcell=None,
+         controls=Controls()):
     """Text of the corner's lane deck; the cell netlist comes before the parents."""
     parents = dict(PARENTS, **(parents or {}))
     stdcell = stdcell or Path(os.environ["PDK_ROOT"]) / spice.STDCELL
@@ -122,8 +169,9 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         if not Path(path).is_file():
             raise FileNotFoundError(f"lane deck input missing: {path}")
     _, bytes_main, _ = streams(stop)
-    code_levels = codes(stop)
     tie = {1: "high", 0: "low"}
+    if controls.step_byte >= launches(stop) - 2:
+        raise ValueError(f"the code step at byte {controls.step_byte} falls outside the run")
 
     lines = [
         "KAZEL lane, PRBS7 through pads and channel",
@@ -159,10 +207,20 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
     for bit in range(8):
         lines.append(flop(f"dm{bit}", [byte[bit] for byte in bytes_main]).rstrip())
     lines.append("xflop_dp0 dp0 dp0_n clock dm7 reset vddb 0 sg13g2_dfrbp_1")
-    lines += ["", f"* pull-up and pull-down codes, {CODE_BEFORE} then {CODE_AFTER} from clkb edge {CODE_LAUNCH}"]
-    for bit in range(4):
-        levels = [(code >> bit) & 1 for code in code_levels]
-        lines.append(flop(f"code{bit}", levels).rstrip())
+
+    # A code bit that the step leaves alone comes from a tie cell, and the bits
+    # that step the same way share one bench flop, which keeps the deck small.
+    lines += ["", f"* codes {controls.pull_up} and {controls.pull_down}, then {controls.pull_up_after} "
+              f"and {controls.pull_down_after} from clkb edge {controls.step_byte}; replicas follow them"]
+    nets = {}
+    for pin, levels in controls.bits(stop).items():
+        if len(set(levels)) == 1:
+            nets[pin] = tie[levels[0]]
+        else:
+            name = "code_rise" if levels[-1] else "code_fall"
+            if name not in nets.values():
+                lines.append(flop(name, levels).rstrip())
+            nets[pin] = name
     lines += [
         "",
         "* static controls",
@@ -176,12 +234,13 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         "",
         "* lane",
     ]
-    replica = [tie[(REPLICA >> bit) & 1] for bit in range(4)]
+    pull_up = [nets[f"pu{bit}"] for bit in range(4)]
+    pull_down = [nets[f"pd{bit}"] for bit in range(4)]
     pins = (["ck0", "ck90", "ck180", "ck270", "rstb"]
             + [f"dm{bit}" for bit in range(8)] + ["dp0"] + [f"dm{bit}" for bit in range(7)]
-            + [f"code{bit}" for bit in range(4)] * 2
-            + [tie[level] for level in POST_TAP] + ["high"]
-            + replica + ["low"] + replica + replica + ["low"]
+            + pull_up + pull_down
+            + [tie[level] for level in controls.post()] + ["high"]
+            + pull_up + ["low"] + pull_up + pull_down + ["low"]
             + ["low", "cmp_clk", "clkb", "cmp_out", "txp", "txn", "calpad", "vdd", "0"])
     lines.append("xtx " + " ".join(pins[:21]))
     lines.append("+ " + " ".join(pins[21:]) + " tx")
@@ -198,7 +257,7 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         f"rterm_rxn rxn centre {RESISTOR_TERM}",
         f"xcentre centre 0 cap_cmim {CENTRE_TAP}",
         "",
-        "* KLU keeps the matrix factor small next to the 4000 MOSFET evaluations",
+        "* KLU keeps the matrix factor small next to the 3500 MOSFET evaluations",
         ".option klu",
         ".control",
         "set wr_singlescale",
@@ -234,28 +293,28 @@ def supply(header):
 # ------------------------------------------------------------------------------
 
 def simulate(header, netlist, folder, parents=None, probes=(), stop=STOP, step=STEP, stdcell=None,
-             minutes=40):
+             minutes=60, controls=Controls()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / "lane.txt"
     if output.exists():
         output.unlink()
     path = folder / "lane.sp"
-    path.write_text(deck(header, netlist, output, parents, probes, stop, step, stdcell))
+    path.write_text(deck(header, netlist, output, parents, probes, stop, step, stdcell, controls))
     spice.run(path, folder, minutes=minutes)
-    return measure.read_table(output, [*PROBES, *probes])
+    return signals.read_table(output, [*PROBES, *probes])
 
 
 def launch_edges(waves, vdd):
     """clkb rising edges after reset, checked against the bench's byte timing."""
-    edges = measure.crossings(waves["time"], waves["v(clkb)"], vdd / 2)
+    edges = signals.crossings(waves["time"], waves["v(clkb)"], vdd / 2)
     edges = edges[edges > RESET_RELEASE]
     expected = FIRST_LAUNCH + np.arange(edges.size) * BYTE_PERIOD
     if edges.size < launches(waves["time"][-1]) - 1:
-        raise measure.MeasurementError(f"clkb gave {edges.size} rising edges after reset")
+        raise signals.MeasurementError(f"clkb gave {edges.size} rising edges after reset")
     late = edges - expected
     if np.any(late < 0) or np.any(late > BYTE_PERIOD / 4):
-        raise measure.MeasurementError("clkb does not rise with the expected ph0 edges, "
+        raise signals.MeasurementError("clkb does not rise with the expected ph0 edges, "
                                        f"offsets {np.round(late * 1e12)} ps")
     return edges
 
@@ -268,27 +327,104 @@ def figures(waves, vdd):
     sent, _, _ = streams(stop)
     far = waves["v(rxp)"] - waves["v(rxn)"]
     window = (origin + SETTLE, stop - UI / 2)
-    eye = measure.eye(time, far, sent, origin, UI, window)
+    eye = signals.eye(time, far, sent, origin, UI, window)
+    first = int(np.ceil((window[0] - origin - eye.delay) / UI - 1e-9))
+    last = int(np.floor((window[1] - origin - eye.delay) / UI + 1e-9))
 
     count = 8 * int((stop - window[0]) / BYTE_PERIOD)
-    energy = measure.energy_per_bit(time, -waves["i(vsupply)"], vdd, window[0], UI, count)
+    energy = signals.energy_per_bit(time, -waves["i(vsupply)"], vdd, window[0], UI, count)
+    common = signals.common_mode_swing(time, waves["v(txp)"], waves["v(txn)"], window)
+    offset = signals.edge_offset(time, far, origin, UI, eye.delay, window)
     return {
         "origin": origin,
         "launch_offset": origin - FIRST_LAUNCH,
         "window": window,
         "eye": eye,
+        "sent": sent,
+        "bits": (first, last),
         "prbs7_errors": eye.errors,
         "prbs7_bits": eye.compared,
         "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width,
         "energy_pj_per_bit": energy * 1e12,
         "energy_bits": count,
+        "pad_common_mode_pp_mv": common * 1e3,
+        "crossing_offset_ps": offset * 1e12,
     }
+
+
+def model_eye(trained, result):
+    """Model eye on the bits the lane sent, over the same bit indices as the lane's eye."""
+    first, last = result["bits"]
+    sent = result["sent"]
+    time, wave = trained.waveform(sent, UI)
+    time = np.asarray(time, dtype=float)
+
+    # The model's latency is its own, so a first pass finds it and the window
+    # is then set to sample exactly bits first to last.
+    rough = signals.eye(time, wave, sent, 0.0, UI, (SETTLE, min(time[-1], (last + 1) * UI + SETTLE)))
+    window = (first * UI + rough.delay - UI / 4, last * UI + rough.delay + UI / 4)
+    eye = signals.eye(time, wave, sent, 0.0, UI, window)
+    if eye.compared != result["eye"].compared:
+        raise signals.MeasurementError(f"the model compared {eye.compared} bits, the lane "
+                                       f"{result['eye'].compared}")
+    return eye
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def transient(run, controls, stop=STOP, step=STEP, stdcell=None):
+    """Whole transistor lane at the run's corner; prints its figures."""
+    start = children_cpu()
+    waves = simulate(run.header, run.netlist, run.part("lane"), stop=stop, step=step, stdcell=stdcell,
+                     controls=controls)
+    cpu = children_cpu() - start
+    result = figures(waves, run.vdd)
+    result["waves"] = waves
+    eye = result["eye"]
+
+    tap = "".join(str(bit) for bit in reversed(controls.post()))
+    print(f"# transistor lane at corner {run.corner}, {run.vdd:g} V, {run.temp:g} C, "
+          f"{step * 1e12:.0f} ps step cap, {stop * 1e9:.0f} ns")
+    print(f"# post[3:0] = {tap}, {controls.tap} of {SEGMENTS} segments on the post-cursor")
+    print(f"# codes {controls.pull_up} / {controls.pull_down} stepped to {controls.pull_up_after} / "
+          f"{controls.pull_down_after} from byte {controls.step_byte} (bit {8 * controls.step_byte}); "
+          "replicas at the applied codes")
+    print(f"# first clkb edge {result['origin'] * 1e9:.3f} ns, sampling {eye.delay * 1e9:.3f} ns after launch, "
+          f"bits {result['bits'][0]} to {result['bits'][1]} compared")
+    for name in ("prbs7_errors", "prbs7_bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
+                 "pad_common_mode_pp_mv", "crossing_offset_ps"):
+        bench.figure(name, result[name])
+    bench.figure("lane_pull_up_code", controls.pull_up)
+    bench.figure("lane_pull_down_code", controls.pull_down)
+    bench.figure("lane_pull_up_code_after", controls.pull_up_after)
+    bench.figure("lane_pull_down_code_after", controls.pull_down_after)
+    bench.figure("lane_step_byte", controls.step_byte)
+    bench.figure("lane_tap", controls.tap)
+    bench.figure("lane_ngspice_cpu_s", cpu)
+    return result
+
+
+def measure(run, found, trained, stop=STOP, step=STEP, stdcell=None):
+    """Lane at the found codes and the trained tap, and the model's eye over the lane's."""
+    controls = Controls.from_codes(found.pull_up, found.pull_down, trained.tap)
+    result = transient(run, controls, stop, step, stdcell)
+    eye = result["eye"]
+    if not eye.height > 0:
+        raise signals.MeasurementError("the lane eye is closed, so the model has no ratio to it")
+    model = model_eye(trained, result)
+    print(f"# model eye {model.height * 1e3:.1f} mV over the same {model.compared} bits, "
+          f"{model.errors} errors")
+    bench.figure("model_eye_ratio", model.height / eye.height)
+    return result
 
 
 def plot(path, waves, result, title):
     far = waves["v(rxp)"] - waves["v(rxn)"]
-    measure.plot_eye(path, waves["time"], far, result["origin"], UI, result["eye"].delay,
+    signals.plot_eye(path, waves["time"], far, result["origin"], UI, result["eye"].delay,
                      result["window"], title)
 
 

@@ -2,29 +2,111 @@
 # test_lane_standins.py    Lane deck, run and figures on stand-in cells
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from kazel import lane, spice  # noqa: E402
+from kazel import bench, lane, measure, spice  # noqa: E402
 
 STANDINS = ROOT / "tests" / "standins"
-
-# The stand-in run stops at 100 ns with a 10 ps step to stay near a minute,
-# which still leaves more than 127 compared bits.
-STOP = 100e-9
-STEP = 10e-12
+MODEL_AMPLITUDE = 0.2
+MODEL_LATENCY = 3.5
 
 
-@pytest.fixture
-def inputs(tmp_path):
-    header = tmp_path / "header.sp"
+class Trained:
+    """Stand-in model: linear-edge NRZ of known height, bit k launched at k * ui."""
+
+    def __init__(self, tap=2, length=None):
+        self.tap = tap
+        self.length = length
+
+    def waveform(self, bits, ui):
+        bits = np.asarray(bits)
+        count = self.length or bits.size
+        time = np.arange(0, (count + 6) * ui, ui / 64)
+        centres = (np.arange(bits.size) + MODEL_LATENCY) * ui
+        levels = np.where(bits == 1, MODEL_AMPLITUDE, -MODEL_AMPLITUDE)
+        wave = np.full(time.shape, levels[0])
+        for k in range(1, bits.size):
+            wave += (levels[k] - levels[k - 1]) * np.clip((time - centres[k] + ui / 2) / (0.3 * ui) + 0.5, 0, 1)
+        return time, wave
+
+
+def printed(text):
+    return {match.group(1): float(match.group(2))
+            for match in re.finditer(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$", text, re.M)}
+
+
+@pytest.fixture(scope="module")
+def inputs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lane_inputs")
+    header = folder / "header.sp"
     header.write_text(spice.header("typical"))
-    return header, lane.cell_netlist(tmp_path, STANDINS)
+    return header, lane.cell_netlist(folder, STANDINS)
 
+
+# ------------------------------------------------------------------------------
+# Codes and controls
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, after", [(7, 8), (8, 7), (1, 2), (14, 13), (10, 9), (5, 6), (11, 12)])
+def test_step_flips_the_most_bits(code, after):
+    assert lane.stepped(code) == after
+
+
+@pytest.mark.parametrize("code", [0, 15, -1, 16])
+def test_step_refuses_an_end_code(code):
+    with pytest.raises(ValueError):
+        lane.stepped(code)
+
+
+def test_controls_refuse_bad_settings():
+    with pytest.raises(ValueError):
+        lane.Controls(step_byte=11)
+    with pytest.raises(ValueError):
+        lane.Controls(tap=5)
+    with pytest.raises(ValueError):
+        lane.Controls(pull_up_after=9)
+    assert lane.Controls.from_codes(7, 10, 3).post() == [1, 1, 1, 0]
+    assert lane.Controls.from_codes(7, 10, 0).post() == [0, 0, 0, 0]
+
+
+def test_code_bits_change_at_the_step_byte():
+    controls = lane.Controls.from_codes(7, 10, 2)
+    bits = controls.bits()
+    step = controls.step_byte
+    assert [bits[f"pu{k}"][step - 1] for k in range(4)] == [1, 1, 1, 0]
+    assert [bits[f"pu{k}"][step] for k in range(4)] == [0, 0, 0, 1]
+    assert [bits[f"pd{k}"][step - 1] for k in range(4)] == [0, 1, 0, 1]
+    assert [bits[f"pd{k}"][step] for k in range(4)] == [1, 0, 0, 1]
+
+
+def test_deck_wires_codes_tap_and_replicas(inputs, tmp_path):
+    header, netlist = inputs
+    controls = lane.Controls.from_codes(7, 10, 3)
+    text = lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp", controls=controls)
+    start = text.index("xtx ")
+    pins = text[start:text.index(" tx\n", start)].replace("\n+", " ").split()[1:]
+    pull_up = ["code_fall", "code_fall", "code_fall", "code_rise"]
+    pull_down = ["code_rise", "code_fall", "low", "high"]
+    assert pins[21:25] == pull_up
+    assert pins[25:29] == pull_down
+    assert pins[29:33] == ["high", "high", "high", "low"]
+    assert pins[33] == "high"
+    assert pins[34:38] == pull_up and pins[38] == "low"
+    assert pins[39:43] == pull_up and pins[43:47] == pull_down and pins[47] == "low"
+    assert text.count("sg13g2_dfrbp_1") == 8 + 1 + 2
+
+
+# ------------------------------------------------------------------------------
+# Deck inputs
+# ------------------------------------------------------------------------------
 
 def test_deck_includes_cells_before_parents(inputs, tmp_path):
     header, netlist = inputs
@@ -45,6 +127,13 @@ def test_deck_refuses_a_missing_input(inputs, tmp_path):
         lane.deck(header, netlist, tmp_path / "lane.txt", parents={"channel": tmp_path / "none.sp"})
 
 
+def test_deck_refuses_a_step_past_the_run(inputs, tmp_path):
+    header, netlist = inputs
+    with pytest.raises(ValueError):
+        lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp",
+                  controls=lane.Controls(step_byte=18))
+
+
 def test_supply_comes_from_the_header(tmp_path):
     header = tmp_path / "header.sp"
     header.write_text(spice.header("slow"))
@@ -54,12 +143,68 @@ def test_supply_comes_from_the_header(tmp_path):
         lane.supply(header)
 
 
-def test_lane_on_standins(inputs, tmp_path):
+# ------------------------------------------------------------------------------
+# Lane stage on stand-in cells
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def staged(inputs, tmp_path_factory):
     header, netlist = inputs
-    waves = lane.simulate(header, netlist, tmp_path, stop=STOP, step=STEP, stdcell=STANDINS / "stdcell.sp")
-    result = lane.figures(waves, lane.supply(header))
-    assert result["prbs7_bits"] >= 127
-    assert result["prbs7_errors"] == 0
-    assert result["eye_height_mv"] > 200
-    assert result["eye_width_ui"] > 0.6
-    assert result["energy_pj_per_bit"] > 0
+    run = bench.Run(header=header, netlist=netlist, folder=tmp_path_factory.mktemp("lane"), corner="typical",
+                    vdd=1.2, temp=25)
+    found = SimpleNamespace(pull_up=7, pull_down=10)
+    capture = pytest.MonkeyPatch()
+    lines = []
+    capture.setattr("builtins.print", lambda *text, **_: lines.append(" ".join(map(str, text))))
+    try:
+        result = lane.measure(run, found, Trained(tap=2), stdcell=STANDINS / "stdcell.sp")
+    finally:
+        capture.undo()
+    return result, printed("\n".join(lines)), run
+
+
+def test_lane_on_standins(staged):
+    _, figures, _ = staged
+    assert figures["prbs7_bits"] >= 127
+    assert figures["prbs7_errors"] == 0
+    assert figures["eye_height_mv"] > 200
+    assert figures["eye_width_ui"] > 0.6
+    assert figures["energy_pj_per_bit"] > 0
+    assert figures["pad_common_mode_pp_mv"] >= 0
+    assert figures["lane_ngspice_cpu_s"] > 0
+
+
+def test_lane_prints_codes_step_and_tap(staged):
+    _, figures, _ = staged
+    assert (figures["lane_pull_up_code"], figures["lane_pull_up_code_after"]) == (7, 8)
+    assert (figures["lane_pull_down_code"], figures["lane_pull_down_code_after"]) == (10, 9)
+    assert figures["lane_step_byte"] == lane.STEP_BYTE
+    assert figures["lane_tap"] == 2
+
+
+def test_model_ratio_is_model_over_lane(staged):
+    _, figures, _ = staged
+    expected = 2 * MODEL_AMPLITUDE * 1e3 / figures["eye_height_mv"]
+    assert figures["model_eye_ratio"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_model_eye_takes_the_lane_bits(staged):
+    result, _, _ = staged
+    eye = lane.model_eye(Trained(), result)
+    assert eye.compared == result["eye"].compared
+    assert eye.delay == pytest.approx(MODEL_LATENCY * lane.UI, abs=1e-15)
+
+
+def test_short_or_garbled_model_fails(staged):
+    result, _, _ = staged
+    with pytest.raises(measure.MeasurementError):
+        lane.model_eye(Trained(length=60), result)
+
+    class Garbled(Trained):
+        def waveform(self, bits, ui):
+            time, wave = super().waveform(bits, ui)
+            wave[wave.size // 2] = np.nan
+            return time, wave
+
+    with pytest.raises(measure.MeasurementError):
+        lane.model_eye(Garbled(), result)

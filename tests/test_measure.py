@@ -199,6 +199,60 @@ def test_crossings_wrapping_the_fold_give_one_cluster():
 
 
 # ------------------------------------------------------------------------------
+# Edge balance
+# ------------------------------------------------------------------------------
+
+def test_common_mode_swing_known_answer():
+    time = np.linspace(0, 20e-9, 4001)
+    angle = 2 * np.pi * time / 2e-9
+    txp = 0.6 + 0.3 * np.sin(angle)
+    txn = 0.6 - 0.3 * np.sin(angle) + 0.08 * np.sin(2 * angle)
+    assert measure.common_mode_swing(time, txp, txn, (2e-9, 18e-9)) == pytest.approx(0.08, rel=1e-3)
+    assert measure.common_mode_swing(time, txp, 1.2 - txp, (2e-9, 18e-9)) == pytest.approx(0, abs=1e-12)
+
+
+def test_common_mode_swing_counts_only_its_window():
+    time = np.linspace(0, 20e-9, 4001)
+    txp = np.where(time < 5e-9, 1.0, 0.6)
+    assert measure.common_mode_swing(time, txp, np.full(time.shape, 0.6), (6e-9, 18e-9)) == pytest.approx(0)
+    assert measure.common_mode_swing(time, txp, np.full(time.shape, 0.6), (1e-9, 18e-9)) == pytest.approx(0.2)
+
+
+def test_common_mode_swing_bad_inputs_raise():
+    time = np.linspace(0, 20e-9, 401)
+    with pytest.raises(measure.MeasurementError):
+        measure.common_mode_swing(time, time[:-1], time, (1e-9, 2e-9))
+    with pytest.raises(measure.MeasurementError):
+        measure.common_mode_swing(time, time, time, (1e-9, 30e-9))
+
+
+@pytest.mark.parametrize("rising, falling", [(0.04, -0.02), (-0.02, 0.04)])
+def test_edge_offset_sign_and_size(rising, falling):
+    time, wave = jittered(BITS, 0.0, rise=0.3 * UI, rising_shift=rising * UI, falling_shift=falling * UI)
+    eye = measure.eye(time, wave, BITS, ORIGIN, UI, WINDOW)
+    offset = measure.edge_offset(time, wave, ORIGIN, UI, eye.delay, WINDOW)
+    assert offset == pytest.approx((rising - falling) * UI, abs=1e-15)
+
+
+def test_edge_offset_across_the_fold():
+    late = 15 / 16 * UI
+    time, wave = jittered(BITS, 0.0, rise=0.3 * UI, rising_shift=0.05 * UI, falling_shift=-0.05 * UI)
+    window = (WINDOW[0] + late, WINDOW[1])
+    eye = measure.eye(time + late, wave, BITS, ORIGIN, UI, window)
+    assert measure.edge_offset(time + late, wave, ORIGIN, UI, eye.delay, window) == pytest.approx(0.1 * UI,
+                                                                                                   abs=1e-15)
+
+
+def test_edge_offset_without_both_edges_raises():
+    time = np.linspace(0, 100e-9, 2001)
+    wave = np.where(time < 50e-9, -0.3, 0.3)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_offset(time, wave, 0.0, UI, 0.0, (10e-9, 90e-9))
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_offset(time, np.full(time.shape, 0.3), 0.0, UI, 0.0, (10e-9, 90e-9))
+
+
+# ------------------------------------------------------------------------------
 # Energy
 # ------------------------------------------------------------------------------
 

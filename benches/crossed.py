@@ -139,6 +139,23 @@ def ctlreg(name, folder, outcome):
     outcome.add("ctlreg", "ctlreg_spread_ps", pick(found, "ctlreg_spread_ps"), "within 20 ps", high=20.0)
 
 
+def reset(name, folder, outcome):
+    import ctlreg_reset
+    header = folder / "ctlreg_reset" / "header.sp"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text(header_text(name))
+    for start in ctlreg_reset.STARTS:
+        found = ctlreg_reset.run(name, folder / "ctlreg_reset", start, header=header)
+        outcome.add("ctlreg", f"{start}_reset_output_errors", pick(found, "reset_output_errors"),
+                    "en low and codes 0111 in reset", high=0)
+        outcome.add("ctlreg", f"{start}_pad_release_ns", pick(found, "pad_release_ns"),
+                    f"pads released by {ctlreg_reset.CLEARED * 1e9:g} ns", high=ctlreg_reset.CLEARED * 1e9)
+        outcome.add("ctlreg", f"{start}_pad_leak_held_ua", pick(found, "pad_leak_held_ua"),
+                    f"pads under {ctlreg_reset.LEAK * 1e6:g} uA until en", high=ctlreg_reset.LEAK * 1e6)
+        outcome.add("ctlreg", f"{start}_pad_current_enabled_ma", pick(found, "pad_current_enabled_ma"),
+                    "pads driven once en is captured, over 5 mA", low=5.0)
+
+
 def datapath(name, folder, outcome):
     import datapath as bench_datapath
     with as_corner(name) as base:
@@ -165,25 +182,44 @@ def segment(name, folder, outcome):
     outcome.add("segment", "rppd_share_min", share, "every leg at least 85% rppd", low=0.85)
 
 
-def comparator(name, folder, outcome):
+@contextlib.contextmanager
+def comparator_bench(name, folder):
+    """benches/comparator_offset.py at the crossing, in its own folder, its lines kept."""
     import comparator_offset
     runs = comparator_offset.RUNS
     comparator_offset.RUNS = folder / "comparator"
     printed = io.StringIO()
     try:
         with as_corner(name) as base, contextlib.redirect_stdout(printed):
-            offsets = comparator_offset.offsets(base, SAMPLES)
-            comparator_offset.decision_time(base)
-            comparator_offset.divider(base)
+            yield comparator_offset, base, printed
     finally:
         comparator_offset.RUNS = runs
         print("\n".join("# " + line for line in printed.getvalue().splitlines()), flush=True)
-    found = spice.values(printed.getvalue())
+
+
+def offset(name, folder, outcome):
+    with comparator_bench(name, folder) as (method, base, printed):
+        offsets = method.offsets(base, SAMPLES)
     if len(offsets) != SAMPLES:
         raise ValueError(f"{len(offsets)} offset samples of {SAMPLES}")
     outcome.add("comparator", "offset_sigma_mv", float(numpy.std(offsets, ddof=1)),
                 f"at most 2.5 mV, {SAMPLES} samples", high=2.5)
+    outcome.add("comparator", "offset_mean_mv", float(numpy.mean(offsets)), "not judged", judged=False)
+
+
+def decision(name, folder, outcome):
+    with comparator_bench(name, folder) as (method, base, printed):
+        method.decision_time(base)
+    found = spice.values(printed.getvalue())
     outcome.add("comparator", "decision_ns", pick(found, "decision_ns"), "within 2 ns at 1 mV", high=2.0)
+    outcome.add("comparator", "pad_offset_mv", pick(found, "pad_offset_mv"), "nominal devices, not judged",
+                judged=False)
+
+
+def divider(name, folder, outcome):
+    with comparator_bench(name, folder) as (method, base, printed):
+        method.divider(base)
+    found = spice.values(printed.getvalue())
     outcome.add("calref", "divider_sigma_pct", pick(found, "divider_sigma_pct"), "under 0.5%", high=0.5)
 
 
@@ -217,9 +253,10 @@ def plant(name, folder, outcome):
     outcome.add("replica", f"side_pd_ohm_code{code_pd}", down, "45 to 55 ohm", *SIDE_OHM)
 
 
-BLOCKS = ("clkbuf", "ctlreg", "datapath", "segment", "comparator", "pad", "replica")
-OWNERS = {"clkbuf": ("clkbuf",), "ctlreg": ("ctlreg",), "datapath": ("retimer", "serializer"),
-          "segment": ("segment",), "comparator": ("comparator", "calref"), "pad": ("pad",),
+BLOCKS = ("clkbuf", "ctlreg", "reset", "datapath", "segment", "offset", "decision", "divider", "pad", "replica")
+OWNERS = {"clkbuf": ("clkbuf",), "ctlreg": ("ctlreg",), "reset": ("ctlreg",), "datapath": ("retimer", "serializer"),
+          "segment": ("segment",), "offset": ("comparator",), "decision": ("comparator",),
+          "divider": ("calref",), "pad": ("pad",),
           "replica": ("replica",)}
 
 
@@ -238,7 +275,7 @@ def rows(outcomes):
         for block, reason in outcome.errors.items():
             for owner in OWNERS[block]:
                 found.append((owner, outcome.crossing, "bench did not finish", reason, "FAIL (no run)"))
-    order = [owner for block in BLOCKS for owner in OWNERS[block]]
+    order = list(dict.fromkeys(owner for block in BLOCKS for owner in OWNERS[block]))
     return sorted(found, key=lambda row: (order.index(row[0]), list(CROSSINGS).index(row[1])))
 
 
@@ -262,9 +299,12 @@ def measure(name, folder, blocks):
     outcome = Outcome(name)
     steps = {"clkbuf": lambda: clkbuf(name, folder, outcome),
              "ctlreg": lambda: ctlreg(name, folder, outcome),
+             "reset": lambda: reset(name, folder, outcome),
              "datapath": lambda: datapath(name, folder, outcome),
              "segment": lambda: segment(name, folder, outcome),
-             "comparator": lambda: comparator(name, folder, outcome),
+             "offset": lambda: offset(name, folder, outcome),
+             "decision": lambda: decision(name, folder, outcome),
+             "divider": lambda: divider(name, folder, outcome),
              "pad": lambda: pad(name, folder, outcome),
              "replica": lambda: plant(name, folder, outcome)}
     for block in blocks:

@@ -38,11 +38,13 @@ CODES         = range(16)
 
 # One byte a code: a rising edge, three high bits, a falling edge and four low
 # bits. OFFSET places the byte so that ctlreg moves the legs in the low bits,
-# between the falling edge's record and the next rising edge.
+# between the falling edge's record and the next rising edge. A code carry
+# (7 to 8) disturbs the pad for 0.7 ns at the slow corner, so the records
+# are cut around the pad edges, not the bit boundaries.
 BYTE          = (0, 1, 1, 1, 0, 0, 0, 0)
 OFFSET        = 5          # bit index of the first bit of a byte, modulo 8
-PRE           = 0.25       # UI of baseline kept before each bit boundary
-RECORD        = 3          # UI kept after each bit boundary
+PRE           = 0.6        # UI of baseline kept before each pad edge
+RECORD        = 2.0        # UI kept after each pad edge, one past the post edge
 SAMPLE        = 5e-12      # edge record grid
 FIXED_STOP    = 16e-9      # end of a run at fixed codes, after two whole bytes
 
@@ -62,7 +64,7 @@ def stepped_stop():
     last = FIRST_CAPTURE + (len(stepped_codes()) - 1) * BYTE_PERIOD
     first = int(math.ceil((last - FIRST_PHASE) / UI))
     fall = next(b for b in range(first, first + 16) if bit(b - 1) == 1 and bit(b) == 0)
-    return FIRST_PHASE + (fall + RECORD + 2) * UI
+    return FIRST_PHASE + (fall + 2 + RECORD + 1) * UI
 
 
 # ------------------------------------------------------------------------------

@@ -66,10 +66,12 @@ def prbs7(count, state=0x7F):
 
 @dataclass
 class Edge:
-    """One single-ended pad edge: steady levels and a 0 to 1 shape on the record grid."""
+    """One single-ended pad edge: steady levels and a 0 to 1 shape from start,
+    in seconds after its bit boundary, on the SAMPLE grid."""
     before: float
     after: float
     shape: np.ndarray
+    start: float = 0.0
 
     @property
     def step(self):
@@ -84,7 +86,9 @@ def _check_edge(edge, what):
         raise ModelError(f"{what}: levels are not finite")
     if abs(shape[0]) > 0.02 or abs(shape[-1] - 1) > 0.02:
         raise ModelError(f"{what}: shape runs {shape[0]:.3f} to {shape[-1]:.3f}, not 0 to 1")
-    return Edge(float(edge.before), float(edge.after), shape)
+    if not math.isfinite(edge.start) or abs(edge.start) > 4 * UI:
+        raise ModelError(f"{what}: record start {edge.start} s")
+    return Edge(float(edge.before), float(edge.after), shape, float(edge.start))
 
 
 @dataclass
@@ -118,7 +122,8 @@ class EdgeTable:
 
     def save(self, path):
         rows = [{"tap": tap, "code": code, "side": side, "kind": kind,
-                 "before": edge.before, "after": edge.after, "shape": [round(v, 6) for v in edge.shape]}
+                 "before": edge.before, "after": edge.after, "start": edge.start,
+                 "shape": [round(v, 6) for v in edge.shape]}
                 for (tap, code, side, kind), edge in sorted(self.edges.items())]
         Path(path).write_text(json.dumps({"corner": self.corner, "vdd": self.vdd, "ui": UI,
                                           "sample": SAMPLE, "edges": rows}))
@@ -136,7 +141,7 @@ class EdgeTable:
             for row in data["edges"]:
                 key = (int(row["tap"]), int(row["code"]), str(row["side"]), str(row["kind"]))
                 table.edges[key] = Edge(float(row["before"]), float(row["after"]),
-                                        np.asarray(row["shape"], dtype=float))
+                                        np.asarray(row["shape"], dtype=float), float(row["start"]))
         except (ValueError, KeyError, TypeError) as error:
             raise ModelError(f"garbled edge table {path}: {error}") from None
         return table.check(taps)
@@ -146,8 +151,33 @@ class EdgeTable:
 # Edges from the characterisation runs
 # ------------------------------------------------------------------------------
 
-def record_grid():
-    return np.arange(-characterise.PRE * UI, characterise.RECORD * UI + SAMPLE / 2, SAMPLE)
+def record_grid(start=0.0):
+    """Record times after a bit boundary; start is the pad edge's own delay."""
+    count = int(round((characterise.PRE + characterise.RECORD) * UI / SAMPLE)) + 1
+    return start - characterise.PRE * UI + np.arange(count) * SAMPLE
+
+
+def pad_delay(waves, origins):
+    """Median delay from the bit boundaries to the next 0 V crossing of the pad
+    differential, rounded to the record grid."""
+    time = waves["time"]
+    difference = waves["v(txp)"] - waves["v(txn)"]
+    crossings = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, rising=rising)
+                                        for rising in (True, False)]))
+    delays = []
+    for origin in origins:
+        after = crossings[crossings > origin]
+        if after.size:
+            delays.append(after[0] - origin)
+    if not delays:
+        raise ModelError("the pads never cross after a serializer edge")
+    # The first byte, while the pads leave high impedance, can cross early
+    delays = np.asarray(delays)
+    middle = float(np.median(delays))
+    agree = np.abs(delays - middle) <= 0.2 * UI
+    if np.count_nonzero(agree) < max(1, 0.75 * delays.size) or middle > 3 * UI:
+        raise ModelError(f"pad delays spread {np.min(delays) / UI:.2f} to {np.max(delays) / UI:.2f} UI")
+    return round(middle / SAMPLE) * SAMPLE
 
 
 def bit_origins(crossings):
@@ -169,9 +199,9 @@ def bit_origins(crossings):
     return origins
 
 
-def cut(time, wave, origin, kind, what):
+def cut(time, wave, origin, kind, what, delay=0.0):
     """One pad edge around its bit origin, checked to be steady at both ends."""
-    grid = origin + record_grid()
+    grid = origin + record_grid(delay)
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise ModelError(f"{what}: record outside the run")
     values = np.interp(grid, time, wave)
@@ -179,11 +209,11 @@ def cut(time, wave, origin, kind, what):
     step = after - before
     if abs(step) < 0.05:
         raise ModelError(f"{what}: {kind} edge moves only {step * 1e3:+.1f} mV")
-    settle = int(round(0.25 * UI / SAMPLE))
+    settle = int(round(0.15 * UI / SAMPLE))
     for end, value in ((values[:settle], before), (values[-settle:], after)):
         if np.max(np.abs(end - value)) > 0.01 * abs(step):
             raise ModelError(f"{what}: the pad is not steady at the ends of the record")
-    return Edge(float(before), float(after), (values - before) / step)
+    return Edge(float(before), float(after), (values - before) / step, float(grid[0] - origin))
 
 
 def held_code(waves, prefix, at, vdd):
@@ -211,12 +241,13 @@ def edges_of_run(waves, vdd, tap, codes=CODES):
         raise ModelError(f"tap {tap}: serializer edges out of order")
     origins_rise = bit_origins(rises)
     origins_fall = bit_origins(falls)
+    delays = pad_delay(waves, origins_rise), pad_delay(waves, origins_fall)
 
     changes = np.concatenate([measure.crossings(time, waves[f"v(q{half}{index})"], vdd / 2, rising=rising)
                               for half in ("pu", "pd") for index in range(4) for rising in (True, False)])
     kept = {}
     for rise, fall in zip(origins_rise, origins_fall):
-        span = (rise - characterise.PRE * UI, fall + characterise.RECORD * UI)
+        span = (rise + record_grid(delays[0])[0], fall + record_grid(delays[1])[-1])
         if span[1] > time[-1] or np.any((changes > span[0]) & (changes < span[1])):
             continue
         up, down = (held_code(waves, half, (rise + fall) / 2, vdd) for half in ("pu", "pd"))
@@ -234,8 +265,8 @@ def edges_of_run(waves, vdd, tap, codes=CODES):
             # data rising lifts txp and drops txn
             up_kind, down_kind = ("rise", "fall") if side == "p" else ("fall", "rise")
             what = f"tap {tap} code {code} {side}"
-            table[(tap, code, side, up_kind)] = cut(time, wave, rise, up_kind, what)
-            table[(tap, code, side, down_kind)] = cut(time, wave, fall, down_kind, what)
+            table[(tap, code, side, up_kind)] = cut(time, wave, rise, up_kind, what, delays[0])
+            table[(tap, code, side, down_kind)] = cut(time, wave, fall, down_kind, what, delays[1])
     return table
 
 
@@ -374,14 +405,14 @@ class Lane:
     """Far-end differential responses of the four pad edges at one code pair and tap."""
     tap: int
     low: float                  # far-end differential with data held low
-    rise: np.ndarray            # far-end change for a data rise, on the record grid from -PRE UI
+    start: float                # time of the first sample after the bit boundary
+    rise: np.ndarray            # far-end change for a data rise, on the SAMPLE grid
     fall: np.ndarray
 
     def waveform(self, bits, ui=UI):
         bits = measure.check_bits(bits)
         if not math.isclose(ui, UI, rel_tol=1e-9):
             raise ModelError(f"the edges were characterised at {UI * 1e9:g} ns a bit, not {ui * 1e9:g}")
-        start = -characterise.PRE * UI
         length = self.rise.size
         steps = int(round(ui / SAMPLE))
         count = bits.size * steps + length
@@ -394,8 +425,22 @@ class Lane:
                 wave[first:first + length] += response
                 wave[first + length:] += response[-1]
             previous = bit
-        time = start + np.arange(count) * SAMPLE
+        time = self.start + np.arange(count) * SAMPLE
         return time, wave
+
+
+def placed(parts):
+    """Responses that start at different times, on one grid from the earliest."""
+    first = min(start for start, _ in parts)
+    offsets = [int(round((start - first) / SAMPLE)) for start, _ in parts]
+    length = max(offset + response.size for offset, (_, response) in zip(offsets, parts))
+    result = []
+    for offset, (_, response) in zip(offsets, parts):
+        row = np.zeros(length)
+        row[offset:offset + response.size] = response
+        row[offset + response.size:] = response[-1]
+        result.append(row)
+    return first, result
 
 
 def lane_model(table, pull_up, pull_down, tap, frequencies, transfer):
@@ -407,14 +452,14 @@ def lane_model(table, pull_up, pull_down, tap, frequencies, transfer):
     swing_p = rise_p.after - fall_p.after
     swing_n = rise_n.after - fall_n.after
     gain = transfer[0].real
-    parts = {name: far_step(edge.shape, frequencies, transfer)
-             for name, edge in (("rise_p", rise_p), ("fall_p", fall_p), ("rise_n", rise_n), ("fall_n", fall_n))}
+    start, (far_rise_p, far_fall_p, far_rise_n, far_fall_n) = placed(
+        [(edge.start, far_step(edge.shape, frequencies, transfer)) for edge in (rise_p, fall_p, rise_n, fall_n)])
 
     # data rising lifts txp and drops txn; data falling does the opposite
-    rise = swing_p * parts["rise_p"] + swing_n * parts["fall_n"]
-    fall = -swing_p * parts["fall_p"] - swing_n * parts["rise_n"]
+    rise = swing_p * far_rise_p + swing_n * far_fall_n
+    fall = -swing_p * far_fall_p - swing_n * far_rise_n
     low = gain * (fall_p.after - rise_n.after)
-    return Lane(tap=tap, low=low, rise=rise, fall=fall)
+    return Lane(tap=tap, low=low, start=start, rise=rise, fall=fall)
 
 
 def model_eye(lane):
@@ -532,13 +577,14 @@ def equivalence(full, weighted, vdd):
     if not np.any(falls > rise):
         raise ModelError("the equivalence run ends before its last falling edge")
     fall = bit_origins(falls[falls > rise][:1])[0]
-    if fall + characterise.RECORD * UI > min(time[-1], full["time"][-1]):
+    windows = {rise: record_grid(pad_delay(full, [rise])), fall: record_grid(pad_delay(full, [fall]))}
+    if fall + windows[fall][-1] > min(time[-1], full["time"][-1]):
         raise ModelError("the equivalence record runs past the end of a run")
 
     points = full["time"]
     inside = np.zeros(points.size, dtype=bool)
     for origin in (rise, fall):
-        inside |= (points >= origin - characterise.PRE * UI) & (points <= origin + characterise.RECORD * UI)
+        inside |= (points >= origin + windows[origin][0]) & (points <= origin + windows[origin][-1])
     if np.count_nonzero(inside) < 16:
         raise ModelError("the full driver run has too few points on its edges")
     worst = 0.0

@@ -18,6 +18,7 @@ from kazel import characterise, measure, model  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 UI = model.UI
 SAMPLE = model.SAMPLE
+START = model.record_grid()[0]
 
 
 def ramp_shape(start_ui, rise_ui):
@@ -38,7 +39,7 @@ def flat_transfer(gain=1.0, delay=0.0, stop=20e9, step=50e6):
 def test_edge_pair_superposes_to_known_bit():
     rise = 0.8 * ramp_shape(0.2, 0.2)
     fall = -0.8 * ramp_shape(0.4, 0.2)
-    lane = model.Lane(tap=0, low=-0.4, rise=rise, fall=fall)
+    lane = model.Lane(tap=0, low=-0.4, start=START, rise=rise, fall=fall)
     time, wave = lane.waveform([0, 1, 1, 0, 0], UI)
 
     # high from 0.4 UI after bit 1 to 0.6 UI after bit 3, low elsewhere
@@ -53,13 +54,13 @@ def test_swapped_edges_change_the_wave():
     rise = 0.8 * ramp_shape(0.2, 0.2)
     fall = -0.8 * ramp_shape(0.4, 0.2)
     bits = [0, 1, 0, 1, 1, 0]
-    _, right = model.Lane(0, -0.4, rise, fall).waveform(bits, UI)
-    _, swapped = model.Lane(0, -0.4, -fall, -rise).waveform(bits, UI)
+    _, right = model.Lane(0, -0.4, START, rise, fall).waveform(bits, UI)
+    _, swapped = model.Lane(0, -0.4, START, -fall, -rise).waveform(bits, UI)
     assert np.max(np.abs(right - swapped)) > 0.3
 
 
 def test_waveform_refuses_another_bit_time():
-    lane = model.Lane(0, -0.4, ramp_shape(0.2, 0.2), -ramp_shape(0.2, 0.2))
+    lane = model.Lane(0, -0.4, START, ramp_shape(0.2, 0.2), -ramp_shape(0.2, 0.2))
     with pytest.raises(model.ModelError):
         lane.waveform([0, 1, 0], 0.4e-9)
 

@@ -131,19 +131,18 @@ DC_PROBES = ["v(main)", "v(term)", "v(txp)", "v(txn)", "i(vportp)", "i(vportn)"]
 AC_PROBES = ["v(txp)", "v(txn)", "i(vportp)", "i(vportn)", "v(alone)", "i(valone)"]
 
 
-def deck(header, netlist, vdd, pull_up, pull_down, tables, cells=None):
+def deck(header, netlist, vdd, pull_up, pull_down, tables):
     """Full driver with both pads at the calibrated codes and k = 4, and the pad cell alone."""
     controls = code_nets(pull_up, "pull-up") + code_nets(pull_down, "pull-down") + ["high"] * POST
     for path in (header, netlist, DRIVER):
         if not Path(path).is_file():
             raise FileNotFoundError(f"deck input missing: {path}")
-    cells = Path(cells or stdcell())
     low, high = vdd / 2 - STEP, vdd / 2 + STEP
     lines = [f"* KAZEL driver at pull-up code {pull_up} and pull-down code {pull_down}",
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}",
              f".include {DRIVER}",
-             f".include {cells}",
+             f".include {stdcell()}",
              "",
              "* A cold start of the full driver meets a singular matrix, and source",
              "* stepping then needs less than half the iterations of gmin stepping.",
@@ -297,7 +296,7 @@ def ac_figures(tables):
     return worst_db, where, pad_ff
 
 
-def measure(run, found, cells=None):
+def measure(run, found):
     """Driver figures at the codes that calibration found; prints and returns them."""
     folder = run.part("driver")
     tables = {name: folder / f"{name}.txt" for name in list(DC_STATES) + list(AC_STATES)}
@@ -305,7 +304,7 @@ def measure(run, found, cells=None):
         path.unlink(missing_ok=True)
     path = folder / "driver.sp"
     path.write_text(deck(run.header, run.netlist, run.vdd, found.pull_up, found.pull_down,
-                         {name: table.name for name, table in tables.items()}, cells))
+                         {name: table.name for name, table in tables.items()}))
     before = bench.cpu_seconds()
     spice.run(path, folder)
     cpu = bench.cpu_seconds() - before

@@ -47,6 +47,8 @@ PRE           = 0.6        # UI of baseline kept before each pad edge
 RECORD        = 2.0        # UI kept after each pad edge, one past the post edge
 SAMPLE        = 5e-12      # edge record grid
 FIXED_STOP    = 16e-9      # end of a run at fixed codes, after two whole bytes
+PROBES        = (["v(txp)", "v(txn)", "v(m)", "v(clkb)"] + [f"v(qpu{index})" for index in range(4)]
+                 + [f"v(qpd{index})" for index in range(4)])
 
 
 def bit(index):
@@ -152,17 +154,17 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
         if not Path(path).is_file():
             raise FileNotFoundError(f"characterisation input missing: {path}")
 
+    # one set of code inputs serves both halves when their codes agree
     if pull_up is None:
-        stop = stepped_stop()
-        codes = {"pu": stepped_codes(), "pd": None}
+        stop, up_codes, down_codes = stepped_stop(), stepped_codes(), None
     else:
         for code in (pull_up, pull_down):
             if code not in CODES:
                 raise ValueError(f"code {code} outside 0 to 15")
-        stop = FIXED_STOP
-        codes = {"pu": [pull_up], "pd": None if pull_down == pull_up else [pull_down]}
+        stop, up_codes = FIXED_STOP, [pull_up]
+        down_codes = None if pull_down == pull_up else [pull_down]
     up = "cu"
-    down = "cu" if codes["pd"] is None else "cd"
+    down = "cu" if down_codes is None else "cd"
     tie = {1: "high", 0: "low"}
     thermometer = [1 if index < tap else 0 for index in range(4)]
 
@@ -198,8 +200,8 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
         *nibble_flops(stop),
         "",
         "* codes",
-        *code_inputs("cu", codes["pu"]),
-        *(code_inputs("cd", codes["pd"]) if codes["pd"] else []),
+        *code_inputs("cu", up_codes),
+        *(code_inputs("cd", down_codes) if down_codes else []),
     ]
 
     pu = " ".join(f"qpu{index}" for index in range(4))
@@ -264,9 +266,6 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
     ]
     return "\n".join(lines) + "\n"
 
-
-PROBES = (["v(txp)", "v(txn)", "v(m)", "v(clkb)"] + [f"v(qpu{index})" for index in range(4)]
-          + [f"v(qpd{index})" for index in range(4)])
 
 
 # ------------------------------------------------------------------------------

@@ -97,10 +97,10 @@ class EdgeTable:
 
     The kind names the pad's intended direction: txp rises and txn falls when
     the data rises. A rising pad edge belongs to the pull-up code and a
-    falling one to the pull-down code. Time zero of every record lies PRE
-    unit intervals after its start, on the bit boundary of the bench phases.
-    The direction is not enforced, so a pad that moves the wrong way reaches
-    the eye and closes it there.
+    falling one to the pull-down code. Each record starts at its own delay
+    after the bit boundary of the bench phases. The direction is not
+    enforced, so a pad that moves the wrong way reaches the eye and closes it
+    there.
     """
     corner: str
     vdd: float

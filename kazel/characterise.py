@@ -46,7 +46,7 @@ OFFSET        = 5          # bit index of the first bit of a byte, modulo 8
 PRE           = 0.6        # UI of baseline kept before each pad edge
 RECORD        = 2.0        # UI kept after each pad edge, one past the post edge
 SAMPLE        = 5e-12      # edge record grid
-FIXED_STOP    = 16e-9      # end of a run at fixed codes, after two whole bytes
+FIXED_STOP    = 17e-9      # end of a run at fixed codes, two whole bytes and a late pad
 PROBES        = (["v(txp)", "v(txn)", "v(m)", "v(clkb)"] + [f"v(qpu{index})" for index in range(4)]
                  + [f"v(qpd{index})" for index in range(4)])
 
@@ -66,7 +66,7 @@ def stepped_stop():
     last = FIRST_CAPTURE + (len(stepped_codes()) - 1) * BYTE_PERIOD
     first = int(math.ceil((last - FIRST_PHASE) / UI))
     fall = next(b for b in range(first, first + 16) if bit(b - 1) == 1 and bit(b) == 0)
-    return FIRST_PHASE + (fall + 2 + RECORD + 1) * UI
+    return FIRST_PHASE + (fall + 3 + RECORD + 1) * UI
 
 
 # ------------------------------------------------------------------------------

@@ -34,11 +34,17 @@ FIRST_PHASE   = 1e-9       # first ck0 rising edge
 RESET_RELEASE = 2.5e-9     # while ck0 is low, so the next ck0 edge starts clkb
 FIRST_LAUNCH  = 3e-9       # ck0 edge that gives the first clkb rising edge
 STOP          = 78e-9      # at least 127 compared bits after start-up and latency
-STEP          = 10e-12     # largest time step; edges are refined by the truncation error
+STEP          = 16e-12     # largest time step; the figures stay within 1 % of a 10 ps cap
 SETTLE        = 10e-9      # from the first launch to the first compared sample
 CMP_PERIOD    = 64e-9      # word clock divided by 8
 CMP_START     = 10e-9
 CHECKPOINT    = 10e-9
+
+# Newton tolerances at twice (reltol), ten (vntol) and a hundred (abstol) times
+# the defaults cut the operating point from about 1,600 iterations to 400 and
+# the transient's iterations by a tenth, with the figures within 0.2 % of a
+# run at the defaults.
+SOLVER        = ".option reltol=2e-3 vntol=1e-5 abstol=1e-10"
 
 # ------------------------------------------------------------------------------
 # Controls
@@ -161,7 +167,7 @@ def flop(name, levels):
 
 
 def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP, stdcell=None,
-         controls=Controls()):
+         controls=Controls(), solver=SOLVER):
     """Text of the corner's lane deck; the cell netlist comes before the parents."""
     parents = dict(PARENTS, **(parents or {}))
     stdcell = stdcell or Path(os.environ["PDK_ROOT"]) / spice.STDCELL
@@ -259,6 +265,7 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         "",
         "* KLU keeps the matrix factor small next to the 3500 MOSFET evaluations",
         ".option klu",
+        solver,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -293,14 +300,14 @@ def supply(header):
 # ------------------------------------------------------------------------------
 
 def simulate(header, netlist, folder, parents=None, probes=(), stop=STOP, step=STEP, stdcell=None,
-             minutes=60, controls=Controls()):
+             minutes=60, controls=Controls(), solver=SOLVER):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / "lane.txt"
     if output.exists():
         output.unlink()
     path = folder / "lane.sp"
-    path.write_text(deck(header, netlist, output, parents, probes, stop, step, stdcell, controls))
+    path.write_text(deck(header, netlist, output, parents, probes, stop, step, stdcell, controls, solver))
     spice.run(path, folder, minutes=minutes)
     return signals.read_table(output, [*PROBES, *probes])
 

@@ -571,19 +571,28 @@ def equivalence(full, weighted, vdd):
     time = weighted["time"]
     rises = measure.crossings(time, weighted["v(m)"], vdd / 2, rising=True)
     falls = measure.crossings(time, weighted["v(m)"], vdd / 2, rising=False)
-    if rises.size == 0 or falls.size == 0:
-        raise ModelError("the equivalence run shows no serializer edge")
-    rise = bit_origins(rises[-1:])[0]
-    if not np.any(falls > rise):
-        raise ModelError("the equivalence run ends before its last falling edge")
-    fall = bit_origins(falls[falls > rise][:1])[0]
-    windows = {rise: record_grid(pad_delay(full, [rise])), fall: record_grid(pad_delay(full, [fall]))}
-    if fall + windows[fall][-1] > min(time[-1], full["time"][-1]):
-        raise ModelError("the equivalence record runs past the end of a run")
+    end = min(time[-1], full["time"][-1])
+
+    # last whole byte: a rise, its fall and the fall's record inside both runs
+    chosen = None
+    for crossing in rises[::-1]:
+        later = falls[falls > crossing]
+        if later.size == 0:
+            continue
+        rise, fall = bit_origins([crossing])[0], bit_origins(later[:1])[0]
+        try:
+            windows = {rise: record_grid(pad_delay(full, [rise])), fall: record_grid(pad_delay(full, [fall]))}
+        except ModelError:
+            continue
+        if fall + windows[fall][-1] <= end:
+            chosen = rise, fall
+            break
+    if chosen is None:
+        raise ModelError("the equivalence run holds no whole byte")
 
     points = full["time"]
     inside = np.zeros(points.size, dtype=bool)
-    for origin in (rise, fall):
+    for origin in chosen:
         inside |= (points >= origin + windows[origin][0]) & (points <= origin + windows[origin][-1])
     if np.count_nonzero(inside) < 16:
         raise ModelError("the full driver run has too few points on its edges")

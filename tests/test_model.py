@@ -193,9 +193,11 @@ def test_source_impedance_from_levels():
 # ------------------------------------------------------------------------------
 
 def equivalence_waves(offset):
+    """One whole byte, then a rise that the run cuts short."""
     time = np.arange(0, 16e-9, 2e-12)
-    boundaries = characterise.FIRST_PHASE + np.array([21, 24]) * UI
+    boundaries = characterise.FIRST_PHASE + np.array([21, 24, 29]) * UI
     data = np.where((time > boundaries[0] + 0.3 * UI) & (time < boundaries[1] + 0.3 * UI), 1.2, 0)
+    data = np.where(time > boundaries[2] + 0.3 * UI, 1.2, data)
     pad = 0.3 + 0.6 * data / 1.2
     return {"time": time, "v(m)": data, "v(txp)": pad + offset, "v(txn)": 1.2 - pad}
 

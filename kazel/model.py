@@ -492,11 +492,14 @@ def error_rate(time, wave, bits, origin, ui, delay, window, jitter=JITTER_RMS, n
                depth=PATTERN_BITS):
     """log10 of the pattern-weighted error rate at the sampling delay.
 
-    The bits in the window are grouped into patterns of depth bits (the
-    decided bit and those before it). A pattern i of weight P_i = M_i / N has
-    the error rate of its weakest sample, the Gaussian tail of its distance
-    from 0 V in the noise, averaged over a Gaussian sampling jitter; the rate
-    is the sum of P_i times that.
+    The weighting follows "Complex functional blocks of multi-rate
+    serial-channel transceivers for CMOS system-on-chip VLSI" (dissertation
+    abstract, chapter 2, equations 6 and 7): BER = sum of P_i BER_i over the
+    patterns of depth bits (the decided bit and those before it). The patterns
+    are counted at every bit, not in blocks of D bits, so P_i = M_i / N where
+    the abstract has D M_i / N. BER_i is the Gaussian tail of the weakest
+    sample of pattern i against the noise, averaged over a Gaussian sampling
+    jitter.
     """
     bits = measure.check_bits(bits)
     if not (jitter >= 0 and noise > 0 and depth >= 1):

@@ -90,8 +90,8 @@ def deck(corner, temp=None):
         lines.append(f"vp_{tag} op_{tag} 0 {{0.75*vdd}}")
         lines.append(f"vn_{tag} on_{tag} 0 {{0.25*vdd}}")
 
-    legs = {"pu_base": "xs_c07.xsp.xup.db", "pu_lsb": "xs_c07.xsp.xup.d0",
-            "pd_base": "xs_c07.xsn.xdn.db", "pd_lsb": "xs_c07.xsn.xdn.d0"}
+    legs = {"pu_base": "xs_c07.xcore.xsp.xup.db", "pu_lsb": "xs_c07.xcore.xsp.xup.d0",
+            "pd_base": "xs_c07.xcore.xsn.xdn.db", "pd_lsb": "xs_c07.xcore.xsn.xdn.d0"}
     lines += [".control", "op", "print v(vdd)"]
     lines += [f"print i(vp_{tag}) i(vn_{tag})" for tag in tags()]
     lines += [f"print v({node})" for node in legs.values()]

@@ -169,13 +169,8 @@ xcsel selb vss cparasitic c={3f*weight}
 * Segment
 * ------------------------------------------------------------------------------
 
-* The sides sit at this level, as in the core, so that the benches that probe
-* the legs (xsp.xup.db and the like) keep their node names.
 .subckt segment m mb p pb sel pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en outp outn vdd vss weight=1
 xgate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss
 + segment_gate weight={weight}
-xis sel selb vdd vss segment_inv weight={weight}
-xsp m  pb sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp vdd vss segment_side weight={weight}
-xsn mb p  sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outn vdd vss segment_side weight={weight}
-xcsel selb vss cparasitic c={3f*weight}
+xcore m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core weight={weight}
 .ends segment

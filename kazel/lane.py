@@ -283,7 +283,7 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         lines += [write, "delete all", "resume"]
     else:
         lines.append(f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}")
-    lines += [write, ".endc", ".end"]
+    lines += [write, "rusage totiter traniter tranpoints", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -392,6 +392,8 @@ def transient(run, controls, stop=STOP, step=STEP, stdcell=None):
     result = figures(waves, run.vdd)
     result["waves"] = waves
     eye = result["eye"]
+    log = (run.part("lane") / "lane.log").read_text()
+    counts = {name: re.search(rf"^{name} = (\d+)", log, re.M) for name in ("Total iterations", "Transient timepoints")}
 
     tap = "".join(str(bit) for bit in reversed(controls.post()))
     print(f"# transistor lane at corner {run.corner}, {run.vdd:g} V, {run.temp:g} C, "
@@ -402,6 +404,8 @@ def transient(run, controls, stop=STOP, step=STEP, stdcell=None):
           "replicas at the applied codes")
     print(f"# first clkb edge {result['origin'] * 1e9:.3f} ns, sampling {eye.delay * 1e9:.3f} ns after launch, "
           f"bits {result['bits'][0]} to {result['bits'][1]} compared")
+    print("# ngspice " + ", ".join(f"{name.lower()} {found.group(1) if found else 'not reported'}"
+                                   for name, found in counts.items()))
     for name in ("prbs7_errors", "prbs7_bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
                  "pad_common_mode_pp_mv", "crossing_offset_ps"):
         bench.figure(name, result[name])

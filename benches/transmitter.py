@@ -36,7 +36,7 @@ def main():
         return 0
 
     from kazel import model
-    trained = model.build(run, found)
+    trained = model.build(run, found, check=stage == "model")
     trained.report()
     watch.lap("model")
     if stage == "model":

@@ -112,9 +112,9 @@ class EdgeTable:
             raise ModelError(f"no {kind} edge on side {side} at tap {tap}, code {code}")
         return self.edges[key]
 
-    def check(self, taps=TAPS):
+    def check(self, taps=TAPS, codes=CODES):
         for tap in taps:
-            for code in CODES:
+            for code in codes:
                 for side in SIDES:
                     for kind in KINDS:
                         _check_edge(self.edge(tap, code, side, kind), f"tap {tap} code {code} {side} {kind}")
@@ -129,7 +129,7 @@ class EdgeTable:
                                           "sample": SAMPLE, "edges": rows}))
 
     @classmethod
-    def load(cls, path, taps=TAPS):
+    def load(cls, path, taps=TAPS, codes=CODES):
         path = Path(path)
         if not path.is_file():
             raise ModelError(f"no edge table {path}")
@@ -144,7 +144,7 @@ class EdgeTable:
                                         np.asarray(row["shape"], dtype=float), float(row["start"]))
         except (ValueError, KeyError, TypeError) as error:
             raise ModelError(f"garbled edge table {path}: {error}") from None
-        return table.check(taps)
+        return table.check(taps, codes)
 
 
 # ------------------------------------------------------------------------------
@@ -222,11 +222,13 @@ def held_code(waves, prefix, at, vdd):
                for index in range(4))
 
 
-def edges_of_run(waves, vdd, tap, codes=CODES):
+def edges_of_run(waves, vdd, tap, codes=CODES, pair=None):
     """Rising and falling pad edges of one stepped run, one code a byte.
 
     Each byte's code is read from ctlreg's outputs, and no code bit may move
-    inside the byte's edge records. The last byte of each code is kept.
+    inside the byte's edge records. The last byte of each code is kept. A run
+    at fixed codes gives pair = (pull_up, pull_down): its rising pad edges are
+    filed under the pull-up code and its falling ones under the pull-down code.
     """
     time = waves["time"]
     rises = measure.crossings(time, waves["v(m)"], vdd / 2, rising=True)
@@ -251,22 +253,24 @@ def edges_of_run(waves, vdd, tap, codes=CODES):
         if span[1] > time[-1] or np.any((changes > span[0]) & (changes < span[1])):
             continue
         up, down = (held_code(waves, half, (rise + fall) / 2, vdd) for half in ("pu", "pd"))
-        if up != down:
+        if pair is None and up != down:
             raise ModelError(f"tap {tap}: ctlreg holds codes {up} and {down} in a stepped run")
-        kept[up] = (rise, fall)
-    missing = [code for code in codes if code not in kept]
+        kept[(up, down)] = (rise, fall)
+    wanted = [tuple(pair)] if pair is not None else [(code, code) for code in codes]
+    missing = [key for key in wanted if key not in kept]
     if missing:
         raise ModelError(f"tap {tap}: no clean byte at codes {missing}")
 
     table = {}
-    for code in codes:
-        rise, fall = kept[code]
+    for up, down in wanted:
+        rise, fall = kept[(up, down)]
         for side, wave in (("p", waves["v(txp)"]), ("n", waves["v(txn)"])):
             # data rising lifts txp and drops txn
             up_kind, down_kind = ("rise", "fall") if side == "p" else ("fall", "rise")
-            what = f"tap {tap} code {code} {side}"
-            table[(tap, code, side, up_kind)] = cut(time, wave, rise, up_kind, what, delays[0])
-            table[(tap, code, side, down_kind)] = cut(time, wave, fall, down_kind, what, delays[1])
+            what = f"tap {tap} codes {up}/{down} {side}"
+            for kind, origin, delay in ((up_kind, rise, delays[0]), (down_kind, fall, delays[1])):
+                code = up if kind == "rise" else down
+                table[(tap, code, side, kind)] = cut(time, wave, origin, kind, what, delay)
     return table
 
 
@@ -551,12 +555,15 @@ class Trained:
               f"eye heights by tap: " + ", ".join(f"k={k} {h * 1e3:.1f} mV" for k, h in sorted(self.heights.items())))
         print(f"# error-rate estimate: random jitter {JITTER_RMS * 1e12:g} ps rms, noise {NOISE_RMS * 1e3:g} mV rms, "
               f"{PATTERN_BITS}-bit patterns ({self.patterns} seen), {self.bits_estimated} model bits simulated")
-        print(f"# equivalence: 12-segment driver against the weighted deck, both edges, percent of the swing")
         print(f"# characterisation and model ngspice CPU {self.cpu_seconds:.0f} s")
         bench.figure("tap", self.tap)
         bench.figure("eye_height_mv", self.eye.height * 1e3)
         bench.figure("eye_width_ui", self.eye.width)
-        bench.figure("equivalence_pct", self.equivalence_pct)
+        if self.equivalence_pct is None:
+            print("# equivalence of the weighted deck not run in this bench; the model bench runs it")
+        else:
+            print("# equivalence: 12-segment driver against the weighted deck, both edges, percent of the swing")
+            bench.figure("equivalence_pct", self.equivalence_pct)
         bench.figure("ber_log10_estimate", self.ber_log10)
 
 
@@ -622,7 +629,7 @@ def workers():
 
 
 def characterise_corner(run):
-    """Edge table of the corner from one stepped run a tap, in parallel workers."""
+    """Edge table of every code at the corner, one stepped run a tap, in parallel workers."""
     jobs = [characterise.job(run, f"edges_k{tap}", tap) for tap in TAPS]
     waves, cpu = characterise.simulate_all(jobs, workers())
     table = EdgeTable(corner=run.corner, vdd=run.vdd)
@@ -631,20 +638,41 @@ def characterise_corner(run):
     return table.check(), cpu
 
 
-def build(run, found):
+def characterise_codes(run, pull_up, pull_down):
+    """Edge table at the found codes, one short run a tap, in parallel workers.
+
+    Returns the waves too, because the run at the trained tap is the weighted
+    side of the equivalence check.
+    """
+    jobs = [characterise.job(run, f"edges_k{tap}", tap, pull_up=pull_up, pull_down=pull_down)
+            for tap in TAPS]
+    waves, cpu = characterise.simulate_all(jobs, workers())
+    table = EdgeTable(corner=run.corner, vdd=run.vdd)
+    for tap in TAPS:
+        table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap, pair=(pull_up, pull_down)))
+    return table.check(codes=sorted({pull_up, pull_down})), waves, cpu
+
+
+def build(run, found, check=True):
+    """Trained model at the found codes; check=False leaves out the full-driver equivalence run."""
     pull_up, pull_down = int(found.pull_up), int(found.pull_down)
     for code in (pull_up, pull_down):
         if code not in CODES:
             raise ModelError(f"found code {code} outside 0 to 15")
 
-    table, cpu = characterise_corner(run)
+    table, waves, cpu = characterise_codes(run, pull_up, pull_down)
     table.save(run.part("model") / "edges.json")
-    print(f"# edge characterisation: {len(TAPS)} runs, ngspice CPU {cpu:.0f} s", flush=True)
-    return train(run, pull_up, pull_down, table, cpu)
+    print(f"# edge characterisation: {len(TAPS)} runs at codes {pull_up}/{pull_down}, "
+          f"ngspice CPU {cpu:.0f} s", flush=True)
+    return train(run, pull_up, pull_down, table, cpu, waves if check else None)
 
 
-def train(run, pull_up, pull_down, table, cpu):
-    """Channel, training, equivalence and estimate on a corner's edge table."""
+def train(run, pull_up, pull_down, table, cpu, weighted=None):
+    """Channel, training, equivalence and estimate on a corner's edge table.
+
+    weighted holds the characterisation waves at the found codes; without
+    them the equivalence run is left out.
+    """
 
     # channel
     up, down = source_impedance(table, pull_up, pull_down, run.vdd)
@@ -665,11 +693,12 @@ def train(run, pull_up, pull_down, table, cpu):
     eye, time, wave, bits = eyes[tap]
 
     # equivalence at the found codes and trained tap
-    jobs = [characterise.job(run, "equivalence_full", tap, pull_up=pull_up, pull_down=pull_down, full=True),
-            characterise.job(run, "equivalence_weighted", tap, pull_up=pull_up, pull_down=pull_down)]
-    waves, spent = characterise.simulate_all(jobs, min(2, workers()))
-    cpu += spent
-    percent = equivalence(waves["equivalence_full"], waves["equivalence_weighted"], run.vdd)
+    percent = None
+    if weighted is not None:
+        jobs = [characterise.job(run, "equivalence_full", tap, pull_up=pull_up, pull_down=pull_down, full=True)]
+        waves, spent = characterise.simulate_all(jobs, 1)
+        cpu += spent
+        percent = equivalence(waves["equivalence_full"], weighted[f"edges_k{tap}"], run.vdd)
 
     # estimate
     window = (127 * UI, (len(bits) - 0.5) * UI)

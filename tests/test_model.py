@@ -280,3 +280,32 @@ def test_stepped_run_gives_each_code_its_levels():
 def test_stepped_run_with_code_change_inside_an_edge_fails():
     with pytest.raises(model.ModelError, match="no clean byte"):
         model.edges_of_run(stepped_waves(settle=1.9e-9), 1.2, 0, codes=range(3))
+
+
+def fixed_waves(pull_up, pull_down):
+    """Pads at fixed codes after the first byte, from code 7 under reset."""
+    waves = stepped_waves()
+    time = waves["time"]
+    held = time > characterise.FIRST_CAPTURE + 0.7e-9
+    codes = {"pu": np.where(held, pull_up, 7), "pd": np.where(held, pull_down, 7)}
+    data = waves["v(m)"] > 0.6
+    pad = np.where(data, 0.85 + 0.01 * codes["pu"], 0.35 - 0.01 * codes["pd"])
+    waves.update({"v(txp)": pad, "v(txn)": 1.2 - pad})
+    for half in ("pu", "pd"):
+        for bit in range(4):
+            waves[f"v(q{half}{bit})"] = ((codes[half] >> bit) & 1) * 1.2
+    return waves
+
+
+@pytest.mark.parametrize("pull_up, pull_down", [(9, 4), (4, 9)])
+def test_fixed_run_files_rises_under_pull_up_and_falls_under_pull_down(pull_up, pull_down):
+    table = model.edges_of_run(fixed_waves(pull_up, pull_down), 1.2, 2, pair=(pull_up, pull_down))
+    assert table[(2, pull_up, "p", "rise")].after == pytest.approx(0.85 + 0.01 * pull_up)
+    assert table[(2, pull_down, "p", "fall")].after == pytest.approx(0.35 - 0.01 * pull_down)
+    assert table[(2, pull_up, "n", "rise")].after == pytest.approx(1.2 - 0.35 + 0.01 * pull_down)
+    assert (2, pull_down, "p", "rise") not in table
+
+
+def test_fixed_run_without_its_codes_fails():
+    with pytest.raises(model.ModelError, match="no clean byte"):
+        model.edges_of_run(fixed_waves(9, 4), 1.2, 2, pair=(4, 9))

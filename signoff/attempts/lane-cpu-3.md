@@ -18,8 +18,8 @@ kept. Runs at the typical corner with codes 7 then 8 and post[3:0] = 0011:
 ## Run
 
 One ngspice process each, on a machine shared with other jobs (load average
-2 to 7 on 8 logical CPUs, so the CPU time of one deck moved by up to 15 %
-from run to run). Deviations are against H, and in brackets against the
+2 to 7 on 8 logical CPUs), so CPU times of different runs compare only
+roughly. K repeats I's points exactly and took 2 % more CPU time. Deviations are against H, and in brackets against the
 first 10 ps reference of attempt 1, whose width was 0.9423 UI and energy
 9.842 pJ.
 
@@ -39,10 +39,11 @@ first 10 ps reference of attempt 1, whose width was 0.9423 UI and energy
 I is the chosen setting: 16 ps cap, `.option reltol=2e-3 vntol=1e-5
 abstol=1e-10`, 78 ns. Every judged figure is within 1 % of both 10 ps runs,
 and it takes 966 CPU seconds, 16.1 minutes against 15. L is faster but its
-width is 1.04 % off the first reference. trtol changed nothing, because the
-points above the cap come from the breakpoints of the sources. The sine
-sources removed those breakpoints (12 % fewer points) but moved the far-end
-rising crossings 18 ps against the falling ones, so they change the circuit's
-stimulus and were dropped. About 900 of I's points sit at source
-breakpoints, and each Newton iteration costs about 48 ms for the 4,150
-devices, so the target is not reached without fewer devices in the lane.
+width is 1.04 % off the first reference. I holds about 900 points more than
+the cap alone sets (4,875). trtol did not move them, and the sine sources,
+which set no breakpoints, removed about 700, so most of them follow the
+breakpoints of the pulse sources. The sine sources also moved the far-end
+rising crossings 18 ps against the falling ones, because they change the
+edges into the phase buffers, so they were dropped. Each Newton iteration
+costs about 48 ms for the 4,150 devices, so the target is not reached
+without fewer devices in the lane.

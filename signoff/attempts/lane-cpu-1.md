@@ -4,8 +4,8 @@
 
 The code and enable gating of the segments (52 MOSFETs each) was moved out of
 the 12 driver segments into one gating block at weight 12 in the `driver`
-parent, and replica A lost its unused side, so the lane holds about 4,150
-OSDI devices (MOSFETs and rppd bars) in place of about 4,950. The step cap was
+parent, and replica A lost its unused side, so the lane holds about 4,200
+OSDI devices (MOSFETs and rppd bars) in place of about 4,850. The step cap was
 raised from 10 ps to 20 ps. The deck was otherwise the first lane deck (88 ns,
 codes 7 then 8 from byte 11, post[3:0] = 0011).
 

@@ -41,7 +41,6 @@ def main():
     watch.lap("model")
     if stage == "model":
         bench.figure("ramp_impedance_error_pct", calibration.ramp(run, found))
-        watch.lap("temperature ramp")
         return 0
 
     from kazel import lane

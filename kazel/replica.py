@@ -42,6 +42,7 @@ class PlantError(RuntimeError):
 SETTINGS = {"base": (0, 0), "leg0": (1, 0), "leg1": (2, 0), "leg2": (4, 0), "leg3": (8, 0),
             "half": (0, 1), "full": (15, 1)}
 SUM_TOLERANCE = 2e-3
+SUM_TOLERANCE_MISMATCH = 2e-2   # legs and the all-on check come from separately drawn instances
 
 
 def deck(header, netlist, vdd, table, steps=STEPS):
@@ -110,7 +111,7 @@ def compose(legs):
     return numpy.array(table)
 
 
-def read_sweep(path, vdd, steps=STEPS):
+def read_sweep(path, vdd, steps=STEPS, tolerance=SUM_TOLERANCE):
     """Curves of one temperature from the sweep's table."""
     try:
         with open(path) as handle:
@@ -143,7 +144,7 @@ def read_sweep(path, vdd, steps=STEPS):
         legs = {name: column(f"i({probe}_{name})") for name in SETTINGS}
         table = compose(legs)
         error = numpy.abs(table[1][15] / legs["full"] - 1).max()
-        if not error < SUM_TOLERANCE:
+        if not error < tolerance:
             raise PlantError(f"{side} of {path}: summed legs miss the all-on segment by {100 * error:.2f}%")
         curves[side] = table.tolist()
     if abs(curves["vdd"] - vdd) > 1e-6:
@@ -357,6 +358,10 @@ def characterise(run, folder, temps=TEMPS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     watch = bench.Stopwatch()
+
+    # Under mismatch every leg instance is its own draw, so the summed legs
+    # and the all-on segment differ by the mismatch itself, not by an error.
+    tolerance = SUM_TOLERANCE_MISMATCH if "_mismatch" in run.header.read_text() else SUM_TOLERANCE
     curves = {}
     for temp in temps:
         part = folder / f"t{temp:g}".replace("-", "m")
@@ -368,7 +373,7 @@ def characterise(run, folder, temps=TEMPS):
         path = part / "replica_plant.sp"
         path.write_text(deck(header, run.netlist, run.vdd, table))
         spice.run(path, part)
-        curves[float(temp)] = read_sweep(table, run.vdd)
+        curves[float(temp)] = read_sweep(table, run.vdd, tolerance=tolerance)
     watch.lap(f"replica plant, {len(temps)} temperatures at {run.corner}")
     return Plant(run.corner, curves)
 

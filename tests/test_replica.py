@@ -232,6 +232,21 @@ def test_bad_sweep_table_fails(tmp_path, fault):
         replica.read_sweep(path, VDD)
 
 
+def test_mismatch_tolerance_takes_a_one_percent_sum_error(tmp_path):
+    path = tmp_path / "sweep.txt"
+    sweep_table(path)
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("i(vu_full)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = f"{1.01 * float(row[column]):.9e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(PlantError):
+        replica.read_sweep(path, VDD)
+    replica.read_sweep(path, VDD, tolerance=replica.SUM_TOLERANCE_MISMATCH)
+
+
 # ------------------------------------------------------------------------------
 # Comparator offset from a waveform file
 # ------------------------------------------------------------------------------

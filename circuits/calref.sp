@@ -27,13 +27,17 @@ xm4  sel_buf  sel_bar vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 * Input select
 * ------------------------------------------------------------------------------
 
+* Both halves of a select gate are near threshold at VDD/2 at ss, 1.14 V and
+* -40 C. At 2u and 4u the gate was 24 kohm there, and vin had not settled on
+* the 1.5 pF within a strobe, so the gates are six times wider (about 4 kohm).
+
 * calpad while sel is low
-xm5  calpad   sel_bar vin vss sg13_lv_nmos w=2u l=0.13u ng=2    $ both halves conduct at VDD/2
-xm6  calpad   sel_buf vin vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xm5  calpad   sel_bar vin vss sg13_lv_nmos w=12u l=0.13u ng=6   $ six times the first cut, row 0.600 of ron_typical.csv
+xm6  calpad   sel_buf vin vdd sg13_lv_pmos w=24u l=0.13u ng=12
 
 * calmid while sel is high
-xm7  calmid   sel_buf vin vss sg13_lv_nmos w=2u l=0.13u ng=2
-xm8  calmid   sel_bar vin vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xm7  calmid   sel_buf vin vss sg13_lv_nmos w=12u l=0.13u ng=6
+xm8  calmid   sel_bar vin vdd sg13_lv_pmos w=24u l=0.13u ng=12
 
 * The comparator's pair kicks about 60 fC into each input at every strobe. Equal
 * capacitors on vin and vref hold the kick near 40 mV and common to both inputs.

@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: setup tables channel lane test signoff pending check clean
+.PHONY: setup tables channel lane edges crossed test signoff pending check clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -30,6 +30,14 @@ channel: setup
 
 lane: setup
 	signoff sim signoff/kazel.toml lane --corner $(CORNER) --out build/signoff/lane-$(CORNER)
+
+# Longer runs outside CI, whose results are recorded in the datasheet
+
+edges: setup
+	$(PYTHON) benches/edge_table.py --corner $(CORNER)
+
+crossed: setup
+	$(PYTHON) benches/crossed.py
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -15,8 +15,11 @@ from kazel import measure as signals
 
 ROOT = spice.ROOT
 CELLS = ["clkbuf", "ctlreg", "retimer", "serializer", "segment", "calref", "comparator", "pad"]
+# The lane takes the merged view of the driver, whose eight main segments are
+# one segment of weight 8; with no mismatch it gives the twelve-segment
+# driver's levels and edges, and saves a quarter of the lane's devices.
 PARENTS = {
-    "driver":  ROOT / "circuits" / "driver.sp",
+    "driver":  ROOT / "circuits" / "driver_merged.sp",
     "replica": ROOT / "circuits" / "replica.sp",
     "tx":      ROOT / "circuits" / "tx.sp",
     "channel": ROOT / "channel" / "channel.sp",

@@ -65,6 +65,18 @@ Negative values in ``compose`` (``benches/clkbuf_reset.sp``)
    skew printed as 0.71 ps where it was 5.9 ps. The worst is now taken in a
    ``foreach`` loop with ``abs()``.
 
+Reset skew in ``ctlreg`` (``benches/ctlreg_skew.sp``)
+   The first reset of ``ctlreg`` put NAND and NOR gates on ``slave_out``.
+   Their two 6.2 um series PMOS slowed the rise of q by 40 ps, and the
+   controls spread by 42.6 ps. A small reset device on the slave storage node
+   now overrides only the weak keeper, and the spread is 5.9 ps.
+
+Pads driving after an enabled start (``benches/ctlreg_reset.py``)
+   From an enabled start the pads drive for about 1.4 ns from the start of
+   reset, because ``qen`` drives the ``en`` pins of all twelve segments and
+   falls slowly. This was accepted. The window in which the bench requires
+   the pads to be released starts at 3 ns.
+
 1.4 Retimer and serializer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -118,6 +130,13 @@ Pad strap outside the sign-off's devices (``signoff run``)
    0.5 um (0.3 ohm), and the pad metal load was cut to 146 fF to keep the
    cell at 204.7 fF (``benches/pad_cap.sp``, typical).
 
+Sign-off netlist without ``segment_core`` (``signoff run``)
+   The sign-off's cell netlist keeps only the listed cell and the
+   subcircuits it instantiates. A ``segment`` written flat beside
+   ``segment_core`` therefore left ``driver.sp`` with an unknown subcircuit.
+   ``segment`` is now built from ``segment_gate`` and ``segment_core``, so
+   the netlist carries both.
+
 1.6 Lane
 ~~~~~~~~
 
@@ -146,3 +165,115 @@ Sampling point off centre (``tests/test_measure.py``)
    0.3 UI off centre, because a de-emphasised eye has a flat top. The
    sampling point is now the middle of the phases within 1 % of the best
    height.
+
+Eye gap inside the crossing cluster (``tests/test_measure.py``)
+   With more than 0.5 UI of jitter, the widest gap between crossings lay
+   inside the crossing cluster, and the eye taken there counted 48 errors.
+   The gap is now chosen around the delay found by correlation with the sent
+   bits.
+
+Step cap of 20 ps (``kazel/lane.py``, typical)
+   A 20 ps largest step moved the far-end crossings by 1.5 to 7.4 ps against
+   the 10 ps reference and widened the eye by 1.06 %. The lane runs at 16 ps,
+   within 1 % of the reference.
+
+Sine phase sources (``kazel/lane.py``, typical)
+   Sine sources in place of the pulse sources ahead of the phase buffers set
+   no breakpoints and removed about 700 time points. They also changed the
+   edges into the phase buffers, which moved the eye width by -2.9 % and the
+   offset between rising and falling far-end crossings by 18 ps, so they
+   were dropped.
+
+1.7 Logic
+~~~~~~~~~
+
+Reset test with every output unknown (``tests/logic/reset_bench.sv``)
+   A ``rstb`` set low in its declaration raises no edge in Icarus, so the
+   logic was never reset and every output of the reset test was unknown. The
+   testbench now drives ``rstb`` low in an initial block.
+
+Boundary plant without dither (``boundary_no_dither``)
+   The first made-up plant on a code boundary flipped its comparator offset
+   at every half-weight decision of either replica. The pull-up reports did
+   not alternate, so the case could not show that the applied code holds.
+   The offset now changes sign at each new half-weight decision of replica A
+   only.
+
+RTL and model a word apart (``registers``)
+   Register reads taken right after reset crossed the first word edge, so the
+   RTL and the Python model were compared one word apart. Reads now fall
+   between word edges.
+
+Reserved word (``rtl/zcal.sv``)
+   A signal named ``weak`` does not compile, because ``weak`` is a reserved
+   word in SystemVerilog. The decision signals are ``sample_weak`` and
+   ``too_weak``.
+
+1.8 Replica plant and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Leg sum check under mismatch (``kazel/replica.py``)
+   The plant checks that the summed legs of a half equal the all-on segment
+   within 0.2 %. Under mismatch each leg instance is its own draw, so the two
+   differ by 0.65 to 0.70 % and the check stopped every mismatch sample.
+   Under a mismatch header the check now takes 2 %.
+
+Plant run time (``benches/logic.py``)
+   The replica plant at five temperatures takes 70 CPU s. Most of it goes to
+   netlist expansion and to gmin stepping at the first sweep point, not to
+   the sweep.
+
+``calref`` select gates at slow and cold (``benches/crossed.py``, ss, 1.14 V, -40 C)
+   Both halves of a select gate sit near threshold at VDD/2 there, and at
+   2 um and 4 um the gate was 24 kohm. ``vin`` did not settle on its 1.5 pF
+   within a strobe, so the offset sigma came to 2.72 mV against 2.5 mV and
+   the decision run did not finish. The gates are six times wider (about
+   4 kohm), which gives 1.48 mV and a decision in 1.5 ns.
+
+1.9 Model and characterisation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck size (``kazel/characterise.py``)
+   The first characterisation deck carried the retimers and nine byte flops,
+   2,210 devices, and took 186 CPU s for 20 ns. Nibble flops, each clocked by
+   the phase before its slot (ph(i-1)), launch the serializer nibbles
+   instead, and the deck holds about 1,200 devices.
+
+Code 0 without a clean byte (``kazel/characterise.py``)
+   The pads leave high impedance during the first byte of a stepped run, so
+   code 0 had no clean byte. Code 0 is now held for two bytes.
+
+Code carry inside an edge record (``kazel/model.py``, slow)
+   At the slow corner a code carry moved the pad by 0.30 to 0.34 V for
+   0.7 ns, inside records cut at bit boundaries. The records are now cut
+   around each pad edge, 0.6 UI before and 2.0 UI after, and the codes change
+   between them.
+
+Equivalence by interpolation (``kazel/model.py``)
+   The equivalence with the full driver came to 3.4 % of the swing, because
+   the full run's 16 ps steps were interpolated linearly onto the record
+   grid. It is now taken at the full run's own time points and gives 1.75 %
+   at typical.
+
+Stepped run of every code (``model`` bench)
+   A run stepping through every code cost 19 to 27 CPU minutes a corner,
+   twice the budget. The benches characterise the found codes at all five
+   taps in short runs, and the table of every code is left to ``make
+   edges``.
+
+Planted model faults (``signoff run``)
+   Two slips were planted to move a model row, and neither could be caught.
+   Swapping the data pairs of the two sides makes replica A pull down, so
+   calibration stops. Swapping the P side's main and post inputs leaves a pad
+   unsettled at the end of its edge records, so the edge extraction stops.
+   The sign-off counts a stopped bench as no catch, and the model fault stays
+   in ``signoff/pending``.
+
+1.10 Driver bench
+~~~~~~~~~~~~~~~~~
+
+Cold operating point (``kazel/driver.py``)
+   The driver deck's operating point took 318 Newton iterations with gmin
+   stepping. KLU with ``gminsteps=0``, which leaves source stepping, brings
+   it to 85 iterations and the deck from 86 s to 36 s. Continuation from one
+   data state to the next failed, so each state has its own operating point.

@@ -9,11 +9,17 @@ KAZEL design review
 -----------
 
 The plan was checked against the specification before design work, by
-working concrete cases through it by hand. A second reading of the plan and
-the specification added five cases (R2-1 to R2-5). Each finding is listed below
-with its failing case, its severity, the fix and the test or run that covers
-it. A finding whose covering part is not built yet says so, and its case
-stands in ``signoff/pending``.
+working concrete cases through it by hand (DR-1 to DR-8). A second reading of
+the plan and the specification added five cases (R2-1 to R2-5). The first
+transistor lane was then reviewed with its netlists, its bench and the
+waveforms of one whole sign-off run, and the changed plan was read once more
+(R3-1 to R3-10). The crossed-corner runs of the block benches found one more
+fault (R4-1).
+
+Each finding is listed below with its failing case, its severity, the fix and
+the test or run that covers it. Test names are those of ``tests/test_*.py``
+and of the cocotb cases in ``tests/logic/logic_cases.py``. A case whose
+covering part is not built yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,60 +36,73 @@ stands in ``signoff/pending``.
        and left 62 ohm.
      - fatal
      - The two searches step in opposite directions.
-     - Not built yet: the ``zcal`` logic, its cocotb case on a plant from the
-       replica DC runs, and the ``driver`` bench's impedance row.
+     - The ``logic`` bench cases ``bring_up_typical``, ``bring_up_slow`` and
+       ``bring_up_fast`` on plants from the replica DC runs, and the
+       ``driver`` bench's ``impedance`` row at every corner and both
+       temperature ends. The planted fault
+       ``tests/faults/logic_pulldown_sense.patch`` is caught by the
+       ``logic`` bench.
    * - DR-2
      - With 70 % rppd legs the slow corner needed code 13.7 to 16, outside
        the window, and the search could time out at 62 to 67 ohm.
      - fatal
      - Legs of at least 85 % rppd, calibrated codes within 2 to 12 at the
        locked corners and 1 to 14 at the crossed corners.
-     - ``benches/segment_codes.py`` at the three corners and both
-       temperature ends (section 2). The ``driver`` bench is not built yet.
+     - ``benches/segment_codes.py``, the codes printed by the ``driver``
+       bench at every corner and temperature end, and the crossed-corner
+       runs of ``benches/crossed.py``, which state the window on the
+       unrounded target (1.0 to 14.0).
    * - DR-3
      - A search that stops at the first flip lands up to one LSB past the
        target, and the budget summed to 55.1 ohm.
      - serious
      - Half-weight leg in each replica half, comparator offset sigma at most
        2.5 mV, separate pull-up and pull-down budgets.
-     - Half-weight legs are in ``segment`` (``hpu``, ``hpd``). The rows
-       ``impedance`` and ``impedance_mismatch`` need the ``driver`` bench,
-       which is not built yet.
+     - The ``driver`` bench's ``impedance`` row at every corner and both
+       temperature ends, which catches the planted fault
+       ``tests/faults/driver_trim_bits_swapped.patch``. The row
+       ``impedance_mismatch`` (ten mismatch samples with the untrimmed
+       comparator) is run by the sign-off.
    * - DR-4
      - A target between codes 7 and 8 dithered the applied code, and a carry
        could pass through 0000 or 1111 for about 100 ps.
      - serious
      - Two agreeing searches before a step, and ``ctlreg`` retimes every
        driver control on one ``clkb`` edge.
-     - The lane run steps both codes 7 to 8 at a byte boundary mid-pattern
-       with ``prbs7_typical`` holding. The logic case is not built yet.
+     - The ``logic`` bench cases ``boundary_no_dither`` and
+       ``temperature_ramp`` (one LSB a step, on word boundaries only), and
+       the ``lane`` bench at each corner, which steps both codes one LSB at
+       byte 10 under the PRBS rows.
    * - DR-5
      - An open or shorted Rext let replica B and the pull-down walk off.
      - serious
-     - End code or 64 decisions without a flip sets ``cal_timeout`` and
+     - An end code or 64 decisions without a flip sets ``cal_timeout`` and
        freezes the applied codes. Replica B takes the applied pull-up code.
-     - Replica B's pull-up is wired to the applied code (``replica``). The
-       logic cases are not built yet.
+     - The ``logic`` bench cases ``open_rext_bring_up``,
+       ``short_rext_bring_up``, ``open_rext_in_operation``,
+       ``short_rext_in_operation`` and ``decision_limit``.
    * - DR-6
      - The byte-clock divider had no reset, so the PRBS passed or failed by
        the start-up state.
      - serious
      - ``clkbuf`` has ``rstb``, held at start, and the bench launches bytes
        from kit flip-flops on ``clkb``.
-     - ``benches/clkbuf_reset.sp`` starts the divider from both states
-       (section 2), and the lane runs.
+     - ``benches/clkbuf_reset.sp`` starts the divider from both states, and
+       the PRBS rows of the ``lane`` bench at each corner.
    * - DR-7
      - The energy table left out the opposing post segments and the biased
        replicas.
      - minor
      - Corrected energy budget.
-     - Row ``energy`` in the lane run, typical corner.
+     - Row ``energy`` of the ``lane`` bench at typical, with the found codes,
+       the trained tap and both replicas biased at the applied codes.
    * - DR-8
      - Two stretch rows had no bench.
      - minor
      - The ramp goes to the ``model`` bench and the AMI comparison to the
        ``lane`` bench.
-     - Not built yet.
+     - The ``model`` bench prints ``ramp_impedance_error_pct`` (row
+       ``impedance_ramp``). The AMI comparison is not built yet.
    * - R2-1
      - Bring-up could enable the driver at the reset codes, because an
        applied code moves one LSB per two agreeing searches.
@@ -91,32 +110,35 @@ stands in ``signoff/pending``.
      - With the driver off, the applied pull-up is stepped to its result
        before the pull-down search, then the pull-down. The driver is
        enabled only when both applied codes equal their results.
-     - Rule in the logic description (section 3). Not built yet.
+     - Rule in section 6.3 of KAZEL 2.0 Gb/s SST transmitter. The
+       ``logic`` bench cases ``bring_up_typical``, ``bring_up_slow`` and
+       ``bring_up_fast`` check that ``en`` rises only at equal codes.
    * - R2-2
      - A good pull-down search cleared the time-out of an open Rext.
      - serious
      - One time-out flag per half, cleared only by a flip in that half's
        search. ``cal_timeout`` is their OR, and both applied codes freeze
        while the pull-up flag is set.
-     - Rule in the logic description (section 3). Not built yet.
+     - Rule in section 6.3 of KAZEL 2.0 Gb/s SST transmitter. The
+       ``logic`` bench cases ``open_rext_in_operation`` and
+       ``short_rext_in_operation``.
    * - R2-3
      - A comparator built to 4 mV offset sigma broke the 2.5 mV budget.
      - serious
      - The comparator's rule is an offset sigma of at most 2.5 mV. Its input
-       pair is 40 um by 0.6 um and its latch devices 8 um by 0.5 um, which
-       gives 1.58 mV at the slow corner.
-     - ``benches/comparator_offset.py``, 20 mismatch samples at the slow
-       corner (section 2).
+       pair is 40 um by 0.6 um and its latch devices 8 um by 0.5 um.
+     - ``benches/comparator_offset.py`` at the slow corner, and at the
+       crossed corners through ``benches/crossed.py`` (see R4-1).
    * - R2-4
      - With typical at code 7 and a 4 % LSB, the slow corner was estimated to
        need code 14 or more and time out on a healthy die.
      - none
      - No change. The estimate assumed a larger transistor share than the
-       legs have (8 to 10.5 %). The slow corner calibrates at code 10 (about
-       10.4), and 11.5 with a 4 % calibration error. The fast corner's LSB of
-       4.4 % is budgeted.
+       legs have (8 to 10.5 %). The slow corner calibrates at code 10, and
+       11.5 with a 4 % calibration error. The fast corner's LSB of 4.4 % is
+       budgeted.
      - ``benches/segment_codes.py`` at the three corners and at -40 C and
-       125 C (section 2).
+       125 C, the ``driver`` bench's codes, and the crossed-corner runs.
    * - R2-5
      - The capture edge of ``ctlreg`` was undefined, and the control ports
        had no input timing.
@@ -124,15 +146,114 @@ stands in ``signoff/pending``.
      - ``ctlreg`` captures on the rising edge of ``clkb`` that follows the
        launch. The control ports get setup and hold constraints against that
        edge in the SDC.
-     - The lane run launches codes on one ``clkb`` rising edge and captures
-       on the next. The SDC is not built yet.
+     - The ``lane`` bench launches codes on one ``clkb`` rising edge and
+       captures on the next. The SDC of the flow is not built yet
+       (``review-r2-5`` in ``signoff/pending``).
+   * - R3-1
+     - The eye width counted phases at any threshold, not at 0 V, so a lane
+       with a 100 mV offset or unequal edges still printed nearly 1 UI.
+     - serious
+     - Width from interpolated zero crossings around the sampling phase,
+       which lies between the crossing clusters (``kazel/measure.py``,
+       ``eye``).
+     - ``test_offset_narrows_the_width`` and
+       ``test_unequal_rising_and_falling_crossings``, each in both orders,
+       and ``test_late_edge_moves_the_sampling_phase_its_way``.
+   * - R3-2
+     - The lane took 1,645 to 1,805 CPU s a corner, and CI 33 to 40 minutes
+       against 30.
+     - serious
+     - The lane transient at most 15 CPU minutes a corner with its figures
+       within 1 % of a 10 ps reference. A 16 ps step cap, looser Newton
+       tolerances and the merged view of the driver
+       (``circuits/driver_merged.sp``).
+     - The ``lane`` bench prints ``lane_ngspice_cpu_s`` at every corner. The
+       comparison with the 10 ps run is recorded in
+       ``signoff/attempts/lane-cpu-1.md`` to ``lane-cpu-4.md``, and
+       ``test_merged_driver_holds_the_full_driver_levels`` holds the merged
+       view to the twelve segments.
+   * - R3-3
+     - Eighty full-driver runs a corner took over an hour, repeated by three
+       benches.
+     - serious
+     - A characterisation deck of one main segment of weight 12 - k and one
+       post segment of weight k (``kazel/characterise.py``), checked against
+       the full driver.
+     - The equivalence check printed by the ``model`` bench at every corner
+       (``equivalence_pct``), and ``test_weights_follow_the_tap`` and
+       ``test_no_post_segment_at_tap_zero``.
+   * - R3-4
+     - The lane ran codes 7 then 8 at every corner, so the slow eye belonged
+       to a driver at 57 ohm a side.
+     - serious
+     - The lane takes the codes that the logic finds at its corner and the
+       tap that the model trains.
+     - The ``lane`` bench at each corner prints the codes, the step byte and
+       the tap it used, beside the ``prbs7_errors``, ``eye_height`` and
+       ``eye_width`` rows.
+   * - R3-5
+     - ``make lane`` wrote its own corner header.
+     - minor
+     - The main job runs the bench through the sign-off.
+     - ``make lane``, which runs ``signoff sim signoff/kazel.toml lane
+       --corner $(CORNER)``.
+   * - R3-6
+     - The pad common mode moved 83 to 89 mV with no figure.
+     - minor
+     - The lane bench prints the peak-to-peak pad common mode and the mean
+       offset between rising and falling far-end crossings.
+     - ``pad_common_mode_pp_mv`` and ``crossing_offset_ps`` from the ``lane``
+       bench at each corner (no limit), and
+       ``test_common_mode_swing_known_answer`` and
+       ``test_edge_offset_sign_and_size``.
+   * - R3-7
+     - The model's sampling phase was the first point of a height plateau,
+       one grid step from the last crossing.
+     - serious
+     - The sampling phase is the midpoint between the two crossing clusters,
+       in one piece of code for the lane and the model.
+     - ``test_height_plateau_off_the_crossing_midpoint``.
+   * - R3-8
+     - The characterisation cost twice its budget, three times a corner.
+     - serious
+     - The benches characterise the found codes at all five taps in short
+       runs. The table of every code is a make target (``make edges``).
+     - The CPU time that each bench prints (section 2).
+   * - R3-9
+     - A pull-down target of 14.3 timed out, and a target of 14.7 reported
+       15 with no flag.
+     - minor
+     - A search that would step past 0 or 15, or reports 0 or 15, sets the
+       flag. The usable codes are 1 to 14, and the crossed-corner window is
+       stated on the unrounded target, 1.0 to 14.0.
+     - The ``logic`` bench cases ``target_14p3``, ``target_0p7`` and
+       ``target_14p7``, and the crossed-corner runs of
+       ``benches/crossed.py``.
+   * - R3-10
+     - ``ctlreg`` had no reset, so the pads could drive an unknown code
+       during reset.
+     - minor
+     - ``ctlreg`` takes ``rstb``, clears ``en`` and holds both codes at 0111
+       while it is low (``circuits/ctlreg.sp``).
+     - ``benches/ctlreg_reset.py`` from both states of ``en``, and
+       ``test_pads_high_impedance_until_en`` and
+       ``test_forced_start_took_hold``.
+   * - R4-1
+     - At ss, 1.14 V and -40 C the select gates of ``calref`` were 24 kohm,
+       so ``vin`` did not settle within a strobe. The offset sigma was
+       2.72 mV and the decision run did not finish.
+     - serious
+     - The select gates are six times wider (about 4 kohm).
+     - ``benches/comparator_offset.py`` at the four crossed corners,
+       run by ``benches/crossed.py`` (``make crossed``) with ten mismatch
+       samples and a decision within 2 ns at 1 mV.
 
 2. Covering runs
 ----------------
 
-The following table gives the runs that cover the findings so far, with
-their figures. Every run is on transistor schematics with estimated wire
-loads.
+Every run below is on transistor schematics with estimated wire loads, or on
+the RTL in Icarus. The following table gives the runs that cover the
+findings, with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +262,20 @@ loads.
    * - Finding
      - Run
      - Result
+   * - DR-1, DR-4, DR-5, R2-1, R2-2, R3-9
+     - ``signoff sim signoff/kazel.toml logic``, 19 cocotb cases and the
+       reset test
+     - ``failures = 0``, ``tests = 20``, ``reset_unknowns = 0``. Bring-up
+       on the typical, slow and fast plants gives codes 7/7, 10/10 and
+       4/4. Open and shorted Rext end in ``cal_timeout`` with the codes
+       frozen at 7 while good pull-down searches ask for 9. Targets of 14.3
+       and 0.7 give codes 14 and 1, and 14.7 times out. The boundary plant
+       does not dither, and the -40 to 125 C ramp steps 7/7 to 8/8 one LSB
+       at a time on word boundaries.
+   * - DR-1
+     - ``logic`` bench with ``tests/faults/logic_pulldown_sense.patch``
+       (pull-down search with the pull-up sense)
+     - Caught, 11 cases fail.
    * - DR-6
      - ``benches/clkbuf_reset.sp`` at typical, slow and fast, divider
        started low and high with ``rstb`` held until 6 ns
@@ -152,12 +287,95 @@ loads.
        typical process at -40 C and 125 C
      - Calibrated codes 7, 10 and 4, and 7 and 8. Every leg keeps at least
        89.5 % of its resistance in rppd.
+   * - DR-1, DR-2, DR-3
+     - ``driver`` bench (``benches/transmitter.py driver``): replica and
+       comparator runs, the RTL bring-up in Icarus on the replica plant,
+       then the twelve-segment driver at the found codes
+     - Codes and impedance at every corner and temperature end as in the
+       table below. De-emphasis 9.53 dB at k = 4, return loss 17.1 to
+       17.6 dB, pad capacitance 204.7 fF at typical.
+   * - DR-3
+     - ``driver`` bench with ``tests/faults/driver_trim_bits_swapped.patch``
+       (N side pull-up trim bits 2 and 3 swapped), typical
+     - Caught by the ``impedance`` row, with the N pad pulling high at
+       43.9 ohm.
+   * - DR-2, R2-3, R2-4, R3-9, R4-1
+     - ``benches/crossed.py``, the shortest bench of each block at ss,
+       1.14 V, -40 C, at ff, 1.14 V, 125 C, at ss with bcs passives and at
+       ff with wcs passives
+     - Unrounded targets, pull-up over pull-down, 9.45/9.20, 5.01/5.63,
+       6.01/5.97 and 8.45/8.60, all within 1.0 to 14.0. At ss and -40 C the
+       comparator offset sigma was 2.72 mV and its decision run did not
+       finish. With the wider select gates it is 1.48 mV, and the decision
+       takes 1.5 ns.
    * - R2-3
      - ``benches/comparator_offset.py --corner slow --samples 20``
      - Offset sigma 1.58 mV and mean 0.31 mV at the slow corner. At
        typical, 1.61 mV over 10 samples.
-   * - DR-4, DR-7
-     - ``benches/lane.py`` under ``signoff run``, typical corner
-     - No errors in 137 bits at typical (136 and 137 at slow and fast), with
-       both codes stepping 7 to 8 through a carry mid-pattern. Energy
-       9.78 pJ/bit at typical with both replicas biased.
+   * - DR-4, DR-6, DR-7, R2-5, R3-4, R3-6
+     - ``lane`` bench (``benches/transmitter.py lane``) at each corner, at
+       the codes that the logic finds and the tap that the model trains,
+       with both codes stepped one LSB at byte 10 (7 to 8, a carry, at
+       typical)
+     - The PRBS, eye and energy rows, the codes and tap used, the pad common
+       mode and the crossing offset, as printed by the bench at each corner.
+   * - R3-2
+     - Lane transient at typical, 16 ps step cap, ``.option reltol=2e-3
+       vntol=1e-5 abstol=1e-10``, on ``circuits/driver_merged.sp`` (the
+       eight main segments as one of weight 8)
+     - 741 CPU s against 970 s for the twelve-segment driver over 77 ns,
+       every figure within 0.01 % of it and within 1 % of the 10 ps
+       reference. The bench runs 78 ns.
+   * - R3-3, R3-8
+     - ``model`` bench (``benches/transmitter.py model``), the found codes
+       characterised at all five taps in short runs
+     - 330 CPU s a corner at typical. Equivalence with the full driver
+       1.75 % of the swing at typical (2.07 % at fast in an earlier stepped
+       run of every code). Tap 1, eye 598.3 mV and 0.986 UI at typical. A
+       stepped run of every code took 19 to 27 CPU minutes a corner, so it
+       is left to ``make edges``.
+   * - R3-10
+     - ``benches/ctlreg_reset.py`` at typical, ``ctlreg`` started enabled
+       and disabled
+     - From an enabled start the pads pass 18.4 mA at t = 0 and are
+       released within 1.43 ns, then hold 0.42 uA until ``en`` is captured.
+       From a disabled start they hold 0.34 uA. The codes are held at 0111.
+   * - DR-8
+     - ``model`` bench, -40 to 125 C ramp under background calibration
+     - ``ramp_impedance_error_pct`` 2.82 % at typical.
+
+The next table gives the codes and the single-ended impedance, both sides
+high and low, that the ``driver`` bench found at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - Codes, pull-up / pull-down
+     - Impedance (ohm)
+   * - typical, 25 C
+     - 7 / 7
+     - 50.67 to 50.91
+   * - typical, -40 C
+     - 7 / 7
+     - 50.09 to 50.30
+   * - typical, 125 C
+     - 8 / 8
+     - 49.99 to 50.26
+   * - slow
+     - 10 / 10
+     - 51.48 to 51.53
+   * - slow, -40 C
+     - 9 / 10
+     - 49.30 to 51.55
+   * - fast
+     - 4 / 4
+     - 51.24 to 51.62
+   * - fast, 125 C
+     - 5 / 6
+     - 49.38 to 50.38
+
+The ``impedance_mismatch`` row runs ten mismatch samples under the sign-off,
+and its result is not recorded here. The AMI comparison of DR-8 and the SDC
+of R2-5 are not built yet.

@@ -254,30 +254,40 @@ def energy_per_bit(time, current, supply, start, ui, count):
 # Eye diagram
 # ------------------------------------------------------------------------------
 
-def plot_eye(path, time, wave, origin, ui, delay, window, title):
-    """Far-end eye folded over two unit intervals, centred on the sampling delay."""
+def plot_eye(path, time, wave, origin, ui, delay, window, title, overlay=None):
+    """Far-end eye folded over two unit intervals, centred on the sampling delay.
+
+    overlay is a second trace (time, wave, origin, delay, window, label) drawn
+    over the first, folded on its own sampling delay.
+    """
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    check_wave(time, wave)
-    check_window(time, window)
-    grid = np.arange(window[0], window[1], ui / 64)
-    values = np.interp(grid, time, wave)
-    phase = (grid - origin - delay + ui) % (2 * ui)
-    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
-
+    traces = [(time, wave, origin, delay, window, "transistors" if overlay else None, "tab:blue")]
+    if overlay:
+        traces.append((*overlay, "tab:orange"))
     figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=120)
-    for piece_time, piece_value in zip(np.split(phase, breaks), np.split(values, breaks)):
-        axes.plot((piece_time - ui) / ui, piece_value * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
+    for trace_time, trace_wave, trace_origin, trace_delay, trace_window, label, colour in traces:
+        trace_time = np.asarray(trace_time, dtype=float)
+        trace_wave = np.asarray(trace_wave, dtype=float)
+        check_wave(trace_time, trace_wave)
+        check_window(trace_time, trace_window)
+        grid = np.arange(trace_window[0], trace_window[1], ui / 64)
+        values = np.interp(grid, trace_time, trace_wave)
+        phase = (grid - trace_origin - trace_delay + ui) % (2 * ui)
+        breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+        for index, (piece_time, piece_value) in enumerate(zip(np.split(phase, breaks), np.split(values, breaks))):
+            axes.plot((piece_time - ui) / ui, piece_value * 1e3, color=colour, linewidth=0.5, alpha=0.4,
+                      label=label if index == 0 else None)
     axes.axvline(0, color="tab:red", linewidth=0.8)
     axes.set_xlim(-1, 1)
     axes.set_xlabel("time from sampling point (UI)")
     axes.set_ylabel("far-end differential (mV)")
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
+    if overlay:
+        axes.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)

@@ -540,3 +540,270 @@ signoff/kazel.toml logic``, which printed ``failures = 0``, ``tests = 20`` and
 The -40 to 125 C ramp is compressed into 3000 comparator strobes, and the
 comparator clock and the decision limit keep their hardware values.
 
+7. Lane model
+-------------
+
+The lane model (``kazel/model.py``) predicts the far-end eye from transistor
+edges, trains the tap and estimates the error rate. It is built again in every
+``model`` and ``lane`` bench at the bench's own corner and codes.
+
+7.1 Edges
+~~~~~~~~~
+
+The characterisation deck (``kazel/characterise.py``) holds one main segment
+of weight 12 - k and one post segment of weight k, driven by the two
+serializers from kit flip-flops and the ``clkbuf`` phases, with the codes
+applied through ``ctlreg``. The weight is a parameter of every device in the
+segment, because ngspice ignores an ``m`` on a subcircuit instance. Each pad
+drives the characterisation load of 50 ohm to VDD/2 and 200 fF through the
+``pad`` cell. One run a tap (k = 0 to 4) holds the found codes, and the five
+runs go to parallel workers. The rising edge of each pad belongs to the
+pull-up code and the falling edge to the pull-down code, and each edge is
+stored with its own delay after the bit boundary, so the rise and fall
+asymmetry reaches the eye. ``make edges`` runs one stepped run a tap through
+codes 0 to 15 and writes the table of every code.
+
+The deck is held against the twelve-segment ``driver`` at the found codes
+and the trained tap in every ``model`` bench. The figure ``equivalence_pct``
+is the largest pad difference over a rising and a falling edge, in percent of
+the swing, at the full run's own time points.
+
+7.2 Channel, superposition and training
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The edges are converted to source edges with the driver impedance read from
+their settled levels, and the far-end response of each edge comes from an AC
+run of the channel netlist between the pads and the far-end model (200 fF
+pads, 2 x 50 ohm to a centre tap held by 10 pF). Any bit stream is the sum of
+shifted far-end rising and falling edges. Training takes the tap k with the
+largest eye height on three periods of PRBS7, the first discarded.
+
+7.3 Eye and error rate
+~~~~~~~~~~~~~~~~~~~~~~
+
+The lane, the model and later the AMI comparison use one eye measurement
+(``kazel.measure.eye``). The sampling phase is the midpoint between the two
+clusters of interpolated 0 V differential crossings that bound the eye. Eye
+width is the unit interval less the peak-to-peak spread of those crossings.
+Eye height is the weakest one less the strongest zero at the sampling phase.
+
+The error rate is an estimate weighted by 4-bit patterns, after "Complex
+functional blocks of multi-rate serial-channel transceivers for CMOS
+system-on-chip" (dissertation abstract, chapter 2, equations 6 and 7). Each
+pattern's rate is the Gaussian tail of its weakest sample against a noise of
+10 mV rms at the far end, averaged over a random sampling jitter of 5 ps rms,
+and the rates are weighted by how often each pattern occurs. The model
+simulates 254 bits for it, so the figure (``ber_log10_estimate``) is an
+estimate under those assumptions and proves no error rate.
+
+7.4 Results
+~~~~~~~~~~~
+
+The table below gives the model at each corner from the ``model`` bench
+(``signoff sim signoff/kazel.toml model``), on the schematic serializer, at
+the codes the logic found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - codes, pull-up / pull-down
+     - 7 / 7
+     - 10 / 10
+     - 4 / 4
+   * - eye height at k = 0, 1, 2, 3, 4 (mV)
+     - 587.0, 598.3, 505.3, 380.5, 253.8
+     - 553, 564, 479, 360, 241
+     - 613, 625, 528, 398, 265
+   * - trained tap k
+     - 1
+     - 1
+     - 1
+   * - model eye height (mV)
+     - 598.3
+     - 563.7
+     - 624.7
+   * - model eye width (UI)
+     - 0.986
+     - 0.976
+     - 0.981
+   * - error-rate estimate, log10
+     - -188.8
+     - -167.3
+     - -203.8
+   * - equivalence to the twelve-segment driver (% of swing)
+     - 1.75
+     - 1.32
+     - 2.07
+   * - impedance error through the -40 to 125 C ramp (%)
+     - 2.82
+     - not run
+     - not run
+
+The slow and fast equivalence figures come from stepped runs of every code
+at the same codes, before the benches moved to runs at the found codes. The
+weighted deck leads the twelve-segment driver by about 1.2 ps on every edge,
+which is 1.3 to 2.1 % of the swing on a 60 ps edge. The ramp runs the Python
+model of the logic, which the logic bench holds bit for bit against the RTL,
+on the typical plant at five temperatures.
+
+.. image:: figures/training_taps.png
+
+8. Driver at the calibrated codes
+---------------------------------
+
+The ``driver`` bench runs the replica and comparator at the corner, the RTL
+bring-up in Icarus on that plant, and then the twelve-segment driver with its
+pads at the codes found. Impedance is the slope of each pad's voltage between
+two load points around VDD/2 into 50 ohm, pulling high and pulling low.
+De-emphasis is the ratio of the settled differential levels with all twelve
+segments driving one way and with eight against four, into the
+characterisation load. Return loss is the worst single-ended value up to
+1 GHz against 50 ohm, and the pad capacitance is that of the ``pad`` cell
+alone at 1 GHz and VDD/2.
+
+The table below gives the bench's figures from ``signoff sim
+signoff/kazel.toml driver`` at the corners and both temperature ends, on
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Codes
+     - Impedance (ohm)
+     - De-emphasis (dB)
+     - Return loss (dB)
+     - Pad (fF)
+   * - typical, 25 C
+     - 7 / 7
+     - 50.67 to 50.91
+     - 9.53
+     - 17.50
+     - 204.7
+   * - typical, -40 C
+     - 7 / 7
+     - 50.09 to 50.30
+     - 9.53
+     - 17.56
+     - 202.4
+   * - typical, 125 C
+     - 8 / 8
+     - 49.99 to 50.26
+     - 9.53
+     - 17.29
+     - 207.1
+   * - slow, 125 C
+     - 10 / 10
+     - 51.48 to 51.53
+     - 9.53
+     - 17.10
+     - 222.2
+   * - slow, -40 C
+     - 9 / 10
+     - 49.30 to 51.55
+     - 9.53
+     - 17.27
+     - 217.3
+   * - fast, -40 C
+     - 4 / 4
+     - 51.24 to 51.62
+     - 9.54
+     - 17.32
+     - 187.5
+   * - fast, 125 C
+     - 5 / 6
+     - 49.38 to 50.38
+     - 9.54
+     - 17.59
+     - 192.0
+
+The pad capacitance follows the kit's capacitor corner. The specification
+holds it at the typical corner only.
+
+9. Crossed corners
+------------------
+
+Each block's shortest bench was run once, outside sign-off, at four crossings
+that the specification's ranges allow (``make crossed``, ``benches/crossed.py``):
+slow and cold (ss, 1.14 V, -40 C), fast and hot at low supply (ff, 1.14 V,
+125 C), and transistors against opposite passives (ss with bcs resistors and
+capacitors, ff with wcs, each at its locked corner's supply and temperature).
+The first two crossings take their process corner's passives. The table below
+gives the main figure of each block at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Rule
+     - Slow, cold
+     - Fast, hot, 1.14 V
+     - ss, bcs passives
+     - ff, wcs passives
+   * - ``clkbuf``
+     - phase skew under 10 ps
+     - 0.59 ps
+     - 0.13 ps
+     - 0.22 ps
+     - 0.22 ps
+   * - ``ctlreg``
+     - spread within 20 ps
+     - 11.0 ps
+     - 5.5 ps
+     - 8.6 ps
+     - 5.8 ps
+   * - ``ctlreg``
+     - pads off in reset (held current)
+     - 0.28 uA
+     - 5.95 uA
+     - 0.41 uA
+     - 0.54 uA
+   * - ``retimer``
+     - setup and hold at least 100 ps
+     - 169 / 764 ps
+     - 483 / 673 ps
+     - 184 / 762 ps
+     - 572 / 640 ps
+   * - ``serializer``
+     - narrowest bit at least 0.9 UI
+     - 0.960 UI
+     - 0.931 UI
+     - 0.955 UI
+     - 0.965 UI
+   * - ``segment``
+     - unrounded target 1.0 to 14.0, pull-up / pull-down
+     - 9.45 / 9.20
+     - 5.01 / 5.63
+     - 6.01 / 5.97
+     - 8.45 / 8.60
+   * - replica plant
+     - bring-up target, pull-up / pull-down
+     - 9.53 / 9.78
+     - 5.06 / 5.64
+     - 6.13 / 6.02
+     - 8.48 / 8.17
+   * - ``comparator``
+     - offset sigma at most 2.5 mV, 10 samples
+     - 1.48 mV
+     - 2.14 mV
+     - 1.73 mV
+     - 1.53 mV
+   * - ``comparator``
+     - decision within 2 ns at 1 mV
+     - 1.51 ns
+     - 1.15 ns
+     - 1.66 ns
+     - 0.77 ns
+
+Every block works at every crossing. The first run at slow and cold gave an
+offset sigma of 2.72 mV and a decision run that did not finish, because the
+``calref`` select gates measured 24 kohm at VDD/2 there and ``vin`` did not
+settle on its 1.5 pF within a strobe. The select gates were made six times
+wider, and the slow and cold figures above are from the run after that
+change. The other crossings' comparator figures are from the run before it.
+The crossings are not a sign-off configuration of their own, so they are
+rerun by ``make crossed`` and listed in ``signoff/pending``.

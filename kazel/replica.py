@@ -42,10 +42,14 @@ class PlantError(RuntimeError):
 SETTINGS = {"base": (0, 0), "leg0": (1, 0), "leg1": (2, 0), "leg2": (4, 0), "leg3": (8, 0),
             "half": (0, 1), "full": (15, 1)}
 SUM_TOLERANCE = 2e-3
-SUM_TOLERANCE_MISMATCH = 2e-2   # legs and the all-on check come from separately drawn instances
+
+# Under mismatch every instance is its own draw, so a trim leg read as the
+# difference of two instances carries the base leg's mismatch. There every
+# code and half-leg setting gets a segment of its own instead.
+DIRECT = {f"c{code}h{half}": (code, half) for half in HALVES for code in CODES}
 
 
-def deck(header, netlist, vdd, table, steps=STEPS):
+def deck(header, netlist, vdd, table, steps=STEPS, settings=SETTINGS):
     """One sweep of the node that every half and the pad path share."""
     lines = [f"* replica plant, I-V of both halves at {Path(header).name}",
              f".include {Path(header).resolve()}",
@@ -58,7 +62,7 @@ def deck(header, netlist, vdd, table, steps=STEPS):
              ""]
 
     # pull-up on outp, pull-down on outn
-    for name, (code, half) in SETTINGS.items():
+    for name, (code, half) in settings.items():
         bits = " ".join("hi" if (code >> k) & 1 else "lo" for k in range(4))
         level = "hi" if half else "lo"
         lines.append(f"x{name:<5} hi lo lo hi lo {bits} {bits} {level} {level} hi "
@@ -78,7 +82,7 @@ def deck(header, netlist, vdd, table, steps=STEPS):
               ""]
 
     names = ["v(pad_core)", "i(vpad)", "v(vref)", "v(vdd)"]
-    names += [f"i(vu_{name})" for name in SETTINGS] + [f"i(vd_{name})" for name in SETTINGS]
+    names += [f"i(vu_{name})" for name in settings] + [f"i(vd_{name})" for name in settings]
     step = (HIGH - LOW) * vdd / steps
     lines += [".control",
               f"dc vsweep {LOW * vdd:.9g} {HIGH * vdd + step / 2:.9g} {step:.9g}",
@@ -111,8 +115,8 @@ def compose(legs):
     return numpy.array(table)
 
 
-def read_sweep(path, vdd, steps=STEPS, tolerance=SUM_TOLERANCE):
-    """Curves of one temperature from the sweep's table."""
+def read_sweep(path, vdd, steps=STEPS, direct=False):
+    """Curves of one temperature from the sweep's table; direct reads a segment a setting."""
     try:
         with open(path) as handle:
             names = handle.readline().split()
@@ -141,10 +145,13 @@ def read_sweep(path, vdd, steps=STEPS, tolerance=SUM_TOLERANCE):
               "vref": float(column("v(vref)")[0]), "strap_ohm": strap,
               "diode": (column("i(vpad)") - STRAP_MA * 1e-3).tolist()}
     for side, probe in (("pull_up", "vu"), ("pull_down", "vd")):
+        if direct:
+            curves[side] = [[column(f"i({probe}_c{code}h{half})").tolist() for code in CODES] for half in HALVES]
+            continue
         legs = {name: column(f"i({probe}_{name})") for name in SETTINGS}
         table = compose(legs)
         error = numpy.abs(table[1][15] / legs["full"] - 1).max()
-        if not error < tolerance:
+        if not error < SUM_TOLERANCE:
             raise PlantError(f"{side} of {path}: summed legs miss the all-on segment by {100 * error:.2f}%")
         curves[side] = table.tolist()
     if abs(curves["vdd"] - vdd) > 1e-6:
@@ -359,9 +366,7 @@ def characterise(run, folder, temps=TEMPS):
     folder.mkdir(parents=True, exist_ok=True)
     watch = bench.Stopwatch()
 
-    # Under mismatch every leg instance is its own draw, so the summed legs
-    # and the all-on segment differ by the mismatch itself, not by an error.
-    tolerance = SUM_TOLERANCE_MISMATCH if "_mismatch" in run.header.read_text() else SUM_TOLERANCE
+    direct = "_mismatch" in run.header.read_text()
     curves = {}
     for temp in temps:
         part = folder / f"t{temp:g}".replace("-", "m")
@@ -371,9 +376,9 @@ def characterise(run, folder, temps=TEMPS):
         if table.exists():
             table.unlink()
         path = part / "replica_plant.sp"
-        path.write_text(deck(header, run.netlist, run.vdd, table))
+        path.write_text(deck(header, run.netlist, run.vdd, table, settings=DIRECT if direct else SETTINGS))
         spice.run(path, part)
-        curves[float(temp)] = read_sweep(table, run.vdd, tolerance=tolerance)
+        curves[float(temp)] = read_sweep(table, run.vdd, direct=direct)
     watch.lap(f"replica plant, {len(temps)} temperatures at {run.corner}")
     return Plant(run.corner, curves)
 

@@ -178,11 +178,10 @@ def test_missing_plant_file_fails(tmp_path):
         Plant.load(tmp_path / "none.json")
 
 
-def sweep_table(path, rows=replica.STEPS + 1, drop=None):
+def sweep_table(path, rows=replica.STEPS + 1, drop=None, settings=replica.SETTINGS):
     grid = numpy.linspace(replica.LOW * VDD, replica.HIGH * VDD, rows)
     names, columns = ["v(v-sweep)", "v(pad_core)", "i(vpad)", "v(vref)", "v(vdd)"], []
     columns += [grid, grid - 0.3e-3, numpy.full(rows, 1e-3), numpy.full(rows, 0.6), numpy.full(rows, VDD)]
-    settings = replica.SETTINGS
     for probe, shape in (("vu", VDD - grid), ("vd", grid)):
         for name, (code, half) in settings.items():
             names.append(f"i({probe}_{name})")
@@ -232,19 +231,23 @@ def test_bad_sweep_table_fails(tmp_path, fault):
         replica.read_sweep(path, VDD)
 
 
-def test_mismatch_tolerance_takes_a_one_percent_sum_error(tmp_path):
-    path = tmp_path / "sweep.txt"
-    sweep_table(path)
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    column = names.index("i(vu_full)")
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[column] = f"{1.01 * float(row[column]):.9e}"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+def test_direct_table_gives_the_composed_plant(tmp_path):
+    composed, direct = tmp_path / "composed.txt", tmp_path / "direct.txt"
+    sweep_table(composed)
+    sweep_table(direct, settings=replica.DIRECT)
+    plants = [Plant("typical", {25.0: replica.read_sweep(path, VDD, direct=flag)})
+              for path, flag in ((composed, False), (direct, True))]
+    for code, half in ((3, 0), (12, 1)):
+        assert plants[1].calpad(code, half, 25) == pytest.approx(plants[0].calpad(code, half, 25), abs=1e-9)
+        assert plants[1].calmid(code, 15 - code, half, 25) == pytest.approx(
+            plants[0].calmid(code, 15 - code, half, 25), abs=1e-9)
+
+
+def test_direct_table_without_a_setting_fails(tmp_path):
+    path = tmp_path / "direct.txt"
+    sweep_table(path, settings=replica.DIRECT, drop="i(vd_c9h1)")
     with pytest.raises(PlantError):
-        replica.read_sweep(path, VDD)
-    replica.read_sweep(path, VDD, tolerance=replica.SUM_TOLERANCE_MISMATCH)
+        replica.read_sweep(path, VDD, direct=True)
 
 
 # ------------------------------------------------------------------------------

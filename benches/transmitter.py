@@ -37,7 +37,7 @@ def main():
 
     from kazel import model
     trained = model.build(run, found, check=stage == "model")
-    trained.report()
+    trained.report(figures=stage == "model")
     watch.lap("model")
     if stage == "model":
         bench.figure("ramp_impedance_error_pct", calibration.ramp(run, found))

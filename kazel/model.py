@@ -550,7 +550,15 @@ class Trained:
         """Far-end differential of a bit stream, bit k launched at k * ui."""
         return self.lane.waveform(bits, ui)
 
-    def report(self):
+    def report(self, figures=True):
+        """Model figures; with figures=False, as comment lines for a bench whose own eye
+        figures carry the same names."""
+        if not figures:
+            print(f"# model at corner {self.corner}: tap {self.tap}, eye {self.eye.height * 1e3:.1f} mV, "
+                  f"{self.eye.width:.4f} UI, error-rate estimate 10^{self.ber_log10:.1f} "
+                  f"(random jitter {JITTER_RMS * 1e12:g} ps rms, noise {NOISE_RMS * 1e3:g} mV rms, "
+                  f"{self.bits_estimated} model bits), ngspice CPU {self.cpu_seconds:.0f} s")
+            return
         print(f"# model at corner {self.corner}, codes {self.pull_up}/{self.pull_down}, "
               f"eye heights by tap: " + ", ".join(f"k={k} {h * 1e3:.1f} mV" for k, h in sorted(self.heights.items())))
         print(f"# error-rate estimate: random jitter {JITTER_RMS * 1e12:g} ps rms, noise {NOISE_RMS * 1e3:g} mV rms, "

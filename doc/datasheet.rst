@@ -41,7 +41,8 @@ on ``vdd``.
      - 500 MHz phases, 50 % duty, 0.5 ns apart
    * - ``rstb``
      - in
-     - active-low reset of the byte-clock divider, released while ``ck0`` is low
+     - active-low reset of the byte-clock divider and ``ctlreg``, released while
+       ``ck0`` is low; in reset ``en`` is low and both codes are held at 7
    * - ``dm[7:0]``, ``dp[7:0]``
      - in
      - main and post bytes, launched on the rising edge of ``clkb``, bit 0 first
@@ -116,10 +117,16 @@ estimated wire loads and no mismatch, unless the row says otherwise.
      - ``benches/clkbuf_reset.sp``
    * - ``ctlreg``
      - output spread on one edge (ps)
-     - 2.2
-     - 7.9
-     - 1.8
+     - 5.9
+     - 12.1
+     - 4.1
      - ``benches/ctlreg_skew.sp``
+   * - ``ctlreg``
+     - pad current held in reset, from an enabled start (uA)
+     - 0.42
+     - not run
+     - not run
+     - ``benches/ctlreg_reset.py``
    * - ``retimer``
      - smallest setup and hold of ``n`` to its slot (ps)
      - 409 / 688
@@ -151,11 +158,11 @@ estimated wire loads and no mismatch, unless the row says otherwise.
      - 0.924
      - ``benches/segment_codes.py``
    * - driver
-     - output impedance a side at the calibrated code (ohm)
-     - 50.4 to 50.7
-     - 51.2
-     - not run
-     - ``benches/driver_check.py``
+     - output impedance a side at the codes found (ohm)
+     - 50.67 to 50.91
+     - 51.48 to 51.53
+     - 51.24 to 51.62
+     - ``driver`` bench (section 8)
    * - driver
      - pad rise / fall, 20 to 80 % (ps)
      - 39.6 / 48.8
@@ -164,10 +171,10 @@ estimated wire loads and no mismatch, unless the row says otherwise.
      - ``benches/driver_check.py``
    * - driver
      - de-emphasis with four post segments (dB)
-     - 9.51
-     - 9.50
-     - not run
-     - ``benches/driver_check.py``
+     - 9.53
+     - 9.53
+     - 9.54
+     - ``driver`` bench (section 8)
    * - ``pad``
      - capacitance at 1 GHz and VDD/2 (fF)
      - 204.8
@@ -176,8 +183,8 @@ estimated wire loads and no mismatch, unless the row says otherwise.
      - ``benches/pad_cap.sp``
    * - ``comparator``
      - offset sigma, mismatch (mV)
-     - 1.61 (10 samples)
-     - 1.58 (20 samples)
+     - 1.61 (10 samples, narrow select gates)
+     - 1.74 (10 samples)
      - not run
      - ``benches/comparator_offset.py``
    * - ``comparator``
@@ -274,20 +281,30 @@ the 50.3 ohm centre).
 
 The lane cell ``tx`` contains the clock buffers, two retimers, two
 serializers, ``ctlreg``, the driver, both replicas, ``calref``, the
-comparator and three pads. The lane bench (``benches/lane.py``) builds the
-corner's whole transistor deck. Its four phases come through kit
-``sg13g2_buf_4`` cells with 50 ps edges, ``rstb`` holds the divider until
-6 ns, and the bytes and codes are launched from kit ``sg13g2_dfrbp_1``
-flip-flops on ``clkb``. The bench's own cells sit on a supply of their own,
-so the energy figure counts the IP alone. The far end is 200 fF a pad and
-2 x 50 ohm to a centre tap held by 10 pF, and Rext is 604 ohm on the
-calibration pad.
+comparator and three pads. The ``lane`` bench (``benches/transmitter.py
+lane``) first finds the codes and trains the tap as the ``driver`` and
+``model`` benches do, then builds the corner's whole transistor deck. Its four
+phases come through kit ``sg13g2_buf_4`` cells with 50 ps edges, ``rstb``
+holds the divider and ``ctlreg`` until 2.5 ns, and the bytes and codes are
+launched from kit ``sg13g2_dfrbp_1`` flip-flops on ``clkb``. Both codes take
+one live step of one LSB at byte 10, a word boundary, in the direction that
+flips the most bits within codes 1 to 14. The replicas sit at the applied
+codes, as background calibration keeps them. The bench's own cells sit on a
+supply of their own, so the energy figure counts the IP alone. The far end is
+200 fF a pad and 2 x 50 ohm to a centre tap held by 10 pF, and Rext is 604
+ohm on the calibration pad.
 
-The following table gives the figures of the sign-off run
-(``signoff run signoff/kazel.toml``, bench ``lane``). The tap is fixed at
-two post segments, and both codes step from 7 to 8 mid-pattern at every
-corner. Each run takes 32 to 35 CPU minutes in ngspice with KLU and a 10 ps
-largest step, for 88 ns of simulated time.
+The transient runs on the merged view of the driver (``driver_merged``),
+whose eight main segments are one ``segment_core`` of weight 8 beside the four
+post segments. Identical segments on the same nets carry the same currents in
+a run with no mismatch, and the merged view gives the twelve-segment driver's
+eye, energy and edge figures within 0.01 % at a quarter fewer devices. The
+step is capped at 16 ps with ``reltol=2e-3``, ``vntol=1e-5`` and
+``abstol=1e-10``, which holds every figure within 1 % of a 10 ps run with the
+default tolerances. The four recorded attempts are in ``signoff/attempts``.
+
+The following table gives the figures of ``signoff sim signoff/kazel.toml
+lane --corner typical,slow,fast`` on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -296,35 +313,57 @@ largest step, for 88 ns of simulated time.
      - Typical
      - Slow
      - Fast
+   * - codes found, step at byte 10
+     - 7 / 7 to 8 / 8
+     - 10 / 10 to 9 / 9
+     - 4 / 4 to 3 / 3
+   * - trained tap (post segments)
+     - 1
+     - 1
+     - 1
    * - PRBS7 errors / bits compared
-     - 0 / 137
-     - 0 / 136
-     - 0 / 137
+     - 0 / 129
+     - 0 / 128
+     - 0 / 129
    * - far-end eye height (mV)
-     - 505.7
-     - 461.1
-     - 549.4
+     - 590.8
+     - 545.5
+     - 602.5
    * - far-end eye width (UI)
      - 0.969
-     - 0.969
-     - 0.969
+     - 0.975
+     - 0.982
+   * - model eye height over the lane's, same bits
+     - 1.013
+     - 1.033
+     - 1.037
    * - energy per bit (pJ)
-     - 9.78
-     - 8.28
-     - 11.47
-   * - first ``clkb`` edge after reset (ns)
-     - 7.422
-     - 7.582
-     - 7.315
+     - 9.26
+     - 8.21
+     - 9.87
+   * - pad common mode, peak to peak (mV)
+     - 70.6
+     - 83.7
+     - 60.6
+   * - mean rising less falling far-end crossing (ps)
+     - -2.6
+     - 5.9
+     - 4.9
+   * - lane transient, ngspice CPU (s)
+     - 946
+     - 860
+     - 945
 
-The run is noiseless and short, so it shows that the lane carries data but
-proves no error rate. The eye figures of the slow corner are on the
-serializer's schematic with the fixed tap. The specification holds them with
-the trained tap and the extracted serializer, which are not built yet. The
-eye plots in ``doc/figures`` were drawn by ``kazel.lane.plot`` from the
-waveforms of this run.
+The three corners ran side by side with the other benches' workers, so the
+CPU times include the load of the machine. The same deck alone took 741 CPU
+seconds at typical. The run is noiseless and short, so it shows that the lane
+carries data but proves no error rate. The eye figures of the slow corner are
+on the serializer's schematic. The specification holds them on the extracted
+serializer, which is not drawn yet. The eye plots in ``doc/figures`` were
+drawn by ``benches/eye_figure.py`` from the waveforms of this run, with the
+model's eye on the same bits over them.
 
-.. image:: figures/eye_typical.png
+.. image:: figures/eye_slow.png
 
 6. Logic
 --------

@@ -14,7 +14,7 @@ The pull-up and pull-down halves of every segment are trimmed by separate
 pull-up is compared with Rext through replica A, and the pull-down with a
 replica pull-up that already carries the calibrated code (replica B), so the
 rising and falling drive are balanced apart. The driver's codes move one LSB at
-a time on a byte boundary through a retiming register, so calibration can keep
+a time on a word boundary through a retiming register, so calibration can keep
 running in operation.
 
 ## 1. Block diagram
@@ -48,63 +48,86 @@ running in operation.
                                         far end: 200 fF pads, 2 x 50 ohm to a centre tap
 ```
 
-The logic block is not built yet. In the transistor lane its place is taken
-by the testbench's kit flip-flops, which launch the bytes and codes on `clkb`.
+The logic is synthesisable SystemVerilog in `rtl/`. It calibrates the driver
+on a plant built from the corner's own replica runs, and a lane model built
+from the corner's own transistor edges trains the tap. The transistor lane then
+runs with those codes and that tap. Its bytes and codes come from the bench's
+kit flip-flops, which launch exactly the streams that the logic bench shows
+the logic's 16:8 stage to emit.
 
 ## 2. Results
 
 The table below gives every figure measured so far, the run that made it and
-its source (schematic, model or extracted layout). All lane figures come from
-transistor schematics of every block with estimated wire loads. The
-simulations are noiseless, and a short PRBS7 run proves no low error rate.
+its source (schematic or model). No block is drawn yet, so no figure comes
+from an extracted layout. The transistor simulations are noiseless, and a
+short PRBS7 run proves no low error rate.
 
-The lane runs below are the `lane` bench of `signoff run signoff/kazel.toml`
-(`benches/lane.py`), PRBS7 at 2.0 Gb/s through the pads, the channel model and
-the far-end model. The tap is fixed at post[3:0] = 0011 (two of twelve
-segments on the post-cursor), and both codes step from 7 to 8 at byte 11, at
-every corner, because the logic that finds the codes is not built yet.
+The lane figures come from the `lane` bench (`signoff sim signoff/kazel.toml
+lane --corner typical,slow,fast`), PRBS7 at 2.0 Gb/s through the pads, the
+channel model and the far-end model. Each corner's codes are found by the RTL
+bring-up in Icarus on that corner's replica plant, the tap is trained by the
+model at that corner, and both codes take one live step of one LSB at byte 10
+(7 to 8 at typical, 10 to 9 at slow, 4 to 3 at fast).
 
 | Figure | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors | 0 | 0 | 0 | 0 | schematic | `lane` bench |
-| PRBS7 bits compared | 137 | 136 | 137 | at least 127 | schematic | `lane` bench |
-| far-end eye height (mV) | 505.7 | 461.1 | 549.4 | at least 180, slow | schematic, fixed tap | `lane` bench |
-| far-end eye width (UI) | 0.969 | 0.969 | 0.969 | at least 0.6, slow | schematic, fixed tap | `lane` bench |
-| energy per bit (pJ) | 9.78 | 8.28 | 11.47 | at most 14, typical | schematic | `lane` bench |
+| codes found, pull-up / pull-down | 7 / 7 | 10 / 10 | 4 / 4 | 2 to 12 | schematic, logic | `lane` bench |
+| trained tap (post segments) | 1 | 1 | 1 | 0 to 4 | model | `lane` bench |
+| PRBS7 errors / bits compared | 0 / 129 | 0 / 128 | 0 / 129 | 0, at least 127 | schematic | `lane` bench |
+| far-end eye height (mV) | 590.8 | 545.5 | 602.5 | at least 180, slow | schematic | `lane` bench |
+| far-end eye width (UI) | 0.969 | 0.975 | 0.982 | at least 0.6, slow | schematic | `lane` bench |
+| energy per bit (pJ) | 9.26 | 8.21 | 9.87 | at most 14, typical | schematic | `lane` bench |
+| model eye height over the lane's | 1.013 | 1.033 | 1.037 | 0.8 to 1.2 | model and schematic | `lane` bench |
+| pad common mode, peak to peak (mV) | 70.6 | 83.7 | 60.6 | none | schematic | `lane` bench |
+| mean rising less falling far-end crossing (ps) | -2.6 | 5.9 | 4.9 | none | schematic | `lane` bench |
+| model eye height (mV) | 598.3 | 563.7 | 624.7 | at least 180 | model | `model` bench |
+| model eye width (UI) | 0.986 | 0.976 | 0.981 | at least 0.6 | model | `model` bench |
+| error-rate estimate, 5 ps rms jitter, 10 mV rms noise, 254 model bits (log10) | -188.8 | -167.3 | -203.8 | none | model | `model` bench |
+| impedance error through a -40 to 125 C ramp (%) | 2.82 | | | at most 5, stretch | model | `model` bench |
+| driver impedance a side, 25 C or corner temperature (ohm) | 50.67 to 50.91 | 51.48 to 51.53 | 51.24 to 51.62 | 45 to 55 | schematic | `driver` bench |
+| driver impedance a side, -40 C / 125 C (ohm) | 50.09 to 50.30 / 49.99 to 50.26 | 49.30 to 51.55 at -40 C | 49.38 to 50.38 at 125 C | 45 to 55 | schematic | `driver` bench |
+| de-emphasis, four post segments (dB) | 9.53 | 9.53 | 9.54 | at least 6.0, slow | schematic | `driver` bench |
+| return loss up to 1 GHz (dB) | 17.50 | 17.10 | 17.32 | at least 12 | schematic | `driver` bench |
+| pad capacitance (fF) | 204.7 | 222.2 | 187.5 | 200 to 210, typical | schematic | `driver` bench |
 | channel loss at 1 GHz (dB) | 6.20 | | | 6.0 to 6.5 | channel model | `channel` bench |
-| pad capacitance (fF) | 204.7 | 222.2 | 187.5 | 200 to 210, typical | schematic | `benches/pad_cap.sp` |
-| calibrated code, pull-up / pull-down | 7 / 7 | 10 / 10 | 4 / 4 | 2 to 12 | schematic | `benches/segment_codes.py` |
-| driver impedance a side at the calibrated code (ohm) | 50.4 to 50.7 | 51.2 | not run | 45 to 55 | schematic | `benches/driver_check.py` |
-| de-emphasis, four post segments (dB) | 9.51 | 9.50 | not run | at least 6.0, slow | schematic | `benches/driver_check.py` |
-| comparator offset sigma (mV) | 1.61 | 1.58 | not run | at most 2.5 | schematic, mismatch | `benches/comparator_offset.py` |
+| logic bench failures / tests / unknown outputs after reset | 0 / 20 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
 
-The eye rows of the specification are held at the slow corner with the
-trained tap and the extracted serializer. The figures above use the fixed tap
-and the serializer's schematic, so they stand as a first look. The driver
-figures come from the block benches, not yet from the sign-off's `driver`
-bench. The typical far-end eye is shown below.
+The eye rows of the specification are held at the slow corner on the
+extracted serializer, which is not drawn yet, so they stand on its schematic
+for now. The lane transient runs on the merged view of the driver
+(`circuits/driver_merged.sp`), whose eight main segments are one segment of
+weight 8. In a run with no mismatch it gives the twelve-segment driver's
+figures within 0.01 %, and it takes 741 CPU seconds at typical against 970
+(`signoff/attempts/lane-cpu-4.md`). The slow-corner eye is shown below with
+the model's eye over it.
 
-![Far-end eye at the typical corner](doc/figures/eye_typical.png)
+![Far-end eye at the slow corner, model over transistors](doc/figures/eye_slow.png)
 
 Rows of the specification that are not met or not built yet are listed in
 `signoff/pending`, which CI prints.
 
 ## 3. Set-up and use
 
-Two commands do the set-up on a fresh machine of this kind (ngspice, the IHP
-SG13G2 PDK under `$PDK_ROOT` and `signoff` installed). The first runs the main
-job, the transistor lane at the typical corner, and prints its figures. The
-second passes the tests and the sign-off.
+Two commands do the set-up on a fresh machine of this kind (ngspice, Icarus,
+the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` installed). The first runs
+the main job, the transistor lane at the typical corner with the logic's codes
+and the model's tap, and prints its figures. The second passes the tests and
+the sign-off.
 
 ```
 make lane
 make check
 ```
 
-`make lane` takes about 35 CPU minutes, because the deck holds about 4000
-PSP MOSFETs. `make lane CORNER=slow` runs another corner, and `benches/lane.py --eye
-FILE.png` writes the far-end eye. `make tables` and `make channel` rebuild the
-generated sizing tables and channel netlist.
+`make lane` runs `signoff sim signoff/kazel.toml lane --corner typical` and
+takes about 20 CPU minutes: a minute of calibration, six of edge
+characterisation in five parallel workers, and 12 to 16 of lane transient.
+`make lane CORNER=slow` runs another corner, and `python3 benches/eye_figure.py
+FOLDER FILE.png` draws the eye of a finished run. Longer runs outside CI are
+make targets: `make edges` (the edge table of every code and tap, 19 to 27 CPU
+minutes a corner) and `make crossed` (each block's shortest bench at the
+crossed corners). `make tables` and `make channel` rebuild the generated
+sizing tables and channel netlist.
 
 ## 4. Sign-off
 
@@ -120,13 +143,14 @@ The table below lists the folders of the repository.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block, and the parents `driver`, `replica`, `tx` |
-| `benches/` | ngspice decks and bench scripts, one for each block and the whole lane |
-| `kazel/` | runner, lane deck, measurements and channel functions (Python) |
+| `circuits/` | one hand-written SPICE subcircuit a block, and the parents `driver`, `driver_merged`, `replica`, `tx` |
+| `rtl/` | the logic, one SystemVerilog module a file |
+| `benches/` | ngspice decks and bench scripts, the sign-off's command benches (`transmitter.py`, `logic.py`) and the longer runs |
+| `kazel/` | runner, calibration, replica plant, lane model, lane deck and measurements (Python) |
 | `sizing/` | gm/ID, inverter delay, on-resistance and rppd tables with their generator |
 | `channel/` | RLGC channel generator and its generated netlist |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configuration, locked limits, the pending list and recorded attempts |
 | `doc/` | datasheet, review table, design notes and figures |
-| `tests/` | pytest suite, behavioural stand-ins, cases and fixtures |
+| `tests/` | pytest suite, cocotb cases, planted faults, behavioural stand-ins, cases and fixtures |
 
 Python packages are listed in `requirements.txt`.

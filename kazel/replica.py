@@ -36,21 +36,19 @@ class PlantError(RuntimeError):
 
 # The legs of a half are parallel branches from the rail to the output, each
 # with its gate at a static level, so at one output voltage the current of any
-# code is the base leg's plus the sum of its trim legs. Six segments (base
-# alone, each trim leg, the half-weight leg) give every code, and a seventh with
-# every leg on checks the sum.
+# code is the base leg's plus the sum of its trim legs. One segment is swept
+# at six settings (base alone, each trim leg, the half-weight leg) to give
+# every code, and a seventh with every leg on checks the sum. It is one
+# segment, not seven, so that under mismatch the legs are those of one
+# replica and sum exactly.
 SETTINGS = {"base": (0, 0), "leg0": (1, 0), "leg1": (2, 0), "leg2": (4, 0), "leg3": (8, 0),
             "half": (0, 1), "full": (15, 1)}
 SUM_TOLERANCE = 2e-3
-
-# Under mismatch every instance is its own draw, so a trim leg read as the
-# difference of two instances carries the base leg's mismatch. There every
-# code and half-leg setting gets a segment of its own instead.
-DIRECT = {f"c{code}h{half}": (code, half) for half in HALVES for code in CODES}
+COMMON = ["v(pad_core)", "i(vpad)", "v(vref)", "v(vdd)"]
 
 
-def deck(header, netlist, vdd, table, steps=STEPS, settings=SETTINGS):
-    """One sweep of the node that every half and the pad path share."""
+def deck(header, netlist, vdd, folder, steps=STEPS):
+    """One segment swept at every setting, on the node it shares with the pad path."""
     lines = [f"* replica plant, I-V of both halves at {Path(header).name}",
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}",
@@ -59,42 +57,59 @@ def deck(header, netlist, vdd, table, steps=STEPS, settings=SETTINGS):
              "vhigh   hi  0 {vdd}",
              "vlow    lo  0 0",
              f"vsweep  s   0 {vdd / 2:.6g}",
-             ""]
+             *(f"vcode{k}  c{k}  0 0" for k in range(4)),
+             "vhalf_leg ch 0 0",
+             "",
+             "* pull-up on up, pull-down on dn",
+             "xsegment hi lo lo hi lo c0 c1 c2 c3 c0 c1 c2 c3 ch ch hi up dn vdd 0 segment",
+             "vu up s 0",
+             "vd s dn 0",
+             "",
 
-    # pull-up on outp, pull-down on outn
-    for name, (code, half) in settings.items():
-        bits = " ".join("hi" if (code >> k) & 1 else "lo" for k in range(4))
-        level = "hi" if half else "lo"
-        lines.append(f"x{name:<5} hi lo lo hi lo {bits} {bits} {level} {level} hi "
-                     f"up_{name} dn_{name} vdd 0 segment")
-        lines.append(f"vu_{name:<5} up_{name} s 0")
-        lines.append(f"vd_{name:<5} s dn_{name} 0")
-
-    # The pad's strap carries a fixed test current so that its resistance and the
-    # diode current at the pad can be read apart on the same sweep.
-    lines += ["",
-              "xpad    pad_node pad_core vdd 0 pad",
-              "vpad    s pad_node 0",
-              f"istrap  pad_core 0 {STRAP_MA}m",
-              "",
-              "vhalf   refpad 0 {vdd/2}",
-              "xref    refpad refpad lo vin vref vdd 0 calref",
-              ""]
-
-    names = ["v(pad_core)", "i(vpad)", "v(vref)", "v(vdd)"]
-    names += [f"i(vu_{name})" for name in settings] + [f"i(vd_{name})" for name in settings]
+             # The pad's strap carries a fixed test current so that its resistance
+             # and the diode current at the pad can be read apart on the same sweep.
+             "xpad    pad_node pad_core vdd 0 pad",
+             "vpad    s pad_node 0",
+             f"istrap  pad_core 0 {STRAP_MA}m",
+             "",
+             "vmiddle refpad 0 {vdd/2}",
+             "xref    refpad refpad lo vin vref vdd 0 calref",
+             "",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "option numdgt=10"]
     step = (HIGH - LOW) * vdd / steps
-    lines += [".control",
-              f"dc vsweep {LOW * vdd:.9g} {HIGH * vdd + step / 2:.9g} {step:.9g}",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=10",
-              f"wrdata {table} " + " ".join(names),
-              "quit",
-              ".endc",
-              ".end",
-              ""]
+    for name, (code, half) in SETTINGS.items():
+        lines += [f"alter vcode{k} dc={vdd * ((code >> k) & 1):.6g}" for k in range(4)]
+        lines += [f"alter vhalf_leg dc={vdd * half:.6g}",
+                  f"dc vsweep {LOW * vdd:.9g} {HIGH * vdd + step / 2:.9g} {step:.9g}",
+                  f"wrdata {Path(folder) / f'sweep_{name}.txt'} " + " ".join(COMMON + ["i(vu)", "i(vd)"])]
+    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def merge(folder, table):
+    """One table of the settings' sweeps, a column a half and setting."""
+    names, columns = None, []
+    for name in SETTINGS:
+        path = Path(folder) / f"sweep_{name}.txt"
+        try:
+            with open(path) as handle:
+                header = handle.readline().split()
+            data = numpy.loadtxt(path, ndmin=2, skiprows=1)
+        except (OSError, ValueError) as error:
+            raise PlantError(f"unreadable sweep {path}: {error}") from error
+        if len(header) != len(COMMON) + 3 or data.shape[1] != len(header):
+            raise PlantError(f"sweep {path} has columns {header}")
+        if names is None:
+            names, columns = header[:len(COMMON) + 1], [data[:, k] for k in range(len(COMMON) + 1)]
+        elif data.shape[0] != columns[0].size or not numpy.allclose(data[:, 0], columns[0]):
+            raise PlantError(f"sweep {path} is not on the grid of the first setting")
+        names += [f"i(vu_{name})", f"i(vd_{name})"]
+        columns += [data[:, -2], data[:, -1]]
+    numpy.savetxt(table, numpy.column_stack(columns), header=" ".join(names), comments="")
+    return table
 
 
 def compose(legs):
@@ -115,8 +130,8 @@ def compose(legs):
     return numpy.array(table)
 
 
-def read_sweep(path, vdd, steps=STEPS, direct=False):
-    """Curves of one temperature from the sweep's table; direct reads a segment a setting."""
+def read_sweep(path, vdd, steps=STEPS):
+    """Curves of one temperature from the sweep's table."""
     try:
         with open(path) as handle:
             names = handle.readline().split()
@@ -145,9 +160,6 @@ def read_sweep(path, vdd, steps=STEPS, direct=False):
               "vref": float(column("v(vref)")[0]), "strap_ohm": strap,
               "diode": (column("i(vpad)") - STRAP_MA * 1e-3).tolist()}
     for side, probe in (("pull_up", "vu"), ("pull_down", "vd")):
-        if direct:
-            curves[side] = [[column(f"i({probe}_c{code}h{half})").tolist() for code in CODES] for half in HALVES]
-            continue
         legs = {name: column(f"i({probe}_{name})") for name in SETTINGS}
         table = compose(legs)
         error = numpy.abs(table[1][15] / legs["full"] - 1).max()
@@ -366,7 +378,6 @@ def characterise(run, folder, temps=TEMPS):
     folder.mkdir(parents=True, exist_ok=True)
     watch = bench.Stopwatch()
 
-    direct = "_mismatch" in run.header.read_text()
     curves = {}
     for temp in temps:
         part = folder / f"t{temp:g}".replace("-", "m")
@@ -376,9 +387,11 @@ def characterise(run, folder, temps=TEMPS):
         if table.exists():
             table.unlink()
         path = part / "replica_plant.sp"
-        path.write_text(deck(header, run.netlist, run.vdd, table, settings=DIRECT if direct else SETTINGS))
+        for stale in part.glob("sweep_*.txt"):
+            stale.unlink()
+        path.write_text(deck(header, run.netlist, run.vdd, part))
         spice.run(path, part)
-        curves[float(temp)] = read_sweep(table, run.vdd, direct=direct)
+        curves[float(temp)] = read_sweep(merge(part, table), run.vdd)
     watch.lap(f"replica plant, {len(temps)} temperatures at {run.corner}")
     return Plant(run.corner, curves)
 

@@ -231,25 +231,6 @@ def test_bad_sweep_table_fails(tmp_path, fault):
         replica.read_sweep(path, VDD)
 
 
-def test_direct_table_gives_the_composed_plant(tmp_path):
-    composed, direct = tmp_path / "composed.txt", tmp_path / "direct.txt"
-    sweep_table(composed)
-    sweep_table(direct, settings=replica.DIRECT)
-    plants = [Plant("typical", {25.0: replica.read_sweep(path, VDD, direct=flag)})
-              for path, flag in ((composed, False), (direct, True))]
-    for code, half in ((3, 0), (12, 1)):
-        assert plants[1].calpad(code, half, 25) == pytest.approx(plants[0].calpad(code, half, 25), abs=1e-9)
-        assert plants[1].calmid(code, 15 - code, half, 25) == pytest.approx(
-            plants[0].calmid(code, 15 - code, half, 25), abs=1e-9)
-
-
-def test_direct_table_without_a_setting_fails(tmp_path):
-    path = tmp_path / "direct.txt"
-    sweep_table(path, settings=replica.DIRECT, drop="i(vd_c9h1)")
-    with pytest.raises(PlantError):
-        replica.read_sweep(path, VDD, direct=True)
-
-
 # ------------------------------------------------------------------------------
 # Comparator offset from a waveform file
 # ------------------------------------------------------------------------------
@@ -351,3 +332,35 @@ def test_plant_against_direct_replica(tmp_path):
 def test_systematic_offset_at_typical(tmp_path):
     offset = replica.comparator_offset(typical_run(tmp_path), tmp_path / "offset")
     assert abs(offset) < 2e-3
+
+
+# ------------------------------------------------------------------------------
+# Settings merged into one table
+# ------------------------------------------------------------------------------
+
+def setting_files(folder, skip=None, shift=None):
+    grid = numpy.linspace(replica.LOW * VDD, replica.HIGH * VDD, replica.STEPS + 1)
+    for name, (code, half) in replica.SETTINGS.items():
+        if name == skip:
+            continue
+        sweep = grid + (1e-3 if name == shift else 0.0)
+        columns = [sweep, grid - 0.3e-3, numpy.full(grid.size, 1e-3), numpy.full(grid.size, 0.6),
+                   numpy.full(grid.size, VDD), (VDD - grid) / ohms(code, half), grid / ohms(code, half)]
+        names = ["v(v-sweep)", *replica.COMMON, "i(vu)", "i(vd)"]
+        numpy.savetxt(folder / f"sweep_{name}.txt", numpy.column_stack(columns), header=" ".join(names),
+                      comments="")
+
+
+def test_merged_settings_give_the_resistor_plant(tmp_path):
+    setting_files(tmp_path)
+    curves = replica.read_sweep(replica.merge(tmp_path, tmp_path / "sweep.txt"), VDD)
+    plant = Plant("typical", {25.0: curves})
+    expected = VDD * replica.REXT / (replica.REXT + 0.3 + ohms(11, 1))
+    assert plant.calpad(11, 1, 25) == pytest.approx(expected, abs=1e-5)
+
+
+@pytest.mark.parametrize("fault", ["missing", "grid"])
+def test_merge_refuses_a_missing_or_shifted_setting(tmp_path, fault):
+    setting_files(tmp_path, skip="leg2" if fault == "missing" else None, shift="half" if fault == "grid" else None)
+    with pytest.raises(PlantError):
+        replica.merge(tmp_path, tmp_path / "sweep.txt")

@@ -44,7 +44,7 @@ crossed: setup
 # ------------------------------------------------------------------------------
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 --dist loadfile tests
 
 signoff:
 	signoff run signoff/kazel.toml

@@ -214,9 +214,14 @@ Reserved word (``rtl/zcal.sv``)
 
 Leg sum check under mismatch (``kazel/replica.py``)
    The plant checks that the summed legs of a half equal the all-on segment
-   within 0.2 %. Under mismatch each leg instance is its own draw, so the two
-   differ by 0.65 to 0.70 % and the check stopped every mismatch sample.
-   Under a mismatch header the check now takes 2 %.
+   within 0.2 %. The legs were read from seven segments, one a setting, and
+   under mismatch each segment is its own draw, so the sum missed by up to
+   2.9 % and a trim leg read as a difference of two segments carried the base
+   leg's mismatch. A segment a code (32 segments) was tried next and failed in
+   three of ten samples, because the half-weight leg is smaller than the
+   mismatch between two segments. The plant now sweeps one segment at every
+   setting in turn, so its legs are those of one replica and sum within
+   0.2 % under mismatch too, in 9 CPU s a temperature.
 
 Plant run time (``benches/logic.py``)
    The replica plant at five temperatures takes 70 CPU s. Most of it goes to

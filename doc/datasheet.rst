@@ -760,8 +760,12 @@ schematics.
      - 17.59
      - 192.0
 
-The pad capacitance follows the kit's capacitor corner. The specification
-holds it at the typical corner only.
+The row ``impedance_mismatch`` runs the whole bench in ten mismatch samples
+at the typical corner, replica, comparator and driver alike, with the
+comparator left untrimmed. The ten samples of ``signoff sim
+signoff/kazel.toml driver --samples 10`` gave 48.92 to 51.41 ohm over the 40
+impedances. The pad capacitance follows the kit's capacitor corner. The
+specification holds it at the typical corner only.
 
 9. Crossed corners
 ------------------

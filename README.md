@@ -86,6 +86,7 @@ model at that corner, and both codes take one live step of one LSB at byte 10
 | impedance error through a -40 to 125 C ramp (%) | 2.82 | | | at most 5, stretch | model | `model` bench |
 | driver impedance a side, 25 C or corner temperature (ohm) | 50.67 to 50.91 | 51.48 to 51.53 | 51.24 to 51.62 | 45 to 55 | schematic | `driver` bench |
 | driver impedance a side, -40 C / 125 C (ohm) | 50.09 to 50.30 / 49.99 to 50.26 | 49.30 to 51.55 at -40 C | 49.38 to 50.38 at 125 C | 45 to 55 | schematic | `driver` bench |
+| driver impedance a side, ten mismatch samples with an untrimmed comparator (ohm) | 48.92 to 51.41 | | | 45 to 55 | schematic, mismatch | `driver` bench |
 | de-emphasis, four post segments (dB) | 9.53 | 9.53 | 9.54 | at least 6.0, slow | schematic | `driver` bench |
 | return loss up to 1 GHz (dB) | 17.50 | 17.10 | 17.32 | at least 12 | schematic | `driver` bench |
 | pad capacitance (fF) | 204.7 | 222.2 | 187.5 | 200 to 210, typical | schematic | `driver` bench |

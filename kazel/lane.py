@@ -311,7 +311,7 @@ def simulate(header, netlist, folder, parents=None, probes=(), stop=STOP, step=S
         output.unlink()
     path = folder / "lane.sp"
     path.write_text(deck(header, netlist, output, parents, probes, stop, step, stdcell, controls, solver))
-    spice.run(path, folder, minutes=minutes)
+    spice.run(path, folder, minutes=minutes, niceness=0)
     return signals.read_table(output, [*PROBES, *probes])
 
 

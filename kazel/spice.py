@@ -72,16 +72,21 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, minutes=30):
-    """Run one deck in batch mode in its folder; raise on any simulator error."""
+def run(deck, folder, minutes=30, niceness=5):
+    """Run one deck in batch mode in its folder; raise on any simulator error.
+
+    Runs start at a lower priority than the lane transient, which passes
+    niceness 0, because the lane is the longest path of a whole sign-off and
+    the other benches' runs fill the cores around it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     deck = Path(deck).resolve()
     log = folder / (deck.stem + ".log")
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True,
-                          text=True, timeout=minutes * 60)
+    done = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", str(deck)], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=minutes * 60)
     text = done.stdout + done.stderr
     log.write_text(text)
     found = ERROR.search(text)

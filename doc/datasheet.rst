@@ -303,8 +303,8 @@ step is capped at 16 ps with ``reltol=2e-3``, ``vntol=1e-5`` and
 ``abstol=1e-10``, which holds every figure within 1 % of a 10 ps run with the
 default tolerances. The four recorded attempts are in ``signoff/attempts``.
 
-The following table gives the figures of ``signoff sim signoff/kazel.toml
-lane --corner typical,slow,fast`` on schematics.
+The following table gives the figures of the ``lane`` bench in a whole
+``signoff run signoff/kazel.toml`` on a clean clone, on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -350,9 +350,9 @@ lane --corner typical,slow,fast`` on schematics.
      - 5.9
      - 4.9
    * - lane transient, ngspice CPU (s)
-     - 946
-     - 860
-     - 945
+     - 911
+     - 847
+     - 933
 
 The three corners ran side by side with the other benches' workers, so the
 CPU times include the load of the machine. The same deck alone took 741 CPU
@@ -638,9 +638,9 @@ estimate under those assumptions and proves no error rate.
 7.4 Results
 ~~~~~~~~~~~
 
-The table below gives the model at each corner from the ``model`` bench
-(``signoff sim signoff/kazel.toml model``), on the schematic serializer, at
-the codes the logic found.
+The table below gives the model at each corner from the ``model`` bench of a
+whole ``signoff run signoff/kazel.toml``, on the schematic serializer, at the
+codes the logic found.
 
 .. list-table::
    :header-rows: 1
@@ -678,16 +678,15 @@ the codes the logic found.
      - 1.32
      - 2.07
    * - impedance error through the -40 to 125 C ramp (%)
-     - 2.82
-     - not run
-     - not run
+     - 3.48
+     - 2.40
+     - 4.80
 
-The slow and fast equivalence figures come from stepped runs of every code
-at the same codes, before the benches moved to runs at the found codes. The
-weighted deck leads the twelve-segment driver by about 1.2 ps on every edge,
-which is 1.3 to 2.1 % of the swing on a 60 ps edge. The ramp runs the Python
-model of the logic, which the logic bench holds bit for bit against the RTL,
-on the typical plant at five temperatures.
+The weighted deck leads the twelve-segment driver by about 1.2 ps on every
+edge, which is 1.3 to 2.1 % of the swing on a 60 ps edge, so the fast corner
+misses the plan's 2 % and is listed in ``signoff/pending``. The ramp runs the
+Python model of the logic, which the logic bench holds bit for bit against the
+RTL, on the corner's plant at five temperatures.
 
 .. image:: figures/training_taps.png
 
@@ -742,8 +741,8 @@ schematics.
      - 17.10
      - 222.2
    * - slow, -40 C
-     - 9 / 10
-     - 49.30 to 51.55
+     - 10 / 10
+     - 49.30 to 49.72
      - 9.53
      - 17.27
      - 217.3

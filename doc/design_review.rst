@@ -342,7 +342,7 @@ findings, with their figures.
        From a disabled start they hold 0.34 uA. The codes are held at 0111.
    * - DR-8
      - ``model`` bench, -40 to 125 C ramp under background calibration
-     - ``ramp_impedance_error_pct`` 2.82 % at typical.
+     - ``ramp_impedance_error_pct`` 3.48, 2.40 and 4.80 % at typical, slow and fast.
 
 The next table gives the codes and the single-ended impedance, both sides
 high and low, that the ``driver`` bench found at each corner.
@@ -367,8 +367,8 @@ high and low, that the ``driver`` bench found at each corner.
      - 10 / 10
      - 51.48 to 51.53
    * - slow, -40 C
-     - 9 / 10
-     - 49.30 to 51.55
+     - 10 / 10
+     - 49.30 to 49.72
    * - fast
      - 4 / 4
      - 51.24 to 51.62

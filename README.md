@@ -62,8 +62,8 @@ its source (schematic or model). No block is drawn yet, so no figure comes
 from an extracted layout. The transistor simulations are noiseless, and a
 short PRBS7 run proves no low error rate.
 
-The lane figures come from the `lane` bench (`signoff sim signoff/kazel.toml
-lane --corner typical,slow,fast`), PRBS7 at 2.0 Gb/s through the pads, the
+The lane figures come from the `lane` bench of a whole `signoff run
+signoff/kazel.toml` on a clean clone, PRBS7 at 2.0 Gb/s through the pads, the
 channel model and the far-end model. Each corner's codes are found by the RTL
 bring-up in Icarus on that corner's replica plant, the tap is trained by the
 model at that corner, and both codes take one live step of one LSB at byte 10
@@ -83,9 +83,9 @@ model at that corner, and both codes take one live step of one LSB at byte 10
 | model eye height (mV) | 598.3 | 563.7 | 624.7 | at least 180 | model | `model` bench |
 | model eye width (UI) | 0.986 | 0.976 | 0.981 | at least 0.6 | model | `model` bench |
 | error-rate estimate, 5 ps rms jitter, 10 mV rms noise, 254 model bits (log10) | -188.8 | -167.3 | -203.8 | none | model | `model` bench |
-| impedance error through a -40 to 125 C ramp (%) | 2.82 | | | at most 5, stretch | model | `model` bench |
+| impedance error through a -40 to 125 C ramp (%) | 3.48 | 2.40 | 4.80 | at most 5, stretch | model | `model` bench |
 | driver impedance a side, 25 C or corner temperature (ohm) | 50.67 to 50.91 | 51.48 to 51.53 | 51.24 to 51.62 | 45 to 55 | schematic | `driver` bench |
-| driver impedance a side, -40 C / 125 C (ohm) | 50.09 to 50.30 / 49.99 to 50.26 | 49.30 to 51.55 at -40 C | 49.38 to 50.38 at 125 C | 45 to 55 | schematic | `driver` bench |
+| driver impedance a side, -40 C / 125 C (ohm) | 50.09 to 50.30 / 49.99 to 50.26 | 49.30 to 49.72 at -40 C | 49.38 to 50.38 at 125 C | 45 to 55 | schematic | `driver` bench |
 | driver impedance a side, ten mismatch samples with an untrimmed comparator (ohm) | 48.92 to 51.41 | | | 45 to 55 | schematic, mismatch | `driver` bench |
 | de-emphasis, four post segments (dB) | 9.53 | 9.53 | 9.54 | at least 6.0, slow | schematic | `driver` bench |
 | return loss up to 1 GHz (dB) | 17.50 | 17.10 | 17.32 | at least 12 | schematic | `driver` bench |

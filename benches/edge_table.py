@@ -9,23 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from kazel import bench, model, spice  # noqa: E402
-
-CELLS = ("clkbuf", "ctlreg", "retimer", "serializer", "segment", "calref", "comparator", "pad")
-
-
-def corner_run(name, folder):
-    """Run context of a locked corner on the cell schematics."""
-    folder.mkdir(parents=True, exist_ok=True)
-    corner = spice.corners()[name]
-    header = folder / "header.sp"
-    header.write_text(spice.header(name))
-    netlist = folder / "cells.sp"
-    netlist.write_text("".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in CELLS))
-    return bench.Run(header=header, netlist=netlist, folder=folder, corner=name,
-                     vdd=float(corner["vdd"]), temp=float(corner["temp"]))
-
+from logic import corner_run  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="edge table of every code and tap at one corner")

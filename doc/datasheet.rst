@@ -672,8 +672,13 @@ drives the characterisation load of 50 ohm to VDD/2 and 200 fF through the
 runs go to parallel workers. The rising edge of each pad belongs to the
 pull-up code and the falling edge to the pull-down code, and each edge is
 stored with its own delay after the bit boundary, so the rise and fall
-asymmetry reaches the eye. ``make edges`` runs one stepped run a tap through
-codes 0 to 15 and writes the table of every code.
+asymmetry reaches the eye. The record windows, 0.6 UI before and 2.0 UI
+after the pad crossing, are placed by the crossings of the run at k = 0 at
+every tap. Each record is kept in volts from its level before, not scaled to
+its step, so a pad whose post tap takes it back to where it started still
+gives a record; a record that moves less than 10 mV, the far-end noise of
+the error-rate estimate, is refused. ``make edges`` runs one stepped run a
+tap through codes 0 to 15 and writes the table of every code.
 
 The deck is held against the twelve-segment ``driver`` at the found codes
 and the trained tap in every ``model`` bench. The figure ``equivalence_pct``

@@ -299,7 +299,7 @@ Stepped run of every code (``model`` bench)
    edges``.
 
 Planted model faults (``signoff run``)
-   Three slips were planted to move a model row, and none could be caught.
+   Four slips were planted to move a model row before one was caught.
    Swapping the data pairs of the two sides makes replica A pull down, so
    calibration stops. Swapping the P side's main and post inputs leaves a pad
    unsettled at the end of its edge records, so the edge extraction stops.
@@ -309,6 +309,19 @@ Planted model faults (``signoff run``)
    ``driver.sp`` on the wrong thermometer bit moves the equivalence from 0.49
    to 8.58 % at typical, which no row holds. The records are in
    ``signoff/attempts/fault-model-1.md`` to ``-4.md``.
+
+Model refused a weak driver (``kazel/model.py``)
+   The fifth slip, the segment's weight not passed to its core, leaves the
+   weighted deck with one main and one post core: 600 ohm a pad at k = 0,
+   and at k = 1 to 4 a post core as strong as the main one. The model
+   stopped on it ("pad delays spread 0.01 to 0.52 UI"), because it scaled
+   each record to its step, refused steps under 50 mV and placed each tap's
+   records by that run's own pad crossings, which a pad that comes back one
+   bit later does not give. A model that refuses every bad driver cannot
+   judge one. Records are now kept in volts, refused only under the 10 mV
+   far-end noise of the estimate, and placed by the crossings of the run at
+   k = 0. The clean typical figures moved by under 0.2 mV, and the slip gives
+   a model eye of 84.9 mV at typical (``signoff/attempts/fault-model-5.md``).
 
 Equivalence limited by the time step (``model`` bench, fast)
    The weighted deck led the full driver by about 1.2 ps on every edge, 2.09 %

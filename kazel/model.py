@@ -45,6 +45,10 @@ JITTER_RMS     = 5e-12     # s, random jitter at the sampler
 NOISE_RMS      = 10e-3     # V, noise at the far end, differential
 JITTER_NODES   = 41
 
+# A pad record that moves less than the far-end noise of the estimate holds
+# nothing that the model could tell from noise, so it is refused as no edge.
+MOVES          = NOISE_RMS
+
 
 class ModelError(ValueError):
     pass
@@ -66,11 +70,13 @@ def prbs7(count, state=0x7F):
 
 @dataclass
 class Edge:
-    """One single-ended pad edge: steady levels and a 0 to 1 shape from start,
-    in seconds after its bit boundary, on the SAMPLE grid."""
+    """One single-ended pad record: steady levels, and the pad less its level
+    before, in volts from start, seconds after its bit boundary, on the SAMPLE
+    grid. The response ends at the step, which a post tap as strong as the
+    main one can bring to nothing; the pad then moves and returns."""
     before: float
     after: float
-    shape: np.ndarray
+    response: np.ndarray
     start: float = 0.0
 
     @property
@@ -79,16 +85,21 @@ class Edge:
 
 
 def _check_edge(edge, what):
-    shape = np.asarray(edge.shape, dtype=float)
-    if shape.ndim != 1 or shape.size < 8 or not np.all(np.isfinite(shape)):
-        raise ModelError(f"{what}: shape is not a finite record")
+    response = np.asarray(edge.response, dtype=float)
+    if response.ndim != 1 or response.size < 8 or not np.all(np.isfinite(response)):
+        raise ModelError(f"{what}: response is not a finite record")
     if not (math.isfinite(edge.before) and math.isfinite(edge.after)):
         raise ModelError(f"{what}: levels are not finite")
-    if abs(shape[0]) > 0.02 or abs(shape[-1] - 1) > 0.02:
-        raise ModelError(f"{what}: shape runs {shape[0]:.3f} to {shape[-1]:.3f}, not 0 to 1")
+    peak = float(np.max(np.abs(response)))
+    if peak < MOVES:
+        raise ModelError(f"{what}: the pad moves only {peak * 1e3:.1f} mV")
+    step = edge.after - edge.before
+    if abs(response[0]) > 0.02 * peak or abs(response[-1] - step) > 0.02 * peak:
+        raise ModelError(f"{what}: response runs {response[0] * 1e3:.1f} to {response[-1] * 1e3:.1f} mV, "
+                         f"not 0 to its step of {step * 1e3:.1f} mV")
     if not math.isfinite(edge.start) or abs(edge.start) > 4 * UI:
         raise ModelError(f"{what}: record start {edge.start} s")
-    return Edge(float(edge.before), float(edge.after), shape, float(edge.start))
+    return Edge(float(edge.before), float(edge.after), response, float(edge.start))
 
 
 @dataclass
@@ -98,7 +109,8 @@ class EdgeTable:
     The kind names the pad's intended direction: txp rises and txn falls when
     the data rises. A rising pad edge belongs to the pull-up code and a
     falling one to the pull-down code. Each record starts at its own delay
-    after the bit boundary of the bench phases. The direction is not
+    after the bit boundary of the bench phases, its window placed by the pad
+    crossings of the run at k = 0. The direction is not
     enforced, so a pad that moves the wrong way reaches the eye and closes it
     there.
     """
@@ -123,7 +135,7 @@ class EdgeTable:
     def save(self, path):
         rows = [{"tap": tap, "code": code, "side": side, "kind": kind,
                  "before": edge.before, "after": edge.after, "start": edge.start,
-                 "shape": [round(v, 6) for v in edge.shape]}
+                 "response": [round(v, 7) for v in edge.response]}
                 for (tap, code, side, kind), edge in sorted(self.edges.items())]
         Path(path).write_text(json.dumps({"corner": self.corner, "vdd": self.vdd, "ui": UI,
                                           "sample": SAMPLE, "edges": rows}))
@@ -141,7 +153,7 @@ class EdgeTable:
             for row in data["edges"]:
                 key = (int(row["tap"]), int(row["code"]), str(row["side"]), str(row["kind"]))
                 table.edges[key] = Edge(float(row["before"]), float(row["after"]),
-                                        np.asarray(row["shape"], dtype=float), float(row["start"]))
+                                        np.asarray(row["response"], dtype=float), float(row["start"]))
         except (ValueError, KeyError, TypeError) as error:
             raise ModelError(f"garbled edge table {path}: {error}") from None
         return table.check(taps, codes)
@@ -200,20 +212,21 @@ def bit_origins(crossings):
 
 
 def cut(time, wave, origin, kind, what, delay=0.0):
-    """One pad edge around its bit origin, checked to be steady at both ends."""
+    """One pad record around its bit origin, checked to move and to be steady
+    at both ends."""
     grid = origin + record_grid(delay)
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise ModelError(f"{what}: record outside the run")
     values = np.interp(grid, time, wave)
     before, after = values[0], values[-1]
-    step = after - before
-    if abs(step) < 0.05:
-        raise ModelError(f"{what}: {kind} edge moves only {step * 1e3:+.1f} mV")
+    peak = np.max(np.abs(values - before))
+    if peak < MOVES:
+        raise ModelError(f"{what}: the pad moves only {peak * 1e3:.1f} mV in its {kind} record")
     settle = int(round(0.15 * UI / SAMPLE))
     for end, value in ((values[:settle], before), (values[-settle:], after)):
-        if np.max(np.abs(end - value)) > 0.01 * abs(step):
+        if np.max(np.abs(end - value)) > 0.01 * peak:
             raise ModelError(f"{what}: the pad is not steady at the ends of the record")
-    return Edge(float(before), float(after), (values - before) / step, float(grid[0] - origin))
+    return Edge(float(before), float(after), values - before, float(grid[0] - origin))
 
 
 def held_code(waves, prefix, at, vdd):
@@ -222,14 +235,8 @@ def held_code(waves, prefix, at, vdd):
                for index in range(4))
 
 
-def edges_of_run(waves, vdd, tap, codes=CODES, pair=None):
-    """Rising and falling pad edges of one stepped run, one code a byte.
-
-    Each byte's code is read from ctlreg's outputs, and no code bit may move
-    inside the byte's edge records. The last byte of each code is kept. A run
-    at fixed codes gives pair = (pull_up, pull_down): its rising pad edges are
-    filed under the pull-up code and its falling ones under the pull-down code.
-    """
+def serializer_origins(waves, vdd, tap):
+    """Bit boundaries of the serializer's rising and falling edges in a run."""
     time = waves["time"]
     rises = measure.crossings(time, waves["v(m)"], vdd / 2, rising=True)
     falls = measure.crossings(time, waves["v(m)"], vdd / 2, rising=False)
@@ -241,9 +248,29 @@ def edges_of_run(waves, vdd, tap, codes=CODES, pair=None):
     rises, falls = rises[:count], falls[:count]
     if np.any(falls < rises) or np.any(rises[1:] < falls[:-1]):
         raise ModelError(f"tap {tap}: serializer edges out of order")
-    origins_rise = bit_origins(rises)
-    origins_fall = bit_origins(falls)
-    delays = pad_delay(waves, origins_rise), pad_delay(waves, origins_fall)
+    return bit_origins(rises), bit_origins(falls)
+
+
+def pad_delays(waves, vdd, tap=0):
+    """Delays of the pad crossings after the serializer's rising and falling edges."""
+    origins_rise, origins_fall = serializer_origins(waves, vdd, tap)
+    return pad_delay(waves, origins_rise), pad_delay(waves, origins_fall)
+
+
+def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None):
+    """Rising and falling pad records of one stepped run, one code a byte.
+
+    Each byte's code is read from ctlreg's outputs, and no code bit may move
+    inside the byte's records. The last byte of each code is kept. A run at
+    fixed codes gives pair = (pull_up, pull_down): its rising pad records are
+    filed under the pull-up code and its falling ones under the pull-down code.
+    The records sit at the pad delays given, those of the run at k = 0, or at
+    the run's own: with a post tap the pads need not cross at all.
+    """
+    time = waves["time"]
+    origins_rise, origins_fall = serializer_origins(waves, vdd, tap)
+    if delays is None:
+        delays = pad_delay(waves, origins_rise), pad_delay(waves, origins_fall)
 
     changes = np.concatenate([measure.crossings(time, waves[f"v(q{half}{index})"], vdd / 2, rising=rising)
                               for half in ("pu", "pd") for index in range(4) for rising in (True, False)])
@@ -375,28 +402,28 @@ def conversion(frequencies, loaded, far):
     return np.asarray(far) / np.asarray(loaded)
 
 
-def far_step(shape, frequencies, transfer, sample=SAMPLE):
+def far_step(record, frequencies, transfer, sample=SAMPLE):
     """Response of a transfer to a record that runs from 0 to a steady end.
 
     The record's derivative is filtered by FFT over the length of the sweep
     grid and summed again. The transfer is cut above its last frequency, so a
-    shape must hold nothing of note there.
+    record must hold nothing of note there.
     """
-    shape = np.asarray(shape, dtype=float)
+    record = np.asarray(record, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     length = 1.0 / (frequencies[1] - frequencies[0])
     count = int(round(length / sample))
-    if shape.size > count // 2:
+    if record.size > count // 2:
         raise ModelError("edge record longer than half the transfer's time span")
     slope = np.zeros(count)
-    slope[1:shape.size] = np.diff(shape)
+    slope[1:record.size] = np.diff(record)
     spectrum = np.fft.rfft(slope)
     grid = np.fft.rfftfreq(count, sample)
     inside = grid <= frequencies[-1]
     gain = np.zeros(grid.size, dtype=complex)
     gain[inside] = (np.interp(grid[inside], frequencies, transfer.real)
                     + 1j * np.interp(grid[inside], frequencies, transfer.imag))
-    response = np.cumsum(np.fft.irfft(spectrum * gain, count)) + shape[0] * transfer[0].real
+    response = np.cumsum(np.fft.irfft(spectrum * gain, count)) + record[0] * transfer[0].real
     return response
 
 
@@ -453,15 +480,13 @@ def lane_model(table, pull_up, pull_down, tap, frequencies, transfer):
     fall_p = table.edge(tap, pull_down, "p", "fall")
     rise_n = table.edge(tap, pull_up, "n", "rise")
     fall_n = table.edge(tap, pull_down, "n", "fall")
-    swing_p = rise_p.after - fall_p.after
-    swing_n = rise_n.after - fall_n.after
     gain = transfer[0].real
     start, (far_rise_p, far_fall_p, far_rise_n, far_fall_n) = placed(
-        [(edge.start, far_step(edge.shape, frequencies, transfer)) for edge in (rise_p, fall_p, rise_n, fall_n)])
+        [(edge.start, far_step(edge.response, frequencies, transfer)) for edge in (rise_p, fall_p, rise_n, fall_n)])
 
     # data rising lifts txp and drops txn; data falling does the opposite
-    rise = swing_p * far_rise_p + swing_n * far_fall_n
-    fall = -swing_p * far_fall_p - swing_n * far_rise_n
+    rise = far_rise_p - far_fall_n
+    fall = far_fall_p - far_rise_n
     low = gain * (fall_p.after - rise_n.after)
     return Lane(tap=tap, low=low, start=start, rise=rise, fall=fall)
 
@@ -642,8 +667,9 @@ def characterise_corner(run):
     jobs = [characterise.job(run, f"edges_k{tap}", tap) for tap in TAPS]
     waves, cpu = characterise.simulate_all(jobs, workers())
     table = EdgeTable(corner=run.corner, vdd=run.vdd)
+    delays = pad_delays(waves["edges_k0"], run.vdd)
     for tap in TAPS:
-        table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap))
+        table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap, delays=delays))
     return table.check(), cpu
 
 
@@ -653,8 +679,10 @@ def characterise_codes(run, pull_up, pull_down):
             for tap in TAPS]
     waves, cpu = characterise.simulate_all(jobs, workers())
     table = EdgeTable(corner=run.corner, vdd=run.vdd)
+    delays = pad_delays(waves["edges_k0"], run.vdd)
     for tap in TAPS:
-        table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap, pair=(pull_up, pull_down)))
+        table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap, pair=(pull_up, pull_down),
+                                        delays=delays))
     return table.check(codes=sorted({pull_up, pull_down})), cpu
 
 

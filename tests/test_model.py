@@ -99,16 +99,19 @@ def test_transfer_table_missing_or_garbled(tmp_path):
 # Edge table and the lane at a code pair
 # ------------------------------------------------------------------------------
 
+def ramp_edge(before, after, start_ui=0.3, rise_ui=0.2):
+    return model.Edge(before, after, (after - before) * ramp_shape(start_ui, rise_ui))
+
+
 def synthetic_table(taps=(0,)):
     """Pads of 0.3 to 0.9 V on side p and 0.32 to 0.88 V on side n, every code alike."""
     table = model.EdgeTable(corner="typical", vdd=1.2)
-    shape = ramp_shape(0.3, 0.2)
     for tap in taps:
         for code in model.CODES:
-            table.edges[(tap, code, "p", "rise")] = model.Edge(0.3, 0.9, shape)
-            table.edges[(tap, code, "p", "fall")] = model.Edge(0.9, 0.3, shape)
-            table.edges[(tap, code, "n", "rise")] = model.Edge(0.32, 0.88, shape)
-            table.edges[(tap, code, "n", "fall")] = model.Edge(0.88, 0.32, shape)
+            table.edges[(tap, code, "p", "rise")] = ramp_edge(0.3, 0.9)
+            table.edges[(tap, code, "p", "fall")] = ramp_edge(0.9, 0.3)
+            table.edges[(tap, code, "n", "rise")] = ramp_edge(0.32, 0.88)
+            table.edges[(tap, code, "n", "fall")] = ramp_edge(0.88, 0.32)
     return table
 
 
@@ -126,11 +129,37 @@ def test_lane_wrong_side_sign_closes_the_eye():
     frequencies, transfer = flat_transfer(gain=0.5)
     table = synthetic_table()
     for kind, levels in (("rise", (0.88, 0.32)), ("fall", (0.32, 0.88))):
-        table.edges[(0, 7, "n", kind)] = model.Edge(*levels, ramp_shape(0.3, 0.2))
+        table.edges[(0, 7, "n", kind)] = ramp_edge(*levels)
     lane = model.lane_model(table, 7, 7, 0, frequencies, transfer)
     time, wave = lane.waveform([0, 0, 1, 1, 1, 1, 0, 0, 0, 0], UI)
     assert np.interp(4.8 * UI, time, wave) == pytest.approx(0.5 * (0.9 - 0.88), abs=2e-3)
     assert np.interp(9.8 * UI, time, wave) == pytest.approx(0.5 * (0.3 - 0.32), abs=2e-3)
+
+
+def pulse_edge(before, peak, start_ui=0.3, width_ui=1.0):
+    """A pad that moves by peak and returns one width later, as a post tap as
+    strong as the main one leaves it."""
+    grid = model.record_grid() / UI
+    shape = (np.clip((grid - start_ui) / 0.1, 0, 1) - np.clip((grid - start_ui - width_ui) / 0.1, 0, 1))
+    return model.Edge(before, before, peak * shape, START)
+
+
+def test_lane_of_pulse_records_returns_to_its_level():
+    frequencies, transfer = flat_transfer(gain=0.5)
+    table = synthetic_table()
+    table.edges[(0, 7, "p", "rise")] = pulse_edge(0.6, 0.05)
+    table.edges[(0, 7, "p", "fall")] = pulse_edge(0.6, -0.05)
+    table.edges[(0, 7, "n", "rise")] = pulse_edge(0.6, 0.04)
+    table.edges[(0, 7, "n", "fall")] = pulse_edge(0.6, -0.04)
+    lane = model.lane_model(table, 7, 7, 0, frequencies, transfer)
+    time, wave = lane.waveform([0, 0, 1, 1, 1, 1, 0, 0, 0, 0], UI)
+
+    # a rise lifts the far end by 0.5 * (0.05 + 0.04) for one bit, then the
+    # far end returns to 0; a fall drops it by as much
+    assert np.interp(2.8 * UI, time, wave) == pytest.approx(0.045, abs=1e-3)
+    assert np.interp(4.8 * UI, time, wave) == pytest.approx(0.0, abs=1e-3)
+    assert np.interp(6.8 * UI, time, wave) == pytest.approx(-0.045, abs=1e-3)
+    assert np.interp(9.8 * UI, time, wave) == pytest.approx(0.0, abs=1e-3)
 
 
 def test_edge_table_round_trip(tmp_path):
@@ -138,6 +167,17 @@ def test_edge_table_round_trip(tmp_path):
     synthetic_table().save(path)
     again = model.EdgeTable.load(path, taps=(0,))
     assert again.edge(0, 3, "n", "fall").after == pytest.approx(0.32)
+    assert again.edge(0, 3, "n", "fall").response[-1] == pytest.approx(-0.56)
+
+
+def test_edge_table_refuses_a_response_off_its_levels(tmp_path):
+    path = tmp_path / "edges.json"
+    synthetic_table().save(path)
+    data = json.loads(path.read_text())
+    data["edges"][0]["after"] += 0.1
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="not 0 to its step"):
+        model.EdgeTable.load(path, taps=(0,))
 
 
 def test_edge_table_missing_or_garbled(tmp_path):
@@ -172,17 +212,32 @@ def test_cut_keeps_levels_and_refuses_a_flat_record():
     wave = 0.3 + 0.6 * np.clip((time - origin - 0.3 * UI) / (0.1 * UI), 0, 1)
     edge = model.cut(time, wave, origin, "rise", "test")
     assert (edge.before, edge.after) == (pytest.approx(0.3), pytest.approx(0.9))
-    with pytest.raises(model.ModelError):
-        model.cut(time, 0.3 + 0.02 * (wave - 0.3), origin, "rise", "test")
+    assert edge.response[-1] == pytest.approx(0.6)
+    small = model.cut(time, 0.3 + 0.02 * (wave - 0.3), origin, "rise", "test")
+    assert small.step == pytest.approx(0.012)
+    with pytest.raises(model.ModelError, match="moves only"):
+        model.cut(time, 0.3 + 0.01 * (wave - 0.3), origin, "rise", "test")
     late = 0.3 + 0.6 * np.clip((time - origin - 3.1 * UI) / (0.1 * UI), 0, 1)
     with pytest.raises(model.ModelError):
         model.cut(time, late, origin, "rise", "test")
 
 
+def test_cut_keeps_a_pad_that_moves_and_returns():
+    time = np.arange(0, 10e-9, 1e-12)
+    origin = 4e-9
+    up = np.clip((time - origin - 0.3 * UI) / (0.1 * UI), 0, 1)
+    down = np.clip((time - origin - 1.3 * UI) / (0.1 * UI), 0, 1)
+    edge = model.cut(time, 0.6 + 0.05 * (up - down), origin, "rise", "test")
+    assert edge.step == pytest.approx(0.0, abs=1e-9)
+    assert np.max(edge.response) == pytest.approx(0.05)
+    held = model.cut(time, 0.6 + 0.05 * up, origin, "rise", "test")
+    assert held.step == pytest.approx(0.05)
+
+
 def test_source_impedance_from_levels():
     table = model.EdgeTable(corner="typical", vdd=1.2)
-    table.edges[(0, 7, "p", "rise")] = model.Edge(0.3, 0.9, ramp_shape(0.3, 0.2))
-    table.edges[(0, 8, "p", "fall")] = model.Edge(0.9, 0.25, ramp_shape(0.3, 0.2))
+    table.edges[(0, 7, "p", "rise")] = ramp_edge(0.3, 0.9)
+    table.edges[(0, 8, "p", "fall")] = ramp_edge(0.9, 0.25)
     up, down = model.source_impedance(table, 7, 8, 1.2)
     assert up == pytest.approx(50.0)
     assert down == pytest.approx(50 * 0.25 / 0.35)
@@ -304,6 +359,28 @@ def test_fixed_run_files_rises_under_pull_up_and_falls_under_pull_down(pull_up, 
     assert table[(2, pull_down, "p", "fall")].after == pytest.approx(0.35 - 0.01 * pull_down)
     assert table[(2, pull_up, "n", "rise")].after == pytest.approx(1.2 - 0.35 + 0.01 * pull_down)
     assert (2, pull_down, "p", "rise") not in table
+
+
+def test_records_sit_at_the_delays_given():
+    waves = fixed_waves(9, 4)
+    own = model.edges_of_run(waves, 1.2, 2, pair=(9, 4))
+    delays = model.pad_delays(waves, 1.2)
+    assert model.edges_of_run(waves, 1.2, 2, pair=(9, 4), delays=delays)[(2, 9, "p", "rise")].start == \
+        pytest.approx(own[(2, 9, "p", "rise")].start)
+    later = model.edges_of_run(waves, 1.2, 2, pair=(9, 4), delays=(delays[0] + 0.2 * UI, delays[1]))
+    assert later[(2, 9, "p", "rise")].start == pytest.approx(own[(2, 9, "p", "rise")].start + 0.2 * UI)
+    assert later[(2, 4, "p", "fall")].start == pytest.approx(own[(2, 4, "p", "fall")].start)
+
+
+def test_records_of_pads_that_never_cross_need_the_delays_given():
+    waves = fixed_waves(9, 4)
+    high = waves["v(txp)"] > 0.6
+    waves["v(txp)"] = 0.6 + 0.04 * high
+    waves["v(txn)"] = 0.58 - 0.04 * high
+    with pytest.raises(model.ModelError, match="never cross"):
+        model.edges_of_run(waves, 1.2, 2, pair=(9, 4))
+    table = model.edges_of_run(waves, 1.2, 2, pair=(9, 4), delays=model.pad_delays(fixed_waves(9, 4), 1.2))
+    assert table[(2, 9, "p", "rise")].step == pytest.approx(0.04)
 
 
 def test_fixed_run_without_its_codes_fails():

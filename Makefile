@@ -89,18 +89,22 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# The drawn serializer's run is short and goes beside the lane, which is the
-# longest path. The IBIS file is written from the model runs afterwards. The
-# pending list is printed whatever the verdicts, and every step decides.
-check: test layout ami
+# The tests and the drawn serializer's run are short and go beside the
+# lane, which is the longest path; the tests yield the cores to the benches.
+# The IBIS file is written from the model runs afterwards. The test log and
+# the pending list are printed whatever the verdicts, and every step decides.
+check: setup layout ami
 	mkdir -p build
+	nice -n 10 $(PYTHON) -m pytest -q -n 4 --dist loadfile tests > build/test.log 2>&1 & tests=$$!; \
 	signoff run signoff/serializer.toml > build/serializer-signoff.log 2>&1 & drawn=$$!; \
 	signoff run signoff/kazel.toml; status=$$?; \
 	wait $$drawn; drawn_status=$$?; \
+	wait $$tests; tests_status=$$?; \
 	echo; cat build/serializer-signoff.log; \
+	echo; echo "tests:"; cat build/test.log; \
 	$(MAKE) --no-print-directory ibis; views_status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$status -eq 0 && test $$drawn_status -eq 0 && test $$views_status -eq 0
+	test $$tests_status -eq 0 && test $$status -eq 0 && test $$drawn_status -eq 0 && test $$views_status -eq 0
 
 clean:
 	rm -rf build

@@ -681,9 +681,11 @@ the error-rate estimate, is refused. ``make edges`` runs one stepped run a
 tap through codes 0 to 15 and writes the table of every code.
 
 The deck is held against the twelve-segment ``driver`` at the found codes
-and the trained tap in every ``model`` bench. The figure ``equivalence_pct``
-is the largest pad difference over a rising and a falling edge, in percent of
-the swing, at the full run's own time points.
+and k = 4 in every ``model`` bench, where both weighted segments carry a
+weight above one (8 and 4). The pair runs beside the five edge runs, seven
+workers in all, because the trained tap is known only after them. The
+figure ``equivalence_pct`` is the largest pad difference over a rising and a
+falling edge, in percent of the swing, at the full run's own time points.
 
 7.2 Channel, superposition and training
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -5,6 +5,7 @@
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -342,10 +343,15 @@ def calibrate(run, temps=None):
     from kazel import replica
     watch = bench.Stopwatch()
     folder = run.part("calibration")
-    plant = replica.characterise(run, folder / "plant", temps=temps or (run.temp,))
-    offset = replica.comparator_offset(run, folder / "offset")
+    temps = temps or (run.temp,)
+    # the replica sweeps and the comparator run side by side, one worker each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        plant = pool.submit(replica.characterise, run, folder / "plant", temps, False)
+        offset = pool.submit(replica.comparator_offset, run, folder / "offset", False)
+        plant, offset = plant.result(), offset.result()
+    cpu = watch.lap(f"calibration: replica plant at {len(temps)} temperatures and comparator offset, side by side")
     result = rtl_bring_up(plant, run.temp, offset, folder / "logic")
-    cpu = watch.lap("calibration: replica, comparator and RTL bring-up")
+    cpu += watch.lap("calibration: RTL bring-up in Icarus")
     if result["cal_timeout"] or not result["en"]:
         raise CalibrationError(
             f"bring-up at {run.corner} ended without enabling the driver: state "

@@ -297,8 +297,8 @@ def simulate(job, minutes=10):
 
 def simulate_all(jobs, workers):
     """Runs the jobs in parallel workers; returns their waves and the summed ngspice CPU time."""
-    if not 1 <= workers <= 5:
-        raise ValueError("between 1 and 5 workers")
+    if not 1 <= workers <= 7:
+        raise ValueError("between 1 and 7 workers")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         waves = list(pool.map(simulate, jobs))

@@ -45,6 +45,10 @@ JITTER_RMS     = 5e-12     # s, random jitter at the sampler
 NOISE_RMS      = 10e-3     # V, noise at the far end, differential
 JITTER_NODES   = 41
 
+# The equivalence pair runs beside the edge runs, before training names a tap,
+# at k = 4, where both weighted segments carry a weight above one (8 and 4).
+EQUIVALENCE_TAP = 4
+
 # A pad record that moves less than the far-end noise of the estimate holds
 # nothing that the model could tell from noise, so it is refused as no edge.
 MOVES          = NOISE_RMS
@@ -596,7 +600,8 @@ class Trained:
         if self.equivalence_pct is None:
             print("# equivalence of the weighted deck not run in this bench; the model bench runs it")
         else:
-            print("# equivalence: 12-segment driver against the weighted deck, both edges, percent of the swing")
+            print(f"# equivalence: 12-segment driver against the weighted deck at k = {EQUIVALENCE_TAP}, "
+                  "both edges, percent of the swing")
             bench.figure("equivalence_pct", self.equivalence_pct)
         bench.figure("ber_log10_estimate", self.ber_log10)
 
@@ -673,17 +678,29 @@ def characterise_corner(run):
     return table.check(), cpu
 
 
-def characterise_codes(run, pull_up, pull_down):
-    """Edge table at the found codes, one short run a tap, in parallel workers."""
+def characterise_codes(run, pull_up, pull_down, check=False):
+    """Edge table at the found codes, one short run a tap, in parallel workers.
+
+    check=True runs the equivalence pair of the full driver and the weighted
+    deck beside them and returns its figure, else None.
+    """
     jobs = [characterise.job(run, f"edges_k{tap}", tap, pull_up=pull_up, pull_down=pull_down)
             for tap in TAPS]
-    waves, cpu = characterise.simulate_all(jobs, workers())
+    # Both sides of the equivalence run at the finer step, one byte long. At
+    # the 20 ps cap of the edge runs the two netlists take different steps,
+    # and the weighted deck then led the full driver by about 1 ps on every
+    # edge, 2.1 % of the swing at fast.
+    pair = [characterise.job(run, f"equivalence_{name}", EQUIVALENCE_TAP, pull_up=pull_up, pull_down=pull_down,
+                             full=name == "full", step=characterise.FINE_STEP, short=True)
+            for name in ("full", "weighted")] if check else []
+    waves, cpu = characterise.simulate_all(jobs + pair, workers() + len(pair))
     table = EdgeTable(corner=run.corner, vdd=run.vdd)
     delays = pad_delays(waves["edges_k0"], run.vdd)
     for tap in TAPS:
         table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap, pair=(pull_up, pull_down),
                                         delays=delays))
-    return table.check(codes=sorted({pull_up, pull_down})), cpu
+    percent = equivalence(waves["equivalence_full"], waves["equivalence_weighted"], run.vdd) if check else None
+    return table.check(codes=sorted({pull_up, pull_down})), cpu, percent
 
 
 def build(run, found, check=True):
@@ -693,18 +710,17 @@ def build(run, found, check=True):
         if code not in CODES:
             raise ModelError(f"found code {code} outside 0 to 15")
 
-    table, cpu = characterise_codes(run, pull_up, pull_down)
+    table, cpu, percent = characterise_codes(run, pull_up, pull_down, check)
     table.save(run.part("model") / "edges.json")
-    print(f"# edge characterisation: {len(TAPS)} runs at codes {pull_up}/{pull_down}, "
-          f"ngspice CPU {cpu:.0f} s", flush=True)
-    return train(run, pull_up, pull_down, table, cpu, check)
+    print(f"# edge characterisation: {len(TAPS)} runs at codes {pull_up}/{pull_down}"
+          + (f" and the equivalence pair at k = {EQUIVALENCE_TAP}" if check else "")
+          + f", ngspice CPU {cpu:.0f} s", flush=True)
+    return train(run, pull_up, pull_down, table, cpu, percent)
 
 
-def train(run, pull_up, pull_down, table, cpu, check=False):
-    """Channel, training, equivalence and estimate on a corner's edge table.
-
-    check=True adds the equivalence pair of the full driver and the weighted deck.
-    """
+def train(run, pull_up, pull_down, table, cpu, equivalence_pct=None):
+    """Channel, training and estimate on a corner's edge table; the
+    equivalence figure of the same runs, if any, is carried along."""
 
     # channel
     up, down = source_impedance(table, pull_up, pull_down, run.vdd)
@@ -724,26 +740,12 @@ def train(run, pull_up, pull_down, table, cpu, check=False):
     tap = max(TAPS, key=lambda k: heights[k])
     eye, time, wave, bits = eyes[tap]
 
-    # equivalence at the found codes and trained tap
-    # Both sides run at the finer step, one byte long. At the 20 ps cap of the
-    # edge runs the two netlists take different steps, and the weighted deck
-    # then led the full driver by about 1 ps on every edge, 2.1 % of the swing
-    # at fast.
-    percent = None
-    if check:
-        jobs = [characterise.job(run, f"equivalence_{name}", tap, pull_up=pull_up, pull_down=pull_down,
-                                 full=name == "full", step=characterise.FINE_STEP, short=True)
-                for name in ("full", "weighted")]
-        waves, spent = characterise.simulate_all(jobs, 2)
-        cpu += spent
-        percent = equivalence(waves["equivalence_full"], waves["equivalence_weighted"], run.vdd)
-
     # estimate
     window = (127 * UI, (len(bits) - 0.5) * UI)
     ber, patterns, counted = error_rate(time, wave, bits, 0.0, UI, eye.delay, window)
 
     trained = Trained(corner=run.corner, pull_up=pull_up, pull_down=pull_down, tap=tap, eye=eye,
-                      heights=heights, equivalence_pct=percent, ber_log10=ber, patterns=patterns,
+                      heights=heights, equivalence_pct=equivalence_pct, ber_log10=ber, patterns=patterns,
                       bits_estimated=counted, cpu_seconds=cpu, lane=lanes[tap],
                       channel=(frequencies, transfer))
     plot_training({run.corner: heights}, run.part("model") / "training.png")

@@ -6,6 +6,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -372,14 +373,15 @@ class Plant:
             raise PlantError(f"unreadable plant file {path}: {error}") from error
 
 
-def characterise(run, folder, temps=TEMPS):
-    """Plant from one DC sweep a temperature at the run's corner."""
+def characterise(run, folder, temps=TEMPS, lap=True):
+    """Plant from one DC sweep a temperature at the run's corner, one run
+    folder and one worker a temperature. lap=False leaves the time line to
+    a caller that runs something beside it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     watch = bench.Stopwatch()
 
-    curves = {}
-    for temp in temps:
+    def sweep(temp):
         part = folder / f"t{temp:g}".replace("-", "m")
         part.mkdir(parents=True, exist_ok=True)
         header = run.header_at(temp, part)
@@ -391,8 +393,12 @@ def characterise(run, folder, temps=TEMPS):
             stale.unlink()
         path.write_text(deck(header, run.netlist, run.vdd, part))
         spice.run(path, part)
-        curves[float(temp)] = read_sweep(merge(part, table), run.vdd)
-    watch.lap(f"replica plant, {len(temps)} temperatures at {run.corner}")
+        return read_sweep(merge(part, table), run.vdd)
+
+    with ThreadPoolExecutor(max_workers=len(temps)) as pool:
+        curves = dict(zip((float(temp) for temp in temps), pool.map(sweep, temps)))
+    if lap:
+        watch.lap(f"replica plant, {len(temps)} temperatures at {run.corner}")
     return Plant(run.corner, curves)
 
 
@@ -469,7 +475,7 @@ def pad_flip(waves, divided, vdd):
     return float(method.flip_point(pad - divided, decision))
 
 
-def comparator_offset(run, folder):
+def comparator_offset(run, folder, lap=True):
     """Pad voltage less the divider's DC output where decisions flip, in volts."""
     method = offset_bench()
     folder = Path(folder)
@@ -490,6 +496,7 @@ def comparator_offset(run, folder):
             raise PlantError(f"divider operating point missing from {folder}")
         offset = pad_flip(waves, float(found.group(1)), run.vdd)
         if offset is not None:
-            watch.lap(f"comparator offset at {run.corner}")
+            if lap:
+                watch.lap(f"comparator offset at {run.corner}")
             return offset
     raise PlantError(f"no flip within +-{4 * method.SPAN_MV} mV at {run.corner}")

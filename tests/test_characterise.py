@@ -96,7 +96,7 @@ def test_refuses_bad_settings(inputs, tmp_path):
     with pytest.raises(FileNotFoundError):
         characterise.ports(NETLIST, "nocell")
     with pytest.raises(ValueError):
-        characterise.simulate_all([], 6)
+        characterise.simulate_all([], 8)
 
 
 # ------------------------------------------------------------------------------

@@ -159,6 +159,17 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason. `make check` runs
 the tests, both sign-off runs and the IBIS writer on the model runs.
 
+Each sign-off run also plants the slips under `tests/faults/` in a copy of
+the project and requires a passing item to fail:
+
+| Slip | Part | Item that fails |
+|---|---|---|
+| pull-down search reads the comparator with the pull-up sense (`logic_pulldown_sense`) | logic | `logic_failures`, `logic` bench |
+| N side's pull-up trim bits 2 and 3 swapped (`driver_trim_bits_swapped`) | segment | `impedance`, `driver` bench |
+| segment's weight not passed to its core (`segment_weight_dropped`) | segment | `model_eye_height`, `model` bench |
+| NAND4 stack input rotation reversed (`serializer_stack_rotation_reversed`) | serializer layout | LVS, `signoff/serializer.toml` |
+| half-unit bar drawn at the unit length (`half_leg_unit_bar`) | segment | none: it moves only the stretch row `impedance_ramp`, a listed miss in `signoff/pending` |
+
 ## 5. Repository
 
 The table below lists the folders of the repository.

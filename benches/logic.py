@@ -120,8 +120,6 @@ def reset_test(folder):
 # ------------------------------------------------------------------------------
 
 def main():
-    # the lane bench is the longest path of a whole sign-off run, so this one yields to it
-    os.nice(5)
     watch = bench.Stopwatch()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -3,7 +3,6 @@
 # transmitter.py           Driver, model and lane benches at one corner
 # ==============================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -20,10 +19,6 @@ def main():
         print(f"usage: transmitter.py {'|'.join(STAGES)}", file=sys.stderr)
         return 2
     stage = sys.argv[1]
-    # The lane bench is the longest path of a whole sign-off run, so the
-    # driver and model benches, and their ngspice runs, yield the cores to it.
-    if stage != "lane":
-        os.nice(5)
     run = bench.from_environment()
     watch = bench.Stopwatch()
     print(f"# {stage} bench at corner {run.corner}, vdd {run.vdd:g} V, {run.temp:g} C")

@@ -288,7 +288,9 @@ def job(run, name, tap, **options):
     return Job(name, folder, deck(run.header, run.netlist, output, tap, **options))
 
 
-def simulate(job, minutes=10):
+def simulate(job, minutes=20):
+    """One job's run; the wall-clock limit allows for a whole sign-off run,
+    which puts the seven runs of a model bench beside every other bench's."""
     path = job.folder / "deck.sp"
     path.write_text(job.text)
     spice.run(path, job.folder, minutes=minutes)

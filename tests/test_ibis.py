@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import bench  # noqa: E402
+from kazel import bench, characterise, measure  # noqa: E402
 from views import ibis  # noqa: E402
 from views.ibis import IbisError  # noqa: E402
 
@@ -222,6 +222,60 @@ def test_edge_record_starts_steady_and_ends_settled():
     assert abs(volts[0] - 0.35) < 0.01 * 0.5
     assert abs(volts[-1] - 0.85) < ibis.SETTLED * 0.5
     assert record["time"][-1] < 0.3e-9
+
+
+def pad_run(stop, falls_at, lag=2 * ibis.UI):
+    """A txp pad of 0.35 to 0.85 V that follows the characterisation pattern
+    a lag after its bit boundaries (two unit intervals, as in the
+    characterisation runs), with codes 9/6 held throughout; the falls are
+    those given."""
+    time = np.arange(0, stop, 5e-12)
+    wave = np.full(time.size, 0.35)
+    rises = [characterise.FIRST_PHASE + index * ibis.UI + lag for index in range(1, 40)
+             if characterise.bit(index) == 1 and characterise.bit(index - 1) == 0]
+    for at, sign in [(at, 1) for at in rises if at < stop] + [(at, -1) for at in falls_at]:
+        wave += sign * 0.25 * (1 + np.tanh((time - at) / 16e-12))
+    waves = {"time": time, "v(txp)": wave}
+    for half, code in (("pu", 9), ("pd", 6)):
+        for bit in range(4):
+            waves[f"v(q{half}{bit})"] = np.full(time.size, 1.2 * ((code >> bit) & 1))
+    return waves
+
+
+def pattern_falls(stop, lag=2 * ibis.UI):
+    """Falls of the pattern after its first rise and before stop."""
+    first = ibis.next_change(characterise.FIRST_PHASE, rising=True) + lag
+    return [characterise.FIRST_PHASE + index * ibis.UI + lag for index in range(1, 40)
+            if characterise.bit(index) == 0 and characterise.bit(index - 1) == 1
+            and first < characterise.FIRST_PHASE + index * ibis.UI + lag < stop]
+
+
+def test_next_change_of_the_pattern():
+    rise = ibis.next_change(characterise.FIRST_PHASE + 2.3 * ibis.UI, rising=True)
+    index = round((rise - characterise.FIRST_PHASE) / ibis.UI)
+    assert characterise.bit(index) == 1 and characterise.bit(index - 1) == 0 and index > 2
+    fall = ibis.next_change(rise, rising=False)
+    assert round((fall - rise) / ibis.UI) == 3
+
+
+def test_last_fall_of_a_run_ends_where_the_pattern_turns():
+    # a run that stops while the pad starts the next rise: the last fall ends
+    # before that rise and keeps the low level
+    stop = 13e-9
+    waves = pad_run(stop, pattern_falls(stop))
+    assert measure.crossings(waves["time"], waves["v(txp)"], 0.6, rising=False)[-1] > \
+        measure.crossings(waves["time"], waves["v(txp)"], 0.6, rising=True)[-1]
+    records = ibis.edges(waves, 1.2, 9, 6)
+    assert records["falling"]["volts"][0] == pytest.approx(0.85, abs=0.005)
+    assert records["falling"]["volts"][-1] == pytest.approx(0.35, abs=0.005)
+    assert records["rising"]["volts"][-1] == pytest.approx(0.85, abs=0.005)
+
+
+def test_edge_whose_pattern_turn_is_past_the_run_end_is_no_record():
+    stop = 11.5e-9
+    waves = pad_run(stop, pattern_falls(stop))
+    with pytest.raises(IbisError, match="no whole falling txp edge"):
+        ibis.edges(waves, 1.2, 9, 6)
 
 
 def test_decks_sweep_past_the_ibis_range():

@@ -251,8 +251,8 @@ def test_results_garbled_file_fails(tmp_path):
 def fake_calibration(monkeypatch, tmp_path, result):
     from kazel import bench, replica
     plant = plants.SegmentPlant(7.2, 7.0)
-    monkeypatch.setattr(replica, "characterise", lambda run, folder, temps: plant)
-    monkeypatch.setattr(replica, "comparator_offset", lambda run, folder: 1e-3)
+    monkeypatch.setattr(replica, "characterise", lambda run, folder, temps, lap=True: plant)
+    monkeypatch.setattr(replica, "comparator_offset", lambda run, folder, lap=True: 1e-3)
     monkeypatch.setattr(calibration, "rtl_bring_up", lambda plant, temp, offset, folder: result)
     return bench.Run(header=tmp_path / "header.sp", netlist=tmp_path / "cells.sp", folder=tmp_path,
                      corner="typical", vdd=1.2, temp=25.0)

@@ -255,8 +255,22 @@ def edge(time, wave, crossing, following, rising):
             "crossing": float(crossing - start)}
 
 
+def next_change(after, rising):
+    """First bit boundary of the characterisation pattern after a time at
+    which the data rises (rising=True) or falls."""
+    first = int(np.floor((after - characterise.FIRST_PHASE) / UI)) + 1
+    for index in range(max(first, 1), max(first, 1) + 16):
+        if characterise.bit(index) == int(rising) and characterise.bit(index - 1) != int(rising):
+            return characterise.FIRST_PHASE + index * UI
+    raise IbisError("the characterisation pattern has no data edge")
+
+
 def edges(waves, vdd, pull_up, pull_down):
-    """Last clean rising and falling txp edge of a run at fixed codes."""
+    """Last clean rising and falling txp edge of a run at fixed codes.
+
+    An edge ends where the next opposite crossing begins. The last edge of a
+    run ends at the next bit boundary where the pattern turns, before which
+    the pad cannot move, and the run must reach it."""
     time, wave = waves["time"], waves["v(txp)"]
     late = time > characterise.FIRST_CAPTURE + characterise.BYTE_PERIOD
     rises = measure.crossings(time, wave, vdd / 2, rising=True)
@@ -267,11 +281,12 @@ def edges(waves, vdd, pull_up, pull_down):
         for crossing in own[::-1]:
             following = other[other > crossing]
             preceding = other[other < crossing]
-            if following.size == 0 or preceding.size == 0 or crossing - QUIET * UI < time[late][0]:
+            bound = following[0] if following.size else next_change(crossing, kind == "falling")
+            if preceding.size == 0 or crossing - QUIET * UI < time[late][0] or bound > time[-1]:
                 continue
             if crossing - preceding[-1] < 2 * QUIET * UI:
                 continue
-            chosen = crossing, following[0]
+            chosen = crossing, bound
             break
         if chosen is None:
             raise IbisError(f"no whole {kind} txp edge in the characterisation run")

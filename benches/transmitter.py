@@ -19,6 +19,10 @@ def main():
         print(f"usage: transmitter.py {'|'.join(STAGES)}", file=sys.stderr)
         return 2
     stage = sys.argv[1]
+    if stage == "lane":
+        # the longest path of a whole sign-off: every run of it at the lane's priority
+        from kazel import spice
+        spice.NICENESS = 0
     run = bench.from_environment()
     watch = bench.Stopwatch()
     print(f"# {stage} bench at corner {run.corner}, vdd {run.vdd:g} V, {run.temp:g} C")

@@ -668,8 +668,10 @@ serializers from kit flip-flops and the ``clkbuf`` phases, with the codes
 applied through ``ctlreg``. The weight is a parameter of every device in the
 segment, because ngspice ignores an ``m`` on a subcircuit instance. Each pad
 drives the characterisation load of 50 ohm to VDD/2 and 200 fF through the
-``pad`` cell. One run a tap (k = 0 to 4) holds the found codes, and the five
-runs go to parallel workers. The rising edge of each pad belongs to the
+``pad`` cell. One run a tap (k = 0 to 4) holds the found codes for 13 ns,
+one whole byte after the first, in which the pads leave high impedance, and
+the five runs go to parallel workers. A run one byte longer gave records
+within 0.03 mV of these at typical (k = 0 and 1). The rising edge of each pad belongs to the
 pull-up code and the falling edge to the pull-down code, and each edge is
 stored with its own delay after the bit boundary, so the rise and fall
 asymmetry reaches the eye. The record windows, 0.6 UI before and 2.0 UI
@@ -1081,7 +1083,10 @@ with a [Diff Pin] pair. Each ``model`` bench adds its column with two short
 runs of its own. The [Rising Waveform] and [Falling Waveform] tables are the
 ``txp`` edges of the characterisation run at the found codes and the trained
 tap, into the characterisation fixture (V_fixture = VDD/2, R_fixture = 50
-ohm, C_fixture = 200 fF), so they carry the trained de-emphasis. [Ramp] is
+ohm, C_fixture = 200 fF), so they carry the trained de-emphasis. Each table
+runs from the steady pad before the edge to where it settles, ending at the
+next opposite crossing or, for the run's last edge, at the pattern's next
+bit boundary the other way, before which the pad cannot move. [Ramp] is
 read from them between 20 and 80 %. [Pullup] and [Pulldown] come from a DC
 sweep of one side of the twelve-segment driver at the found codes from
 -VDD to 2 VDD, with the clamp currents of the disabled pad taken out, and

@@ -341,3 +341,22 @@ Cold operating point (``kazel/driver.py``)
    stepping. KLU with ``gminsteps=0``, which leaves source stepping, brings
    it to 85 iterations and the deck from 86 s to 36 s. Continuation from one
    data state to the next failed, so each state has its own operating point.
+
+1.11 Whole CI run
+~~~~~~~~~~~~~~~~~
+
+Thirty minutes with the model fault (``.ci/run``)
+   Planting the segment-weight slip added three ``model`` benches to the
+   sign-off's fault stage, and the whole run on a clean clone took 2173 s
+   against 1800. The fault stage runs each fault at two corners at a time,
+   so the model fault came in two waves, each as long as one ``model``
+   bench, whose equivalence pair ran after its five edge runs. Five changes
+   brought it back, none to a circuit or a limit: the equivalence pair runs
+   beside the edge runs at k = 4; the replica sweeps run one worker a
+   temperature beside the comparator run; the edge runs are one byte long
+   (records within 0.03 mV of the longer runs); the tests run beside the
+   sign-off at a lower priority; and every run of the ``lane`` bench, not
+   only its transient, runs at the lane's priority. A first try that lowered
+   the priority of the ``driver`` and ``model`` benches as a whole starved
+   a full-driver equivalence run past its 10-minute limit, and the runs'
+   wall limit is now 20 minutes.

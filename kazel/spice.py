@@ -72,13 +72,18 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, minutes=30, niceness=5):
+# Niceness of a run that names none. The lane bench sets it to 0 for all of
+# its runs, because the lane is the longest path of a whole sign-off and the
+# other benches' runs fill the cores around it.
+NICENESS = 5
+
+
+def run(deck, folder, minutes=30, niceness=None):
     """Run one deck in batch mode in its folder; raise on any simulator error.
 
-    Runs start at a lower priority than the lane transient, which passes
-    niceness 0, because the lane is the longest path of a whole sign-off and
-    the other benches' runs fill the cores around it.
+    Runs start at NICENESS unless given one; the lane transient passes 0.
     """
+    niceness = NICENESS if niceness is None else niceness
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)

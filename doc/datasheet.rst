@@ -365,9 +365,9 @@ the extracted serializer and the other blocks' schematics.
      - -17.2
      - -3.4
    * - lane transient, ngspice CPU (s)
-     - 791
-     - 745
-     - 795
+     - 710
+     - 653
+     - 708
 
 The three corners ran side by side with the other benches' workers, so the
 CPU times include the load of the machine. The same deck alone took 741 CPU
@@ -649,7 +649,7 @@ figures below from its reports, timing each corner in its own session
      - 17,237 / 53,377
      -
    * - flow time on two cores, wall / CPU (s)
-     - 409 / 578
+     - 286 / 414
      -
 
 7. Lane model
@@ -737,40 +737,41 @@ same eye heights by tap.
      - 10 / 10
      - 4 / 4
    * - eye height at k = 0, 1, 2, 3, 4 (mV)
-     - 586.5, 597.7, 505.3, 380.5, 253.8
-     - 552.7, 563.6, 478.7, 360.4, 240.5
-     - 613.1, 624.8, 528.0, 397.5, 265.1
+     - 586.5, 597.7, 505.2, 380.3, 253.7
+     - 552.7, 563.5, 478.6, 360.2, 240.3
+     - 613.1, 624.8, 527.9, 397.4, 265.1
    * - trained tap k
      - 1
      - 1
      - 1
    * - model eye height (mV)
      - 597.7
-     - 563.6
+     - 563.5
      - 624.8
    * - model eye width (UI)
-     - 0.955
-     - 0.966
-     - 0.988
+     - 0.9548
+     - 0.9655
+     - 0.9879
    * - error-rate estimate, log10 (model bits)
-     - -183.6 (254)
+     - -183.8 (254)
      - -165.9 (254)
-     - -204.9 (253)
-   * - equivalence to the twelve-segment driver (% of swing)
-     - 0.49
-     - 0.02
-     - 1.25
+     - -205.0 (253)
+   * - equivalence to the twelve-segment driver at k = 4 (% of swing)
+     - 0.23
+     - 0.05
+     - 0.76
    * - impedance error through the -40 to 125 C ramp (%)
      - 3.48
      - 2.40
      - 4.80
    * - characterisation, equivalence and model, ngspice CPU (s)
-     - 703
-     - 690
-     - 755
+     - 494
+     - 461
+     - 509
 
 The equivalence pair runs at a 10 ps step cap, one byte long, apart from the
-20 ps edge runs. At the edge runs' cap the weighted deck led the full driver
+20 ps edge runs. At the trained tap (k = 1) it gave 0.49, 0.02 and 1.25 % in
+the run before the pair moved to k = 4. At the edge runs' cap the weighted deck led the full driver
 by about 1.2 ps on every edge, 2.1 % of the swing at fast, and at 5 ps in
 both runs the difference fell to 0.01 %, so the lead was the two netlists'
 time steps and not the weighting. The ramp runs the Python model of the
@@ -1117,9 +1118,9 @@ The table below gives the file's main values from the CI run.
      - 7.57 / 6.32
      - 9.98 / 8.04
    * - ngspice CPU of the IBIS runs (s)
-     - 11.1
-     - 12.1
-     - 12.1
+     - 9.9
+     - 11.7
+     - 8.8
 
 The package values are not known, so [Package] holds zeros for a bare die
 pad, and the file says so.

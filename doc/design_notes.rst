@@ -321,7 +321,8 @@ Model refused a weak driver (``kazel/model.py``)
    judge one. Records are now kept in volts, refused only under the 10 mV
    far-end noise of the estimate, and placed by the crossings of the run at
    k = 0. The clean typical figures moved by under 0.2 mV, and the slip gives
-   a model eye of 84.9 mV at typical (``signoff/attempts/fault-model-5.md``).
+   model eyes of 84.9, 79.6 and 88.5 mV at typical, slow and fast in the
+   whole run (``signoff/attempts/fault-model-5.md``).
 
 Equivalence limited by the time step (``model`` bench, fast)
    The weighted deck led the full driver by about 1.2 ps on every edge, 2.09 %
@@ -359,4 +360,7 @@ Thirty minutes with the model fault (``.ci/run``)
    only its transient, runs at the lane's priority. A first try that lowered
    the priority of the ``driver`` and ``model`` benches as a whole starved
    a full-driver equivalence run past its 10-minute limit, and the runs'
-   wall limit is now 20 minutes.
+   wall limit is now 20 minutes. The one-byte edge runs were held against
+   the 17 ns runs of the same deck at typical, k = 0 and 1, cut by the
+   model at the same delays: every record within 0.03 mV. The whole run then
+   took 1388 s, the fault stage 424 s of it.

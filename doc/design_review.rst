@@ -344,9 +344,10 @@ findings, with their figures.
    * - R3-3, R3-8
      - ``model`` bench (``benches/transmitter.py model``), the found codes
        characterised at all five taps in short runs
-     - 330 CPU s a corner at typical. Equivalence with the full driver
-       1.75 % of the swing at typical (2.07 % at fast in an earlier stepped
-       run of every code). Tap 1, eye 598.3 mV and 0.986 UI at typical. A
+     - 494, 461 and 509 CPU s at typical, slow and fast for the five edge
+       runs and the equivalence pair beside them, in the whole run of the
+       README. Equivalence with the full driver at k = 4 0.23, 0.05 and
+       0.76 % of the swing. Tap 1, eye 597.7 mV and 0.955 UI at typical. A
        stepped run of every code took 19 to 27 CPU minutes a corner, so it
        is left to ``make edges``.
    * - R3-10

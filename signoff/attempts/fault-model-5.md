@@ -49,5 +49,7 @@ figures match the last whole run (597.7 mV, 0.955 UI; by tap 586.5, 597.7,
 
 ## Result
 
-Planted in `signoff/kazel.toml` with `fails = "spec:model_eye_height"`; the
-whole `signoff run` plants it at every corner.
+Planted in `signoff/kazel.toml` with `fails = "spec:model_eye_height"`. In
+the whole `signoff run signoff/kazel.toml` of `bash .ci/run` on a clean clone
+the planted copy gave model eyes of 84.94, 79.63 and 88.49 mV at typical,
+slow and fast, all under the 180 mV bound, and the fault is caught.

@@ -683,8 +683,9 @@ the error-rate estimate, is refused. ``make edges`` runs one stepped run a
 tap through codes 0 to 15 and writes the table of every code.
 
 The deck is held against the twelve-segment ``driver`` at the found codes
-and k = 4 in every ``model`` bench, where both weighted segments carry a
-weight above one (8 and 4). The pair runs beside the five edge runs, seven
+and k = 1 in every ``model`` bench: the tap that training takes at every
+corner and the lane runs, and the one whose thermometer a post segment on
+the wrong bit moves most. The pair runs beside the five edge runs, seven
 workers in all, because the trained tap is known only after them. The
 figure ``equivalence_pct`` is the largest pad difference over a rising and a
 falling edge, in percent of the swing, at the full run's own time points.
@@ -756,10 +757,10 @@ same eye heights by tap.
      - -183.8 (254)
      - -165.9 (254)
      - -205.0 (253)
-   * - equivalence to the twelve-segment driver at k = 4 (% of swing)
-     - 0.23
-     - 0.05
-     - 0.76
+   * - equivalence to the twelve-segment driver at k = 1 (% of swing)
+     - EQ_T
+     - EQ_S
+     - EQ_F
    * - impedance error through the -40 to 125 C ramp (%)
      - 3.48
      - 2.40
@@ -770,8 +771,7 @@ same eye heights by tap.
      - 509
 
 The equivalence pair runs at a 10 ps step cap, one byte long, apart from the
-20 ps edge runs. At the trained tap (k = 1) it gave 0.49, 0.02 and 1.25 % in
-the run before the pair moved to k = 4. At the edge runs' cap the weighted deck led the full driver
+20 ps edge runs. At the edge runs' cap the weighted deck led the full driver
 by about 1.2 ps on every edge, 2.1 % of the swing at fast, and at 5 ps in
 both runs the difference fell to 0.01 %, so the lead was the two netlists'
 time steps and not the weighting. The ramp runs the Python model of the

@@ -353,7 +353,8 @@ Thirty minutes with the model fault (``.ci/run``)
    so the model fault came in two waves, each as long as one ``model``
    bench, whose equivalence pair ran after its five edge runs. Five changes
    brought it back, none to a circuit or a limit: the equivalence pair runs
-   beside the edge runs at k = 4; the replica sweeps run one worker a
+   beside the edge runs, at k = 1 in place of the trained tap, which is 1 at
+   every corner; the replica sweeps run one worker a
    temperature beside the comparator run; the edge runs are one byte long
    (records within 0.03 mV of the longer runs); the tests run beside the
    sign-off at a lower priority; and every run of the ``lane`` bench, not

@@ -346,8 +346,8 @@ findings, with their figures.
        characterised at all five taps in short runs
      - 494, 461 and 509 CPU s at typical, slow and fast for the five edge
        runs and the equivalence pair beside them, in the whole run of the
-       README. Equivalence with the full driver at k = 4 0.23, 0.05 and
-       0.76 % of the swing. Tap 1, eye 597.7 mV and 0.955 UI at typical. A
+       README. Equivalence with the full driver at k = 1 EQ_T, EQ_S and
+       EQ_F % of the swing. Tap 1, eye 597.7 mV and 0.955 UI at typical. A
        stepped run of every code took 19 to 27 CPU minutes a corner, so it
        is left to ``make edges``.
    * - R3-10

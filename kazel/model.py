@@ -46,8 +46,9 @@ NOISE_RMS      = 10e-3     # V, noise at the far end, differential
 JITTER_NODES   = 41
 
 # The equivalence pair runs beside the edge runs, before training names a tap,
-# at k = 4, where both weighted segments carry a weight above one (8 and 4).
-EQUIVALENCE_TAP = 4
+# at k = 1: the tap that training takes at every corner and the lane runs,
+# and the one whose thermometer a post segment on the wrong bit moves most.
+EQUIVALENCE_TAP = 1
 
 # A pad record that moves less than the far-end noise of the estimate holds
 # nothing that the model could tell from noise, so it is refused as no edge.
@@ -88,6 +89,12 @@ class Edge:
         return self.after - self.before
 
 
+def _scale(step, peak):
+    """What the record's tolerances are fractions of: the step, unless a post
+    tap has taken it under MOVES, and then the record's own excursion."""
+    return abs(step) if abs(step) >= MOVES else peak
+
+
 def _check_edge(edge, what):
     response = np.asarray(edge.response, dtype=float)
     if response.ndim != 1 or response.size < 8 or not np.all(np.isfinite(response)):
@@ -98,7 +105,8 @@ def _check_edge(edge, what):
     if peak < MOVES:
         raise ModelError(f"{what}: the pad moves only {peak * 1e3:.1f} mV")
     step = edge.after - edge.before
-    if abs(response[0]) > 0.02 * peak or abs(response[-1] - step) > 0.02 * peak:
+    scale = _scale(step, peak)
+    if abs(response[0]) > 0.02 * scale or abs(response[-1] - step) > 0.02 * scale:
         raise ModelError(f"{what}: response runs {response[0] * 1e3:.1f} to {response[-1] * 1e3:.1f} mV, "
                          f"not 0 to its step of {step * 1e3:.1f} mV")
     if not math.isfinite(edge.start) or abs(edge.start) > 4 * UI:
@@ -227,8 +235,9 @@ def cut(time, wave, origin, kind, what, delay=0.0):
     if peak < MOVES:
         raise ModelError(f"{what}: the pad moves only {peak * 1e3:.1f} mV in its {kind} record")
     settle = int(round(0.15 * UI / SAMPLE))
+    scale = _scale(after - before, peak)
     for end, value in ((values[:settle], before), (values[-settle:], after)):
-        if np.max(np.abs(end - value)) > 0.01 * peak:
+        if np.max(np.abs(end - value)) > 0.01 * scale:
             raise ModelError(f"{what}: the pad is not steady at the ends of the record")
     return Edge(float(before), float(after), values - before, float(grid[0] - origin))
 

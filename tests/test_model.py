@@ -222,6 +222,20 @@ def test_cut_keeps_levels_and_refuses_a_flat_record():
         model.cut(time, late, origin, "rise", "test")
 
 
+def test_cut_holds_a_stepping_record_to_its_step_not_its_excursion():
+    # a de-emphasised edge: 0.6 V of transition settling to a 0.2 V step
+    time = np.arange(0, 10e-9, 1e-12)
+    origin = 4e-9
+    up = np.clip((time - origin - 0.3 * UI) / (0.1 * UI), 0, 1)
+    down = np.clip((time - origin - 1.3 * UI) / (0.1 * UI), 0, 1)
+    wave = 0.3 + 0.6 * up - 0.4 * down
+    assert model.cut(time, wave, origin, "rise", "test").step == pytest.approx(0.2)
+    # still moving by 4 mV, 2 % of the step and under 1 % of the excursion, at the end
+    drift = 0.004 * np.clip((time - origin - 1.85 * UI) / (0.15 * UI), 0, 1)
+    with pytest.raises(model.ModelError, match="not steady"):
+        model.cut(time, wave + drift, origin, "rise", "test")
+
+
 def test_cut_keeps_a_pad_that_moves_and_returns():
     time = np.arange(0, 10e-9, 1e-12)
     origin = 4e-9

@@ -90,7 +90,7 @@ block as a schematic.
 | lane transient ngspice CPU (s) | 710 | 653 | 708 | 900 (plan) | extracted | `lane` bench |
 | model eye height (mV) | 597.7 | 563.5 | 624.8 | at least 180 | model | `model` bench |
 | model eye width (UI) | 0.9548 | 0.9655 | 0.9879 | at least 0.6 | model | `model` bench |
-| weighted deck against the 12-segment driver at k = 4 (% of swing) | 0.23 | 0.05 | 0.76 | 2 (plan) | extracted | `model` bench |
+| weighted deck against the 12-segment driver at k = 1 (% of swing) | EQ_T | EQ_S | EQ_F | 2 (plan) | extracted | `model` bench |
 | error-rate estimate, 5 ps rms jitter, 10 mV rms noise (log10), model bits | -183.8, 254 | -165.9, 254 | -205.0, 253 | none | model | `model` bench |
 | impedance error through a -40 to 125 C ramp (%) | 3.48 | 2.40 | 4.80 | at most 5, stretch | model | `model` bench |
 | IBIS C_comp (pF), [Ramp] rise / fall (V/ns) | 0.856, 8.96 / 7.41 | 0.891, 7.57 / 6.32 | 0.870, 9.98 / 8.04 | none | extracted | `model` bench, `make ibis` |

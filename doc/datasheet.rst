@@ -365,9 +365,9 @@ the extracted serializer and the other blocks' schematics.
      - -17.2
      - -3.4
    * - lane transient, ngspice CPU (s)
-     - 710
-     - 653
-     - 708
+     - 807
+     - 763
+     - 822
 
 The three corners ran side by side with the other benches' workers, so the
 CPU times include the load of the machine. The same deck alone took 741 CPU
@@ -649,7 +649,7 @@ figures below from its reports, timing each corner in its own session
      - 17,237 / 53,377
      -
    * - flow time on two cores, wall / CPU (s)
-     - 286 / 414
+     - 307 / 445
      -
 
 7. Lane model
@@ -758,17 +758,17 @@ same eye heights by tap.
      - -165.9 (254)
      - -205.0 (253)
    * - equivalence to the twelve-segment driver at k = 1 (% of swing)
-     - EQ_T
-     - EQ_S
-     - EQ_F
+     - 0.49
+     - 0.02
+     - 1.25
    * - impedance error through the -40 to 125 C ramp (%)
      - 3.48
      - 2.40
      - 4.80
    * - characterisation, equivalence and model, ngspice CPU (s)
-     - 494
-     - 461
-     - 509
+     - 564
+     - 532
+     - 588
 
 The equivalence pair runs at a 10 ps step cap, one byte long, apart from the
 20 ps edge runs. At the edge runs' cap the weighted deck led the full driver
@@ -1118,9 +1118,9 @@ The table below gives the file's main values from the CI run.
      - 7.57 / 6.32
      - 9.98 / 8.04
    * - ngspice CPU of the IBIS runs (s)
+     - 8.3
+     - 13.4
      - 9.9
-     - 11.7
-     - 8.8
 
 The package values are not known, so [Package] holds zeros for a bare die
 pad, and the file says so.

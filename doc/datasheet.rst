@@ -1086,8 +1086,9 @@ runs of its own. The [Rising Waveform] and [Falling Waveform] tables are the
 tap, into the characterisation fixture (V_fixture = VDD/2, R_fixture = 50
 ohm, C_fixture = 200 fF), so they carry the trained de-emphasis. Each table
 runs from the steady pad before the edge to where it settles, ending at the
-next opposite crossing or, for the run's last edge, at the pattern's next
-bit boundary the other way, before which the pad cannot move. [Ramp] is
+next opposite crossing or, for the run's last edge, where that crossing
+would come, one gap of the pattern later (3 UI after a rise, 5 after a
+fall). [Ramp] is
 read from them between 20 and 80 %. [Pullup] and [Pulldown] come from a DC
 sweep of one side of the twelve-segment driver at the found codes from
 -VDD to 2 VDD, with the clamp currents of the disabled pad taken out, and

@@ -244,21 +244,20 @@ def pad_run(stop, falls_at, lag=2 * ibis.UI):
 
 def pattern_falls(stop, lag=2 * ibis.UI):
     """Falls of the pattern after its first rise and before stop."""
-    first = ibis.next_change(characterise.FIRST_PHASE, rising=True) + lag
+    turns = [index for index in range(1, 40) if characterise.bit(index) == 1 and characterise.bit(index - 1) == 0]
+    first = characterise.FIRST_PHASE + turns[0] * ibis.UI + lag
     return [characterise.FIRST_PHASE + index * ibis.UI + lag for index in range(1, 40)
             if characterise.bit(index) == 0 and characterise.bit(index - 1) == 1
             and first < characterise.FIRST_PHASE + index * ibis.UI + lag < stop]
 
 
-def test_next_change_of_the_pattern():
-    rise = ibis.next_change(characterise.FIRST_PHASE + 2.3 * ibis.UI, rising=True)
-    index = round((rise - characterise.FIRST_PHASE) / ibis.UI)
-    assert characterise.bit(index) == 1 and characterise.bit(index - 1) == 0 and index > 2
-    fall = ibis.next_change(rise, rising=False)
-    assert round((fall - rise) / ibis.UI) == 3
+def test_pattern_gaps_of_the_characterisation_byte():
+    # 0 1 1 1 0 0 0 0: three bits high after a rise, five low after a fall
+    assert characterise.BYTE == (0, 1, 1, 1, 0, 0, 0, 0)
+    assert (ibis.pattern_gap(True), ibis.pattern_gap(False)) == (3, 5)
 
 
-def test_last_fall_of_a_run_ends_where_the_pattern_turns():
+def test_last_fall_of_a_run_ends_where_the_next_rise_would_cross():
     # a run that stops while the pad starts the next rise: the last fall ends
     # before that rise and keeps the low level
     stop = 13e-9
@@ -271,7 +270,19 @@ def test_last_fall_of_a_run_ends_where_the_pattern_turns():
     assert records["rising"]["volts"][-1] == pytest.approx(0.85, abs=0.005)
 
 
-def test_edge_whose_pattern_turn_is_past_the_run_end_is_no_record():
+def test_last_rise_of_a_run_keeps_its_de_emphasis():
+    # the post tap takes the pad 0.1 V back one unit interval after the last
+    # rise, and the run ends before the next fall: the record keeps that step
+    stop = 14.4e-9
+    waves = pad_run(stop, pattern_falls(stop))
+    rise = measure.crossings(waves["time"], waves["v(txp)"], 0.6, rising=True)[-1]
+    waves["v(txp)"] = waves["v(txp)"] - 0.05 * (1 + np.tanh((waves["time"] - rise - ibis.UI) / 16e-12))
+    assert measure.crossings(waves["time"], waves["v(txp)"], 0.6, rising=True)[-1] > \
+        measure.crossings(waves["time"], waves["v(txp)"], 0.6, rising=False)[-1]
+    assert ibis.edges(waves, 1.2, 9, 6)["rising"]["volts"][-1] == pytest.approx(0.75, abs=0.005)
+
+
+def test_edge_whose_next_crossing_is_past_the_run_end_is_no_record():
     stop = 11.5e-9
     waves = pad_run(stop, pattern_falls(stop))
     with pytest.raises(IbisError, match="no whole falling txp edge"):

@@ -255,13 +255,14 @@ def edge(time, wave, crossing, following, rising):
             "crossing": float(crossing - start)}
 
 
-def next_change(after, rising):
-    """First bit boundary of the characterisation pattern after a time at
-    which the data rises (rising=True) or falls."""
-    first = int(np.floor((after - characterise.FIRST_PHASE) / UI)) + 1
-    for index in range(max(first, 1), max(first, 1) + 16):
-        if characterise.bit(index) == int(rising) and characterise.bit(index - 1) != int(rising):
-            return characterise.FIRST_PHASE + index * UI
+def pattern_gap(rising):
+    """Unit intervals from a data turn of the characterisation pattern in one
+    direction (rising=True for a rise) to its next turn the other way."""
+    for start in range(len(characterise.BYTE)):
+        if characterise.bit(start) == int(rising) and characterise.bit(start - 1) != int(rising):
+            for gap in range(1, len(characterise.BYTE) + 1):
+                if characterise.bit(start + gap) != int(rising):
+                    return gap
     raise IbisError("the characterisation pattern has no data edge")
 
 
@@ -269,8 +270,8 @@ def edges(waves, vdd, pull_up, pull_down):
     """Last clean rising and falling txp edge of a run at fixed codes.
 
     An edge ends where the next opposite crossing begins. The last edge of a
-    run ends at the next bit boundary where the pattern turns, before which
-    the pad cannot move, and the run must reach it."""
+    run ends where that crossing would come, one pattern gap after its own,
+    and the run must hold the steady pad just before it."""
     time, wave = waves["time"], waves["v(txp)"]
     late = time > characterise.FIRST_CAPTURE + characterise.BYTE_PERIOD
     rises = measure.crossings(time, wave, vdd / 2, rising=True)
@@ -281,8 +282,8 @@ def edges(waves, vdd, pull_up, pull_down):
         for crossing in own[::-1]:
             following = other[other > crossing]
             preceding = other[other < crossing]
-            bound = following[0] if following.size else next_change(crossing, kind == "falling")
-            if preceding.size == 0 or crossing - QUIET * UI < time[late][0] or bound > time[-1]:
+            bound = following[0] if following.size else crossing + pattern_gap(kind == "rising") * UI
+            if preceding.size == 0 or crossing - QUIET * UI < time[late][0] or bound - QUIET * UI > time[-1]:
                 continue
             if crossing - preceding[-1] < 2 * QUIET * UI:
                 continue

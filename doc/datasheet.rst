@@ -1088,7 +1088,8 @@ ohm, C_fixture = 200 fF), so they carry the trained de-emphasis. Each table
 runs from the steady pad before the edge to where it settles, ending at the
 next opposite crossing or, for the run's last edge, where that crossing
 would come, one gap of the pattern later (3 UI after a rise, 5 after a
-fall). [Ramp] is
+fall), or at the end of the run if that comes first and leaves the pad at
+least the model's 2 UI record and the steady window. [Ramp] is
 read from them between 20 and 80 %. [Pullup] and [Pulldown] come from a DC
 sweep of one side of the twelve-segment driver at the found codes from
 -VDD to 2 VDD, with the clamp currents of the disabled pad taken out, and

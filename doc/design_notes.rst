@@ -343,6 +343,19 @@ Cold operating point (``kazel/driver.py``)
    it to 85 iterations and the deck from 86 s to 36 s. Continuation from one
    data state to the next failed, so each state has its own operating point.
 
+Last IBIS edge of a one-byte run (``views/ibis.py``)
+   With the edge runs one byte long, the last falling edge has no rise after
+   it, and the IBIS writer found no whole falling edge. Ending that edge at
+   the pattern's next bit boundary worked at typical but cut a last rising
+   edge before its de-emphasis, because the pad lags its boundary by about
+   two unit intervals. Ending it one pattern gap after its own crossing, as
+   the next crossing would come, then lost the slow corner, whose next rise
+   would cross after the 13 ns run ends. The edge now ends at that crossing
+   or at the run's end, whichever comes first, provided the run holds the
+   model's 2 UI record and the steady window after the crossing; every tap
+   at every corner of a whole run gives records from and to the pad's
+   levels, and tests hold each of the three cases.
+
 1.11 Whole CI run
 ~~~~~~~~~~~~~~~~~
 

@@ -257,6 +257,14 @@ def test_pattern_gaps_of_the_characterisation_byte():
     assert (ibis.pattern_gap(True), ibis.pattern_gap(False)) == (3, 5)
 
 
+def test_last_fall_of_a_run_that_ends_before_the_next_rise_is_kept():
+    # a later corner's pad: the next rise would cross after the run ends
+    stop = 13e-9
+    waves = pad_run(stop, pattern_falls(stop, lag=2.8 * ibis.UI), lag=2.8 * ibis.UI)
+    records = ibis.edges(waves, 1.2, 9, 6)
+    assert records["falling"]["volts"][-1] == pytest.approx(0.35, abs=0.005)
+
+
 def test_last_fall_of_a_run_ends_where_the_next_rise_would_cross():
     # a run that stops while the pad starts the next rise: the last fall ends
     # before that rise and keeps the low level
@@ -282,8 +290,10 @@ def test_last_rise_of_a_run_keeps_its_de_emphasis():
     assert ibis.edges(waves, 1.2, 9, 6)["rising"]["volts"][-1] == pytest.approx(0.75, abs=0.005)
 
 
-def test_edge_whose_next_crossing_is_past_the_run_end_is_no_record():
-    stop = 11.5e-9
+def test_last_edge_too_close_to_the_run_end_is_no_record():
+    # the last fall crosses at 10.5 ns, and 11.2 ns leaves it 1.4 UI, short of
+    # the model's 2 UI record and the steady window
+    stop = 11.2e-9
     waves = pad_run(stop, pattern_falls(stop))
     with pytest.raises(IbisError, match="no whole falling txp edge"):
         ibis.edges(waves, 1.2, 9, 6)

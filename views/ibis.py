@@ -271,7 +271,8 @@ def edges(waves, vdd, pull_up, pull_down):
 
     An edge ends where the next opposite crossing begins. The last edge of a
     run ends where that crossing would come, one pattern gap after its own,
-    and the run must hold the steady pad just before it."""
+    or at the end of the run, which must then hold the model's record after
+    the crossing and the steady window before the bound."""
     time, wave = waves["time"], waves["v(txp)"]
     late = time > characterise.FIRST_CAPTURE + characterise.BYTE_PERIOD
     rises = measure.crossings(time, wave, vdd / 2, rising=True)
@@ -282,8 +283,13 @@ def edges(waves, vdd, pull_up, pull_down):
         for crossing in own[::-1]:
             following = other[other > crossing]
             preceding = other[other < crossing]
-            bound = following[0] if following.size else crossing + pattern_gap(kind == "rising") * UI
-            if preceding.size == 0 or crossing - QUIET * UI < time[late][0] or bound - QUIET * UI > time[-1]:
+            if following.size:
+                bound = following[0]
+            else:
+                bound = min(crossing + pattern_gap(kind == "rising") * UI, time[-1] + QUIET * UI)
+                if bound - crossing < (characterise.RECORD + QUIET) * UI:
+                    continue
+            if preceding.size == 0 or crossing - QUIET * UI < time[late][0]:
                 continue
             if crossing - preceding[-1] < 2 * QUIET * UI:
                 continue

@@ -365,9 +365,9 @@ the extracted serializer and the other blocks' schematics.
      - -17.2
      - -3.4
    * - lane transient, ngspice CPU (s)
-     - 807
-     - 763
-     - 822
+     - 757
+     - 714
+     - 736
 
 The three corners ran side by side with the other benches' workers, so the
 CPU times include the load of the machine. The same deck alone took 741 CPU
@@ -649,7 +649,7 @@ figures below from its reports, timing each corner in its own session
      - 17,237 / 53,377
      -
    * - flow time on two cores, wall / CPU (s)
-     - 307 / 445
+     - 323 / 462
      -
 
 7. Lane model
@@ -766,9 +766,9 @@ same eye heights by tap.
      - 2.40
      - 4.80
    * - characterisation, equivalence and model, ngspice CPU (s)
-     - 564
-     - 532
-     - 588
+     - 527
+     - 505
+     - 590
 
 The equivalence pair runs at a 10 ps step cap, one byte long, apart from the
 20 ps edge runs. At the edge runs' cap the weighted deck led the full driver
@@ -1120,9 +1120,9 @@ The table below gives the file's main values from the CI run.
      - 7.57 / 6.32
      - 9.98 / 8.04
    * - ngspice CPU of the IBIS runs (s)
-     - 8.3
-     - 13.4
-     - 9.9
+     - 11.3
+     - 12.9
+     - 12.9
 
 The package values are not known, so [Package] holds zeros for a bare die
 pad, and the file says so.

@@ -377,5 +377,5 @@ Thirty minutes with the model fault (``.ci/run``)
    wall limit is now 20 minutes. The one-byte edge runs were held against
    the 17 ns runs of the same deck at typical, k = 0 and 1, cut by the
    model at the same delays: every record within 0.03 mV. The whole run then
-   took 1388 s, and 1553 s in the last run before this note (fault stage
-   437 s); wall and CPU times move with the machine's load.
+   took 1388 s, and 1555 s in the last run before this note (fault stage
+   539 s); wall and CPU times move with the machine's load.

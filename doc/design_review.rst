@@ -344,7 +344,7 @@ findings, with their figures.
    * - R3-3, R3-8
      - ``model`` bench (``benches/transmitter.py model``), the found codes
        characterised at all five taps in short runs
-     - 564, 532 and 588 CPU s at typical, slow and fast for the five edge
+     - 527, 505 and 590 CPU s at typical, slow and fast for the five edge
        runs and the equivalence pair beside them, in the whole run of the
        README. Equivalence with the full driver at k = 1 0.49, 0.02 and
        1.25 % of the swing. Tap 1, eye 597.7 mV and 0.955 UI at typical. A

@@ -66,7 +66,7 @@ error rate.
 
 The figures come from the benches of a whole `signoff run
 signoff/kazel.toml` and `signoff run signoff/serializer.toml`, as `bash
-.ci/run` ran them on a clean clone with an empty HOME (1553 s on 8 cores).
+.ci/run` ran them on a clean clone with an empty HOME (1555 s on 8 cores).
 The lane carries PRBS7 at 2.0 Gb/s through the pads, the channel model and
 the far-end model. Each corner's codes are found by the RTL bring-up in
 Icarus on that corner's replica plant, the tap is trained by the model at
@@ -87,7 +87,7 @@ block as a schematic.
 | AMI eye height over the lane's | 1.016 | 1.035 | 1.037 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
 | pad common mode, peak to peak (mV) | 84.7 | 81.9 | 64.6 | none | extracted | `lane` bench |
 | mean rising less falling far-end crossing (ps) | -20.3 | -17.2 | -3.4 | none | extracted | `lane` bench |
-| lane transient ngspice CPU (s) | 807 | 763 | 822 | 900 (plan) | extracted | `lane` bench |
+| lane transient ngspice CPU (s) | 757 | 714 | 736 | 900 (plan) | extracted | `lane` bench |
 | model eye height (mV) | 597.7 | 563.5 | 624.8 | at least 180 | model | `model` bench |
 | model eye width (UI) | 0.9548 | 0.9655 | 0.9879 | at least 0.6 | model | `model` bench |
 | weighted deck against the 12-segment driver at k = 1 (% of swing) | 0.49 | 0.02 | 1.25 | 2 (plan) | extracted | `model` bench |

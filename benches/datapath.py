@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from kazel import spice  # noqa: E402
 from kazel.lane import prbs7  # noqa: E402,F401
 from kazel.nrz import (compare, crossings, narrowest_bit, read_waves, sample_bits,  # noqa: E402
-                       skew, slot_margins)
+                       rising_slot_margins, skew)
 
 UI        = 0.5e-9
 PERIOD    = 2e-9
@@ -153,8 +153,8 @@ def figures(waves, sent, vdd):
 
     setups, holds = [], []
     for i in range(4):
-        setup, hold = slot_margins(time, waves[f"n{i}"], waves[f"ph{(i - 1) % 4}"],
-                                   waves[f"ph{i}"], level, start - UI, stop)
+        setup, hold = rising_slot_margins(time, waves[f"n{i}"], waves[f"ph{i}"],
+                                          waves[f"ph{(i + 1) % 4}"], level, start - UI, stop)
         found[f"setup_n{i}_ps"] = setup * 1e12
         found[f"hold_n{i}_ps"] = hold * 1e12
         setups.append(setup)

@@ -1,33 +1,58 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# serializer.py            Serializer cell at 2.0 Gb/s with PRBS7
+# serializer.py            Serializer cell at 2.0 Gb/s with phase errors
 # ==============================================================================
 
+import argparse
+import multiprocessing
 import os
 import re
+import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import bench, nrz, spice  # noqa: E402
+from kazel import bench, measure, nrz, spice  # noqa: E402
 from kazel.lane import prbs7  # noqa: E402
 
-UI       = nrz.UI
-PERIOD   = 4 * UI
-FIRST    = 1e-9       # first ph0 source edge
-EDGE     = 50e-12
-SKIPPED  = 4          # first cycle, while the phases start up
-COMPARED = 127        # a whole PRBS7 period
-CYCLES   = 33
-SEGMENTS = 12
-SPINE    = 25e-15     # data trunk over the twelve segments, as the driver models it
-ROUTE    = 10e-15     # serializer output to the driver edge, as the lane parent models it
-PHASE    = 30e-15     # phase wire of the lane parent
-STEP     = 20e-12     # within 1 ps of a 5 ps step on widths and skew
-PINS     = ["n0", "n1", "n2", "n3", "ph0", "ph1", "ph2", "ph3", "q", "qb", "vdd", "vss"]
-SIGNALS  = ["q", "qb", "ph0", "ph1", "ph2", "ph3", "n0", "n1", "n2", "n3"]
+UI            = nrz.UI
+PERIOD        = 4 * UI
+FIRST         = 1e-9       # first ck0 source edge
+RESET_RELEASE = 2.5e-9     # while ck0 is low, as in the lane
+EDGE          = 50e-12
+SKIPPED       = 4          # first cycle, while the phases start up
+COMPARED      = 127        # a whole PRBS7 period
+CYCLES        = 33
+SEGMENTS      = 12
+SPINE         = 25e-15     # data trunk over the twelve segments, as the driver models it
+ROUTE         = 10e-15     # serializer output to the driver edge, as the lane parent models it
+PHASE         = 30e-15     # phase wire of the lane parent
+CLOCK         = 40e-15     # byte clock wire of the lane parent
+STEP          = 20e-12     # within 1 ps of a 5 ps step on widths and skew
+QUADRATURE    = 5e-12      # on ck90 alone
+DUTY          = 0.02       # of the period, on all four phases
+SHIFTED       = 1          # phase that carries the quadrature error
+WORKERS       = 2
+PINS          = ["n0", "n1", "n2", "n3", "ph0", "ph1", "ph2", "ph3", "q", "qb", "vdd", "vss"]
+SIGNALS       = ["q", "qb", "ph0", "ph1", "ph2", "ph3", "n0", "n1", "n2", "n3"]
+CLOCKS        = ["ck0", "ck90", "ck180", "ck270"]
+
+# ------------------------------------------------------------------------------
+# Phase errors
+# ------------------------------------------------------------------------------
+
+# Every sign combination of the two errors, as (quadrature in s on the
+# shifted phase, duty error as a fraction). A run with ideal phases cost a
+# fifth more CPU and never set a worst figure.
+RUNS = {
+    "ph1_late_duty_high":  (QUADRATURE, DUTY),
+    "ph1_late_duty_low":   (QUADRATURE, -DUTY),
+    "ph1_early_duty_high": (-QUADRATURE, DUTY),
+    "ph1_early_duty_low":  (-QUADRATURE, -DUTY),
+}
 
 
 # ------------------------------------------------------------------------------
@@ -35,8 +60,19 @@ SIGNALS  = ["q", "qb", "ph0", "ph1", "ph2", "ph3", "n0", "n1", "n2", "n3"]
 # ------------------------------------------------------------------------------
 
 def slot_start(cycle, slot):
-    """Source time of the ph(slot) rising edge that opens the slot."""
+    """Source time of the ph(slot) rising edge that opens the slot, without phase error."""
     return FIRST + cycle * PERIOD + slot * UI
+
+
+def clock_source(phase, vdd, quadrature=0.0, duty=0.0):
+    """Pulse source of one ck input, its rising edge moved by the quadrature error
+    when it is the shifted phase and its high time set by the duty error."""
+    if abs(duty) >= 0.25:
+        raise ValueError(f"duty error {duty} leaves no phase")
+    delay = slot_start(0, phase) + (quadrature if phase == SHIFTED else 0.0)
+    width = PERIOD * (0.5 + duty) - EDGE
+    return (f"v{CLOCKS[phase]} {CLOCKS[phase]}_source 0 pulse(0 {vdd:g} {delay * 1e9:.4f}n "
+            f"{EDGE * 1e12:g}p {EDGE * 1e12:g}p {width * 1e9:.4f}n {PERIOD * 1e9:g}n)")
 
 
 def data_source(slot, bits, vdd):
@@ -66,29 +102,39 @@ def cell_pins(netlist):
     return pins
 
 
-def deck(run, sent):
+def deck(run, sent, quadrature=0.0, duty=0.0):
     stdcell = Path(os.environ["PDK_ROOT"], spice.STDCELL)
     nets = {pin: pin for pin in PINS} | {"vdd": "vdds", "vss": "0"}
     stop = slot_start(CYCLES, 0) + 1e-9
     lines = [
-        "* serializer bench, 2.0 Gb/s PRBS7 through kit buffers",
+        f"* serializer bench, 2.0 Gb/s PRBS7, {quadrature * 1e12:+g} ps on {CLOCKS[SHIFTED]}, "
+        f"{duty * 100:+g} % duty",
         f".include {run.header}",
         f".include {stdcell}",
         f".include {run.netlist}",
+        f".include {ROOT / 'circuits' / 'clkbuf.sp'}",
         f".include {ROOT / 'circuits' / 'segment.sp'}",
         "",
         "* supplies",
         f"vbench vddb 0 {run.vdd:g}",
         f"vser   vdds 0 {run.vdd:g}",
         "",
-        "* phases through kit buffers",
+        "* phase sources through kit buffers into the phase buffers",
     ]
-    for slot in range(4):
-        delay = slot_start(0, slot)
-        lines.append(f"vck{slot} ck{slot} 0 pulse(0 {run.vdd:g} {delay * 1e9:.3f}n {EDGE * 1e12:g}p "
-                     f"{EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e9:.3f}n {PERIOD * 1e9:g}n)")
-        lines.append(f"xbck{slot} ph{slot} ck{slot} vddb 0 sg13g2_buf_4")
-    lines += ["", "* data through kit buffers, bit 4c+i in slot i of cycle c"]
+    for phase, name in enumerate(CLOCKS):
+        lines += [clock_source(phase, run.vdd, quadrature, duty),
+                  f"xbuffer_{name} {name} {name}_source vddb 0 sg13g2_buf_4"]
+    lines += [
+        "",
+        "* reset, released between ck0 edges",
+        f"vrstb rstb_source 0 pwl(0 0 {RESET_RELEASE * 1e9:.4f}n 0 "
+        f"{(RESET_RELEASE + EDGE) * 1e9:.4f}n {run.vdd:g})",
+        "xbuffer_rstb rstb rstb_source vddb 0 sg13g2_buf_4",
+        "xclock ck0 ck90 ck180 ck270 rstb ph0 ph1 ph2 ph3 clkb vddb 0 clkbuf",
+        f"xwclkb clkb 0 cparasitic c={CLOCK * 1e15:g}f",
+        "",
+        "* data through kit buffers, bit 4c+i in slot i of cycle c",
+    ]
     for slot in range(4):
         lines.append(data_source(slot, sent[slot::4], run.vdd))
         lines.append(f"xbd{slot} n{slot} d{slot} vddb 0 sg13g2_buf_4")
@@ -109,8 +155,7 @@ def deck(run, sent):
         "* route to the driver, data spine and the main-input NAND2 of twelve segment sides",
     ]
     for net in ("q", "qb", "pq", "pqb"):
-        supply = "vddb"
-        lines += [f"xl{net} {net} {supply} y{net} {supply} 0 segment_nand2 wn=0.4u wp=0.4u weight={SEGMENTS}",
+        lines += [f"xl{net} {net} vddb y{net} vddb 0 segment_nand2 wn=0.4u wp=0.4u weight={SEGMENTS}",
                   f"xw{net} {net} 0 cparasitic c={(SPINE + ROUTE) * 1e15:g}f"]
     lines += [
         "",
@@ -128,10 +173,10 @@ def deck(run, sent):
 
 
 # ------------------------------------------------------------------------------
-# Figures
+# Figures of one run
 # ------------------------------------------------------------------------------
 
-def measure(waves, sent, vdd):
+def measure_run(waves, sent, vdd):
     missing = [name for name in ["time"] + SIGNALS if name not in waves]
     if missing:
         raise nrz.MeasurementError(f"waveform lacks {', '.join(missing)}")
@@ -156,36 +201,112 @@ def measure(waves, sent, vdd):
     start = starts[0] - UI / 4
     stop = starts[0] + COMPARED * UI + UI / 4
 
-    # widths and skew
+    # widths, skew and crossing offset of q - qb, sampled mid-bit on the bit grid of q
     q, qb, worst = nrz.bit_widths(time, waves["q"], waves["qb"], level, start, stop)
+    offset = measure.edge_offset(time, waves["q"] - waves["qb"], starts[0], UI, UI / 2, (start, stop))
     found |= {"narrowest_bit_q_ui": q, "narrowest_bit_qb_ui": qb, "narrowest_bit_ui": worst,
-              "skew_ps": nrz.skew(time, waves["q"], waves["qb"], level, start, stop) * 1e12}
+              "skew_ps": nrz.skew(time, waves["q"], waves["qb"], level, start, stop) * 1e12,
+              "crossing_offset_ps": offset * 1e12}
 
-    # data around its slots at the cell pins
-    margins = [nrz.slot_margins(time, waves[f"n{slot}"], waves[f"ph{(slot - 1) % 4}"], waves[f"ph{slot}"],
-                                level, start - UI, stop) for slot in range(4)]
+    # data around its slots at the cell pins, slot i from ph(i) rising to ph(i+1) rising
+    margins = [nrz.rising_slot_margins(time, waves[f"n{slot}"], waves[f"ph{slot}"], waves[f"ph{(slot + 1) % 4}"],
+                                       level, start - UI, stop) for slot in range(4)]
     found["data_setup_ps"] = min(setup for setup, _ in margins) * 1e12
     found["data_hold_ps"] = min(hold for _, hold in margins) * 1e12
     return found
 
 
-def main():
+# ------------------------------------------------------------------------------
+# Worst over the runs
+# ------------------------------------------------------------------------------
+
+LOWEST   = ("narrowest_bit_ui", "narrowest_bit_q_ui", "narrowest_bit_qb_ui", "data_setup_ps", "data_hold_ps")
+LARGEST  = ("skew_ps",)
+FARTHEST = ("crossing_offset_ps",)
+
+
+def worst(results):
+    """Bits and errors summed over the runs, every other figure at its worst run.
+
+    The crossing offset keeps its sign, taken from the run farthest from zero.
+    Returns the figures and, for each, the run that set it.
+    """
+    if not results:
+        raise nrz.MeasurementError("no run to take the worst of")
+    found = {"bits_compared": 0, "bit_errors": 0}
+    for name, figures in results.items():
+        for key in ("bits_compared", "bit_errors"):
+            if key not in figures:
+                raise nrz.MeasurementError(f"run {name} gives no {key}")
+            found[key] += figures[key]
+    if found["bit_errors"]:
+        return found, {}
+    picks = [(key, min) for key in LOWEST] + [(key, max) for key in LARGEST]
+    picks += [(key, lambda values: max(values, key=abs)) for key in FARTHEST]
+    which = {}
+    for key, pick in picks:
+        missing = [name for name, figures in results.items() if key not in figures]
+        if missing:
+            raise nrz.MeasurementError(f"runs {', '.join(missing)} give no {key}")
+        value = pick([figures[key] for figures in results.values()])
+        found[key] = value
+        which[key] = next(name for name, figures in results.items() if figures[key] == value)
+    return found, which
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def simulate(job):
+    """One run in its own folder; its figures and the ngspice CPU time."""
+    name, folder, text, sent, vdd = job
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    path = Path(folder) / "serializer.sp"
+    path.write_text(text)
+    spice.run(path, folder, minutes=8)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return name, measure_run(nrz.read_waves(Path(folder) / "serializer.dat"), sent, vdd), cpu
+
+
+def simulate_all(jobs, workers):
+    """Runs the jobs in forked worker processes, one ngspice thread each."""
+    if not 1 <= workers <= 4:
+        raise ValueError("between 1 and 4 workers")
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs)), mp_context=context) as pool:
+        return list(pool.map(simulate, jobs))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="serializer bench")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    options = parser.parse_args(argv)
     run = bench.from_environment()
     watch = bench.Stopwatch()
     print(f"# serializer bench at corner {run.corner}, vdd {run.vdd:g} V, {run.temp:g} C, netlist {run.netlist}")
 
     sent = prbs7(4 * CYCLES)
-    path = run.part("transient") / "serializer.sp"
-    path.write_text(deck(run, sent))
-    spice.run(path, path.parent, minutes=5)
-    found = measure(nrz.read_waves(path.parent / "serializer.dat"), sent, run.vdd)
+    jobs = [(name, run.part(name), deck(run, sent, quadrature, duty), sent, run.vdd)
+            for name, (quadrature, duty) in RUNS.items()]
+    results = {}
+    for name, found, cpu in simulate_all(jobs, options.workers):
+        quadrature, duty = RUNS[name]
+        text = ", ".join(f"{key} {value:.4g}" for key, value in found.items())
+        print(f"# {name} ({quadrature * 1e12:+g} ps on {CLOCKS[SHIFTED]}, {duty * 100:+g} % duty): "
+              f"{text}, {cpu:.0f} CPU s", flush=True)
+        results[name] = found
 
+    found, which = worst(results)
+    for key, name in which.items():
+        print(f"# worst {key} in run {name}")
     for name, value in found.items():
         bench.figure(name, value)
     if found["bit_errors"]:
         raise nrz.MeasurementError(f"{found['bit_errors']} of {found['bits_compared']} bits wrong at q and qb, "
                                    "so no bit width is measured")
-    bench.figure("cpu_s", watch.lap("transient"), 3)
+    bench.figure("cpu_s", watch.lap(f"{len(jobs)} transients in {min(options.workers, len(jobs))} workers"), 3)
     return 0
 
 

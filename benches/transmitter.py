@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from kazel import bench  # noqa: E402
 
-STAGES = ("driver", "model", "lane", "edges")
+STAGES = ("driver", "model", "lane", "edges", "supply")
 
 
 def main():
@@ -46,8 +46,14 @@ def main():
         watch.lap("edge table")
         return 0
 
+    if stage == "supply":
+        from kazel import supply
+        supply.measure_run(run, found)
+        watch.lap("supply step")
+        return 0
+
     from kazel import model
-    trained = model.build(run, found)
+    trained = model.build(run, found, sensitivity=stage == "model")
     trained.report(figures=stage == "model")
     watch.lap("model")
     if stage == "model":

@@ -48,6 +48,12 @@ xreference calpad calmid calsel vin vref vdd vss calref
 xcompare vin vref cmp_clk cmp_out vdd vss comparator
 
 * ------------------------------------------------------------------------------
+* Supply decoupling
+* ------------------------------------------------------------------------------
+
+xdecap vdd vss decap
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 

@@ -136,6 +136,31 @@ Coupling between slot nets (``layout/serializer.py``)
    the next falls, so the slots differed. The tracks are ordered y0, y2 and
    y1, y3 with supply shields around the pairs.
 
+Closing path sized on the schematic (``serializer`` bench, extracted)
+   The two-polarity serializer was first balanced on its schematic, with
+   the closing PMOS at 0.9 um and slot-closing inverters of one unit. On the
+   first drawing of it the closing path carried about 14 fF on each
+   closing-phase net, 12 fF on each slot net and 10 fF on each merge output,
+   and with the phase errors the narrowest bit fell to 0.910 UI at slow and
+   the ``q``/``qb`` skew rose to 19 to 33 ps. A run with ideal phases gave
+   almost the same skew, so the drawing's loads and not the phase errors set
+   it. The closing inverters were doubled (two fingers of 1 um and 2 um) and
+   the closing PMOS widened to 1 um, which gives 0.967 UI and 7.6 ps at
+   slow. On the schematic alone the skew is now 10 to 17 ps, because the
+   sizes expect the drawn wiring.
+
+Slot-closing phases through the layout (``layout/serializer.py``)
+   Running the phases and the closing phases to both muxes more than tripled
+   the wiring on each phase (16.4 fF against 5.2 fF) and put 15.7 fF on each
+   closing phase. The complement half is drawn by the same code as the true
+   half and mirrored about the cross-coupled stages, so the slot nets of the
+   two muxes differ by under 0.02 fF and ``q`` and ``qb`` by 0.02 fF.
+
+Ideal-phase run of the serializer bench (``serializer`` bench)
+   The bench first ran the ideal phases beside the four sign combinations of
+   quadrature and duty error. That fifth run never set a worst figure and
+   took a fifth of the bench's CPU time, so it was dropped.
+
 1.5 Segment and driver
 ~~~~~~~~~~~~~~~~~~~~~~
 

@@ -133,24 +133,31 @@ def levels_source(name, changes):
 
 
 def nibble_flops(stop, sent=bit):
-    """Kit flops that launch the serializer nibbles of the bits sent, one for each slot.
+    """Kit flops that launch the main and post nibbles of the bits sent, one for each slot and stream.
 
-    The flop of slot i is clocked by ph(i-1), so bit b leaves it one UI before
-    its own slot and holds until three UI after. The post stream is the main
-    stream one bit later, so the post serializer's slot i takes the main flop
-    of slot i-1, which still holds that bit through the post slot.
+    The flop of slot i is clocked by ph(i-2), so bit b leaves it two UI
+    before its own slot and holds until two UI after, well clear of the slot
+    whichever delay the serializer's complement inverters add. The post stream
+    is the main stream one bit later, with flops of its own, so each flop
+    drives one serializer as a retimer does in the lane.
     """
     lines = []
     count = int(stop / UI) + 8
-    for slot in range(4):
-        changes = [(0.0, 0)]
-        for index in range(slot, count, 4):
-            # D moves to bit index midway between two captures
-            changes.append((FIRST_PHASE + (index - 3) * UI, sent(index)))
-        clock = f"ph{(slot - 1) % 4}"
-        lines += [levels_source(f"n{slot}", changes),
-                  f"xbuffer_n{slot} n{slot}_d n{slot}_source vddb 0 sg13g2_buf_1",
-                  f"xflop_n{slot} nm{slot} nm{slot}_bar {clock} n{slot}_d reset vddb 0 sg13g2_dfrbp_1"]
+    for stream, late in (("m", 0), ("p", 1)):
+        for slot in range(4):
+            changes = [(0.0, 0)]
+            for index in range(slot, count, 4):
+                # D moves to bit index midway between two captures
+                time = FIRST_PHASE + (index - 4) * UI
+                level = sent(index - late) if index >= late else 0
+                if time <= 0:
+                    changes[0] = (0.0, level)
+                else:
+                    changes.append((time, level))
+            name = f"n{stream}{slot}"
+            lines += [levels_source(name, changes),
+                      f"xbuffer_{name} {name}_d {name}_source vddb 0 sg13g2_buf_1",
+                      f"xflop_{name} {name} {name}_bar ph{(slot - 2) % 4} {name}_d reset vddb 0 sg13g2_dfrbp_1"]
     return lines
 
 
@@ -167,16 +174,19 @@ def code_inputs(name, codes):
 
 
 def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False, stdcell=None, step=STEP,
-         periods=PERIODS):
+         periods=PERIODS, supply_step=0.0):
     """Characterisation deck at one tap setting.
 
     With no codes given, both codes step through 0 to 15, one byte each; with
     codes the deck holds them and sends the given periods of the fixed
     pattern. full=True puts the 12-segment driver in place of the two
-    weighted segments.
+    weighted segments. supply_step (V) raises the IP's supply alone, the
+    bench's drivers and the load's middle staying at their own.
     """
     if tap not in TAPS:
         raise ValueError(f"tap {tap} outside 0 to 4")
+    if not (isinstance(supply_step, (int, float)) and abs(supply_step) <= 0.1):
+        raise ValueError(f"supply step {supply_step!r} V is not a number within 0.1 V")
     if (pull_up is None) != (pull_down is None):
         raise ValueError("give both codes or neither")
     stdcell = Path(stdcell or Path(os.environ["PDK_ROOT"]) / spice.STDCELL)
@@ -210,7 +220,7 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
         f".include {stdcell}",
         "",
         "* supplies",
-        "vsupply vdd  0 {vdd}",
+        f"vsupply vdd  0 {{vdd + {supply_step:g}}}" if supply_step else "vsupply vdd  0 {vdd}",
         "vbench  vddb 0 {vdd}",
         "vmiddle middle 0 {vdd/2}",
         "",
@@ -245,7 +255,7 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
         "* serializers and controls, wired as in the lane",
         "xclock ck0 ck90 ck180 ck270 rstb ph0 ph1 ph2 ph3 clkb vdd 0 clkbuf",
         "xsermain nm0 nm1 nm2 nm3 ph0 ph1 ph2 ph3 m mb vdd 0 serializer",
-        "xserpost nm3 nm0 nm1 nm2 ph0 ph1 ph2 ph3 p pb vdd 0 serializer",
+        "xserpost np0 np1 np2 np3 ph0 ph1 ph2 ph3 p pb vdd 0 serializer",
 *instance("xcontrol", "ctlreg", ports(netlist, "ctlreg"), {
             **{f"pu{index}": f"{up}{index}" for index in range(4)},
             **{f"pd{index}": f"{down}{index}" for index in range(4)},

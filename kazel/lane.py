@@ -14,7 +14,7 @@ from kazel import bench, spice
 from kazel import measure as signals
 
 ROOT = spice.ROOT
-CELLS = ["clkbuf", "ctlreg", "retimer", "serializer", "segment", "calref", "comparator", "pad"]
+CELLS = ["clkbuf", "ctlreg", "retimer", "serializer", "segment", "calref", "comparator", "pad", "decap"]
 # The lane takes the merged view of the driver, whose eight main segments are
 # one segment of weight 8; with no mismatch it gives the twelve-segment
 # driver's levels and edges, and saves a quarter of the lane's devices.
@@ -60,7 +60,14 @@ CENTRE_TAP    = "w=81.6u l=81.6u"    # 10 pF
 CODES         = range(1, 15)         # usable codes; an end code means a calibration fault
 SEGMENTS      = 12
 
-PROBES = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(clkb)", "i(vsupply)"]
+# ------------------------------------------------------------------------------
+# Supply network
+# ------------------------------------------------------------------------------
+
+PACKAGE_INDUCTANCE = 0.1e-9         # a rail, bumps and planes
+PACKAGE_RESISTANCE = 0.05           # a rail
+
+PROBES = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(clkb)", "i(vsupply)", "v(vdd)", "v(vss)"]
 
 
 
@@ -189,8 +196,13 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         *(f".include {Path(path).resolve()}" for path in parents.values()),
         f".include {stdcell}",
         "",
-        "* supplies, the IP alone on vdd",
-        "vsupply vdd  0 {vdd}",
+        "* supplies; the IP's vdd and vss reach the source through the package,",
+        "* while the bench drivers, the channel and the far end stay on the bench ground",
+        "vsupply supply 0 {vdd}",
+        f"rpackage_vdd supply      vdd_package {PACKAGE_RESISTANCE * 1e3:g}m",
+        f"lpackage_vdd vdd_package vdd         {PACKAGE_INDUCTANCE * 1e9:g}n",
+        f"rpackage_vss 0           vss_package {PACKAGE_RESISTANCE * 1e3:g}m",
+        f"lpackage_vss vss_package vss         {PACKAGE_INDUCTANCE * 1e9:g}n",
         "vbench  vddb 0 {vdd}",
         "",
         "* phases",
@@ -250,7 +262,7 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
             + pull_up + pull_down
             + [tie[level] for level in controls.post()] + ["high"]
             + pull_up + ["low"] + pull_up + pull_down + ["low"]
-            + ["low", "cmp_clk", "clkb", "cmp_out", "txp", "txn", "calpad", "vdd", "0"])
+            + ["low", "cmp_clk", "clkb", "cmp_out", "txp", "txn", "calpad", "vdd", "vss"])
     lines.append("xtx " + " ".join(pins[:21]))
     lines.append("+ " + " ".join(pins[21:]) + " tx")
     lines += [
@@ -275,8 +287,10 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         "save " + " ".join([*PROBES, *probes]),
     ]
 
-    # The waveforms are written at every checkpoint, so a long run that is
-    # stopped keeps what it reached.
+    # The transient starts from the operating point, never with uic, so the
+    # package inductors carry their DC current from the first step. The
+    # waveforms are written at every checkpoint, so a long run that is stopped
+    # keeps what it reached.
     write = f"wrdata {Path(output).name} " + " ".join([*PROBES, *probes])
     marks = np.arange(CHECKPOINT, stop - CHECKPOINT / 2, CHECKPOINT)
     if marks.size:
@@ -329,7 +343,21 @@ def launch_edges(waves, vdd):
     return edges
 
 
+def peak_to_peak(time, wave, window):
+    """Peak to peak of a waveform over the window, its ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    signals.check_wave(time, wave)
+    signals.check_window(time, window)
+    inside = (time > window[0]) & (time < window[1])
+    values = np.concatenate((np.interp(window, time, wave), wave[inside]))
+    return float(values.max() - values.min())
+
+
 def figures(waves, vdd):
+    missing = [name for name in ["time", *PROBES] if name not in waves]
+    if missing:
+        raise signals.MeasurementError(f"the lane waveforms lack {', '.join(missing)}")
     edges = launch_edges(waves, vdd)
     origin = edges[0]
     time = waves["time"]
@@ -345,6 +373,10 @@ def figures(waves, vdd):
     energy = signals.energy_per_bit(time, -waves["i(vsupply)"], vdd, window[0], UI, count)
     common = signals.common_mode_swing(time, waves["v(txp)"], waves["v(txn)"], window)
     offset = signals.edge_offset(time, far, origin, UI, eye.delay, window)
+
+    # rail at the IP, and the current in the package's vdd rail
+    rail = peak_to_peak(time, waves["v(vdd)"] - waves["v(vss)"], window)
+    current = peak_to_peak(time, waves["i(vsupply)"], window)
     return {
         "origin": origin,
         "launch_offset": origin - FIRST_LAUNCH,
@@ -360,6 +392,8 @@ def figures(waves, vdd):
         "energy_bits": count,
         "pad_common_mode_pp_mv": common * 1e3,
         "crossing_offset_ps": offset * 1e12,
+        "rail_ripple_mv": rail * 1e3,
+        "supply_current_pp_ma": current * 1e3,
     }
 
 
@@ -407,6 +441,8 @@ def transient(run, controls, stop=STOP, step=STEP, stdcell=None):
     tap = "".join(str(bit) for bit in reversed(controls.post()))
     print(f"# transistor lane at corner {run.corner}, {run.vdd:g} V, {run.temp:g} C, "
           f"{step * 1e12:.0f} ps step cap, {stop * 1e9:.0f} ns")
+    print(f"# package {PACKAGE_INDUCTANCE * 1e9:g} nH and {PACKAGE_RESISTANCE * 1e3:g} mohm in each of "
+          "vdd and vss, decap on die")
     print(f"# post[3:0] = {tap}, {controls.tap} of {SEGMENTS} segments on the post-cursor")
     print(f"# codes {controls.pull_up} / {controls.pull_down} stepped to {controls.pull_up_after} / "
           f"{controls.pull_down_after} from byte {controls.step_byte} (bit {8 * controls.step_byte}); "
@@ -416,7 +452,7 @@ def transient(run, controls, stop=STOP, step=STEP, stdcell=None):
     print("# ngspice " + ", ".join(f"{name.lower()} {found.group(1) if found else 'not reported'}"
                                    for name, found in counts.items()))
     for name in ("prbs7_errors", "prbs7_bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
-                 "pad_common_mode_pp_mv", "crossing_offset_ps"):
+                 "pad_common_mode_pp_mv", "crossing_offset_ps", "rail_ripple_mv", "supply_current_pp_ma"):
         bench.figure(name, result[name])
     bench.figure("lane_pull_up_code", controls.pull_up)
     bench.figure("lane_pull_down_code", controls.pull_down)

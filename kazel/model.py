@@ -2,6 +2,7 @@
 # model.py                 Lane model from characterised driver edges
 # ==============================================================================
 
+import dataclasses
 import json
 import math
 import os
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kazel import bench, characterise, measure, spice, stateye
+from kazel import bench, characterise, measure, spice, stateye, supply
 
 ROOT = spice.ROOT
 CHANNEL = ROOT / "channel" / "channel.sp"
@@ -742,14 +743,9 @@ def code_table(run, waves, pull_up, pull_down, taps=TAPS):
     return table.check(codes=sorted({pull_up, pull_down}))
 
 
-def characterise_codes(run, pull_up, pull_down, taps=DIRECT):
-    """Edge table at the found codes, one run a tap given, in parallel workers."""
-    waves, seconds = characterise.simulate_all(code_jobs(run, pull_up, pull_down, taps), workers())
-    return code_table(run, waves, pull_up, pull_down, taps), sum(seconds.values())
-
-
-def build(run, found):
-    """Trained model at the found codes."""
+def build(run, found, sensitivity=False):
+    """Trained model at the found codes; with sensitivity, the supply term of
+    the statistical eye comes from a run a supply step above the tap-0 run."""
     pull_up, pull_down = int(found.pull_up), int(found.pull_down)
     for code in (pull_up, pull_down):
         if code not in CODES:
@@ -757,14 +753,25 @@ def build(run, found):
 
     # The edges bench holds the composed taps to the direct runs at the found
     # codes, within 1 % of the swing, at every corner.
-    table, cpu = characterise_codes(run, pull_up, pull_down)
+    jobs = code_jobs(run, pull_up, pull_down, DIRECT)
+    if sensitivity:
+        jobs += supply.jobs(run, pull_up, pull_down, nominal=False)
+    waves, seconds = characterise.simulate_all(jobs, workers())
+    table = code_table(run, waves, pull_up, pull_down, DIRECT)
+    cpu = sum(seconds.values())
     table.save(run.part("model") / "edges.json")
     print(f"# edge characterisation: runs at codes {pull_up}/{pull_down} and taps "
           + " and ".join(map(str, DIRECT)) + f", taps between them composed, ngspice CPU {cpu:.0f} s", flush=True)
-    return train(run, pull_up, pull_down, table, cpu)
+
+    budget = BUDGET
+    if sensitivity:
+        shift = supply.sensitivity(waves["edges_k0"], waves[supply.STEPPED], start=characterise.FIRST_CAPTURE)
+        shift.report()
+        budget = dataclasses.replace(BUDGET, supply=shift.bounded())
+    return train(run, pull_up, pull_down, table, cpu, budget)
 
 
-def train(run, pull_up, pull_down, table, cpu):
+def train(run, pull_up, pull_down, table, cpu, budget=BUDGET):
     """Channel, training and estimate on a corner's edge table."""
 
     # channel
@@ -786,7 +793,7 @@ def train(run, pull_up, pull_down, table, cpu):
     eye, time, wave, bits = eyes[tap]
 
     # statistical eye at the trained tap
-    statistical = statistical_eye(time, wave, bits, eye.delay)
+    statistical = statistical_eye(time, wave, bits, eye.delay, budget)
     statistical.save(run.part("model") / "bathtub.json", corner=run.corner, tap=tap)
 
     trained = Trained(corner=run.corner, pull_up=pull_up, pull_down=pull_down, tap=tap, eye=eye,

@@ -122,7 +122,22 @@ def slot_margins(time, data, early, late, level, start, stop):
     """
     opens = crossings(time, late, level, 1)
     closes = crossings(time, early, level, -1)
-    changes = crossings(time, data, level)
+    return window_margins(opens, closes, crossings(time, data, level), start, stop)
+
+
+def rising_slot_margins(time, data, opening, closing, level, start, stop):
+    """Smallest setup and hold of data around slots bounded by two rising phase edges, in s.
+
+    A slot opens on the rising opening phase and closes on the next rising edge
+    of the closing phase.
+    """
+    opens = crossings(time, opening, level, 1)
+    closes = crossings(time, closing, level, 1)
+    return window_margins(opens, closes, crossings(time, data, level), start, stop)
+
+
+def window_margins(opens, closes, changes, start, stop):
+    """Smallest setup and hold of data edges around the windows that open in [start, stop]."""
     setup, hold = [], []
     for opened in opens[(opens >= start) & (opens <= stop)]:
         after = closes[closes > opened]

@@ -14,7 +14,7 @@ ROOT       = Path(__file__).resolve().parent.parent
 LAYOUT     = ROOT / "build" / "layout" / "serializer.gds"
 PICTURE    = ROOT / "doc" / "figures" / "serializer_layout.png"
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-WIDTH      = 800
+WIDTH      = 1600
 
 view = lay.LayoutView()
 view.load_layout(str(LAYOUT))

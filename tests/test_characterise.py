@@ -109,7 +109,7 @@ def test_refuses_bad_settings(inputs, tmp_path):
 def test_nibble_flops_carry_the_byte_pattern():
     lines = characterise.nibble_flops(20e-9)
     sources = [line for line in lines if line.startswith("vn")]
-    assert len(sources) == 4
+    assert len(sources) == 8
     sent = [characterise.bit(index) for index in range(16)]
     assert sum(sent[:8]) == 3 and sum(sent[8:]) == 3
     assert sent[:8] == list(characterise.BYTE[-characterise.OFFSET:] + characterise.BYTE[:-characterise.OFFSET])
@@ -144,13 +144,13 @@ def test_fixed_run_ends_after_the_last_record():
 def test_fixed_deck_sends_the_fixed_pattern(inputs):
     header, stdcell = inputs
     text = characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell)
-    source = lines_of(text, "vn0 ")[0]
+    source = lines_of(text, "vnm0 ")[0]
     # slot 0 carries bits 8 (rising), 12 (low), 16 (high), 20 (low), ...
-    changes = [characterise.FIRST_PHASE + (index - 3) * UI for index in (8, 12, 16, 20)]
+    changes = [characterise.FIRST_PHASE + (index - 4) * UI for index in (8, 12, 16, 20)]
     for change, level in zip(changes, ("{vdd}", "0", "{vdd}", "0")):
         assert f"{change * 1e9 + 0.05:.4f}n {level}" in source
     stepped = characterise.deck(header, NETLIST, "waves.txt", 0, stdcell=stdcell)
-    assert lines_of(stepped, "vn0 ")[0] != source
+    assert lines_of(stepped, "vnm0 ")[0] != source
 
 
 def test_codes_move_between_capture_edges():
@@ -164,3 +164,39 @@ def test_stepped_run_ends_after_the_last_code():
     stop = characterise.stepped_stop()
     last = characterise.FIRST_CAPTURE + 16 * characterise.BYTE_PERIOD
     assert last + characterise.BYTE_PERIOD / 2 < stop < last + 2 * characterise.BYTE_PERIOD
+
+
+def test_supply_step_raises_the_ip_alone(inputs):
+    header, stdcell = inputs
+    plain = characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell)
+    raised = characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell, supply_step=0.01)
+    assert lines_of(plain, "vsupply") == ["vsupply vdd  0 {vdd}"]
+    assert lines_of(raised, "vsupply") == ["vsupply vdd  0 {vdd + 0.01}"]
+    for start in ("vbench", "vmiddle"):
+        assert lines_of(raised, start) == lines_of(plain, start)
+    for step in (0.2, -0.2, "0.01", float("nan")):
+        with pytest.raises(ValueError):
+            characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell, supply_step=step)
+
+
+def test_nibble_flops_launch_two_ui_ahead_and_post_one_bit_late():
+    sent = characterise.pattern(True)
+    lines = characterise.nibble_flops(characterise.fixed_stop(), sent)
+    flops = {line.split()[0]: line.split() for line in lines if line.startswith("xflop_")}
+    for slot in range(4):
+        for stream in "mp":
+            words = flops[f"xflop_n{stream}{slot}"]
+            assert words[1] == f"n{stream}{slot}" and words[3] == f"ph{(slot - 2) % 4}"
+
+    def levels(name):
+        line = next(line for line in lines if line.startswith(f"v{name} "))
+        values = line[line.index("pwl(") + 4:-1].split()
+        return [(float(time.rstrip("n")) * 1e-9, level) for time, level in zip(values[::2], values[1::2])]
+
+    # the main rise of bit 8 (slot 0) moves D at bit 4, the post rise of bit 9 (slot 1) at bit 5
+    main = levels("nm0")
+    post = levels("np1")
+    first_main = next(time for time, level in main if level != "0")
+    first_post = next(time for time, level in post if level != "0")
+    assert first_main == pytest.approx(characterise.FIRST_PHASE + 4 * UI + characterise.EDGE, abs=1e-13)
+    assert first_post == pytest.approx(characterise.FIRST_PHASE + 5 * UI + characterise.EDGE, abs=1e-13)

@@ -208,3 +208,97 @@ def test_short_or_garbled_model_fails(staged):
 
     with pytest.raises(measure.MeasurementError):
         lane.model_eye(Garbled(), result)
+
+
+# ------------------------------------------------------------------------------
+# Supply network and rail figures
+# ------------------------------------------------------------------------------
+
+def test_deck_feeds_the_ip_through_the_package(inputs, tmp_path):
+    header, netlist = inputs
+    text = lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp")
+    elements = {line.split()[0]: line.split()[1:] for line in text.splitlines()
+                if line[:1] in ("v", "r", "l", "x") and not line.startswith("xtx")}
+    assert elements["vsupply"][:2] == ["supply", "0"]
+    assert elements["rpackage_vdd"] == ["supply", "vdd_package", "50m"]
+    assert elements["lpackage_vdd"] == ["vdd_package", "vdd", "0.1n"]
+    assert elements["rpackage_vss"] == ["0", "vss_package", "50m"]
+    assert elements["lpackage_vss"] == ["vss_package", "vss", "0.1n"]
+    start = text.index("xtx ")
+    pins = text[start:text.index(" tx\n", start)].replace("\n+", " ").split()[1:]
+    assert pins[-2:] == ["vdd", "vss"]
+
+    # far end, calibration resistor and bench drivers stay on the bench ground
+    assert elements["xchannel"][-2:] == ["0", "channel"]
+    assert elements["rext"][1] == "0"
+    assert elements["xbuffer_ck0"][-3:] == ["vddb", "0", "sg13g2_buf_4"]
+    assert all("uic" not in line for line in text.splitlines() if line.startswith("tran "))
+
+
+def test_peak_to_peak_of_a_sine():
+    time = np.linspace(0, 10e-9, 2001)
+    wave = 1.2 + 0.015 * np.sin(2 * np.pi * 1e9 * time)
+    assert lane.peak_to_peak(time, wave, (1e-9, 9e-9)) == pytest.approx(0.030, rel=1e-4)
+    assert lane.peak_to_peak(time, -wave, (1e-9, 9e-9)) == pytest.approx(0.030, rel=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_to_peak_leaves_out_a_spike_outside_the_window(sign):
+    time = np.linspace(0, 10e-9, 2001)
+    wave = 0.01 * np.sin(2 * np.pi * 1e9 * time)
+    wave[(time > 0.5e-9) & (time < 0.6e-9)] = sign * 0.2
+    assert lane.peak_to_peak(time, wave, (1e-9, 9e-9)) == pytest.approx(0.020, rel=1e-4)
+    assert lane.peak_to_peak(time, wave, (0.4e-9, 9e-9)) == pytest.approx(0.21, rel=1e-3)
+
+
+def test_peak_to_peak_refuses_a_bad_wave_or_window():
+    time = np.linspace(0, 10e-9, 101)
+    wave = np.sin(time * 1e9)
+    with pytest.raises(measure.MeasurementError):
+        lane.peak_to_peak(time, wave, (1e-9, 11e-9))
+    with pytest.raises(measure.MeasurementError):
+        lane.peak_to_peak(time, wave, (5e-9, 5e-9))
+    garbled = wave.copy()
+    garbled[50] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        lane.peak_to_peak(time, garbled, (1e-9, 9e-9))
+
+
+def test_rail_figures_take_vdd_less_vss_over_the_window(staged):
+    result, _, run = staged
+    waves = dict(result["waves"])
+    time = waves["time"]
+    window = result["window"]
+
+    # the rail ripples by 2 x 12 mV under a 50 mV common bounce; the
+    # package current swings by 2 x 4 mA, and a spike before the window
+    # must not count
+    bounce = 0.05 * np.sin(2 * np.pi * 0.3e9 * time)
+    waves["v(vss)"] = bounce
+    waves["v(vdd)"] = run.vdd + bounce + 0.012 * np.sin(2 * np.pi * 1.1e9 * time)
+    waves["i(vsupply)"] = -0.015 + 0.004 * np.sin(2 * np.pi * 0.7e9 * time)
+    spike = (time > window[0] - 1e-9) & (time < window[0] - 0.5e-9)
+    waves["v(vdd)"] = np.where(spike, run.vdd + 0.3, waves["v(vdd)"])
+    waves["i(vsupply)"] = np.where(spike, -0.2, waves["i(vsupply)"])
+
+    found = lane.figures(waves, run.vdd)
+    assert found["rail_ripple_mv"] == pytest.approx(24.0, rel=0.01)
+    assert found["supply_current_pp_ma"] == pytest.approx(8.0, rel=0.01)
+    assert found["eye_height_mv"] == pytest.approx(result["eye_height_mv"])
+
+
+@pytest.mark.parametrize("probe", ["v(vdd)", "v(vss)", "i(vsupply)"])
+def test_rail_figures_need_their_probes(staged, probe):
+    result, _, run = staged
+    waves = {name: wave for name, wave in result["waves"].items() if name != probe}
+    with pytest.raises(measure.MeasurementError):
+        lane.figures(waves, run.vdd)
+
+
+def test_lane_prints_rail_figures(staged):
+    result, figures, _ = staged
+    waves = result["waves"]
+    rail = waves["v(vdd)"] - waves["v(vss)"]
+    inside = (waves["time"] >= result["window"][0]) & (waves["time"] <= result["window"][1])
+    assert figures["rail_ripple_mv"] == pytest.approx(np.ptp(rail[inside]) * 1e3, rel=0.01, abs=1e-3)
+    assert figures["supply_current_pp_ma"] > 0

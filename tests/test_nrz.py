@@ -171,6 +171,28 @@ def test_slot_margins():
         nrz.slot_margins(time, np.zeros_like(time), early, late, 0.6, 0.0, 8e-9)
 
 
+def test_rising_slot_margins_ignore_falling_edges():
+    time = np.linspace(0, 8e-9, 8001)
+    opening = 1.2 * (((time - 1e-9) % 2e-9) < 1.04e-9)
+    closing = 1.2 * (((time - 1.5e-9) % 2e-9) < 1.04e-9)
+    data = 1.2 * (((time - 0.3e-9) % 4e-9) < 2e-9)
+    setup, hold = nrz.rising_slot_margins(time, data, opening, closing, 0.6, 0.0, 8e-9)
+    assert setup == pytest.approx(0.7e-9, abs=2e-12)
+    assert hold == pytest.approx(0.8e-9, abs=2e-12)
+    swapped = nrz.rising_slot_margins(time, data, closing, opening, 0.6, 0.0, 8e-9)
+    assert swapped[0] < 0
+
+
+def test_rising_slot_margins_without_data_edges_raise():
+    time = np.linspace(0, 8e-9, 8001)
+    opening = 1.2 * (((time - 1e-9) % 2e-9) < 1e-9)
+    closing = 1.2 * (((time - 1.5e-9) % 2e-9) < 1e-9)
+    with pytest.raises(MeasurementError):
+        nrz.rising_slot_margins(time, np.zeros_like(time), opening, closing, 0.6, 0.0, 8e-9)
+    with pytest.raises(MeasurementError):
+        nrz.rising_slot_margins(time[:-1], np.zeros_like(time), opening, closing, 0.6, 0.0, 8e-9)
+
+
 # ------------------------------------------------------------------------------
 # Bits
 # ------------------------------------------------------------------------------

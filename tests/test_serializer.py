@@ -36,19 +36,26 @@ def ramps(time, changes, first, edge=serializer.EDGE):
     return VDD * np.interp(time, points[:, 0], points[:, 1])
 
 
-def ideal_waves(sent=SENT, skew=SKEW):
-    """Bench signals of a serializer with a fixed delay and exact bit widths."""
+def ideal_waves(sent=SENT, skew=SKEW, late=0.0, quadrature=0.0, high=serializer.PERIOD / 2):
+    """Bench signals of a serializer with a fixed delay and exact bit widths.
+
+    Rising edges of q and the falling edges of qb that pair with them come
+    late more than the rest, ph1 carries the quadrature error and every phase
+    is high for the given time.
+    """
     time = np.arange(0.0, serializer.slot_start(serializer.CYCLES, 0) + 1e-9, 2e-12)
     middle = serializer.EDGE / 2
     waves = {"time": time}
     for slot in range(4):
-        rises = [serializer.slot_start(cycle, slot) + middle for cycle in range(serializer.CYCLES + 1)]
-        waves[f"ph{slot}"] = ramps(time, [(at + shift, level) for at in rises
-                                          for shift, level in ((0.0, 1), (serializer.PERIOD / 2, 0))], 0)
+        shift = quadrature if slot == serializer.SHIFTED else 0.0
+        rises = [serializer.slot_start(cycle, slot) + middle + shift for cycle in range(serializer.CYCLES + 1)]
+        waves[f"ph{slot}"] = ramps(time, [(at + offset, level) for at in rises
+                                          for offset, level in ((0.0, 1), (high, 0))], 0)
         bits = sent[slot::4]
         waves[f"n{slot}"] = ramps(time, [(serializer.slot_start(cycle, slot) - 0.75e-9 + middle, bits[cycle])
                                          for cycle in range(1, len(bits))], bits[0])
     starts = [serializer.slot_start(index // 4, index % 4) + middle + DELAY for index in range(len(sent))]
+    starts = [at + (late if bit else 0.0) for at, bit in zip(starts, sent)]
     waves["q"] = ramps(time, list(zip(starts, sent)), sent[0])
     waves["qb"] = ramps(time, [(at + skew, 1 - bit) for at, bit in zip(starts, sent)], 1 - sent[0])
     return waves
@@ -69,6 +76,65 @@ def test_data_changes_halfway_between_slots():
     opened = serializer.slot_start(1, 2)
     assert times[1] == pytest.approx((closed + opened) / 2, abs=1e-15)
     assert times[3] == pytest.approx(serializer.slot_start(3, 2) - 0.75e-9, abs=1e-15)
+
+
+def pulse(line):
+    """Delay, width and period of a pulse source line, in s."""
+    words = line[line.index("(") + 1:-1].split()
+    delay, width, period = (float(words[index][:-1]) * 1e-9 for index in (2, 5, 6))
+    return delay, width, period
+
+
+@pytest.mark.parametrize("quadrature", [5e-12, -5e-12])
+def test_quadrature_error_moves_ck90_alone(quadrature):
+    for phase in range(4):
+        delay, _, period = pulse(serializer.clock_source(phase, VDD, quadrature=quadrature))
+        moved = quadrature if phase == 1 else 0.0
+        assert delay == pytest.approx(serializer.slot_start(0, phase) + moved, abs=0.05e-12)
+        assert period == pytest.approx(serializer.PERIOD)
+    assert serializer.clock_source(1, VDD).startswith("vck90 ck90_source 0 pulse(0 1.2 ")
+
+
+@pytest.mark.parametrize("duty, high", [(0.02, 1.04e-9), (-0.02, 0.96e-9), (0.0, 1.0e-9)])
+def test_duty_error_sets_the_high_time_of_every_phase(duty, high):
+    for phase in range(4):
+        delay, width, _ = pulse(serializer.clock_source(phase, VDD, duty=duty))
+        assert delay == pytest.approx(serializer.slot_start(0, phase), abs=0.05e-12)
+        assert width + serializer.EDGE == pytest.approx(high, abs=0.05e-12)
+
+
+def test_duty_error_beyond_a_quarter_raises():
+    with pytest.raises(ValueError):
+        serializer.clock_source(0, VDD, duty=0.3)
+
+
+def test_runs_hold_every_sign_combination():
+    errors = set(serializer.RUNS.values())
+    assert errors == {(quadrature * 5e-12, duty * 0.02) for quadrature in (1, -1) for duty in (1, -1)}
+    assert len(serializer.RUNS) == len(errors)
+
+
+def test_deck_drives_the_cell_through_clkbuf(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt serializer n0 n1 n2 n3 ph0 ph1 ph2 ph3 q qb vdd vss\n.ends\n")
+    run = bench.Run(header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path, corner="typical",
+                    vdd=VDD, temp=25.0)
+    text = serializer.deck(run, SENT, quadrature=-5e-12, duty=0.02)
+    lines = text.splitlines()
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes.index(str(netlist)) < includes.index(str(ROOT / "circuits" / "clkbuf.sp"))
+    assert "xclock ck0 ck90 ck180 ck270 rstb ph0 ph1 ph2 ph3 clkb vddb 0 clkbuf" in lines
+    for name in serializer.CLOCKS:
+        assert f"xbuffer_{name} {name} {name}_source vddb 0 sg13g2_buf_4" in lines
+    assert serializer.clock_source(1, VDD, -5e-12, 0.02) in lines
+    assert sum(line.endswith(" serializer") for line in lines) == 2
+    assert not any(line.startswith("vck") and " ph" in line for line in lines)
+
+    # reset released while ck0 is low, ahead of its second rising edge
+    released = serializer.RESET_RELEASE
+    assert serializer.FIRST + serializer.PERIOD / 2 + serializer.EDGE < released
+    assert released + serializer.EDGE < serializer.FIRST + serializer.PERIOD
 
 
 def test_cell_pins_follow_the_netlist(tmp_path):
@@ -93,7 +159,7 @@ def test_cell_pins_missing_raise(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_ideal_serializer_figures():
-    found = serializer.measure(ideal_waves(), SENT, VDD)
+    found = serializer.measure_run(ideal_waves(), SENT, VDD)
     assert found["bits_compared"] == 2 * serializer.COMPARED
     assert found["bit_errors"] == 0
     assert found["narrowest_bit_q_ui"] == pytest.approx(1.0, abs=2e-3)
@@ -103,12 +169,38 @@ def test_ideal_serializer_figures():
     assert found["data_hold_ps"] == pytest.approx(750, abs=1)
 
 
+def test_ideal_serializer_has_no_crossing_offset():
+    found = serializer.measure_run(ideal_waves(), SENT, VDD)
+    assert found["crossing_offset_ps"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("late", [6e-12, -6e-12])
+def test_late_rising_edges_give_offset_and_narrow_bits(late):
+    found = serializer.measure_run(ideal_waves(skew=0.0, late=late), SENT, VDD)
+    assert found["crossing_offset_ps"] == pytest.approx(late * 1e12, abs=0.2)
+    assert found["narrowest_bit_ui"] == pytest.approx(1 - abs(late) / UI, abs=1e-3)
+    assert found["skew_ps"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_margins_ignore_duty_error():
+    found = serializer.measure_run(ideal_waves(high=1.04e-9), SENT, VDD)
+    assert found["data_setup_ps"] == pytest.approx(750, abs=1)
+    assert found["data_hold_ps"] == pytest.approx(750, abs=1)
+
+
+@pytest.mark.parametrize("quadrature, setup, hold", [(5e-12, 750, 745), (-5e-12, 745, 750)])
+def test_margins_follow_the_closing_phase(quadrature, setup, hold):
+    found = serializer.measure_run(ideal_waves(quadrature=quadrature), SENT, VDD)
+    assert found["data_setup_ps"] == pytest.approx(setup, abs=0.5)
+    assert found["data_hold_ps"] == pytest.approx(hold, abs=0.5)
+
+
 def test_wrong_bit_gives_errors_and_no_width():
     waves = ideal_waves()
     wrong = list(SENT)
     wrong[60] ^= 1
     waves["qb"] = ideal_waves(wrong)["qb"]
-    found = serializer.measure(waves, SENT, VDD)
+    found = serializer.measure_run(waves, SENT, VDD)
     assert found["bit_errors"] == 1
     assert "narrowest_bit_ui" not in found
 
@@ -116,11 +208,63 @@ def test_wrong_bit_gives_errors_and_no_width():
 def test_qb_a_bit_late_raises():
     waves = ideal_waves(skew=UI)
     with pytest.raises(nrz.MeasurementError):
-        serializer.measure(waves, SENT, VDD)
+        serializer.measure_run(waves, SENT, VDD)
 
 
 def test_missing_wave_raises():
     waves = ideal_waves()
     del waves["ph2"]
     with pytest.raises(nrz.MeasurementError):
-        serializer.measure(waves, SENT, VDD)
+        serializer.measure_run(waves, SENT, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Worst over the runs
+# ------------------------------------------------------------------------------
+
+def figures(narrowest, skew, offset, setup=750.0, hold=750.0):
+    return {"bits_compared": 254, "bit_errors": 0, "narrowest_bit_ui": narrowest, "narrowest_bit_q_ui": narrowest,
+            "narrowest_bit_qb_ui": narrowest + 0.001, "skew_ps": skew, "crossing_offset_ps": offset,
+            "data_setup_ps": setup, "data_hold_ps": hold}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_each_figure_in_either_order(order):
+    runs = {"wide": figures(0.99, 7.0, -4.0, setup=740.0), "narrow": figures(0.95, 2.0, 3.0, hold=700.0)}
+    found, which = serializer.worst(dict(list(runs.items())[::order]))
+    assert found["bits_compared"] == 508
+    assert found["narrowest_bit_ui"] == 0.95 and which["narrowest_bit_ui"] == "narrow"
+    assert found["skew_ps"] == 7.0 and which["skew_ps"] == "wide"
+    assert found["crossing_offset_ps"] == -4.0 and which["crossing_offset_ps"] == "wide"
+    assert found["data_setup_ps"] == 740.0 and found["data_hold_ps"] == 700.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_offset_keeps_its_sign(order):
+    runs = {"low": figures(0.99, 1.0, -2.0), "high": figures(0.99, 1.0, 2.5)}
+    found, which = serializer.worst(dict(list(runs.items())[::order]))
+    assert found["crossing_offset_ps"] == 2.5 and which["crossing_offset_ps"] == "high"
+
+
+def test_worst_sums_errors_and_gives_no_width():
+    wrong = {"bits_compared": 254, "bit_errors": 3}
+    found, which = serializer.worst({"ideal": figures(0.99, 1.0, 0.0), "late": wrong})
+    assert found == {"bits_compared": 508, "bit_errors": 3}
+    assert which == {}
+
+
+def test_worst_missing_figure_or_run_raises():
+    broken = figures(0.99, 1.0, 0.0)
+    del broken["skew_ps"]
+    with pytest.raises(nrz.MeasurementError):
+        serializer.worst({"ideal": figures(0.99, 1.0, 0.0), "late": broken})
+    with pytest.raises(nrz.MeasurementError):
+        serializer.worst({"ideal": {"bit_errors": 0}})
+    with pytest.raises(nrz.MeasurementError):
+        serializer.worst({})
+
+
+@pytest.mark.parametrize("workers", [0, 5])
+def test_worker_count_outside_the_limit_raises(workers):
+    with pytest.raises(ValueError):
+        serializer.simulate_all([], workers)

@@ -9,6 +9,11 @@ CORNER ?= typical
 CORES        := $(shell nproc)
 TEST_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 4 ] && n=4; [ $$n -lt 2 ] && n=2; echo $$n)
 
+# Sign-off runs up to one bench a core at once, so each bench's own ngspice
+# workers take a quarter of the machine. Sixteen runs on eight cores cost each
+# run 23 % more CPU than eight did.
+MODEL_WORKERS ?= $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 5 ] && n=5; echo $$n)
+
 .PHONY: setup tables channel layout picture ami ibis flow lane edges crossed test signoff pending check clean
 
 # ------------------------------------------------------------------------------
@@ -106,7 +111,7 @@ check: setup layout ami
 	mkdir -p build
 	nice -n 10 $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests > build/test.log 2>&1 & tests=$$!; \
 	signoff run signoff/serializer.toml > build/serializer-signoff.log 2>&1 & drawn=$$!; \
-	signoff run signoff/kazel.toml; status=$$?; \
+	KAZEL_MODEL_WORKERS=$(MODEL_WORKERS) signoff run signoff/kazel.toml; status=$$?; \
 	wait $$drawn; drawn_status=$$?; \
 	wait $$tests; tests_status=$$?; \
 	echo; cat build/serializer-signoff.log; \

@@ -53,7 +53,7 @@ def main():
         return 0
 
     from kazel import model
-    trained = model.build(run, found, sensitivity=stage == "model")
+    trained = model.build(run, found, sensitivity=stage == "lane")
     trained.report(figures=stage == "model")
     watch.lap("model")
     if stage == "model":
@@ -65,6 +65,7 @@ def main():
 
     from kazel import lane
     result = lane.measure(run, found, trained)
+    lane.statistical(run, trained, result)
     watch.lap("lane")
 
     from kazel import ami

@@ -83,8 +83,9 @@ def measure(run, found):
     """Edge table of every code at the run's corner, its checks and figures.
 
     Beside the stepped runs go the runs at the found codes at every tap,
-    which check the composition, and the equivalence pair, which checks the
-    weighted deck that every run here is made on.
+    which check the composition, and the full driver's run, which checks the
+    weighted deck that every run here is made on against the direct run at
+    its tap.
     """
     pull_up, pull_down = int(found.pull_up), int(found.pull_down)
     for code in (pull_up, pull_down):
@@ -93,13 +94,13 @@ def measure(run, found):
 
     # runs, longest first, so that the short ones fill the workers after them
     stepped = [characterise.job(run, f"table_k{tap}", tap) for tap in model.DIRECT]
-    jobs = stepped + model.equivalence_jobs(run, pull_up, pull_down) + model.code_jobs(run, pull_up, pull_down)
+    jobs = stepped + [model.equivalence_job(run, pull_up, pull_down)] + model.code_jobs(run, pull_up, pull_down)
     waves, seconds = characterise.simulate_all(jobs, model.workers())
     for job in jobs:
         print(f"# {job.name}: ngspice CPU {seconds[job.name]:.0f} s", flush=True)
 
     # weighted deck against the 12-segment driver
-    percent = model.equivalence(waves["equivalence_full"], waves["equivalence_weighted"])
+    percent = model.equivalence(waves["equivalence_full"], waves[f"edges_k{model.EQUIVALENCE_TAP}"])
     print(f"# equivalence: 12-segment driver against the weighted deck at k = {model.EQUIVALENCE_TAP}, "
           f"codes {pull_up}/{pull_down}, both edges, percent of the swing")
     bench.figure("equivalence_pct", percent)

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from kazel import bench, spice
+from kazel import model as kazel_model
 from kazel import measure as signals
 
 ROOT = spice.ROOT
@@ -481,6 +482,19 @@ def measure(run, found, trained, stop=STOP, step=STEP, stdcell=None):
     bench.figure("model_crossing_offset_ps", offset)
     print(f"# model less lane crossing offset {offset - result['crossing_offset_ps']:+.2f} ps (plan: within 2 ps)")
     return result
+
+
+def statistical(run, trained, result):
+    """Statistical eye of the trained tap with the supply term of this lane's rail."""
+    rail = result["rail_ripple_mv"] * 1e-3
+    found = kazel_model.with_supply(trained, rail)
+    found.save(run.part("lane") / "bathtub.json", corner=run.corner, tap=trained.tap)
+    print(f"# statistical eye with the lane's rail of {rail * 1e3:.1f} mV: {found.describe()}; "
+          f"lowest rate 10^{found.log10_rates.min():.1f} {found.best / UI:+.3f} UI from the sampling phase")
+    bench.figure("eye_height_1e12_mv", found.height * 1e3)
+    bench.figure("eye_width_1e12_ui", found.width)
+    bench.figure("ber_log10_estimate", found.estimate)
+    return found
 
 
 def plot(path, waves, result, title):

@@ -598,6 +598,7 @@ class Trained:
     cpu_seconds: float
     lane: Lane
     channel: tuple = None       # frequencies and far-end over pad transfer
+    sensitivity: supply.Sensitivity = None
 
     def waveform(self, bits, ui):
         """Far-end differential of a bit stream, bit k launched at k * ui."""
@@ -720,14 +721,14 @@ def code_jobs(run, pull_up, pull_down, taps=TAPS):
                              step=characterise.FINE_STEP) for tap in taps]
 
 
-def equivalence_jobs(run, pull_up, pull_down):
-    """Both sides of the equivalence pair at the finer step, one period of the
-    fixed pattern. At the 20 ps cap the two netlists take different steps,
-    and the weighted deck then led the full driver by about 1 ps on every
-    edge, 2.1 % of the swing at fast."""
-    return [characterise.job(run, f"equivalence_{name}", EQUIVALENCE_TAP, pull_up=pull_up, pull_down=pull_down,
-                             full=name == "full", step=characterise.FINE_STEP, periods=1)
-            for name in ("full", "weighted")]
+def equivalence_job(run, pull_up, pull_down):
+    """The full driver's side of the equivalence pair at the finer step, one
+    period of the fixed pattern. Its weighted side is the direct run at the
+    same tap, whose first period carries the same bits. At the 20 ps cap the
+    two netlists took different steps, and the weighted deck then led the
+    full driver by about 1 ps on every edge, 2.1 % of the swing at fast."""
+    return characterise.job(run, "equivalence_full", EQUIVALENCE_TAP, pull_up=pull_up, pull_down=pull_down,
+                            full=True, step=characterise.FINE_STEP, periods=1)
 
 
 def code_table(run, waves, pull_up, pull_down, taps=TAPS):
@@ -744,8 +745,9 @@ def code_table(run, waves, pull_up, pull_down, taps=TAPS):
 
 
 def build(run, found, sensitivity=False):
-    """Trained model at the found codes; with sensitivity, the supply term of
-    the statistical eye comes from a run a supply step above the tap-0 run."""
+    """Trained model at the found codes; with sensitivity, also the pad
+    crossing shift for a supply step, from a short run beside the tap-0 run
+    compared with that run's first period."""
     pull_up, pull_down = int(found.pull_up), int(found.pull_down)
     for code in (pull_up, pull_down):
         if code not in CODES:
@@ -755,7 +757,7 @@ def build(run, found, sensitivity=False):
     # codes, within 1 % of the swing, at every corner.
     jobs = code_jobs(run, pull_up, pull_down, DIRECT)
     if sensitivity:
-        jobs += supply.jobs(run, pull_up, pull_down, nominal=False)
+        jobs += supply.jobs(run, pull_up, pull_down, nominal=False, periods=supply.PERIODS)
     waves, seconds = characterise.simulate_all(jobs, workers())
     table = code_table(run, waves, pull_up, pull_down, DIRECT)
     cpu = sum(seconds.values())
@@ -763,15 +765,25 @@ def build(run, found, sensitivity=False):
     print(f"# edge characterisation: runs at codes {pull_up}/{pull_down} and taps "
           + " and ".join(map(str, DIRECT)) + f", taps between them composed, ngspice CPU {cpu:.0f} s", flush=True)
 
-    budget = BUDGET
+    trained = train(run, pull_up, pull_down, table, cpu)
     if sensitivity:
-        shift = supply.sensitivity(waves["edges_k0"], waves[supply.STEPPED], start=characterise.FIRST_CAPTURE)
-        shift.report()
-        budget = dataclasses.replace(BUDGET, supply=shift.bounded())
-    return train(run, pull_up, pull_down, table, cpu, budget)
+        trained.sensitivity = supply.sensitivity(waves["edges_k0"], waves[supply.STEPPED],
+                                                 start=characterise.FIRST_CAPTURE,
+                                                 stop=supply.period_end(supply.PERIODS))
+        trained.sensitivity.report()
+    return trained
 
 
-def train(run, pull_up, pull_down, table, cpu, budget=BUDGET):
+def with_supply(trained, rail):
+    """Statistical eye of the trained tap with the supply term of a rail of the given peak to peak (V)."""
+    if trained.sensitivity is None:
+        raise ModelError("the model holds no supply sensitivity")
+    eye, time, wave, bits = model_eye(trained.lane)
+    budget = dataclasses.replace(BUDGET, supply=trained.sensitivity.bounded(rail))
+    return statistical_eye(time, wave, bits, eye.delay, budget)
+
+
+def train(run, pull_up, pull_down, table, cpu):
     """Channel, training and estimate on a corner's edge table."""
 
     # channel
@@ -793,7 +805,7 @@ def train(run, pull_up, pull_down, table, cpu, budget=BUDGET):
     eye, time, wave, bits = eyes[tap]
 
     # statistical eye at the trained tap
-    statistical = statistical_eye(time, wave, bits, eye.delay, budget)
+    statistical = statistical_eye(time, wave, bits, eye.delay)
     statistical.save(run.part("model") / "bathtub.json", corner=run.corner, tap=tap)
 
     trained = Trained(corner=run.corner, pull_up=pull_up, pull_down=pull_down, tap=tap, eye=eye,

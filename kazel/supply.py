@@ -10,9 +10,8 @@ from kazel import bench, characterise, measure
 
 STEP       = 10e-3      # V, raised on the IP's vdd alone
 TAP        = 0          # the tap adds legs, not delay stages
-RAIL       = 30e-3      # V peak to peak, the rail_ripple limit the lane holds
 MATCH      = 0.25       # UI, most that a crossing may move and still be paired
-PERIODS    = 2          # of the fixed pattern in the short bench, slots 0 and 3
+PERIODS    = 1          # of the fixed pattern in the short bench, a rise in slot 0 and a fall in slot 3
 
 NOMINAL    = "supply_nominal"
 STEPPED    = "supply_step"
@@ -38,13 +37,14 @@ class Sensitivity:
         """The kind that moves most, with its sign."""
         return self.rise if abs(self.rise) >= abs(self.fall) else self.fall
 
-    def bounded(self, rail=RAIL):
-        """Most that a rail of the given peak to peak moves an edge either way."""
+    def bounded(self, rail):
+        """Most that a rail of the given peak to peak (V) moves an edge either way."""
+        if not rail >= 0:
+            raise SupplyError(f"rail of {rail} V peak to peak")
         return abs(self.worst) * rail / 2
 
     def report(self):
-        print(f"# supply step {STEP * 1e3:g} mV on the IP's vdd, {self.count} pad crossings paired at tap {TAP}; "
-              f"rail budget {RAIL * 1e3:g} mV peak to peak moves an edge by +/-{self.bounded() * 1e12:.2f} ps")
+        print(f"# supply step {STEP * 1e3:g} mV on the IP's vdd, {self.count} pad crossings paired at tap {TAP}")
         bench.figure("supply_sensitivity_ps_per_mv", self.worst * 1e12 * 1e-3)
         bench.figure("supply_sensitivity_rise_ps_per_mv", self.rise * 1e12 * 1e-3)
         bench.figure("supply_sensitivity_fall_ps_per_mv", self.fall * 1e12 * 1e-3)
@@ -71,10 +71,17 @@ def paired(before, after, ui):
     return shift
 
 
-def sensitivity(nominal, stepped, step=STEP, ui=characterise.UI, start=0.0):
-    """Sensitivity from two runs' pad waves (time, v(txp), v(txn)), crossings after start."""
+def period_end(periods):
+    """Bit boundary after the given periods of the fixed pattern; a longer run's later crossings lie beyond it."""
+    return characterise.FIRST_PHASE + (characterise.FIRST_RISE + periods * len(characterise.PERIOD)) * characterise.UI
+
+
+def sensitivity(nominal, stepped, step=STEP, ui=characterise.UI, start=0.0, stop=float("inf")):
+    """Sensitivity from two runs' pad waves (time, v(txp), v(txn)), crossings between start and stop."""
     if not step > 0:
         raise SupplyError(f"supply step {step} V must be positive")
+    if not stop > start:
+        raise SupplyError(f"no crossings between {start} and {stop} s")
     shifts = {}
     for kind, rising in (("rise", True), ("fall", False)):
         found = []
@@ -83,7 +90,7 @@ def sensitivity(nominal, stepped, step=STEP, ui=characterise.UI, start=0.0):
                 if probe not in waves:
                     raise SupplyError(f"supply run lacks {probe}")
             times = measure.crossings(waves["time"], waves["v(txp)"] - waves["v(txn)"], 0.0, rising=rising)
-            found.append(times[times > start])
+            found.append(times[(times > start) & (times < stop)])
         shifts[kind] = paired(*found, ui)
     return Sensitivity(rise=float(np.mean(shifts["rise"])) / step, fall=float(np.mean(shifts["fall"])) / step,
                        count=int(shifts["rise"].size + shifts["fall"].size))

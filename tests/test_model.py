@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import characterise, measure, model  # noqa: E402
+from kazel import characterise, measure, model, supply  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 UI = model.UI
@@ -498,3 +498,30 @@ def test_fixed_run_without_its_codes_or_a_slot_fails():
     cut = waves["time"] < characterise.FIRST_PHASE + 30 * UI
     with pytest.raises(model.ModelError, match=r"no clean record of \[\('rise', 1\)"):
         model.edges_of_run({name: wave[cut] for name, wave in waves.items()}, 1.2, 2, pair=(9, 4))
+
+
+# ------------------------------------------------------------------------------
+# Supply term
+# ------------------------------------------------------------------------------
+
+def trained_on_ramps(sensitivity):
+    lane = model.Lane(0, -0.3, START, 0.6 * ramp_shape(0.2, 0.3), -0.6 * ramp_shape(0.2, 0.3))
+    return model.Trained(corner="typical", pull_up=7, pull_down=7, tap=0, eye=None, heights={},
+                         statistical=None, cpu_seconds=0.0, lane=lane, sensitivity=sensitivity)
+
+
+def test_supply_term_is_half_the_rail_times_the_sensitivity():
+    sensitivity = supply.Sensitivity(rise=-1.0e-9, fall=-2.0e-9, count=8)
+    trained = trained_on_ramps(sensitivity)
+    quiet = model.with_supply(trained, 0.0)
+    noisy = model.with_supply(trained, 20e-3)
+    assert quiet.budget.supply == 0.0
+    assert noisy.budget.supply == pytest.approx(20e-12, rel=1e-9)
+    assert noisy.budget.quadrature == model.BUDGET.quadrature
+    # the bounded term moves both ends of the eye by the same 20 ps
+    assert quiet.width - noisy.width == pytest.approx(2 * 20e-12 / UI, abs=0.012)
+
+
+def test_supply_term_needs_a_sensitivity():
+    with pytest.raises(model.ModelError):
+        model.with_supply(trained_on_ramps(None), 20e-3)

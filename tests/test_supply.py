@@ -35,6 +35,10 @@ def test_known_shifts_give_their_sensitivities():
     assert found.count == 6
     assert found.worst == found.rise
     assert found.bounded(30e-3) == pytest.approx(18e-12, rel=1e-3)
+    assert found.bounded(15e-3) == pytest.approx(9e-12, rel=1e-3)
+    for rail in (-1e-3, float("nan")):
+        with pytest.raises(supply.SupplyError):
+            found.bounded(rail)
 
 
 def test_worst_follows_the_larger_kind_in_both_orders():
@@ -67,3 +71,23 @@ def test_missing_probe_and_bad_step_fail():
     for step in (0.0, -STEP):
         with pytest.raises(supply.SupplyError):
             supply.sensitivity(pad_waves(), pad_waves(), step, UI)
+
+
+def test_stop_pairs_a_short_run_with_the_start_of_a_long_one():
+    longer = pad_waves()
+    shorter = pad_waves(-6e-12, -6e-12, bits=BITS[:7] + [0] * 7)
+    with pytest.raises(supply.SupplyError):
+        supply.sensitivity(longer, shorter, STEP, UI)
+    found = supply.sensitivity(longer, shorter, STEP, UI, stop=7 * UI)
+    assert found.count == 2
+    assert found.rise == pytest.approx(-0.6e-9, rel=1e-3)
+    with pytest.raises(supply.SupplyError):
+        supply.sensitivity(longer, shorter, STEP, UI, start=7 * UI, stop=7 * UI)
+
+
+def test_period_end_follows_the_fixed_pattern():
+    from kazel import characterise
+    rises = [characterise.FIRST_RISE + 7 * period for period in range(characterise.PERIODS)]
+    for periods in (1, 2):
+        end = supply.period_end(periods)
+        assert end == pytest.approx(characterise.FIRST_PHASE + rises[periods] * UI, abs=1e-15)

@@ -67,7 +67,7 @@ def plot(records, path):
     axes.set_xlim(-0.5, 0.5)
     axes.set_xlabel("phase from the sampling phase (UI)")
     axes.set_ylabel("log10 error rate")
-    axes.set_title(f"RJ {budget.random * 1e12:g} ps rms, DJ +/-{budget.bounded * 1e12:g} ps dual-Dirac, "
+    axes.set_title(f"RJ {budget.random * 1e12:g} ps rms, DJ +/-{budget.bounded * 1e12:.1f} ps dual-Dirac, "
                    f"noise {budget.noise * 1e3:g} mV rms", fontsize=7)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, title=f"eye at {target:g}", title_fontsize=6, loc="lower center")
@@ -79,11 +79,13 @@ def plot(records, path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="bathtubs of finished model bench runs")
-    parser.add_argument("folders", nargs="+", help="run folders of the model bench, one a corner")
+    parser = argparse.ArgumentParser(description="bathtubs of finished model or lane bench runs")
+    parser.add_argument("folders", nargs="+", help="run folders of the model or lane bench, one a corner")
+    parser.add_argument("--bench", choices=("model", "lane"), default="model",
+                        help="lane: the budget with the supply term of the lane's own rail")
     parser.add_argument("--png", default=str(FIGURE))
     options = parser.parse_args()
-    records = [read(Path(folder) / "model" / "bathtub.json") for folder in options.folders]
+    records = [read(Path(folder) / options.bench / "bathtub.json") for folder in options.folders]
     corners = [record["corner"] for record in records]
     if len(set(corners)) != len(corners):
         raise ValueError(f"a corner is given twice: {corners}")

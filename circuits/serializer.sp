@@ -1,14 +1,6 @@
 * ==============================================================================
 * serializer.sp            Quarter-rate 4:1 mux of both polarities and pre-driver
 * ==============================================================================
-*
-* Two identical muxes, one of the nibble and one of its complement. Slot i
-* opens on the rising edge of ph(i) and closes on the rising edge of ph(i+1),
-* taken through the slot-closing inverter c(i+1), so a phase's duty error
-* drops out of the bit widths. q comes from the complement mux through three
-* inversions and qb from the true mux through three, so every differential
-* edge pairs a slot opening in one mux with a slot closing in the other, and
-* their difference in delay is common mode.
 
 * ------------------------------------------------------------------------------
 * Slot branch, low while n, open and close are high
@@ -75,6 +67,9 @@ xs3 x y3 y0 y1 y2 vdd vss serializer_stack
 * Serializer
 * ------------------------------------------------------------------------------
 
+* q comes from the complement mux and qb from the true one, so every
+* differential edge pairs a slot opening in one mux with a slot closing in the
+* other, and their difference in delay is common mode.
 .subckt serializer n0 n1 n2 n3 ph0 ph1 ph2 ph3 q qb vdd vss
 
 * slot-closing inverters, one a phase, each driving the close gates of one
@@ -84,7 +79,7 @@ xc1 c1 ph1 vdd vss serializer_inverter wn=2u wp=4u ng=2
 xc2 c2 ph2 vdd vss serializer_inverter wn=2u wp=4u ng=2
 xc3 c3 ph3 vdd vss serializer_inverter wn=2u wp=4u ng=2
 
-* complement nibble, settled long before its slot
+* complement nibble
 xd0 nb0 n0 vdd vss serializer_inverter wn=0.5u wp=1u     $ half unit, one branch of load
 xd1 nb1 n1 vdd vss serializer_inverter wn=0.5u wp=1u
 xd2 nb2 n2 vdd vss serializer_inverter wn=0.5u wp=1u

@@ -24,6 +24,14 @@ locked corners are typical (tt, 1.20 V, 25 C), slow (ss, 1.14 V, 125 C,
 resistors and capacitors wcs) and fast (ff, 1.26 V, -40 C, resistors and
 capacitors bcs).
 
+Figures said to come from the whole CI run are those of ``bash .ci/run`` on
+a clean clone of commit 97478f4. The ``driver``, ``logic``, ``flow`` and
+``channel`` benches have not changed since, and their figures stand. The
+serializer, the package supply, the decoupling and the supply runs came
+after, and the ``lane``, ``model``, ``edges``, ``supply``, ``decap`` and
+``serializer`` figures are those of ``signoff sim`` and ``signoff run`` on
+the commits named beside them.
+
 2. Pins of the lane
 -------------------
 
@@ -87,9 +95,8 @@ Each block is one SPICE subcircuit in ``circuits/``, sized from the tables in
 ``sizing/``. The table below gives each block's main figures and the bench
 that measured them. All figures come from transistor schematics with
 estimated wire loads and no mismatch, unless the row says otherwise. The
-serializer's schematic lost its wire loads when the cell was drawn, so its
-``benches/datapath.py`` row dates from before, and the extracted row below it
-stands for the cell now.
+``benches/datapath.py`` rows date from the first, single-mux serializer, and
+the extracted row below them stands for the two-polarity cell now.
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +150,13 @@ stands for the cell now.
      - 0.978, 2.5
      - ``benches/datapath.py``, 144 bits
    * - ``serializer``, extracted
-     - narrowest bit on ``q`` and ``qb`` (UI), ``q``/``qb`` skew (ps)
-     - 0.973, 0.48
-     - 0.964, 1.91
-     - 0.990, 1.07
-     - ``serializer`` bench of ``signoff/serializer.toml``, 254 bits
+     - with 5 ps of quadrature and 2 % of duty error, worst of four sign
+       combinations: narrowest bit on ``q`` and ``qb`` (UI), ``q``/``qb``
+       skew (ps), mean rising less falling crossing (ps)
+     - 0.977, 5.1, 0.93
+     - 0.967, 7.6, 1.23
+     - 0.975, 5.8, 0.61
+     - ``serializer`` bench of ``signoff/serializer.toml``, 254 bits a run
        (section 10)
    * - ``segment``
      - half resistance at code 7, pull-up / pull-down (ohm)
@@ -209,6 +218,18 @@ stands for the cell now.
      - 0.061
      - not run
      - ``benches/comparator_offset.py``, 40 instances
+   * - ``decap``
+     - capacitance at 1 MHz (pF), series resistance at 400 MHz (ohm)
+     - 792.2, 0.220
+     - 759.1, 0.237
+     - 820.1, 0.204
+     - ``decap`` bench (``benches/decap.sp``)
+   * - ``decap``
+     - gate leakage (uA), peak impedance behind the package (ohm)
+     - 5.2, 0.879
+     - 2.0, 0.879
+     - 12.0, 0.886
+     - ``decap`` bench (``benches/decap.sp``)
 
 The pad's capacitance follows the kit's capacitor corner, because its pad
 metal is a ``cparasitic`` load. The specification holds it at the typical
@@ -291,18 +312,21 @@ the 50.3 ohm centre).
 
 The lane cell ``tx`` contains the clock buffers, two retimers, two
 serializers, ``ctlreg``, the driver, both replicas, ``calref``, the
-comparator and three pads. The ``lane`` bench (``benches/transmitter.py
-lane``) first finds the codes and trains the tap as the ``driver`` and
-``model`` benches do, then builds the corner's whole transistor deck. Its four
-phases come through kit ``sg13g2_buf_4`` cells with 50 ps edges, ``rstb``
-holds the divider and ``ctlreg`` until 2.5 ns, and the bytes and codes are
-launched from kit ``sg13g2_dfrbp_1`` flip-flops on ``clkb``. Both codes take
-one live step of one LSB at byte 10, a word boundary, in the direction that
-flips the most bits within codes 1 to 14. The replicas sit at the applied
-codes, as background calibration keeps them. The bench's own cells sit on a
-supply of their own, so the energy figure counts the IP alone. The far end is
-200 fF a pad and 2 x 50 ohm to a centre tap held by 10 pF, and Rext is 604
-ohm on the calibration pad.
+comparator, three pads and the decoupling cell ``decap``. The ``lane`` bench
+(``benches/transmitter.py lane``) first finds the codes and trains the tap as
+the ``driver`` and ``model`` benches do, then builds the corner's whole
+transistor deck. Its four phases come through kit ``sg13g2_buf_4`` cells
+with 50 ps edges, ``rstb`` holds the divider and ``ctlreg`` until 2.5 ns, and
+the bytes and codes are launched from kit ``sg13g2_dfrbp_1`` flip-flops on
+``clkb``. Both codes take one live step of one LSB at byte 10, a word
+boundary, in the direction that flips the most bits within codes 1 to 14. The
+replicas sit at the applied codes, as background calibration keeps them. The
+IP's ``vdd`` and ``vss`` each reach the bench's source through 0.1 nH and
+50 mohm, which stand for the bumps, the package planes and their own
+decoupling, while the channel, the far end and the bench's own cells stay on
+the bench ground and a supply of their own, so the energy figure counts the
+IP alone. The far end is 200 fF a pad and 2 x 50 ohm to a centre tap held by
+10 pF, and Rext is 604 ohm on the calibration pad.
 
 The transient runs on the merged view of the driver (``driver_merged``),
 whose eight main segments are one ``segment_core`` of weight 8 beside the four
@@ -313,16 +337,12 @@ step is capped at 16 ps with ``reltol=2e-3``, ``vntol=1e-5`` and
 ``abstol=1e-10``, which holds every figure within 1 % of a 10 ps run with the
 default tolerances. The four recorded attempts are in ``signoff/attempts``.
 
-The following table gives the figures of the ``lane`` bench in the whole CI
-run (``bash .ci/run`` on a clean clone of the commit), on the extracted
-serializer and the other blocks' schematics. That run, on commit 97478f4,
-took 1296 s of wall time on 8 cores, and its CPU total line read 0 s because
-``.ci/run`` then read ``times`` in a subshell. The whole CI run of commit
-3d307a1, with that mended, took 1383 s of wall time and 9321 CPU s on 8 cores
-and repeated every figure of this datasheet to the printed digits, apart from
-CPU times, which move with the machine's load. The model's
-crossing offset is measured by the lane's own rule on the model waveform of
-the same bits.
+The following table gives the figures of the ``lane`` bench on the extracted
+two-polarity serializer and the other blocks' schematics, from ``signoff sim
+signoff/kazel.toml lane --corner CORNER`` on commit 8e61643, the three corners
+side by side with two workers each. The model's crossing offset is measured by
+the lane's own rule on the model waveform of the same bits. The run of commit
+d57101e gave the same transistor figures.
 
 .. list-table::
    :header-rows: 1
@@ -344,61 +364,169 @@ the same bits.
      - 0 / 128
      - 0 / 129
    * - far-end eye height (mV)
-     - 588.8
-     - 544.4
-     - 602.3
+     - 586.5
+     - 544.2
+     - 600.6
    * - far-end eye width (UI)
-     - 0.944
-     - 0.949
-     - 0.984
+     - 0.960
+     - 0.972
+     - 0.976
    * - model eye height over the lane's, same bits
-     - 1.015
-     - 1.035
-     - 1.037
+     - 1.019
+     - 1.034
+     - 1.040
    * - AMI eye height over the lane's, same bits
-     - 1.015
+     - 1.019
      - 1.035
-     - 1.037
+     - 1.040
    * - energy per bit (pJ)
-     - 9.28
-     - 8.24
-     - 9.90
+     - 9.50
+     - 8.45
+     - 10.13
    * - pad common mode, peak to peak (mV)
-     - 84.7
-     - 81.9
-     - 64.6
+     - 65.4
+     - 90.3
+     - 58.4
    * - mean rising less falling far-end crossing (ps)
-     - -20.3
-     - -17.2
-     - -3.4
+     - 1.87
+     - 1.70
+     - 1.21
    * - the same on the model waveform (ps)
-     - -20.1
-     - -13.6
-     - -3.2
+     - 0.11
+     - 0.15
+     - 0.11
+   * - on-die rail, ``vdd`` less ``vss``, peak to peak (mV)
+     - 21.1
+     - 17.9
+     - 23.9
+   * - current in the package's ``vdd``, peak to peak (mA)
+     - 26.8
+     - 24.8
+     - 28.4
+   * - eye at 1e-12 with the lane's rail, height (mV) / width (UI)
+     - 484.7 / 0.754
+     - 448.5 / 0.731
+     - 513.6 / 0.774
    * - lane transient, ngspice CPU (s)
-     - 591
-     - 554
-     - 593
+     - 578
+     - 537
+     - 574
 
-The three corners ran side by side with the other benches' workers, so the
-CPU times include the load of the machine. The same deck alone took 741 CPU
-seconds at typical on the serializer's schematic. The run is noiseless and
-short, so it shows that the lane carries data but proves no error rate. The
-extracted serializer narrows the far-end eye by 2.7 % at slow and moves the
-crossing offset, as section 10 explains.
-
-The crossing offset misses the row ``duty_cycle_distortion`` (-5 to 5 ps) at
-typical and slow. The single mux of each serializer sets it, and the row
-stands in ``signoff/pending`` until the serializer is rebuilt. The model
-follows the lane's offset within 0.3 ps at typical and fast, but at slow its
-offset is 3.6 ps smaller than the lane's, outside the 2 ps that the bench
-aims at, and no row holds that difference.
+The CPU times include the load of the machine. The run is noiseless and
+short, so it shows that the lane carries data but proves no error rate. Every
+row of the specification holds at every corner. The model follows the lane's
+crossing offset within 1.8 ps at every corner. On the serializer's own
+bench at typical the two-polarity schematic draws 0.193 pJ a bit against
+0.132 for the single-mux one, and the lane's energy rose from 9.28 to 9.50 pJ
+a bit at typical.
 
 The eye plots in ``doc/figures`` were drawn by ``benches/eye_figure.py`` from
-the lane waveforms of the whole CI run, with the model's eye of the same run
+the slow and typical runs of the table, with the model's eye of the same run
 drawn over them.
 
 .. image:: figures/eye_slow.png
+
+5.1 Supply and decoupling
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pre-drivers draw about 4 pC at every data edge, in spikes of 46 to 78 mA
+for about 100 ps, between 8 and 13 mA of steady current. The ``decap`` cell
+holds the rail against them. It is a PMOS gate capacitor of 64,000 um2 (10
+um by 1 um, two fingers, m = 6400) in inversion between ``vdd`` and an inner
+plate, and 150 rppd bars in parallel (0.22 ohm) from the plate to ``vss``.
+Its gate area and resistor body take about 0.067 mm2 before spacing. With the
+0.2 nH loop of the package the cell resonates near 400 MHz at a
+characteristic impedance of 0.50 ohm, and the damping takes the resonance's
+Q from about 5 to 1.6, so the rail sees at most 0.88 ohm (section 3). A
+damping of 0.5 ohm would flatten the peak to about 0.5 ohm, but the edge
+spikes flow through the damping resistance, and replays of the lane's supply
+current into the package and cell gave 30 / 22 / 36.5 mV of rail with it.
+By estimate, the pattern that excites the resonance most changes every five
+bits, and its 4 pC edges then carry about 3 mA at 400 MHz, about 6 mV peak to
+peak across 0.88 ohm.
+
+The table below gives the lane's margins before and after the package, the
+decoupling and the two-polarity serializer. The figures before are those of
+the whole CI run of commit 97478f4, on the ideal supply with the single-mux
+serializer. The figures after are the ``lane`` runs of the table above. The
+eye at 1e-12 is the model's statistical eye of section 7.4, which before held
+no supply term and now takes it from the lane's own rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical, before / after
+     - Slow, before / after
+     - Fast, before / after
+   * - far-end eye height at 0 V (mV)
+     - 588.8 / 586.5
+     - 544.4 / 544.2
+     - 602.3 / 600.6
+   * - far-end eye width at 0 V (UI)
+     - 0.944 / 0.960
+     - 0.949 / 0.972
+     - 0.984 / 0.976
+   * - model eye height at 1e-12 (mV)
+     - 487.2 / 484.7
+     - 453.6 / 448.5
+     - 516.2 / 513.6
+   * - model eye width at 1e-12 (UI)
+     - 0.776 / 0.754
+     - 0.785 / 0.731
+     - 0.813 / 0.774
+   * - on-die rail, peak to peak (mV)
+     - ideal supply / 21.1
+     - ideal supply / 17.9
+     - ideal supply / 23.9
+   * - mean rising less falling far-end crossing (ps)
+     - -20.3 / 1.87
+     - -17.2 / 1.70
+     - -3.4 / 1.21
+
+The two-polarity serializer removed the crossing offset, which widened the
+eye at 0 V by 0.016 and 0.023 UI at typical and slow. In lane runs of an
+earlier sizing of the serializer's schematic with and without the package,
+the package cost 0.012 / 0.007 / 0.010 UI of width and 3.4 mV of height at
+most. The eye at 1e-12 is narrower after,
+because its budget now carries the supply term below, which outweighs the
+offset that the serializer removed.
+
+The ``supply`` bench (``benches/transmitter.py supply``) gives the integrator
+the shift of the pad crossings for a 10 mV step on the IP's ``vdd``, from two
+runs of the characterisation deck at the found codes and k = 0, the bench's
+clock sources and the load staying at their own supply. The following table
+gives it from ``signoff sim signoff/kazel.toml supply --corner CORNER`` on
+commit 8e61643, beside the rail's peak-to-peak current from the lane.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - pad crossing shift, rising / falling (ps/mV)
+     - -1.28 / -1.31
+     - -1.98 / -2.02
+     - -0.81 / -0.83
+   * - current in the package's ``vdd``, peak to peak (mA)
+     - 26.8
+     - 24.8
+     - 28.4
+   * - ``supply`` bench CPU, two runs of one period (s)
+     - 82
+     - 81
+     - 84
+
+A higher supply makes the edges earlier. The shift is that of the whole path
+from the phase inputs to the pads. The ``lane`` bench measures the same shift
+with a step run of its own beside its edge runs and puts the statistical
+eye's supply term at the larger of the two kinds times half its own rail's
+peak to peak, +/-13.8 / 18.0 / 9.9 ps. That is an upper bound, because the
+rail's ripple is faster than the path. In the runs with and without the
+package at slow, the package took 3.7 ps of eye width, against the 36 ps peak
+to peak that the static shift gives for a rail of 17.9 mV.
 
 6. Logic
 --------
@@ -761,8 +889,9 @@ The following table gives the budget.
      - 5 ps
      - bounded, a dual-Dirac at plus and minus 5 ps
    * - supply
-     - 0
-     - bounded, held at zero until the lane has a package model
+     - 0 in the ``model`` bench; in the ``lane`` bench the pad crossing
+       shift for a supply step times half the lane's rail, peak to peak
+     - bounded, added to the phase term
    * - far-end noise
      - 10 mV rms
      - Gaussian, differential
@@ -780,8 +909,9 @@ prints the rate at the sampling phase of section 7.3 (``ber_log10_estimate``),
 with its budget and the bits weighed. A tail far below 1e-15 is no statement
 about a link, so the margins at 1e-12 carry the meaning, and no row holds
 either figure. Each ``model`` bench writes ``model/bathtub.json`` in its run
-folder, and ``benches/bathtub_figure.py`` draws the bathtubs. The figure
-below is the slow corner of the whole CI run.
+folder and each ``lane`` bench ``lane/bathtub.json`` with its supply term,
+and ``benches/bathtub_figure.py`` draws the bathtubs. The figure below is the
+slow corner of the ``lane`` run of section 5, with the supply term.
 
 .. image:: figures/bathtub_slow.png
 
@@ -794,24 +924,27 @@ and k = 4, take both codes through 0 to 15 on ``ctlreg``, one byte a code,
 at a 20 ps step cap, and taps 1 to 3 are composed between them as in
 section 7.1. Beside them run the five direct runs at the found codes at taps
 0 to 4 at the 10 ps cap, against which the composed taps are checked, and
-the equivalence pair. The bench fails if a composed record stands more than
+the full-driver run of the equivalence check. The bench fails if a composed record stands more than
 1 % of the swing off its direct run at any point, or the equivalence exceeds
 2 %. Row ``edge_table`` holds the number of codes whose rising and falling
 edges of both pads the table holds at every tap. No planted fault reruns
 this bench.
 
-The equivalence pair holds the deck against the twelve-segment ``driver``
+The equivalence check holds the deck against the twelve-segment ``driver``
 at the found codes and k = 1, the tap that training takes at every corner
 and the one whose thermometer a post segment on the wrong bit moves most.
-Both sides run at the 10 ps cap over one period of the pattern. The figure
-``equivalence_pct`` is the largest pad difference over a rising and a
-falling edge, in percent of the swing, at the full run's own time points.
-At a 20 ps cap the weighted deck led the full driver by about 1.2 ps on
-every edge, 2.1 % of the swing at fast, and at 5 ps in both runs the
-difference fell to 0.01 %, so the lead was the two netlists' time steps and
-not the weighting.
+The full driver runs at the 10 ps cap over one period of the pattern, and its
+weighted side is the direct run at k = 1, whose first period carries the
+same bits. The figure ``equivalence_pct`` is the largest pad difference over
+a rising and a falling edge, in percent of the swing, at the full run's own
+time points. At a 20 ps cap the weighted deck led the full driver by about
+1.2 ps on every edge, 2.1 % of the swing at fast, and at 5 ps in both runs
+the difference fell to 0.01 %, so the lead was the two netlists' time steps
+and not the weighting.
 
-The table below gives the ``edges`` bench of the whole CI run.
+The table below gives the ``edges`` bench from ``signoff sim
+signoff/kazel.toml edges --corner CORNER`` on commit 8e61643, the three
+corners side by side with two workers each.
 
 .. list-table::
    :header-rows: 1
@@ -825,21 +958,21 @@ The table below gives the ``edges`` bench of the whole CI run.
      - 16
      - 16
    * - composed taps 1 to 3 against direct runs, worst (% of swing)
-     - 0.63, tap 2
+     - 0.69, tap 2
      - 0.81, tap 2
-     - 0.44, tap 2
+     - 0.70, tap 2
    * - equivalence to the twelve-segment driver at k = 1 (% of swing)
-     - 0.48
+     - 0.36
      - 0.06
-     - 1.23
+     - 1.32
    * - two stepped runs, ngspice CPU (s)
-     - 393
-     - 373
-     - 434
-   * - every run of the bench, ngspice CPU (s)
-     - 1000
-     - 959
-     - 1010
+     - 451
+     - 412
+     - 518
+   * - the whole bench, CPU (s)
+     - 1078
+     - 1018
+     - 1152
 
 The stepped runs stay within the 10 CPU minutes a corner that the plan
 allows the table beyond the runs at the found codes.
@@ -847,9 +980,11 @@ allows the table beyond the runs at the found codes.
 7.6 Results
 ~~~~~~~~~~~
 
-The table below gives the model at each corner from the ``model`` bench of
-the whole CI run, on the extracted serializer, at the codes the logic found.
-The training figure below plots the same eye heights by tap.
+The table below gives the model at each corner from the ``model`` bench,
+``signoff sim signoff/kazel.toml model --corner CORNER`` on commit 8e61643,
+on the extracted serializer, at the codes the logic found. Its statistical
+eye holds no supply term, which the ``lane`` bench adds from its own rail
+(section 5.1). The training figure below plots the same eye heights by tap.
 
 .. list-table::
    :header-rows: 1
@@ -863,45 +998,45 @@ The training figure below plots the same eye heights by tap.
      - 10 / 10
      - 4 / 4
    * - eye height at k = 0, 1, 2, 3, 4 (mV)
-     - 586.2, 597.5, 505.0, 380.2, 253.7
-     - 552.3, 563.3, 478.2, 359.9, 240.2
-     - 613.0, 624.6, 527.8, 397.3, 265.0
+     - 585.7, 597.2, 505.0, 380.1, 253.6
+     - 551.2, 562.3, 478.2, 359.9, 240.2
+     - 612.4, 624.2, 527.8, 397.3, 265.0
    * - trained tap k
      - 1
      - 1
      - 1
    * - model eye height (mV)
-     - 597.5
-     - 563.3
-     - 624.6
+     - 597.2
+     - 562.3
+     - 624.2
    * - model eye width (UI)
-     - 0.9500
-     - 0.9625
-     - 0.9849
-   * - eye height at 1e-12 (mV)
-     - 487.2
-     - 453.6
-     - 516.2
-   * - eye width at 1e-12 (UI)
-     - 0.776
-     - 0.785
-     - 0.813
+     - 0.9848
+     - 0.9816
+     - 0.9878
+   * - eye height at 1e-12, no supply term (mV)
+     - 487.7
+     - 453.5
+     - 516.1
+   * - eye width at 1e-12, no supply term (UI)
+     - 0.809
+     - 0.803
+     - 0.814
    * - best phase from the sampling phase (UI)
-     - +0.115
-     - +0.135
+     - +0.125
+     - +0.125
      - +0.120
    * - rate at the sampling phase, log10 (bits weighed)
-     - -180.1 (252)
-     - -163.1 (252)
-     - -201.3 (251)
+     - -185.8 (252)
+     - -165.7 (252)
+     - -201.7 (251)
    * - impedance error through the -40 to 125 C ramp (%)
      - 3.48
      - 2.40
      - 4.80
    * - characterisation and model, ngspice CPU (s)
-     - 172
-     - 164
-     - 167
+     - 194
+     - 179
+     - 190
 
 The ramp runs the Python model of the logic, which the logic bench holds bit
 for bit against the RTL, on the corner's plant at five temperatures.
@@ -1160,26 +1295,40 @@ item of ``signoff/pending``.
 10. Drawn serializer
 --------------------
 
-The serializer is the one drawn block. ``layout/serializer.py`` draws it with
-gdstk as one row of gates, NMOS hanging from one line and PMOS standing on
-another, with every connection on a Metal2 track of the channel between the
-rows. The four slot branches are identical copies at equal spacing, and the
-four NAND4 stacks are identical and take their input rotation from the track
-that each gate's via lands on, so every slot sees the same wiring. The slot
-nets are ordered y0, y2 and y1, y3 with supply shields around the pairs, so
-no two slots that switch at the same boundary lie side by side. The true and
-complement paths are mirrored about the first split inverter. ``make layout``
-writes the GDS into ``build/``, and ``make picture`` draws the figure below
-with KLayout.
+The serializer is the one drawn block. It holds two identical 4:1 muxes, one
+of the nibble and one of its complement, four slot-closing inverters on the
+phases, four inverters that make the complement nibble, and for each output
+three inverting stages with cross-coupled gain and output stages. Slot i
+opens on the rising edge of ``ph(i)`` and closes on the rising edge of
+``ph(i+1)`` through the closing inverter, so the phases' duty error leaves
+the bit widths. ``q`` comes from the complement mux and ``qb`` from the true
+one, so every differential edge pairs a slot opening in one mux with a slot
+closing in the other, and the difference of their delays is common to both
+outputs.
+
+``layout/serializer.py`` draws the cell with gdstk as one row, mirrored
+about the cross-coupled stages at its centre. From the centre outwards each
+half holds its cross-coupled inverters, a group of four inverters (the closing
+inverters in the true half, the complement inverters in the other), four
+identical slot branches, four identical NAND4 stacks whose input rotation
+comes from the track each gate's via lands on, and its own three-stage path.
+The complement half is drawn by the same code as the true half and mirrored.
+The slot nets lie lowest in the channel between the rows, with ``vss``
+shields between the pairs, and the phases and closing phases run above them
+on tracks of one length. The script reads every width and finger count from
+``circuits/serializer.sp`` and stops with the device's name when a size does
+not fit the drawn rows. ``make layout`` writes the GDS into ``build/``, and
+``make picture`` draws the figure below with KLayout.
 
 .. image:: figures/serializer_layout.png
    :width: 100%
 
 The table below gives the cell's figures from ``signoff run
-signoff/serializer.toml``, which checks the layout with the PDK's KLayout DRC
-deck, compares it with ``circuits/serializer.sp`` (Magic and netgen), extracts
-its wiring capacitance and runs the ``serializer`` bench on the extracted
-netlist at the three corners.
+signoff/serializer.toml`` on commit d57101e, which checks the layout with the
+PDK's KLayout DRC deck, compares it with ``circuits/serializer.sp`` (Magic
+and netgen), extracts its wiring capacitance and runs the ``serializer``
+bench on the extracted netlist at the three corners. The run ended in
+SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -1187,103 +1336,88 @@ netlist at the three corners.
    * - Figure
      - Value
    * - size
-     - 53.2 um by 16.45 um, 875.1 um2
+     - 102.4 um by 19.65 um, 2012.2 um2
    * - DRC
      - no violation (density and antenna rules not run)
    * - LVS
-     - 66 devices and 12 ports match
+     - 124 devices and 12 ports match
    * - extracted wiring capacitance
-     - 111.0 fF in all
-   * - wiring of ph0 to ph3, y0 to y3, q / qb
-     - 5.1 to 5.2 fF, 12.4 to 12.6 fF, 8.3 / 8.4 fF
+     - 300.2 fF in all
+   * - wiring of the slot nets, true / complement mux
+     - 12.30 to 12.39 fF / 12.30 to 12.39 fF
+   * - wiring of the mux outputs, ``q`` / ``qb``
+     - 10.15 / 10.15 fF, 15.32 / 15.33 fF
+   * - wiring of ``ph0`` to ``ph3``, of the closing phases
+     - 16.4 fF, 15.7 to 15.8 fF
    * - planted layout fault (stack rotation reversed)
      - caught by LVS
 
-The ``serializer`` bench drives the cell at 2.0 Gb/s with PRBS7 data and the
-four phases through the PDK's ``sg13g2_buf_4`` cells and compares 254 bits.
-It loads the cell as the lane does: each phase carries the 30 fF phase wire
-of the lane parent and a second serializer, the post one, and ``q`` and
-``qb`` each carry the 10 fF route to the driver, the 25 fF data trunk and the
-main-input NAND2 of twelve segments. The table below gives its figures on the
-extracted netlist and on the schematic, which holds no wiring since the
-estimated loads left it (``signoff sim signoff/serializer.toml serializer``,
-with ``--schematic`` for the second).
+The ``serializer`` bench drives the cell at 2.0 Gb/s with PRBS7 data and
+compares 254 bits a run. Its phases come from ``clkbuf``, fed by the PDK's
+``sg13g2_buf_4`` cells with ``rstb`` released between ``ck0`` edges, as in
+the lane. It loads the cell as the lane does: each phase carries the 30 fF
+phase wire of the lane parent and a second serializer, the post one, and
+``q`` and ``qb`` each carry the 10 fF route to the driver, the 25 fF data
+trunk and the main-input NAND2 of twelve segments. Four runs put 5 ps of
+quadrature error on ``ck90`` and 2 % of duty error (40 ps of high time) on
+all four clocks, one run for each combination of signs, and the figures are
+the worst of the four. The crossing offset is the mean rising less falling
+crossing of ``q`` less ``qb`` on its bit grid, the lane's own rule. The
+table below gives the figures of that run, and of the same bench on the
+schematic, which carries no wiring.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, worst of the four runs
      - Typical
      - Slow
      - Fast
      - Limit
    * - narrowest bit, extracted (UI)
-     - 0.973
-     - 0.964
-     - 0.990
+     - 0.977
+     - 0.967
+     - 0.975
      - at least 0.9
    * - narrowest bit, schematic (UI)
-     - 0.992
-     - 0.976
-     - 0.976
+     - 0.967
+     - 0.951
+     - 0.967
      -
    * - ``q``/``qb`` skew, extracted (ps)
-     - 0.48
-     - 1.91
-     - 1.07
+     - 5.1
+     - 7.6
+     - 5.8
      - under 10 (plan)
    * - ``q``/``qb`` skew, schematic (ps)
-     - 1.07
-     - 2.17
-     - 1.32
+     - 11.7
+     - 17.3
+     - 10.2
      -
+   * - crossing offset, extracted (ps)
+     - 0.93
+     - 1.23
+     - 0.61
+     - within 3 (plan)
    * - bit errors / bits
-     - 0 / 254
-     - 0 / 254
-     - 0 / 254
+     - 0 / 1016
+     - 0 / 1016
+     - 0 / 1016
      - 0
+   * - bench CPU, four runs (s)
+     - 331
+     - 324
+     - 356
+     -
 
-The extraction narrows the shortest bit by 1.9 % at typical and 1.1 % at
-slow. Each slot net carries about 12.5 fF of wiring that the schematic did
-not estimate, about as much as the gates it drives, so the rise of a slot net
-through its 0.7 um pull-ups is slower than on the schematic. The same
-difference between rising and falling bits reaches the far end of the lane.
-The table below compares the slow-corner lane on the extracted serializer
-(the ``lane`` bench of the whole sign-off run by ``bash .ci/run``; ``signoff
-sim signoff/kazel.toml lane --corner slow`` gave the same figures) with the
-last whole sign-off run on the schematic serializer. Both use the codes found by the
-logic (10 / 10, stepped to 9 / 9) and the trained tap of 1.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure at slow
-     - Schematic serializer
-     - Extracted serializer
-   * - PRBS7 errors / bits
-     - 0 / 128
-     - 0 / 128
-   * - far-end eye height (mV)
-     - 545.5
-     - 544.4
-   * - far-end eye width (UI)
-     - 0.975
-     - 0.949
-   * - mean rising less falling far-end crossing (ps)
-     - 5.9
-     - -17.2
-   * - pad common mode, peak to peak (mV)
-     - 83.7
-     - 81.9
-   * - energy per bit (pJ)
-     - 8.21
-     - 8.24
-   * - model eye height over the lane's
-     - 1.033
-     - 1.035
-
-The eye width moves by 2.7 % and the crossing offset by 23 ps, both for the
-reason above. Every other figure moves by less than 2 %.
+The narrowest bit falls in the run with ``ck90`` early and the duty high at
+every corner, and the largest offset in the run with ``ck90`` early and the
+duty low. The duty error still moves the widths by about 0.006 UI, probably
+because the falling edges of the phases come within 40 ps of the rising
+edges that bound the slots. The cell is sized for its drawn wiring, about 14 fF on each
+closing phase, 12 fF on each slot net and 10 fF on each mux output, so the
+schematic alone shows 10 to 17 ps of skew (section 1.4 of the design notes).
+The extracted cell holds every figure with its wiring.
 
 11. Views
 ---------
@@ -1312,7 +1446,8 @@ currents of the disabled pad taken out, and [GND Clamp] and [POWER Clamp]
 from the same sweep with the driver disabled. C_comp is taken at VDD/2 and
 100 MHz as the mean of the driven-high and driven-low states.
 
-The table below gives the file's main values from the whole CI run.
+The table below gives the file's main values from the ``model`` runs of
+section 7.6.
 
 .. list-table::
    :header-rows: 1
@@ -1330,13 +1465,13 @@ The table below gives the file's main values from the whole CI run.
      - 0.891
      - 0.870
    * - [Ramp] dV/dt at k = 0, rising / falling (V/ns)
-     - 8.81 / 7.26
-     - 7.61 / 6.32
-     - 9.54 / 7.83
+     - 8.92 / 7.28
+     - 7.61 / 6.31
+     - 9.58 / 7.81
    * - ngspice CPU of the IBIS runs (s)
-     - 7.4
-     - 8.1
-     - 7.6
+     - 8.3
+     - 6.9
+     - 6.3
 
 The package values are not known, so [Package] holds zeros for a bare die
 pad, and the file says so.
@@ -1366,7 +1501,7 @@ The .ami file declares ``Tx_DCD`` as ``(Usage Info) (Type Float) (Format
 Corner typ min max)``. Each value is half the magnitude of the lane's mean
 rising less falling far-end crossing at that corner, because the IBIS jitter
 model moves alternate edges by plus and minus Tx_DCD. The table below gives
-the values from the ``lane`` bench of the whole CI run.
+the values from the ``lane`` runs of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -1376,13 +1511,13 @@ the values from the ``lane`` bench of the whole CI run.
      - Minimum (slow)
      - Maximum (fast)
    * - lane crossing offset (ps)
-     - -20.31
-     - -17.23
-     - -3.43
+     - 1.87
+     - 1.70
+     - 1.21
    * - Tx_DCD (ps)
-     - 10.16
-     - 8.62
-     - 1.71
+     - 0.94
+     - 0.85
+     - 0.61
 
 The writer reads the kit back as a user would, and CI fails if any step
 fails: pyibis-ami's ``IBISModel`` on the .ibs alone must give the library

@@ -241,6 +241,18 @@ Sine phase sources (``kazel/lane.py``, typical)
    offset between rising and falling far-end crossings by 18 ps, so they
    were dropped.
 
+Decoupling damped for the edge spikes (``lane`` bench and replays, every corner)
+   The plan sized the decoupling for about 0.5 ohm through the resonance
+   with the 0.2 nH package loop, about 800 pF damped near that impedance.
+   The pre-driver edges draw 46 to 78 mA, not 40, and their spikes flow
+   through the damping resistance. Replays of the lane's supply current into
+   the package and the cell gave 30 / 22 / 36.5 mV of rail with 0.5 ohm of
+   damping, over the 30 mV row at fast. With 0.22 ohm the resonance peaks at
+   0.88 ohm (Q about 1.6) and the lanes gave 21.1 / 17.9 / 23.9 mV. The
+   replays stood within 1 mV above the full lanes on the same serializer.
+   1200 pF with 0.3 ohm would peak at 0.54 ohm and gave 20 / 14 / 24 mV in
+   replay, at 1.5 times the area.
+
 1.7 Logic
 ~~~~~~~~~
 
@@ -406,6 +418,21 @@ Composition at the 20 ps step cap (``edges`` bench, typical)
    slow and fast, worst at tap 2. The stepped runs of every code keep the
    20 ps cap, which holds the table within its CPU budget.
 
+Characterisation nibbles late for the complement mux (``lane`` bench, slow)
+   With the two-polarity serializer the model's mean rising less falling
+   crossing at slow came out at 13.3 ps against the lane's 1.7 ps, and its
+   eye width at 0.943 against 0.972 UI, while typical and fast agreed within
+   1.1 ps. In the characterisation deck each nibble came from a kit
+   ``sg13g2_dfrbp_1`` clocked one UI ahead of its slot and loaded by both
+   serializers, and at slow its edge took 216 ps from 20 to 80 %. The data
+   crossed mid-rail only 93 ps before its slot opened, and the complement
+   inverter then settled ``nb1`` 164 ps after the slot had opened, so the
+   complement mux's rising edges followed the data and not the phase. The
+   lane's retimers hand the nibble over about 170 ps ahead at slow with
+   one serializer a retimer. The nibble flops are now clocked two UI ahead
+   of their slot, with flops of their own for the post stream, and the model
+   follows the lane's offset within 1.8 ps at every corner.
+
 1.10 Driver bench
 ~~~~~~~~~~~~~~~~~
 
@@ -462,3 +489,18 @@ Thirty minutes with the model fault (``.ci/run``)
    table of every code in a bench of its own and the half-leg slip moved to
    the ``driver`` bench, the whole run took 1296 s (fault stage 252 s), and
    1383 s and 9321 CPU s in the run after it.
+
+CPU of the two-polarity serializer and the supply runs (``.ci/run``)
+   The complement mux, the serializer bench's four runs with phase errors and
+   the supply runs added about 2,100 CPU s to a whole run that had taken
+   9,122 s (commit 417d65d), by the sums of the benches' own laps, past the
+   180 CPU minutes that a run may take. The serializer bench lost a fifth run with ideal
+   phases, the supply runs were cut to one period of the fixed pattern, the
+   equivalence check takes the direct run at its tap as its weighted side in
+   place of a run of its own, and the statistical eye's supply term moved
+   from the ``model`` bench, which the model fault repeats at three corners,
+   to the ``lane`` bench. The sign-off runs one bench a core at once, and
+   each bench started five ngspice workers of its own. Sixteen runs of one
+   deck at once on eight cores took 61 to 66 CPU s each against 50 to 54 s
+   for eight at once and 55 s alone, so in the sign-off run each bench now
+   takes a quarter of the cores as workers (two on eight cores).

@@ -278,9 +278,12 @@ covering part is not built yet stands in ``signoff/pending``.
      - A package model of 0.1 nH and 50 mOhm on each rail in the lane, a
        damped on-die ``decap`` cell and the rail held within 30 mV (row
        ``rail_ripple``).
-     - Not built yet. Row ``rail_ripple`` and the cell ``decap`` stand in
-       ``signoff/pending``, and the row fails in the CI run, which prints no
-       rail figure.
+     - Row ``rail_ripple`` in the ``lane`` bench at every corner (21.1 /
+       17.9 / 23.9 mV against 30 mV), the ``decap`` bench
+       (``benches/decap.sp``), and ``tests/test_lane_standins.py`` and
+       ``tests/test_decap.py``. The ``supply`` bench gives the supply
+       sensitivity at every corner, and the ``model`` bench takes it into
+       the statistical eye.
    * - R6-2
      - The serializer's single mux puts its edge asymmetry into the
        differential. The offset is already -21.3 ps at ``m``/``mb`` and
@@ -289,9 +292,10 @@ covering part is not built yet stands in ``signoff/pending``.
      - serious
      - A second, identical mux of the complement nibble drives ``qb``, and
        row ``duty_cycle_distortion`` holds the far-end offset within 5 ps.
-     - Not built yet. Row ``duty_cycle_distortion`` stands in
-       ``signoff/pending`` and fails in the CI run (-20.3 and -17.2 ps at
-       typical and slow).
+     - Row ``duty_cycle_distortion`` in the ``lane`` bench at every corner
+       (1.9 / 1.7 / 1.2 ps against plus or minus 5 ps), and
+       ``crossing_offset_ps`` of the ``serializer`` bench on the extracted
+       cell with the phase errors (at most 1.2 ps).
    * - R6-3
      - Energy is 2.6 times the full-swing floor. The output legs take 3.91
        pJ a bit, pre-drivers and gate drivers 3.15 and the replicas 1.19.
@@ -347,7 +351,12 @@ covering part is not built yet stands in ``signoff/pending``.
      - minor
      - The serializer bench runs with 5 ps of quadrature error and 2 % of
        duty error, through ``clkbuf`` as the lane does.
-     - Not built yet (``review-R6-7`` in ``signoff/pending``).
+     - The ``serializer`` bench of ``signoff/serializer.toml`` at every
+       corner on the extracted cell: four runs, every sign combination of
+       5 ps of quadrature error on ``ph1`` and 2 % of duty error on all
+       four phases, through ``clkbuf``, with the worst of them judged by row
+       ``narrowest_bit`` (0.977 / 0.967 / 0.975 UI), and
+       ``tests/test_serializer.py``.
    * - R6-8
      - Both replicas draw bias all the time, 1.19 pJ a bit or 13 % of the
        total, while calibration takes one decision every 256 ns.
@@ -395,8 +404,9 @@ covering part is not built yet stands in ``signoff/pending``.
      - serious
      - Decoupling sized for about 0.5 ohm through the resonance, and a
        package model of 0.1 nH and 50 mOhm a rail.
-     - Not built yet (``decap`` and row ``rail_ripple`` in
-       ``signoff/pending``).
+     - Row ``rail_ripple`` in the ``lane`` bench with the package model at
+       every corner, and the ``decap`` bench, whose peak impedance behind
+       the package is 0.88 ohm (datasheet, section 3).
    * - R7-2
      - A slot closed on a falling phase edge takes the phases' duty error
        into the bit width. With 2 % of duty error and 5 ps of quadrature
@@ -405,7 +415,10 @@ covering part is not built yet stands in ``signoff/pending``.
      - serious
      - Each slot opens on ph(i) rising and closes on ph(i+1) rising through
        an inverter matched to the opening path.
-     - Not built yet (``review-R7-2`` in ``signoff/pending``).
+     - Row ``narrowest_bit`` of the ``serializer`` bench with 2 % of duty
+       error and 5 ps of quadrature error in every sign combination (0.977 /
+       0.967 / 0.975 UI), and ``test_runs_hold_every_sign_combination`` in
+       ``tests/test_serializer.py``.
    * - R7-3
      - The energy budget summed to 6.9 and 7.6 pJ at k = 0 and k = 1 against
        its 6.5 pJ row, and a 78 ns lane run cannot see a duty-cycled
@@ -442,9 +455,11 @@ covering part is not built yet stands in ``signoff/pending``.
 
 The runs below are on transistor schematics with estimated wire loads, or on
 the RTL in Icarus, unless they are named as the whole CI run (``bash
-.ci/run`` on a clean clone of the commit, 1296 s on 8 cores), whose benches
-take the extracted serializer. The following table gives the runs that cover
-the findings, with their figures.
+.ci/run`` on a clean clone of commit 97478f4, 1296 s on 8 cores), whose
+benches take the extracted single-mux serializer, or as ``signoff sim`` and
+``signoff run`` on a named commit, whose benches take the extracted
+two-polarity serializer. The following table gives the runs that cover the
+findings, with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +539,9 @@ the findings, with their figures.
        run, the found codes run at k = 0 and k = 4 and the taps between them
        composed
      - 172, 164 and 167 ngspice CPU s at typical, slow and fast for the edge
-       runs and the model. Tap 1, eye 597.5 mV and 0.950 UI at typical.
+       runs and the model. Tap 1, eye 597.5 mV and 0.950 UI at typical. On
+       the two-polarity serializer (``signoff sim`` on commit 8e61643) 194,
+       179 and 190 s, tap 1, eye 597.2 mV and 0.985 UI at typical.
    * - R3-10
      - ``benches/ctlreg_reset.py`` at typical, ``ctlreg`` started enabled
        and disabled
@@ -536,18 +553,22 @@ the findings, with their figures.
        background calibration
      - ``ramp_impedance_error_pct`` 3.48, 2.40 and 4.80 % at typical, slow and fast.
    * - R6-5
-     - ``model`` bench of the whole CI run, statistical eye of the trained
-       tap
-     - At 1e-12, 487.2 / 453.6 / 516.2 mV and 0.776 / 0.785 / 0.813 UI at
-       typical, slow and fast, at a best phase +0.115 / +0.135 / +0.120 UI
-       from the sampling phase. The rate at the sampling phase is
-       10^-180.1 / -163.1 / -201.3 over 252 / 252 / 251 bits.
+     - ``model`` and ``lane`` benches, ``signoff sim`` on commit 8e61643,
+       statistical eye of the trained tap
+     - With no supply term (``model``), 487.7 / 453.5 / 516.1 mV and 0.809 /
+       0.803 / 0.814 UI at 1e-12 at typical, slow and fast, at a best phase
+       +0.125 / +0.125 / +0.120 UI from the sampling phase. With the supply
+       term of each lane's rail (``lane``), 484.7 / 448.5 / 513.6 mV and
+       0.754 / 0.731 / 0.774 UI. The rate at the sampling phase is
+       10^-185.8 / -165.7 / -201.7 over 252 / 252 / 251 bits with no supply
+       term.
    * - R6-6
-     - ``lane`` bench of the whole CI run, model waveform on the lane's bits
-     - ``model_crossing_offset_ps`` -20.08 / -13.59 / -3.16 against the
-       lane's -20.31 / -17.23 / -3.43 ps. The slow corner stays 3.6 ps off,
-       outside the 2 ps that the bench aims at, and no row holds the
-       difference.
+     - ``lane`` bench, ``signoff sim`` on commit 8e61643, model waveform on
+       the lane's bits
+     - ``model_crossing_offset_ps`` 0.11 / 0.15 / 0.11 against the lane's
+       1.87 / 1.70 / 1.21 ps, within the 2 ps that the bench aims at. The
+       whole CI run of commit 97478f4, on the single-mux serializer, gave
+       -20.08 / -13.59 / -3.16 against -20.31 / -17.23 / -3.43 ps.
    * - R6 half leg
      - ``driver`` bench of the whole CI run, clean and with
        ``tests/faults/half_leg_unit_bar.patch``
@@ -564,20 +585,43 @@ the findings, with their figures.
      - The kit was written and read back by pyibis-ami, with
        ``Executable Linux_gcc_64 kazel_tx.so kazel_tx.ami``, [Ramp] at k = 0
        of 8.81 / 7.26 V/ns at typical and ``Tx_DCD`` of 10.16 / 8.62 /
-       1.71 ps. The 567 tests passed.
+       1.71 ps. The 567 tests passed. With the two-polarity serializer the
+       lane runs of commit 8e61643 give ``Tx_DCD`` of 0.94 / 0.85 / 0.61 ps.
    * - R3-3, R7-4
-     - ``edges`` bench of the whole CI run (``benches/transmitter.py
-       edges``)
-     - 16 codes at every tap at every corner. Composed taps 0.63 / 0.81 /
-       0.44 % of the swing off the direct runs, equivalence with the full
-       driver at k = 1 0.48 / 0.06 / 1.23 %, stepped table 393 / 373 / 434
+     - ``edges`` bench (``benches/transmitter.py edges``), ``signoff sim``
+       on commit 8e61643
+     - 16 codes at every tap at every corner. Composed taps 0.69 / 0.81 /
+       0.70 % of the swing off the direct runs, equivalence with the full
+       driver at k = 1 0.36 / 0.06 / 1.32 %, stepped table 451 / 412 / 518
        ngspice CPU s against 600.
+   * - R6-1, R7-1
+     - ``lane`` bench with the package model, ``signoff sim`` on commit
+       8e61643, and the ``decap`` bench (``benches/decap.sp``)
+     - Rail 21.1 / 17.9 / 23.9 mV peak to peak against 30 mV, 0 errors in
+       129 / 128 / 129 bits, eye width 0.960 / 0.972 / 0.976 UI. The cell
+       holds 792 / 759 / 820 pF and peaks at 0.88 ohm behind the package.
+       The ``supply`` bench gives -1.31 / -2.02 / -0.83 ps/mV, and the
+       lane's statistical eye carries it.
+   * - R6-2
+     - ``lane`` bench, ``signoff sim`` on commit 8e61643
+     - Mean rising less falling far-end crossing 1.87 / 1.70 / 1.21 ps
+       against -20.31 / -17.23 / -3.43 ps with the single-mux serializer in
+       the whole CI run of commit 97478f4.
+   * - R6-7, R7-2
+     - ``signoff run signoff/serializer.toml`` on commit d57101e, the
+       ``serializer`` bench through ``clkbuf`` with four sign combinations
+       of 5 ps of quadrature error on ``ck90`` and 2 % of duty error
+     - SIGNOFF PASS. Narrowest bit 0.977 / 0.967 / 0.975 UI, skew 5.1 /
+       7.6 / 5.8 ps and crossing offset 0.93 / 1.23 / 0.61 ps at typical,
+       slow and fast, worst of the four runs; 0 errors in 1016 bits a
+       corner.
    * - R7-4
      - The whole CI run
      - 1296 s of wall time on 8 cores against 30 minutes, with the fault
        stage at 252 s. That run printed no usable CPU total (its line read
        0 s). The run of commit 3d307a1 took 1383 s of wall time and 9321
-       CPU s (155 CPU minutes), with the fault stage at 266 s.
+       CPU s (155 CPU minutes), with the fault stage at 266 s, and that of
+       commit 417d65d 1332 s and 9122 CPU s.
 
 The next table gives the codes and the single-ended impedance, both sides
 high and low, that the ``driver`` bench of the whole CI run found at each

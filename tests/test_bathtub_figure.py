@@ -80,3 +80,16 @@ def test_runs_of_different_budgets_or_one_corner_twice_fail(tmp_path):
         with pytest.raises(ValueError):
             bathtub_figure.main()
     assert not (tmp_path / "bathtub.png").exists()
+
+
+def test_lane_records_are_read_from_the_lane_part(tmp_path):
+    run = folder(tmp_path, record("slow"))
+    lane = run / "lane"
+    lane.mkdir()
+    (run / "model" / "bathtub.json").rename(lane / "bathtub.json")
+    path = tmp_path / "bathtub.png"
+    sys.argv = ["bathtub_figure.py", str(run), "--bench", "model", "--png", str(path)]
+    with pytest.raises(ValueError):
+        bathtub_figure.main()
+    sys.argv = ["bathtub_figure.py", str(run), "--bench", "lane", "--png", str(path)]
+    assert bathtub_figure.main() == 0

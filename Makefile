@@ -107,18 +107,33 @@ pending:
 # lane, which is the longest path; the tests yield the cores to the benches.
 # The IBIS file is written from the model runs afterwards. The test log and
 # the pending list are printed whatever the verdicts, and every step decides.
+# No row takes the figures of the supply and decap benches, so the sign-off
+# leaves them out, and they run here at every corner once it has finished.
+SHORT_BENCHES := supply decap
+LOCKED        := typical slow fast
+
 check: setup layout ami
 	mkdir -p build
 	nice -n 10 $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests > build/test.log 2>&1 & tests=$$!; \
 	signoff run signoff/serializer.toml > build/serializer-signoff.log 2>&1 & drawn=$$!; \
 	KAZEL_MODEL_WORKERS=$(MODEL_WORKERS) signoff run signoff/kazel.toml; status=$$?; \
+	short_status=0; short=""; \
+	for bench in $(SHORT_BENCHES); do for corner in $(LOCKED); do \
+	    signoff sim signoff/kazel.toml $$bench --corner $$corner --out build/signoff/$$bench-$$corner \
+	        > build/$$bench-$$corner.log 2>&1 & short="$$short $$!"; \
+	done; done; \
+	for job in $$short; do wait $$job || short_status=1; done; \
 	wait $$drawn; drawn_status=$$?; \
 	wait $$tests; tests_status=$$?; \
+	echo; for bench in $(SHORT_BENCHES); do for corner in $(LOCKED); do \
+	    grep "^$$bench $$corner:\|Error\|error" build/$$bench-$$corner.log || { echo "$$bench $$corner: no figures"; short_status=1; }; \
+	done; done; \
 	echo; cat build/serializer-signoff.log; \
 	echo; echo "tests:"; cat build/test.log; \
 	$(MAKE) --no-print-directory ibis; views_status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$tests_status -eq 0 && test $$status -eq 0 && test $$drawn_status -eq 0 && test $$views_status -eq 0
+	test $$tests_status -eq 0 && test $$status -eq 0 && test $$drawn_status -eq 0 && test $$views_status -eq 0 \
+	    && test $$short_status -eq 0
 
 clean:
 	rm -rf build

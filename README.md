@@ -217,7 +217,9 @@ and its own bench at the three corners). The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason. `make check` runs
 the tests, both sign-off runs and the IBIS-AMI kit writer, and fails if any
-of them fails.
+of them fails. No row takes the figures of the `supply` and `decap` benches,
+so the sign-off run leaves them out with a note, and `make check` runs them
+by `signoff sim` at the three corners after it and prints their figures.
 
 In the CI run of commit 97478f4 the serializer ended in SIGNOFF PASS, and
 the transmitter in SIGNOFF OPEN with 27 of 29 rows met, every fault caught

@@ -52,9 +52,10 @@ NOISE_RMS      = 10e-3     # V, noise at the far end, differential
 # only what the superposition leaves out.
 BUDGET         = stateye.Budget(random=JITTER_RMS, quadrature=QUADRATURE, noise=NOISE_RMS)
 
-# The full driver of the equivalence check runs beside the edge runs, before training names a tap,
-# at k = 1: the tap that training takes at every corner and the lane runs,
-# and the one whose thermometer a post segment on the wrong bit moves most.
+# The full driver of the equivalence check runs beside the edge runs, before
+# training names a tap, at k = 1: the tap that training takes at every corner
+# and the lane runs, and the one whose thermometer a post segment on the wrong
+# bit moves most.
 EQUIVALENCE_TAP = 1
 
 # A pad record that moves less than the far-end noise of the estimate holds

@@ -115,29 +115,16 @@ def skew(time, true, complement, level, start, stop, unit=UI):
     return worst
 
 
-def slot_margins(time, data, early, late, level, start, stop):
-    """Smallest setup and hold of data around its slots, in s.
-
-    A slot opens on the rising late phase and closes on the falling early phase.
-    """
-    opens = crossings(time, late, level, 1)
-    closes = crossings(time, early, level, -1)
-    return window_margins(opens, closes, crossings(time, data, level), start, stop)
-
-
 def rising_slot_margins(time, data, opening, closing, level, start, stop):
-    """Smallest setup and hold of data around slots bounded by two rising phase edges, in s.
+    """Smallest setup and hold of data around slots bounded by two rising phase
+    edges, in s, over the slots that open in [start, stop].
 
     A slot opens on the rising opening phase and closes on the next rising edge
     of the closing phase.
     """
     opens = crossings(time, opening, level, 1)
     closes = crossings(time, closing, level, 1)
-    return window_margins(opens, closes, crossings(time, data, level), start, stop)
-
-
-def window_margins(opens, closes, changes, start, stop):
-    """Smallest setup and hold of data edges around the windows that open in [start, stop]."""
+    changes = crossings(time, data, level)
     setup, hold = [], []
     for opened in opens[(opens >= start) & (opens <= stop)]:
         after = closes[closes > opened]

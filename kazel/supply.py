@@ -29,10 +29,6 @@ class Sensitivity:
     count: int         # crossings paired, both kinds
 
     @property
-    def mean(self):
-        return (self.rise + self.fall) / 2
-
-    @property
     def worst(self):
         """The kind that moves most, with its sign."""
         return self.rise if abs(self.rise) >= abs(self.fall) else self.fall
@@ -61,7 +57,7 @@ def jobs(run, pull_up, pull_down, nominal=True, periods=characterise.PERIODS):
 
 
 def paired(before, after, ui):
-    """Shift of each crossing, pairing every crossing with the nearest of the other run."""
+    """Shift of each crossing, pairing the crossings of the two runs in their order."""
     if before.size == 0 or before.size != after.size:
         raise SupplyError(f"the runs cross {before.size} and {after.size} times, so no shift is paired")
     shift = after - before

@@ -159,18 +159,6 @@ def test_skew_without_partner_raises():
         nrz.skew(time, true, true, 0.6, 1e-9, 19e-9)
 
 
-def test_slot_margins():
-    time = np.linspace(0, 8e-9, 8001)
-    late = 1.2 * (((time - 1e-9) % 2e-9) < 1e-9)
-    early = 1.2 * (((time - 0.5e-9) % 2e-9) < 1e-9)
-    data = 1.2 * (((time - 0.3e-9) % 4e-9) < 2e-9)
-    setup, hold = nrz.slot_margins(time, data, early, late, 0.6, 0.0, 8e-9)
-    assert setup == pytest.approx(0.7e-9, abs=2e-12)
-    assert hold == pytest.approx(0.8e-9, abs=2e-12)
-    with pytest.raises(MeasurementError):
-        nrz.slot_margins(time, np.zeros_like(time), early, late, 0.6, 0.0, 8e-9)
-
-
 def test_rising_slot_margins_ignore_falling_edges():
     time = np.linspace(0, 8e-9, 8001)
     opening = 1.2 * (((time - 1e-9) % 2e-9) < 1.04e-9)

@@ -1417,7 +1417,12 @@ because the falling edges of the phases come within 40 ps of the rising
 edges that bound the slots. The cell is sized for its drawn wiring, about 14 fF on each
 closing phase, 12 fF on each slot net and 10 fF on each mux output, so the
 schematic alone shows 10 to 17 ps of skew (section 1.4 of the design notes).
-The extracted cell holds every figure with its wiring.
+The extracted cell holds every figure with its wiring. In the slow lane the
+retimers hand over the nibbles 277 ps ahead of their slots at the cell pins,
+and the complement nibbles reach their branches 132 ps ahead, because the
+half-unit complement inverter drives 8.1 fF of wiring across the cell. That
+clears the retimer's 100 ps with the least margin of the data path (design
+notes, section 1.4).
 
 11. Views
 ---------

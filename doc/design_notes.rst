@@ -156,6 +156,19 @@ Slot-closing phases through the layout (``layout/serializer.py``)
    half and mirrored about the cross-coupled stages, so the slot nets of the
    two muxes differ by under 0.02 fF and ``q`` and ``qb`` by 0.02 fF.
 
+Complement nibble late in the lane (lane deck with probes, slow)
+   A copy of the slow lane deck of commit 8e61643 that saves the nibbles and
+   the phases gave the main and post nibbles 277 ps of setup to their slots
+   at the pins, but the complement nibbles inside the cell only 132 ps, with
+   at least 780 ps of hold on both. The half-unit complement inverter drives
+   the complement branches across the mirrored cell, 8.1 fF of wiring on
+   ``nb1`` and up to 1.9 fF of it to the neighbouring ``nb`` net, so it takes
+   about 145 ps of the setup. That still clears the 100 ps that the retimer
+   row asks at the pins, and the lane's offset and eye hold, but it is the
+   thinnest timing margin of the data path. A unit inverter, or a route that
+   keeps the ``nb`` nets apart, would return about half of it. The cell is
+   left as drawn and signed off.
+
 Ideal-phase run of the serializer bench (``serializer`` bench)
    The bench first ran the ideal phases beside the four sign combinations of
    quadrature and duty error. That fifth run never set a worst figure and

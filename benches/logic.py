@@ -128,7 +128,8 @@ def main():
     print("# five temperatures at typical for the ramp, the corner's own at slow and fast)")
     print("# and on made-up plants for the end codes, faults and dither. Comparator strobe and")
     print("# decision limit run at their hardware values (word clock / 8, 64 decisions); the")
-    print(f"# temperature ramp is compressed into {calibration.RAMP_STROBES} strobes.")
+    print(f"# temperature ramp is compressed into {calibration.RAMP_WORDS} words at a search interval")
+    print(f"# of {calibration.RAMP_INTERVAL} words, and the hot end is held {calibration.RAMP_SETTLE} words.")
 
     corners = plants(folder / "plants")
     watch.lap("replica plants")

@@ -538,6 +538,10 @@ which is ``clkb`` from the lane divided by two (125 MHz), and hands the lane a
 main byte and a post byte on every rising ``clkb`` edge (250 MHz). Bit 0 of a
 byte is sent first, and the post byte is the main stream one bit later
 (``p[i] = m[i-1]``, with ``p[0]`` from bit 7 of the previous main byte).
+While the tap is 0 the post byte is held at zero, so the post slice idles.
+Because the tap register changes one word before ``post``, the post byte is
+again exact two bytes before ``ctlreg`` turns a post segment on, and it is
+held only from the byte at which ``ctlreg`` turns the last one off.
 
 6.1 Ports
 ~~~~~~~~~
@@ -557,7 +561,7 @@ The top level has the ports below.
    * - ``word[15:0]``
      - in
      - external data word, used when CTRL selects the word input
-   * - ``reg_addr[1:0]``, ``reg_wdata[15:0]``, ``reg_we``, ``reg_rdata[15:0]``
+   * - ``reg_addr[2:0]``, ``reg_wdata[15:0]``, ``reg_we``, ``reg_rdata[15:0]``
      - in, out
      - register port on the word clock, reads combinational from the address
    * - ``cmp_out``
@@ -580,7 +584,10 @@ The top level has the ports below.
    * - ``calsel``, ``cmp_clk``
      - out
      - comparator input select (high selects ``calmid``), strobe at the word
-       clock divided by 8
+       clock divided by 8 while ``rep_en`` is high, low otherwise
+   * - ``rep_en``
+     - out
+     - bias enable of both replicas, the divider and the comparator
    * - ``cal_timeout``
      - out
      - OR of the two time-out flags
@@ -662,6 +669,14 @@ The registers are 16 bits wide and are written on the word clock.
      - decisions allowed without a flip
      - 64
      - RW
+   * - 4
+     - CAL_INTERVAL
+     - 15:0
+     - words between search starts in operation
+     - 1024
+     - RW
+
+Addresses 5 to 7 read as zero and ignore writes.
 
 6.3 Calibration sequence
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -682,10 +697,27 @@ a 2 to 2 split counts as strong. When the decision flips between codes c and
 c + 1, one more decision is taken at code c with the half-weight leg on, and
 the search reports whichever code lies nearer the target.
 
-In the run state the searches repeat, alternating between the halves. An
-applied code moves one LSB toward its result on a word boundary, and only
-after two successive searches of that half agree, so a target on a code
-boundary cannot make the applied code dither. The controls are launched on a
+In the run state the searches repeat, alternating between the halves, one
+every CAL_INTERVAL words. An applied code moves one LSB toward its result on
+a word boundary, and only after two successive searches of that half agree,
+so a target on a code boundary cannot make the applied code dither.
+
+The replicas, the divider and the comparator are biased only while
+``rep_en`` is high, and ``cmp_clk`` runs only then. ``rep_en`` rises on the
+first word after reset and stays high through both searches and their apply
+phases until the run state is reached. In the run state with calibration
+and background calibration enabled, a search starts on a strobe tick (the
+last word of a ``cmp_clk`` period). ``rep_en`` rises on a tick at least
+CAL_INTERVAL less 16 words after the previous start, and the search starts
+on the second tick after it, exactly 16 words later. ``rep_en`` falls on the
+word after the search ends. The first search in the run state is due
+CAL_INTERVAL words after the run state is reached. At the default interval
+the starts are exactly 1024 words apart. An interval that is not a multiple
+of 8 rounds up to the next tick, and one shorter than a search gives one
+search after another with ``rep_en`` low for 7 words between them. A search
+under way runs to its end with the replicas biased when background
+calibration is switched off, and a start not yet begun is dropped. With
+either enable off, ``rep_en`` stays low in the run state. The controls are launched on a
 rising ``clkb`` edge and ``ctlreg`` captures them on the next one, so every
 driver control changes on one edge.
 
@@ -701,7 +733,7 @@ one to code 15, and both end in ``cal_timeout`` with the codes frozen at 7.
 6.4 Logic bench
 ~~~~~~~~~~~~~~~
 
-The ``logic`` bench (``benches/logic.py``) runs 19 cocotb cases on Icarus and
+The ``logic`` bench (``benches/logic.py``) runs 20 cocotb cases on Icarus and
 a reset test. Every case runs the RTL and the bit-by-bit Python model
 (``kazel/logic_model.py``) side by side and compares them on every word, with
 a plant of replica and comparator built from the replica DC runs
@@ -710,7 +742,7 @@ temperatures at the typical corner. The reset test fails on any unknown output
 after reset.
 
 The table below gives the cases and their results from ``signoff sim
-signoff/kazel.toml logic``, which printed ``failures = 0``, ``tests = 20`` and
+signoff/kazel.toml logic``, which printed ``failures = 0``, ``tests = 21`` and
 ``reset_unknowns = 0``.
 
 .. list-table::
@@ -727,8 +759,13 @@ signoff/kazel.toml logic``, which printed ``failures = 0``, ``tests = 20`` and
        4.30/4.17), ``en`` only at equal codes
    * - comparator offset of plus and minus 7.5 mV (3 sigma)
      - codes 8/7 and 7/8, impedance error 2.79 % and 3.28 %
-   * - -40 to 125 C ramp on the typical plant, background calibration
-     - 7/7 to 8/8 in two steps of one LSB on word boundaries
+   * - -40 to 125 C ramp on the typical plant, background calibration at an
+       interval of 64 words
+     - 7/7 to 8/8 in two steps of one LSB on word boundaries, 27 searches at
+       125 C
+   * - default interval and replica enable on the typical plant
+     - starts 1024 words apart, ``rep_en`` up 16 words before each start and
+       down on the word after its end, ``cmp_clk`` quiet while it is low
    * - plant on a code boundary
      - reports alternate 8 and 7, applied code stays at 7
    * - open and shorted Rext, at bring-up and in operation
@@ -736,11 +773,14 @@ signoff/kazel.toml logic``, which printed ``failures = 0``, ``tests = 20`` and
        for 9
    * - plant targets of 14.3, 0.7 and 14.7
      - codes 14, 1 and a time-out
-   * - register writes and reads, tap change on a word boundary
+   * - register writes and reads, tap change on a word boundary, post byte
+       held at tap 0
      - equal to the model
 
-The -40 to 125 C ramp is compressed into 3000 comparator strobes, and the
-comparator clock and the decision limit keep their hardware values.
+The -40 to 125 C ramp is compressed into 24,000 words after the interval is
+written to 64 words through the register port, and 125 C is held for 3,200
+words (50 intervals). The comparator clock and the decision limit keep their
+hardware values.
 
 6.5 Routed logic
 ~~~~~~~~~~~~~~~~
@@ -764,7 +804,7 @@ cells and nets at both corners.
      - output delay of 0.4 ns against the falling ``clkb`` edge that the
        retimers capture on, so insertion delay and clock-to-output stay
        under 1.6 ns; -0.1 ns for the retimer hold
-   * - ``pu``, ``pd``, ``post``, ``en``, replica codes and selects
+   * - ``pu``, ``pd``, ``post``, ``en``, ``rep_en``, replica codes and selects
      - output delay of 0.3 ns (setup) and -0.2 ns (hold) against the next
        rising ``clkb`` edge, where ``ctlreg`` captures them
    * - host word and register ports

@@ -33,7 +33,7 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------------------------
 
 set bytes    [get_ports {dm[*] dp[*]}]
-set controls [get_ports {pu[*] pd[*] post[*] en apu[*] ahalf bpu[*] bpd[*] bhalf calsel}]
+set controls [get_ports {pu[*] pd[*] post[*] en apu[*] ahalf bpu[*] bpd[*] bhalf calsel rep_en}]
 set host_in  [get_ports {word[*] reg_addr[*] reg_wdata[*] reg_we}]
 set host_out [get_ports {reg_rdata[*] cal_timeout}]
 

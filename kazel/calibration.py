@@ -23,11 +23,12 @@ SOURCES = ("clocks", "synchroniser", "prbs", "ser16to8", "regs", "zcal", "sequen
 TARGET_OHM   = 50.3      # a driver side, Rext / 12
 CLKB_NS      = 4.0       # 250 MHz byte clock
 DECISION_NS  = 2.0       # comparator decision after its strobe
-BRING_UP     = 8000      # words allowed for a bring-up
-RAMP_COLD    = -40.0
-RAMP_HOT     = 125.0
-RAMP_STROBES = 3000      # strobes of the ramp, about 115 search pairs
-RAMP_SETTLE  = 400       # strobes held at each end
+BRING_UP      = 8000     # words allowed for a bring-up
+RAMP_COLD     = -40.0
+RAMP_HOT      = 125.0
+RAMP_INTERVAL = 64       # CAL_INTERVAL written for the ramp, in words
+RAMP_WORDS    = 24000    # words of the ramp, 3000 strobe periods
+RAMP_SETTLE   = 3200     # words held at each end, 50 intervals
 
 
 class CalibrationError(RuntimeError):
@@ -42,7 +43,11 @@ class Comparator:
     """Decision of the comparator on the replica plant.
 
     The offset follows kazel.replica.comparator_offset: the node must lie more
-    than the offset above vref for cmp_out to go high."""
+    than the offset above vref for cmp_out to go high. While rep_en is low the
+    replicas and the divider carry no current. Rext then pulls calpad to
+    ground, and calmid and vref float, taken at ground as well, so the
+    decision follows the offset alone and a search on unbiased replicas
+    never flips."""
 
     def __init__(self, plant, offset=0.0):
         self.plant = plant
@@ -54,15 +59,20 @@ class Comparator:
             return self.plant.calmid(codes["bpu"], codes["bpd"], codes["bhalf"], temp)
         return self.plant.calpad(codes["apu"], codes["ahalf"], temp)
 
+    def level(self, codes, temp):
+        """Selected node less vref, in volts."""
+        if not codes["rep_en"]:
+            return 0.0
+        return self.node(codes, temp) - self.plant.vref(temp)
+
     def decide(self, codes, temp):
-        key = (codes["calsel"], codes["apu"], codes["ahalf"], codes["bpu"], codes["bpd"],
-               codes["bhalf"], float(temp))
+        key = (codes["rep_en"], codes["calsel"], codes["apu"], codes["ahalf"], codes["bpu"],
+               codes["bpd"], codes["bhalf"], float(temp))
         if key in self.cache:
             return self.cache[key]
         if len(self.cache) > 4096:
             self.cache.clear()
-        level = self.node(codes, temp) - self.plant.vref(temp)
-        self.cache[key] = decision = int(level > self.offset)
+        self.cache[key] = decision = int(self.level(codes, temp) > self.offset)
         return decision
 
 
@@ -76,28 +86,45 @@ def impedance_error_pct(plant, code_pu, code_pd, temp):
 # Model loop
 # ------------------------------------------------------------------------------
 
-def model_loop(logic, comparator, temperature, words, stop=None, on_strobe=None):
+COMPARATOR_INPUTS = ("rep_en", "calsel", "apu", "ahalf", "bpu", "bpd", "bhalf")
+
+
+def model_loop(logic, comparator, temperature, words, stop=None, on_strobe=None, on_word=None):
     """Run the logic model on the plant for up to a number of words.
 
-    temperature(strobe, en) gives the plant's temperature at each strobe, and
-    stop(logic) ends the run early. Returns the words run."""
+    The comparator decides at every rising edge of cmp_clk, as in the RTL
+    loop. temperature(word, en) gives the plant's temperature, on_strobe and
+    on_word see the logic after each strobe and each word, and stop(logic)
+    ends the run early. Returns the words run."""
     strobe = 0
+    strobing = logic.cmp_clk
     for word in range(words):
         while True:
             logic.clkb_edge()
             if logic.clkw:
                 break
-        if logic.count == 4:
-            temp = temperature(strobe, logic.en)
-            codes = {name: getattr(logic, name) for name in
-                     ("calsel", "apu", "ahalf", "bpu", "bpd", "bhalf")}
+        rose = logic.cmp_clk and not strobing
+        strobing = logic.cmp_clk
+        if rose or on_word:
+            temp = temperature(word, logic.en)
+        if rose:
+            codes = {name: getattr(logic, name) for name in COMPARATOR_INPUTS}
             logic.cmp_out = comparator.decide(codes, temp)
             if on_strobe:
                 on_strobe(strobe, temp, logic)
             strobe += 1
+        if on_word:
+            on_word(word, temp, logic)
         if stop and stop(logic):
             return word + 1
     return words
+
+
+def write_register(logic, comparator, temperature, address, data):
+    """One register write through the model's port, taken at the next word edge."""
+    logic.reg_addr, logic.reg_wdata, logic.reg_we = address, data, 1
+    model_loop(logic, comparator, temperature, 1)
+    logic.reg_we = 0
 
 
 # ------------------------------------------------------------------------------
@@ -202,7 +229,7 @@ class Loop:
             waited = 0
 
         if rose:
-            temp = self.temperature(self.strobe, now["en"])
+            temp = self.temperature(self.word, now["en"])
             decision = self.comparator.decide(now, temp)
             await Timer(DECISION_NS - waited, unit="ns")
             self.dut.cmp_out.value = decision
@@ -362,48 +389,61 @@ def calibrate(run, temps=None):
                        words=result["words"], cpu=cpu)
 
 
-def ramp_schedule(strobes=RAMP_STROBES, settle=RAMP_SETTLE):
-    """Temperature at each strobe: held cold through bring-up, ramped, held hot."""
+def ramp_schedule(words=RAMP_WORDS, settle=RAMP_SETTLE):
+    """Temperature at each word: held cold through bring-up and settle words after it,
+    ramped over words, then held hot."""
     begun = {}
 
-    def temperature(strobe, en):
+    def temperature(word, en):
         if "at" not in begun:
             if not en:
                 return RAMP_COLD
-            begun["at"] = strobe
-        elapsed = strobe - begun["at"] - settle
+            begun["at"] = word
+        elapsed = word - begun["at"] - settle
         if elapsed <= 0:
             return RAMP_COLD
-        return min(RAMP_HOT, RAMP_COLD + (RAMP_HOT - RAMP_COLD) * elapsed / strobes)
+        return min(RAMP_HOT, RAMP_COLD + (RAMP_HOT - RAMP_COLD) * elapsed / words)
 
     return temperature
 
 
 def ramp(run, found):
     """Worst impedance error, in percent, through a -40 to 125 C ramp under background
-    calibration. The logic is the Python model, which the logic bench holds bit for bit
-    against the RTL."""
+    calibration, with CAL_INTERVAL written to the ramp's interval. The logic is the
+    Python model, which the logic bench holds bit for bit against the RTL."""
     watch = bench.Stopwatch()
     plant, offset = found.plant, found.offset
     comparator = Comparator(plant, offset)
     logic = logic_model.Logic()
     temperature = ramp_schedule()
     worst = {"pct": 0.0, "temp": None, "codes": None}
+    searches = {"all": 0, "hot": 0, "busy": 0}
 
-    def on_strobe(strobe, temp, logic):
-        if not logic.en:
+    def on_word(word, temp, logic):
+        if logic.busy and not searches["busy"]:
+            searches["all"] += 1
+            searches["hot"] += temp == RAMP_HOT
+        searches["busy"] = logic.busy
+        if not logic.en or word % logic_model.STROBE:
             return
         error = impedance_error_pct(plant, logic.pu, logic.pd, temp)
         if error > worst["pct"]:
             worst.update(pct=error, temp=temp, codes=(logic.pu, logic.pd))
 
-    limit = 8 * (RAMP_STROBES + 2 * RAMP_SETTLE) + BRING_UP
-    model_loop(logic, comparator, temperature, limit, on_strobe=on_strobe)
+    write_register(logic, comparator, temperature, logic_model.CAL_INTERVAL, RAMP_INTERVAL)
+    limit = RAMP_WORDS + 2 * RAMP_SETTLE + BRING_UP
+    model_loop(logic, comparator, temperature, limit, on_word=on_word)
     if not logic.en or logic.cal_timeout:
         raise CalibrationError(f"the ramp at {run.corner} ended with en {logic.en}, "
                                f"cal_timeout {logic.cal_timeout}")
-    print(f"# ramp: Python logic model, {RAMP_STROBES} strobes from {RAMP_COLD:g} to "
-          f"{RAMP_HOT:g} C, worst {worst['pct']:.2f} % at {worst['temp']:.1f} C with codes "
-          f"{worst['codes'][0]} / {worst['codes'][1]}, final codes {logic.pu} / {logic.pd}")
+    # two agreeing searches of each half move a code, so fewer than eight at the
+    # hot end may leave it short of its hot value
+    if searches["hot"] < 8:
+        raise CalibrationError(f"the ramp at {run.corner} held the hot end for only "
+                               f"{searches['hot']} searches")
+    print(f"# ramp: Python logic model, CAL_INTERVAL {logic.interval} words, {RAMP_WORDS} words "
+          f"from {RAMP_COLD:g} to {RAMP_HOT:g} C after {RAMP_SETTLE} held cold, "
+          f"{searches['all']} searches, {searches['hot']} at {RAMP_HOT:g} C, worst {worst['pct']:.2f} % at {worst['temp']:.1f} C with "
+          f"codes {worst['codes'][0]} / {worst['codes'][1]}, final codes {logic.pu} / {logic.pd}")
     watch.lap("temperature ramp")
     return worst["pct"]

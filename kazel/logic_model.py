@@ -6,7 +6,8 @@
 
 Each register of the RTL has an attribute of the same name here, except the
 results of the two halves (previous, valid, target), which are lists indexed
-by side (0 pull-up, 1 pull-down). clkb_edge() and word_edge() give their values after one
+by side (0 pull-up, 1 pull-down), and the strobe flop cmp_clk, which always
+equals count[2] and rep_en. clkb_edge() and word_edge() give their values after one
 rising edge of clkb and of the word clock, so a comparison needs no tolerance.
 """
 
@@ -14,15 +15,19 @@ rising edge of clkb and of the word clock, so a comparison needs no tolerance.
 # Registers and states
 # ------------------------------------------------------------------------------
 
-CTRL, CODES, STATUS, TIMEOUT = 0, 1, 2, 3
+CTRL, CODES, STATUS, TIMEOUT, CAL_INTERVAL = 0, 1, 2, 3, 4
 
 IDLE, PU_SEARCH, PU_APPLY, PD_SEARCH, PD_APPLY, RUN, FAULT = range(7)
 STATES = ("idle", "pu_search", "pu_apply", "pd_search", "pd_apply", "run", "fault")
+BRING_UP_STATES = (PU_SEARCH, PU_APPLY, PD_SEARCH, PD_APPLY)
 
 LIMIT      = 64      # decisions a search may take without a flip
+INTERVAL   = 1024    # words between search starts in operation
+LEAD       = 16      # words rep_en leads a search start in operation
 STROBE     = 8       # words a comparator strobe period
 VOTES      = 4       # strobes a decision
 RESET_CODE = 7
+SATURATED  = 0xFFFF
 
 MASK31 = (1 << 31) - 1
 
@@ -102,6 +107,7 @@ class Logic:
         self.cal_enable = 1
         self.background = 1
         self.limit = LIMIT
+        self.interval = INTERVAL
         self.post = 0
 
         # synchroniser
@@ -135,6 +141,9 @@ class Logic:
         self.state = IDLE
         self.next_side = 0
         self.en = 0
+        self.elapsed = 0
+        self.lead = 0
+        self.rep_en = 0
 
     # --------------------------------------------------------------------------
     # Combinational outputs
@@ -142,7 +151,7 @@ class Logic:
 
     @property
     def cmp_clk(self):
-        return (self.count >> 2) & 1
+        return (self.count >> 2) & self.rep_en
 
     @property
     def tick(self):
@@ -162,9 +171,43 @@ class Logic:
                    and (self.flag_pu or self.flag_pd or self.pd == self.target[1]))
 
     @property
+    def tracking(self):
+        return int(bool(self.cal_enable and self.background))
+
+    @property
     def start(self):
         return int(self.state in (PU_SEARCH, PD_SEARCH)
-                   or (self.state == RUN and self.cal_enable and self.background and self.settled))
+                   or (self.state == RUN and self.tracking and self.rep_en and self.lead == 1))
+
+    @property
+    def next_state(self):
+        state, done = self.state, self.done
+        if state == IDLE:
+            return PU_SEARCH if self.cal_enable else RUN
+        if state == PU_SEARCH and done:
+            return FAULT if self.flag_pu else PU_APPLY
+        if state == PU_APPLY and self.settled:
+            return PD_SEARCH
+        if state == PD_SEARCH and done:
+            return FAULT if self.flag_pd else PD_APPLY
+        if state == PD_APPLY and self.settled:
+            return RUN
+        if state in (PU_SEARCH, PU_APPLY, PD_SEARCH, PD_APPLY, RUN):
+            return state
+        return FAULT
+
+    @property
+    def due(self):
+        """A search would start at least the interval after the last one if rep_en rose now."""
+        return int(self.elapsed + LEAD + 1 >= self.interval)
+
+    @property
+    def rep_en_next(self):
+        if self.state != RUN:
+            return int(self.next_state in BRING_UP_STATES)
+        if self.rep_en:
+            return int(not self.done and bool(self.busy or self.tracking))
+        return int(bool(self.tracking and self.tick and self.due and not self.busy))
 
     @property
     def start_side(self):
@@ -184,7 +227,11 @@ class Logic:
         if self.reg_addr == STATUS:
             return self.state | int(self.state == RUN) << 3 | self.cal_timeout << 4 \
                 | self.flag_pu << 5 | self.flag_pd << 6
-        return self.limit
+        if self.reg_addr == TIMEOUT:
+            return self.limit
+        if self.reg_addr == CAL_INTERVAL:
+            return self.interval
+        return 0
 
     def outputs(self):
         """Every output port of kazel_logic but the bytes."""
@@ -199,7 +246,10 @@ class Logic:
         following = (self.data & 0xFF) if self.phase else self.upper
         if self.phase:
             self.upper = self.data >> 8
-        self.dp = ((following << 1) & 0xFF) | (self.dm >> 7)
+        if self.tap or self.post:
+            self.dp = ((following << 1) & 0xFF) | (self.dm >> 7)
+        else:
+            self.dp = 0
         self.dm = following
         self.phase ^= 1
         self.clkw ^= 1
@@ -210,10 +260,12 @@ class Logic:
         """One rising edge of the word clock, every register from its value before the edge."""
         tick, start, start_side = self.tick, self.start, self.start_side
         direct = int(self.state != RUN)
-        settled, done, state = self.settled, self.done, self.state
+        done, state, next_state = self.done, self.state, self.next_state
+        busy, rep_en, rep_en_next = self.busy, self.rep_en, self.rep_en_next
+        launch = start and tick and not busy
         flag_pu, flag_pd = self.flag_pu, self.flag_pd
         target = list(self.target)
-        enable, cal_enable, tap = self.enable, self.cal_enable, self.tap
+        enable, tap = self.enable, self.tap
 
         # data path
         pattern, self.history = prbs_advance(self.history, self.long)
@@ -232,25 +284,20 @@ class Logic:
 
         # sequencer
         self.en = int(bool(enable) and state == RUN)
-        if state == IDLE:
-            self.state = PU_SEARCH if cal_enable else RUN
-        elif state == PU_SEARCH:
-            if done:
-                self.state = FAULT if flag_pu else PU_APPLY
-        elif state == PU_APPLY:
-            if settled:
-                self.state = PD_SEARCH
-        elif state == PD_SEARCH:
-            if done:
-                self.state = FAULT if flag_pd else PD_APPLY
-        elif state == PD_APPLY:
-            if settled:
-                self.state = RUN
-        elif state == RUN:
-            if done:
-                self.next_side ^= 1
-        else:
-            self.state = FAULT
+        if state == RUN and done:
+            self.next_side ^= 1
+        self.state = next_state
+
+        # search interval and replica enable
+        if launch or (next_state == RUN and state != RUN):
+            self.elapsed = 0
+        elif self.elapsed != SATURATED:
+            self.elapsed += 1
+        if not rep_en:
+            self.lead = 0
+        elif tick and not busy and self.lead != 3:
+            self.lead += 1
+        self.rep_en = rep_en_next
 
         # registers
         self.post = thermometer(tap)
@@ -265,6 +312,8 @@ class Logic:
                 self.background = (data >> 7) & 1
             elif self.reg_addr == TIMEOUT:
                 self.limit = data & 0x7F
+            elif self.reg_addr == CAL_INTERVAL:
+                self.interval = data & 0xFFFF
 
         self.count = (self.count + 1) % STROBE
 
@@ -344,4 +393,4 @@ class Logic:
 
 
 OUTPUTS = ("pu", "pd", "post", "en", "apu", "ahalf", "bpu", "bpd", "bhalf", "calsel", "cmp_clk",
-           "cal_timeout")
+           "rep_en", "cal_timeout")

@@ -8,7 +8,7 @@ module kazel_logic (
     input  logic        cmp_out,
     input  logic [15:0] word,
 
-    input  logic [1:0]  reg_addr,
+    input  logic [2:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
     output logic [15:0] reg_rdata,
@@ -27,6 +27,7 @@ module kazel_logic (
     output logic        bhalf,
     output logic        calsel,
     output logic        cmp_clk,
+    output logic        rep_en,
     output logic        cal_timeout
 );
 
@@ -42,19 +43,23 @@ module kazel_logic (
     logic        cal_enable;
     logic        background;
     logic [6:0]  limit;
+    logic [15:0] interval;
 
     logic [2:0]  state;
     logic        start;
     logic        side;
     logic        direct;
+    logic        busy;
     logic        done;
     logic        settled;
+    logic        rep_en_next;
     logic        flag_pu;
     logic        flag_pd;
 
     logic [15:0] pattern;
     logic [15:0] word_in;
     logic [15:0] data;
+    logic        hold;
 
     // ------------------------------------------------------------------------
     // Clocks
@@ -63,6 +68,7 @@ module kazel_logic (
     clocks clocks (
         .clkb    (clkb),
         .rstb    (rstb),
+        .gate    (rep_en_next),
         .clkw    (clkw),
         .phase   (phase),
         .cmp_clk (cmp_clk),
@@ -91,11 +97,19 @@ module kazel_logic (
             data    <= external ? word_in : pattern;
         end
 
+    // The post byte idles at zero while the tap is 0. The tap register leads
+    // post by one word, so dp is again the main stream one bit late two bytes
+    // before ctlreg turns a post segment on, which covers the slice's
+    // latency, and it stops only with the byte at which ctlreg turns the
+    // last one off.
+    assign hold = (tap == 3'd0) && (post == 4'b0000);
+
     ser16to8 ser16to8 (
         .clkb  (clkb),
         .rstb  (rstb),
         .phase (phase),
         .word  (data),
+        .hold  (hold),
         .dm    (dm),
         .dp    (dp)
     );
@@ -118,6 +132,7 @@ module kazel_logic (
         .cal_enable  (cal_enable),
         .background  (background),
         .limit       (limit),
+        .interval    (interval),
         .pu          (pu),
         .pd          (pd),
         .apu         (apu),
@@ -163,7 +178,7 @@ module kazel_logic (
         .pd         (pd),
         .target_pu  (),
         .target_pd  (),
-        .busy       (),
+        .busy       (busy),
         .done       (done),
         .flag_pu    (flag_pu),
         .flag_pd    (flag_pd),
@@ -171,20 +186,25 @@ module kazel_logic (
     );
 
     sequencer sequencer (
-        .clk        (clkw),
-        .rstb       (rstb),
-        .enable     (enable),
-        .cal_enable (cal_enable),
-        .background (background),
-        .done       (done),
-        .settled    (settled),
-        .flag_pu    (flag_pu),
-        .flag_pd    (flag_pd),
-        .state      (state),
-        .start      (start),
-        .side       (side),
-        .direct     (direct),
-        .en         (en)
+        .clk         (clkw),
+        .rstb        (rstb),
+        .tick        (tick),
+        .enable      (enable),
+        .cal_enable  (cal_enable),
+        .background  (background),
+        .interval    (interval),
+        .busy        (busy),
+        .done        (done),
+        .settled     (settled),
+        .flag_pu     (flag_pu),
+        .flag_pd     (flag_pd),
+        .state       (state),
+        .start       (start),
+        .side        (side),
+        .direct      (direct),
+        .en          (en),
+        .rep_en      (rep_en),
+        .rep_en_next (rep_en_next)
     );
 
     // Replica B's pull-up always carries the applied code, so the pull-down

@@ -5,7 +5,7 @@
 module regs (
     input  logic        clk,
     input  logic        rstb,
-    input  logic [1:0]  addr,
+    input  logic [2:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
     output logic [15:0] rdata,
@@ -18,8 +18,9 @@ module regs (
     output logic        cal_enable,
     output logic        background,
 
-    // TIMEOUT
+    // TIMEOUT and CAL_INTERVAL
     output logic [6:0]  limit,
+    output logic [15:0] interval,
 
     // CODES and STATUS
     input  logic [3:0]  pu,
@@ -33,10 +34,11 @@ module regs (
     input  logic        flag_pd
 );
 
-    localparam logic [1:0] CTRL    = 2'd0;
-    localparam logic [1:0] CODES   = 2'd1;
-    localparam logic [1:0] STATUS  = 2'd2;
-    localparam logic [1:0] TIMEOUT = 2'd3;
+    localparam logic [2:0] CTRL         = 3'd0;
+    localparam logic [2:0] CODES        = 3'd1;
+    localparam logic [2:0] STATUS       = 3'd2;
+    localparam logic [2:0] TIMEOUT      = 3'd3;
+    localparam logic [2:0] CAL_INTERVAL = 3'd4;
 
     // Writes
     always_ff @(posedge clk or negedge rstb)
@@ -48,6 +50,7 @@ module regs (
             cal_enable <= 1'b1;
             background <= 1'b1;
             limit      <= 7'd64;
+            interval   <= 16'd1024;
         end else if (we) begin
             case (addr)
                 CTRL: begin
@@ -59,7 +62,8 @@ module regs (
                     cal_enable <= wdata[6];
                     background <= wdata[7];
                 end
-                TIMEOUT: limit <= wdata[6:0];
+                TIMEOUT:      limit    <= wdata[6:0];
+                CAL_INTERVAL: interval <= wdata;
                 default: ;
             endcase
         end
@@ -67,10 +71,12 @@ module regs (
     // Reads
     always_comb
         case (addr)
-            CTRL:    rdata = {8'd0, background, cal_enable, tap, long, external, enable};
-            CODES:   rdata = {bpd, apu, pd, pu};
-            STATUS:  rdata = {9'd0, flag_pd, flag_pu, cal_timeout, done, state};
-            default: rdata = {9'd0, limit};
+            CTRL:         rdata = {8'd0, background, cal_enable, tap, long, external, enable};
+            CODES:        rdata = {bpd, apu, pd, pu};
+            STATUS:       rdata = {9'd0, flag_pd, flag_pu, cal_timeout, done, state};
+            TIMEOUT:      rdata = {9'd0, limit};
+            CAL_INTERVAL: rdata = interval;
+            default:      rdata = 16'd0;
         endcase
 
 endmodule

@@ -7,6 +7,7 @@ module ser16to8 (
     input  logic        rstb,
     input  logic        phase,
     input  logic [15:0] word,
+    input  logic        hold,
     output logic [7:0]  dm,
     output logic [7:0]  dp
 );
@@ -26,7 +27,7 @@ module ser16to8 (
         end else begin
             if (phase) upper <= word[15:8];
             dm <= next;
-            dp <= {next[6:0], dm[7]};
+            dp <= hold ? 8'd0 : {next[6:0], dm[7]};
         end
 
 endmodule

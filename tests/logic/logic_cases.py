@@ -12,7 +12,7 @@ from cocotb.utils import get_sim_time
 import plants
 from kazel import calibration, lane, logic_model
 from kazel.calibration import Comparator, Loop, port, reset
-from kazel.logic_model import CODES, CTRL, STATUS, TIMEOUT, Logic, ctrl_word
+from kazel.logic_model import CAL_INTERVAL, CODES, CTRL, STATUS, TIMEOUT, Logic, ctrl_word
 
 SETTINGS = plants.load_cases(os.environ["KAZEL_LOGIC_CASES"])
 NOTES    = os.environ["KAZEL_LOGIC_CASES"] + ".notes"
@@ -94,6 +94,14 @@ async def bring_up(loop, words=calibration.BRING_UP):
     return now, before
 
 
+def internal(dut, block, name):
+    """A register inside the logic, for checks that the ports cannot show."""
+    value = getattr(getattr(dut, block), name).value
+    if not value.is_resolvable:
+        raise AssertionError(f"{block}.{name} is unknown: {value}")
+    return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+
+
 def log(dut, text):
     """Log line, also kept for the bench's own output."""
     dut._log.info(text)
@@ -141,8 +149,21 @@ def serial(stream):
     return [(byte >> bit) & 1 for byte in stream for bit in range(8)]
 
 
-def check_post(main_bits, post_bits):
-    assert post_bits[1:] == main_bits[:-1], "post stream is not the main stream one bit late"
+def check_post(history):
+    """dp is the main stream one bit late wherever post is non-zero within one clkb edge
+    of it, and zero elsewhere. Returns the counts of exact and held bytes."""
+    exact = held = 0
+    for edge in range(1, len(history) - 1):
+        late = ((history[edge]["dm"] << 1) & 0xFF) | (history[edge - 1]["dm"] >> 7)
+        if any(history[near]["post"] for near in (edge - 1, edge, edge + 1)):
+            assert history[edge]["dp"] == late, \
+                f"post byte at edge {edge} is not the main stream one bit late"
+            exact += 1
+        else:
+            assert history[edge]["dp"] == 0, f"post byte at edge {edge} not held at tap 0"
+            held += 1
+    assert exact, "no post byte was checked against the main stream"
+    return exact, held
 
 
 @cocotb.test()
@@ -150,13 +171,13 @@ async def prbs7_bytes(dut):
     """PRBS7 bytes from reset against the model and the recurrence."""
     await reset(dut)
     model = Logic()
-    history = await byte_stream(dut, model, 600)
-    bits, late = serial(byte["dm"] for byte in history), serial(byte["dp"] for byte in history)
+    history = await byte_stream(dut, model, 600, writes={5: (CTRL, ctrl_word(tap=1))})
+    bits = serial(byte["dm"] for byte in history)
     reference = lane.prbs7(1024)
     start = next((k for k in range(64) if bits[k:k + 64] == reference[:64]), None)
     assert start is not None, "PRBS7 not found in the first bytes"
     assert bits[start:start + 1024] == reference, "main stream is not PRBS7"
-    check_post(bits, late)
+    check_post(history)
     log(dut, f"PRBS7 from bit {start}, {len(bits) - start} bits checked against the recurrence")
 
 
@@ -165,14 +186,14 @@ async def prbs31_bytes(dut):
     """PRBS31 bytes after a switch, against the model and x^31 + x^28 + 1."""
     await reset(dut)
     model = Logic()
-    history = await byte_stream(dut, model, 1200, writes={5: (CTRL, ctrl_word(long=1))})
-    bits, late = serial(byte["dm"] for byte in history), serial(byte["dp"] for byte in history)
+    history = await byte_stream(dut, model, 1200, writes={5: (CTRL, ctrl_word(long=1, tap=2))})
+    bits = serial(byte["dm"] for byte in history)
     begin = 200
     wrong = [n for n in range(begin, len(bits)) if bits[n] != bits[n - 28] ^ bits[n - 31]]
     assert not wrong, f"{len(wrong)} bits break the PRBS31 recurrence, first at {wrong[0]}"
     seven = [n for n in range(begin, len(bits)) if bits[n] != bits[n - 6] ^ bits[n - 7]]
     assert seven, "stream still follows PRBS7"
-    check_post(bits, late)
+    check_post(history)
 
 
 @cocotb.test()
@@ -187,7 +208,7 @@ async def external_words(dut):
         sent[edge] = generator.getrandbits(16)
         return sent[edge]
 
-    history = await byte_stream(dut, model, 400, writes={3: (CTRL, ctrl_word(external=1))},
+    history = await byte_stream(dut, model, 400, writes={3: (CTRL, ctrl_word(external=1, tap=3))},
                                 words=words)
     bits = serial(byte["dm"] for byte in history)
     # words sent before the switch to the word input are not in the stream
@@ -196,7 +217,7 @@ async def external_words(dut):
     assert found is not None, "sent words not found in the main stream"
     length = min(len(bits) - found, len(stream))
     assert bits[found:found + length] == stream[:length], "main stream differs from the words"
-    check_post(bits, serial(byte["dp"] for byte in history))
+    check_post(history)
 
 
 # ------------------------------------------------------------------------------
@@ -207,7 +228,7 @@ async def external_words(dut):
 async def registers(dut):
     """Reset values, writes and reads of every register, read-only fields kept."""
     plant = plants.SegmentPlant(7.2, 7.0)
-    loop = await start(dut, Comparator(plant), lambda strobe, en: 25.0)
+    loop = await start(dut, Comparator(plant), lambda word, en: 25.0)
 
     async def read(address):
         return await loop.read_register(address)
@@ -216,6 +237,13 @@ async def registers(dut):
     assert await read(CTRL) == 0xC1, "CTRL reset value"
     assert await read(TIMEOUT) == 64, "TIMEOUT reset value"
     assert await read(CODES) == 0x7777, "CODES reset value"
+    # A read takes 2 ns of a word of 8 ns, so the reads are spread over words
+    # to keep the loop on every word edge.
+    await loop.run(1)
+    assert await read(CAL_INTERVAL) == 1024, "CAL_INTERVAL reset value"
+    for address in (5, 6, 7):
+        await loop.run(1)
+        assert await read(address) == 0, f"unused address {address} reads non-zero"
 
     await loop.run(2)
     for value, expected in ((ctrl_word(tap=3, background=0), ctrl_word(tap=3, background=0)),
@@ -229,6 +257,16 @@ async def registers(dut):
         loop.write(TIMEOUT, value)
         await loop.run(2)
         assert await read(TIMEOUT) == expected, f"TIMEOUT wrote {value:#x}"
+
+    for value in (0xBEEF, 64, 1024):
+        loop.write(CAL_INTERVAL, value)
+        await loop.run(2)
+        assert await read(CAL_INTERVAL) == value, f"CAL_INTERVAL wrote {value:#x}"
+    loop.write(6, 0xFFFF)
+    await loop.run(2)
+    assert await read(6) == 0, "unused address took a write"
+    await loop.run(1)
+    assert await read(TIMEOUT) == 64, "write to an unused address reached TIMEOUT"
 
     codes = await read(CODES)
     loop.write(CODES, 0x0000)
@@ -250,6 +288,8 @@ async def tap_on_word_boundary(dut):
     taps = (3, 1, 4, 0, 2)
     writes = {21 + 40 * k: (CTRL, ctrl_word(tap=tap)) for k, tap in enumerate(taps)}
     history = await byte_stream(dut, model, 240, writes=writes)
+    exact, held = check_post(history)
+    assert held > 10, "post byte was not held while the tap was 0"
 
     seen = []
     for edge in range(1, len(history) - 1):
@@ -272,7 +312,7 @@ async def tap_on_word_boundary(dut):
 
 async def corner_bring_up(dut, name):
     plant, temp, vdd = corner(name)
-    loop = await start(dut, Comparator(plant), lambda strobe, en: temp)
+    loop = await start(dut, Comparator(plant), lambda word, en: temp)
     now, before = await bring_up(loop)
     pull_up, pull_down = expected_codes(plant, temp)
     target = plant.target(temp)
@@ -319,7 +359,7 @@ async def comparator_offset(dut):
     code a search with that offset must report."""
     plant, temp, vdd = corner("typical")
     for offset in (3 * 2.5e-3, -3 * 2.5e-3):
-        loop = await start(dut, Comparator(plant, offset), lambda strobe, en: temp)
+        loop = await start(dut, Comparator(plant, offset), lambda word, en: temp)
         now, _ = await bring_up(loop)
         expected = expected_codes(plant, temp, offset)
         error = calibration.impedance_error_pct(plant, now["pu"], now["pd"], temp)
@@ -336,7 +376,8 @@ async def comparator_offset(dut):
 
 @cocotb.test()
 async def temperature_ramp(dut):
-    """Background tracking from -40 to 125 C: one LSB a step, on word edges, to the hot codes."""
+    """Background tracking from -40 to 125 C at a 64-word interval written through the
+    register: one LSB a step, on word edges, to the hot codes."""
     plant, temp, vdd = corner(SETTINGS["ramp_corner"])
     temperature = calibration.ramp_schedule()
     loop = await start(dut, Comparator(plant), temperature)
@@ -346,26 +387,96 @@ async def temperature_ramp(dut):
     for name in ("pu", "pd"):
         cocotb.start_soon(watch_edges(dut, loop, name, errors))
 
+    loop.write(CAL_INTERVAL, calibration.RAMP_INTERVAL)
     worst = 0.0
     now, _ = await bring_up(loop)
-    strobes = loop.strobe + calibration.RAMP_STROBES + 2 * calibration.RAMP_SETTLE
-    words = 8 * strobes + calibration.BRING_UP
     assert now["en"] == 1, "bring-up failed at -40 C"
     assert (now["pu"], now["pd"]) == cold, f"cold codes {now['pu']} / {now['pd']}, sweep {cold}"
-    while loop.strobe < strobes and loop.word < words:
-        strobe = loop.strobe
+    assert await loop.read_register(CAL_INTERVAL) == calibration.RAMP_INTERVAL, "interval not written"
+    assert calibration.RAMP_SETTLE >= 8 * calibration.RAMP_INTERVAL, "hot end held too briefly"
+
+    hot_from = loop.word + calibration.RAMP_SETTLE + calibration.RAMP_WORDS
+    words = hot_from + calibration.RAMP_SETTLE
+    hot_searches = 0
+    busy = 0
+    while loop.word < words:
         now = await loop.step()
-        if loop.strobe != strobe:
-            temp = temperature(strobe, 1)
+        started = internal(dut, "zcal", "busy")
+        hot_searches += loop.word > hot_from and started and not busy
+        busy = started
+        if loop.word % logic_model.STROBE == 0:
+            temp = temperature(loop.word, 1)
             worst = max(worst, calibration.impedance_error_pct(plant, now["pu"], now["pd"], temp))
-    log(dut, f"ramp on the {SETTINGS['ramp_corner']} plant: codes {cold} at -40 C to "
-             f"{now['pu']} / {now['pd']} at 125 C (sweep {hot}), {len(loop.changes)} steps, "
-             f"worst impedance error {worst:.2f} %, {loop.word} words")
+    log(dut, f"ramp on the {SETTINGS['ramp_corner']} plant at a {calibration.RAMP_INTERVAL}-word "
+             f"interval: codes {cold} at -40 C to {now['pu']} / {now['pd']} at 125 C (sweep "
+             f"{hot}), {len(loop.changes)} steps, worst impedance error {worst:.2f} %, "
+             f"{hot_searches} searches at the hot end, {loop.word} words")
     assert not errors, errors[:3]
     assert now["cal_timeout"] == 0, "time-out during the ramp"
+    assert hot_searches >= 8, "too few searches at the hot end"
     assert (now["pu"], now["pd"]) == hot, "codes at 125 C are not the nearest ones"
     assert cold != hot and loop.changes, "the ramp moved no code, so it proves nothing"
     check_steps(loop)
+    check_model(loop)
+
+
+def rises(rows, name):
+    return [row["word"] for before, row in zip(rows, rows[1:]) if row[name] and not before[name]]
+
+
+@cocotb.test()
+async def interval_and_enable(dut):
+    """Default interval of 1024 words between search starts in operation. rep_en is high
+    through bring-up, rises exactly 16 words before each search start in operation and
+    falls on the word after its done, and is low otherwise, with cmp_clk quiet while it
+    is low and off with background calibration."""
+    plant, temp, vdd = corner("typical")
+    loop = await start(dut, Comparator(plant), lambda word, en: temp)
+    errors = []
+    for name in ("rep_en", "cmp_clk"):
+        cocotb.start_soon(watch_edges(dut, loop, name, errors))
+
+    async def watch(words):
+        rows = []
+        for _ in range(words):
+            now = await loop.step()
+            rows.append({"word": loop.word, "rep_en": now["rep_en"], "cmp_clk": now["cmp_clk"],
+                         "busy": internal(dut, "zcal", "busy"), "done": internal(dut, "zcal", "done"),
+                         "state": internal(dut, "sequencer", "state")})
+        return rows
+
+    rows = await watch(4700)
+    entry = next(row["word"] for row in rows if row["state"] == logic_model.RUN)
+    before = [row for row in rows if row["word"] < entry]
+    after = [row for row in rows if row["word"] >= entry]
+    starts, up = rises(after, "busy"), rises(after, "rep_en")
+    done = rises(after, "done")
+    down = [row["word"] for previous, row in zip(after, after[1:]) if previous["rep_en"] and not row["rep_en"]]
+    log(dut, f"run from word {entry}, searches start at {starts}, rep_en rises at {up} and "
+             f"falls at {down}, done at {done}")
+    assert before[0]["word"] == 1 and all(row["rep_en"] for row in before), \
+        "rep_en low during bring-up"
+    assert not after[0]["rep_en"], "rep_en still high in the run state"
+    assert len(starts) == 4, f"{len(starts)} searches in operation, expected 4"
+    assert entry + 1024 <= starts[0] < entry + 1024 + logic_model.STROBE, "first search not due"
+    assert [b - a for a, b in zip(starts, starts[1:])] == [1024] * 3, "interval is not 1024 words"
+    assert up == [word - 16 for word in starts], "rep_en does not lead the starts by 16 words"
+    assert down == [word + 1 for word in done], "rep_en does not fall on the word after done"
+    for row in after:
+        biased = any(rise <= row["word"] < fall for rise, fall in zip(up, down))
+        assert row["rep_en"] == biased, f"rep_en {row['rep_en']} at word {row['word']}"
+        assert row["rep_en"] or not row["cmp_clk"], f"cmp_clk high without rep_en at word {row['word']}"
+    strobes = rises(after, "cmp_clk")
+    for rise, fall in zip(up, down):
+        assert sum(rise < word < fall for word in strobes) >= 12, "too few strobes in a search"
+
+    loop.write(CTRL, ctrl_word(background=0))
+    rows = await watch(2500)
+    low = next(row["word"] for row in rows if not row["rep_en"])
+    late = [row for row in rows if row["word"] >= low]
+    assert not any(row["rep_en"] or row["cmp_clk"] or row["busy"] for row in late), \
+        "rep_en or a search without background calibration"
+    assert not errors, errors[:3]
     check_model(loop)
 
 
@@ -375,7 +486,7 @@ async def boundary_no_dither(dut):
     applied code where bring-up put it."""
     plant = plants.SegmentPlant(7.5, 7.25)
     comparator = plants.Dithering(plant, 1e-3)
-    loop = await start(dut, comparator, lambda strobe, en: 25.0)
+    loop = await start(dut, comparator, lambda word, en: 25.0)
     now, _ = await bring_up(loop)
     assert now["en"] == 1, "bring-up failed"
     applied = now["pu"]
@@ -391,7 +502,7 @@ async def boundary_no_dither(dut):
         return len(reports) >= 12
 
     changes = len(loop.changes)
-    await loop.run(12000, stop)
+    await loop.run(30000, stop)
     log(dut, f"pull-up reports in operation {reports}, applied code {applied}")
     assert len(reports) >= 12, "too few background searches"
     assert set(reports) == {7, 8}, f"the plant did not dither: {reports}"
@@ -406,7 +517,7 @@ async def boundary_no_dither(dut):
 async def rext_at_bring_up(dut, state):
     plant, temp, vdd = corner("typical")
     faulty = plants.Rext(plant, vdd, state)
-    loop = await start(dut, Comparator(faulty), lambda strobe, en: temp)
+    loop = await start(dut, Comparator(faulty), lambda word, en: temp)
     now, before = await bring_up(loop)
     await loop.run(400)
     status = await loop.read_register(STATUS)
@@ -444,7 +555,7 @@ class Shifted(plants.Rext):
 async def rext_in_operation(dut, state):
     plant, temp, vdd = corner("typical")
     faulty = Shifted(plant, vdd, "good")
-    loop = await start(dut, plants.Cleared(faulty), lambda strobe, en: temp)
+    loop = await start(dut, plants.Cleared(faulty), lambda word, en: temp)
     now, _ = await bring_up(loop)
     assert now["en"] == 1, "bring-up failed"
     await loop.run(600)
@@ -468,7 +579,7 @@ async def rext_in_operation(dut, state):
         last_done = model.done
         return len(reports) >= 4
 
-    now = await loop.run(12000, stop)
+    now = await loop.run(16000, stop)
     status = await loop.read_register(STATUS)
     log(dut, f"Rext {state} in operation: STATUS {status:#x}, codes {applied} kept as "
              f"{now['pu']} / {now['pd']}, pull-down reports after the fault {reports}")
@@ -494,7 +605,7 @@ async def short_rext_in_operation(dut):
 
 async def end_target(dut, target, expected):
     plant = plants.SegmentPlant(target, target)
-    loop = await start(dut, Comparator(plant), lambda strobe, en: 25.0)
+    loop = await start(dut, Comparator(plant), lambda word, en: 25.0)
     now, _ = await bring_up(loop)
     await loop.run(2000)
     now = loop.last
@@ -528,7 +639,7 @@ async def target_14p7(dut):
 async def decision_limit(dut):
     """A search that needs more decisions than TIMEOUT allows times out."""
     plant = plants.SegmentPlant(12.2, 12.0)
-    loop = await start(dut, Comparator(plant), lambda strobe, en: 25.0)
+    loop = await start(dut, Comparator(plant), lambda word, en: 25.0)
     loop.write(TIMEOUT, 3)
     now, _ = await bring_up(loop)
     await loop.run(50)

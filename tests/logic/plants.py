@@ -110,7 +110,7 @@ class Dithering(calibration.Comparator):
         self.halves = 0
 
     def decide(self, codes, temp):
-        level = self.node(codes, temp) - self.plant.vref(temp)
+        level = self.level(codes, temp)
         if codes["calsel"]:
             return int(level > 0)
         if codes["ahalf"] and not self.halved:
@@ -124,8 +124,7 @@ class Cleared(calibration.Comparator):
     """Comparator whose decisions are not cached, for plants that change under it."""
 
     def decide(self, codes, temp):
-        level = self.node(codes, temp) - self.plant.vref(temp)
-        return int(level > self.offset)
+        return int(self.level(codes, temp) > self.offset)
 
 
 # ------------------------------------------------------------------------------

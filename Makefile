@@ -14,7 +14,7 @@ TEST_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 4 ] && n=4; [ $$n -lt 2 ] && n=2; 
 # run 23 % more CPU than eight did.
 MODEL_WORKERS ?= $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 5 ] && n=5; echo $$n)
 
-.PHONY: setup tables channel layout picture ami ibis flow lane edges crossed test signoff pending check clean
+.PHONY: setup tables channel layout picture ami ibis flow lane lane-taps edges crossed test signoff pending check clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -87,6 +87,13 @@ edges: setup
 
 crossed: setup
 	$(PYTHON) benches/crossed.py
+
+# lane of `make lane` rerun at taps 0 and 1, for the datasheet's comparison of taps
+TAPS ?= 0 1
+
+lane-taps: lane
+	$(PYTHON) benches/lane_taps.py build/signoff/lane-$(CORNER)/spec/lane/$(CORNER) --taps $(TAPS) \
+	    --workers $(CORES) --out build/lane_taps
 
 # ------------------------------------------------------------------------------
 # Checks

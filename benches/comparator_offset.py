@@ -146,8 +146,8 @@ xpad      calpad    vss cparasitic c={PAD_FF}f
 vmid      mid_in    0 {vdd / 2}
 rmid      mid_in    calmid {SOURCE_OHM}
 
-xcalref   calpad calmid sel vin vref vdd_ref vss calref
-xcomp     vin vref cmp_clk cmp_out vdd vss comparator
+xcalref   calpad calmid sel vdd_ref vin vref vdd_ref vss calref
+xcomp     vin vref cmp_clk vdd cmp_out vdd vss comparator
 
 * synchroniser input as the load
 xsync     sync_q sync_qb vss cmp_out vdd vdd vss sg13g2_dfrbp_1
@@ -173,7 +173,7 @@ def divider_deck(corner, seed, count):
     lines = [f"* calref divider mismatch, corner {corner}", corner_lines(corner, seed, True),
              f".include {CALREF}", "", f"vsupply vdd 0 {vdd}", "vground vss 0 0",
              "vselect sel 0 0", f"vpad calpad 0 {vdd / 2}", f"vmid calmid 0 {vdd / 2}", ""]
-    lines += [f"xcalref{k} calpad calmid sel vin{k} vref{k} vdd vss calref" for k in range(count)]
+    lines += [f"xcalref{k} calpad calmid sel vdd vin{k} vref{k} vdd vss calref" for k in range(count)]
     lines += ["", ".control", "op", "let supply = -i(vsupply)", "print supply"]
     lines += [f"print v(vref{k})" for k in range(count)]
     lines += [".endc", ".end", ""]
@@ -198,9 +198,19 @@ def ramp_offset(corner, seed, mismatch, folder, span_mv=SPAN_MV, cycles=CYCLES):
         waves = folder / "waves.txt"
         deck = folder / "comparator_offset.sp"
         folder.mkdir(parents=True, exist_ok=True)
-        deck.write_text(bench_deck(f"comparator offset, corner {corner}, seed {seed}", corner, seed,
-                                   mismatch, wave, stop, waves))
-        log = spice.run(deck, folder)
+        title = f"comparator offset, corner {corner}, seed {seed}"
+        deck.write_text(bench_deck(title, corner, seed, mismatch, wave, stop, waves))
+        try:
+            log = spice.run(deck, folder)
+        except spice.SimulationError as error:
+            # A strobe that lands within microvolts of the offset regenerates so
+            # slowly that ngspice's step control can stall on it, so the same
+            # ramp is run once more at half the step.
+            if "Timestep too small" not in str(error):
+                raise
+            print(f"# seed {seed} at {corner}: the time step stalled, ramp rerun at 0.2 ns", flush=True)
+            deck.write_text(bench_deck(title, corner, seed, mismatch, wave, stop, waves, step_ns=0.2))
+            log = spice.run(deck, folder)
         found = SAMPLE.search(log)
         if not found:
             raise ExtractionError(f"operating point missing from {folder}")

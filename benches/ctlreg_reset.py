@@ -88,7 +88,7 @@ def deck(header, output, start, vdd):
               f"xcontrol {' '.join(bits)} {' '.join(bits)} low low low low en clkb rstb",
               "+ qpu0 qpu1 qpu2 qpu3 qpd0 qpd1 qpd2 qpd3 qpost0 qpost1 qpost2 qpost3 qen vdd 0 ctlreg",
               "xdriver m mb p pb qpu0 qpu1 qpu2 qpu3 qpd0 qpd1 qpd2 qpd3 qpost0 qpost1 qpost2 qpost3 qen",
-              "+ outp outn vdd 0 driver",
+              "+ outp outn vdd vdd 0 driver",
               "xpadp txp outp vdd 0 pad",
               "xpadn txn outn vdd 0 pad",
               "",

@@ -69,7 +69,7 @@ def impedance_deck(corner, pull_up, pull_down):
     for state, level in (("hi", "vdd"), ("lo", "lo")):
         other = "lo" if level == "vdd" else "vdd"
         lines.append(f"xd_{state} {level} {other} lo vdd {code_nets(pull_up, pull_down, 0)} "
-                     f"core_p_{state} core_n_{state} vdd 0 driver")
+                     f"core_p_{state} core_n_{state} vdd vdd 0 driver")
         lines.append(f"xpp_{state} pad_p_{state} core_p_{state} vdd 0 pad")
         lines.append(f"xpn_{state} pad_n_{state} core_n_{state} vdd 0 pad")
 
@@ -80,7 +80,7 @@ def impedance_deck(corner, pull_up, pull_down):
 
     # Supply current on its own rail, data high into the characterisation load
     lines += ["vsupply supply 0 {vdd}",
-              f"xd_dc vdd lo lo vdd {code_nets(pull_up, pull_down, 0)} core_p_dc core_n_dc supply 0 driver",
+              f"xd_dc vdd lo lo vdd {code_nets(pull_up, pull_down, 0)} core_p_dc core_n_dc supply supply 0 driver",
               "xpp_dc pad_p_dc core_p_dc supply 0 pad", "xpn_dc pad_n_dc core_n_dc supply 0 pad",
               "rlp_dc pad_p_dc cm 50", "rln_dc pad_n_dc cm 50"]
     lines += [".control"]
@@ -128,7 +128,7 @@ def edge_deck(corner, pull_up, pull_down, data_file):
             lines.append(f"xb{name}_k{post} {name}_k{post} a{name}_k{post} vdd 0 sg13g2_buf_4")
         lines.append(f"xd_k{post} m_k{post} mb_k{post} p_k{post} pb_k{post} "
                      f"{code_nets(pull_up, pull_down, post)} "
-                     f"cp_k{post} cn_k{post} vdd 0 driver")
+                     f"cp_k{post} cn_k{post} vdd vdd 0 driver")
         for side in ("p", "n"):
             lines.append(f"xpad{side}_k{post} tx{side}_k{post} c{side}_k{post} vdd 0 pad")
             lines.append(f"rl{side}_k{post} tx{side}_k{post} cm 50")

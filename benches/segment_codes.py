@@ -86,7 +86,7 @@ def deck(corner, temp=None):
         enable = "lo" if code == "off" else "hi"
         tag = code if isinstance(code, str) else f"c{code:02d}"
         lines.append(f"xs_{tag} hi lo lo hi lo {' '.join(nets)} {' '.join(nets)} {half} {half} "
-                     f"{enable} op_{tag} on_{tag} vdd 0 segment")
+                     f"{enable} op_{tag} on_{tag} vdd vdd 0 segment")
         lines.append(f"vp_{tag} op_{tag} 0 {{0.75*vdd}}")
         lines.append(f"vn_{tag} on_{tag} 0 {{0.25*vdd}}")
 

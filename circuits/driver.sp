@@ -2,27 +2,27 @@
 * driver.sp                Twelve segments on the two pads
 * ==============================================================================
 
-.subckt driver m mb p pb pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en outp outn vdd vss
+.subckt driver m mb p pb pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en outp outn vddo vdd vss
 
 * code and enable gating, one set at the drive of twelve
 xgate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss
 + segment_gate weight=12
 
 * main segments
-xs0  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
-xs1  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
-xs2  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
-xs3  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
-xs4  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
-xs5  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
-xs6  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
-xs7  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
+xs0  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
+xs1  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
+xs2  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
+xs3  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
+xs4  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
+xs5  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
+xs6  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
+xs7  m mb p pb vss   en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
 
 * post segments, thermometer
-xs8  m mb p pb post0 en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
-xs9  m mb p pb post1 en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
-xs10 m mb p pb post2 en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
-xs11 m mb p pb post3 en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core
+xs8  m mb p pb post0 en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
+xs9  m mb p pb post1 en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
+xs10 m mb p pb post2 en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
+xs11 m mb p pb post3 en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core
 
 * wire loads
 xcm    m    vss cparasitic c=25f               $ data trunk over 12 segments, about 200 um

@@ -212,12 +212,31 @@ the extracted row below them stands for the two-polarity cell now.
      - 1.87
      - not run
      - ``benches/comparator_offset.py``
+   * - ``comparator``
+     - offset sigma, decision time at 1 mV, with ``rep_en`` gating (mV, ns)
+     - not run
+     - 1.64 (20 samples), 1.62
+     - not run
+     - ``benches/comparator_offset.py``, gated cells
    * - ``calref``
      - divider mismatch sigma (%)
      - 0.061
      - 0.061
      - not run
      - ``benches/comparator_offset.py``, 40 instances
+   * - ``calref``
+     - divider with its ``rep_en`` switches: ratio, mismatch sigma (%),
+       current (uA)
+     - 0.49998, 0.069, 119
+     - 0.50001, 0.069, 101
+     - 0.50017, 0.069, 140
+     - ``benches/comparator_offset.py``, 40 instances, gated cells
+   * - ``replica``, ``calref``, ``comparator``
+     - current with ``rep_en`` low, DC (nA)
+     - 7.5, 1.4, 1.2
+     - 56, 15.3, 6.6
+     - 7.3, 1.8, 1.8
+     - operating point of each cell, gated cells
    * - ``decap``
      - capacitance at 1 MHz (pF), series resistance at 400 MHz (ohm)
      - 792.2, 0.220

@@ -317,6 +317,24 @@ Plant run time (``benches/logic.py``)
    the decision run did not finish. The gates are six times wider (about
    4 kohm), which gives 1.48 mV and a decision in 1.5 ns.
 
+Comparator latch left balanced while disabled (``kazel/search.py``, typical and fast)
+   The first ``rep_en`` gating held the comparator's clock low and gated its
+   output. With the tail off, the SR latch's NAND inputs then sat at a
+   balanced DC point and drew 29 uA at typical and 54 uA at fast. The
+   ``held_bar`` NAND of the latch now takes ``rep_en`` as a third input, so the
+   latch is held reset and ``cmp_out`` low, and the ``held`` NAND has a third
+   input tied high to keep both halves' stacks alike. The comparator draws
+   1.2 to 1.8 nA while disabled.
+
+Offset ramp stalled at one mismatch sample (``benches/comparator_offset.py``, slow)
+   With the switched divider and the gated comparator clock, the slow offset
+   ramp stopped with "Timestep too small" at one or two of 60 mismatch seeds,
+   against none for the ungated cells. A 0.2 ns step cap, another
+   ``reltol`` or trapezoidal integration each got through the same sample,
+   so the stall is numerical. That one error now reruns the same ramp once at
+   a 0.2 ns cap, announced on a comment line of the log. A second stall or
+   any other error still fails the bench.
+
 1.9 Model and characterisation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -310,7 +310,9 @@ covering part is not built yet stands in ``signoff/pending``.
      - minor
      - The smallest k whose eye at 1e-12 is within 5 % of the best tap's in
        height and width.
-     - Not built yet (``review-R6-4`` in ``signoff/pending``).
+     - ``test_smallest_tap_within_the_margin_is_taken`` and the other tap
+       rule tests of ``test_model.py``; the ``model`` bench prints the eye at
+       1e-12 of every tap and the tap taken.
    * - R6-5
      - The error-rate estimate of 10^-183.8 was a Gaussian tail about 29
        sigma out on a noiseless waveform with no supply, clock or phase
@@ -448,7 +450,11 @@ covering part is not built yet stands in ``signoff/pending``.
      - The ramp cases write a 64-word interval and hold the hot end for at
        least eight intervals, and a case of its own checks the default
        interval and the timing of ``rep_en``.
-     - Not built yet (``review-R7-5`` in ``signoff/pending``).
+     - Cases ``temperature_ramp`` (interval of 64 words written through
+       CAL_INTERVAL) and ``interval_and_enable`` (1,024 words between search
+       starts, ``rep_en`` 16 words ahead and low from the word after
+       ``done``); ``test_ramp_tracks_at_the_written_interval`` for the
+       model's ramp.
 
 2. Covering runs
 ----------------

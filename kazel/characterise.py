@@ -266,14 +266,14 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
     ]
     if full:
         lines += ["* driver",
-                  f"xdriver m mb p pb {pu} {pd} qpost0 qpost1 qpost2 qpost3 qen outp outn vdd 0 driver"]
+                  f"xdriver m mb p pb {pu} {pd} qpost0 qpost1 qpost2 qpost3 qen outp outn vdd vdd 0 driver"]
     else:
         # The weight reaches every device of the segment as a parameter,
         # because ngspice ignores an m on a subcircuit instance.
         lines += ["* driver as one main and one post segment carrying 12 - k and k",
-                  f"xmain m mb p pb low {pu} {pd} low low qen outp outn vdd 0 segment weight={SEGMENTS - tap}"]
+                  f"xmain m mb p pb low {pu} {pd} low low qen outp outn vdd vdd 0 segment weight={SEGMENTS - tap}"]
         if tap:
-            lines.append(f"xpost m mb p pb qpost0 {pu} {pd} low low qen outp outn vdd 0 segment weight={tap}")
+            lines.append(f"xpost m mb p pb qpost0 {pu} {pd} low low qen outp outn vdd vdd 0 segment weight={tap}")
         lines += ["* wire loads of the driver parent",
                   *(f"xw{net} {net} 0 cparasitic c=25f" for net in ("m", "mb", "p", "pb")),
                   *(f"xw{net} {net} 0 cparasitic c=30f" for net in ("outp", "outn")),

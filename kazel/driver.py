@@ -161,7 +161,7 @@ def deck(header, netlist, vdd, pull_up, pull_down, tables):
              "xbp   p  post vdd 0 sg13g2_buf_4",
              "xip   pb post vdd 0 sg13g2_inv_4",
              "",
-             f"xdriver m mb p pb {' '.join(controls)} high outp outn vdd 0 driver",
+             f"xdriver m mb p pb {' '.join(controls)} high outp outn vdd vdd 0 driver",
              "xpadp   txp outp vdd 0 pad",
              "xpadn   txn outn vdd 0 pad",
              "",

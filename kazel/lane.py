@@ -2,15 +2,17 @@
 # lane.py                  Whole-lane transient deck and its figures
 # ==============================================================================
 
+import multiprocessing
 import os
 import re
 import resource
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from kazel import bench, spice
+from kazel import bench, search, spice
 from kazel import model as kazel_model
 from kazel import measure as signals
 
@@ -40,8 +42,6 @@ FIRST_LAUNCH  = 3e-9       # ck0 edge that gives the first clkb rising edge
 STOP          = 78e-9      # at least 127 compared bits after start-up and latency
 STEP          = 16e-12     # largest time step; the figures stay within 1 % of a 10 ps cap
 SETTLE        = 10e-9      # from the first launch to the first compared sample
-CMP_PERIOD    = 64e-9      # word clock divided by 8
-CMP_START     = 10e-9
 CHECKPOINT    = 10e-9
 
 # Newton tolerances at twice (reltol), ten (vntol) and a hundred (abstol) times
@@ -68,7 +68,22 @@ SEGMENTS      = 12
 PACKAGE_INDUCTANCE = 0.1e-9         # a rail, bumps and planes
 PACKAGE_RESISTANCE = 0.05           # a rail
 
-PROBES = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(clkb)", "i(vsupply)", "v(vdd)", "v(vss)"]
+# Each group of blocks has a supply pin of its own on tx, tied to the on-die
+# rail through a zero-volt source, so the lane can split its energy.
+GROUPS = {
+    "vddo":            "legs",
+    "vdd_predriver":   "predriver",
+    "vdd_serializer":  "serializer",
+    "vdd_retimer":     "retimer",
+    "vdd_clock":       "clock",
+    "vdd_register":    "register",
+    "vdd_calibration": "calibration",
+    "vdd_decap":       "decap",
+}
+SPLIT_TOLERANCE = 0.01      # the groups' sum against the package current's energy
+
+PROBES = (["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(clkb)", "i(vsupply)", "v(vdd)", "v(vss)"]
+          + [f"i(vgroup_{pin})" for pin in GROUPS])
 
 
 
@@ -206,6 +221,9 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         f"lpackage_vss vss_package vss         {PACKAGE_INDUCTANCE * 1e9:g}n",
         "vbench  vddb 0 {vdd}",
         "",
+        "* supply groups of the IP, each on the on-die rail through its own meter",
+        *(f"vgroup_{pin} vdd {pin} 0" for pin in GROUPS),
+        "",
         "* phases",
     ]
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
@@ -223,12 +241,18 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         "* byte clock to the bench flops",
         "xbuffer_clock clock clkb vddb 0 sg13g2_buf_4",
         "",
-        "* main byte; the post byte is the main byte one bit later, so dp1..dp7",
-        "* share the dm0..dm6 flops and dp0 registers dm7 as the logic does",
     ]
+    if controls.tap:
+        lines += ["* main byte; the post byte is the main byte one bit later, so dp1..dp7",
+                  "* share the dm0..dm6 flops and dp0 registers dm7 as the logic does"]
+        post_byte = ["dp0"] + [f"dm{bit}" for bit in range(7)]
+    else:
+        lines += ["* main byte; with no post tap the logic holds the post byte at zero"]
+        post_byte = ["low"] * 8
     for bit in range(8):
         lines.append(flop(f"dm{bit}", [byte[bit] for byte in bytes_main]).rstrip())
-    lines.append("xflop_dp0 dp0 dp0_n clock dm7 reset vddb 0 sg13g2_dfrbp_1")
+    if controls.tap:
+        lines.append("xflop_dp0 dp0 dp0_n clock dm7 reset vddb 0 sg13g2_dfrbp_1")
 
     # A code bit that the step leaves alone comes from a tie cell, and the bits
     # that step the same way share one bench flop, which keeps the deck small.
@@ -245,27 +269,23 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
             nets[pin] = name
     lines += [
         "",
-        "* static controls",
+        "* static controls; between searches the logic holds rep_en and cmp_clk low",
         "xtie_high high vddb 0 sg13g2_tiehi",
         "xtie_low  low  vddb 0 sg13g2_tielo",
-        "",
-        "* comparator clock",
-        f"vcmp_clk cmp_clk_source 0 pulse(0 {{vdd}} {seconds(CMP_START)} 50p 50p "
-        f"{seconds(CMP_PERIOD / 2 - EDGE)} {seconds(CMP_PERIOD)})",
-        "xbuffer_cmp_clk cmp_clk cmp_clk_source vddb 0 sg13g2_buf_4",
         "",
         "* lane",
     ]
     pull_up = [nets[f"pu{bit}"] for bit in range(4)]
     pull_down = [nets[f"pd{bit}"] for bit in range(4)]
     pins = (["ck0", "ck90", "ck180", "ck270", "rstb"]
-            + [f"dm{bit}" for bit in range(8)] + ["dp0"] + [f"dm{bit}" for bit in range(7)]
+            + [f"dm{bit}" for bit in range(8)] + post_byte
             + pull_up + pull_down
             + [tie[level] for level in controls.post()] + ["high"]
             + pull_up + ["low"] + pull_up + pull_down + ["low"]
-            + ["low", "cmp_clk", "clkb", "cmp_out", "txp", "txn", "calpad", "vdd", "vss"])
+            + ["low", "low", "low", "clkb", "cmp_out", "txp", "txn", "calpad", *GROUPS, "vss"])
     lines.append("xtx " + " ".join(pins[:21]))
-    lines.append("+ " + " ".join(pins[21:]) + " tx")
+    lines.append("+ " + " ".join(pins[21:-len(GROUPS) - 1]))
+    lines.append("+ " + " ".join(pins[-len(GROUPS) - 1:]) + " tx")
     lines += [
         "",
         "* calibration resistor",
@@ -355,6 +375,20 @@ def peak_to_peak(time, wave, window):
     return float(values.max() - values.min())
 
 
+def split_energy(waves, vdd, start, count, total):
+    """Energy per bit of each supply group (J), which must sum to the total within the tolerance."""
+    missing = [pin for pin in GROUPS if f"i(vgroup_{pin})" not in waves]
+    if missing:
+        raise signals.MeasurementError(f"the lane waveforms lack the current of {', '.join(missing)}")
+    split = {name: signals.energy_per_bit(waves["time"], waves[f"i(vgroup_{pin})"], vdd, start, UI, count)
+             for pin, name in GROUPS.items()}
+    summed = sum(split.values())
+    if not total > 0 or abs(summed - total) > SPLIT_TOLERANCE * total:
+        raise signals.MeasurementError(f"the supply groups sum to {summed * 1e12:.3f} pJ a bit against "
+                                       f"{total * 1e12:.3f} pJ from the package")
+    return split
+
+
 def figures(waves, vdd):
     missing = [name for name in ["time", *PROBES] if name not in waves]
     if missing:
@@ -372,6 +406,7 @@ def figures(waves, vdd):
 
     count = 8 * int((stop - window[0]) / BYTE_PERIOD)
     energy = signals.energy_per_bit(time, -waves["i(vsupply)"], vdd, window[0], UI, count)
+    split = split_energy(waves, vdd, window[0], count, energy)
     common = signals.common_mode_swing(time, waves["v(txp)"], waves["v(txn)"], window)
     offset = signals.edge_offset(time, far, origin, UI, eye.delay, window)
 
@@ -391,11 +426,19 @@ def figures(waves, vdd):
         "eye_width_ui": eye.width,
         "energy_pj_per_bit": energy * 1e12,
         "energy_bits": count,
+        "split": split,
         "pad_common_mode_pp_mv": common * 1e3,
         "crossing_offset_ps": offset * 1e12,
         "rail_ripple_mv": rail * 1e3,
         "supply_current_pp_ma": current * 1e3,
     }
+
+
+def composed_energy(lane_pj, window, interval=search.INTERVAL):
+    """Energy per bit of the lane with the replicas off plus one search window's a search interval (pJ)."""
+    if not lane_pj > 0:
+        raise signals.MeasurementError(f"lane energy {lane_pj!r} pJ a bit")
+    return lane_pj + window.per_bit(interval) * 1e12
 
 
 def model_wave(trained, result):
@@ -452,9 +495,13 @@ def transient(run, controls, stop=STOP, step=STEP, stdcell=None):
           f"bits {result['bits'][0]} to {result['bits'][1]} compared")
     print("# ngspice " + ", ".join(f"{name.lower()} {found.group(1) if found else 'not reported'}"
                                    for name, found in counts.items()))
-    for name in ("prbs7_errors", "prbs7_bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
+    for name in ("prbs7_errors", "prbs7_bits", "eye_height_mv", "eye_width_ui",
                  "pad_common_mode_pp_mv", "crossing_offset_ps", "rail_ripple_mv", "supply_current_pp_ma"):
         bench.figure(name, result[name])
+    print(f"# energy over {result['energy_bits']} bits by supply group, replicas off:")
+    for name, energy in result["split"].items():
+        bench.figure(f"energy_{name}_pj_per_bit", energy * 1e12)
+    bench.figure("energy_lane_pj_per_bit", result["energy_pj_per_bit"])
     bench.figure("lane_pull_up_code", controls.pull_up)
     bench.figure("lane_pull_down_code", controls.pull_down)
     bench.figure("lane_pull_up_code_after", controls.pull_up_after)
@@ -466,9 +513,24 @@ def transient(run, controls, stop=STOP, step=STEP, stdcell=None):
 
 
 def measure(run, found, trained, stop=STOP, step=STEP, stdcell=None):
-    """Lane at the found codes and the trained tap, and the model's eye over the lane's."""
+    """Lane at the found codes and the trained tap, its energy composed with one search
+    window's, and the model's eye over the lane's."""
     controls = Controls.from_codes(found.pull_up, found.pull_down, trained.tap)
-    result = transient(run, controls, stop, step, stdcell)
+
+    # The search window runs in a process of its own beside the transient, so
+    # its ngspice time stays out of the transient's count.
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+        pending = pool.submit(search.window, run, found, stdcell=stdcell)
+        result = transient(run, controls, stop, step, stdcell)
+        window = pending.result()
+    search.report(window, run, found)
+    composed = composed_energy(result["energy_pj_per_bit"], window)
+    print(f"# energy per bit composed: the lane with the replicas off, {result['energy_pj_per_bit']:.3f} pJ, "
+          f"plus one search window every {search.INTERVAL} words, {window.per_bit() * 1e12:.3f} pJ")
+    bench.figure("energy_pj_per_bit", composed)
+    result["energy_composed_pj_per_bit"] = composed
+
     eye = result["eye"]
     if not eye.height > 0:
         raise signals.MeasurementError("the lane eye is closed, so the model has no ratio to it")

@@ -53,10 +53,14 @@ NOISE_RMS      = 10e-3     # V, noise at the far end, differential
 BUDGET         = stateye.Budget(random=JITTER_RMS, quadrature=QUADRATURE, noise=NOISE_RMS)
 
 # The full driver of the equivalence check runs beside the edge runs, before
-# training names a tap, at k = 1: the tap that training takes at every corner
-# and the lane runs, and the one whose thermometer a post segment on the wrong
-# bit moves most.
+# training names a tap, at k = 1: the tap whose thermometer a post segment on
+# the wrong bit moves most.
 EQUIVALENCE_TAP = 1
+
+# Every post segment costs energy on repeated bits, so training takes the
+# smallest tap whose eye at 1e-12 comes within this fraction of the best
+# height and of the best width over all taps.
+TAP_MARGIN     = 0.05
 
 # A pad record that moves less than the far-end noise of the estimate holds
 # nothing that the model could tell from noise, so it is refused as no edge.
@@ -600,6 +604,7 @@ class Trained:
     lane: Lane
     channel: tuple = None       # frequencies and far-end over pad transfer
     sensitivity: supply.Sensitivity = None
+    by_tap: dict = None         # statistical eye of every tap
 
     def waveform(self, bits, ui):
         """Far-end differential of a bit stream, bit k launched at k * ui."""
@@ -617,6 +622,11 @@ class Trained:
             return
         print(f"# model at corner {self.corner}, codes {self.pull_up}/{self.pull_down}, "
               f"eye heights by tap: " + ", ".join(f"k={k} {h * 1e3:.1f} mV" for k, h in sorted(self.heights.items())))
+        if self.by_tap:
+            print(f"# model at corner {self.corner}, eyes at 1e-12 by tap: "
+                  + ", ".join(f"k={k} {eye.height * 1e3:.1f} mV {eye.width:.4f} UI"
+                              for k, eye in sorted(self.by_tap.items()))
+                  + f"; trained k={self.tap}, the smallest within {TAP_MARGIN:.0%} of the best height and width")
         print(f"# statistical eye: {statistical.describe()}; lowest rate 10^{statistical.log10_rates.min():.1f} "
               f"{statistical.best / UI:+.3f} UI from the sampling phase")
         print(f"# characterisation and model ngspice CPU {self.cpu_seconds:.0f} s")
@@ -797,23 +807,42 @@ def train(run, pull_up, pull_down, table, cpu):
     print(f"# source impedance {up:.1f} ohm up, {down:.1f} ohm down; far-end DC gain {transfer[0].real:.3f}")
 
     # training
-    lanes, eyes = {}, {}
+    lanes, eyes, by_tap = {}, {}, {}
     for tap in TAPS:
         lanes[tap] = lane_model(table, pull_up, pull_down, tap, frequencies, transfer)
         eyes[tap] = model_eye(lanes[tap])
+        eye, time, wave, bits = eyes[tap]
+        by_tap[tap] = statistical_eye(time, wave, bits, eye.delay)
     heights = {tap: eyes[tap][0].height for tap in TAPS}
-    tap = max(TAPS, key=lambda k: heights[k])
-    eye, time, wave, bits = eyes[tap]
-
-    # statistical eye at the trained tap
-    statistical = statistical_eye(time, wave, bits, eye.delay)
+    tap = choose_tap(by_tap)
+    eye = eyes[tap][0]
+    statistical = by_tap[tap]
     statistical.save(run.part("model") / "bathtub.json", corner=run.corner, tap=tap)
 
     trained = Trained(corner=run.corner, pull_up=pull_up, pull_down=pull_down, tap=tap, eye=eye,
                       heights=heights, statistical=statistical,
-                      cpu_seconds=cpu, lane=lanes[tap], channel=(frequencies, transfer))
-    plot_training({run.corner: heights}, run.part("model") / "training.png")
+                      cpu_seconds=cpu, lane=lanes[tap], channel=(frequencies, transfer), by_tap=by_tap)
+    plot_training({run.corner: (by_tap, tap)}, run.part("model") / "training.png")
     return trained
+
+
+def choose_tap(by_tap, margin=TAP_MARGIN):
+    """Smallest tap whose eye at 1e-12 is within the margin of the best height and of the best width;
+    the tallest where the best height and the best width lie too far apart for any tap to hold both."""
+    if not by_tap or any(tap not in TAPS for tap in by_tap):
+        raise ModelError(f"no statistical eyes to train on, or a tap outside {TAPS.start} to {TAPS.stop - 1}")
+    for tap, eye in by_tap.items():
+        if not (np.isfinite(eye.height) and np.isfinite(eye.width)):
+            raise ModelError(f"the eye at tap {tap} is not a number")
+    height = max(eye.height for eye in by_tap.values())
+    width = max(eye.width for eye in by_tap.values())
+    if not (height > 0 and width > 0):
+        raise ModelError("every tap's eye is closed at 1e-12")
+    near = [tap for tap, eye in by_tap.items()
+            if eye.height >= (1 - margin) * height and eye.width >= (1 - margin) * width]
+    if not near:
+        return max(by_tap, key=lambda tap: by_tap[tap].height)
+    return min(near)
 
 
 # ------------------------------------------------------------------------------
@@ -821,24 +850,30 @@ def train(run, pull_up, pull_down, table, cpu):
 # ------------------------------------------------------------------------------
 
 def plot_training(traces, path):
-    """Model eye height against the post tap, one trace a corner."""
+    """Model eye height and width at 1e-12 against the post tap, one trace a corner,
+    with a star on the trained tap. traces maps a corner to its eyes by tap and its tap."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(4.0, 2.8), dpi=100)
-    for corner, heights in sorted(traces.items()):
-        taps = sorted(heights)
-        values = [heights[k] * 1e3 for k in taps]
-        line, = axes.plot(taps, values, marker="o", label=corner)
-        best = taps[int(np.argmax(values))]
-        axes.plot([best], [max(values)], marker="*", markersize=12, color=line.get_color())
-    axes.axhline(180, color="gray", linestyle=":", linewidth=1)
-    axes.set_xticks(list(TAPS))
-    axes.set_xlabel("post-cursor segments k")
-    axes.set_ylabel("model eye height (mV)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(4.0, 4.2), dpi=100, sharex=True)
+    for corner, (by_tap, trained) in sorted(traces.items()):
+        taps = sorted(by_tap)
+        heights = [by_tap[k].height * 1e3 for k in taps]
+        widths = [by_tap[k].width for k in taps]
+        line, = top.plot(taps, heights, marker="o", label=corner)
+        top.plot([trained], [by_tap[trained].height * 1e3], marker="*", markersize=12, color=line.get_color())
+        bottom.plot(taps, widths, marker="o", color=line.get_color())
+        bottom.plot([trained], [by_tap[trained].width], marker="*", markersize=12, color=line.get_color())
+    top.axhline(180, color="gray", linestyle=":", linewidth=1)
+    bottom.axhline(0.6, color="gray", linestyle=":", linewidth=1)
+    bottom.set_xticks(list(TAPS))
+    bottom.set_xlabel("post-cursor segments k")
+    top.set_ylabel("height at 1e-12 (mV)")
+    bottom.set_ylabel("width at 1e-12 (UI)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    top.legend(fontsize=8)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)

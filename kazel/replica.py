@@ -62,7 +62,7 @@ def deck(header, netlist, vdd, folder, steps=STEPS):
              "vhalf_leg ch 0 0",
              "",
              "* pull-up on up, pull-down on dn",
-             "xsegment hi lo lo hi lo c0 c1 c2 c3 c0 c1 c2 c3 ch ch hi up dn vdd 0 segment",
+             "xsegment hi lo lo hi lo c0 c1 c2 c3 c0 c1 c2 c3 ch ch hi up dn vdd vdd 0 segment",
              "vu up s 0",
              "vd s dn 0",
              "",
@@ -74,7 +74,7 @@ def deck(header, netlist, vdd, folder, steps=STEPS):
              f"istrap  pad_core 0 {STRAP_MA}m",
              "",
              "vmiddle refpad 0 {vdd/2}",
-             "xref    refpad refpad lo vin vref vdd 0 calref",
+             "xref    refpad refpad lo hi vin vref vdd 0 calref",
              "",
              ".control",
              "set wr_singlescale",
@@ -457,7 +457,7 @@ def offset_bench():
     return comparator_offset
 
 
-def offset_deck(run, span, waves):
+def offset_deck(run, span, waves, step_ns=0.4):
     method = offset_bench()
     period, edge = method.PERIOD_NS, method.EDGE_NS
     stop = (method.CYCLES + 1) * period
@@ -488,14 +488,14 @@ xpad      calpad    vss cparasitic c={method.PAD_FF}f
 vmid      mid_in    0 {vdd / 2}
 rmid      mid_in    calmid {method.SOURCE_OHM}
 
-xcalref   calpad calmid sel vin vref vdd vss calref
-xcomp     vin vref cmp_clk cmp_out vdd vss comparator
+xcalref   calpad calmid sel vdd vin vref vdd vss calref
+xcomp     vin vref cmp_clk vdd cmp_out vdd vss comparator
 xsync     sync_q sync_qb vss cmp_out vdd vdd vss sg13g2_dfrbp_1
 
 .control
 op
 print v(vref)
-tran 0.4n {stop}n
+tran {step_ns}n {stop}n
 let difference = v(vin) - v(vref)
 set wr_singlescale
 set wr_vecnames
@@ -532,7 +532,17 @@ def comparator_offset(run, folder, lap=True):
             waves.unlink()
         path = folder / "comparator_offset.sp"
         path.write_text(offset_deck(run, span, waves))
-        log = spice.run(path, folder)
+        try:
+            log = spice.run(path, folder)
+        except spice.SimulationError as error:
+            # A strobe that lands within microvolts of the offset regenerates so
+            # slowly that ngspice's step control can stall on it, so the same
+            # ramp is run once more at half the step.
+            if "Timestep too small" not in str(error):
+                raise
+            print(f"# comparator offset at {run.corner}: the time step stalled, ramp rerun at 0.2 ns", flush=True)
+            path.write_text(offset_deck(run, span, waves, step_ns=0.2))
+            log = spice.run(path, folder)
         found = re.search(r"^v\(vref\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
         if not found:
             raise PlantError(f"divider operating point missing from {folder}")

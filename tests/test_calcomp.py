@@ -103,6 +103,37 @@ def test_waveform_file_without_column_raises(tmp_path):
         bench.decisions(path, 1.2, 64e-9)
 
 
+def stall_first(calls, flip, stalls=1, reason="Timestep too small"):
+    """Stand-in for spice.run: the first runs stop on the reason, the next writes a ramp."""
+    def run(deck, folder, *args, **kwargs):
+        calls.append(Path(deck).read_text())
+        if len(calls) <= stalls:
+            raise spice.SimulationError(f"ngspice failed on {Path(deck).name}: {reason}; see the log")
+        synthetic_waves(Path(folder) / "waves.txt", flip)
+        return "v(vref) = 6.0000000000e-01\nv(xcomp.tail) = 1.0e-01\n"
+    return run
+
+
+@pytest.mark.parametrize("flip", [-1.7e-3, 2.3e-3])
+def test_stalled_ramp_is_rerun_at_half_the_step(tmp_path, monkeypatch, flip):
+    calls = []
+    monkeypatch.setattr(bench.spice, "run", stall_first(calls, flip))
+    offset, point = bench.ramp_offset("slow", 3, True, tmp_path)
+    assert offset == pytest.approx(flip, abs=0.25e-3)
+    assert point == (0.6, 0.1)
+    assert len(calls) == 2
+    assert "\ntran 0.4n " in calls[0] and "\ntran 0.2n " in calls[1]
+
+
+@pytest.mark.parametrize("stalls, reason", [(2, "Timestep too small"), (1, "exit code 1")])
+def test_ramp_fails_on_a_second_stall_or_another_error(tmp_path, monkeypatch, stalls, reason):
+    calls = []
+    monkeypatch.setattr(bench.spice, "run", stall_first(calls, 0.0, stalls, reason))
+    with pytest.raises(spice.SimulationError):
+        bench.ramp_offset("slow", 3, True, tmp_path)
+    assert len(calls) == (2 if reason.startswith("Timestep") else 1)
+
+
 # ------------------------------------------------------------------------------
 # Circuits at the typical corner
 # ------------------------------------------------------------------------------
@@ -128,8 +159,8 @@ vpad    calpad 0 0.45
 vmid    calmid 0 0.75
 vlow    sel_low 0 0
 vhigh   sel_high 0 {vdd}
-xlow    calpad calmid sel_low  vin_low  vref_low  vdd vss calref
-xhigh   calpad calmid sel_high vin_high vref_high vdd vss calref
+xlow    calpad calmid sel_low  vdd vin_low  vref_low  vdd vss calref
+xhigh   calpad calmid sel_high vdd vin_high vref_high vdd vss calref
 .control
 op
 print v(vin_low) v(vin_high) v(vref_low)

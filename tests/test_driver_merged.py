@@ -32,7 +32,7 @@ def deck(header, driver):
              "vdd vdd 0 1.2",
              "vmiddle middle 0 0.6",
              *(f"v{pin} {pin} 0 {1.2 * bits[pin]:g}" for pin in pins),
-             f"xdriver {' '.join(pins)} outp outn vdd 0 driver",
+             f"xdriver {' '.join(pins)} outp outn vdd vdd 0 driver",
              "rp outp middle 50",
              "rn outn middle 50",
              ".option klu",

@@ -169,7 +169,7 @@ def test_lane_on_standins(staged):
     assert figures["prbs7_errors"] == 0
     assert figures["eye_height_mv"] > 200
     assert figures["eye_width_ui"] > 0.6
-    assert figures["energy_pj_per_bit"] > 0
+    assert figures["energy_lane_pj_per_bit"] > 0
     assert figures["pad_common_mode_pp_mv"] >= 0
     assert figures["lane_ngspice_cpu_s"] > 0
 
@@ -226,7 +226,9 @@ def test_deck_feeds_the_ip_through_the_package(inputs, tmp_path):
     assert elements["lpackage_vss"] == ["vss_package", "vss", "0.1n"]
     start = text.index("xtx ")
     pins = text[start:text.index(" tx\n", start)].replace("\n+", " ").split()[1:]
-    assert pins[-2:] == ["vdd", "vss"]
+    assert pins[-len(lane.GROUPS) - 1:] == [*lane.GROUPS, "vss"]
+    for pin in lane.GROUPS:
+        assert elements[f"vgroup_{pin}"] == ["vdd", pin, "0"]
 
     # far end, calibration resistor and bench drivers stay on the bench ground
     assert elements["xchannel"][-2:] == ["0", "channel"]
@@ -280,6 +282,8 @@ def test_rail_figures_take_vdd_less_vss_over_the_window(staged):
     spike = (time > window[0] - 1e-9) & (time < window[0] - 0.5e-9)
     waves["v(vdd)"] = np.where(spike, run.vdd + 0.3, waves["v(vdd)"])
     waves["i(vsupply)"] = np.where(spike, -0.2, waves["i(vsupply)"])
+    for pin in lane.GROUPS:
+        waves[f"i(vgroup_{pin})"] = -waves["i(vsupply)"] / len(lane.GROUPS)
 
     found = lane.figures(waves, run.vdd)
     assert found["rail_ripple_mv"] == pytest.approx(24.0, rel=0.01)
@@ -302,3 +306,64 @@ def test_lane_prints_rail_figures(staged):
     inside = (waves["time"] >= result["window"][0]) & (waves["time"] <= result["window"][1])
     assert figures["rail_ripple_mv"] == pytest.approx(np.ptp(rail[inside]) * 1e3, rel=0.01, abs=1e-3)
     assert figures["supply_current_pp_ma"] > 0
+
+
+# ------------------------------------------------------------------------------
+# Energy split
+# ------------------------------------------------------------------------------
+
+def test_split_on_standins_sums_to_the_total(staged):
+    result, figures, _ = staged
+    split = [figures[f"energy_{name}_pj_per_bit"] for name in lane.GROUPS.values()]
+    assert sum(split) == pytest.approx(figures["energy_lane_pj_per_bit"], rel=lane.SPLIT_TOLERANCE)
+    # the stand-in legs carry the output current, far more than anything else
+    assert figures["energy_legs_pj_per_bit"] > 0.5 * figures["energy_lane_pj_per_bit"]
+
+
+def split_waves(scale=1.0):
+    time = np.linspace(0, 10e-9, 1001)
+    waves = {"time": time}
+    for k, pin in enumerate(lane.GROUPS):
+        waves[f"i(vgroup_{pin})"] = np.full_like(time, (k + 1) * 1e-3)
+    return waves
+
+
+def test_split_known_answer():
+    # group k draws (k + 1) mA at 1.2 V for 10 bits of 0.5 ns: (k + 1) x 0.6 pJ a bit
+    split = lane.split_energy(split_waves(), 1.2, 2e-9, 10, 36 * 0.6e-12)
+    for k, name in enumerate(lane.GROUPS.values()):
+        assert split[name] == pytest.approx((k + 1) * 0.6e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("total", [36 * 0.6e-12 * 1.02, 36 * 0.6e-12 * 0.98, 0.0, -36 * 0.6e-12])
+def test_split_off_the_total_fails(total):
+    with pytest.raises(measure.MeasurementError):
+        lane.split_energy(split_waves(), 1.2, 2e-9, 10, total)
+
+
+def test_split_with_a_group_missing_fails():
+    waves = split_waves()
+    del waves["i(vgroup_vdd_decap)"]
+    with pytest.raises(measure.MeasurementError):
+        lane.split_energy(waves, 1.2, 2e-9, 10, 36 * 0.6e-12)
+
+
+def test_energy_is_composed_with_the_search_window(staged):
+    _, figures, _ = staged
+    assert figures["search_energy_pj_per_bit"] > 0
+    assert figures["energy_pj_per_bit"] == pytest.approx(
+        figures["energy_lane_pj_per_bit"] + figures["search_energy_pj_per_bit"], rel=1e-3)
+
+
+def test_composed_energy_known_answer():
+    # 2.048 nJ over 1024 words of 16 bits is 0.125 pJ a bit
+    window = SimpleNamespace(per_bit=lambda interval: 2.048e-9 / (interval * 16))
+    assert lane.composed_energy(5.0, window) == pytest.approx(5.125, rel=1e-9)
+    assert lane.composed_energy(5.0, window, interval=2048) == pytest.approx(5.0625, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", [0.0, -5.0, float("nan")])
+def test_composed_energy_refuses_no_lane_energy(value):
+    window = SimpleNamespace(per_bit=lambda interval: 1e-13)
+    with pytest.raises(measure.MeasurementError):
+        lane.composed_energy(value, window)

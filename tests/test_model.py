@@ -525,3 +525,61 @@ def test_supply_term_is_half_the_rail_times_the_sensitivity():
 def test_supply_term_needs_a_sensitivity():
     with pytest.raises(model.ModelError):
         model.with_supply(trained_on_ramps(None), 20e-3)
+
+
+# ------------------------------------------------------------------------------
+# Tap rule
+# ------------------------------------------------------------------------------
+
+class Opening:
+    def __init__(self, height, width):
+        self.height, self.width = height, width
+
+
+def openings(pairs):
+    return {tap: Opening(height, width) for tap, (height, width) in enumerate(pairs)}
+
+
+def test_smallest_tap_within_the_margin_is_taken():
+    # k = 1 is best in both, k = 0 gives up 3 % of height and 2 % of width
+    eyes = openings([(0.485, 0.784), (0.500, 0.800), (0.470, 0.760), (0.300, 0.500), (0.0, 0.0)])
+    assert model.choose_tap(eyes) == 0
+
+
+def test_a_tap_short_of_the_margin_in_height_is_passed_over():
+    eyes = openings([(0.470, 0.800), (0.500, 0.790), (0.490, 0.700), (0.300, 0.500), (0.0, 0.0)])
+    assert model.choose_tap(eyes) == 1
+
+
+def test_a_tap_short_of_the_margin_in_width_is_passed_over():
+    eyes = openings([(0.500, 0.750), (0.490, 0.800), (0.470, 0.760), (0.300, 0.500), (0.0, 0.0)])
+    assert model.choose_tap(eyes) == 1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_best_height_and_best_width_may_sit_at_different_taps(order):
+    # the best height and the best width lie at taps 2 and 3, in both orders, and
+    # only the tallest is within 5 % of both
+    tall, wide = (0.500, 0.770), (0.460, 0.800)
+    first, second = (tall, wide) if order == 0 else (wide, tall)
+    eyes = openings([(0.300, 0.500), (0.490, 0.700), first, second, (0.0, 0.0)])
+    assert model.choose_tap(eyes) == 2 + order
+
+
+def test_the_margin_is_five_percent():
+    eyes = openings([(0.951, 0.951), (1.0, 1.0), (0.9, 0.9), (0.5, 0.5), (0.0, 0.0)])
+    assert model.choose_tap(eyes) == 0
+    eyes = openings([(0.949, 0.951), (1.0, 1.0), (0.9, 0.9), (0.5, 0.5), (0.0, 0.0)])
+    assert model.choose_tap(eyes) == 1
+
+
+@pytest.mark.parametrize("eyes", [{}, openings([(0.0, 0.0)] * 5), openings([(math.nan, 0.8)] + [(0.4, 0.7)] * 4),
+                                  {7: Opening(0.5, 0.8)}])
+def test_no_usable_eye_fails(eyes):
+    with pytest.raises(model.ModelError):
+        model.choose_tap(eyes)
+
+
+def test_with_no_tap_within_both_margins_the_tallest_is_taken():
+    eyes = openings([(0.300, 0.500), (0.500, 0.700), (0.400, 0.800), (0.2, 0.4), (0.0, 0.0)])
+    assert model.choose_tap(eyes) == 1

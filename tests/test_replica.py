@@ -292,6 +292,36 @@ def test_pad_flip_bad_file_fails(tmp_path):
         replica.pad_flip(tmp_path / "missing.txt", 0.6, VDD)
 
 
+def stall_first(calls, flip, stalls=1, reason="Timestep too small"):
+    """Stand-in for spice.run: the first runs stop on the reason, the next writes an offset ramp."""
+    def run(deck, folder, *args, **kwargs):
+        calls.append(Path(deck).read_text())
+        if len(calls) <= stalls:
+            raise spice.SimulationError(f"ngspice failed on {Path(deck).name}: {reason}; see the log")
+        offset_waves(Path(folder) / "waves.txt", flip)
+        return "v(vref) = 6.0000000000e-01\n"
+    return run
+
+
+@pytest.mark.parametrize("flip", [-1.6e-3, 2.2e-3])
+def test_stalled_offset_ramp_is_rerun_at_half_the_step(tmp_path, monkeypatch, flip):
+    calls = []
+    monkeypatch.setattr(replica.spice, "run", stall_first(calls, flip))
+    offset = replica.comparator_offset(typical_run(tmp_path), tmp_path / "offset", lap=False)
+    assert offset == pytest.approx(flip, abs=0.25e-3)
+    assert len(calls) == 2
+    assert "\ntran 0.4n " in calls[0] and "\ntran 0.2n " in calls[1]
+
+
+@pytest.mark.parametrize("stalls, reason", [(2, "Timestep too small"), (1, "exit code 1")])
+def test_offset_ramp_fails_on_a_second_stall_or_another_error(tmp_path, monkeypatch, stalls, reason):
+    calls = []
+    monkeypatch.setattr(replica.spice, "run", stall_first(calls, 0.0, stalls, reason))
+    with pytest.raises(spice.SimulationError):
+        replica.comparator_offset(typical_run(tmp_path), tmp_path / "offset", lap=False)
+    assert len(calls) == (2 if reason.startswith("Timestep") else 1)
+
+
 # ------------------------------------------------------------------------------
 # Transistors at the typical corner
 # ------------------------------------------------------------------------------
@@ -318,7 +348,7 @@ vsupply vdd 0 {{vdd}}
 vhigh   hi  0 {{vdd}}
 vlow    lo  0 0
 xreplica {levels(apu)} {'hi' if ahalf else 'lo'} {levels(bpu)} {levels(bpd)} {'hi' if bhalf else 'lo'}
-+ calcore calmid vdd 0 replica
++ calcore calmid vdd vdd 0 replica
 xpadcal calpad calcore vdd 0 pad
 rext    calpad 0 {replica.REXT}
 .control

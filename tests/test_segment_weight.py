@@ -10,7 +10,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 from kazel import spice  # noqa: E402
+import segment_unweighted  # noqa: E402
 
 UNWEIGHTED = ROOT / "tests" / "cases" / "segment_unweighted.sp"
 
@@ -39,7 +41,7 @@ def group(case, name, count, cell, weight=None):
              f"vn_{name} n_{name} 0 0.75"]
     for k in range(count):
         extra = f" weight={weight}" if weight else ""
-        lines.append(f"x{name}_{k} {inputs} p_{name} n_{name} vdd_{name} 0 {cell}{extra}")
+        lines.append(f"x{name}_{k} {inputs} p_{name} n_{name} vdd_{name} vdd_{name} 0 {cell}{extra}")
     return lines
 
 
@@ -105,3 +107,43 @@ def test_outputs_carry_opposite_halves(result):
     assert result["i(vp_w1main)"] > 0 > result["i(vn_w1main)"]
     # inverted post with p high: outp pulled down, outn pulled up
     assert result["i(vp_w1post)"] < 0 < result["i(vn_w1post)"]
+
+
+# ------------------------------------------------------------------------------
+# The unweighted copy
+# ------------------------------------------------------------------------------
+
+def test_unweighted_copy_follows_the_cell():
+    made = segment_unweighted.unweighted(segment_unweighted.SOURCE.read_text())
+    assert UNWEIGHTED.read_text() == made, "rerun python3 tests/cases/segment_unweighted.py"
+    code = "\n".join(segment_unweighted.code_line(line)[0] for line in made.splitlines())
+    assert not re.search(r"\bweight\b", code)
+
+
+def test_unweighted_copy_takes_out_every_form():
+    text = """* ==
+* banner
+* ==
+.subckt segment_inv a y vdd vss wn=0.3u weight=1
+xmn y a vss vss sg13_lv_nmos w={wn} m={weight}  $ segment unit
+.ends segment_inv
+.subckt segment a y vdd vss weight=1
+xi a y vdd vss segment_inv weight={weight}
+xc y vss cparasitic c={12f*weight}
+.ends segment
+"""
+    made = segment_unweighted.unweighted(text)
+    assert ".subckt unweighted_inv a y vdd vss wn=0.3u\n" in made
+    assert "xmn y a vss vss sg13_lv_nmos w={wn}  $ segment unit" in made
+    assert "xi a y vdd vss unweighted_inv\n" in made
+    assert "xc y vss cparasitic c=12f\n" in made
+    assert ".subckt unweighted a y vdd vss\n" in made
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt segment a vss weight=1\nxr a vss rppd w=1u m={2*weight}\n.ends segment\n",
+    ".subckt cell a vss\n.ends cell\n",
+])
+def test_unweighted_copy_refuses_what_it_cannot_copy(text):
+    with pytest.raises(segment_unweighted.CopyError):
+        segment_unweighted.unweighted(text)

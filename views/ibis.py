@@ -104,7 +104,7 @@ quit
 """
 
 COPY = """* driver {state}
-xdriver_{state} {data} {data_bar} {data} {data_bar} low {up} {down} low low {enable} out_{state} outn_{state} vdd 0 segment weight={segments}
+xdriver_{state} {data} {data_bar} {data} {data_bar} low {up} {down} low low {enable} out_{state} outn_{state} vdd vdd 0 segment weight={segments}
 xwire_{state}  out_{state}  0 cparasitic c={driver_wire}
 xwirel_{state} out_{state}  0 cparasitic c={lane_wire}
 xwiren_{state} outn_{state} 0 cparasitic c={driver_wire}

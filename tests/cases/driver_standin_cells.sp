@@ -30,7 +30,7 @@ benb enb vss v = v(vdd,vss)*(1 - level(v(en,vss)))
 * Both sides
 * ------------------------------------------------------------------------------
 
-.subckt segment_core m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss weight=1
+.subckt segment_core m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss weight=1
 .param conductance = {1/604}
 .param lsb         = 0.04
 .func level(x) {min(max((x/v(vdd,vss) - 0.3)/0.4, 0), 1)}
@@ -47,18 +47,18 @@ bdatap dp vss v = (1 - v(s,vss))*level(v(m,vss))  + v(s,vss)*level(v(pb,vss))
 bdatan dn vss v = (1 - v(s,vss))*level(v(mb,vss)) + v(s,vss)*level(v(p,vss))
 
 * legs
-bupp   vdd  outp i = v(gu,vss)*v(dp,vss)*v(vdd,outp)
+bupp   vddo outp i = v(gu,vss)*v(dp,vss)*v(vddo,outp)
 bdownp outp vss  i = v(gd,vss)*(1 - v(dp,vss))*v(outp,vss)
-bupn   vdd  outn i = v(gu,vss)*v(dn,vss)*v(vdd,outn)
+bupn   vddo outn i = v(gu,vss)*v(dn,vss)*v(vddo,outn)
 bdownn outn vss  i = v(gd,vss)*(1 - v(dn,vss))*v(outn,vss)
 cp     outp vss {weight*40f}
 cn     outn vss {weight*40f}
 .ends segment_core
 
-.subckt segment m mb p pb sel pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en outp outn vdd vss weight=1
+.subckt segment m mb p pb sel pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en outp outn vddo vdd vss weight=1
 xgate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss
 + segment_gate weight={weight}
-xcore m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core weight={weight}
+xcore m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core weight={weight}
 .ends segment
 
 * ------------------------------------------------------------------------------

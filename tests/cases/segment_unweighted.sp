@@ -1,6 +1,9 @@
 * ==============================================================================
-* segment_unweighted.sp   Segment netlist before its weight parameter
+* segment_unweighted.sp   Segment netlist with its weight taken out
 * ==============================================================================
+
+* Written by tests/cases/segment_unweighted.py from circuits/segment.sp, with
+* every weight parameter removed and the cells renamed; do not edit.
 
 * ------------------------------------------------------------------------------
 * Gates
@@ -27,6 +30,33 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 .ends unweighted_nor2
 
 * ------------------------------------------------------------------------------
+* Drive scheme
+* ------------------------------------------------------------------------------
+
+* Each half gates the data by its trim code ahead of the gate drivers, so a
+* disabled leg and the half leg, which only the replicas turn on, keep their
+* drivers still and put one small gate on the data. The inverted data (datab)
+* reaches the base leg and the legs of weight 4 and 8 through a gating gate
+* and an inverter each. The legs of weight 1 and 2 and the half leg take one
+* gate from the true data (data), which xb2 makes from datab, so they switch
+* two stages after xb1 as the heavy legs do and need no code inverters.
+
+* Gate capacitance of the legs is taken at 1.5 fF/um for the PMOS and
+* 1.75 fF/um for the NMOS, the mean of Cgg at 0.6 and 1.2 V in
+* gmid_{pmos,nmos}_typical.csv. The gate drivers aim at gate edges near 100 ps
+* (FO5 to FO10, rows 4,0 and 8,0 of invdelay_typical.csv) rather than 60 ps.
+* The channel's 6 dB at 1 GHz hides the difference: the model's far-end eye at
+* typical stays within 1 mV of the eye with the faster edges.
+
+* The leg that turns on overlaps the leg that lets go (by about 20 ps at
+* typical on a rising pad), so the conductance of a switching segment stays
+* near its steady value and the pad stays linear in the number of segments on
+* each stream, as the model's composed taps assume. With the pull-down letting
+* go 44 ps before the pull-up arrived, taps composed from runs at k = 0 and 4
+* stood 1.06 % of the swing off the direct runs at fast, against 0.41 % with
+* the overlap.
+
+* ------------------------------------------------------------------------------
 * Pull-up half
 * ------------------------------------------------------------------------------
 
@@ -34,63 +64,83 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 * bars would put about 90 fF of bar capacitance on the pad per half. The bars
 * of the heavy legs are short and wide, so their contact heads carry up to 9%
 * of the bar and track the unit bar within 1% over corners and temperature.
-.subckt unweighted_pullup d en c0 c1 c2 c3 ch out vdd vss
+.subckt unweighted_pullup data datab enb c0 c1 c2 c3 ch out vddo vdd vss
 
-* The NAND pull-up is sized so that the pull-up leg lets go as the pull-down
-* leg arrives. At half this width it let go 17 ps late and the pad fell in 56 ps.
+* code inverters, static
+xi2 c2 c2b vdd vss unweighted_inv wn=0.15u wp=0.15u
+xi3 c3 c3b vdd vss unweighted_inv wn=0.15u wp=0.15u
 
-* gate drivers
-xgb d en gb vdd vss unweighted_nand2 wn=8u   wp=12.6u ngn=8 ngp=8  $ 18 units, 0.45u nmos and 0.7u pmos a unit
-xg0 d c0 g0 vdd vss unweighted_nand2 wn=0.5u wp=0.7u              $ unit, 40 ps gate edge into 2 fF, near row 2,0 of invdelay_typical.csv
-xg1 d c1 g1 vdd vss unweighted_nand2 wn=1u   wp=1.4u              $ 2 units
-xg2 d c2 g2 vdd vss unweighted_nand2 wn=2u   wp=2.8u  ngn=2 ngp=2  $ 4 units
-xg3 d c3 g3 vdd vss unweighted_nand2 wn=4u   wp=5.6u  ngn=4 ngp=4  $ 8 units
-xgh d ch gh vdd vss unweighted_nand2 wn=0.3u wp=0.4u              $ half unit
+* heavy legs: gating
+xab datab enb ab vdd vss unweighted_nor2 wn=0.45u wp=1.2u  $ 2.6 fF on datab, FO3.5 into xgb
+xa3 datab c3b a3 vdd vss unweighted_nor2 wn=0.15u wp=0.6u  $ FO3.8 into xg3
+xa2 datab c2b a2 vdd vss unweighted_nor2 wn=0.15u wp=0.3u  $ minimum NMOS, FO2.7 into xg2
+
+* heavy legs: gate drivers
+xgb ab gb vdd vss unweighted_inv wn=1.8u  wp=4u   ngp=2  $ 46 fF of leg and wire, FO5.1
+xg3 a3 g3 vdd vss unweighted_inv wn=0.9u  wp=1.9u  $ 21 fF, FO4.8
+xg2 a2 g2 vdd vss unweighted_inv wn=0.5u  wp=0.7u  $ 11 fF, FO5.8
+
+* light legs: one gate each
+xg1 data c1 g1 vdd vss unweighted_nand2 wn=0.3u  wp=0.3u  $ 4.5 fF, 30 fF per um of NMOS stack, xgb 26
+xg0 data c0 g0 vdd vss unweighted_nand2 wn=0.15u wp=0.15u  $ 2.3 fF, minimum
+xgh data ch gh vdd vss unweighted_nand2 wn=0.15u wp=0.15u  $ 1.1 fF, minimum
 
 * legs
-xmb db gb vdd vdd sg13_lv_pmos w=27u   l=0.13u ng=18   $ 18 units
-xm0 d0 g0 vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1    $ unit, 1.3k of a 15.1k leg near 30 mV, row 0.030 of ron_typical.csv
-xm1 d1 g1 vdd vdd sg13_lv_pmos w=3u    l=0.13u ng=2    $ 2 units
-xm2 d2 g2 vdd vdd sg13_lv_pmos w=6u    l=0.13u ng=4    $ 4 units
-xm3 d3 g3 vdd vdd sg13_lv_pmos w=12u   l=0.13u ng=8    $ 8 units
-xmh dh gh vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1    $ half unit
-xrb db out vss rppd w=1u   l=2.72u  b=0                $ 769 ohm, 1/18 of the unit bar, rows 2 and 5 um of rppd_typical.csv
-xr0 d0 out vss rppd w=0.5u l=27u    b=0                $ 13.85k by simulation, narrowest bar, 256.8 ohm/sq sheet of rppd_typical.csv
-xr1 d1 out vss rppd w=0.5u l=13.36u b=0                $ 6.92k
-xr2 d2 out vss rppd w=0.5u l=6.54u  b=0                $ 3.46k
-xr3 d3 out vss rppd w=1u   l=6.47u  b=0                $ 1.73k, rows 5 and 10 um of rppd_typical.csv
-xrh dh out vss rppd w=0.5u l=54.28u b=0                $ 27.7k
+xmb db gb vddo vddo sg13_lv_pmos w=27u   l=0.13u ng=18  $ 18 units
+xm0 d0 g0 vddo vddo sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ unit, 1.3k of a 15.1k leg near 30 mV, row 0.030 of ron_typical.csv
+xm1 d1 g1 vddo vddo sg13_lv_pmos w=3u    l=0.13u ng=2  $ 2 units
+xm2 d2 g2 vddo vddo sg13_lv_pmos w=6u    l=0.13u ng=4  $ 4 units
+xm3 d3 g3 vddo vddo sg13_lv_pmos w=12u   l=0.13u ng=8  $ 8 units
+xmh dh gh vddo vddo sg13_lv_pmos w=0.75u l=0.13u ng=1  $ half unit
+xrb db out vss rppd w=1u   l=2.72u  b=0               $ 769 ohm, 1/18 of the unit bar, rows 2 and 5 um of rppd_typical.csv
+xr0 d0 out vss rppd w=0.5u l=27u    b=0               $ 13.85k by simulation, narrowest bar, 256.8 ohm/sq sheet of rppd_typical.csv
+xr1 d1 out vss rppd w=0.5u l=13.36u b=0               $ 6.92k
+xr2 d2 out vss rppd w=0.5u l=6.54u  b=0               $ 3.46k
+xr3 d3 out vss rppd w=1u   l=6.47u  b=0               $ 1.73k, rows 5 and 10 um of rppd_typical.csv
+xrh dh out vss rppd w=0.5u l=54.28u b=0               $ 27.7k
 
 * wire loads
-xcd  d  vss cparasitic c=12f                          $ data spine along the leg row, 80 um
-xcgb gb vss cparasitic c=6f
-xcg3 g3 vss cparasitic c=3f
-xcg2 g2 vss cparasitic c=2f
+xcdb datab vss cparasitic c=12f                         $ data spine along the leg row, 80 um
+xcd  data  vss cparasitic c=2f                          $ to the light legs at the end of the row
+xcgb gb    vss cparasitic c=6f
+xcg3 g3    vss cparasitic c=3f
+xcg2 g2    vss cparasitic c=2f
 .ends unweighted_pullup
 
 * ------------------------------------------------------------------------------
 * Pull-down half
 * ------------------------------------------------------------------------------
 
-* Inputs kb, k0..k3, kh are active low leg enables.
-.subckt unweighted_pulldown d kb k0 k1 k2 k3 kh out vdd vss
+* Inputs k0..k3, kh are active low leg enables.
+.subckt unweighted_pulldown data datab en k0 k1 k2 k3 kh out vdd vss
 
-* gate drivers
-xgb d kb gb vdd vss unweighted_nor2 wn=3.6u  wp=10.8u ngn=4 ngp=6  $ 18 units, 0.2u nmos and 0.6u pmos a unit
-xg0 d k0 g0 vdd vss unweighted_nor2 wn=0.2u  wp=0.6u              $ unit, 40 ps gate edge into 1 fF, near row 2,0 of invdelay_typical.csv
-xg1 d k1 g1 vdd vss unweighted_nor2 wn=0.4u  wp=1.2u              $ 2 units
-xg2 d k2 g2 vdd vss unweighted_nor2 wn=0.8u  wp=2.4u  ngp=2       $ 4 units
-xg3 d k3 g3 vdd vss unweighted_nor2 wn=1.6u  wp=4.8u  ngn=2 ngp=4  $ 8 units
-xgh d kh gh vdd vss unweighted_nor2 wn=0.15u wp=0.4u              $ half unit
+* code inverters, static
+xi2 k2 k2b vdd vss unweighted_inv wn=0.15u wp=0.15u
+xi3 k3 k3b vdd vss unweighted_inv wn=0.15u wp=0.15u
+
+* heavy legs: gating
+xab datab en  ab vdd vss unweighted_nand2 wn=0.3u  wp=0.25u  $ 0.9 fF on datab, FO3.7 into xgb
+xa3 datab k3b a3 vdd vss unweighted_nand2 wn=0.15u wp=0.15u  $ minimum, FO3.3 into xg3
+xa2 datab k2b a2 vdd vss unweighted_nand2 wn=0.15u wp=0.15u  $ minimum
+
+* heavy legs: gate drivers
+xgb ab gb vdd vss unweighted_inv wn=0.75u wp=1.4u  $ 25 fF of leg and wire, FO7.4
+xg3 a3 g3 vdd vss unweighted_inv wn=0.35u wp=0.65u  $ 11.4 fF, FO7.3
+xg2 a2 g2 vdd vss unweighted_inv wn=0.15u wp=0.25u  $ 6.2 fF, FO9.8, slowed toward the base leg's edges
+
+* light legs: one gate each
+xg1 data k1 g1 vdd vss unweighted_nor2 wn=0.15u wp=0.3u  $ 2.1 fF, 14 fF per um of PMOS stack, xgb 18
+xg0 data k0 g0 vdd vss unweighted_nor2 wn=0.15u wp=0.15u  $ 1.05 fF, minimum
+xgh data kh gh vdd vss unweighted_nor2 wn=0.15u wp=0.15u  $ 0.5 fF, minimum
 
 * legs
-xmb db gb vss vss sg13_lv_nmos w=10.8u l=0.13u ng=18   $ 18 units
-xm0 d0 g0 vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1    $ unit, 1.2k of a 15.1k leg near 25 mV, rows 0.000 and 0.030 of ron_typical.csv
-xm1 d1 g1 vss vss sg13_lv_nmos w=1.2u  l=0.13u ng=2    $ 2 units
-xm2 d2 g2 vss vss sg13_lv_nmos w=2.4u  l=0.13u ng=4    $ 4 units
-xm3 d3 g3 vss vss sg13_lv_nmos w=4.8u  l=0.13u ng=8    $ 8 units
-xmh dh gh vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1    $ half unit
-xrb out db vss rppd w=1u   l=2.72u  b=0                $ same bars as the pull-up half
+xmb db gb vss vss sg13_lv_nmos w=10.8u l=0.13u ng=18  $ 18 units
+xm0 d0 g0 vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ unit, 1.2k of a 15.1k leg near 25 mV, rows 0.000 and 0.030 of ron_typical.csv
+xm1 d1 g1 vss vss sg13_lv_nmos w=1.2u  l=0.13u ng=2  $ 2 units
+xm2 d2 g2 vss vss sg13_lv_nmos w=2.4u  l=0.13u ng=4  $ 4 units
+xm3 d3 g3 vss vss sg13_lv_nmos w=4.8u  l=0.13u ng=8  $ 8 units
+xmh dh gh vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ half unit
+xrb out db vss rppd w=1u   l=2.72u  b=0               $ same bars as the pull-up half
 xr0 out d0 vss rppd w=0.5u l=27u    b=0
 xr1 out d1 vss rppd w=0.5u l=13.36u b=0
 xr2 out d2 vss rppd w=0.5u l=6.54u  b=0
@@ -98,38 +148,38 @@ xr3 out d3 vss rppd w=1u   l=6.47u  b=0
 xrh out dh vss rppd w=0.5u l=54.28u b=0
 
 * wire loads
-xcd  d  vss cparasitic c=12f
-xcgb gb vss cparasitic c=6f
-xcg3 g3 vss cparasitic c=3f
-xcg2 g2 vss cparasitic c=2f
+xcdb datab vss cparasitic c=12f
+xcd  data  vss cparasitic c=2f
+xcgb gb    vss cparasitic c=6f
+xcg3 g3    vss cparasitic c=3f
+xcg2 g2    vss cparasitic c=2f
 .ends unweighted_pulldown
 
 * ------------------------------------------------------------------------------
 * One side: data select, buffer, both halves
 * ------------------------------------------------------------------------------
 
-.subckt unweighted_side main post sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh out vdd vss
-xs1 main selb s1 vdd vss unweighted_nand2 wn=0.4u wp=0.4u           $ 1.2 fF input pin, the serializer drives 12, Cgg at 0.6 V, gmid_{nmos,pmos}_typical.csv
-xs2 post sel  s2 vdd vss unweighted_nand2 wn=0.4u wp=0.4u
-xs3 s1   s2   s3 vdd vss unweighted_nand2 wn=1u   wp=1u               $ about FO4 into xb1, row 4,0 of invdelay_typical.csv
-xb1 s3 b1 vdd vss unweighted_inv wn=1.5u wp=3u  ngn=1 ngp=2           $ FO5.6, 60 ps, rows 4,0 and 8,0 of invdelay_typical.csv
-xb2 b1 d  vdd vss unweighted_inv wn=8u   wp=16u ngn=4 ngp=8           $ 96 fF of gates and 24 fF of spine, FO3.4, rows 2,0 and 4,0 of invdelay_typical.csv
-xup d en u0 u1 u2 u3 uh out vdd vss unweighted_pullup
-xdn d enb k0 k1 k2 k3 kh out vdd vss unweighted_pulldown
+.subckt unweighted_side main post sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh out vddo vdd vss
+xs1 main  selb s1    vdd vss unweighted_nand2 wn=0.4u  wp=0.4u  $ 1.2 fF input pin, the serializer drives 12, Cgg at 0.6 V, gmid_{nmos,pmos}_typical.csv
+xs2 post  sel  s2    vdd vss unweighted_nand2 wn=0.4u  wp=0.4u
+xs3 s1    s2   s3    vdd vss unweighted_nand2 wn=0.6u  wp=0.6u  $ FO3.7 into xb1, row 4,0 of invdelay_typical.csv
+xb1 s3    datab      vdd vss unweighted_inv   wn=1.4u  wp=1.8u  $ 31 fF of spine, gates and wire, FO6.1
+xb2 datab data       vdd vss unweighted_inv   wn=0.2u  wp=0.4u  $ 7.6 fF, FO8, so the light legs keep pace with the heavy ones
+xup data datab enb u0 u1 u2 u3 uh out vddo vdd vss unweighted_pullup
+xdn data datab en  k0 k1 k2 k3 kh out vdd vss unweighted_pulldown
 xcs3 s3  vss cparasitic c=2f
-xcb1 b1  vss cparasitic c=2f
-xco  out vss cparasitic c=6f                                    $ leg row to unweighted output, 50 um
+xco  out vss cparasitic c=6f                                               $ leg row to segment output, 50 um
 .ends unweighted_side
 
 * ------------------------------------------------------------------------------
-* Segment
+* Code and enable gating
 * ------------------------------------------------------------------------------
 
-.subckt unweighted m mb p pb sel pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en outp outn vdd vss
-
-* static enables
-xis sel selb vdd vss unweighted_inv                      $ static levels, default gate sizes
-xie en  enb  vdd vss unweighted_inv
+* The driver places one of these for all twelve cores at weight 12, so each
+* core sees the drive of a gate set of its own.
+.subckt unweighted_gate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en
++ u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss
+xie en  enb  vdd vss unweighted_inv   $ static levels, default gate sizes
 xa0 pu0 en a0 vdd vss unweighted_nand2
 xa1 pu1 en a1 vdd vss unweighted_nand2
 xa2 pu2 en a2 vdd vss unweighted_nand2
@@ -145,13 +195,27 @@ xk1 pd1 en k1 vdd vss unweighted_nand2
 xk2 pd2 en k2 vdd vss unweighted_nand2
 xk3 pd3 en k3 vdd vss unweighted_nand2
 xkh hpd en kh vdd vss unweighted_nand2
+xcen  en  vss cparasitic c=3f
+xcenb enb vss cparasitic c=3f
+.ends unweighted_gate
 
-* sides
-xsp m  pb sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp vdd vss unweighted_side
-xsn mb p  sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outn vdd vss unweighted_side
+* ------------------------------------------------------------------------------
+* Core: both sides behind the gating
+* ------------------------------------------------------------------------------
 
-* wire loads
+.subckt unweighted_core m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss
+xis sel selb vdd vss unweighted_inv     $ static level, default gate sizes
+xsp m  pb sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp vddo vdd vss unweighted_side
+xsn mb p  sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outn vddo vdd vss unweighted_side
 xcsel selb vss cparasitic c=3f
-xcen  en   vss cparasitic c=3f
-xcenb enb  vss cparasitic c=3f
+.ends unweighted_core
+
+* ------------------------------------------------------------------------------
+* Segment
+* ------------------------------------------------------------------------------
+
+.subckt unweighted m mb p pb sel pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en outp outn vddo vdd vss
+xgate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss
++ unweighted_gate
+xcore m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss unweighted_core
 .ends unweighted

@@ -29,7 +29,7 @@ benb enb vss v = v(vdd,vss)*(1 - level(v(en,vss)))
 * One side
 * ------------------------------------------------------------------------------
 
-.subckt segment_side main post sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh out vdd vss weight=1
+.subckt segment_side main post sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh out vddo vdd vss weight=1
 .param conductance = {1/604}
 .param lsb         = 0.04
 .param cout        = 20f
@@ -45,7 +45,7 @@ bgd    gd vss v = {weight*conductance}*(1 + {lsb}*(v(cd,vss) - 7) + {lsb}/2*(1 -
 bdata  d  vss v = (1 - level(v(sel,vss)))*level(v(main,vss)) + level(v(sel,vss))*level(v(post,vss))
 
 * legs
-bup    vdd out i = v(gu,vss)*v(d,vss)*v(vdd,out)
+bup    vddo out i = v(gu,vss)*v(d,vss)*v(vddo,out)
 bdown  out vss i = v(gd,vss)*(1 - v(d,vss))*v(out,vss)
 cout   out vss {weight*cout}
 
@@ -58,7 +58,7 @@ rleak  out vss 1g
 * ------------------------------------------------------------------------------
 
 * Both sides share one decode of the codes, which keeps the stand-in run short.
-.subckt segment_core m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss weight=1
+.subckt segment_core m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss weight=1
 .param conductance = {1/604}
 .param lsb         = 0.04
 .param cout        = 20f
@@ -75,9 +75,9 @@ bdatap dp vss v = (1 - level(v(sel,vss)))*level(v(m,vss))  + level(v(sel,vss))*l
 bdatan dn vss v = (1 - level(v(sel,vss)))*level(v(mb,vss)) + level(v(sel,vss))*level(v(p,vss))
 
 * legs
-bupp   vdd  outp i = v(gu,vss)*v(dp,vss)*v(vdd,outp)
+bupp   vddo outp i = v(gu,vss)*v(dp,vss)*v(vddo,outp)
 bdownp outp vss  i = v(gd,vss)*(1 - v(dp,vss))*v(outp,vss)
-bupn   vdd  outn i = v(gu,vss)*v(dn,vss)*v(vdd,outn)
+bupn   vddo outn i = v(gu,vss)*v(dn,vss)*v(vddo,outn)
 bdownn outn vss  i = v(gd,vss)*(1 - v(dn,vss))*v(outn,vss)
 cp     outp vss {weight*cout}
 cn     outn vss {weight*cout}
@@ -85,8 +85,8 @@ rleakp outp vss 1g
 rleakn outn vss 1g
 .ends segment_core
 
-.subckt segment m mb p pb sel pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en outp outn vdd vss weight=1
+.subckt segment m mb p pb sel pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en outp outn vddo vdd vss weight=1
 xgate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss
 + segment_gate weight={weight}
-xcore m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vdd vss segment_core weight={weight}
+xcore m mb p pb sel en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp outn vddo vdd vss segment_core weight={weight}
 .ends segment

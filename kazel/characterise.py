@@ -42,8 +42,10 @@ CODES         = range(16)
 # the legs in the low bits, between the falling edge's record and the next
 # rising edge. A code carry (7 to 8) disturbs the pad for 0.7 ns at the slow
 # corner, so the records are cut around the pad edges, not the bit boundaries.
+# At an offset of 5 the slow corner's falling record, behind gate drivers
+# sized for 100 ps edges, still ran when ctlreg moved the legs.
 BYTE          = (0, 1, 1, 1, 0, 0, 0, 0)
-OFFSET        = 5          # bit index of the first bit of a byte, modulo 8
+OFFSET        = 4          # bit index of the first bit of a byte, modulo 8
 
 # Runs at fixed codes repeat three high and four low bits. The period of 7
 # is 3 modulo 4, so four periods put a rising and a falling edge in every

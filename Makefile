@@ -88,8 +88,8 @@ edges: setup
 crossed: setup
 	$(PYTHON) benches/crossed.py
 
-# lane of `make lane` rerun at taps 0 and 1, for the datasheet's comparison of taps
-TAPS ?= 0 1
+# lane of `make lane` rerun at other taps, for the datasheet's comparison of taps
+TAPS ?= 1
 
 lane-taps: lane
 	$(PYTHON) benches/lane_taps.py build/signoff/lane-$(CORNER)/spec/lane/$(CORNER) --taps $(TAPS) \

@@ -25,18 +25,19 @@ resistors and capacitors wcs) and fast (ff, 1.26 V, -40 C, resistors and
 capacitors bcs).
 
 Figures said to come from the whole CI run are those of ``bash .ci/run`` on
-a clean clone of commit 97478f4. The ``driver``, ``logic``, ``flow`` and
-``channel`` benches have not changed since, and their figures stand. The
-serializer, the package supply, the decoupling and the supply runs came
-after, and the ``lane``, ``model``, ``edges``, ``supply``, ``decap`` and
-``serializer`` figures are those of ``signoff sim`` and ``signoff run`` on
-the commits named beside them.
+a clean clone of commit 97478f4, and stand for the ``channel`` bench, which has
+not changed since. The ``lane``, ``model``, ``edges``, ``supply``,
+``driver``, ``logic``, ``flow``, ``decap`` and ``serializer`` figures are
+those of ``signoff sim`` and ``signoff run`` on the commits named beside
+them.
 
 2. Pins of the lane
 -------------------
 
 The lane cell ``tx`` has the following pins. Logic levels are full CMOS swing
-on ``vdd``.
+on the 1.2 V supply. The supply pins of the block groups join one rail on the
+die. They are brought out apart so that the energy of each group can be
+measured.
 
 .. list-table::
    :header-rows: 1
@@ -72,9 +73,13 @@ on ``vdd``.
    * - ``calsel``
      - in
      - comparator input, low for ``calpad`` (pull-up search), high for ``calmid``
+   * - ``rep_en``
+     - in
+     - bias of both replicas, the divider and the comparator; low leaves them
+       at leakage
    * - ``cmp_clk``
      - in
-     - comparator strobe, word clock divided by 8
+     - comparator strobe, word clock divided by 8, only while ``rep_en`` is high
    * - ``clkb``
      - out
      - 250 MHz byte clock, ``ph0`` divided by two
@@ -87,6 +92,24 @@ on ``vdd``.
    * - ``calpad``
      - in/out
      - calibration pad for Rext (604 ohm, 1 %, to ground)
+   * - ``vddo``
+     - supply
+     - output legs and the ESD diodes of ``txp`` and ``txn``
+   * - ``vdd_predriver``
+     - supply
+     - segment pre-drivers, gate drivers and code gating
+   * - ``vdd_serializer``, ``vdd_retimer``, ``vdd_clock``, ``vdd_register``
+     - supply
+     - both serializers, both retimers, ``clkbuf``, ``ctlreg``
+   * - ``vdd_calibration``
+     - supply
+     - replicas, ``calref``, comparator and the calibration pad
+   * - ``vdd_decap``
+     - supply
+     - decoupling cell
+   * - ``vss``
+     - supply
+     - common ground
 
 3. Blocks
 ---------
@@ -261,9 +284,20 @@ Each half of a segment is a base leg of 18 units and trim legs of 1, 2, 4 and
 8 units, each leg a MOSFET in series with one rppd bar sized to its weight.
 The half-weight leg (``hpu``, ``hpd``) is half a unit and serves the replicas
 during a search. One LSB is about 4 % of the segment's conductance at code 7.
+Each half gates the data by its trim code ahead of the gate drivers. The
+base leg and the legs of weight 4 and 8 take the inverted data through a
+gating gate and an inverter each, and the legs of weight 1 and 2 and the half
+leg take one small gate from the true data. A disabled leg and the half leg
+therefore keep their drivers still and put one small gate on the data, and the
+gate drivers are sized for gate edges near 100 ps rather than 60 ps. The leg
+that turns on overlaps the leg that lets go by about 20 ps on a rising pad at
+typical, so a switching segment keeps its conductance and the pad stays
+linear in the number of segments on each stream.
+
 The following table gives the half resistance against code from
 ``benches/segment_codes.py``, with the pad held at 3/4 VDD for the pull-up
-and 1/4 VDD for the pull-down.
+and 1/4 VDD for the pull-down. The legs and bars are those of the first
+segment, so these figures stand for the lighter segment too.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +373,10 @@ with 50 ps edges, ``rstb`` holds the divider and ``ctlreg`` until 2.5 ns, and
 the bytes and codes are launched from kit ``sg13g2_dfrbp_1`` flip-flops on
 ``clkb``. Both codes take one live step of one LSB at byte 10, a word
 boundary, in the direction that flips the most bits within codes 1 to 14. The
-replicas sit at the applied codes, as background calibration keeps them. The
+replicas sit at the applied codes with ``rep_en`` and ``cmp_clk`` low, as the
+logic holds them between searches, and at k = 0 the post byte is held at zero
+as the logic holds it. Every supply group of ``tx`` reaches the on-die rail
+through a zero-volt source of its own. The
 IP's ``vdd`` and ``vss`` each reach the bench's source through 0.1 nH and
 50 mohm, which stand for the bumps, the package planes and their own
 decoupling, while the channel, the far end and the bench's own cells stay on
@@ -358,10 +395,10 @@ default tolerances. The four recorded attempts are in ``signoff/attempts``.
 
 The following table gives the figures of the ``lane`` bench on the extracted
 two-polarity serializer and the other blocks' schematics, from ``signoff sim
-signoff/kazel.toml lane --corner CORNER`` on commit 8e61643, the three corners
+signoff/kazel.toml lane --corner CORNER`` on commit 359f5a5, the three corners
 side by side with two workers each. The model's crossing offset is measured by
-the lane's own rule on the model waveform of the same bits. The run of commit
-d57101e gave the same transistor figures.
+the lane's own rule on the model waveform of the same bits. The energy is
+composed as in section 5.2.
 
 .. list-table::
    :header-rows: 1
@@ -375,69 +412,68 @@ d57101e gave the same transistor figures.
      - 10 / 10 to 9 / 9
      - 4 / 4 to 3 / 3
    * - trained tap (post segments)
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
    * - PRBS7 errors / bits compared
      - 0 / 129
      - 0 / 128
      - 0 / 129
    * - far-end eye height (mV)
-     - 586.5
-     - 544.2
-     - 600.6
+     - 571.0
+     - 529.8
+     - 585.4
    * - far-end eye width (UI)
-     - 0.960
-     - 0.972
-     - 0.976
+     - 0.957
+     - 0.939
+     - 0.967
    * - model eye height over the lane's, same bits
-     - 1.019
-     - 1.034
-     - 1.040
+     - 1.026
+     - 1.038
+     - 1.047
    * - AMI eye height over the lane's, same bits
-     - 1.019
-     - 1.035
+     - 1.027
      - 1.040
+     - 1.048
    * - energy per bit (pJ)
-     - 9.50
-     - 8.45
-     - 10.13
+     - 5.99
+     - 5.41
+     - 6.36
    * - pad common mode, peak to peak (mV)
-     - 65.4
-     - 90.3
-     - 58.4
+     - 120.9
+     - 135.4
+     - 113.7
    * - mean rising less falling far-end crossing (ps)
-     - 1.87
-     - 1.70
-     - 1.21
+     - 1.10
+     - 1.16
+     - 0.99
    * - the same on the model waveform (ps)
      - 0.11
-     - 0.15
-     - 0.11
+     - 0.19
+     - 0.13
    * - on-die rail, ``vdd`` less ``vss``, peak to peak (mV)
-     - 21.1
-     - 17.9
-     - 23.9
+     - 12.6
+     - 10.5
+     - 13.5
    * - current in the package's ``vdd``, peak to peak (mA)
-     - 26.8
-     - 24.8
-     - 28.4
+     - 20.0
+     - 18.8
+     - 21.3
    * - eye at 1e-12 with the lane's rail, height (mV) / width (UI)
-     - 484.7 / 0.754
-     - 448.5 / 0.731
-     - 513.6 / 0.774
+     - 481.4 / 0.759
+     - 441.5 / 0.736
+     - 510.0 / 0.777
    * - lane transient, ngspice CPU (s)
-     - 578
-     - 537
-     - 574
+     - 469
+     - 437
+     - 474
 
 The CPU times include the load of the machine. The run is noiseless and
 short, so it shows that the lane carries data but proves no error rate. Every
 row of the specification holds at every corner. The model follows the lane's
-crossing offset within 1.8 ps at every corner. On the serializer's own
-bench at typical the two-polarity schematic draws 0.193 pJ a bit against
-0.132 for the single-mux one, and the lane's energy rose from 9.28 to 9.50 pJ
-a bit at typical.
+crossing offset within 1.1 ps at every corner. The pad common mode moves
+more than with the first segment, because the leg that turns on now overlaps
+the leg that lets go. No row holds it.
 
 The eye plots in ``doc/figures`` were drawn by ``benches/eye_figure.py`` from
 the slow and typical runs of the table, with the model's eye of the same run
@@ -467,7 +503,8 @@ peak across 0.88 ohm.
 The table below gives the lane's margins before and after the package, the
 decoupling and the two-polarity serializer. The figures before are those of
 the whole CI run of commit 97478f4, on the ideal supply with the single-mux
-serializer. The figures after are the ``lane`` runs of the table above. The
+serializer. The figures after are ``lane`` runs of commit 8e61643, with the
+first segment at k = 1, before the energy work of section 5.2. The
 eye at 1e-12 is the model's statistical eye of section 7.4, which before held
 no supply term and now takes it from the lane's own rail.
 
@@ -516,7 +553,8 @@ the shift of the pad crossings for a 10 mV step on the IP's ``vdd``, from two
 runs of the characterisation deck at the found codes and k = 0, the bench's
 clock sources and the load staying at their own supply. The following table
 gives it from ``signoff sim signoff/kazel.toml supply --corner CORNER`` on
-commit 8e61643, beside the rail's peak-to-peak current from the lane.
+commit 359f5a5, beside the rail's peak-to-peak current from the lane of the
+table above.
 
 .. list-table::
    :header-rows: 1
@@ -526,26 +564,172 @@ commit 8e61643, beside the rail's peak-to-peak current from the lane.
      - Slow
      - Fast
    * - pad crossing shift, rising / falling (ps/mV)
-     - -1.28 / -1.31
-     - -1.98 / -2.02
-     - -0.81 / -0.83
+     - -1.44 / -1.46
+     - -2.22 / -2.26
+     - -0.91 / -0.93
    * - current in the package's ``vdd``, peak to peak (mA)
-     - 26.8
-     - 24.8
-     - 28.4
+     - 20.0
+     - 18.8
+     - 21.3
    * - ``supply`` bench CPU, two runs of one period (s)
-     - 82
-     - 81
-     - 84
+     - 67
+     - 57
+     - 55
 
 A higher supply makes the edges earlier. The shift is that of the whole path
 from the phase inputs to the pads. The ``lane`` bench measures the same shift
 with a step run of its own beside its edge runs and puts the statistical
 eye's supply term at the larger of the two kinds times half its own rail's
-peak to peak, +/-13.8 / 18.0 / 9.9 ps. That is an upper bound, because the
+peak to peak, +/-9.2 / 11.9 / 6.2 ps. That is an upper bound, because the
 rail's ripple is faster than the path. In the runs with and without the
 package at slow, the package took 3.7 ps of eye width, against the 36 ps peak
 to peak that the static shift gives for a rail of 17.9 mV.
+
+5.2 Energy
+~~~~~~~~~~
+
+Every group of blocks in ``tx`` has a supply pin of its own, and the lane
+deck meters each one, so the ``lane`` bench prints the energy of each group
+beside the total from the package. The bench stops if the groups sum to more
+than 1 % off the total. The lane runs with ``rep_en`` low, as the logic holds
+it between searches. The search window is a transistor run of its own in the
+same bench (``kazel/search.py``). It holds the replicas, ``calref``, the
+comparator and the calibration pad at the found codes, raises ``rep_en``,
+strobes the comparator 14 times (two strobes in the 16-word lead and the
+twelve of the shortest search in operation, two decisions and the
+half-weight decision) and drops ``rep_en`` 113 words after it rose, as the
+logic does. Its energy above the cells' leakage is spread over the 16,384
+bits sent between two searches at the default CAL_INTERVAL of 1,024 words.
+The bench prints both parts and gives their sum as the figure of rows
+``energy`` and ``energy_budget``, as a composed figure.
+
+The following table gives the split from the ``lane`` runs of section 5, at
+the trained tap (k = 0) at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (pJ a bit)
+     - Typical
+     - Slow
+     - Fast
+   * - output legs and output pads (``vddo``)
+     - 3.246
+     - 2.875
+     - 3.519
+   * - pre-drivers and gate drivers (``vdd_predriver``)
+     - 1.726
+     - 1.618
+     - 1.729
+   * - serializers (``vdd_serializer``)
+     - 0.338
+     - 0.307
+     - 0.377
+   * - retimers (``vdd_retimer``)
+     - 0.120
+     - 0.108
+     - 0.134
+   * - clock buffers and divider (``vdd_clock``)
+     - 0.392
+     - 0.360
+     - 0.427
+   * - ``ctlreg`` (``vdd_register``)
+     - 0.036
+     - 0.032
+     - 0.040
+   * - replicas, divider and comparator with ``rep_en`` low
+       (``vdd_calibration``)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - decoupling (``vdd_decap``)
+     - -0.009
+     - -0.011
+     - -0.020
+   * - lane, replicas off
+     - 5.849
+     - 5.289
+     - 6.206
+   * - search window above leakage (nJ), 113 words
+     - 2.287
+     - 2.034
+     - 2.518
+   * - search window a bit at 1,024 words
+     - 0.140
+     - 0.124
+     - 0.154
+   * - composed energy a bit (rows ``energy`` and ``energy_budget``)
+     - 5.989
+     - 5.413
+     - 6.359
+   * - search window, ngspice CPU (s)
+     - 41
+     - 41
+     - 42
+
+The stretch row ``energy_budget`` (6.5 pJ a bit at typical) is met with 0.51
+pJ to spare. The decoupling's small negative share is the charge it gives back
+over a window that does not end exactly where it began. The serializers,
+retimers, clocks and ``ctlreg`` take 0.89 pJ a bit at k = 0, where the post
+slice's bytes are held and only its clocks switch. The three cells draw 7.5,
+1.4 and 1.2 nA with ``rep_en`` low at typical (section 3). In the window the
+replicas draw about 2 mA and the divider 120 uA, and ``vref`` and ``vin``
+have settled by the second strobe of the lead, 96 ns after ``rep_en`` rose,
+at every corner and at slow and -40 C.
+
+Before this work the lane drew 9.50 pJ a bit at typical at k = 1. A lane run
+at typical on the circuits of commit deee3fe, with only the supply groups
+brought out and metered in the same way, split it as 3.93 pJ in the output legs, 3.24 in the pre-drivers and gate
+drivers, 1.28 in the replicas, divider and comparator biased all the time,
+0.49 in the serializers, 0.16 in the retimers, 0.39 in the clocks and 0.04 in
+``ctlreg``. The replicas around searches took 1.14 pJ off it, the lighter
+segment 1.52 pJ, and training at k = 0 0.67 pJ in the legs and 0.18 pJ in the
+post slice (table below).
+
+The tap rule trades nothing of the eye at 1e-12. The following table gives the
+model's statistical eye of every tap (section 7.4, no supply term) from the
+``model`` bench, and the lane's figures at k = 0 and at k = 1, the tap that
+the old rule of the tallest eye at 0 V took at every corner. The lane at k = 1
+is ``benches/lane_taps.py`` on the folders of the ``lane`` runs above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, k = 0 / k = 1
+     - Typical
+     - Slow
+     - Fast
+   * - model eye at 1e-12, height (mV)
+     - 490.2 / 487.7
+     - 454.6 / 454.4
+     - 517.0 / 515.9
+   * - model eye at 1e-12, width (UI)
+     - 0.796 / 0.805
+     - 0.784 / 0.794
+     - 0.802 / 0.812
+   * - lane eye at 0 V, height (mV)
+     - 571.0 / 583.6
+     - 529.8 / 542.1
+     - 585.4 / 598.8
+   * - lane eye at 0 V, width (UI)
+     - 0.957 / 0.971
+     - 0.939 / 0.972
+     - 0.967 / 0.974
+   * - lane output legs (pJ a bit)
+     - 3.246 / 3.915
+     - 2.875 / 3.432
+     - 3.519 / 4.208
+   * - lane serializers and retimers (pJ a bit)
+     - 0.458 / 0.643
+     - 0.414 / 0.583
+     - 0.511 / 0.714
+   * - composed energy (pJ a bit)
+     - 5.99 / 6.84
+     - 5.41 / 6.14
+     - 6.36 / 7.25
+
+At k = 1 the typical lane would draw 6.84 pJ a bit, over the 6.5 pJ of row
+``energy_budget``.
 
 6. Logic
 --------
@@ -831,7 +1015,8 @@ cells and nets at both corners.
 
 The ``flow`` bench (``benches/flow.py``) runs the flow and reads the
 figures below from its reports, timing each corner in its own session. The
-figures are those of the whole CI run.
+figures are those of ``signoff sim signoff/kazel.toml flow`` on the RTL of
+commit ce80d71, with ``rep_en`` and the CAL_INTERVAL register.
 
 .. list-table::
    :header-rows: 1
@@ -841,22 +1026,22 @@ figures are those of the whole CI run.
      - Slow
      - Fast
    * - setup slack (ns)
-     - 0.699
-     - 1.221
+     - 0.558
+     - 1.222
    * - hold slack (ns)
-     - 0.216
-     - 0.062
+     - 0.056
+     - 0.055
    * - detailed-route and antenna violations
      - 0
      -
    * - cells, without fill
-     - 978
+     - 1359
      -
    * - cell area / die area (um2)
-     - 17,237 / 53,377
+     - 22,479 / 67,579
      -
    * - flow time on two cores, wall / CPU (s)
-     - 204 / 275
+     - 186 / 288
      -
 
 7. Lane model
@@ -908,8 +1093,11 @@ their settled levels, and the far-end response of each edge comes from an AC
 run of the channel netlist between the pads and the far-end model (200 fF
 pads, 2 x 50 ohm to a centre tap held by 10 pF). Any bit stream is the sum of
 shifted far-end rising and falling edges, each taken from its bit's slot.
-Training takes the tap k with the largest eye height on three periods of
-PRBS7, the first discarded.
+Each tap's statistical eye (section 7.4) is taken on three periods of PRBS7,
+the first discarded. Every post segment draws current on repeated bits, so
+training takes the smallest k whose eye at 1e-12 is within 5 % of the best
+height and of the best width over taps 0 to 4. Where the best height and the
+best width lie too far apart for any tap to hold both, it takes the tallest.
 
 7.3 Eye
 ~~~~~~~
@@ -990,8 +1178,8 @@ edges of both pads the table holds at every tap. No planted fault reruns
 this bench.
 
 The equivalence check holds the deck against the twelve-segment ``driver``
-at the found codes and k = 1, the tap that training takes at every corner
-and the one whose thermometer a post segment on the wrong bit moves most.
+at the found codes and k = 1, the tap whose thermometer a post segment on the
+wrong bit moves most.
 The full driver runs at the 10 ps cap over one period of the pattern, and its
 weighted side is the direct run at k = 1, whose first period carries the
 same bits. The figure ``equivalence_pct`` is the largest pad difference over
@@ -1002,8 +1190,8 @@ the difference fell to 0.01 %, so the lead was the two netlists' time steps
 and not the weighting.
 
 The table below gives the ``edges`` bench from ``signoff sim
-signoff/kazel.toml edges --corner CORNER`` on commit 8e61643, the three
-corners side by side with two workers each.
+signoff/kazel.toml edges --corner CORNER`` on commit 4f86648, the three
+corners side by side with two or three workers each.
 
 .. list-table::
    :header-rows: 1
@@ -1017,21 +1205,21 @@ corners side by side with two workers each.
      - 16
      - 16
    * - composed taps 1 to 3 against direct runs, worst (% of swing)
-     - 0.69, tap 2
-     - 0.81, tap 2
-     - 0.70, tap 2
+     - 0.63, tap 2
+     - 0.77, tap 2
+     - 0.41, tap 2
    * - equivalence to the twelve-segment driver at k = 1 (% of swing)
-     - 0.36
-     - 0.06
-     - 1.32
+     - 0.05
+     - 0.03
+     - 0.04
    * - two stepped runs, ngspice CPU (s)
-     - 451
-     - 412
-     - 518
-   * - the whole bench, CPU (s)
-     - 1078
-     - 1018
-     - 1152
+     - 330
+     - 309
+     - 384
+   * - edge table step of the bench, CPU (s)
+     - 797
+     - 768
+     - 856
 
 The stepped runs stay within the 10 CPU minutes a corner that the plan
 allows the table beyond the runs at the found codes.
@@ -1040,10 +1228,11 @@ allows the table beyond the runs at the found codes.
 ~~~~~~~~~~~
 
 The table below gives the model at each corner from the ``model`` bench,
-``signoff sim signoff/kazel.toml model --corner CORNER`` on commit 8e61643,
+``signoff sim signoff/kazel.toml model --corner CORNER`` on commit 359f5a5,
 on the extracted serializer, at the codes the logic found. Its statistical
 eye holds no supply term, which the ``lane`` bench adds from its own rail
-(section 5.1). The training figure below plots the same eye heights by tap.
+(section 5.1). The training figure below plots the eyes at 1e-12 by tap, with
+a star on the tap taken.
 
 .. list-table::
    :header-rows: 1
@@ -1057,48 +1246,59 @@ eye holds no supply term, which the ``lane`` bench adds from its own rail
      - 10 / 10
      - 4 / 4
    * - eye height at k = 0, 1, 2, 3, 4 (mV)
-     - 585.7, 597.2, 505.0, 380.1, 253.6
-     - 551.2, 562.3, 478.2, 359.9, 240.2
-     - 612.4, 624.2, 527.8, 397.3, 265.0
+     - 585.7, 596.9, 505.0, 380.1, 253.6
+     - 549.6, 560.2, 477.8, 359.4, 239.8
+     - 612.6, 624.3, 527.9, 397.4, 265.1
+   * - eye height at 1e-12 at k = 0, 1, 2, 3, 4 (mV)
+     - 490.2, 487.7, 368.5, 244.6, 119.0
+     - 454.6, 454.4, 341.5, 224.2, 105.3
+     - 517.0, 515.9, 391.6, 261.8, 130.4
+   * - eye width at 1e-12 at k = 0, 1, 2, 3, 4 (UI)
+     - 0.796, 0.805, 0.781, 0.751, 0.713
+     - 0.784, 0.794, 0.765, 0.730, 0.684
+     - 0.802, 0.812, 0.790, 0.764, 0.731
    * - trained tap k
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
    * - model eye height (mV)
-     - 597.2
-     - 562.3
-     - 624.2
+     - 585.7
+     - 549.6
+     - 612.6
    * - model eye width (UI)
-     - 0.9848
-     - 0.9816
-     - 0.9878
+     - 0.9746
+     - 0.9697
+     - 0.9775
    * - eye height at 1e-12, no supply term (mV)
-     - 487.7
-     - 453.5
-     - 516.1
+     - 490.2
+     - 454.6
+     - 517.0
    * - eye width at 1e-12, no supply term (UI)
-     - 0.809
-     - 0.803
-     - 0.814
+     - 0.796
+     - 0.784
+     - 0.802
    * - best phase from the sampling phase (UI)
      - +0.125
-     - +0.125
+     - +0.130
      - +0.120
    * - rate at the sampling phase, log10 (bits weighed)
-     - -185.8 (252)
-     - -165.7 (252)
-     - -201.7 (251)
+     - -177.3 (252)
+     - -156.7 (252)
+     - -192.8 (251)
    * - impedance error through the -40 to 125 C ramp (%)
-     - 3.48
-     - 2.40
-     - 4.80
+     - 3.19
+     - 2.33
+     - 4.51
    * - characterisation and model, ngspice CPU (s)
-     - 194
-     - 179
-     - 190
+     - 150
+     - 138
+     - 149
 
-The ramp runs the Python model of the logic, which the logic bench holds bit
-for bit against the RTL, on the corner's plant at five temperatures.
+At every corner k = 1 has the best width at 1e-12, and k = 0 gives up at most
+1.3 % of it and none of the height. The ramp runs the Python model of the
+logic, which the logic bench holds bit for bit against the RTL, on the
+corner's plant at five temperatures, with CAL_INTERVAL written to 64 words,
+so that the hot end is held for more than eight intervals.
 
 .. image:: figures/training_taps.png
 
@@ -1119,7 +1319,10 @@ from the replica sweeps (section 8.1).
 The table below gives the bench's figures at the corners, both temperature
 ends and the crossed corner of row ``impedance_crossed`` (fast process at
 1.14 V and 125 C), from the ``driver`` bench of the whole CI run with the
-extracted serializer.
+extracted serializer. The legs and bars have not changed since, and
+``signoff sim signoff/kazel.toml driver`` on commit 359f5a5 gave the same
+impedance, de-emphasis, return loss, pad and DNL figures at the three corners
+to the printed digits.
 
 .. list-table::
    :header-rows: 1
@@ -1191,7 +1394,9 @@ extracted serializer.
 The row ``impedance_mismatch`` runs the whole bench in ten mismatch samples
 at the typical corner, replica, comparator and driver alike, with the
 comparator left untrimmed. The ten samples of the CI run gave 48.92 to
-51.41 ohm over the 40 impedances. The pad capacitance follows the kit's
+51.41 ohm over the 40 impedances, and those of the run of commit 359f5a5
+49.02 to 51.28 ohm. Its replicas, divider and comparator hold more devices,
+so the draws differ. The pad capacitance follows the kit's
 capacitor corner. The specification holds it at the typical corner only.
 
 8.1 Trim linearity

@@ -193,6 +193,16 @@ Late pull-up release (``benches/driver_check.py``)
    the pull-down legs turned on, so the fall took 56 ps against a 40 ps rise.
    At 0.7 um a unit the fall takes 49 ps.
 
+Composed taps off the direct runs with the lighter segment (``edges`` bench, fast)
+   The first lighter segment turned each leg off faster than on, to cut the
+   through-current, so the pull-down let go 44 ps before the pull-up arrived
+   on a rising pad. The conductance of a switching segment then dipped, the
+   pad was no longer linear in the number of segments on each stream, and
+   taps composed from the runs at k = 0 and 4 stood 1.06 % of the swing off
+   the direct runs at fast, against the plan's 1 %. The gate drivers now let
+   the arriving leg overlap the leaving one by about 20 ps, and the
+   composition stands at 0.41 % at fast in the segment's own runs.
+
 Pad strap outside the sign-off's devices (``signoff run``)
    The pad joined ``core`` to ``pad`` with the kit's ``Rparasitic`` wire
    model, which the sign-off does not take as a kit device, so every lane run

@@ -302,8 +302,10 @@ covering part is not built yet stands in ``signoff/pending``.
      - serious
      - Replicas biased only around searches, the tap rule of R6-4, a lighter
        spine and gate drivers, and stretch row ``energy_budget`` at 6.5 pJ.
-     - Not built yet (``review-R6-3`` and ``energy-budget`` in
-       ``signoff/pending``).
+     - The ``lane`` bench prints the energy of each supply group beside the
+       total and stops when they differ by more than 1 %
+       (``test_split_on_standins_sums_to_the_total``,
+       ``test_split_off_the_total_fails``); row ``energy_budget``.
    * - R6-4
      - Training takes the tallest eye, k = 1, 1.9 % taller than k = 0 at
        typical, at about 0.74 pJ a bit more.
@@ -365,8 +367,9 @@ covering part is not built yet stands in ``signoff/pending``.
      - minor
      - The logic enables the replicas (``rep_en``) from 16 words before a
        search to its end, one search every CAL_INTERVAL words.
-     - Not built yet (``review-R6-8`` and ``energy-budget`` in
-       ``signoff/pending``).
+     - Case ``interval_and_enable``; the search-window run of the ``lane``
+       bench, whose off state holds the three cells' leakage
+       (``tests/test_search.py``); ``test_search_on_unbiased_replicas_times_out``.
    * - R6 half leg
      - A half-unit bar drawn at the unit length moved no impedance row,
        because calibration absorbs it. The slip was aimed at the stretch row
@@ -429,8 +432,10 @@ covering part is not built yet stands in ``signoff/pending``.
      - Pre-drivers at most 1.9 pJ a bit, the row a stretch row until met,
        and the lane run with the replicas off plus one search window's
        replica and comparator energy times its duty cycle.
-     - Not built yet (``review-R7-3`` and ``energy-budget`` in
-       ``signoff/pending``).
+     - The ``lane`` bench prints the lane's energy with the replicas off, the
+       search window's share and their sum as the row's figure
+       (``test_energy_is_composed_with_the_search_window``,
+       ``test_composed_energy_known_answer``).
    * - R7-4
      - The table of every code in the ``model`` and ``lane`` benches and
        under two faults would have cost about 120 CPU minutes, at least

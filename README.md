@@ -65,14 +65,16 @@ transistor simulations are noiseless, and a short PRBS7 run proves no low
 error rate. The model's statistical eye adds a stated jitter and noise budget
 to the model waveform.
 
-The driver, logic, flow and channel figures come from the benches of a whole
-`signoff run signoff/kazel.toml`, as `bash .ci/run` ran them on a clean clone
-of commit 97478f4 with an empty HOME. Those benches have not changed since.
-The serializer, the package supply with its decoupling and the supply runs
-came after, and the lane, model, edge, supply, decoupling and serializer
-figures come from `signoff sim signoff/kazel.toml BENCH --corner CORNER` on
-commit 8e61643 and from `signoff run signoff/serializer.toml` on commit
-d57101e, whose serializer is the same. The lane carries PRBS7 at 2.0 Gb/s
+The lane, model, supply and driver figures come from `signoff sim
+signoff/kazel.toml BENCH --corner CORNER` on commit 359f5a5, the edge table's
+from the same command on commit 4f86648, which placed its stepped bytes one
+bit earlier and changed nothing else, the logic and
+flow figures from the same command for the `logic` and `flow` benches on the
+RTL of commit ce80d71, which has not changed since, the serializer figures
+from `signoff run signoff/serializer.toml` on commit d57101e, whose
+serializer is the same, and the channel and decoupling figures from the whole
+CI run of commit 97478f4 and the `decap` bench of commit 8e61643. The lane
+carries PRBS7 at 2.0 Gb/s
 through the pads, the channel model and the far-end model, with the IP's
 `vdd` and `vss` each behind 0.1 nH and 50 mOhm of package. Each corner's codes
 are found by the RTL bring-up in Icarus on that corner's replica plant, the
@@ -83,55 +85,65 @@ fast).
 | Figure | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | codes found, pull-up / pull-down | 7 / 7 | 10 / 10 | 4 / 4 | 2 to 12 | schematic, logic | `lane` bench |
-| trained tap (post segments) | 1 | 1 | 1 | 0 to 4 | model | `lane` bench |
-| PRBS7 errors / bits compared | 0 / 129 | 0 / 128 | 0 / 129 | 0, at least 127 | extracted | `lane` bench |
-| far-end eye height (mV) | 586.5 | 544.2 | 600.6 | at least 180, slow | extracted | `lane` bench |
-| far-end eye width (UI) | 0.960 | 0.972 | 0.976 | at least 0.6, slow | extracted | `lane` bench |
-| energy per bit (pJ) | 9.50 | 8.45 | 10.13 | at most 14, typical; 6.5, stretch, not met | extracted | `lane` bench |
-| on-die rail, vdd less vss, peak to peak (mV) | 21.1 | 17.9 | 23.9 | at most 30 | extracted, package model | `lane` bench |
-| current in the package's vdd, peak to peak (mA) | 26.8 | 24.8 | 28.4 | none | extracted, package model | `lane` bench |
-| mean rising less falling far-end crossing, lane / model (ps) | 1.87 / 0.11 | 1.70 / 0.15 | 1.21 / 0.11 | lane -5 to 5 | extracted / model | `lane` bench |
-| eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 484.7 / 0.754 | 448.5 / 0.731 | 513.6 / 0.774 | none | model, lane rail | `lane` bench |
-| model eye height over the lane's | 1.019 | 1.034 | 1.040 | 0.8 to 1.2 | model and extracted | `lane` bench |
-| AMI eye height over the lane's | 1.019 | 1.035 | 1.040 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
-| pad common mode, peak to peak (mV) | 65.4 | 90.3 | 58.4 | none | extracted | `lane` bench |
-| lane transient ngspice CPU (s) | 578 | 537 | 574 | 900 (plan) | extracted | `lane` bench |
-| pad crossing shift for a supply step, rising / falling (ps/mV) | -1.28 / -1.31 | -1.98 / -2.02 | -0.81 / -0.83 | none | extracted | `supply` bench |
-| model eye height (mV) | 597.2 | 562.3 | 624.2 | at least 180 | model | `model` bench |
-| model eye width (UI) | 0.9848 | 0.9816 | 0.9878 | at least 0.6 | model | `model` bench |
-| model eye at 1e-12 with no supply term, height (mV) / width (UI) | 487.7 / 0.809 | 453.5 / 0.803 | 516.1 / 0.814 | none | model | `model` bench |
-| rate at the sampling phase with no supply term, log10 (model bits weighed) | -185.8 (252) | -165.7 (252) | -201.7 (251) | none | model | `model` bench |
-| impedance error through a -40 to 125 C ramp (%) | 3.48 | 2.40 | 4.80 | at most 5, stretch | model | `model` bench |
+| trained tap (post segments) | 0 | 0 | 0 | 0 to 4 | model | `lane` bench |
+| PRBS7 errors / bits compared | 0 / 129 | 0 / 129 | 0 / 129 | 0, at least 127 | extracted | `lane` bench |
+| far-end eye height (mV) | 571.0 | 529.8 | 585.4 | at least 180, slow | extracted | `lane` bench |
+| far-end eye width (UI) | 0.957 | 0.939 | 0.967 | at least 0.6, slow | extracted | `lane` bench |
+| energy per bit, composed with one search window (pJ) | 5.99 | 5.41 | 6.36 | at most 14, typical; 6.5, stretch | extracted | `lane` bench |
+| energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg, replicas off (pJ) | 3.25, 1.73, 0.34, 0.12, 0.39, 0.04, 0.00 | 2.88, 1.62, 0.31, 0.11, 0.36, 0.03, 0.00 | 3.52, 1.73, 0.38, 0.13, 0.43, 0.04, 0.00 | none | extracted | `lane` bench |
+| search window above leakage (nJ), its share a bit at 1,024 words (pJ) | 2.29, 0.140 | 2.03, 0.124 | 2.52, 0.154 | none | schematic | `lane` bench |
+| on-die rail, vdd less vss, peak to peak (mV) | 12.6 | 10.5 | 13.5 | at most 30 | extracted, package model | `lane` bench |
+| current in the package's vdd, peak to peak (mA) | 20.0 | 18.8 | 21.3 | none | extracted, package model | `lane` bench |
+| mean rising less falling far-end crossing, lane / model (ps) | 1.10 / 0.11 | 1.16 / 0.19 | 0.99 / 0.13 | lane -5 to 5 | extracted / model | `lane` bench |
+| eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 481.4 / 0.759 | 441.5 / 0.736 | 510.0 / 0.777 | none | model, lane rail | `lane` bench |
+| model eye height over the lane's | 1.026 | 1.038 | 1.047 | 0.8 to 1.2 | model and extracted | `lane` bench |
+| AMI eye height over the lane's | 1.027 | 1.040 | 1.048 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
+| pad common mode, peak to peak (mV) | 120.9 | 135.4 | 113.7 | none | extracted | `lane` bench |
+| lane transient ngspice CPU (s) | 469 | 437 | 474 | 900 (plan) | extracted | `lane` bench |
+| pad crossing shift for a supply step, rising / falling (ps/mV) | -1.44 / -1.46 | -2.22 / -2.26 | -0.91 / -0.93 | none | extracted | `supply` bench |
+| model eye height (mV) | 585.7 | 549.6 | 612.6 | at least 180 | model | `model` bench |
+| model eye width (UI) | 0.9746 | 0.9697 | 0.9775 | at least 0.6 | model | `model` bench |
+| model eye at 1e-12 with no supply term, height (mV) / width (UI) | 490.2 / 0.796 | 454.6 / 0.784 | 517.0 / 0.802 | none | model | `model` bench |
+| rate at the sampling phase with no supply term, log10 (model bits weighed) | -177.3 (252) | -156.7 (252) | -192.8 (251) | none | model | `model` bench |
+| impedance error through a -40 to 125 C ramp at a 64-word search interval (%) | 3.19 | 2.33 | 4.51 | at most 5, stretch | model | `model` bench |
 | codes stored at every tap | 16 | 16 | 16 | at least 16 | extracted | `edges` bench |
-| composed taps 1 to 3 against direct runs (% of swing) | 0.69 | 0.81 | 0.70 | 1 (plan), the bench stops beyond it | extracted | `edges` bench |
-| weighted deck against the 12-segment driver at k = 1 (% of swing) | 0.36 | 0.06 | 1.32 | 2 (plan), the bench stops beyond it | extracted | `edges` bench |
-| stepped table of every code, ngspice CPU (s) | 451 | 412 | 518 | 600 (plan) | extracted | `edges` bench |
-| IBIS C_comp (pF), [Ramp] at k = 0 rise / fall (V/ns) | 0.856, 8.92 / 7.28 | 0.891, 7.61 / 6.31 | 0.870, 9.58 / 7.81 | none | extracted | `model` bench, `make ibis` |
-| AMI Tx_DCD (ps) | 0.94 | 0.85 | 0.61 | none | extracted | `lane` bench, `make ibis` |
+| composed taps 1 to 3 against direct runs (% of swing) | 0.63 | 0.77 | 0.41 | 1 (plan), the bench stops beyond it | extracted | `edges` bench |
+| weighted deck against the 12-segment driver at k = 1 (% of swing) | 0.05 | 0.03 | 0.04 | 2 (plan), the bench stops beyond it | extracted | `edges` bench |
+| stepped table of every code, ngspice CPU (s) | 330 | 309 | 384 | 600 (plan) | extracted | `edges` bench |
+| IBIS C_comp (pF), [Ramp] at k = 0 rise / fall (V/ns) | 0.857, 6.94 / 5.34 | 0.892, 5.33 / 3.98 | 0.870, 7.85 / 6.72 | none | extracted | `model` bench, `make ibis` |
+| AMI Tx_DCD (ps) | 0.55 | 0.58 | 0.49 | none | extracted | `lane` bench, `make ibis` |
 | driver impedance a side, 25 C or corner temperature (ohm) | 50.67 to 50.91 | 51.48 to 51.53 | 51.24 to 51.62 | 45 to 55 | schematic | `driver` bench |
 | driver impedance a side, -40 C / 125 C (ohm) | 50.09 to 50.31 / 49.99 to 50.26 | 49.30 to 49.72 at -40 C | 49.38 to 50.38 at 125 C | 45 to 55 | schematic | `driver` bench |
 | driver impedance a side, fast process at 1.14 V and 125 C (ohm) | | | 50.01 to 50.82 | 45 to 55 | schematic | `driver` bench |
-| driver impedance a side, ten mismatch samples with an untrimmed comparator (ohm) | 48.92 to 51.41 | | | 45 to 55 | schematic, mismatch | `driver` bench |
+| driver impedance a side, ten mismatch samples with an untrimmed comparator (ohm) | 49.02 to 51.28 | | | 45 to 55 | schematic, mismatch | `driver` bench |
 | trim DNL, worst of pull-up and pull-down (steps) | 0.015 | 0.037 | 0.047 | at most 0.5 | schematic | `driver` bench |
 | de-emphasis, four post segments (dB) | 9.53 | 9.53 | 9.54 | at least 6.0, slow | schematic | `driver` bench |
-| return loss up to 1 GHz (dB) | 17.50 | 17.10 | 17.32 | at least 12 | schematic | `driver` bench |
+| return loss up to 1 GHz (dB) | 17.51 | 17.11 | 17.33 | at least 12 | schematic | `driver` bench |
 | pad capacitance (fF) | 204.7 | 222.2 | 187.5 | 200 to 210, typical | schematic | `driver` bench |
 | serializer with 5 ps quadrature and 2 % duty error, worst of four runs: narrowest bit (UI), q/qb skew (ps), crossing offset (ps) | 0.977, 5.1, 0.93 | 0.967, 7.6, 1.23 | 0.975, 5.8, 0.61 | narrowest bit at least 0.9 UI | extracted | `serializer` bench |
 | serializer DRC, LVS, size | no violation, 124 devices match, 102.4 x 19.65 um | | | | layout | `signoff/serializer.toml` |
 | decap capacitance (pF), peak impedance behind the package (ohm) | 792.2, 0.879 | 759.1, 0.879 | 820.1, 0.886 | none | schematic | `decap` bench |
 | channel loss at 1 GHz (dB) | 6.20 | | | 6.0 to 6.5 | channel model | `channel` bench |
-| logic bench failures / tests / unknown outputs after reset | 0 / 20 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
-| routed logic setup / hold slack, 5 % derate (ns) | | 0.699 / 0.216 | 1.221 / 0.062 | at least 0 | routed logic | `flow` bench |
-| routed logic violations, clocks (MHz), cells, area (um2) | 0, 125 and 250, 978, 17,237 of 53,377 | | | 0, 125 and 250 | routed logic | `flow` bench |
+| logic bench failures / tests / unknown outputs after reset | 0 / 21 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
+| routed logic setup / hold slack, 5 % derate (ns) | | 0.558 / 0.056 | 1.222 / 0.055 | at least 0 | routed logic | `flow` bench |
+| routed logic violations, clocks (MHz), cells, area (um2) | 0, 125 and 250, 1359, 22,479 of 67,579 | | | 0, 125 and 250 | routed logic | `flow` bench |
 
 The statistical eye weighs the model waveform by 4-bit patterns with 5 ps rms
 of random jitter, a bounded term as a dual-Dirac and 10 mV rms of far-end
 noise. The bounded term is the phases' 5 ps quadrature error and, in the
 `lane` bench, the pad crossing shift for a supply step times half the lane's
-own rail, +/-13.8 / 18.0 / 9.9 ps. Its height is taken at the best phase. The
+own rail, +/-9.2 / 11.9 / 6.2 ps. Its height is taken at the best phase. The
 rate at the sampling phase is no statement about a link, and the margins at
 1e-12 carry the meaning. The model follows the lane's crossing offset within
-1.8 ps at every corner.
+1.1 ps at every corner.
+
+Training takes the smallest tap whose eye at 1e-12 is within 5 % of the best
+height and of the best width over taps 0 to 4, and that is k = 0 at every
+corner. The lane runs with the replicas, the divider and the comparator off,
+as the logic holds them between searches, and its energy figure adds one
+search window's energy from a transistor run of its own, spread over the
+1,024 words between two searches. The datasheet gives the split by supply
+group at every corner (section 5.2).
 
 The lane transient runs on the merged view of the driver
 (`circuits/driver_merged.sp`), whose eight main segments are one segment of
@@ -163,10 +175,12 @@ make check
 ```
 
 `make lane` draws the serializer, builds the AMI library and runs `signoff
-sim signoff/kazel.toml lane --corner typical`, which took about 14 CPU
+sim signoff/kazel.toml lane --corner typical`, which took about 12 CPU
 minutes a corner in the runs of section 2: a third of a minute of
-calibration, under four of edge runs at taps 0 and 4 and a supply-step run in
-parallel workers with the model, and 9 to 10 of lane transient. `signoff sim
+calibration, about three of edge runs at taps 0 and 4 and a supply-step run in
+parallel workers with the model, and eight or nine of lane transient with the
+search window run beside it. `make lane-taps` then reruns that lane's
+transient at k = 1, the tap of the tallest eye at 0 V (`TAPS=...` sets others). `signoff sim
 signoff/kazel.toml supply --corner CORNER` gives the supply sensitivity alone
 in under two CPU minutes. `make lane CORNER=slow` runs another corner, `python3
 benches/eye_figure.py FOLDER FILE.png` draws the eye of a finished run,
@@ -176,7 +190,7 @@ finished `model` runs and `python3 benches/bathtub_figure.py FOLDER...
 
 `make edges` runs `signoff sim signoff/kazel.toml edges --corner
 $(CORNER)`, the edge table of every code and tap, which the sign-off also
-runs at every corner (about 18 CPU minutes a corner). `make crossed` runs
+runs at every corner (about 14 CPU minutes a corner). `make crossed` runs
 each block's shortest bench at the crossed corners, outside sign-off. `make
 tables` and `make channel` rebuild the generated sizing tables and channel
 netlist. `make layout` writes the serializer's GDS and `make picture` its
@@ -221,19 +235,15 @@ of them fails. No row takes the figures of the `supply` and `decap` benches,
 so the sign-off run leaves them out with a note, and `make check` runs them
 by `signoff sim` at the three corners after it and prints their figures.
 
-In the CI run of commit 97478f4 the serializer ended in SIGNOFF PASS, and
-the transmitter in SIGNOFF OPEN with 27 of 29 rows met, every fault caught
-and the 567 tests passed. The two rows open then, `rail_ripple` and
-`duty_cycle_distortion`, are met at every corner in the lane runs of section
-2, and `signoff run signoff/serializer.toml` of the two-polarity serializer
-ended in SIGNOFF PASS. The table below lists what stands in
-`signoff/pending`.
+In the whole CI run of commit deee3fe both configurations ended in SIGNOFF
+PASS, the transmitter with 29 of 29 rows met and every fault caught, and the
+632 tests passed. The stretch row `energy_budget` was then printed unmet at
+9.50 pJ a bit, and is met in the lane runs of section 2. The table below
+lists what stands in `signoff/pending`.
 
 | Item | Reason |
 |---|---|
-| stretch row `energy_budget` | 9.50 pJ a bit at typical against 6.5; replicas biased around searches only, the energy-aware tap and a lighter segment are not built yet |
 | `segment-drawn` | the segment is not drawn, so `signoff/segment.toml` and its row `output_capacitance` are not built |
-| findings R6-3, R6-4, R6-8, R7-3 and R7-5 of KAZEL design review (section 1) | not built yet, each under its own key |
 
 Each sign-off run also plants the slips under `tests/faults/` in a copy of
 the project and requires a passing item to fail:

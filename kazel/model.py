@@ -828,7 +828,8 @@ def train(run, pull_up, pull_down, table, cpu):
 
 def choose_tap(by_tap, margin=TAP_MARGIN):
     """Smallest tap whose eye at 1e-12 is within the margin of the best height and of the best width;
-    the tallest where the best height and the best width lie too far apart for any tap to hold both."""
+    the tallest where the best height and the best width lie too far apart for any tap to hold both,
+    or where every eye is closed."""
     if not by_tap or any(tap not in TAPS for tap in by_tap):
         raise ModelError(f"no statistical eyes to train on, or a tap outside {TAPS.start} to {TAPS.stop - 1}")
     for tap, eye in by_tap.items():
@@ -836,8 +837,11 @@ def choose_tap(by_tap, margin=TAP_MARGIN):
             raise ModelError(f"the eye at tap {tap} is not a number")
     height = max(eye.height for eye in by_tap.values())
     width = max(eye.width for eye in by_tap.values())
+
+    # A model whose eyes are all closed still names its tallest tap, so the
+    # bench prints the eye figures that its rows then fail on.
     if not (height > 0 and width > 0):
-        raise ModelError("every tap's eye is closed at 1e-12")
+        return max(sorted(by_tap), key=lambda tap: (by_tap[tap].height, by_tap[tap].width, -tap))
     near = [tap for tap, eye in by_tap.items()
             if eye.height >= (1 - margin) * height and eye.width >= (1 - margin) * width]
     if not near:

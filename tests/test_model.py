@@ -410,11 +410,13 @@ def stepped_waves(settle=0.7e-9):
 
 def test_stepped_run_gives_each_code_its_levels():
     table = model.edges_of_run(stepped_waves(), 1.2, 0, codes=range(3))
+    # the stepped byte rises at bit OFFSET + 1 and falls at bit OFFSET + 4
+    rise = (characterise.OFFSET + 1) % characterise.SLOTS
+    fall = (characterise.OFFSET + 4) % characterise.SLOTS
     for code in range(3):
-        # the stepped byte rises in slot 2 and falls in slot 1
-        assert table[(0, code, "p", "rise", 2)].after == pytest.approx(0.85 + 0.01 * code)
-        assert table[(0, code, "p", "fall", 1)].after == pytest.approx(0.35 - 0.01 * code)
-        assert table[(0, code, "n", "fall", 2)].after == pytest.approx(1.2 - 0.85 - 0.01 * code)
+        assert table[(0, code, "p", "rise", rise)].after == pytest.approx(0.85 + 0.01 * code)
+        assert table[(0, code, "p", "fall", fall)].after == pytest.approx(0.35 - 0.01 * code)
+        assert table[(0, code, "n", "fall", rise)].after == pytest.approx(1.2 - 0.85 - 0.01 * code)
     assert len(table) == 3 * 4
 
 
@@ -573,7 +575,13 @@ def test_the_margin_is_five_percent():
     assert model.choose_tap(eyes) == 1
 
 
-@pytest.mark.parametrize("eyes", [{}, openings([(0.0, 0.0)] * 5), openings([(math.nan, 0.8)] + [(0.4, 0.7)] * 4),
+def test_with_every_eye_closed_the_tallest_is_taken_and_reported():
+    # a closed model still names a tap, so its failing eye rows are printed
+    assert model.choose_tap(openings([(0.0, 0.0)] * 5)) == 0
+    assert model.choose_tap(openings([(0.0, 0.0), (0.0, 0.0), (0.01, 0.0), (0.0, 0.0), (0.0, 0.0)])) == 2
+
+
+@pytest.mark.parametrize("eyes", [{}, openings([(math.nan, 0.8)] + [(0.4, 0.7)] * 4),
                                   {7: Opening(0.5, 0.8)}])
 def test_no_usable_eye_fails(eyes):
     with pytest.raises(model.ModelError):

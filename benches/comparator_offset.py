@@ -200,17 +200,12 @@ def ramp_offset(corner, seed, mismatch, folder, span_mv=SPAN_MV, cycles=CYCLES):
         folder.mkdir(parents=True, exist_ok=True)
         title = f"comparator offset, corner {corner}, seed {seed}"
         deck.write_text(bench_deck(title, corner, seed, mismatch, wave, stop, waves))
-        try:
-            log = spice.run(deck, folder)
-        except spice.SimulationError as error:
-            # A strobe that lands within microvolts of the offset regenerates so
-            # slowly that ngspice's step control can stall on it, so the same
-            # ramp is run once more at half the step.
-            if "Timestep too small" not in str(error):
-                raise
-            print(f"# seed {seed} at {corner}: the time step stalled, ramp rerun at 0.2 ns", flush=True)
-            deck.write_text(bench_deck(title, corner, seed, mismatch, wave, stop, waves, step_ns=0.2))
-            log = spice.run(deck, folder)
+        # A strobe that lands within microvolts of the offset regenerates so
+        # slowly that ngspice's step control can stall on it, so the same ramp
+        # is run once more at half the step.
+        log = spice.run_past_stall(
+            deck, folder, lambda: bench_deck(title, corner, seed, mismatch, wave, stop, waves, step_ns=0.2),
+            f"# seed {seed} at {corner}: the time step stalled, ramp rerun at 0.2 ns")
         found = SAMPLE.search(log)
         if not found:
             raise ExtractionError(f"operating point missing from {folder}")

@@ -234,6 +234,15 @@ def edge_offset(time, wave, origin, ui, delay, window):
 # Energy
 # ------------------------------------------------------------------------------
 
+def integral(time, values, start, stop):
+    """Trapezoidal integral of a waveform from start to stop, its ends interpolated."""
+    check_window(time, (start, stop))
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    drawn = np.interp(grid, time, values)
+    return float(np.sum(np.diff(grid) * (drawn[1:] + drawn[:-1]) / 2))
+
+
 def energy_per_bit(time, current, supply, start, ui, count):
     """Supply energy over count bits from start, divided by count (joules)."""
     time = np.asarray(time, dtype=float)
@@ -241,13 +250,7 @@ def energy_per_bit(time, current, supply, start, ui, count):
     check_wave(time, current)
     if not supply > 0 or not ui > 0 or int(count) != count or count < 1:
         raise MeasurementError("supply, unit interval and bit count must be positive")
-    stop = start + count * ui
-    check_window(time, (start, stop))
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    drawn = np.interp(grid, time, current)
-    charge = np.sum(np.diff(grid) * (drawn[1:] + drawn[:-1]) / 2)
-    return supply * charge / count
+    return supply * integral(time, current, start, start + count * ui) / count
 
 
 # ------------------------------------------------------------------------------

@@ -532,17 +532,12 @@ def comparator_offset(run, folder, lap=True):
             waves.unlink()
         path = folder / "comparator_offset.sp"
         path.write_text(offset_deck(run, span, waves))
-        try:
-            log = spice.run(path, folder)
-        except spice.SimulationError as error:
-            # A strobe that lands within microvolts of the offset regenerates so
-            # slowly that ngspice's step control can stall on it, so the same
-            # ramp is run once more at half the step.
-            if "Timestep too small" not in str(error):
-                raise
-            print(f"# comparator offset at {run.corner}: the time step stalled, ramp rerun at 0.2 ns", flush=True)
-            path.write_text(offset_deck(run, span, waves, step_ns=0.2))
-            log = spice.run(path, folder)
+        # A strobe that lands within microvolts of the offset regenerates so
+        # slowly that ngspice's step control can stall on it, so the same ramp
+        # is run once more at half the step.
+        log = spice.run_past_stall(
+            path, folder, lambda: offset_deck(run, span, waves, step_ns=0.2),
+            f"# comparator offset at {run.corner}: the time step stalled, ramp rerun at 0.2 ns")
         found = re.search(r"^v\(vref\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
         if not found:
             raise PlantError(f"divider operating point missing from {folder}")

@@ -165,17 +165,8 @@ def deck(header, netlist, output, pull_up, pull_down, step=STEP, stdcell=None, r
 # Measurements
 # ------------------------------------------------------------------------------
 
-def integral(time, values, start, stop):
-    """Trapezoidal integral over start to stop, its ends interpolated."""
-    signals.check_window(time, (start, stop))
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    drawn = np.interp(grid, time, values)
-    return float(np.sum(np.diff(grid) * (drawn[1:] + drawn[:-1]) / 2))
-
-
 def mean(time, values, start, stop):
-    return integral(time, values, start, stop) / (stop - start)
+    return signals.integral(time, values, start, stop) / (stop - start)
 
 
 def window_energy(time, current, supply, rise, fall, quiet=QUIET, margin=MARGIN):
@@ -198,7 +189,7 @@ def window_energy(time, current, supply, rise, fall, quiet=QUIET, margin=MARGIN)
     if not during > leak or not abs(after - leak) <= RETURNED * (during - leak):
         raise signals.MeasurementError(f"the current has not returned to leakage: {after:.4g} A at the end, "
                                        f"{leak:.4g} A before and {during:.4g} A in the window")
-    drawn = integral(time, current, time[0], time[-1])
+    drawn = signals.integral(time, current, time[0], time[-1])
     return supply * (drawn - leak * (time[-1] - time[0])), leak
 
 

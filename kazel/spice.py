@@ -101,6 +101,23 @@ def run(deck, folder, minutes=30, niceness=None):
     return text
 
 
+STALL = "Timestep too small"
+
+
+def run_past_stall(deck, folder, finer, note):
+    """Run a deck; if ngspice's step control stalls, write the text that finer()
+    gives into the deck, say so with the note, and run it once more. A second
+    stall or any other error still raises."""
+    try:
+        return run(deck, folder)
+    except SimulationError as error:
+        if STALL not in str(error):
+            raise
+    print(note, flush=True)
+    Path(deck).write_text(finer())
+    return run(deck, folder)
+
+
 def values(text):
     """Figures printed as 'name = number'."""
     found = {}

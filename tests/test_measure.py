@@ -270,6 +270,19 @@ def test_energy_counts_only_its_window():
     assert energy == pytest.approx(1.2 * UI * (20 * 10e-3 + 20 * 30e-3) / 40, rel=1e-6)
 
 
+def test_integral_interpolates_its_ends():
+    # a ramp of 1 A/s sampled every 2 s, integrated from 1 to 6 s: (36 - 1) / 2
+    time = np.arange(0.0, 11.0, 2.0)
+    assert measure.integral(time, time, 1.0, 6.0) == pytest.approx(17.5, rel=1e-12)
+    assert measure.integral(time, -time, 1.0, 6.0) == pytest.approx(-17.5, rel=1e-12)
+
+
+def test_integral_outside_the_wave_fails():
+    time = np.arange(0.0, 11.0, 2.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.integral(time, time, 5.0, 12.0)
+
+
 # ------------------------------------------------------------------------------
 # Edges
 # ------------------------------------------------------------------------------

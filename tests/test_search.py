@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from kazel import bench, lane, search, spice  # noqa: E402
+from kazel import bench, lane, measure, search, spice  # noqa: E402
 from kazel.measure import MeasurementError  # noqa: E402
 
 STANDINS = ROOT / "tests" / "standins"
@@ -67,7 +67,7 @@ def test_window_energy_known_answer():
     assert energy == pytest.approx(expected, rel=1e-4)
 
     # no correction, or one of the wrong sign, lies far outside the tolerance
-    drawn = VDD * search.integral(time, current, 0, stop)
+    drawn = VDD * measure.integral(time, current, 0, stop)
     for wrong in (drawn, drawn + VDD * LEAK * stop):
         assert wrong != pytest.approx(expected, rel=1e-2)
 

@@ -484,8 +484,11 @@ drawn over them.
 5.1 Supply and decoupling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pre-drivers draw about 4 pC at every data edge, in spikes of 46 to 78 mA
-for about 100 ps, between 8 and 13 mA of steady current. The ``decap`` cell
+The first segment's pre-drivers drew about 4 pC at every data edge, in spikes
+of 46 to 78 mA for about 100 ps, between 8 and 13 mA of steady current, and
+the decoupling was sized against them. With the lighter segment the package's
+``vdd`` current swings 20.0 mA peak to peak at typical in the lane, against
+26.8 mA before, so the cell now has margin and could be made smaller. The ``decap`` cell
 holds the rail against them. It is a PMOS gate capacitor of 64,000 um2 (10
 um by 1 um, two fingers, m = 6400) in inversion between ``vdd`` and an inner
 plate, and 150 rppd bars in parallel (0.22 ohm) from the plate to ``vss``.
@@ -1097,7 +1100,8 @@ Each tap's statistical eye (section 7.4) is taken on three periods of PRBS7,
 the first discarded. Every post segment draws current on repeated bits, so
 training takes the smallest k whose eye at 1e-12 is within 5 % of the best
 height and of the best width over taps 0 to 4. Where the best height and the
-best width lie too far apart for any tap to hold both, it takes the tallest.
+best width lie too far apart for any tap to hold both, or where every eye is
+closed, it takes the tallest, so the bench still prints the eye figures.
 
 7.3 Eye
 ~~~~~~~

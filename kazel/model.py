@@ -626,7 +626,9 @@ class Trained:
             print(f"# model at corner {self.corner}, eyes at 1e-12 by tap: "
                   + ", ".join(f"k={k} {eye.height * 1e3:.1f} mV {eye.width:.4f} UI"
                               for k, eye in sorted(self.by_tap.items()))
-                  + f"; trained k={self.tap}, the smallest within {TAP_MARGIN:.0%} of the best height and width")
+                  + f"; trained k={self.tap}, " + (f"the smallest within {TAP_MARGIN:.0%} of the best height and width"
+                                                   if self.tap in near_taps(self.by_tap) else
+                                                   f"the tallest, as no tap is within {TAP_MARGIN:.0%} of both"))
         print(f"# statistical eye: {statistical.describe()}; lowest rate 10^{statistical.log10_rates.min():.1f} "
               f"{statistical.best / UI:+.3f} UI from the sampling phase")
         print(f"# characterisation and model ngspice CPU {self.cpu_seconds:.0f} s")
@@ -826,10 +828,9 @@ def train(run, pull_up, pull_down, table, cpu):
     return trained
 
 
-def choose_tap(by_tap, margin=TAP_MARGIN):
-    """Smallest tap whose eye at 1e-12 is within the margin of the best height and of the best width;
-    the tallest where the best height and the best width lie too far apart for any tap to hold both,
-    or where every eye is closed."""
+def near_taps(by_tap, margin=TAP_MARGIN):
+    """Taps whose eye at 1e-12 is within the margin of the best height and of the best
+    width over all taps, in order; none where every eye is closed."""
     if not by_tap or any(tap not in TAPS for tap in by_tap):
         raise ModelError(f"no statistical eyes to train on, or a tap outside {TAPS.start} to {TAPS.stop - 1}")
     for tap, eye in by_tap.items():
@@ -837,16 +838,21 @@ def choose_tap(by_tap, margin=TAP_MARGIN):
             raise ModelError(f"the eye at tap {tap} is not a number")
     height = max(eye.height for eye in by_tap.values())
     width = max(eye.width for eye in by_tap.values())
-
-    # A model whose eyes are all closed still names its tallest tap, so the
-    # bench prints the eye figures that its rows then fail on.
     if not (height > 0 and width > 0):
-        return max(sorted(by_tap), key=lambda tap: (by_tap[tap].height, by_tap[tap].width, -tap))
-    near = [tap for tap, eye in by_tap.items()
-            if eye.height >= (1 - margin) * height and eye.width >= (1 - margin) * width]
-    if not near:
-        return max(by_tap, key=lambda tap: by_tap[tap].height)
-    return min(near)
+        return []
+    return sorted(tap for tap, eye in by_tap.items()
+                  if eye.height >= (1 - margin) * height and eye.width >= (1 - margin) * width)
+
+
+def choose_tap(by_tap, margin=TAP_MARGIN):
+    """Smallest tap within the margin of the best height and width at 1e-12, else the tallest."""
+    near = near_taps(by_tap, margin)
+    if near:
+        return near[0]
+
+    # Where no tap holds both, or every eye is closed, the tallest is named,
+    # so the bench still prints the eye figures that its rows judge.
+    return max(sorted(by_tap), key=lambda tap: (by_tap[tap].height, by_tap[tap].width, -tap))
 
 
 # ------------------------------------------------------------------------------

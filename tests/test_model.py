@@ -591,3 +591,9 @@ def test_no_usable_eye_fails(eyes):
 def test_with_no_tap_within_both_margins_the_tallest_is_taken():
     eyes = openings([(0.300, 0.500), (0.500, 0.700), (0.400, 0.800), (0.2, 0.4), (0.0, 0.0)])
     assert model.choose_tap(eyes) == 1
+
+
+def test_near_taps_lists_every_tap_within_both_margins():
+    eyes = openings([(0.485, 0.784), (0.500, 0.800), (0.470, 0.760), (0.300, 0.500), (0.0, 0.0)])
+    assert model.near_taps(eyes) == [0, 1]
+    assert model.near_taps(openings([(0.0, 0.0)] * 5)) == []

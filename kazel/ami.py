@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -21,6 +22,7 @@ COMPILE     = ["g++", "-std=c++17", "-O2", "-fPIC", "-shared", "-Wall", "-Wextra
 UI          = model.UI
 SAMPLE      = model.SAMPLE
 TAP_NAME    = "post_segments"
+SEGMENTS    = 12
 LEAD_BITS   = 8        # low bits that fill the model's last UI before the pattern
 
 
@@ -71,6 +73,26 @@ def load(tap, impulse, library=LIBRARY, parameters=PARAMETERS, sample=SAMPLE, ui
     if not message or message.startswith("error"):
         raise AmiError(f"AMI_Init at {TAP_NAME} = {tap!r}: {message or 'no message'}")
     return ami, np.asarray(ami.initOut, dtype=float)
+
+
+def fallback(library=LIBRARY, parameters=PARAMETERS):
+    """Tap the library takes when the parameter string leaves the tap out."""
+    library = Path(library)
+    if not library.is_file():
+        raise AmiError(f"no AMI library {library}; build it with make ami")
+    root, reserved, _ = definitions(parameters)
+    initializer = AMIModelInitializer({"root_name": root}, info_params=reserved)
+    initializer.sample_interval = SAMPLE
+    initializer.bit_time = UI
+    initializer.channel_response = [0.0] * 16
+
+    ami = AMIModel(str(library))
+    ami.initialize(initializer)
+    message = (ami.msg or b"").decode(errors="replace")
+    found = re.match(rf"KAZEL Tx: (\d+) of {SEGMENTS} segments on the post-cursor \(default\)", message)
+    if found is None:
+        raise AmiError(f"AMI_Init with no {TAP_NAME} does not report its fallback: {message or 'no message'}")
+    return int(found.group(1))
 
 
 # ------------------------------------------------------------------------------

@@ -15,12 +15,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kazel import ami, lane, measure, model  # noqa: E402
+from views.ami import symbols  # noqa: E402
 
 UI      = model.UI
 SAMPLE  = model.SAMPLE
 STEPS   = 4                 # samples a bit on the short test grid
 GRID    = 25e-12
 SEGMENTS = 12
+OBJDUMP = ROOT / "tests" / "cases" / "ami" / "objdump_strtol.txt"
 
 
 @pytest.fixture(scope="module")
@@ -46,9 +48,15 @@ def test_parameter_file_holds_the_tap_and_reserved_parameters():
     assert root == "kazel_tx"
     assert reserved["Init_Returns_Impulse"].pvalue is True
     assert reserved["GetWave_Exists"].pvalue is True
+    assert reserved["AMI_Version"].pvalue == "7.1"
     tap = specific[ami.TAP_NAME]
     assert (tap.pusage, tap.ptype, tap.pformat) == ("In", "Integer", "Range")
-    assert (tap.pvalue, tap.pmin, tap.pmax) == (1, 0, 4)
+    assert (tap.pvalue, tap.pdefault, tap.pmin, tap.pmax) == (0, 0, 0, 4)
+
+
+def test_library_falls_back_to_the_parameter_file_default(library):
+    _, _, specific = ami.definitions()
+    assert ami.fallback(library) == specific[ami.TAP_NAME].pdefault == 0
 
 
 # ------------------------------------------------------------------------------
@@ -147,11 +155,74 @@ def test_garbled_parameters_return_zero(library, parameters):
     assert message.startswith(b"error")
 
 
-def test_good_parameters_return_one(library):
-    code, handle, message = raw_init(library, b"(kazel_tx (post_segments 3))")
+@pytest.mark.parametrize("parameters", [b"(kazel_tx (post_segments 3))", b"(kazel_tx (post_segments +3))",
+                                        b"(kazel_tx (post_segments 003))"])
+def test_good_parameters_return_one(library, parameters):
+    code, handle, message = raw_init(library, parameters)
     assert code == 1
     assert handle is not None
-    assert b"3 of 12" in message
+    assert message.startswith(b"KAZEL Tx: 3 of 12 segments on the post-cursor, ")
+
+
+def test_missing_tap_takes_the_default(library):
+    code, handle, message = raw_init(library, b"(kazel_tx (Tx_Impedance 50))")
+    assert code == 1
+    assert handle is not None
+    assert message.startswith(b"KAZEL Tx: 0 of 12 segments on the post-cursor (default), ")
+
+
+@pytest.mark.parametrize("value, reason", [(b"3x", b"not a whole number"), (b"-", b"not a whole number"),
+                                           (b"3.0", b"not a whole number"), (b"-1", b"= -1 is outside"),
+                                           (b"99999999999999999999", b"= 99999999999999999999 is outside")])
+def test_garbled_tap_is_refused_by_name(library, value, reason):
+    code, handle, message = raw_init(library, b"(kazel_tx (post_segments " + value + b"))")
+    assert (code, handle) == (0, None)
+    assert reason in message
+
+
+def test_fallback_needs_the_default_message(tmp_path):
+    with pytest.raises(ami.AmiError, match="no AMI library"):
+        ami.fallback(tmp_path / "absent.so")
+
+
+# ------------------------------------------------------------------------------
+# Symbol versions
+# ------------------------------------------------------------------------------
+
+def test_built_library_needs_no_newer_symbols(library):
+    found = symbols.check(library)
+    assert max(found["GLIBC"]) <= (2, 28)
+    assert max(found["GLIBCXX"]) <= (3, 4, 25)
+
+
+def test_strtol_build_is_refused():
+    found = symbols.needed(OBJDUMP.read_text())
+    assert found["GLIBC"] == [(2, 2, 5), (2, 3), (2, 38)]
+    assert symbols.beyond(found) == ["GLIBC_2.38 is newer than GLIBC_2.28"]
+
+
+@pytest.mark.parametrize("version, problems", [("GLIBC_2.28", 0), ("GLIBC_2.29", 1), ("GLIBCXX_3.4.25", 0),
+                                               ("GLIBCXX_3.4.26", 1), ("CXXABI_1.3.12", 1), ("GCC_12.0.0", 1),
+                                               ("NOLIB_1.0", 1)])
+def test_floor_of_each_family(version, problems):
+    text = OBJDUMP.read_text().replace("GLIBC_2.38", version)
+    assert len(symbols.beyond(symbols.needed(text))) == problems
+
+
+@pytest.mark.parametrize("old, new", [("DYNAMIC SYMBOL TABLE:", "SYMBOL TABLE:"),
+                                      ("(GLIBC_2.38) __isoc23_strtol", "(GLIBC-2.38) __isoc23_strtol"),
+                                      ("(GLIBC_2.38) __isoc23_strtol", "GLIBC_2.38 extra __isoc23_strtol")])
+def test_garbled_symbol_table_fails(old, new):
+    text = OBJDUMP.read_text()
+    assert old in text
+    with pytest.raises(symbols.SymbolError):
+        symbols.needed(text.replace(old, new))
+
+
+def test_missing_library_has_no_symbols(tmp_path):
+    with pytest.raises(symbols.SymbolError, match="no library"):
+        symbols.check(tmp_path / "absent.so")
+    assert symbols.main([str(tmp_path / "absent.so")]) == 1
 
 
 def test_missing_library_fails(tmp_path):

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kazel import ami, bench, measure  # noqa: E402
-from views import ibis  # noqa: E402
+from views import ibis, tables  # noqa: E402
 from views.ibis import IbisError  # noqa: E402
 
 CASES   = ROOT / "tests" / "cases" / "ibis"
@@ -46,6 +46,19 @@ def block(text, keyword):
     return re.search(rf"^\[{re.escape(keyword)}\].*?(?=^\[)", text, re.M | re.S).group(0)
 
 
+def changed_columns(tmp_path, **corners):
+    """Copies of the case columns with some fields of some corners replaced."""
+    paths = []
+    for corner, source in zip(ibis.CORNERS, COLUMNS):
+        data = json.loads(Path(source).read_text())
+        data.update(corners.get(corner, {}))
+        path = tmp_path / "columns" / f"{corner}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data))
+        paths.append(str(path))
+    return paths
+
+
 # ------------------------------------------------------------------------------
 # Writer and parser
 # ------------------------------------------------------------------------------
@@ -56,7 +69,7 @@ def test_file_is_read_by_pyibisami(written):
     parsed = IBISModel(str(written))
     found = parsed.model_dict["models"][ibis.MODEL]
     assert found.mtype == "3-state"
-    assert found.ccomp == pytest.approx([0.85e-12, 0.9e-12, 0.8e-12])
+    assert found.ccomp == pytest.approx([0.85e-12, 0.8e-12, 0.9e-12], rel=1e-6)
     assert found._subDict["voltage_range"] == pytest.approx([1.2, 1.14, 1.26])
     assert found._subDict["temperature_range"] == pytest.approx([25, 125, -40])
     assert found.zout == pytest.approx(50.0, rel=1e-3)
@@ -75,6 +88,50 @@ def test_file_states_its_runs_and_fixture(written):
     assert "V_fixture = 0.6\n" in rising and "V_fixture_min = 0.57\n" in rising
     assert "[Diff Pin]" in text and "[Package]" in text
     assert max(len(line) for line in text.splitlines()) <= 80
+
+
+def test_header_follows_the_ami_version(written):
+    text = written.read_text()
+    keywords = re.findall(r"^\[([^\]]+)\]", text, re.M)
+    assert keywords[:7] == ["IBIS Ver", "File Name", "File Rev", "Date", "Source", "Notes", "Component"]
+    assert "[IBIS Ver]       7.1\n" in text and "[File Rev]       1.0\n" in text
+    date = re.search(r"^\[Date\][ \t]+(.*)$", text, re.M).group(1)
+    assert re.fullmatch(r"\d{4}-\d{2}-\d{2}", date) and len(date) <= 40
+    assert ibis.ami_version(written.parent / "kazel_tx.ami") == "7.1"
+
+
+def test_other_ibis_version_fails(written):
+    edited(written, "[IBIS Ver]       7.1", "[IBIS Ver]       5.0")
+    with pytest.raises(IbisError, match="declares IBIS 5.0, but kazel_tx.ami names AMI_Version 7.1"):
+        ibis.verify(written)
+
+
+def test_parameter_file_of_another_version_fails(tmp_path, library):
+    parameters = tmp_path / "kazel_tx.ami"
+    parameters.write_text(ami.PARAMETERS.read_text().replace('(Value "7.1")', '(Value "6.1")'))
+    with pytest.raises(IbisError, match="names AMI_Version 6.1"):
+        ibis.write(COLUMNS, tmp_path / "kit" / "kazel.ibs", LANES, library=library, parameters=parameters)
+
+
+def test_c_comp_holds_its_smallest_and_largest(tmp_path, library):
+    # the cases have the slow corner largest; here it is smallest
+    columns = changed_columns(tmp_path, slow={"c_comp": 0.7e-12}, fast={"c_comp": 0.95e-12})
+    out, _ = ibis.write(columns, tmp_path / "kit" / "kazel.ibs", LANES, library=library)
+    text = out.read_text()
+    assert "C_comp           0.8500p      0.7000p      0.9500p\n" in text
+    assert "C_comp typ, min and max come from the typical, slow and fast corners." in " ".join(text.split())
+
+    written = ibis.render([ibis.load_column(path) for path in COLUMNS], "kazel.ibs")
+    assert "C_comp           0.8500p      0.8000p      0.9000p\n" in written
+    assert "C_comp typ, min and max come from the typical, fast and slow corners." in " ".join(written.split())
+
+
+def test_notes_give_codes_and_taps_by_corner(tmp_path):
+    columns = changed_columns(tmp_path, slow={"pull_up": 10, "pull_down": 9, "tap": 2},
+                              fast={"pull_up": 4, "pull_down": 3, "tap": 1})
+    text = " ".join(ibis.render([ibis.load_column(path) for path in columns], "kazel.ibs").split())
+    assert "pull-up / pull-down, are 7 / 7, 10 / 9 and 4 / 3 at the typical, slow and fast corners" in text
+    assert "trained to k = 0, 2 and 1 at the typical, slow and fast corners" in text
 
 
 def test_tables_follow_the_corners(written):
@@ -153,9 +210,12 @@ def test_kit_opens_as_a_user_opens_it(written):
         initializer.channel_response = [float(value) for value in impulse]
         model = AMIModel(str(library))
         model.initialize(initializer)
-        assert model.msg.decode().startswith(f"KAZEL Tx: {tap} of 12 segments")
+        assert model.msg.decode().startswith(f"KAZEL Tx: {tap} of 12 segments on the post-cursor, ")
         expected = (1 - tap / 12) * impulse - tap / 12 * earlier
         assert np.asarray(model.initOut) == pytest.approx(expected, abs=1e-12)
+
+    # a simulator that leaves the tap out gets the .ami default
+    assert ami.fallback(library, parameters) == ami.definitions(parameters)[2]["post_segments"].pdefault == 0
 
 
 def test_kit_declares_half_the_lane_crossing_offset(written):
@@ -173,6 +233,37 @@ def test_kit_keeps_the_model_parameters(written):
     _, reserved, specific = ami.definitions(written.parent / "kazel_tx.ami")
     assert reserved["Init_Returns_Impulse"].pvalue is True
     assert (specific[ami.TAP_NAME].pmin, specific[ami.TAP_NAME].pmax) == (0, 4)
+
+
+def test_kit_default_is_the_typical_trained_tap(written):
+    from pyibisami.ami.parser import parse_ami_file_contents
+
+    parameters = written.parent / "kazel_tx.ami"
+    _, _, _, description, _, specific = parse_ami_file_contents(parameters.read_text())
+    tap = specific[ami.TAP_NAME]
+    assert (tap.pvalue, tap.pdefault) == (0, 0)
+    assert tap.pdescription.endswith("The default, k = 0, is the tap trained at the typical corner")
+    assert description.endswith("two-tap FFE of 12 segments, characterised at 2.0 Gb/s")
+    assert ibis.verify(written, tap=0)
+    with pytest.raises(IbisError, match="defaults to 0, but training at the typical corner gave 1"):
+        ibis.verify(written, tap=1)
+
+
+def test_typical_tap_other_than_the_library_fallback_fails(tmp_path, capsys, library):
+    columns = changed_columns(tmp_path, typical={"tap": 2}, slow={"tap": 0})
+    out = tmp_path / "kit" / "kazel.ibs"
+    assert ibis.main(["--out", str(out), "--lane", *LANES, "--library", str(library), *columns]) == 1
+    assert "falls back to post_segments = 0 with the parameter missing, but" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("(Range 0 0 4) (Default 0)", "(Range 2 0 4) (Default 2)", "falls back to post_segments = 0"),
+    (", characterised at 2.0 Gb/s", "", "does not say that the kit is characterised at 2.0 Gb/s"),
+])
+def test_edited_default_or_rate_fails(written, old, new, message):
+    edited(written.parent / "kazel_tx.ami", old, new)
+    with pytest.raises(IbisError, match=message):
+        ibis.verify(written)
 
 
 def test_dropped_algorithmic_model_fails(written):
@@ -208,12 +299,21 @@ def test_distortion_other_than_the_lanes_fails(written):
 
 def test_parameter_file_takes_one_distortion():
     text = ami.PARAMETERS.read_text()
-    with_distortion = ibis.parameter_file(text, [1e-12, 2e-12, 3e-12])
+    with_distortion = ibis.parameter_file(text, [1e-12, 2e-12, 3e-12], 0)
     assert with_distortion.count("(Tx_DCD") == 1
     with pytest.raises(IbisError, match="declares Tx_DCD already"):
-        ibis.parameter_file(with_distortion, [1e-12, 2e-12, 3e-12])
+        ibis.parameter_file(with_distortion, [1e-12, 2e-12, 3e-12], 0)
     with pytest.raises(IbisError, match="no Reserved_Parameters"):
-        ibis.parameter_file(text.replace("Reserved_Parameters", "Reserved"), [1e-12, 2e-12, 3e-12])
+        ibis.parameter_file(text.replace("Reserved_Parameters", "Reserved"), [1e-12, 2e-12, 3e-12], 0)
+
+
+def test_parameter_file_takes_the_trained_tap():
+    text = ibis.parameter_file(ami.PARAMETERS.read_text(), [1e-12, 2e-12, 3e-12], 3)
+    assert "(Range 3 0 4) (Default 3)" in text
+    assert "The default, k = 3, is the tap trained at the typical corner" in text
+    assert text.count("k = ") == 1
+    with pytest.raises(IbisError, match="post_segments in the AMI parameter file has no Default"):
+        ibis.parameter_file(ami.PARAMETERS.read_text().replace(" (Default 0)", ""), [1e-12, 2e-12, 3e-12], 3)
 
 
 # ------------------------------------------------------------------------------
@@ -483,3 +583,71 @@ def test_decks_sweep_past_the_ibis_range():
     assert "xdriver_off low high low high low high low low high low high high low low low low" in text
     assert text.count("segment weight=12") == 3
     assert "ac dec 1 1e+08 1e+09" in ibis.ac_deck(run, 9, 6)
+
+
+# ------------------------------------------------------------------------------
+# Datasheet tables
+# ------------------------------------------------------------------------------
+
+def rows(text):
+    """Rows of the list-tables in a fragment, a row being its cells."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            found.append([line[7:]])
+        elif line.startswith("     - ") and found:
+            found[-1].append(line[7:])
+    return {row[0]: row[1:] for row in found}
+
+
+def test_tables_read_the_kit(tmp_path, library):
+    columns = changed_columns(tmp_path, slow={"pull_up": 10, "pull_down": 9, "tap": 2},
+                              fast={"pull_up": 4, "pull_down": 3, "tap": 1})
+    out, _ = ibis.write(columns, tmp_path / "kit" / "kazel.ibs", LANES, library=library)
+    text = tables.fragment(out)
+    assert text.startswith(".. Generated by views/tables.py (run by make ibis) from the IBIS-AMI kit")
+    found = rows(text)
+    assert found["codes, pull-up / pull-down"] == ["7 / 7", "10 / 9", "4 / 3"]
+    assert found["trained tap (post segments)"] == ["0", "2", "1"]
+    # 0.36 V in 60 ps, 0.3226 V in 72 ps and 0.3979 V in 51 ps
+    assert found["[Ramp] dV/dt at k = 0, rising / falling (V/ns)"] == ["6.00 / 6.00", "4.48 / 4.48", "7.80 / 7.80"]
+    assert found["Tx_DCD (ps)"] == ["6.20", "3.50", "1.60"]
+    assert found["C_comp (pF)"] == ["0.8500", "0.8000", "0.9000"]
+    assert found["corner"] == ["typical", "fast", "slow"]
+    assert "AMI_Version 7.1, the kit is characterised at 2.0 Gb/s, and ``post_segments`` defaults to k = 0." \
+        in " ".join(text.split())
+
+
+def test_tables_name_the_runs_and_their_notes(written):
+    text = tables.fragment(written)
+    assert "..   typical  tests/cases/ibis/typical (test input for tests/test_ibis.py, not transistor data)" in text
+    assert "..   fast     tests/cases/ibis/lane/fast" in text
+    assert 'Those runs are marked "test input for tests/test_ibis.py, not transistor data".' in " ".join(text.split())
+
+
+@pytest.mark.parametrize("part, message", [("Ramp", "no \\[Ramp\\]"), ("Notes", "no \\[Notes\\]"),
+                                           ("C_comp", "no C_comp line"), ("runs", "does not name the runs"),
+                                           ("parameters", "no AMI parameter file"), ("Tx_DCD", "no Tx_DCD")])
+def test_tables_refuse_a_kit_with_a_part_missing(tmp_path, written, part, message):
+    text = written.read_text()
+    if part in ("Ramp", "Notes"):
+        edited(written, block(text, part), "")
+    elif part == "C_comp":
+        edited(written, next(line for line in text.splitlines() if line.startswith("C_comp")) + "\n", "")
+    elif part == "runs":
+        edited(written, "| Generated by views/ibis.py from the runs\n", "")
+    elif part == "parameters":
+        (written.parent / "kazel_tx.ami").unlink()
+    else:
+        edited(written.parent / "kazel_tx.ami", "(Tx_DCD ", "(Tx_Skew ")
+    with pytest.raises(tables.TablesError, match=message):
+        tables.fragment(written)
+    out = tmp_path / "views_tables.rst"
+    assert tables.main(["--kit", str(written), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_tables_refuse_notes_out_of_corner_order(written):
+    edited(written, "from the typical, fast and slow corners", "from the fast, typical and slow corners")
+    with pytest.raises(tables.TablesError, match="C_comp comes from the corners"):
+        tables.fragment(written)

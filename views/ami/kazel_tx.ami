@@ -1,5 +1,5 @@
 (kazel_tx
-    (Description "KAZEL 2.0 Gb/s SST NRZ transmitter, two-tap FFE of 12 segments")
+    (Description "KAZEL SST NRZ transmitter, two-tap FFE of 12 segments")
     (Reserved_Parameters
         (AMI_Version          (Usage Info) (Type String)  (Value "7.1"))
         (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True))
@@ -8,7 +8,7 @@
         (Ignore_Bits          (Usage Info) (Type Integer) (Value 1))
     )
     (Model_Specific
-        (post_segments (Usage In) (Type Integer) (Range 1 0 4) (Default 1)
-            (Description "Segments of 12 on the inverted post-cursor, trained value 1"))
+        (post_segments (Usage In) (Type Integer) (Range 0 0 4) (Default 0)
+            (Description "Segments of 12 on the inverted post-cursor"))
     )
 )

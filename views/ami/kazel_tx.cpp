@@ -4,7 +4,6 @@
 
 #include <cctype>
 #include <cmath>
-#include <cstdlib>
 #include <cstring>
 #include <new>
 #include <string>
@@ -20,7 +19,7 @@ namespace {
 
 const long SEGMENTS      = 12;
 const long POST_LIMIT    = 4;
-const long POST_DEFAULT  = 1;
+const long POST_DEFAULT  = 0;     // tap trained at the typical corner
 const char ROOT_NAME[]   = "kazel_tx";
 const char POST_NAME[]   = "post_segments";
 
@@ -124,21 +123,37 @@ private:
     std::size_t position_ = 0;
 };
 
+// A plain loop rather than strtol, which this machine's glibc maps to
+// __isoc23_strtol (GLIBC_2.38), a symbol that older hosts cannot resolve.
+// A long number stops growing past the ceiling, so the range check still
+// refuses it.
 bool whole_number(const std::string &text, long &value) {
-    if (text.empty())
+    const long ceiling = 1000000;
+    std::size_t index = 0;
+    bool negative = false;
+    if (index < text.size() && (text[index] == '+' || text[index] == '-')) {
+        negative = text[index] == '-';
+        ++index;
+    }
+    if (index == text.size())
         return false;
-    char *end = nullptr;
-    long parsed = std::strtol(text.c_str(), &end, 10);
-    if (*end != '\0')
-        return false;
-    value = parsed;
+
+    long parsed = 0;
+    for (; index < text.size(); ++index) {
+        if (!std::isdigit(static_cast<unsigned char>(text[index])))
+            return false;
+        if (parsed < ceiling)
+            parsed = parsed * 10 + (text[index] - '0');
+    }
+    value = negative ? -parsed : parsed;
     return true;
 }
 
 // A well-formed parameter of another name is left alone, because a simulator
 // can pass reserved In parameters in the same string.
-bool read_post(const char *text, long &post, std::string &error) {
+bool read_post(const char *text, long &post, bool &defaulted, std::string &error) {
     post = POST_DEFAULT;
+    defaulted = true;
     if (text == nullptr) {
         error = "no parameter string";
         return false;
@@ -152,7 +167,7 @@ bool read_post(const char *text, long &post, std::string &error) {
         return false;
     }
 
-    bool found = false;
+    std::string given = std::to_string(post);
     for (std::size_t index = 1; index < root.children.size(); ++index) {
         const Node &branch = root.children[index];
         if (!branch.list || branch.children.size() < 2 || branch.children[0].list) {
@@ -161,19 +176,20 @@ bool read_post(const char *text, long &post, std::string &error) {
         }
         if (branch.children[0].atom != POST_NAME)
             continue;
-        if (found) {
+        if (!defaulted) {
             error = std::string(POST_NAME) + " is given twice";
             return false;
         }
-        found = true;
+        defaulted = false;
         if (branch.children.size() != 2 || branch.children[1].list
             || !whole_number(branch.children[1].atom, post)) {
             error = std::string(POST_NAME) + " is not a whole number";
             return false;
         }
+        given = branch.children[1].atom;
     }
     if (post < 0 || post > POST_LIMIT) {
-        error = std::string(POST_NAME) + " = " + std::to_string(post) + " is outside 0 to "
+        error = std::string(POST_NAME) + " = " + given + " is outside 0 to "
                 + std::to_string(POST_LIMIT);
         return false;
     }
@@ -215,8 +231,9 @@ AMI_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
 
     // tap
     long post = 0;
+    bool defaulted = false;
     std::string error;
-    if (!read_post(AMI_parameters_in, post, error))
+    if (!read_post(AMI_parameters_in, post, defaulted, error))
         return fail(msg, AMI_parameters_out, error);
 
     State *state = new (std::nothrow) State();
@@ -242,7 +259,8 @@ AMI_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
     }
 
     state->message = "KAZEL Tx: " + std::to_string(post) + " of " + std::to_string(SEGMENTS)
-                     + " segments on the post-cursor, " + std::to_string(samples_per_bit) + " samples a bit";
+                     + " segments on the post-cursor" + (defaulted ? " (default), " : ", ")
+                     + std::to_string(samples_per_bit) + " samples a bit";
     *AMI_memory_handle = state;
     if (AMI_parameters_out != nullptr)
         *AMI_parameters_out = const_cast<char *>(state->parameters.c_str());

@@ -203,9 +203,9 @@ side in `build/views`.
 
 | File | Contents |
 |---|---|
-| `kazel.ibs` | IBIS model of the pads, typical, slow (min) and fast (max) columns, waveforms at k = 0, and an [Algorithmic Model] naming the two files below |
-| `kazel_tx.ami` | AMI parameters: `post_segments` (0 to 4) and `Tx_DCD` by corner |
-| `kazel_tx.so` | AMI library for `Linux_gcc_64` |
+| `kazel.ibs` | IBIS 7.1 model of the pads, typical, slow (min) and fast (max) columns except C_comp, whose min and max are its smallest and largest values, waveforms at k = 0, and an [Algorithmic Model] naming the two files below |
+| `kazel_tx.ami` | AMI parameters (AMI_Version 7.1) of the kit characterised at 2.0 Gb/s: `post_segments` (0 to 4, by default the tap trained at the typical corner) and `Tx_DCD` by corner |
+| `kazel_tx.so` | AMI library for `Linux_gcc_64` with libstdc++ linked as a shared library, needing no symbol newer than GLIBC_2.28 and GLIBCXX_3.4.25, which `make ami` checks |
 
 A simulator takes the kit through the .ibs file alone. With pyibis-ami it is
 opened as below, the library and parameter file being named relative to the

@@ -14,7 +14,7 @@ TEST_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 4 ] && n=4; [ $$n -lt 2 ] && n=2; 
 # run 23 % more CPU than eight did.
 MODEL_WORKERS ?= $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 5 ] && n=5; echo $$n)
 
-.PHONY: setup tables channel layout picture ami ibis flow lane lane-taps edges crossed test signoff pending check clean
+.PHONY: setup tables channel layout extracted picture ami ibis flow lane lane-taps edges crossed test signoff pending check clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -40,6 +40,10 @@ channel: setup
 layout: setup
 	$(PYTHON) layout/serializer.py
 
+# extracted serializer, which the datapath bench simulates
+extracted: layout
+	signoff extract signoff/serializer.toml serializer
+
 picture: layout
 	klayout -zz -r layout/picture.py
 
@@ -49,14 +53,18 @@ picture: layout
 
 ami: build/views/ami/kazel_tx.so
 
-# kazel/ami.py compiles its test copies with the same flags
-build/views/ami/kazel_tx.so: views/ami/kazel_tx.cpp
+# kazel/ami.py compiles its test copies with the same flags. libstdc++ stays
+# shared, because its static archive needs the build machine's newest glibc.
+# A library that needs newer symbols than the oldest hosts carry is removed.
+build/views/ami/kazel_tx.so: views/ami/kazel_tx.cpp views/ami/symbols.py
 	mkdir -p $(@D)
 	g++ -std=c++17 -O2 -fPIC -shared -Wall -Wextra -o $@ $<
+	$(PYTHON) views/ami/symbols.py $@ || { rm -f $@; exit 1; }
 
 # The model bench of a whole sign-off run leaves one IBIS column a corner,
 # and the lane bench of the same run the crossing offset behind Tx_DCD. The
-# kit holds kazel.ibs with kazel_tx.ami and kazel_tx.so beside it.
+# kit holds kazel.ibs with kazel_tx.ami and kazel_tx.so beside it, and the
+# datasheet's view tables are read back from it.
 MODEL_RUNS = build/signoff/kazel/spec/model
 LANE_RUNS  = build/signoff/kazel/spec/lane
 
@@ -65,6 +73,7 @@ ibis: setup ami
 	    --library build/views/ami/kazel_tx.so --parameters views/ami/kazel_tx.ami \
 	    --lane $(LANE_RUNS)/typical $(LANE_RUNS)/slow $(LANE_RUNS)/fast \
 	    $(MODEL_RUNS)/typical $(MODEL_RUNS)/slow $(MODEL_RUNS)/fast
+	$(PYTHON) views/tables.py --kit build/views/kazel.ibs --out doc/views_tables.rst
 
 # ------------------------------------------------------------------------------
 # Logic flow
@@ -85,7 +94,7 @@ edges: setup
 
 # Longer runs outside CI, whose results are recorded in the datasheet
 
-crossed: setup
+crossed: extracted
 	$(PYTHON) benches/crossed.py
 
 # lane of `make lane` rerun at other taps, for the datasheet's comparison of taps
@@ -99,7 +108,7 @@ lane-taps: lane
 # Checks
 # ------------------------------------------------------------------------------
 
-test: setup
+test: setup extracted
 	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests
 
 signoff: layout ami
@@ -119,7 +128,7 @@ pending:
 SHORT_BENCHES := supply decap
 LOCKED        := typical slow fast
 
-check: setup layout ami
+check: setup extracted ami
 	mkdir -p build
 	nice -n 10 $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests > build/test.log 2>&1 & tests=$$!; \
 	signoff run signoff/serializer.toml > build/serializer-signoff.log 2>&1 & drawn=$$!; \

@@ -12,90 +12,117 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import spice  # noqa: E402
+from kazel import bench, lane, spice  # noqa: E402
 from kazel.lane import prbs7  # noqa: E402,F401
 from kazel.nrz import (compare, crossings, narrowest_bit, read_waves, sample_bits,  # noqa: E402
                        rising_slot_margins, skew)
 
-UI        = 0.5e-9
-PERIOD    = 2e-9
+UI        = lane.UI
+PERIOD    = lane.PHASE_PERIOD
 BYTES     = 18
+TAIL      = 9e-9       # after the last launch, so the last byte leaves the serializer
 SEGMENTS  = 12
 LOAD_PIN  = 4e-15
 LOAD_WIRE = 50e-15
-SIGNALS   = ["q", "qb", "n0", "n1", "n2", "n3", "ph0", "ph1", "ph2", "ph3", "clkb"]
+EXTRACTED = ROOT / "build" / "extracted" / "serializer.spice"
+BRANCHES  = [f"xsermain.nb{bit}" for bit in range(4)]
+SIGNALS   = ["q", "qb", "n0", "n1", "n2", "n3", "ph0", "ph1", "ph2", "ph3", "clkb", *BRANCHES]
 
 
-# ------------------------------------------------------------------------------
-# Stimulus
-# ------------------------------------------------------------------------------
-
-def data_source(name, bits, vdd, edge=50e-12):
-    """PWL for one flop D pin, changing midway between launching edges."""
-    points = [(0.0, bits[0])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            time = 1e-9 + 4e-9 * k
-            points += [(time, bits[k - 1]), (time + edge, bits[k])]
-    text = " ".join(f"{time * 1e9:.3f}n {level * vdd:.3f}" for time, level in points)
-    return f"v{name} {name} 0 pwl({text})"
+def extraction(path=None):
+    """The drawn serializer's extracted netlist, with the complement nibble nets the bench probes."""
+    path = Path(path or EXTRACTED)
+    if not path.is_file():
+        raise FileNotFoundError(f"no extracted serializer at {path}: run 'make extracted' "
+                                f"(signoff extract signoff/serializer.toml serializer) first")
+    words = set(path.read_text().lower().split())
+    missing = [name.split(".")[1] for name in BRANCHES if name.split(".")[1] not in words]
+    if missing:
+        raise ValueError(f"{path} has no net {', '.join(missing)}, so the slot branches can't be probed")
+    return path
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(corner, count=BYTES):
+def deck(corner, count=BYTES, serializer=None):
     """Deck text and the bits sent, bit 0 of each byte first."""
-    vdd = spice.corners()[corner]["vdd"]
+    serializer = extraction(serializer)
     sent = prbs7(8 * count)
-    stop = 4e-9 * count + 12e-9
+    stop = lane.FIRST_LAUNCH + lane.BYTE_PERIOD * count + TAIL
     stdcell = Path(os.environ["PDK_ROOT"], spice.STDCELL)
     lines = [
-        "* datapath bench, retimer and serializer with PRBS7",
+        "* datapath bench, clock buffer, retimers and extracted serializers with PRBS7",
         spice.header(corner).rstrip(),
         f".include {stdcell}",
+        f".include {serializer}",
+        f".include {ROOT / 'circuits' / 'clkbuf.sp'}",
         f".include {ROOT / 'circuits' / 'retimer.sp'}",
-        f".include {ROOT / 'circuits' / 'serializer.sp'}",
+        f".include {ROOT / 'circuits' / 'ctlreg.sp'}",
         "",
-        "* supplies",
+        "* supplies; the main slice's retimer and serializer have meters of their own",
         "vbench vddb 0 {vdd}",
+        "vclock vddc 0 {vdd}",
+        "vpost  vddp 0 {vdd}",
         "vret   vddr 0 {vdd}",
         "vser   vdds 0 {vdd}",
-        "vrstb  rstin 0 pwl(0 0 2.4n 0 2.45n {vdd})",
         "",
-        "* phases through kit buffers",
+        "* phases",
     ]
-    for k in range(4):
-        delay = 1e-9 + k * UI
-        lines.append(f"vck{k} ck{k} 0 pulse(0 {{vdd}} {delay * 1e9:.3f}n 50p 50p 0.95n 2n)")
-        lines.append(f"xbck{k} ph{k} ck{k} vddb 0 sg13g2_buf_4")
-        lines.append(f"xcph{k} ph{k} 0 cparasitic c=20f")  # second slice and wire
+    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        delay = lane.FIRST_PHASE + k * UI
+        width = PERIOD / 2 - lane.EDGE
+        lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {lane.seconds(delay)} 50p 50p "
+                  f"{lane.seconds(width)} {lane.seconds(PERIOD)})",
+                  f"xbuffer_{name} {name} {name}_source vddb 0 sg13g2_buf_4"]
     lines += [
         "",
-        "* byte clock, ph0 divided by two",
-        "xbrst rstb rstin vddb 0 sg13g2_buf_4",
-        "xdiv  half halfb ph0 halfb rstb vddb 0 sg13g2_dfrbp_1",
-        "xbclk clkb half vddb 0 sg13g2_buf_4",
-        "xcclk clkb 0 cparasitic c=30f",
+        "* reset, released between ck0 edges",
+        f"vrstb rstb_source 0 pwl(0 0 {lane.seconds(lane.RESET_RELEASE)} 0 "
+        f"{lane.seconds(lane.RESET_RELEASE + lane.EDGE)} {{vdd}})",
+        "xbuffer_rstb rstb rstb_source vddb 0 sg13g2_buf_4",
+        "xbuffer_reset reset rstb_source vddb 0 sg13g2_buf_4",
         "",
-        "* byte launch flops",
+        "* byte clock to the bench flops",
+        "xbuffer_clock clock clkb vddb 0 sg13g2_buf_4",
+        "",
+        "* main byte; the post byte is the main byte one bit later, so dp1..dp7",
+        "* share the dm0..dm6 flops and dp0 registers dm7 as the logic does",
     ]
-    for j in range(8):
-        lines.append(data_source(f"dd{j}", [sent[8 * k + j] for k in range(count)], vdd))
-        lines.append(f"xfd{j} d{j} db{j} clkb dd{j} rstb vddb 0 sg13g2_dfrbp_1")
+    for bit in range(8):
+        lines.append(lane.flop(f"dm{bit}", [sent[8 * k + bit] for k in range(count)]).rstrip())
+    lines.append("xflop_dp0 dp0 dp0_n clock dm7 reset vddb 0 sg13g2_dfrbp_1")
+
+    main_byte = " ".join(f"dm{bit}" for bit in range(8))
+    post_byte = " ".join(["dp0"] + [f"dm{bit}" for bit in range(7)])
     lines += [
         "",
-        "* device under test",
-        "xret d0 d1 d2 d3 d4 d5 d6 d7 clkb ph0 ph1 ph2 ph3 n0 n1 n2 n3 vddr 0 retimer",
-        "xser n0 n1 n2 n3 ph0 ph1 ph2 ph3 q qb vdds 0 serializer",
+        "* clock buffer and both slices as in the lane; the main slice is measured",
+        "xclock ck0 ck90 ck180 ck270 rstb ph0 ph1 ph2 ph3 clkb vddc 0 clkbuf",
+        f"xretmain {main_byte} clkb ph0 ph1 ph2 ph3 n0 n1 n2 n3 vddr 0 retimer",
+        f"xretpost {post_byte} clkb ph0 ph1 ph2 ph3 np0 np1 np2 np3 vddp 0 retimer",
+        "xsermain n0 n1 n2 n3 ph0 ph1 ph2 ph3 q qb vdds 0 serializer",
+        "xserpost np0 np1 np2 np3 ph0 ph1 ph2 ph3 p pb vddp 0 serializer",
+        "",
+        "* control register on clkb, codes 0111, tap 0, enabled",
+        "xtie_high high vddb 0 sg13g2_tiehi",
+        "xtie_low  low  vddb 0 sg13g2_tielo",
+        "xcontrol high high high low high high high low low low low low high clkb rstb",
+        "+ qpu0 qpu1 qpu2 qpu3 qpd0 qpd1 qpd2 qpd3 qpost0 qpost1 qpost2 qpost3 qen vddp 0 ctlreg",
+        "",
+        "* wire loads of the lane parent",
+        *(f"xwph{k} ph{k} 0 cparasitic c=30f" for k in range(4)),
+        "xwclkb clkb 0 cparasitic c=40f",
         "",
         "* 12 segment inputs at the 4 fF upper estimate, plus 50 fF of wire",
-        f"cpinq  q  0 {SEGMENTS * LOAD_PIN * 1e15:.1f}f",
-        f"cpinqb qb 0 {SEGMENTS * LOAD_PIN * 1e15:.1f}f",
-        f"xcwq   q  0 cparasitic c={LOAD_WIRE * 1e15:.1f}f",
-        f"xcwqb  qb 0 cparasitic c={LOAD_WIRE * 1e15:.1f}f",
+    ]
+    for net in ("q", "qb", "p", "pb"):
+        lines += [f"cpin{net} {net} 0 {SEGMENTS * LOAD_PIN * 1e15:.1f}f",
+                  f"xcw{net} {net} 0 cparasitic c={LOAD_WIRE * 1e15:.1f}f"]
+    lines += [
         "",
+        ".option klu",
         f".tran 20p {stop * 1e9:.1f}n",
         ".control",
         "run",
@@ -151,16 +178,19 @@ def figures(waves, sent, vdd):
         "skew_ps": skew(time, waves["q"], waves["qb"], level, start, stop) * 1e12,
     }
 
-    setups, holds = [], []
-    for i in range(4):
-        setup, hold = rising_slot_margins(time, waves[f"n{i}"], waves[f"ph{i}"],
-                                          waves[f"ph{(i + 1) % 4}"], level, start - UI, stop)
-        found[f"setup_n{i}_ps"] = setup * 1e12
-        found[f"hold_n{i}_ps"] = hold * 1e12
-        setups.append(setup)
-        holds.append(hold)
-    found["setup_min_ps"] = min(setups) * 1e12
-    found["hold_min_ps"] = min(holds) * 1e12
+    # Nibble at the serializer pins, then the complement nibble at its slot branches
+    for data, suffix in (("n{}", ""), ("xsermain.nb{}", "_nb")):
+        setups, holds = [], []
+        for i in range(4):
+            setup, hold = rising_slot_margins(time, waves[data.format(i)], waves[f"ph{i}"],
+                                              waves[f"ph{(i + 1) % 4}"], level, start - UI, stop)
+            name = f"n{i}" if not suffix else f"nb{i}"
+            found[f"setup_{name}_ps"] = setup * 1e12
+            found[f"hold_{name}_ps"] = hold * 1e12
+            setups.append(setup)
+            holds.append(hold)
+        found[f"setup{suffix}_min_ps"] = min(setups) * 1e12
+        found[f"hold{suffix}_min_ps"] = min(holds) * 1e12
 
     cycles = int((stop - start) // (2 * PERIOD))
     if cycles < 1:
@@ -172,10 +202,10 @@ def figures(waves, sent, vdd):
     return found
 
 
-def run(corner, folder=None, count=BYTES):
+def run(corner, folder=None, count=BYTES, serializer=None):
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "datapath" / corner)
     folder.mkdir(parents=True, exist_ok=True)
-    text, sent = deck(corner, count)
+    text, sent = deck(corner, count, serializer)
     path = folder / "datapath.sp"
     path.write_text(text)
     spice.run(path, folder)
@@ -188,10 +218,16 @@ def main():
     parser.add_argument("--corner", default="typical", choices=sorted(spice.corners()))
     parser.add_argument("--folder")
     parser.add_argument("--bytes", type=int, default=BYTES)
+    parser.add_argument("--serializer", help=f"extracted serializer netlist (default {EXTRACTED.relative_to(ROOT)})")
     options = parser.parse_args()
-    found = run(options.corner, options.folder, options.bytes)
+    watch = bench.Stopwatch()
+    try:
+        found = run(options.corner, options.folder, options.bytes, options.serializer)
+    except (FileNotFoundError, ValueError) as error:
+        sys.exit(f"datapath.py: {error}")
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
+    watch.lap(f"datapath {options.corner}")
 
 
 if __name__ == "__main__":

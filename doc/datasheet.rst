@@ -118,8 +118,12 @@ Each block is one SPICE subcircuit in ``circuits/``, sized from the tables in
 ``sizing/``. The table below gives each block's main figures and the bench
 that measured them. All figures come from transistor schematics with
 estimated wire loads and no mismatch, unless the row says otherwise. The
-``benches/datapath.py`` rows date from the first, single-mux serializer, and
-the extracted row below them stands for the two-polarity cell now.
+``benches/datapath.py`` rows come from ``make extracted`` and ``python3
+benches/datapath.py --corner CORNER`` on the uncommitted tree of this change.
+That bench runs both slices as the lane wires them, with the phases and
+``clkb`` from ``clkbuf`` and the extracted serializer, and measures the main
+slice. Its ``clkb`` lags ``ph0`` by 232, 326 and 168 ps at typical, slow and
+fast, and every corner sent 144 PRBS7 bits with no error.
 
 .. list-table::
    :header-rows: 1
@@ -161,16 +165,25 @@ the extracted row below them stands for the two-polarity cell now.
      - not run
      - ``benches/ctlreg_reset.py``
    * - ``retimer``
-     - smallest setup and hold of ``n`` to its slot (ps)
-     - 409 / 688
-     - 167 / 772
-     - 581 / 635
+     - smallest setup and hold of ``n`` to its slot at the serializer pins
+       (ps), bit 2 the smallest setup
+     - 497 / 698
+     - 284 / 782
+     - 634 / 643
      - ``benches/datapath.py``, 144 bits
-   * - ``serializer``
-     - narrowest bit on ``q`` (UI), ``q``/``qb`` skew (ps)
-     - 0.983, 1.5
-     - 0.966, 4.3
-     - 0.978, 2.5
+   * - ``serializer``, extracted
+     - smallest setup and hold of the complement nibble at its slot
+       branches (ps), bit 2 the smallest setup
+     - 403 / 777
+     - 142 / 892
+     - 575 / 698
+     - ``benches/datapath.py``, 144 bits
+   * - ``serializer``, extracted
+     - with the retimer in front: narrowest bit on ``q`` (UI), ``q``/``qb``
+       skew (ps)
+     - 0.982, 4.9
+     - 0.970, 8.6
+     - 0.983, 5.6
      - ``benches/datapath.py``, 144 bits
    * - ``serializer``, extracted
      - with 5 ps of quadrature and 2 % of duty error, worst of four sign
@@ -1705,6 +1718,11 @@ one 3-state model of the calibrated driver on the pins ``txp`` and ``txn``
 with a [Diff Pin] pair. Each ``model`` bench adds its column with two short
 runs of its own.
 
+The file follows IBIS 7.1, the version that the AMI_Version of the kit's .ami
+file names. Its header gives [IBIS Ver], [File Name], [File Rev] 1.0 (the
+revision class of pre-silicon data from simulation), [Date] as the day it was
+written, [Source] and [Notes], and every line stays within 80 characters.
+
 The [Rising Waveform] and [Falling Waveform] tables are ``txp`` edges of the
 bench's characterisation run at the found codes and k = 0, into the
 characterisation fixture (V_fixture = VDD/2, R_fixture = 50 ohm, C_fixture =
@@ -1719,32 +1737,10 @@ currents of the disabled pad taken out, and [GND Clamp] and [POWER Clamp]
 from the same sweep with the driver disabled. C_comp is taken at VDD/2 and
 100 MHz as the mean of the driven-high and driven-low states.
 
-The table below gives the file's main values from the ``model`` runs of
-section 7.6.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Minimum (slow)
-     - Maximum (fast)
-   * - codes, trained tap
-     - 7 / 7, 1
-     - 10 / 10, 1
-     - 4 / 4, 1
-   * - C_comp (pF)
-     - 0.856
-     - 0.891
-     - 0.870
-   * - [Ramp] dV/dt at k = 0, rising / falling (V/ns)
-     - 8.92 / 7.28
-     - 7.61 / 6.31
-     - 9.58 / 7.81
-   * - ngspice CPU of the IBIS runs (s)
-     - 8.3
-     - 6.9
-     - 6.3
+IBIS asks C_comp's min and max columns for its smallest and largest values,
+so C_comp alone does not follow the corners. Its typ column is the typical
+corner, and [Notes] names the corner that gave each of its three values,
+together with the found codes and the trained tap of every corner.
 
 The package values are not known, so [Package] holds zeros for a bare die
 pad, and the file says so.
@@ -1754,10 +1750,23 @@ pad, and the file says so.
 
 ``views/ami/kazel_tx.cpp`` is the transmitter's AMI model, built with g++
 (``make ami``) into ``build/views/ami/kazel_tx.so``. Its one parameter,
-``post_segments`` (0 to 4, default 1), sets the FFE weights 1 - k/12 on the
-cursor and -k/12 one UI later. AMI_Init applies them to the impulse response
-and AMI_GetWave to a waveform, carrying the last UI across calls.
+``post_segments`` (0 to 4), sets the FFE weights 1 - k/12 on the cursor and
+-k/12 one UI later. AMI_Init applies them to the impulse response and
+AMI_GetWave to a waveform, carrying the last UI across calls.
 ``kazel/ami.py`` loads it through pyibis-ami's ``AMIModel``.
+
+The library must load on the Linux hosts of channel simulators from glibc
+2.28 on, so it needs no glibc symbol newer than GLIBC_2.28 and no libstdc++
+symbol newer than GLIBCXX_3.4.25. ``make ami`` reads the built library's
+dynamic symbol table with ``objdump -T`` (``views/ami/symbols.py``), prints
+the versions it needs, and removes the library if any is newer. The same
+check holds CXXABI at 1.3.11 and libgcc at GCC_7.0.0, the versions of the
+GCC release that brought GLIBCXX_3.4.25. The tap is parsed by a plain loop,
+because g++ on a newer glibc maps ``strtol`` to ``__isoc23_strtol``
+(GLIBC_2.38). libstdc++ is linked as a shared library, because its static
+archive carries the build machine's newer glibc symbols. Built by ``make
+ami`` with g++ 12.4 on glibc 2.41 (uncommitted tree of this change), the
+library needs GLIBC_2.3, GLIBCXX_3.4.21, CXXABI_1.3.9 and GCC_3.0 at most.
 
 ``make ibis`` writes the IBIS file, ``kazel_tx.ami`` and ``kazel_tx.so`` side
 by side in ``build/views``, as one IBIS-AMI kit. The [Model] holds the
@@ -1770,34 +1779,26 @@ IBIS file.
    Executable Linux_gcc_64 kazel_tx.so kazel_tx.ami
    [End Algorithmic Model]
 
+The kit's .ami file is written from ``views/ami/kazel_tx.ami``. Its
+description states the bit rate of the characterisation (2.0 Gb/s), and
+``post_segments`` takes the tap trained at the typical corner as its default,
+which its description repeats. The library takes its own default when a
+simulator leaves the parameter out, and ``make ibis`` fails unless that value
+equals the .ami default, so a change of the trained tap must be carried into
+``views/ami/kazel_tx.cpp``.
+
 The .ami file declares ``Tx_DCD`` as ``(Usage Info) (Type Float) (Format
 Corner typ min max)``. Each value is half the magnitude of the lane's mean
 rising less falling far-end crossing at that corner, because the IBIS jitter
-model moves alternate edges by plus and minus Tx_DCD. The table below gives
-the values from the ``lane`` runs of section 5.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Minimum (slow)
-     - Maximum (fast)
-   * - lane crossing offset (ps)
-     - 1.87
-     - 1.70
-     - 1.21
-   * - Tx_DCD (ps)
-     - 0.94
-     - 0.85
-     - 0.61
+model moves alternate edges by plus and minus Tx_DCD.
 
 The writer reads the kit back as a user would, and CI fails if any step
 fails: pyibis-ami's ``IBISModel`` on the .ibs alone must give the library
-and the parameter file as ``dll_file`` and ``ami_file``, ``Tx_DCD`` must
-hold the lanes' values, and ``AMIModel`` must load the library.
+and the parameter file as ``dll_file`` and ``ami_file``, [IBIS Ver] must
+equal AMI_Version, ``Tx_DCD`` must hold the lanes' values, ``AMIModel`` must
+load the library, and the library's default must equal the .ami default.
 ``tests/test_ibis.py`` (``test_kit_opens_as_a_user_opens_it``) opens a kit
-the same way and runs AMI_Init at every tap.
+the same way and runs AMI_Init at every tap and with the tap left out.
 
 The ``lane`` bench compares the AMI model with the transistor lane at every
 corner. The AMI model at the trained tap processes the bits that the lane
@@ -1806,3 +1807,13 @@ characterisation and the same channel transfer as the lane model. The eye
 height is measured by the lane's own rule over the same bits. The ratios of
 the CI run are 1.015, 1.035 and 1.037 at typical, slow and fast, against the
 stretch row's 0.9 to 1.1.
+
+11.3 Kit figures
+~~~~~~~~~~~~~~~~
+
+``views/tables.py`` writes the tables of this section from the kit's own
+``kazel.ibs`` and ``kazel_tx.ami``, and ``make ibis`` runs it after the kit
+is written, so the tables cannot drift from the kit. Their first paragraph
+names the runs that the kit was written from.
+
+.. include:: views_tables.rst

@@ -10,6 +10,10 @@ from pathlib import Path
 import gdstk
 
 ROOT    = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from layout.lef import LefError, write_lef  # noqa: E402
+
 OUTPUT  = ROOT / "build" / "layout" / "serializer.gds"
 NETLIST = ROOT / "circuits" / "serializer.sp"
 
@@ -81,6 +85,10 @@ for bit in range(4):
 # switches the same way.
 CENTRE  = {"tb": 1, "qb": 2, "q": 4, "cb": 5}
 SHIELDS = {0: "vss", 3: "vss", 6: "vss", 15: "vdd"}
+
+PORTS   = {"n0": "input", "n1": "input", "n2": "input", "n3": "input",
+           "ph0": "input", "ph1": "input", "ph2": "input", "ph3": "input",
+           "q": "output", "qb": "output", "vdd": "power", "vss": "ground"}
 
 
 class SizeError(Exception):
@@ -605,7 +613,7 @@ def build(sizes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the serializer layout as GDS.")
+    parser = argparse.ArgumentParser(description="Write the serializer layout as GDS and its LEF abstract beside it.")
     parser.add_argument("--out", default=str(OUTPUT), help="GDS file to write")
     parser.add_argument("--netlist", default=str(NETLIST), help="netlist that gives the sizes")
     args = parser.parse_args(argv)
@@ -616,12 +624,17 @@ def main(argv=None):
         library = build(read_sizes(args.netlist))
     except SizeError as error:
         sys.exit(f"serializer.py: {error}")
+    abstract = path.with_suffix(".lef")
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
         library.write_gds(str(path))
+        write_lef(library.top_level()[0], PORTS, abstract)
+    except LefError as error:
+        sys.exit(f"serializer.py: {error}")
     except OSError as error:
-        sys.exit(f"serializer.py: can't write {path}: {error}")
+        sys.exit(f"serializer.py: can't write {error.filename}: {error.strerror}")
     print(f"wrote {path}")
+    print(f"wrote {abstract}")
 
 
 if __name__ == "__main__":

@@ -39,6 +39,7 @@ channel: setup
 
 layout: setup
 	$(PYTHON) layout/serializer.py
+	$(PYTHON) layout/segment.py
 
 # extracted serializer, which the datapath bench simulates
 extracted: layout
@@ -46,6 +47,7 @@ extracted: layout
 
 picture: layout
 	klayout -zz -r layout/picture.py
+	klayout -zz -rd cell=segment -r layout/picture.py
 
 # ------------------------------------------------------------------------------
 # Views

@@ -100,13 +100,6 @@ xr1 d1 out vss rppd w=0.5u l=13.36u b=0 m={weight}               $ 6.92k
 xr2 d2 out vss rppd w=0.5u l=6.54u  b=0 m={weight}               $ 3.46k
 xr3 d3 out vss rppd w=1u   l=6.47u  b=0 m={weight}               $ 1.73k, rows 5 and 10 um of rppd_typical.csv
 xrh dh out vss rppd w=0.5u l=54.28u b=0 m={weight}               $ 27.7k
-
-* wire loads
-xcdb datab vss cparasitic c={12f*weight}                         $ data spine along the leg row, 80 um
-xcd  data  vss cparasitic c={2f*weight}                          $ to the light legs at the end of the row
-xcgb gb    vss cparasitic c={6f*weight}
-xcg3 g3    vss cparasitic c={3f*weight}
-xcg2 g2    vss cparasitic c={2f*weight}
 .ends segment_pullup
 
 * ------------------------------------------------------------------------------
@@ -148,13 +141,6 @@ xr1 out d1 vss rppd w=0.5u l=13.36u b=0 m={weight}
 xr2 out d2 vss rppd w=0.5u l=6.54u  b=0 m={weight}
 xr3 out d3 vss rppd w=1u   l=6.47u  b=0 m={weight}
 xrh out dh vss rppd w=0.5u l=54.28u b=0 m={weight}
-
-* wire loads
-xcdb datab vss cparasitic c={12f*weight}
-xcd  data  vss cparasitic c={2f*weight}
-xcgb gb    vss cparasitic c={6f*weight}
-xcg3 g3    vss cparasitic c={3f*weight}
-xcg2 g2    vss cparasitic c={2f*weight}
 .ends segment_pulldown
 
 * ------------------------------------------------------------------------------
@@ -169,8 +155,6 @@ xb1 s3    datab      vdd vss segment_inv   wn=1.4u  wp=1.8u       weight={weight
 xb2 datab data       vdd vss segment_inv   wn=0.2u  wp=0.4u       weight={weight}  $ 7.6 fF, FO8, so the light legs keep pace with the heavy ones
 xup data datab enb u0 u1 u2 u3 uh out vddo vdd vss segment_pullup weight={weight}
 xdn data datab en  k0 k1 k2 k3 kh out vdd vss segment_pulldown     weight={weight}
-xcs3 s3  vss cparasitic c={2f*weight}
-xco  out vss cparasitic c={6f*weight}                                               $ leg row to segment output, 50 um
 .ends segment_side
 
 * ------------------------------------------------------------------------------
@@ -197,8 +181,6 @@ xk1 pd1 en k1 vdd vss segment_nand2 weight={weight}
 xk2 pd2 en k2 vdd vss segment_nand2 weight={weight}
 xk3 pd3 en k3 vdd vss segment_nand2 weight={weight}
 xkh hpd en kh vdd vss segment_nand2 weight={weight}
-xcen  en  vss cparasitic c={3f*weight}
-xcenb enb vss cparasitic c={3f*weight}
 .ends segment_gate
 
 * ------------------------------------------------------------------------------
@@ -209,7 +191,6 @@ xcenb enb vss cparasitic c={3f*weight}
 xis sel selb vdd vss segment_inv weight={weight}     $ static level, default gate sizes
 xsp m  pb sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp vddo vdd vss segment_side weight={weight}
 xsn mb p  sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outn vddo vdd vss segment_side weight={weight}
-xcsel selb vss cparasitic c={3f*weight}
 .ends segment_core
 
 * ------------------------------------------------------------------------------

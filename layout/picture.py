@@ -1,5 +1,5 @@
 # ==============================================================================
-# picture.py               PNG of the drawn serializer
+# picture.py               PNG of a drawn cell
 # ==============================================================================
 
 import os
@@ -10,11 +10,16 @@ try:
 except ImportError:
     from klayout import lay
 
+# klayout -zz -rd cell=segment -r layout/picture.py draws the segment
+CELL       = globals().get("cell", "serializer")
 ROOT       = Path(__file__).resolve().parent.parent
-LAYOUT     = ROOT / "build" / "layout" / "serializer.gds"
-PICTURE    = ROOT / "doc" / "figures" / "serializer_layout.png"
+LAYOUT     = ROOT / "build" / "layout" / f"{CELL}.gds"
+PICTURE    = ROOT / "doc" / "figures" / f"{CELL}_layout.png"
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-WIDTH      = 1600
+WIDTH      = {"serializer": 1600, "segment": 2400}.get(CELL, 1600)
+
+if not LAYOUT.exists():
+    raise SystemExit(f"picture.py: no layout {LAYOUT}")
 
 view = lay.LayoutView()
 view.load_layout(str(LAYOUT))

@@ -98,13 +98,6 @@ xr1 d1 out vss rppd w=0.5u l=13.36u b=0               $ 6.92k
 xr2 d2 out vss rppd w=0.5u l=6.54u  b=0               $ 3.46k
 xr3 d3 out vss rppd w=1u   l=6.47u  b=0               $ 1.73k, rows 5 and 10 um of rppd_typical.csv
 xrh dh out vss rppd w=0.5u l=54.28u b=0               $ 27.7k
-
-* wire loads
-xcdb datab vss cparasitic c=12f                         $ data spine along the leg row, 80 um
-xcd  data  vss cparasitic c=2f                          $ to the light legs at the end of the row
-xcgb gb    vss cparasitic c=6f
-xcg3 g3    vss cparasitic c=3f
-xcg2 g2    vss cparasitic c=2f
 .ends unweighted_pullup
 
 * ------------------------------------------------------------------------------
@@ -146,13 +139,6 @@ xr1 out d1 vss rppd w=0.5u l=13.36u b=0
 xr2 out d2 vss rppd w=0.5u l=6.54u  b=0
 xr3 out d3 vss rppd w=1u   l=6.47u  b=0
 xrh out dh vss rppd w=0.5u l=54.28u b=0
-
-* wire loads
-xcdb datab vss cparasitic c=12f
-xcd  data  vss cparasitic c=2f
-xcgb gb    vss cparasitic c=6f
-xcg3 g3    vss cparasitic c=3f
-xcg2 g2    vss cparasitic c=2f
 .ends unweighted_pulldown
 
 * ------------------------------------------------------------------------------
@@ -167,8 +153,6 @@ xb1 s3    datab      vdd vss unweighted_inv   wn=1.4u  wp=1.8u  $ 31 fF of spine
 xb2 datab data       vdd vss unweighted_inv   wn=0.2u  wp=0.4u  $ 7.6 fF, FO8, so the light legs keep pace with the heavy ones
 xup data datab enb u0 u1 u2 u3 uh out vddo vdd vss unweighted_pullup
 xdn data datab en  k0 k1 k2 k3 kh out vdd vss unweighted_pulldown
-xcs3 s3  vss cparasitic c=2f
-xco  out vss cparasitic c=6f                                               $ leg row to segment output, 50 um
 .ends unweighted_side
 
 * ------------------------------------------------------------------------------
@@ -195,8 +179,6 @@ xk1 pd1 en k1 vdd vss unweighted_nand2
 xk2 pd2 en k2 vdd vss unweighted_nand2
 xk3 pd3 en k3 vdd vss unweighted_nand2
 xkh hpd en kh vdd vss unweighted_nand2
-xcen  en  vss cparasitic c=3f
-xcenb enb vss cparasitic c=3f
 .ends unweighted_gate
 
 * ------------------------------------------------------------------------------
@@ -207,7 +189,6 @@ xcenb enb vss cparasitic c=3f
 xis sel selb vdd vss unweighted_inv     $ static level, default gate sizes
 xsp m  pb sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outp vddo vdd vss unweighted_side
 xsn mb p  sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh outn vddo vdd vss unweighted_side
-xcsel selb vss cparasitic c=3f
 .ends unweighted_core
 
 * ------------------------------------------------------------------------------

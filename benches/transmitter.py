@@ -26,7 +26,13 @@ def main():
     run = bench.from_environment()
     watch = bench.Stopwatch()
     print(f"# {stage} bench at corner {run.corner}, vdd {run.vdd:g} V, {run.temp:g} C")
+    print(f"# {bench.check_segment(run)}")
+    measure(stage, run, watch)
+    bench.check_decks(run)
+    return 0
 
+
+def measure(stage, run, watch):
     # Each bench finds its own codes; benches share no results.
     from kazel import calibration, replica
     found = calibration.calibrate(run, replica.TEMPS if stage == "model" else None)
@@ -38,19 +44,19 @@ def main():
         driver.measure(run, found)
         driver.trim_linearity(found.plant, run.temp)
         watch.lap("driver")
-        return 0
+        return
 
     if stage == "edges":
         from kazel import edges
         edges.measure(run, found)
         watch.lap("edge table")
-        return 0
+        return
 
     if stage == "supply":
         from kazel import supply
         supply.measure_run(run, found)
         watch.lap("supply step")
-        return 0
+        return
 
     from kazel import model
     trained = model.build(run, found, sensitivity=stage == "lane")
@@ -61,7 +67,7 @@ def main():
         from views import ibis
         ibis.column(run, found, trained)
         watch.lap("IBIS column")
-        return 0
+        return
 
     from kazel import lane
     result = lane.measure(run, found, trained)
@@ -73,7 +79,6 @@ def main():
                                  codes=sorted({trained.pull_up, trained.pull_down}))
     bench.figure("ami_eye_ratio", ami.eye_ratio(trained, table, result))
     watch.lap("AMI comparison")
-    return 0
 
 
 if __name__ == "__main__":

@@ -22,7 +22,10 @@ a supply for each block and one with a package on the supply (R6-1 to R6-8,
 and three findings without a number, listed here as R6 half leg, R6 crossed
 corner and R6 IBIS kit). The plan changed after that review was read once more
 by hand against the specification, the measured figures and the netlists
-(R7-1 to R7-5).
+(R7-1 to R7-5). The built design was reviewed once more, with the waveforms
+of one clean-clone run, the IBIS-AMI kit and a what-if of the serializer and
+retimer at 2.5 Gb/s (R8-1 to R8-11), and the plan changed after it was read
+again (R9-1 to R9-7).
 
 Each finding is listed below with its failing case, its severity, the fix and
 the test or run that covers it. Test names are those of ``tests/test_*.py``
@@ -460,6 +463,142 @@ covering part is not built yet stands in ``signoff/pending``.
        starts, ``rep_en`` 16 words ahead and low from the word after
        ``done``); ``test_ramp_tracks_at_the_written_interval`` for the
        model's ramp.
+   * - R8-1
+     - The retimer selects bits 2 and 3 with ``clkb``, so at 2.5 Gb/s and
+       the slow corner the complement bit 2 reaches its slot branch 59 ps
+       after its slot opens and q's narrowest bit falls to 0.850 UI.
+     - serious, for the 2.5 Gb/s mode
+     - A retimer that hands every bit over on a phase edge at least 2 UI
+       ahead of its slot, rows ``rate_2g5_nibble_setup`` and
+       ``narrowest_bit_2g5``.
+     - Not built. The rows stand in ``signoff/pending``, and the finding
+       under ``review-R8-1``.
+   * - R8-2
+     - ``driver`` and ``driver_merged`` placed one ``segment_gate`` of
+       weight 12 and twelve ``segment_core``, so with the segment drawn the
+       lane would still have simulated the schematic core.
+     - serious
+     - The driver places twelve ``segment`` cells, each with its own gating
+       as drawn, and the benches stop when a deck would simulate a segment
+       or replica from the schematic while the segment has a layout.
+     - ``tests/test_weighted.py`` (the refusal), and the ``cells.spice`` of
+       every bench run, which holds the flat extraction of ``segment``.
+   * - R8-3
+     - An ``m`` on an instance does not reach the kit's device subcircuits,
+       so a weighted instance of the extraction would simulate one segment
+       where it means eight.
+     - serious
+     - Each bench writes ``segment_weighted``, a copy of the extraction with
+       every device's m and every capacitance scaled by the weight, for the
+       weighted characterisation deck and the lane's merged view.
+     - ``tests/test_weighted.py``, and row ``edge_table``, whose bench stops
+       when the weighted deck stands more than 2 % of the swing off the
+       twelve placed cells.
+   * - R8-4
+     - ``benches/datapath.py`` took its byte clock from a kit flip-flop
+       477 ps behind ph0 and simulated the serializer's schematic, and its
+       datasheet rows dated from the single-mux serializer.
+     - moderate
+     - The bench takes its phases and ``clkb`` through ``clkbuf`` and runs
+       the extracted serializer, and its rows come from that run.
+     - ``tests/test_datapath.py`` and the runs of the datasheet, section 3.
+   * - R8-5, R9-2
+     - ``kazel_tx.so`` imported ``__isoc23_strtol`` (GLIBC_2.38), and a
+       statically linked libstdc++ pulls in GLIBC_2.32 to 2.38.
+     - serious
+     - A plain parse loop, libstdc++ linked as a shared library, and a
+       symbol check in ``make ami`` that fails beyond GLIBC_2.28 and
+       GLIBCXX_3.4.25.
+     - ``make ami`` in CI, and the symbol tests of ``tests/test_ami.py``.
+   * - R8-6
+     - The .ami defaulted ``post_segments`` to 1, and the library fell back
+       to 1, while training takes k = 0.
+     - serious
+     - The kit's .ami takes its default from the typical corner's trained
+       tap, and the writer fails when the library's fallback differs.
+     - ``make ibis`` in CI, and ``tests/test_ibis.py``.
+   * - R8-7
+     - The datasheet's [Ramp] and ``Tx_DCD`` rows differed from the kit.
+     - moderate
+     - The view tables are generated from the kit's own files by
+       ``views/tables.py`` and included in the datasheet.
+     - ``make ibis`` in CI, and ``tests/test_ibis.py``.
+   * - R8-8
+     - ``[IBIS Ver] 5.0`` in the .ibs beside ``AMI_Version "7.1"``.
+     - moderate
+     - The .ibs declares 7.1, and the writer refuses any other pair.
+     - ``tests/test_ibis.py``.
+   * - R8-9
+     - C_comp's min and max followed the corners, so min stood above max.
+     - moderate
+     - C_comp's min and max are its smallest and largest values, and
+       [Notes] names the corner of each.
+     - ``tests/test_ibis.py``, both orders of the values.
+   * - R8-10
+     - With every leg off the pads float to the supply, a common-mode step
+       of about 0.5 V at entry to and exit from an idle state.
+     - serious, for electrical idle
+     - A bias of its own holds the pads near the data common mode in idle,
+       rows ``idle_differential`` and ``idle_common_mode_step``.
+     - Not built. The rows stand in ``signoff/pending``, and the finding
+       under ``review-R8-10``.
+   * - R8-11
+     - CI's time depends on the machine's load, 120 to 182 CPU minutes for
+       the same work.
+     - moderate
+     - CI at most 30 minutes and 180 CPU minutes with the 2.5 Gb/s lanes,
+       the ``edges`` bench trimmed first.
+     - The CPU total that ``.ci/run`` prints. The trim comes with the
+       2.5 Gb/s lanes and stands in ``signoff/pending`` under
+       ``review-R8-11``.
+   * - R9-1
+     - Once the segment is drawn, the three faults that patched its
+       schematic reach no simulation.
+     - serious
+     - The trim-bit slip moves to the driver parent (schematic), whose
+       pull-up trim bus reaches every segment with bits 2 and 3 exchanged,
+       and the weight slip to the weighted copy of the extraction. The
+       half-leg slip moves to the layout script, where the sign-off's LVS
+       compares each rppd bar's length and so catches it, and it joins the
+       segment's layout faults. No schematic cell lies on the path of the
+       replica runs behind ``trim_linearity``, so that row keeps no planted
+       slip of its own.
+     - The fault stage of both sign-off runs (README, section 4).
+   * - R9-3
+     - The register read path has -1.04 ns of slack at the 2.5 Gb/s word
+       clock.
+     - moderate
+     - Registered read data, one word of latency.
+     - Not built. Rows ``flow_word_clock_2g5`` and ``flow_byte_clock_2g5``
+       stand in ``signoff/pending``, and the finding under
+       ``review-R9-3``.
+   * - R9-4
+     - The 2.5 Gb/s lanes and the segment's configuration would take CI to
+       about 240 CPU minutes, and twelve placed extractions in the lane
+       would add 30 to 55 more.
+     - moderate
+     - The lane decks use the weighted copy of the extraction for the main
+       segments, and the CI trim comes with the 2.5 Gb/s lanes.
+     - The lane's CPU time, printed by the ``lane`` bench, and the CPU
+       total of ``.ci/run``. The trim stands under ``review-R8-11``.
+   * - R9-5
+     - At the full 100 fF allowance the pad's charge would take the
+       2.5 Gb/s energy past its 5.5 pJ row.
+     - moderate
+     - A design target of about 80 fF an output.
+     - Row ``output_capacitance`` of ``signoff/segment.toml``.
+   * - R9-6
+     - The kit's ESD diodes are not extracted by Magic, so the pad cannot be
+       drawn by the common recipe.
+     - moderate
+     - The drawn pad names the project's own extracted netlist.
+     - Not built. The pad stays schematic, under ``review-R9-6``.
+   * - R9-7
+     - A complement with no extra gate would mean a redrawn serializer.
+     - moderate
+     - The retimer hands each bit over at least 2 UI ahead, and the
+       serializer stays as drawn.
+     - Not built, with R8-1, under ``review-R9-7``.
 
 2. Covering runs
 ----------------

@@ -6,10 +6,16 @@ import os
 import re
 import resource
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from kazel import spice
+from kazel import spice, weighted
+
+CONFIGURATION = spice.ROOT / "signoff" / "kazel.toml"
+PARENTS       = [spice.ROOT / "circuits" / f"{name}.sp"
+                 for name in ("driver", "driver_merged", "driver_wires", "replica", "tx")]
+SCHEMATIC     = ("segment_core", "segment_gate", "segment_side")
 
 
 class BenchError(RuntimeError):
@@ -63,6 +69,69 @@ def from_environment():
                corner=os.environ["SIGNOFF_CORNER"],
                vdd=header_value(text, r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", "vdd"),
                temp=header_value(text, r"^\s*\.temp\s+([-+0-9.eE]+)", "temperature"))
+
+
+# ------------------------------------------------------------------------------
+# Drawn segment
+# ------------------------------------------------------------------------------
+
+def segment_drawn(configuration=CONFIGURATION):
+    """True where the sign-off configuration gives the segment a layout."""
+    try:
+        with open(configuration, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"sign-off configuration unreadable: {error}") from error
+    cells = table.get("cell", [])
+    return any(cell.get("name") == weighted.CELL and cell.get("layout") for cell in cells)
+
+
+def schematic_statements(text):
+    """Statements of a deck or parent that simulate the segment from its schematic."""
+    found = []
+    for statement in weighted.statements(text):
+        words = statement.split()
+        if words[0].lower() == ".include" and len(words) > 1:
+            if Path(words[1].strip("'\"")).name == f"{weighted.CELL}.sp":
+                found.append(statement)
+        elif words[0][0].lower() == "x":
+            cell = weighted.placed(statement)
+            if cell in SCHEMATIC or (cell == weighted.CELL and any("=" in word for word in words)):
+                found.append(statement)
+    return found
+
+
+def check_segment(run, configuration=CONFIGURATION, parents=PARENTS):
+    """Line on the segment that the run simulates; refuses a schematic segment once it is drawn.
+
+    The cell netlist is the run folder's cells.spice, and it holds either
+    the schematic (segment_gate and segment_core under a segment with a
+    weight) or the flat extraction.
+    """
+    line = weighted.describe(run.netlist)
+    if not segment_drawn(configuration):
+        return line
+    if not weighted.flat(run.netlist.read_text(), run.netlist.name):
+        raise BenchError(f"the segment has a layout in {Path(configuration).name}, but {run.netlist} holds "
+                         "its schematic")
+    for path in parents:
+        found = schematic_statements(Path(path).read_text())
+        if found:
+            raise BenchError(f"the segment has a layout, but {Path(path).name} simulates its schematic: {found[0]}")
+    return line
+
+
+def check_decks(run, configuration=CONFIGURATION):
+    """Refuses a run whose decks simulated the segment from its schematic once it is drawn; returns
+    the count of decks read."""
+    if not segment_drawn(configuration):
+        return 0
+    decks = sorted(Path(run.folder).rglob("*.sp"))
+    for path in decks:
+        found = schematic_statements(path.read_text())
+        if found:
+            raise BenchError(f"the segment has a layout, but {path} simulates its schematic: {found[0]}")
+    return len(decks)
 
 
 def cpu_seconds():

@@ -11,10 +11,11 @@ from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
-from kazel import measure, spice
+from kazel import measure, spice, weighted
 
 ROOT = spice.ROOT
 DRIVER = ROOT / "circuits" / "driver.sp"
+WIRES = ROOT / "circuits" / "driver_wires.sp"
 
 # ------------------------------------------------------------------------------
 # Timing
@@ -176,14 +177,15 @@ def code_inputs(name, codes):
 
 
 def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False, stdcell=None, step=STEP,
-         periods=PERIODS, supply_step=0.0):
+         periods=PERIODS, supply_step=0.0, copy=None):
     """Characterisation deck at one tap setting.
 
     With no codes given, both codes step through 0 to 15, one byte each; with
     codes the deck holds them and sends the given periods of the fixed
-    pattern. full=True puts the 12-segment driver in place of the two
-    weighted segments. supply_step (V) raises the IP's supply alone, the
-    bench's drivers and the load's middle staying at their own.
+    pattern. The driver is one main and one post segment of copy, the
+    weighted copy of the netlist's segment, unless full=True puts the
+    12-segment driver in their place. supply_step (V) raises the IP's supply
+    alone, the bench's drivers and the load's middle staying at their own.
     """
     if tap not in TAPS:
         raise ValueError(f"tap {tap} outside 0 to 4")
@@ -192,7 +194,10 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
     if (pull_up is None) != (pull_down is None):
         raise ValueError("give both codes or neither")
     stdcell = Path(stdcell or Path(os.environ["PDK_ROOT"]) / spice.STDCELL)
-    needed = [header, netlist, stdcell] + ([DRIVER] if full else [])
+    if not full and copy is None:
+        raise ValueError("the weighted deck needs the weighted copy of the segment")
+    parents = [DRIVER] if full else [Path(copy).resolve(), WIRES]
+    needed = [header, netlist, stdcell, *parents]
     for path in needed:
         if not Path(path).is_file():
             raise FileNotFoundError(f"characterisation input missing: {path}")
@@ -218,7 +223,7 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
         f"KAZEL edge characterisation, tap {tap}, {'full driver' if full else 'weighted segments'}",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
-        *([f".include {DRIVER}"] if full else []),
+        *(f".include {path}" for path in parents),
         f".include {stdcell}",
         "",
         "* supplies",
@@ -270,17 +275,13 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
         lines += ["* driver",
                   f"xdriver m mb p pb {pu} {pd} qpost0 qpost1 qpost2 qpost3 qen outp outn vdd vdd 0 driver"]
     else:
-        # The weight reaches every device of the segment as a parameter,
-        # because ngspice ignores an m on a subcircuit instance.
+        cell = weighted.NAME
         lines += ["* driver as one main and one post segment carrying 12 - k and k",
-                  f"xmain m mb p pb low {pu} {pd} low low qen outp outn vdd vdd 0 segment weight={SEGMENTS - tap}"]
+                  f"xmain m mb p pb low {pu} {pd} low low qen outp outn vdd vdd 0 {cell} weight={SEGMENTS - tap}"]
         if tap:
-            lines.append(f"xpost m mb p pb qpost0 {pu} {pd} low low qen outp outn vdd vdd 0 segment weight={tap}")
+            lines.append(f"xpost m mb p pb qpost0 {pu} {pd} low low qen outp outn vdd vdd 0 {cell} weight={tap}")
         lines += ["* wire loads of the driver parent",
-                  *(f"xw{net} {net} 0 cparasitic c=25f" for net in ("m", "mb", "p", "pb")),
-                  *(f"xw{net} {net} 0 cparasitic c=30f" for net in ("outp", "outn")),
-                  *(f"xw{net}{bit} {net}{bit} 0 cparasitic c=15f" for net in ("qpu", "qpd") for bit in range(4)),
-                  "xwqen_driver qen 0 cparasitic c=15f"]
+                  f"xwires m mb p pb {pu} {pd} qen outp outn 0 driver_wires"]
     lines += [
         "",
         "* wire loads of the lane parent",
@@ -329,7 +330,8 @@ def job(run, name, tap, **options):
     folder = run.part(name)
     output = folder / "waves.txt"
     output.unlink(missing_ok=True)
-    return Job(name, folder, deck(run.header, run.netlist, output, tap, **options))
+    copy = None if options.get("full") else weighted.write(run.netlist, folder)
+    return Job(name, folder, deck(run.header, run.netlist, output, tap, copy=copy, **options))
 
 
 def simulate(job, minutes=20):

@@ -12,15 +12,16 @@ from pathlib import Path
 
 import numpy as np
 
-from kazel import bench, search, spice
+from kazel import bench, search, spice, weighted
 from kazel import model as kazel_model
 from kazel import measure as signals
 
 ROOT = spice.ROOT
 CELLS = ["clkbuf", "ctlreg", "retimer", "serializer", "segment", "calref", "comparator", "pad", "decap"]
 # The lane takes the merged view of the driver, whose eight main segments are
-# one segment of weight 8; with no mismatch it gives the twelve-segment
-# driver's levels and edges, and saves a quarter of the lane's devices.
+# one weighted copy of the segment at weight 8; with no mismatch it gives the
+# twelve-segment driver's levels and edges, and saves a quarter of the lane's
+# devices.
 PARENTS = {
     "driver":  ROOT / "circuits" / "driver_merged.sp",
     "replica": ROOT / "circuits" / "replica.sp",
@@ -193,11 +194,14 @@ def flop(name, levels):
 
 
 def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP, stdcell=None,
-         controls=Controls(), solver=SOLVER):
-    """Text of the corner's lane deck; the cell netlist comes before the parents."""
+         controls=Controls(), solver=SOLVER, copy=None):
+    """Text of the corner's lane deck; the cell netlist and the weighted copy of
+    its segment come before the parents."""
     parents = dict(PARENTS, **(parents or {}))
     stdcell = stdcell or Path(os.environ["PDK_ROOT"]) / spice.STDCELL
-    for path in [header, netlist, stdcell, *parents.values()]:
+    if copy is None:
+        raise ValueError("the lane deck needs the weighted copy of the segment")
+    for path in [header, netlist, copy, stdcell, *parents.values()]:
         if not Path(path).is_file():
             raise FileNotFoundError(f"lane deck input missing: {path}")
     _, bytes_main, _ = streams(stop)
@@ -209,6 +213,7 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         "KAZEL lane, PRBS7 through pads and channel",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
+        f".include {Path(copy).resolve()}",
         *(f".include {Path(path).resolve()}" for path in parents.values()),
         f".include {stdcell}",
         "",
@@ -345,7 +350,8 @@ def simulate(header, netlist, folder, parents=None, probes=(), stop=STOP, step=S
     if output.exists():
         output.unlink()
     path = folder / "lane.sp"
-    path.write_text(deck(header, netlist, output, parents, probes, stop, step, stdcell, controls, solver))
+    copy = weighted.write(netlist, folder)
+    path.write_text(deck(header, netlist, output, parents, probes, stop, step, stdcell, controls, solver, copy))
     spice.run(path, folder, minutes=minutes, niceness=0)
     return signals.read_table(output, [*PROBES, *probes])
 

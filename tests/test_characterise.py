@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import characterise  # noqa: E402
+from kazel import characterise, weighted  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 NETLIST = CASES / "model_ctlreg_ports.sp"
@@ -23,7 +23,7 @@ def inputs(tmp_path):
     header.write_text(".param vdd=1.2\n.temp 25\n")
     stdcell = tmp_path / "stdcell.sp"
     stdcell.write_text("* kit cells\n")
-    return header, stdcell
+    return header, stdcell, weighted.write(NETLIST, tmp_path)
 
 
 def lines_of(text, start):
@@ -35,43 +35,57 @@ def lines_of(text, start):
 # ------------------------------------------------------------------------------
 
 def test_weights_follow_the_tap(inputs):
-    header, stdcell = inputs
-    text = characterise.deck(header, NETLIST, "waves.txt", 3, stdcell=stdcell)
-    assert lines_of(text, "xmain")[0].endswith("segment weight=9")
-    assert lines_of(text, "xpost")[0].endswith("segment weight=3")
+    header, stdcell, copy = inputs
+    text = characterise.deck(header, NETLIST, "waves.txt", 3, stdcell=stdcell, copy=copy)
+    assert lines_of(text, "xmain")[0].endswith("segment_weighted weight=9")
+    assert lines_of(text, "xpost")[0].endswith("segment_weighted weight=3")
     assert lines_of(text, "xpost")[0].split()[5] == "qpost0"
     assert lines_of(text, "xmain")[0].split()[5] == "low"
 
 
 def test_no_post_segment_at_tap_zero(inputs):
-    header, stdcell = inputs
-    text = characterise.deck(header, NETLIST, "waves.txt", 0, stdcell=stdcell)
-    assert lines_of(text, "xmain")[0].endswith("segment weight=12")
+    header, stdcell, copy = inputs
+    text = characterise.deck(header, NETLIST, "waves.txt", 0, stdcell=stdcell, copy=copy)
+    assert lines_of(text, "xmain")[0].endswith("segment_weighted weight=12")
     assert not lines_of(text, "xpost")
 
 
+def test_weighted_deck_takes_the_copy_and_the_driver_wires(inputs):
+    header, stdcell, copy = inputs
+    text = characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell, copy=copy)
+    includes = [line.split()[1] for line in lines_of(text, ".include")]
+    assert includes[1:4] == [str(NETLIST.resolve()), str(copy.resolve()), str(characterise.WIRES)]
+    assert str(characterise.DRIVER) not in includes
+    wires = lines_of(text, "xwires")[0].split()
+    assert wires[1:5] == ["m", "mb", "p", "pb"] and wires[-4:] == ["outp", "outn", "0", "driver_wires"]
+    assert wires[5:14] == [f"qpu{bit}" for bit in range(4)] + [f"qpd{bit}" for bit in range(4)] + ["qen"]
+    assert "cparasitic c=25f" not in text
+    with pytest.raises(ValueError):
+        characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell)
+
+
 def test_cells_come_before_the_driver_parent(inputs):
-    header, stdcell = inputs
+    header, stdcell, copy = inputs
     text = characterise.deck(header, NETLIST, "waves.txt", 2, 7, 8, full=True, stdcell=stdcell)
     includes = lines_of(text, ".include")
     assert includes[0].endswith("header.sp") and includes[1].endswith(NETLIST.name)
     assert includes[2].endswith("driver.sp")
-    assert lines_of(text, "xdriver") and not lines_of(text, "xmain")
+    assert lines_of(text, "xdriver") and not lines_of(text, "xmain") and not lines_of(text, "xwires")
     assert ".tran" not in text and "tran " in text
 
 
 def test_step_cap_reaches_the_transient(inputs):
-    header, stdcell = inputs
-    coarse = characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell)
-    fine = characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell, step=5e-12, periods=1)
+    header, stdcell, copy = inputs
+    coarse = characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell, copy=copy)
+    fine = characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell, copy=copy, step=5e-12, periods=1)
     assert lines_of(coarse, "tran")[0].split()[1:3] == ["0.0200n", "19.7500n"]
     assert lines_of(fine, "tran")[0].split()[1:3] == ["0.0050n", "9.2500n"]
     assert lines_of(fine, "tran")[0].split()[4] == "0.0050n"
 
 
 def test_register_ports_by_name(inputs):
-    header, stdcell = inputs
-    text = characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell)
+    header, stdcell, copy = inputs
+    text = characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell, copy=copy)
     lines = text.splitlines()
     first = next(index for index, line in enumerate(lines) if line.startswith("xcontrol"))
     control = (lines[first] + " " + lines[first + 1].lstrip("+ ")).split()
@@ -84,18 +98,18 @@ def test_register_ports_by_name(inputs):
 
 
 def test_refuses_bad_settings(inputs, tmp_path):
-    header, stdcell = inputs
+    header, stdcell, copy = inputs
     with pytest.raises(ValueError):
-        characterise.deck(header, NETLIST, "waves.txt", 5, stdcell=stdcell)
+        characterise.deck(header, NETLIST, "waves.txt", 5, stdcell=stdcell, copy=copy)
     with pytest.raises(ValueError):
-        characterise.deck(header, NETLIST, "waves.txt", 2, 16, 7, stdcell=stdcell)
+        characterise.deck(header, NETLIST, "waves.txt", 2, 16, 7, stdcell=stdcell, copy=copy)
     with pytest.raises(ValueError):
-        characterise.deck(header, NETLIST, "waves.txt", 2, 7, None, stdcell=stdcell)
+        characterise.deck(header, NETLIST, "waves.txt", 2, 7, None, stdcell=stdcell, copy=copy)
     for periods in (0, characterise.PERIODS + 1):
         with pytest.raises(ValueError):
-            characterise.deck(header, NETLIST, "waves.txt", 2, 7, 7, stdcell=stdcell, periods=periods)
+            characterise.deck(header, NETLIST, "waves.txt", 2, 7, 7, stdcell=stdcell, copy=copy, periods=periods)
     with pytest.raises(FileNotFoundError):
-        characterise.deck(header, tmp_path / "none.sp", "waves.txt", 2, stdcell=stdcell)
+        characterise.deck(header, tmp_path / "none.sp", "waves.txt", 2, stdcell=stdcell, copy=copy)
     with pytest.raises(FileNotFoundError):
         characterise.ports(NETLIST, "nocell")
     with pytest.raises(ValueError):
@@ -142,14 +156,14 @@ def test_fixed_run_ends_after_the_last_record():
 
 
 def test_fixed_deck_sends_the_fixed_pattern(inputs):
-    header, stdcell = inputs
-    text = characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell)
+    header, stdcell, copy = inputs
+    text = characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell, copy=copy)
     source = lines_of(text, "vnm0 ")[0]
     # slot 0 carries bits 8 (rising), 12 (low), 16 (high), 20 (low), ...
     changes = [characterise.FIRST_PHASE + (index - 4) * UI for index in (8, 12, 16, 20)]
     for change, level in zip(changes, ("{vdd}", "0", "{vdd}", "0")):
         assert f"{change * 1e9 + 0.05:.4f}n {level}" in source
-    stepped = characterise.deck(header, NETLIST, "waves.txt", 0, stdcell=stdcell)
+    stepped = characterise.deck(header, NETLIST, "waves.txt", 0, stdcell=stdcell, copy=copy)
     assert lines_of(stepped, "vnm0 ")[0] != source
 
 
@@ -167,16 +181,16 @@ def test_stepped_run_ends_after_the_last_code():
 
 
 def test_supply_step_raises_the_ip_alone(inputs):
-    header, stdcell = inputs
-    plain = characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell)
-    raised = characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell, supply_step=0.01)
+    header, stdcell, copy = inputs
+    plain = characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell, copy=copy)
+    raised = characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell, copy=copy, supply_step=0.01)
     assert lines_of(plain, "vsupply") == ["vsupply vdd  0 {vdd}"]
     assert lines_of(raised, "vsupply") == ["vsupply vdd  0 {vdd + 0.01}"]
     for start in ("vbench", "vmiddle"):
         assert lines_of(raised, start) == lines_of(plain, start)
     for step in (0.2, -0.2, "0.01", float("nan")):
         with pytest.raises(ValueError):
-            characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell, supply_step=step)
+            characterise.deck(header, NETLIST, "waves.txt", 0, 7, 7, stdcell=stdcell, copy=copy, supply_step=step)
 
 
 def test_nibble_flops_launch_two_ui_ahead_and_post_one_bit_late():

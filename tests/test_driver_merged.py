@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from kazel import spice  # noqa: E402
+from kazel import spice, weighted  # noqa: E402
 
 CIRCUITS = ROOT / "circuits"
 
@@ -19,7 +19,7 @@ CIRCUITS = ROOT / "circuits"
 CONTROLS = dict(m=1, mb=0, p=0, pb=1, pu=9, pd=5, post=2, en=1)
 
 
-def deck(header, driver):
+def deck(header, copy, driver):
     bits = dict(m=CONTROLS["m"], mb=CONTROLS["mb"], p=CONTROLS["p"], pb=CONTROLS["pb"], en=CONTROLS["en"])
     for half in ("pu", "pd"):
         bits.update({f"{half}{k}": (CONTROLS[half] >> k) & 1 for k in range(4)})
@@ -28,6 +28,7 @@ def deck(header, driver):
     lines = ["driver view against the full driver",
              f".include {header}",
              f".include {CIRCUITS / 'segment.sp'}",
+             f".include {copy}",
              f".include {driver}",
              "vdd vdd 0 1.2",
              "vmiddle middle 0 0.6",
@@ -46,7 +47,7 @@ def levels(tmp_path, name, driver):
     header = folder / "header.sp"
     header.write_text(spice.header("typical"))
     path = folder / f"{name}.sp"
-    path.write_text(deck(header, driver))
+    path.write_text(deck(header, weighted.write(CIRCUITS / "segment.sp", folder), driver))
     text = spice.run(path, folder)
     found = {match.group(1).lower(): float(match.group(2))
              for match in re.finditer(r"^\s*(v\(outp\)|v\(outn\)|i\(vdd\))\s*=\s*([-+0-9.eE]+)", text, re.M)}

@@ -574,14 +574,16 @@ def test_run_with_no_clkb_edge_or_other_codes_fails():
         ibis.edges(waves, 1.2, 9, 6)
 
 
-def test_decks_sweep_past_the_ibis_range():
-    run = bench.Run(header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("run"),
+def test_decks_sweep_past_the_ibis_range(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES.parent / "weighted_flat.sp").read_text())
+    run = bench.Run(header=Path("header.spice"), netlist=cells, folder=tmp_path / "run",
                     corner="typical", vdd=1.2, temp=25)
     text = ibis.dc_deck(run, 9, 6)
     assert text.startswith("KAZEL IBIS V-I sweeps of the txp pad, codes 9/6")
     assert "dc vpad -1.5 2.715 0.03" in text
     assert "xdriver_off low high low high low high low low high low high high low low low low" in text
-    assert text.count("segment weight=12") == 3
+    assert text.count("segment_weighted weight=12") == 3
     assert "ac dec 1 1e+08 1e+09" in ibis.ac_deck(run, 9, 6)
 
 

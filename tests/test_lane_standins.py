@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from kazel import bench, lane, measure, spice  # noqa: E402
+from kazel import bench, lane, measure, spice, weighted  # noqa: E402
 
 STANDINS = ROOT / "tests" / "standins"
 MODEL_AMPLITUDE = 0.2
@@ -48,7 +48,8 @@ def inputs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lane_inputs")
     header = folder / "header.sp"
     header.write_text(spice.header("typical"))
-    return header, lane.cell_netlist(folder, STANDINS)
+    netlist = lane.cell_netlist(folder, STANDINS)
+    return header, netlist, weighted.write(netlist, folder)
 
 
 # ------------------------------------------------------------------------------
@@ -88,9 +89,10 @@ def test_code_bits_change_at_the_step_byte():
 
 
 def test_deck_wires_codes_tap_and_replicas(inputs, tmp_path):
-    header, netlist = inputs
+    header, netlist, copy = inputs
     controls = lane.Controls.from_codes(7, 10, 3)
-    text = lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp", controls=controls)
+    text = lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp", copy=copy,
+                     controls=controls)
     start = text.index("xtx ")
     pins = text[start:text.index(" tx\n", start)].replace("\n+", " ").split()[1:]
     pull_up = ["code_fall", "code_fall", "code_fall", "code_rise"]
@@ -109,28 +111,33 @@ def test_deck_wires_codes_tap_and_replicas(inputs, tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_deck_includes_cells_before_parents(inputs, tmp_path):
-    header, netlist = inputs
-    text = lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp")
+    header, netlist, copy = inputs
+    text = lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp", copy=copy)
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     assert includes[0] == str(header.resolve())
     assert includes[1] == str(netlist.resolve())
+    assert includes[2] == str(copy.resolve())
     for name in ("driver", "replica", "tx", "channel"):
-        assert includes.index(str(lane.PARENTS[name].resolve())) > 1
+        assert includes.index(str(lane.PARENTS[name].resolve())) > 2
     assert text.splitlines()[0].startswith("KAZEL lane")
 
 
 def test_deck_refuses_a_missing_input(inputs, tmp_path):
-    header, netlist = inputs
+    header, netlist, copy = inputs
     with pytest.raises(FileNotFoundError):
-        lane.deck(header, tmp_path / "none.sp", tmp_path / "lane.txt")
+        lane.deck(header, tmp_path / "none.sp", tmp_path / "lane.txt", copy=copy)
     with pytest.raises(FileNotFoundError):
-        lane.deck(header, netlist, tmp_path / "lane.txt", parents={"channel": tmp_path / "none.sp"})
+        lane.deck(header, netlist, tmp_path / "lane.txt", parents={"channel": tmp_path / "none.sp"}, copy=copy)
+    with pytest.raises(FileNotFoundError):
+        lane.deck(header, netlist, tmp_path / "lane.txt", copy=tmp_path / "none.sp")
+    with pytest.raises(ValueError):
+        lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp")
 
 
 def test_deck_refuses_a_step_past_the_run(inputs, tmp_path):
-    header, netlist = inputs
+    header, netlist, copy = inputs
     with pytest.raises(ValueError):
-        lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp",
+        lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp", copy=copy,
                   controls=lane.Controls(step_byte=18))
 
 
@@ -149,7 +156,7 @@ def test_supply_comes_from_the_header(tmp_path):
 
 @pytest.fixture(scope="module")
 def staged(inputs, tmp_path_factory):
-    header, netlist = inputs
+    header, netlist, _ = inputs
     run = bench.Run(header=header, netlist=netlist, folder=tmp_path_factory.mktemp("lane"), corner="typical",
                     vdd=1.2, temp=25)
     found = SimpleNamespace(pull_up=7, pull_down=10)
@@ -215,8 +222,8 @@ def test_short_or_garbled_model_fails(staged):
 # ------------------------------------------------------------------------------
 
 def test_deck_feeds_the_ip_through_the_package(inputs, tmp_path):
-    header, netlist = inputs
-    text = lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp")
+    header, netlist, copy = inputs
+    text = lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp", copy=copy)
     elements = {line.split()[0]: line.split()[1:] for line in text.splitlines()
                 if line[:1] in ("v", "r", "l", "x") and not line.startswith("xtx")}
     assert elements["vsupply"][:2] == ["supply", "0"]

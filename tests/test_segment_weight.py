@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
-from kazel import spice  # noqa: E402
+from kazel import spice, weighted  # noqa: E402
 import segment_unweighted  # noqa: E402
 
 UNWEIGHTED = ROOT / "tests" / "cases" / "segment_unweighted.sp"
@@ -23,6 +23,7 @@ CASES = {
     "post": dict(m=0, mb=1, p=1, pb=0, sel=1, pu=12, pd=3, hpu=0, hpd=1, en=1),
 }
 PINS = "m mb p pb sel pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en".split()
+PREFIXES = ("w3", "c3", "x3", "w1", "old")
 
 
 def levels(case):
@@ -45,20 +46,22 @@ def group(case, name, count, cell, weight=None):
     return lines
 
 
-def deck(header):
+def deck(header, copy):
     lines = ["segment weight against explicit copies",
              f".include {header}",
              f".include {ROOT / 'circuits' / 'segment.sp'}",
+             f".include {copy}",
              f".include {UNWEIGHTED}"]
     for case, values in CASES.items():
         for pin, level in levels(values).items():
             lines.append(f"v{pin}_{case} {pin}_{case} 0 {1.2 * level:g}")
         lines += group(case, f"w3{case}", 1, "segment", weight=3)
+        lines += group(case, f"c3{case}", 1, weighted.NAME, weight=3)
         lines += group(case, f"x3{case}", 3, "segment")
         lines += group(case, f"w1{case}", 1, "segment")
         lines += group(case, f"old{case}", 1, "unweighted")
     probes = [f"i(v{kind}_{prefix}{case})" for case in CASES
-              for prefix in ("w3", "x3", "w1", "old") for kind in ("dd", "p", "n")]
+              for prefix in PREFIXES for kind in ("dd", "p", "n")]
     lines += [".option klu", ".control", "op", *(f"print {probe}" for probe in probes),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -77,9 +80,9 @@ def result(tmp_path_factory):
     header = folder / "header.sp"
     header.write_text(spice.header("typical"))
     path = folder / "weight.sp"
-    path.write_text(deck(header))
+    path.write_text(deck(header, weighted.write(ROOT / "circuits" / "segment.sp", folder)))
     found = currents(spice.run(path, folder, minutes=5))
-    expected = 3 * len(CASES) * 4
+    expected = 3 * len(CASES) * len(PREFIXES)
     if len(found) != expected:
         raise AssertionError(f"{len(found)} of {expected} currents printed")
     return found
@@ -94,6 +97,12 @@ def test_weight_three_draws_three_segments(result, case, kind):
     assert abs(single) > 50e-6
     assert weighted == pytest.approx(copies, rel=1e-3)
     assert weighted == pytest.approx(3 * single, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", list(CASES))
+@pytest.mark.parametrize("kind", ["dd", "p", "n"])
+def test_weighted_copy_draws_three_segments(result, case, kind):
+    assert result[f"i(v{kind}_c3{case})"] == pytest.approx(result[f"i(v{kind}_x3{case})"], rel=1e-3)
 
 
 @pytest.mark.parametrize("case", list(CASES))

@@ -20,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import ami, bench, characterise, measure, model, spice  # noqa: E402
+from kazel import ami, bench, characterise, measure, model, spice, weighted  # noqa: E402
 
 COLUMN    = "ibis_column.json"
 CORNERS   = ("typical", "slow", "fast")     # typ, min and max columns
@@ -55,7 +55,7 @@ SPAN_LOW    = -1.25        # pad sweep, fraction of vdd, past -VDD to 2 VDD so t
 SPAN_HIGH   = 2.25         # every corner covers the typical grid
 SWEEP_STEP  = 0.025        # fraction of vdd, so that 0 and VDD are on the grid
 AC_POINTS   = (100e6, 1e9)  # Hz; C_comp is read at the first
-WIRES       = (30e-15, 20e-15)  # F on each driver output, driver and lane parents
+WIRES       = (30e-15, 20e-15)  # F on each driver output, driver and lane parents (circuits/driver_wires.sp)
 LEAD        = 50e-12       # s of steady pad kept ahead of an edge and after it settles
 ONSET       = 0.01         # fraction of the step that marks the start of an edge
 SETTLED     = 0.005        # fraction of the step that the pad must stay within
@@ -92,6 +92,7 @@ class IbisError(ValueError):
 DECK = """KAZEL IBIS {title} of the txp pad, codes {pull_up}/{pull_down}
 .include {header}
 .include {netlist}
+.include {copy}
 
 vsupply vdd    0 {{vdd}}
 vmiddle middle 0 {{vdd/2}}
@@ -111,7 +112,7 @@ quit
 """
 
 COPY = """* driver {state}
-xdriver_{state} {data} {data_bar} {data} {data_bar} low {up} {down} low low {enable} out_{state} outn_{state} vdd vdd 0 segment weight={segments}
+xdriver_{state} {data} {data_bar} {data} {data_bar} low {up} {down} low low {enable} out_{state} outn_{state} vdd vdd 0 segment_weighted weight={segments}
 xwire_{state}  out_{state}  0 cparasitic c={driver_wire}
 xwirel_{state} out_{state}  0 cparasitic c={lane_wire}
 xwiren_{state} outn_{state} 0 cparasitic c={driver_wire}
@@ -138,7 +139,8 @@ def deck(run, pull_up, pull_down, title, analysis):
                                   segments=SEGMENTS, driver_wire=f"{WIRES[0]:.4g}",
                                   lane_wire=f"{WIRES[1]:.4g}"))
     return DECK.format(title=title, pull_up=pull_up, pull_down=pull_down, header=Path(run.header).resolve(),
-                       netlist=Path(run.netlist).resolve(), copies="\n".join(copies), analysis=analysis)
+                       netlist=Path(run.netlist).resolve(),
+                       copy=weighted.write(run.netlist, run.part("ibis")), copies="\n".join(copies), analysis=analysis)
 
 
 def dc_deck(run, pull_up, pull_down):

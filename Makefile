@@ -115,6 +115,7 @@ test: setup extracted
 
 signoff: layout ami
 	signoff run signoff/serializer.toml
+	signoff run signoff/segment.toml
 	signoff run signoff/kazel.toml
 
 pending:
@@ -133,7 +134,7 @@ LOCKED        := typical slow fast
 check: setup extracted ami
 	mkdir -p build
 	nice -n 10 $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests > build/test.log 2>&1 & tests=$$!; \
-	signoff run signoff/serializer.toml > build/serializer-signoff.log 2>&1 & drawn=$$!; \
+	{ signoff run signoff/serializer.toml && signoff run signoff/segment.toml; } > build/serializer-signoff.log 2>&1 & drawn=$$!; \
 	KAZEL_MODEL_WORKERS=$(MODEL_WORKERS) signoff run signoff/kazel.toml; status=$$?; \
 	short_status=0; short=""; \
 	for bench in $(SHORT_BENCHES); do for corner in $(LOCKED); do \

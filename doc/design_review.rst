@@ -481,8 +481,12 @@ covering part is not built yet stands in ``signoff/pending``.
      - The driver places twelve ``segment`` cells, each with its own gating
        as drawn, and the benches stop when a deck would simulate a segment
        or replica from the schematic while the segment has a layout.
-     - ``tests/test_weighted.py`` (the refusal), and the ``cells.spice`` of
-       every bench run, which holds the flat extraction of ``segment``.
+     - ``tests/test_weighted.py`` (the refusal). Each bench prints which
+       ``segment`` its ``cells.spice`` holds. The benches of
+       ``signoff/kazel.toml`` still simulate the schematic, because with the
+       extraction in every place the ``edges`` bench stops (composed taps
+       1.46 % of the swing off the direct runs at typical, against 1 %), and
+       that stands in ``signoff/pending`` as ``segment-extracted``.
    * - R8-3
      - An ``m`` on an instance does not reach the kit's device subcircuits,
        so a weighted instance of the extraction would simulate one segment
@@ -493,7 +497,8 @@ covering part is not built yet stands in ``signoff/pending``.
        weighted characterisation deck and the lane's merged view.
      - ``tests/test_weighted.py``, and row ``edge_table``, whose bench stops
        when the weighted deck stands more than 2 % of the swing off the
-       twelve placed cells.
+       twelve placed cells. On the extraction (``signoff sim`` at typical
+       with the layout key) the copy stood 0.013 % off.
    * - R8-4
      - ``benches/datapath.py`` took its byte clock from a kit flip-flop
        477 ps behind ph0 and simulated the serializer's schematic, and its

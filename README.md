@@ -243,7 +243,9 @@ lists what stands in `signoff/pending`.
 
 | Item | Reason |
 |---|---|
-| `segment-drawn` | the segment is not drawn, so `signoff/segment.toml` and its row `output_capacitance` are not built |
+| `segment-extracted` | the segment is drawn and signed off in `signoff/segment.toml`, but `signoff/kazel.toml` still simulates its schematic, because with the extraction in every place the `edges` bench's composed taps stand 1.46 % of the swing off the direct runs at typical, against 1 % |
+| 2.5 Gb/s, idle and flow rows at the faster clocks | the 2.5 Gb/s rate and electrical idle are not built yet |
+| `review-R8-1`, `R8-10`, `R8-11`, `R9-3`, `R9-6`, `R9-7` | review findings whose parts are not built yet |
 
 Each sign-off run also plants the slips under `tests/faults/` in a copy of
 the project and requires a passing item to fail:
@@ -251,10 +253,11 @@ the project and requires a passing item to fail:
 | Slip | Part | Item that fails |
 |---|---|---|
 | pull-down search reads the comparator with the pull-up sense (`logic_pulldown_sense`) | logic | `logic_failures`, `logic` bench |
-| N side's pull-up trim bits 2 and 3 swapped (`driver_trim_bits_swapped`) | segment | `impedance`, `driver` bench |
-| segment's weight not passed to its core (`segment_weight_dropped`) | segment | `model_eye_height`, `model` bench |
+| driver parent's pull-up trim bits 2 and 3 exchanged in all twelve places (`driver_trim_bits_swapped`) | driver | `impedance`, `driver` bench |
+| weighted copy of the segment drops its weight (`segment_weight_dropped`) | weighted copy | `model_eye_height`, `model` bench |
 | NAND4 stack input rotation reversed (`serializer_stack_rotation_reversed`) | serializer layout | LVS, `signoff/serializer.toml` |
-| half-unit bar drawn at the unit length (`half_leg_unit_bar`) | segment | `trim_linearity`, `driver` bench |
+| half-unit bar drawn at the unit length (`half_leg_unit_bar`) | segment layout | LVS, `signoff/segment.toml` (its LVS compares bar lengths) |
+| gates of the weight-4 and weight-8 pull-up legs exchanged (`segment_trim_gates_exchanged`) | segment layout | LVS, `signoff/segment.toml` |
 
 ## 5. Repository
 

@@ -46,9 +46,14 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m={weight}
 * Gate capacitance of the legs is taken at 1.5 fF/um for the PMOS and
 * 1.75 fF/um for the NMOS, the mean of Cgg at 0.6 and 1.2 V in
 * gmid_{pmos,nmos}_typical.csv. The gate drivers aim at gate edges near 100 ps
-* (FO5 to FO10, rows 4,0 and 8,0 of invdelay_typical.csv) rather than 60 ps.
+* (FO5 to FO7, rows 4,0 and 8,0 of invdelay_typical.csv) rather than 60 ps.
 * The channel's 6 dB at 1 GHz hides the difference: the model's far-end eye at
-* typical stays within 1 mV of the eye with the faster edges.
+* typical stays within 1 mV of the eye with the faster edges. Each load below
+* is the gates it drives and the wire of the drawn cell's extraction, which
+* puts 6 to 18 fF on every leg line, gating output and spine: the sizes first
+* drawn for the schematic's 1 to 8 fF left the light legs 200 ps behind the
+* base leg, and taps composed from k = 0 and 4 then stood 1.46 % of the swing
+* off the direct runs at typical.
 
 * The leg that turns on overlaps the leg that lets go (by about 20 ps at
 * typical on a rising pad), so the conductance of a switching segment stays
@@ -69,23 +74,23 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m={weight}
 .subckt segment_pullup data datab enb c0 c1 c2 c3 ch out vddo vdd vss weight=1
 
 * code inverters, static
-xi2 c2 c2b vdd vss segment_inv wn=0.15u wp=0.15u weight={weight}
-xi3 c3 c3b vdd vss segment_inv wn=0.15u wp=0.15u weight={weight}
+xi2 c2 c2b vdd vss segment_inv wn=0.3u wp=0.6u weight={weight}  $ 4.4 fF of xa2 and wire, FO3
+xi3 c3 c3b vdd vss segment_inv wn=0.3u wp=0.6u weight={weight}
 
 * heavy legs: gating
-xab datab enb ab vdd vss segment_nor2 wn=0.45u wp=1.2u weight={weight}  $ 2.6 fF on datab, FO3.5 into xgb
-xa3 datab c3b a3 vdd vss segment_nor2 wn=0.15u wp=0.6u weight={weight}  $ FO3.8 into xg3
-xa2 datab c2b a2 vdd vss segment_nor2 wn=0.15u wp=0.3u weight={weight}  $ minimum NMOS, FO2.7 into xg2
+xab datab enb ab vdd vss segment_nor2 wn=0.45u wp=1.2u weight={weight}  $ 2.6 fF on datab, 16.8 fF of xgb and wire, FO6.4
+xa3 datab c3b a3 vdd vss segment_nor2 wn=0.25u wp=1u   weight={weight}  $ 1.9 fF on datab, 11.3 fF of xg3 and wire, FO5.8
+xa2 datab c2b a2 vdd vss segment_nor2 wn=0.25u wp=1u   weight={weight}  $ 10.3 fF of xg2 and wire, FO5.3
 
 * heavy legs: gate drivers
-xgb ab gb vdd vss segment_inv wn=1.8u  wp=4u   ngp=2 weight={weight}  $ 46 fF of leg and wire, FO5.1
-xg3 a3 g3 vdd vss segment_inv wn=0.9u  wp=1.9u       weight={weight}  $ 21 fF, FO4.8
-xg2 a2 g2 vdd vss segment_inv wn=0.5u  wp=0.7u       weight={weight}  $ 11 fF, FO5.8
+xgb ab gb vdd vss segment_inv wn=1.8u  wp=4u   ngp=2 weight={weight}  $ 54 fF of leg and wire, FO5.9
+xg3 a3 g3 vdd vss segment_inv wn=0.9u  wp=1.9u       weight={weight}  $ 28 fF, FO6.3
+xg2 a2 g2 vdd vss segment_inv wn=0.8u  wp=1.2u       weight={weight}  $ 17.5 fF, FO5.5
 
 * light legs: one gate each
-xg1 data c1 g1 vdd vss segment_nand2 wn=0.3u  wp=0.3u  weight={weight}  $ 4.5 fF, 30 fF per um of NMOS stack, xgb 26
-xg0 data c0 g0 vdd vss segment_nand2 wn=0.15u wp=0.15u weight={weight}  $ 2.3 fF, minimum
-xgh data ch gh vdd vss segment_nand2 wn=0.15u wp=0.15u weight={weight}  $ 1.1 fF, minimum
+xg1 data c1 g1 vdd vss segment_nand2 wn=0.8u  wp=0.5u  weight={weight}  $ 12.6 fF, FO5.9; the NMOS stack is twice the PMOS
+xg0 data c0 g0 vdd vss segment_nand2 wn=0.6u  wp=0.4u  weight={weight}  $ 10 fF, FO6
+xgh data ch gh vdd vss segment_nand2 wn=0.15u wp=0.15u weight={weight}  $ 6.8 fF, replicas only, so left at minimum
 
 * legs
 xmb db gb vddo vddo sg13_lv_pmos w=27u   l=0.13u ng=18 m={weight}  $ 18 units
@@ -110,23 +115,23 @@ xrh dh out vss rppd w=0.5u l=54.28u b=0 m={weight}               $ 27.7k
 .subckt segment_pulldown data datab en k0 k1 k2 k3 kh out vdd vss weight=1
 
 * code inverters, static
-xi2 k2 k2b vdd vss segment_inv wn=0.15u wp=0.15u weight={weight}
-xi3 k3 k3b vdd vss segment_inv wn=0.15u wp=0.15u weight={weight}
+xi2 k2 k2b vdd vss segment_inv wn=0.3u wp=0.6u weight={weight}  $ 4.2 fF, FO3
+xi3 k3 k3b vdd vss segment_inv wn=0.3u wp=0.6u weight={weight}
 
 * heavy legs: gating
-xab datab en  ab vdd vss segment_nand2 wn=0.3u  wp=0.25u weight={weight}  $ 0.9 fF on datab, FO3.7 into xgb
-xa3 datab k3b a3 vdd vss segment_nand2 wn=0.15u wp=0.15u weight={weight}  $ minimum, FO3.3 into xg3
-xa2 datab k2b a2 vdd vss segment_nand2 wn=0.15u wp=0.15u weight={weight}  $ minimum
+xab datab en  ab vdd vss segment_nand2 wn=0.6u  wp=0.5u  weight={weight}  $ 1.8 fF on datab, 11.1 fF of xgb and wire, FO6.2
+xa3 datab k3b a3 vdd vss segment_nand2 wn=0.5u  wp=0.4u  weight={weight}  $ 9.5 fF, FO6.4
+xa2 datab k2b a2 vdd vss segment_nand2 wn=0.4u  wp=0.3u  weight={weight}  $ 7.8 fF, FO6.7
 
 * heavy legs: gate drivers
-xgb ab gb vdd vss segment_inv wn=0.75u wp=1.4u  weight={weight}  $ 25 fF of leg and wire, FO7.4
-xg3 a3 g3 vdd vss segment_inv wn=0.35u wp=0.65u weight={weight}  $ 11.4 fF, FO7.3
-xg2 a2 g2 vdd vss segment_inv wn=0.15u wp=0.25u weight={weight}  $ 6.2 fF, FO9.8, slowed toward the base leg's edges
+xgb ab gb vdd vss segment_inv wn=1.1u  wp=2u    weight={weight}  $ 29 fF of leg and wire, FO5.9
+xg3 a3 g3 vdd vss segment_inv wn=0.6u  wp=1.1u  weight={weight}  $ 17.3 fF, FO6.4
+xg2 a2 g2 vdd vss segment_inv wn=0.4u  wp=0.7u  weight={weight}  $ 13.4 fF, FO7.7, a little behind the base leg's edges
 
 * light legs: one gate each
-xg1 data k1 g1 vdd vss segment_nor2 wn=0.15u wp=0.3u  weight={weight}  $ 2.1 fF, 14 fF per um of PMOS stack, xgb 18
-xg0 data k0 g0 vdd vss segment_nor2 wn=0.15u wp=0.15u weight={weight}  $ 1.05 fF, minimum
-xgh data kh gh vdd vss segment_nor2 wn=0.15u wp=0.15u weight={weight}  $ 0.5 fF, minimum
+xg1 data k1 g1 vdd vss segment_nor2 wn=0.25u wp=1u    weight={weight}  $ 10.5 fF, FO5.4; the PMOS stack is four times the NMOS
+xg0 data k0 g0 vdd vss segment_nor2 wn=0.2u  wp=0.8u  weight={weight}  $ 7.6 fF, FO4.9
+xgh data kh gh vdd vss segment_nor2 wn=0.15u wp=0.15u weight={weight}  $ 4 fF, replicas only, so left at minimum
 
 * legs
 xmb db gb vss vss sg13_lv_nmos w=10.8u l=0.13u ng=18 m={weight}  $ 18 units
@@ -150,9 +155,9 @@ xrh out dh vss rppd w=0.5u l=54.28u b=0 m={weight}
 .subckt segment_side main post sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh out vddo vdd vss weight=1
 xs1 main  selb s1    vdd vss segment_nand2 wn=0.4u  wp=0.4u       weight={weight}  $ 1.2 fF input pin, the serializer drives 12, Cgg at 0.6 V, gmid_{nmos,pmos}_typical.csv
 xs2 post  sel  s2    vdd vss segment_nand2 wn=0.4u  wp=0.4u       weight={weight}
-xs3 s1    s2   s3    vdd vss segment_nand2 wn=0.6u  wp=0.6u       weight={weight}  $ FO3.7 into xb1, row 4,0 of invdelay_typical.csv
-xb1 s3    datab      vdd vss segment_inv   wn=1.4u  wp=1.8u       weight={weight}  $ 31 fF of spine, gates and wire, FO6.1
-xb2 datab data       vdd vss segment_inv   wn=0.2u  wp=0.4u       weight={weight}  $ 7.6 fF, FO8, so the light legs keep pace with the heavy ones
+xs3 s1    s2   s3    vdd vss segment_nand2 wn=0.6u  wp=0.6u       weight={weight}  $ 10.4 fF of xb1 and wire, FO5.3, row 4,0 of invdelay_typical.csv
+xb1 s3    datab      vdd vss segment_inv   wn=1.6u  wp=2.2u ngp=2 weight={weight}  $ 30 fF of spine gates and wire, FO4.9
+xb2 datab data       vdd vss segment_inv   wn=1u    wp=1.8u       weight={weight}  $ 26 fF of light-leg gates and wire, FO5.8, so the light legs keep pace with the heavy ones
 xup data datab enb u0 u1 u2 u3 uh out vddo vdd vss segment_pullup weight={weight}
 xdn data datab en  k0 k1 k2 k3 kh out vdd vss segment_pulldown     weight={weight}
 .ends segment_side
@@ -161,26 +166,28 @@ xdn data datab en  k0 k1 k2 k3 kh out vdd vss segment_pulldown     weight={weigh
 * Code and enable gating
 * ------------------------------------------------------------------------------
 
-* The driver places one of these for all twelve cores at weight 12, so each
-* core sees the drive of a gate set of its own.
+* Static in operation, but a code update moves the legs through these gates,
+* so they drive the extraction's code lines (20 to 24 fF of wire and leg
+* gating each) at about FO5. At the first sizes, a carry took 500 ps from
+* ctlreg to the legs of the drawn cell.
 .subckt segment_gate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en
 + u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss weight=1
 xie en  enb  vdd vss segment_inv   weight={weight}   $ static levels, default gate sizes
-xa0 pu0 en a0 vdd vss segment_nand2 weight={weight}
-xa1 pu1 en a1 vdd vss segment_nand2 weight={weight}
-xa2 pu2 en a2 vdd vss segment_nand2 weight={weight}
-xa3 pu3 en a3 vdd vss segment_nand2 weight={weight}
-xah hpu en ah vdd vss segment_nand2 weight={weight}
-xu0 a0 u0 vdd vss segment_inv      weight={weight}
-xu1 a1 u1 vdd vss segment_inv      weight={weight}
-xu2 a2 u2 vdd vss segment_inv      weight={weight}
-xu3 a3 u3 vdd vss segment_inv      weight={weight}
-xuh ah uh vdd vss segment_inv      weight={weight}
-xk0 pd0 en k0 vdd vss segment_nand2 weight={weight}
-xk1 pd1 en k1 vdd vss segment_nand2 weight={weight}
-xk2 pd2 en k2 vdd vss segment_nand2 weight={weight}
-xk3 pd3 en k3 vdd vss segment_nand2 weight={weight}
-xkh hpd en kh vdd vss segment_nand2 weight={weight}
+xa0 pu0 en a0 vdd vss segment_nand2 wn=0.6u wp=0.6u weight={weight}  $ FO2.5 into xu0
+xa1 pu1 en a1 vdd vss segment_nand2 wn=0.6u wp=0.6u weight={weight}
+xa2 pu2 en a2 vdd vss segment_nand2 wn=0.6u wp=0.6u weight={weight}
+xa3 pu3 en a3 vdd vss segment_nand2 wn=0.6u wp=0.6u weight={weight}
+xah hpu en ah vdd vss segment_nand2 wn=0.6u wp=0.6u weight={weight}
+xu0 a0 u0 vdd vss segment_inv wn=1u wp=2u weight={weight}  $ 27 fF of code line and gates, FO5.6
+xu1 a1 u1 vdd vss segment_inv wn=1u wp=2u weight={weight}
+xu2 a2 u2 vdd vss segment_inv wn=1u wp=2u weight={weight}
+xu3 a3 u3 vdd vss segment_inv wn=1u wp=2u weight={weight}
+xuh ah uh vdd vss segment_inv wn=1u wp=2u weight={weight}
+xk0 pd0 en k0 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}  $ 27 fF, FO8 on the stronger rising edge
+xk1 pd1 en k1 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}
+xk2 pd2 en k2 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}
+xk3 pd3 en k3 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}
+xkh hpd en kh vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}
 .ends segment_gate
 
 * ------------------------------------------------------------------------------

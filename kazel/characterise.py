@@ -88,9 +88,14 @@ def pattern(fixed, periods=PERIODS):
 
 
 def stepped_codes():
-    """Code taken at each clkb edge. The pads leave high impedance during the
-    first byte, so code 0 is held for two bytes."""
-    return [CODES[0]] + list(CODES)
+    """Code taken at each clkb edge, in reflected binary (Gray) order, so
+    that one leg moves at each step. In counting order a carry such as 7 to 8
+    turns legs off and on through code paths of different delays, and on the
+    drawn segment the pad then swung 25 mV for 0.4 ns at typical, into the
+    next rising record. The pads leave high impedance during the first byte,
+    so the first code is held for two bytes."""
+    order = [code ^ (code >> 1) for code in CODES]
+    return [order[0]] + order
 
 
 def stepped_stop():
@@ -335,8 +340,7 @@ def job(run, name, tap, **options):
 
 
 def simulate(job, minutes=20):
-    """One job's run and its ngspice CPU time; the wall-clock limit allows for a
-    whole sign-off run, which puts the runs of a bench beside every other bench's."""
+    """One job's run and its ngspice CPU time, within a CPU budget of minutes."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     path = job.folder / "deck.sp"
     path.write_text(job.text)

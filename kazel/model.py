@@ -34,7 +34,7 @@ LOAD         = 50.0        # ohm to VDD/2, characterisation load
 LOAD_CAP     = 200e-15     # F, characterisation load
 TERMINATION  = 50.0        # ohm a side to the centre tap, far end
 CENTRE_TAP   = "w=81.6u l=81.6u"   # cap_cmim, 10 pF
-CORE_WIRES   = 122e-15     # F, output bus 30 fF, lane strap 20 fF, 12 segment rows of 6 fF
+CORE_WIRES   = 90e-15      # F, output bus in 12 drawn segments of 5.3 fF, driver jog 6 fF, lane strap 20 fF
 RECORD       = 20e-9       # s, far-end record of one edge, sets the 50 MHz sweep step
 SWEEP_STOP   = 20e9        # Hz; the edges hold nothing of note above it
 

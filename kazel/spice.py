@@ -4,6 +4,8 @@
 
 import os
 import re
+import resource
+import signal
 import subprocess
 import tomllib
 from pathlib import Path
@@ -78,10 +80,24 @@ def spiceinit(folder):
 NICENESS = 5
 
 
+def cpu_limit(minutes):
+    """Start-up hook of a child that stops it at its CPU budget. CPU time
+    counts the work done, so a run on a busy machine is held to the same
+    budget as on a quiet one, where a wall-clock limit would stop a run that
+    merely waited for a core."""
+    seconds = int(minutes * 60)
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
+    return limit
+
+
 def run(deck, folder, minutes=30, niceness=None):
     """Run one deck in batch mode in its folder; raise on any simulator error.
 
-    Runs start at NICENESS unless given one; the lane transient passes 0.
+    minutes is the run's CPU budget; a run that spends it is stopped and
+    fails. Runs start at NICENESS unless given one; the lane transient
+    passes 0.
     """
     niceness = NICENESS if niceness is None else niceness
     folder = Path(folder)
@@ -91,7 +107,11 @@ def run(deck, folder, minutes=30, niceness=None):
     log = folder / (deck.stem + ".log")
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", str(deck)], cwd=folder, env=env,
-                          capture_output=True, text=True, timeout=minutes * 60)
+                          capture_output=True, text=True, preexec_fn=cpu_limit(minutes))
+    if done.returncode == -signal.SIGXCPU:
+        log.write_text(done.stdout + done.stderr)
+        raise SimulationError(f"ngspice spent its budget of {minutes:g} CPU minutes on {deck.name} and "
+                              f"was stopped; see {log}")
     text = done.stdout + done.stderr
     log.write_text(text)
     found = ERROR.search(text)

@@ -214,3 +214,11 @@ def test_nibble_flops_launch_two_ui_ahead_and_post_one_bit_late():
     first_post = next(time for time, level in post if level != "0")
     assert first_main == pytest.approx(characterise.FIRST_PHASE + 4 * UI + characterise.EDGE, abs=1e-13)
     assert first_post == pytest.approx(characterise.FIRST_PHASE + 5 * UI + characterise.EDGE, abs=1e-13)
+
+
+def test_stepped_codes_take_every_code_once_one_bit_a_step():
+    codes = characterise.stepped_codes()
+    assert codes[0] == codes[1] == 0
+    assert sorted(codes[1:]) == list(characterise.CODES)
+    for before, after in zip(codes[1:], codes[2:]):
+        assert bin(before ^ after).count("1") == 1

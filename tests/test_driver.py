@@ -214,7 +214,7 @@ def test_deck_refuses_bad_codes_and_inputs(standin, tmp_path):
 SEGMENT_OHMS = 604.0
 LSB          = 0.04
 SEGMENT_CAP  = 40e-15
-BUS_CAP      = 30e-15       # driver output bus, cparasitic at the typical corner
+BUS_CAP      = 6e-15        # driver output jog, cparasitic at the typical corner
 PAD_CAP      = 200e-15
 STRAP        = 1.0
 

@@ -183,7 +183,7 @@ xu1 a1 u1 vdd vss segment_inv wn=1u wp=2u weight={weight}
 xu2 a2 u2 vdd vss segment_inv wn=1u wp=2u weight={weight}
 xu3 a3 u3 vdd vss segment_inv wn=1u wp=2u weight={weight}
 xuh ah uh vdd vss segment_inv wn=1u wp=2u weight={weight}
-xk0 pd0 en k0 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}  $ 27 fF, FO8 on the stronger rising edge
+xk0 pd0 en k0 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}  $ 27 fF of code line and gates, FO8
 xk1 pd1 en k1 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}
 xk2 pd2 en k2 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}
 xk3 pd3 en k3 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}

@@ -217,6 +217,19 @@ Sign-off netlist without ``segment_core`` (``signoff run``)
    ``segment`` is now built from ``segment_gate`` and ``segment_core``, so
    the netlist carries both.
 
+Drawn segment slower than its schematic (``edges`` bench, typical, extraction)
+   The extraction put 6 to 18 fF of wire on every leg line, gating output
+   and spine, where the gate drivers had been sized for the schematic's 1 to
+   8 fF. Data to pad took 581 to 601 ps against 342 ps, the light legs'
+   gates switched about 200 ps after the base leg's, and taps composed from
+   k = 0 and 4 stood 1.46 % of the swing off the direct runs (limit 1 %).
+   The spine inverters, gating gates, gate drivers and code gating were
+   resized to the extraction's loads at FO5 to FO7: composition 0.714 %.
+   A code carry then still took about 400 ps to reach the legs, and in the
+   stepped runs the 7-to-8 carry swung the pad 25 mV into the next rising
+   record. The stepped runs now take the codes in Gray order, one leg moving
+   a step.
+
 1.6 Lane
 ~~~~~~~~
 

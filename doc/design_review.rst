@@ -482,11 +482,12 @@ covering part is not built yet stands in ``signoff/pending``.
        as drawn, and the benches stop when a deck would simulate a segment
        or replica from the schematic while the segment has a layout.
      - ``tests/test_weighted.py`` (the refusal). Each bench prints which
-       ``segment`` its ``cells.spice`` holds. The benches of
-       ``signoff/kazel.toml`` still simulate the schematic, because with the
-       extraction in every place the ``edges`` bench stops (composed taps
-       1.46 % of the swing off the direct runs at typical, against 1 %), and
-       that stands in ``signoff/pending`` as ``segment-extracted``.
+       ``segment`` its ``cells.spice`` holds; ``signoff/kazel.toml`` names
+       the segment's layout, so every bench simulates the extraction. With the
+       gate drivers first sized for the schematic's loads, the ``edges``
+       bench stopped there (composed taps 1.46 % of the swing off the direct
+       runs at typical, against 1 %). With them sized to the extraction's
+       loads, ``signoff sim`` of ``edges`` at typical gave 0.714 %.
    * - R8-3
      - An ``m`` on an instance does not reach the kit's device subcircuits,
        so a weighted instance of the extraction would simulate one segment

@@ -11,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from kazel import bench, characterise, measure, spice, stateye, supply
+from kazel import bench, characterise, measure, spice, stateye, supply, weighted
 
 ROOT = spice.ROOT
 CHANNEL = ROOT / "channel" / "channel.sp"
+TX = ROOT / "circuits" / "tx.sp"
 FIGURE = ROOT / "doc" / "figures" / "training_taps.png"
 
 UI        = characterise.UI
@@ -34,7 +35,6 @@ LOAD         = 50.0        # ohm to VDD/2, characterisation load
 LOAD_CAP     = 200e-15     # F, characterisation load
 TERMINATION  = 50.0        # ohm a side to the centre tap, far end
 CENTRE_TAP   = "w=81.6u l=81.6u"   # cap_cmim, 10 pF
-CORE_WIRES   = 90e-15      # F, output bus in 12 drawn segments of 5.3 fF, driver jog 6 fF, lane strap 20 fF
 RECORD       = 20e-9       # s, far-end record of one edge, sets the 50 MHz sweep step
 SWEEP_STOP   = 20e9        # Hz; the edges hold nothing of note above it
 
@@ -423,6 +423,16 @@ quit
 """
 
 
+def core_wires(netlist):
+    """Wire capacitance (F) on each driver output: the output bus in the twelve
+    segments' extractions, the driver's jog to its pins and the lane's strap
+    to the pad, each read from its netlist."""
+    text = Path(netlist).read_text()
+    bus = max(weighted.port_wire(text, port, Path(netlist).name) for port in ("outp", "outn"))
+    return (characterise.SEGMENTS * bus + weighted.parent_wire(characterise.WIRES, "xcoutp")
+            + weighted.parent_wire(TX, "xwoutp"))
+
+
 def transfers(run, folder, source):
     """Pad over source voltage in the characterisation load, and far-end
     differential over differential source voltage in the lane, from 0 Hz."""
@@ -433,7 +443,7 @@ def transfers(run, folder, source):
     points = int(round(SWEEP_STOP * RECORD)) + 1
     deck = folder / "transfer.sp"
     deck.write_text(AC_DECK.format(header=Path(run.header).resolve(), netlist=Path(run.netlist).resolve(),
-                                   channel=CHANNEL, source=f"{source:.4g}", wires=f"{CORE_WIRES:.4g}",
+                                   channel=CHANNEL, source=f"{source:.4g}", wires=f"{core_wires(run.netlist):.4g}",
                                    load=LOAD, load_cap=f"{LOAD_CAP:.4g}", termination=TERMINATION,
                                    centre=CENTRE_TAP, points=points, stop=f"{SWEEP_STOP:g}"))
     spice.run(deck, folder)

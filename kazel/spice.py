@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import signal
 import subprocess
 import tomllib
@@ -80,18 +79,6 @@ def spiceinit(folder):
 NICENESS = 5
 
 
-def cpu_limit(minutes):
-    """Start-up hook of a child that stops it at its CPU budget. CPU time
-    counts the work done, so a run on a busy machine is held to the same
-    budget as on a quiet one, where a wall-clock limit would stop a run that
-    merely waited for a core."""
-    seconds = int(minutes * 60)
-
-    def limit():
-        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
-    return limit
-
-
 def run(deck, folder, minutes=30, niceness=None):
     """Run one deck in batch mode in its folder; raise on any simulator error.
 
@@ -106,14 +93,18 @@ def run(deck, folder, minutes=30, niceness=None):
     deck = Path(deck).resolve()
     log = folder / (deck.stem + ".log")
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", str(deck)], cwd=folder, env=env,
-                          capture_output=True, text=True, preexec_fn=cpu_limit(minutes))
-    if done.returncode == -signal.SIGXCPU:
-        log.write_text(done.stdout + done.stderr)
-        raise SimulationError(f"ngspice spent its budget of {minutes:g} CPU minutes on {deck.name} and "
-                              f"was stopped; see {log}")
+    # CPU time counts the work done, so a run on a busy machine is held to the
+    # same budget as on a quiet one, where a wall-clock limit would stop a run
+    # that merely waited for a core. prlimit sets it in the child's own image,
+    # as no start-up hook may while the benches' threads run beside it.
+    seconds = max(1, int(minutes * 60))
+    done = subprocess.run(["prlimit", f"--cpu={seconds}:{seconds + 5}", "nice", "-n", str(niceness), "ngspice",
+                           "-b", str(deck)], cwd=folder, env=env, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
+    if done.returncode == -signal.SIGXCPU:
+        raise SimulationError(f"ngspice spent its budget of {minutes:g} CPU minutes on {deck.name} and "
+                              f"was stopped; see {log}")
     found = ERROR.search(text)
     if done.returncode != 0 or found:
         reason = found.group(0) if found else f"exit code {done.returncode}"

@@ -204,3 +204,39 @@ def describe(netlist):
     devices = sum(1 for statement in cell["body"] if statement[0].lower() in "xr")
     capacitors = sum(1 for statement in cell["body"] if statement[0].lower() == "c")
     return f"{CELL} from its extraction in {netlist.name}: flat, {devices} devices, {capacitors} capacitors"
+
+
+# ------------------------------------------------------------------------------
+# Wire loads
+# ------------------------------------------------------------------------------
+
+def port_wire(text, port, where="the netlist"):
+    """Capacitance (F) of the segment's extraction on one of its ports: every
+    capacitor of the cell with the port at either end, a coupling capacitor
+    counted whole. A schematic segment has none and gives 0."""
+    cell, _ = segment(text, where)
+    if port not in cell["ports"]:
+        raise CopyError(f"{CELL} in {where} has no port {port}")
+    total = 0.0
+    for statement in cell["body"]:
+        words = statement.split()
+        if words[0][0].lower() != "c":
+            continue
+        if len(words) != 4:
+            raise CopyError(f"capacitor not of the form 'C name a b value': {statement!r}")
+        if port in words[1:3]:
+            total += number(words[3], words[0])
+    return total
+
+
+def parent_wire(path, instance):
+    """Value (F) of one cparasitic wire load in a parent netlist."""
+    path = Path(path)
+    for statement in statements(path.read_text()):
+        words = statement.split()
+        if words[0] == instance:
+            values = [word.partition("=")[2] for word in words[1:] if word.lower().startswith("c=")]
+            if "cparasitic" not in words or len(values) != 1:
+                raise CopyError(f"{instance} in {path.name} is not a cparasitic with one c=: {statement!r}")
+            return number(values[0], instance)
+    raise CopyError(f"no wire load {instance} in {path.name}")

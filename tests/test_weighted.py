@@ -240,3 +240,56 @@ def test_decks_of_a_drawn_segment(tmp_path, statement, refused):
 def test_parents_of_the_project_place_no_schematic_segment():
     for path in bench.PARENTS:
         assert path.is_file() and not bench.schematic_statements(path.read_text()), path
+
+
+# ------------------------------------------------------------------------------
+# Wire loads read from the netlists
+# ------------------------------------------------------------------------------
+
+EXTRACTED = """.subckt segment m outp outn vss
+X0 outp m vss vss sg13_lv_nmos w=1u l=0.13u
+C0 outp vss 3f
+C1 m outp 0.5f
+C2 outn vss 7f
+.ends segment
+"""
+
+
+def test_port_wire_sums_the_capacitors_on_each_port():
+    assert weighted.port_wire(EXTRACTED, "outp") == pytest.approx(3.5e-15)
+    assert weighted.port_wire(EXTRACTED, "outn") == pytest.approx(7e-15)
+    assert weighted.port_wire(EXTRACTED.replace("C2 outn vss 7f\n", ""), "outn") == 0.0
+
+
+@pytest.mark.parametrize("text, port", [
+    (EXTRACTED, "out"),
+    (EXTRACTED.replace("C0 outp vss 3f", "C0 outp vss"), "outp"),
+    (EXTRACTED.replace("3f", "three"), "outp"),
+    (EXTRACTED.replace("segment", "cell"), "outp"),
+])
+def test_port_wire_refuses_what_it_cannot_read(text, port):
+    with pytest.raises(weighted.CopyError):
+        weighted.port_wire(text, port)
+
+
+def test_parent_wire_reads_its_load(tmp_path):
+    path = tmp_path / "parent.sp"
+    path.write_text(".subckt parent a b vss\nxwa a vss cparasitic c=20f  $ strap\nxwb b vss cparasitic c=6f\n.ends\n")
+    assert weighted.parent_wire(path, "xwa") == pytest.approx(20e-15)
+    assert weighted.parent_wire(path, "xwb") == pytest.approx(6e-15)
+    for name in ("xwc", "xw"):
+        with pytest.raises(weighted.CopyError):
+            weighted.parent_wire(path, name)
+    path.write_text("xwa a vss cpoly c=20f\n")
+    with pytest.raises(weighted.CopyError):
+        weighted.parent_wire(path, "xwa")
+
+
+def test_core_wires_of_the_drawn_and_schematic_segment(tmp_path):
+    from kazel import model
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(EXTRACTED)
+    parents = weighted.parent_wire(ROOT / "circuits" / "driver_wires.sp", "xcoutp") + \
+        weighted.parent_wire(ROOT / "circuits" / "tx.sp", "xwoutp")
+    assert model.core_wires(drawn) == pytest.approx(12 * 7e-15 + parents)
+    assert model.core_wires(ROOT / "circuits" / "segment.sp") == pytest.approx(parents)

@@ -55,7 +55,6 @@ SPAN_LOW    = -1.25        # pad sweep, fraction of vdd, past -VDD to 2 VDD so t
 SPAN_HIGH   = 2.25         # every corner covers the typical grid
 SWEEP_STEP  = 0.025        # fraction of vdd, so that 0 and VDD are on the grid
 AC_POINTS   = (100e6, 1e9)  # Hz; C_comp is read at the first
-WIRES       = (6e-15, 20e-15)   # F on each driver output, driver and lane parents (circuits/driver_wires.sp)
 LEAD        = 50e-12       # s of steady pad kept ahead of an edge and after it settles
 ONSET       = 0.01         # fraction of the step that marks the start of an edge
 SETTLED     = 0.005        # fraction of the step that the pad must stay within
@@ -132,12 +131,14 @@ def code_levels(code):
 
 
 def deck(run, pull_up, pull_down, title, analysis):
+    # wire loads on each driver output, from the driver and lane parents
+    driver_wire = weighted.parent_wire(characterise.WIRES, "xcoutp")
+    lane_wire = weighted.parent_wire(model.TX, "xwoutp")
     copies = []
     for state, (data, enable) in STATES.items():
         copies.append(COPY.format(state=state, data=data, data_bar="low" if data == "high" else "high",
                                   up=code_levels(pull_up), down=code_levels(pull_down), enable=enable,
-                                  segments=SEGMENTS, driver_wire=f"{WIRES[0]:.4g}",
-                                  lane_wire=f"{WIRES[1]:.4g}"))
+                                  segments=SEGMENTS, driver_wire=f"{driver_wire:.4g}", lane_wire=f"{lane_wire:.4g}"))
     return DECK.format(title=title, pull_up=pull_up, pull_down=pull_down, header=Path(run.header).resolve(),
                        netlist=Path(run.netlist).resolve(),
                        copy=weighted.write(run.netlist, run.part("ibis")), copies="\n".join(copies), analysis=analysis)

@@ -181,7 +181,7 @@ xu1 a1 u1 vdd vss unweighted_inv wn=1u wp=2u
 xu2 a2 u2 vdd vss unweighted_inv wn=1u wp=2u
 xu3 a3 u3 vdd vss unweighted_inv wn=1u wp=2u
 xuh ah uh vdd vss unweighted_inv wn=1u wp=2u
-xk0 pd0 en k0 vdd vss unweighted_nand2 wn=1.2u wp=0.8u  $ 27 fF, FO8 on the stronger rising edge
+xk0 pd0 en k0 vdd vss unweighted_nand2 wn=1.2u wp=0.8u  $ 27 fF of code line and gates, FO8
 xk1 pd1 en k1 vdd vss unweighted_nand2 wn=1.2u wp=0.8u
 xk2 pd2 en k2 vdd vss unweighted_nand2 wn=1.2u wp=0.8u
 xk3 pd3 en k3 vdd vss unweighted_nand2 wn=1.2u wp=0.8u

@@ -243,7 +243,6 @@ lists what stands in `signoff/pending`.
 
 | Item | Reason |
 |---|---|
-| `segment-extracted` | the segment is drawn and signed off in `signoff/segment.toml`, but `signoff/kazel.toml` still simulates its schematic, because with the extraction in every place the `edges` bench's composed taps stand 1.46 % of the swing off the direct runs at typical, against 1 % |
 | 2.5 Gb/s, idle and flow rows at the faster clocks | the 2.5 Gb/s rate and electrical idle are not built yet |
 | `review-R8-1`, `R8-10`, `R8-11`, `R9-3`, `R9-6`, `R9-7` | review findings whose parts are not built yet |
 

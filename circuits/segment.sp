@@ -61,7 +61,9 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m={weight}
 * each stream, as the model's composed taps assume. With the pull-down letting
 * go 44 ps before the pull-up arrived, taps composed from runs at k = 0 and 4
 * stood 1.06 % of the swing off the direct runs at fast, against 0.41 % with
-* the overlap.
+* the overlap. On the drawn cell the pull-down base leg let go first again at
+* slow, and composition stood at 1.07 %, so its gate driver pulls down
+* through an NMOS of 0.6 um and lets the leg go later at every corner.
 
 * ------------------------------------------------------------------------------
 * Pull-up half
@@ -124,7 +126,7 @@ xa3 datab k3b a3 vdd vss segment_nand2 wn=0.5u  wp=0.4u  weight={weight}  $ 9.5 
 xa2 datab k2b a2 vdd vss segment_nand2 wn=0.4u  wp=0.3u  weight={weight}  $ 7.8 fF, FO6.7
 
 * heavy legs: gate drivers
-xgb ab gb vdd vss segment_inv wn=1.1u  wp=2u    weight={weight}  $ 29 fF of leg and wire, FO5.9
+xgb ab gb vdd vss segment_inv wn=0.6u  wp=2u    weight={weight}  $ 29 fF of leg and wire, FO5.9 on; lets go late, see above
 xg3 a3 g3 vdd vss segment_inv wn=0.6u  wp=1.1u  weight={weight}  $ 17.3 fF, FO6.4
 xg2 a2 g2 vdd vss segment_inv wn=0.4u  wp=0.7u  weight={weight}  $ 13.4 fF, FO7.7, a little behind the base leg's edges
 
@@ -169,7 +171,11 @@ xdn data datab en  k0 k1 k2 k3 kh out vdd vss segment_pulldown     weight={weigh
 * Static in operation, but a code update moves the legs through these gates,
 * so they drive the extraction's code lines (20 to 24 fF of wire and leg
 * gating each) at about FO5. At the first sizes, a carry took 500 ps from
-* ctlreg to the legs of the drawn cell.
+* ctlreg to the legs of the drawn cell. A code that turns a pull-down leg off
+* raises its line through the PMOS of xk, which is twice the first size, so
+* the leg lets go with the pull-up leg of the same bit. At 0.8 um it let go
+* 100 ps later at slow, and at tap 4 the pad dipped 14 mV into the rising
+* record after the code move.
 .subckt segment_gate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en
 + u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss weight=1
 xie en  enb  vdd vss segment_inv   weight={weight}   $ static levels, default gate sizes
@@ -183,11 +189,11 @@ xu1 a1 u1 vdd vss segment_inv wn=1u wp=2u weight={weight}
 xu2 a2 u2 vdd vss segment_inv wn=1u wp=2u weight={weight}
 xu3 a3 u3 vdd vss segment_inv wn=1u wp=2u weight={weight}
 xuh ah uh vdd vss segment_inv wn=1u wp=2u weight={weight}
-xk0 pd0 en k0 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}  $ 27 fF of code line and gates, FO8
-xk1 pd1 en k1 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}
-xk2 pd2 en k2 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}
-xk3 pd3 en k3 vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}
-xkh hpd en kh vdd vss segment_nand2 wn=1.2u wp=0.8u weight={weight}
+xk0 pd0 en k0 vdd vss segment_nand2 wn=1.2u wp=1.6u weight={weight}  $ 27 fF of code line and gates, FO8
+xk1 pd1 en k1 vdd vss segment_nand2 wn=1.2u wp=1.6u weight={weight}
+xk2 pd2 en k2 vdd vss segment_nand2 wn=1.2u wp=1.6u weight={weight}
+xk3 pd3 en k3 vdd vss segment_nand2 wn=1.2u wp=1.6u weight={weight}
+xkh hpd en kh vdd vss segment_nand2 wn=1.2u wp=1.6u weight={weight}
 .ends segment_gate
 
 * ------------------------------------------------------------------------------

@@ -398,10 +398,14 @@ IP alone. The far end is 200 fF a pad and 2 x 50 ohm to a centre tap held by
 10 pF, and Rext is 604 ohm on the calibration pad.
 
 The transient runs on the merged view of the driver (``driver_merged``),
-whose eight main segments are one ``segment_core`` of weight 8 beside the four
-post segments. Identical segments on the same nets carry the same currents in
-a run with no mismatch, and the merged view gives the twelve-segment driver's
-eye, energy and edge figures within 0.01 % at a quarter fewer devices. The
+two weighted copies of the segment: 12 - n on the main data and n on
+``post0``, with n = max(k, 1) set by the lane deck, so at k = 0 both copies
+carry the main data. Identical segments on the same nets carry the same
+currents in a run with no mismatch, and the tap is static in a lane run, so
+a post segment that is off is one more main segment. The first merged view,
+eight main segments as one beside the four post segments, gave the
+twelve-segment driver's eye, energy and edge figures within 0.01 %, and the
+two copies give that view's figures within 0.002 % at typical. The
 step is capped at 16 ps with ``reltol=2e-3``, ``vntol=1e-5`` and
 ``abstol=1e-10``, which holds every figure within 1 % of a 10 ps run with the
 default tolerances. The four recorded attempts are in ``signoff/attempts``.
@@ -1188,9 +1192,13 @@ and k = 4, take both codes through 0 to 15 on ``ctlreg``, one byte a code,
 at a 20 ps step cap, and taps 1 to 3 are composed between them as in
 section 7.1. Beside them run the five direct runs at the found codes at taps
 0 to 4 at the 10 ps cap, against which the composed taps are checked, and
-the full-driver run of the equivalence check. The bench fails if a composed record stands more than
-1 % of the swing off its direct run at any point, or the equivalence exceeds
-2 %. Row ``edge_table`` holds the number of codes whose rising and falling
+the full-driver run of the equivalence check. The direct runs at k = 0 and
+k = 4 send four periods of the fixed pattern, a rising and a falling edge in
+every slot. Taps 1 to 3 serve only the two checks and send one period, a
+rising edge in slot 0 and a falling edge in slot 3, and the composition is
+checked on those records. The bench fails if a composed record stands more
+than 1 % of the swing off its direct run at any point, or the equivalence
+exceeds 2 %. Row ``edge_table`` holds the number of codes whose rising and falling
 edges of both pads the table holds at every tap. No planted fault reruns
 this bench.
 
@@ -1198,9 +1206,9 @@ The equivalence check holds the deck against the twelve-segment ``driver``
 at the found codes and k = 1, the tap whose thermometer a post segment on the
 wrong bit moves most.
 The full driver runs at the 10 ps cap over one period of the pattern, and its
-weighted side is the direct run at k = 1, whose first period carries the
-same bits. The figure ``equivalence_pct`` is the largest pad difference over
-a rising and a falling edge, in percent of the swing, at the full run's own
+weighted side is the direct run at k = 1, which sends the same period. The
+figure ``equivalence_pct`` is the largest pad difference over a rising and a
+falling edge, in percent of the swing, at the full run's own
 time points. At a 20 ps cap the weighted deck led the full driver by about
 1.2 ps on every edge, 2.1 % of the swing at fast, and at 5 ps in both runs
 the difference fell to 0.01 %, so the lead was the two netlists' time steps

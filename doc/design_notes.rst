@@ -230,6 +230,19 @@ Drawn segment slower than its schematic (``edges`` bench, typical, extraction)
    record. The stepped runs now take the codes in Gray order, one leg moving
    a step.
 
+Crossing offset from an unmirrored channel (``lane`` bench, slow, extraction)
+   The lane's far-end crossing offset was 13.65 ps at slow against the
+   limit of 5 ps. A segment of weight 12 on 50 ohm loads gave 10.8 ps at
+   code 10 with the tap off and nothing from the schematic. In the drawn
+   cell the two sides took different channel levels and trunk places, so the
+   pull-up gating output of the N side ran beside a net switching with it
+   (2.7 fF to ``a3``) and the P side's beside a still one (2 fF to ``a2``).
+   The P side's pull-up then turned on 27 ps behind the N side's while both
+   pull-downs kept pace, which no common delay cancels. The logic rows now
+   place the N side's gates, levels, trunks and risers as the mirror image
+   of the P side's, with the code gating centred between them, and the same
+   deck gives -0.09 ps at slow.
+
 1.6 Lane
 ~~~~~~~~
 

@@ -82,6 +82,17 @@ def fixed_stop(periods=PERIODS):
     return FIRST_PHASE + (fall + LATENCY + RECORD) * UI
 
 
+def fixed_slots(periods=PERIODS):
+    """Serializer slots of the rising and of the falling data edges in the given periods of the fixed pattern."""
+    if not 1 <= periods <= PERIODS:
+        raise ValueError(f"{periods} periods of the fixed pattern, not 1 to {PERIODS}")
+    found = {"rise": set(), "fall": set()}
+    for index in range(FIRST_RISE, FIRST_RISE + periods * len(PERIOD) + 1):
+        if fixed_bit(index, periods) != fixed_bit(index - 1, periods):
+            found["rise" if fixed_bit(index, periods) else "fall"].add(index % SLOTS)
+    return found
+
+
 def pattern(fixed, periods=PERIODS):
     """Bit of index b in a run, as a function of b."""
     return partial(fixed_bit, periods=periods) if fixed else bit

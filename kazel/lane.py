@@ -18,10 +18,9 @@ from kazel import measure as signals
 
 ROOT = spice.ROOT
 CELLS = ["clkbuf", "ctlreg", "retimer", "serializer", "segment", "calref", "comparator", "pad", "decap"]
-# The lane takes the merged view of the driver, whose eight main segments are
-# one weighted copy of the segment at weight 8; with no mismatch it gives the
-# twelve-segment driver's levels and edges, and saves a quarter of the lane's
-# devices.
+# The lane takes the merged view of the driver, two weighted copies of the
+# segment at the deck's static tap; with no mismatch it gives the
+# twelve-segment driver's levels and edges from two segments' devices.
 PARENTS = {
     "driver":  ROOT / "circuits" / "driver_merged.sp",
     "replica": ROOT / "circuits" / "replica.sp",
@@ -125,6 +124,10 @@ class Controls:
     def post(self):
         """post0..post3 in thermometer order."""
         return [1 if bit < self.tap else 0 for bit in range(4)]
+
+    def post_weight(self):
+        """Weight of the merged driver's copy on post0; at tap 0 it is one more main copy."""
+        return max(self.tap, 1)
 
     def bits(self, stop=STOP):
         """Level of every pull-up and pull-down code bit at each clkb edge, by pin."""
@@ -277,6 +280,9 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         "* static controls; between searches the logic holds rep_en and cmp_clk low",
         "xtie_high high vddb 0 sg13g2_tiehi",
         "xtie_low  low  vddb 0 sg13g2_tielo",
+        "",
+        "* segments of the merged driver on post0",
+        f".param driver_post_weight = {controls.post_weight()}",
         "",
         "* lane",
     ]

@@ -27,6 +27,13 @@ KINDS     = ("rise", "fall")
 SLOTS     = range(characterise.SLOTS)
 DIRECT    = (0, 4)         # taps run at the found codes; taps 1 to 3 are composed from them
 
+# The edges bench runs the taps between the direct ones at the found codes only
+# to check the composition and the weighted deck, so one period of the fixed
+# pattern does there: a rise in slot 0 and a fall in slot 3 on each side. At
+# typical a record's composition error moved by under 0.02 % of the swing from
+# slot to slot.
+BETWEEN_PERIODS = 1
+
 # ------------------------------------------------------------------------------
 # Loads and channel transfer
 # ------------------------------------------------------------------------------
@@ -156,7 +163,7 @@ class EdgeTable:
         """Whether both kinds of edge of both sides are held in some slot."""
         return all(self.slots(tap, code, side, kind) for side in SIDES for kind in KINDS)
 
-    def check(self, taps=TAPS, codes=CODES, slots=SLOTS):
+    def check(self, taps=TAPS, codes=CODES, slots=SLOTS, kinds=KINDS):
         """Every record sound, and those asked for present: every slot given,
         or with slots=None at least one slot of each."""
         for key, edge in self.edges.items():
@@ -167,7 +174,7 @@ class EdgeTable:
         for tap in taps:
             for code in codes:
                 for side in SIDES:
-                    for kind in KINDS:
+                    for kind in kinds:
                         held = self.slots(tap, code, side, kind)
                         if slots is None and not held:
                             raise ModelError(f"no {kind} edge on side {side} at tap {tap}, code {code}")
@@ -310,12 +317,13 @@ def held_code(waves, prefix, at, vdd):
                for index in range(4))
 
 
-def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None):
+def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None, periods=characterise.PERIODS):
     """Rising and falling pad records of one run, by the slot of their bit.
 
     A stepped run sends one code a byte, which is read from ctlreg's outputs;
     the last record of each code and kind is kept. A run at fixed codes gives
-    pair = (pull_up, pull_down) and must hold both kinds in every slot. No
+    pair = (pull_up, pull_down) and the periods of the fixed pattern it sent,
+    and must hold each kind in every slot where those periods place it. No
     code bit may move inside a record. Rising pad records are filed under the
     pull-up code and falling ones under the pull-down code. The records sit
     at the pad delays given, those of the same bits in the run at k = 0, or
@@ -323,7 +331,7 @@ def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None):
     """
     what = f"tap {tap}"
     time = waves["time"]
-    sent = characterise.pattern(pair is not None)
+    sent = characterise.pattern(pair is not None, periods)
     if delays is None:
         delays = pad_delays(waves, vdd, sent, what)
 
@@ -343,7 +351,9 @@ def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None):
 
     if pair is not None:
         wanted = [key for key in kept if key[0] == tuple(pair)]
-        missing = [(kind, slot) for kind in KINDS for slot in SLOTS if (tuple(pair), kind, slot) not in kept]
+        placed = characterise.fixed_slots(periods)
+        missing = [(kind, slot) for kind in KINDS for slot in sorted(placed[kind])
+                   if (tuple(pair), kind, slot) not in kept]
     else:
         wanted = [key for key in kept if key[0][0] in codes]
         missing = [(code, kind) for code in codes for kind in KINDS
@@ -736,12 +746,17 @@ def compose(table, ends=DIRECT):
     return composed
 
 
+def code_periods(tap):
+    """Periods of the fixed pattern in the run at the found codes at a tap."""
+    return characterise.PERIODS if tap in DIRECT else BETWEEN_PERIODS
+
+
 def code_jobs(run, pull_up, pull_down, taps=TAPS):
     """Runs at the found codes at the finer step. At the 20 ps cap ngspice
     crosses a pad edge in two or three steps, and records composed from two
     taps then stood 2.4 % of the swing off the direct run at typical."""
     return [characterise.job(run, f"edges_k{tap}", tap, pull_up=pull_up, pull_down=pull_down,
-                             step=characterise.FINE_STEP) for tap in taps]
+                             step=characterise.FINE_STEP, periods=code_periods(tap)) for tap in taps]
 
 
 def equivalence_job(run, pull_up, pull_down):
@@ -756,15 +771,22 @@ def equivalence_job(run, pull_up, pull_down):
 
 def code_table(run, waves, pull_up, pull_down, taps=TAPS):
     """Edge table at the found codes from the runs at the given taps, any
-    other tap composed; records sit at the delays of the run at k = 0."""
+    other tap composed; records sit at the delays of the run at k = 0. A tap
+    run at fewer periods holds only the slots that its pattern reaches."""
     table = EdgeTable(corner=run.corner, vdd=run.vdd)
     delays = pad_delays(waves["edges_k0"], run.vdd, characterise.pattern(True))
     for tap in taps:
         table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap, pair=(pull_up, pull_down),
-                                        delays=delays))
+                                        delays=delays, periods=code_periods(tap)))
     if set(taps) != set(TAPS):
         table = compose(table)
-    return table.check(codes=sorted({pull_up, pull_down}))
+
+    # rises are filed under the pull-up code and falls under the pull-down code
+    short = [tap for tap in taps if code_periods(tap) < characterise.PERIODS]
+    for kind, code in (("rise", pull_up), ("fall", pull_down)):
+        table.check(taps=[tap for tap in TAPS if tap not in short], codes=[code], kinds=(kind,))
+        table.check(taps=short, codes=[code], slots=None, kinds=(kind,))
+    return table
 
 
 def build(run, found, sensitivity=False):

@@ -46,7 +46,9 @@ CLEAR    = 0.47        # least distance between two Metal2 tracks
 # pull-up halves, each with the code gating of its half in the middle. Both
 # are drawn upright and the upper one is turned over about the cell's middle,
 # where they share the vdd rail and its tap. The vss rails lie on the top and
-# bottom edges, so copies in a column abut on them.
+# bottom edges, so copies in a column abut on them. The N side's gates,
+# tracks, trunks and risers are the mirror image of the P side's, because a
+# neighbour that differs between the sides offsets the differential crossing.
 RAIL     = 0.6
 N_ROOM   = 1.8
 P_ROOM   = 2.0
@@ -71,8 +73,21 @@ OUTPUTS = {"xsp": "outp", "xsn": "outn"}
 KINDS   = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 
+PARTNERS = {"m": "mb", "mb": "m", "pb": "p", "p": "pb", "outp": "outn", "outn": "outp"}
+
+
 class LevelError(SizeError):
     pass
+
+
+def partner(net):
+    """Net of the other side that is drawn as this one's mirror image, or None for a shared net."""
+    if net in PARTNERS:
+        return PARTNERS[net]
+    for side, other in (("/xsp/", "/xsn/"), ("/xsn/", "/xsp/")):
+        if side in net:
+            return net.replace(side, other)
+    return None
 
 
 # ------------------------------------------------------------------------------
@@ -271,6 +286,7 @@ def spec(item, flip=False):
                   "n": (result["n"][0][::-1], result["n"][1][::-1]),
                   "p": (result["p"][0][::-1], result["p"][1][::-1])}
     result["supplies"] = (vdd, vss)
+    result["flipped"] = flip
     return result
 
 
@@ -348,7 +364,7 @@ def place_gate(cell, row, x0, item, levels, legs, taps):
 
     # Output straps from their contacts to the net's track, and to a leg's line
     served = set()
-    for (k, net), pieces in straps.items():
+    for (k, net), pieces in sorted(straps.items(), key=lambda entry: entry[0][0], reverse=item["flipped"]):
         x = contacts[k]
         low = min(piece[1] for piece in pieces)
         high = max(piece[2] for piece in pieces)
@@ -389,19 +405,33 @@ def nets_of(item):
 # ------------------------------------------------------------------------------
 
 def assign_levels(row, spans, blocked):
-    """Level of each net: spans of net to (x0, x1), blocked Metal2 as (y, x0, x1)."""
+    """Level of each net: spans of net to (x0, x1), blocked Metal2 as (y, x0, x1).
+
+    A net of one side and its partner on the other take the same level, so
+    the two sides see the same neighbours and the differential crossing
+    carries no offset from the channel.
+    """
     used = {k: [] for k in range(len(row.levels))}
     levels = {}
-    for net, (start, stop) in sorted(spans.items(), key=lambda item: (item[1][0], item[1][1], item[0])):
-        for k, y in enumerate(row.levels):
-            if any(start < other_stop + 0.8 and other_start < stop + 0.8 for other_start, other_stop in used[k]):
-                continue
-            if any(abs(y - leg_y) < CLEAR and start < leg_stop + 0.6 and leg_start < stop + 0.6
-                   for leg_y, leg_start, leg_stop in blocked):
-                continue
-            levels[net] = k
-            used[k].append((start, stop))
-            break
+
+    def free(k, start, stop):
+        y = row.levels[k]
+        if any(start < other_stop + 0.8 and other_start < stop + 0.8 for other_start, other_stop in used[k]):
+            return False
+        return not any(abs(y - leg_y) < CLEAR and start < leg_stop + 0.6 and leg_start < stop + 0.6
+                       for leg_y, leg_start, leg_stop in blocked)
+
+    for net, span in sorted(spans.items(), key=lambda item: (item[1][0], item[1][1], item[0])):
+        if net in levels:
+            continue
+        other = partner(net)
+        group = [net] + ([other] if other in spans else [])
+        for k in range(len(row.levels)):
+            if all(free(k, *spans[name]) for name in group):
+                for name in group:
+                    levels[name] = k
+                    used[k].append(spans[name])
+                break
         else:
             raise SizeError(f"the channel has no free level for {net}; {len(row.levels)} levels are drawn")
     return levels
@@ -613,18 +643,34 @@ def draw(design, places, row):
     library = gdstk.Library("segment", unit=1e-6, precision=1e-9)
     cell = library.new_cell("segment")
 
-    # Gates side by side in each row
-    specs, starts, ends = {}, {}, {}
+    # Gates side by side in each row, the right side the mirror of the left
+    # and the code gating in the middle
+    specs, spans = {}, {}
     for upper in (True, False):
-        x = x_logic
         for path, flip in row_order(upper):
             specs[path] = spec(gates[path], flip)
-            starts[path] = x
-            x += gate_extent(specs[path]) + 0.8
-        ends[upper] = x - 0.8
-    x_end = max(ends.values())
+        left = [path for path, flip in row_order(upper) if "/xsp/" in path]
+        middle_gates = [path for path, flip in row_order(upper) if "/xsp/" not in path and "/xsn/" not in path]
+        spans[upper] = (left, middle_gates, sum(gate_extent(specs[path]) + 0.8 for path in left),
+                        sum(gate_extent(specs[path]) + 0.8 for path in middle_gates) - 0.8)
+    x_end = round(x_logic + max(2 * side + middle_width for _, _, side, middle_width in spans.values()), 3)
     width = round(x_end + x_logic, 3)
     centre = width / 2
+
+    starts = {}
+    for upper, (left, middle_gates, side, middle_width) in spans.items():
+        x = x_logic
+        for path in left:
+            mirrored = partner(path)
+            if abs(gate_extent(specs[mirrored]) - gate_extent(specs[path])) > 1e-9:
+                raise SizeError(f"{mirrored} is not drawn as wide as {path}")
+            starts[path] = x
+            starts[mirrored] = round(width - x - gate_extent(specs[path]), 4)
+            x += gate_extent(specs[path]) + 0.8
+        x = round(centre - middle_width / 2, 4)
+        for path in middle_gates:
+            starts[path] = x
+            x += gate_extent(specs[path]) + 0.8
 
     # Legs on each side, the right side drawn as the mirror of the left
     leg_y, leg_via = {}, {}
@@ -744,7 +790,8 @@ def draw_row(cell, frame, specs, starts, leg_y, leg_via, trunks, risers):
 
 
 def trunk_places(specs, starts, centre):
-    """x of each port's trunk and of each riser between the rows."""
+    """x of each port's trunk and of each riser between the rows, a net of
+    the left side and its partner on the right at mirrored places."""
     rows = {}
     for upper in (True, False):
         for path, _ in row_order(upper):
@@ -753,22 +800,35 @@ def trunk_places(specs, starts, centre):
     taken = [centre]
     trunks, risers = {}, {}
 
-    def free(x):
+    def free(x, mirrored):
         x = round(round(x / 0.05) * 0.05, 3)
-        while any(abs(x - other) < 0.9 for other in taken):
-            x = round(x + 0.45, 3)
+        while any(abs(place - other) < 0.9 for place in ([x, round(2 * centre - x, 3)] if mirrored else [x])
+                  for other in taken):
+            x = round(x - 0.45 if mirrored else x + 0.45, 3)
         taken.append(x)
+        if mirrored:
+            taken.append(round(2 * centre - x, 3))
         return x
 
-    for net in ["m", "pb", "mb", "p", "sel", "en", "pu0", "pu1", "pu2", "pu3", "hpu",
-                "pd0", "pd1", "pd2", "pd3", "hpd"]:
-        if net not in rows:
-            raise SizeError(f"no gate takes the port {net}")
-        xs = [x for found in rows[net].values() for x in found]
-        trunks[net] = [free(sum(xs) / len(xs))]
+    def place(net, found, chosen):
+        xs = [x for x in found]
+        other = partner(net)
+        if other is None:
+            chosen[net] = [free(sum(xs) / len(xs), False)]
+        elif net not in chosen:
+            x = free(sum(xs) / len(xs), True)
+            if x > centre:
+                raise SizeError(f"{net} lies right of the cell's middle, but its partner {other} is drawn there")
+            chosen[net], chosen[other] = [x], [round(2 * centre - x, 3)]
+
+    for net in ["m", "pb", "sel", "en", "pu0", "pu1", "pu2", "pu3", "hpu", "pd0", "pd1", "pd2", "pd3", "hpd"]:
+        for name in (net, partner(net)):
+            if name is not None and name not in rows:
+                raise SizeError(f"no gate takes the port {name}")
+        place(net, [x for found in rows[net].values() for x in found], trunks)
     for net, found in sorted(rows.items()):
-        if len(found) == 2 and net not in PORTS:
-            risers[net] = [free(sum(found[True]) / len(found[True]))]
+        if len(found) == 2 and net not in PORTS and "/xsn/" not in net:
+            place(net, found[True], risers)
     return trunks, risers
 
 

@@ -148,6 +148,15 @@ def test_fixed_pattern_has_both_edges_in_every_slot():
     assert edges_of(characterise.pattern(True, 1), characterise.fixed_stop(1)) == ([8], [11])
 
 
+def test_fixed_slots_follow_the_pattern():
+    assert characterise.fixed_slots(1) == {"rise": {0}, "fall": {3}}
+    assert characterise.fixed_slots(2) == {"rise": {0, 3}, "fall": {3, 2}}
+    assert characterise.fixed_slots() == {"rise": {0, 1, 2, 3}, "fall": {0, 1, 2, 3}}
+    for periods in (0, characterise.PERIODS + 1):
+        with pytest.raises(ValueError):
+            characterise.fixed_slots(periods)
+
+
 def test_fixed_run_ends_after_the_last_record():
     for periods in (1, characterise.PERIODS):
         _, falls = edges_of(characterise.pattern(True, periods), characterise.fixed_stop(periods) + 10 * UI)

@@ -106,6 +106,15 @@ def test_deck_wires_codes_tap_and_replicas(inputs, tmp_path):
     assert text.count("sg13g2_dfrbp_1") == 8 + 1 + 2
 
 
+@pytest.mark.parametrize("tap, weight", [(0, 1), (1, 1), (3, 3), (4, 4)])
+def test_deck_sets_the_post_copy_of_the_merged_driver(inputs, tmp_path, tap, weight):
+    header, netlist, copy = inputs
+    text = lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp", copy=copy,
+                     controls=lane.Controls.from_codes(7, 10, tap))
+    assert re.findall(r"^\.param driver_post_weight = (\S+)$", text, re.M) == [str(weight)]
+    assert "driver_post_weight" in lane.PARENTS["driver"].read_text()
+
+
 # ------------------------------------------------------------------------------
 # Deck inputs
 # ------------------------------------------------------------------------------

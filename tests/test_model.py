@@ -6,6 +6,7 @@ import json
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -13,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import characterise, measure, model, supply  # noqa: E402
+from kazel import characterise, edges, measure, model, supply  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 UI = model.UI
@@ -425,13 +426,13 @@ def test_stepped_run_with_code_change_inside_an_edge_fails():
         model.edges_of_run(stepped_waves(settle=1.9e-9), 1.2, 0, codes=range(3))
 
 
-def fixed_waves(pull_up, pull_down, slot_delay=(0.0, 0.0, 0.0, 0.0)):
+def fixed_waves(pull_up, pull_down, slot_delay=(0.0, 0.0, 0.0, 0.0), periods=characterise.PERIODS):
     """Pads at fixed codes after the first byte, from code 7 under reset."""
     def codes(time):
         held = time > characterise.FIRST_CAPTURE + 0.7e-9
         return {"pu": np.where(held, pull_up, 7), "pd": np.where(held, pull_down, 7)}
 
-    sent = characterise.pattern(True)
+    sent = characterise.pattern(True, periods)
     waves = run_waves(sent, lambda time: codes(time)["pu"], slot_delay=slot_delay)
     low = run_waves(sent, lambda time: codes(time)["pd"], slot_delay=slot_delay)
     pad = np.where(waves["v(txp)"] > 0.6, waves["v(txp)"], low["v(txp)"])
@@ -500,6 +501,86 @@ def test_fixed_run_without_its_codes_or_a_slot_fails():
     cut = waves["time"] < characterise.FIRST_PHASE + 30 * UI
     with pytest.raises(model.ModelError, match=r"no clean record of \[\('rise', 1\)"):
         model.edges_of_run({name: wave[cut] for name, wave in waves.items()}, 1.2, 2, pair=(9, 4))
+
+
+# ------------------------------------------------------------------------------
+# Runs of one period between the direct taps
+# ------------------------------------------------------------------------------
+
+def tap_waves(tap, bend=0.0):
+    """Run at codes 9/9 at a tap, as long as the bench runs it: the pads'
+    swing about the middle falls by 5 % a post segment, less bend."""
+    waves = fixed_waves(9, 9, periods=model.code_periods(tap))
+    pad = 0.6 + (waves["v(txp)"] - 0.6) * (1 - 0.05 * tap - bend)
+    waves.update({"v(txp)": pad, "v(txn)": 1.2 - pad})
+    return waves
+
+
+def test_only_the_direct_taps_run_every_period():
+    assert [model.code_periods(tap) for tap in model.TAPS] == [4, 1, 1, 1, 4]
+
+
+def test_one_period_run_holds_a_rise_in_slot_0_and_a_fall_in_slot_3():
+    delays = model.pad_delays(tap_waves(0), 1.2, characterise.pattern(True))
+    table = model.edges_of_run(tap_waves(2), 1.2, 2, pair=(9, 9), delays=delays, periods=1)
+    assert sorted(table) == [(2, 9, "n", "fall", 0), (2, 9, "n", "rise", 3),
+                             (2, 9, "p", "fall", 3), (2, 9, "p", "rise", 0)]
+    assert table[(2, 9, "p", "rise", 0)].after == pytest.approx(0.6 + 0.34 * 0.9)
+    assert table[(2, 9, "p", "fall", 3)].after == pytest.approx(0.6 - 0.34 * 0.9)
+
+
+def test_one_period_run_read_as_another_length_fails():
+    with pytest.raises(model.ModelError, match="follows no data"):
+        model.edges_of_run(tap_waves(0), 1.2, 0, pair=(9, 9), periods=1)
+    with pytest.raises(model.ModelError, match="sends no data edge"):
+        model.edges_of_run(tap_waves(2), 1.2, 2, pair=(9, 9))
+    waves = tap_waves(2)
+    cut = waves["time"] < characterise.FIRST_PHASE + 13.5 * UI
+    with pytest.raises(model.ModelError, match=r"no clean record of \[\('fall', 3\)\]"):
+        model.edges_of_run({name: wave[cut] for name, wave in waves.items()}, 1.2, 2, pair=(9, 9), periods=1)
+
+
+def test_code_table_takes_short_runs_between_the_direct_taps():
+    run = SimpleNamespace(corner="typical", vdd=1.2)
+    waves = {f"edges_k{tap}": tap_waves(tap) for tap in model.TAPS}
+    direct = model.code_table(run, waves, 9, 9)
+    assert len([key for key in direct.edges if key[0] == 2]) == 4
+    assert len([key for key in direct.edges if key[0] == 4]) == 16
+    composed = model.code_table(run, waves, 9, 9, taps=model.DIRECT)
+    assert len([key for key in composed.edges if key[0] == 2]) == 16
+    error, _ = edges.check_composition(direct, composed)
+    assert error == pytest.approx(0.0, abs=1e-6)
+
+    # 4 % of the swing about the middle short of the line through taps 0 and 4
+    waves["edges_k2"] = tap_waves(2, bend=0.04)
+    bent = model.code_table(run, waves, 9, 9)
+    error, where = edges.composition_error(bent, composed)
+    assert error == pytest.approx(2.0, rel=0.02)
+    assert where.startswith("tap 2")
+    with pytest.raises(model.ModelError, match="off the direct runs"):
+        edges.check_composition(bent, composed)
+
+
+@pytest.mark.parametrize("pull_up, pull_down", [(9, 4), (4, 9)])
+def test_code_table_takes_unequal_codes(pull_up, pull_down):
+    run = SimpleNamespace(corner="typical", vdd=1.2)
+    waves = {f"edges_k{tap}": fixed_waves(pull_up, pull_down, periods=model.code_periods(tap)) for tap in model.TAPS}
+    table = model.code_table(run, waves, pull_up, pull_down)
+    assert table.slots(4, pull_up, "p", "rise") == list(model.SLOTS)
+    assert table.slots(4, pull_down, "p", "fall") == list(model.SLOTS)
+    assert not table.slots(4, pull_down, "p", "rise")
+    assert table.slots(2, pull_up, "n", "rise")
+    del waves["edges_k4"]
+    with pytest.raises(KeyError):
+        model.code_table(run, waves, pull_up, pull_down)
+
+
+def test_code_table_needs_every_short_run():
+    run = SimpleNamespace(corner="typical", vdd=1.2)
+    waves = {f"edges_k{tap}": tap_waves(tap) for tap in model.TAPS}
+    del waves["edges_k3"]
+    with pytest.raises(KeyError):
+        model.code_table(run, waves, 9, 9)
 
 
 # ------------------------------------------------------------------------------

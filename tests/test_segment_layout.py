@@ -112,6 +112,20 @@ def test_sides_mirror_each_other(drawn):
     assert left == right and len(left) == 12
 
 
+def test_logic_rows_mirror_each_other_outside_the_code_gating(drawn):
+    (top,) = gdstk.read_gds(str(drawn)).top_level()
+    (_, _), (width, _) = top.bounding_box()
+    wiring = {1, 5, 8, 10, 19, 29, 30}          # Activ, GatPoly, Metal1 to Metal3 and their vias
+    shapes = [(polygon.layer, round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))
+              for polygon in top.polygons if polygon.layer in wiring
+              for (x0, y0), (x1, y1) in [polygon.bounding_box()]]
+    middle = 12.0                                # half the widest row of code gating
+    left = {(layer, x0, y0, x1, y1) for layer, x0, y0, x1, y1 in shapes if x1 < width / 2 - middle}
+    right = {(layer, round(width - x1, 3), y0, round(width - x0, 3), y1)
+             for layer, x0, y0, x1, y1 in shapes if x0 > width / 2 + middle}
+    assert len(left) > 800 and left == right
+
+
 # ------------------------------------------------------------------------------
 # Refused netlists and sizes
 # ------------------------------------------------------------------------------

@@ -59,7 +59,9 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 * each stream, as the model's composed taps assume. With the pull-down letting
 * go 44 ps before the pull-up arrived, taps composed from runs at k = 0 and 4
 * stood 1.06 % of the swing off the direct runs at fast, against 0.41 % with
-* the overlap.
+* the overlap. On the drawn cell the pull-down base leg let go first again at
+* slow, and composition stood at 1.07 %, so its gate driver pulls down
+* through an NMOS of 0.6 um and lets the leg go later at every corner.
 
 * ------------------------------------------------------------------------------
 * Pull-up half
@@ -122,7 +124,7 @@ xa3 datab k3b a3 vdd vss unweighted_nand2 wn=0.5u  wp=0.4u  $ 9.5 fF, FO6.4
 xa2 datab k2b a2 vdd vss unweighted_nand2 wn=0.4u  wp=0.3u  $ 7.8 fF, FO6.7
 
 * heavy legs: gate drivers
-xgb ab gb vdd vss unweighted_inv wn=1.1u  wp=2u  $ 29 fF of leg and wire, FO5.9
+xgb ab gb vdd vss unweighted_inv wn=0.6u  wp=2u  $ 29 fF of leg and wire, FO5.9 on; lets go late, see above
 xg3 a3 g3 vdd vss unweighted_inv wn=0.6u  wp=1.1u  $ 17.3 fF, FO6.4
 xg2 a2 g2 vdd vss unweighted_inv wn=0.4u  wp=0.7u  $ 13.4 fF, FO7.7, a little behind the base leg's edges
 
@@ -167,7 +169,11 @@ xdn data datab en  k0 k1 k2 k3 kh out vdd vss unweighted_pulldown
 * Static in operation, but a code update moves the legs through these gates,
 * so they drive the extraction's code lines (20 to 24 fF of wire and leg
 * gating each) at about FO5. At the first sizes, a carry took 500 ps from
-* ctlreg to the legs of the drawn cell.
+* ctlreg to the legs of the drawn cell. A code that turns a pull-down leg off
+* raises its line through the PMOS of xk, which is twice the first size, so
+* the leg lets go with the pull-up leg of the same bit. At 0.8 um it let go
+* 100 ps later at slow, and at tap 4 the pad dipped 14 mV into the rising
+* record after the code move.
 .subckt unweighted_gate pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 hpu hpd en
 + u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh vdd vss
 xie en  enb  vdd vss unweighted_inv   $ static levels, default gate sizes
@@ -181,11 +187,11 @@ xu1 a1 u1 vdd vss unweighted_inv wn=1u wp=2u
 xu2 a2 u2 vdd vss unweighted_inv wn=1u wp=2u
 xu3 a3 u3 vdd vss unweighted_inv wn=1u wp=2u
 xuh ah uh vdd vss unweighted_inv wn=1u wp=2u
-xk0 pd0 en k0 vdd vss unweighted_nand2 wn=1.2u wp=0.8u  $ 27 fF of code line and gates, FO8
-xk1 pd1 en k1 vdd vss unweighted_nand2 wn=1.2u wp=0.8u
-xk2 pd2 en k2 vdd vss unweighted_nand2 wn=1.2u wp=0.8u
-xk3 pd3 en k3 vdd vss unweighted_nand2 wn=1.2u wp=0.8u
-xkh hpd en kh vdd vss unweighted_nand2 wn=1.2u wp=0.8u
+xk0 pd0 en k0 vdd vss unweighted_nand2 wn=1.2u wp=1.6u  $ 27 fF of code line and gates, FO8
+xk1 pd1 en k1 vdd vss unweighted_nand2 wn=1.2u wp=1.6u
+xk2 pd2 en k2 vdd vss unweighted_nand2 wn=1.2u wp=1.6u
+xk3 pd3 en k3 vdd vss unweighted_nand2 wn=1.2u wp=1.6u
+xkh hpd en kh vdd vss unweighted_nand2 wn=1.2u wp=1.6u
 .ends unweighted_gate
 
 * ------------------------------------------------------------------------------

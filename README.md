@@ -146,12 +146,15 @@ search window's energy from a transistor run of its own, spread over the
 group at every corner (section 5.2).
 
 The lane transient runs on the merged view of the driver
-(`circuits/driver_merged.sp`), whose eight main segments are one segment of
-weight 8. In a run with no mismatch it gives the twelve-segment driver's
-figures within 0.01 %, and it takes 741 CPU seconds at typical against 970
-(`signoff/attempts/lane-cpu-4.md`). The slow-corner eye below was drawn by
-`python3 benches/eye_figure.py` from the slow lane run of the table, with the
-model's eye of the same run over it. The bathtub below is the slow corner of
+(`circuits/driver_merged.sp`): two weighted copies of the segment, 12 - n on
+the main data and n on the post tap, with n = max(tap, 1) set by the deck. In
+a run with no mismatch the first merged view, eight main segments as one
+beside four placed post segments, gave the twelve-segment driver's figures
+within 0.01 % (`signoff/attempts/lane-cpu-4.md`). On the extracted segment at
+typical the two copies give that view's lane figures within 0.002 %, in 437
+CPU seconds against 632 with both runs side by side. The slow-corner eye
+below was drawn by `python3 benches/eye_figure.py` from the slow lane run of
+the table, with the model's eye of the same run over it. The bathtub below is the slow corner of
 the same run, with the supply term of its rail (`python3
 benches/bathtub_figure.py FOLDER --bench lane --png
 doc/figures/bathtub_slow.png`).

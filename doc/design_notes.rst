@@ -243,6 +243,28 @@ Crossing offset from an unmirrored channel (``lane`` bench, slow, extraction)
    of the P side's, with the code gating centred between them, and the same
    deck gives -0.09 ps at slow.
 
+Composition at slow on the drawn segment (``edges`` bench, slow, extraction)
+   With the sides mirrored, taps composed from k = 0 and 4 still stood
+   1.07 % of the swing off the direct run at tap 2 (code 10, rising records).
+   The main edge's crossing moved 3.1 ps a tap on a rising pad and 1.1 ps on
+   a falling one. At slow the pull-down base leg let go about 25 ps before
+   the pull-up base leg turned on, and in that gap the post segments alone
+   held the pad and pulled it up by an amount that is not linear in k. The
+   NMOS of the pull-down base leg's gate driver went from 1.1 to 0.6 um, so
+   the leg lets go after the pull-up leg arrives. ``signoff sim
+   signoff/kazel.toml edges`` on the tree of commit c9fd84f gave 0.654 % at
+   slow and 0.345 % at fast.
+
+Code move inside a stepped record (``edges`` bench, slow, extraction)
+   The stepped run at tap 4 then stopped on the rising record of code 10,
+   which was not steady at its start (1.07 % of the swing, limit 1 %). The
+   move from code 14 to 10 turned the pull-up leg of weight 4 off 100 ps
+   before the pull-down leg at slow, because the pull-down code line rose
+   through a 0.8 um PMOS. The pad dipped 14 mV and came within 3 mV of its
+   new level 770 ps after the move, inside the record. With the PMOS at
+   1.6 um a segment deck of weight 12 gave a 2 mV overshoot, settled after
+   566 ps, and the bench stored all 16 codes at slow and fast.
+
 1.6 Lane
 ~~~~~~~~
 

@@ -487,7 +487,12 @@ covering part is not built yet stands in ``signoff/pending``.
        gate drivers first sized for the schematic's loads, the ``edges``
        bench stopped there (composed taps 1.46 % of the swing off the direct
        runs at typical, against 1 %). With them sized to the extraction's
-       loads, ``signoff sim`` of ``edges`` at typical gave 0.714 %.
+       loads, ``signoff sim`` of ``edges`` at typical gave 0.714 %, and at
+       slow 1.07 %. With the logic rows mirrored, the pull-down base leg
+       released later and the pull-down code lines raised faster (design
+       notes, section 1.5), the whole CI run of commit c9fd84f gave 0.59,
+       0.65 and 0.35 % at typical, slow and fast, and the lane's crossing
+       offset 1.71, 1.21 and 1.09 ps.
    * - R8-3
      - An ``m`` on an instance does not reach the kit's device subcircuits,
        so a weighted instance of the extraction would simulate one segment
@@ -495,11 +500,14 @@ covering part is not built yet stands in ``signoff/pending``.
      - serious
      - Each bench writes ``segment_weighted``, a copy of the extraction with
        every device's m and every capacitance scaled by the weight, for the
-       weighted characterisation deck and the lane's merged view.
+       weighted characterisation deck and the lane's merged view, which is
+       two such copies (12 - n main segments and n on the post tap).
      - ``tests/test_weighted.py``, and row ``edge_table``, whose bench stops
        when the weighted deck stands more than 2 % of the swing off the
        twelve placed cells. On the extraction (``signoff sim`` at typical
-       with the layout key) the copy stood 0.013 % off.
+       with the layout key) the copy stood 0.013 % off, and in the whole CI
+       run of commit c9fd84f 0.28, 0.33 and 0.22 % at typical, slow and
+       fast.
    * - R8-4
      - ``benches/datapath.py`` took its byte clock from a kit flip-flop
        477 ps behind ph0 and simulated the serializer's schematic, and its
@@ -554,8 +562,11 @@ covering part is not built yet stands in ``signoff/pending``.
      - moderate
      - CI at most 30 minutes and 180 CPU minutes with the 2.5 Gb/s lanes,
        the ``edges`` bench trimmed first.
-     - The CPU total that ``.ci/run`` prints. The trim comes with the
-       2.5 Gb/s lanes and stands in ``signoff/pending`` under
+     - The CPU total that ``.ci/run`` prints. The lane runs on two
+       weighted copies of the segment and the ``edges`` bench runs taps 1
+       to 3 for one period, and the whole CI run of commit c9fd84f took
+       1621 s and 167 CPU minutes on 8 cores. The 2.5 Gb/s lanes are not
+       built, so the finding stands in ``signoff/pending`` under
        ``review-R8-11``.
    * - R9-1
      - Once the segment is drawn, the three faults that patched its
@@ -583,10 +594,13 @@ covering part is not built yet stands in ``signoff/pending``.
        about 240 CPU minutes, and twelve placed extractions in the lane
        would add 30 to 55 more.
      - moderate
-     - The lane decks use the weighted copy of the extraction for the main
-       segments, and the CI trim comes with the 2.5 Gb/s lanes.
-     - The lane's CPU time, printed by the ``lane`` bench, and the CPU
-       total of ``.ci/run``. The trim stands under ``review-R8-11``.
+     - The lane decks use two weighted copies of the extraction, and the
+       CI trim comes with the 2.5 Gb/s lanes.
+     - The lane's CPU time, printed by the ``lane`` bench: 434, 426 and
+       478 s at typical, slow and fast in the whole CI run of commit
+       c9fd84f, against about 1,040 s with eight main segments weighted
+       and four placed. The rest of the trim stands under
+       ``review-R8-11``.
    * - R9-5
      - At the full 100 fF allowance the pad's charge would take the
        2.5 Gb/s energy past its 5.5 pJ row.

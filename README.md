@@ -58,22 +58,23 @@ the logic's 16:8 stage to emit.
 ## 2. Results
 
 The table below gives every figure measured so far, the run that made it and
-its source (model, schematic or extracted). The serializer is the one drawn
-block, and every transistor bench simulates its extracted netlist with the
-other blocks as schematics, so those figures are marked extracted. The
+its source (model, schematic or extracted). The serializer and the driver
+segment are the drawn blocks, and every transistor bench simulates their
+extracted netlists, the segment in all twelve driver places and both
+replicas, with the other blocks as schematics, so those figures are marked
+extracted. The
 transistor simulations are noiseless, and a short PRBS7 run proves no low
 error rate. The model's statistical eye adds a stated jitter and noise budget
 to the model waveform.
 
-The lane, model, supply and driver figures come from `signoff sim
-signoff/kazel.toml BENCH --corner CORNER` on commit 359f5a5, the edge table's
-from the same command on commit 4f86648, which placed its stepped bytes one
-bit earlier and changed nothing else, the logic and
+The lane, model, edges, driver, supply and decoupling figures come from the
+whole CI run of commit c9fd84f (`signoff run signoff/kazel.toml` and the
+`supply` and `decap` benches of `make check`), the logic and
 flow figures from the same command for the `logic` and `flow` benches on the
 RTL of commit ce80d71, which has not changed since, the serializer figures
 from `signoff run signoff/serializer.toml` on commit d57101e, whose
-serializer is the same, and the channel and decoupling figures from the whole
-CI run of commit 97478f4 and the `decap` bench of commit 8e61643. The lane
+serializer is the same, and the channel figure from the whole CI run of
+commit c9fd84f. The lane
 carries PRBS7 at 2.0 Gb/s
 through the pads, the channel model and the far-end model, with the IP's
 `vdd` and `vss` each behind 0.1 nH and 50 mOhm of package. Each corner's codes
@@ -86,42 +87,45 @@ fast).
 |---|---|---|---|---|---|---|
 | codes found, pull-up / pull-down | 7 / 7 | 10 / 10 | 4 / 4 | 2 to 12 | schematic, logic | `lane` bench |
 | trained tap (post segments) | 0 | 0 | 0 | 0 to 4 | model | `lane` bench |
-| PRBS7 errors / bits compared | 0 / 129 | 0 / 129 | 0 / 129 | 0, at least 127 | extracted | `lane` bench |
-| far-end eye height (mV) | 571.0 | 529.8 | 585.4 | at least 180, slow | extracted | `lane` bench |
-| far-end eye width (UI) | 0.957 | 0.939 | 0.967 | at least 0.6, slow | extracted | `lane` bench |
-| energy per bit, composed with one search window (pJ) | 5.99 | 5.41 | 6.36 | at most 14, typical; 6.5, stretch | extracted | `lane` bench |
-| energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg, replicas off (pJ) | 3.25, 1.73, 0.34, 0.12, 0.39, 0.04, 0.00 | 2.88, 1.62, 0.31, 0.11, 0.36, 0.03, 0.00 | 3.52, 1.73, 0.38, 0.13, 0.43, 0.04, 0.00 | none | extracted | `lane` bench |
-| search window above leakage (nJ), its share a bit at 1,024 words (pJ) | 2.29, 0.140 | 2.03, 0.124 | 2.52, 0.154 | none | schematic | `lane` bench |
-| on-die rail, vdd less vss, peak to peak (mV) | 12.6 | 10.5 | 13.5 | at most 30 | extracted, package model | `lane` bench |
-| current in the package's vdd, peak to peak (mA) | 20.0 | 18.8 | 21.3 | none | extracted, package model | `lane` bench |
-| mean rising less falling far-end crossing, lane / model (ps) | 1.10 / 0.11 | 1.16 / 0.19 | 0.99 / 0.13 | lane -5 to 5 | extracted / model | `lane` bench |
-| eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 481.4 / 0.759 | 441.5 / 0.736 | 510.0 / 0.777 | none | model, lane rail | `lane` bench |
-| model eye height over the lane's | 1.026 | 1.038 | 1.047 | 0.8 to 1.2 | model and extracted | `lane` bench |
-| AMI eye height over the lane's | 1.027 | 1.040 | 1.048 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
-| pad common mode, peak to peak (mV) | 120.9 | 135.4 | 113.7 | none | extracted | `lane` bench |
-| lane transient ngspice CPU (s) | 469 | 437 | 474 | 900 (plan) | extracted | `lane` bench |
-| pad crossing shift for a supply step, rising / falling (ps/mV) | -1.44 / -1.46 | -2.22 / -2.26 | -0.91 / -0.93 | none | extracted | `supply` bench |
-| model eye height (mV) | 585.7 | 549.6 | 612.6 | at least 180 | model | `model` bench |
-| model eye width (UI) | 0.9746 | 0.9697 | 0.9775 | at least 0.6 | model | `model` bench |
-| model eye at 1e-12 with no supply term, height (mV) / width (UI) | 490.2 / 0.796 | 454.6 / 0.784 | 517.0 / 0.802 | none | model | `model` bench |
-| rate at the sampling phase with no supply term, log10 (model bits weighed) | -177.3 (252) | -156.7 (252) | -192.8 (251) | none | model | `model` bench |
+| PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 129 | 0, at least 127 | extracted | `lane` bench |
+| far-end eye height (mV) | 566.7 | 520.9 | 580.7 | at least 180, slow | extracted | `lane` bench |
+| far-end eye width (UI) | 0.959 | 0.923 | 0.969 | at least 0.6, slow | extracted | `lane` bench |
+| energy per bit, composed with one search window (pJ) | 6.84 | 6.11 | 7.20 | at most 14, typical; 6.5, stretch | extracted | `lane` bench |
+| energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg, replicas off (pJ) | 3.42, 2.38, 0.36, 0.12, 0.39, 0.04, 0.00 | 3.03, 2.16, 0.32, 0.11, 0.36, 0.03, 0.00 | 3.67, 2.39, 0.40, 0.13, 0.43, 0.04, 0.00 | none | extracted | `lane` bench |
+| search window above leakage (nJ), its share a bit at 1,024 words (pJ) | 2.29, 0.140 | 2.04, 0.124 | 2.52, 0.154 | none | extracted | `lane` bench |
+| on-die rail, vdd less vss, peak to peak (mV) | 15.2 | 12.2 | 16.3 | at most 30 | extracted, package model | `lane` bench |
+| current in the package's vdd, peak to peak (mA) | 25.7 | 22.3 | 27.0 | none | extracted, package model | `lane` bench |
+| mean rising less falling far-end crossing, lane / model (ps) | 1.71 / 0.04 | 1.21 / 0.05 | 1.09 / 0.17 | lane -5 to 5 | extracted / model | `lane` bench |
+| eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 473.7 / 0.742 | 437.4 / 0.720 | 505.2 / 0.765 | none | model, lane rail | `lane` bench |
+| model eye height over the lane's | 1.030 | 1.054 | 1.053 | 0.8 to 1.2 | model and extracted | `lane` bench |
+| AMI eye height over the lane's | 1.031 | 1.055 | 1.053 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
+| pad common mode, peak to peak (mV) | 183.2 | 107.9 | 89.6 | none | extracted | `lane` bench |
+| lane transient ngspice CPU (s) | 434 | 426 | 478 | 900 (plan) | extracted | `lane` bench |
+| pad crossing shift for a supply step, rising / falling (ps/mV) | -1.66 / -1.69 | -2.56 / -2.60 | -1.03 / -1.05 | none | extracted | `supply` bench |
+| model eye height (mV) | 583.3 | 547.8 | 610.8 | at least 180 | model, extracted edges | `model` bench |
+| model eye width (UI) | 0.9733 | 0.9692 | 0.9763 | at least 0.6 | model, extracted edges | `model` bench |
+| model eye at 1e-12 with no supply term, height (mV) / width (UI) | 488.9 / 0.793 | 453.4 / 0.784 | 513.8 / 0.799 | none | model, extracted edges | `model` bench |
+| rate at the sampling phase with no supply term, log10 | -175.5 | -155.3 | -191.0 | none | model, extracted edges | `model` bench |
 | impedance error through a -40 to 125 C ramp at a 64-word search interval (%) | 3.19 | 2.33 | 4.51 | at most 5, stretch | model | `model` bench |
 | codes stored at every tap | 16 | 16 | 16 | at least 16 | extracted | `edges` bench |
-| composed taps 1 to 3 against direct runs (% of swing) | 0.63 | 0.77 | 0.41 | 1 (plan), the bench stops beyond it | extracted | `edges` bench |
-| weighted deck against the 12-segment driver at k = 1 (% of swing) | 0.05 | 0.03 | 0.04 | 2 (plan), the bench stops beyond it | extracted | `edges` bench |
-| stepped table of every code, ngspice CPU (s) | 330 | 309 | 384 | 600 (plan) | extracted | `edges` bench |
-| IBIS C_comp (pF), [Ramp] at k = 0 rise / fall (V/ns) | 0.857, 6.94 / 5.34 | 0.892, 5.33 / 3.98 | 0.870, 7.85 / 6.72 | none | extracted | `model` bench, `make ibis` |
-| AMI Tx_DCD (ps) | 0.55 | 0.58 | 0.49 | none | extracted | `lane` bench, `make ibis` |
-| driver impedance a side, 25 C or corner temperature (ohm) | 50.67 to 50.91 | 51.48 to 51.53 | 51.24 to 51.62 | 45 to 55 | schematic | `driver` bench |
-| driver impedance a side, -40 C / 125 C (ohm) | 50.09 to 50.31 / 49.99 to 50.26 | 49.30 to 49.72 at -40 C | 49.38 to 50.38 at 125 C | 45 to 55 | schematic | `driver` bench |
-| driver impedance a side, fast process at 1.14 V and 125 C (ohm) | | | 50.01 to 50.82 | 45 to 55 | schematic | `driver` bench |
-| driver impedance a side, ten mismatch samples with an untrimmed comparator (ohm) | 49.02 to 51.28 | | | 45 to 55 | schematic, mismatch | `driver` bench |
-| trim DNL, worst of pull-up and pull-down (steps) | 0.015 | 0.037 | 0.047 | at most 0.5 | schematic | `driver` bench |
-| de-emphasis, four post segments (dB) | 9.53 | 9.53 | 9.54 | at least 6.0, slow | schematic | `driver` bench |
-| return loss up to 1 GHz (dB) | 17.51 | 17.11 | 17.33 | at least 12 | schematic | `driver` bench |
-| pad capacitance (fF) | 204.7 | 222.2 | 187.5 | 200 to 210, typical | schematic | `driver` bench |
+| composed taps 1 to 3 against direct runs (% of swing) | 0.59 | 0.65 | 0.35 | 1 (plan), the bench stops beyond it | extracted | `edges` bench |
+| weighted deck against the 12 placed extractions at k = 1 (% of swing) | 0.28 | 0.33 | 0.22 | 2 (plan), the bench stops beyond it | extracted | `edges` bench |
+| stepped table of every code, ngspice CPU (s) | 411 | 385 | 467 | 600 (plan) | extracted | `edges` bench |
+| IBIS [Ramp] at k = 0 rise / fall (V/ns); C_comp (pF) typ, min, max | 4.84 / 5.43; 0.962 | 4.38 / 4.06 | 5.81 / 6.03; 0.993 | none | extracted | `model` bench, `make ibis` |
+| AMI Tx_DCD (ps) | 0.86 | 0.60 | 0.54 | none | extracted | `lane` bench, `make ibis` |
+| driver impedance a side, 25 C or corner temperature (ohm) | 50.67 to 50.91 | 51.48 to 51.53 | 51.24 to 51.62 | 45 to 55 | extracted | `driver` bench |
+| driver impedance a side, -40 C / 125 C (ohm) | 50.09 to 50.31 / 49.99 to 50.26 | 49.30 to 49.72 at -40 C | 49.37 to 50.38 at 125 C | 45 to 55 | extracted | `driver` bench |
+| driver impedance a side, fast process at 1.14 V and 125 C (ohm) | | | 50.01 to 50.82 | 45 to 55 | extracted | `driver` bench |
+| driver impedance a side, ten mismatch samples with an untrimmed comparator (ohm) | 48.83 to 51.40 | | | 45 to 55 | extracted, mismatch | `driver` bench |
+| trim DNL, worst of pull-up and pull-down (steps) | 0.015 | 0.037 | 0.047 | at most 0.5 | extracted replicas | `driver` bench |
+| de-emphasis, four post segments (dB) | 9.53 | 9.53 | 9.54 | at least 6.0, slow | extracted | `driver` bench |
+| return loss up to 1 GHz (dB) | 16.53 | 16.40 | 16.21 | at least 12 | extracted | `driver` bench |
+| pad cell capacitance, pad metal and ESD (fF) | 204.7 | 222.2 | 187.5 | 200 to 210, typical | schematic pad | `driver` bench |
 | serializer with 5 ps quadrature and 2 % duty error, worst of four runs: narrowest bit (UI), q/qb skew (ps), crossing offset (ps) | 0.977, 5.1, 0.93 | 0.967, 7.6, 1.23 | 0.975, 5.8, 0.61 | narrowest bit at least 0.9 UI | extracted | `serializer` bench |
 | serializer DRC, LVS, size | no violation, 124 devices match, 102.4 x 19.65 um | | | | layout | `signoff/serializer.toml` |
+| segment DRC, LVS, size | no violation, LVS match, 211.8 x 27.7 um (5,866.9 um2) | | | | layout | `signoff/segment.toml` |
+| segment output capacitance at 1 GHz, code 7 (fF) | 53.9 to 65.6 over the corners | | | at most 100 | extracted | `segment` bench |
+| driver column, twelve segments abutted on their vss rails | 211.8 x 332.4 um (70,402 um2) at a 27.7 um pitch | | | | layout, by abutment | `layout/segment.py` |
 | decap capacitance (pF), peak impedance behind the package (ohm) | 792.2, 0.879 | 759.1, 0.879 | 820.1, 0.886 | none | schematic | `decap` bench |
 | channel loss at 1 GHz (dB) | 6.20 | | | 6.0 to 6.5 | channel model | `channel` bench |
 | logic bench failures / tests / unknown outputs after reset | 0 / 21 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
@@ -178,11 +182,11 @@ make check
 ```
 
 `make lane` draws the serializer, builds the AMI library and runs `signoff
-sim signoff/kazel.toml lane --corner typical`, which took about 12 CPU
-minutes a corner in the runs of section 2: a third of a minute of
-calibration, about three of edge runs at taps 0 and 4 and a supply-step run in
-parallel workers with the model, and eight or nine of lane transient with the
-search window run beside it. `make lane-taps` then reruns that lane's
+sim signoff/kazel.toml lane --corner typical`, which took about 13 CPU
+minutes a corner in the whole CI run of section 2: a third of a minute of
+calibration, three and a half of edge runs at taps 0 and 4 and a supply-step
+run in parallel workers with the model, and eight or nine of lane transient
+with the search window run beside it. `make lane-taps` then reruns that lane's
 transient at k = 1, the tap of the tallest eye at 0 V (`TAPS=...` sets others). `signoff sim
 signoff/kazel.toml supply --corner CORNER` gives the supply sensitivity alone
 in under two CPU minutes. `make lane CORNER=slow` runs another corner, `python3
@@ -193,7 +197,7 @@ finished `model` runs and `python3 benches/bathtub_figure.py FOLDER...
 
 `make edges` runs `signoff sim signoff/kazel.toml edges --corner
 $(CORNER)`, the edge table of every code and tap, which the sign-off also
-runs at every corner (about 14 CPU minutes a corner). `make crossed` runs
+runs at every corner (about 15 CPU minutes a corner). `make crossed` runs
 each block's shortest bench at the crossed corners, outside sign-off. `make
 tables` and `make channel` rebuild the generated sizing tables and channel
 netlist. `make layout` writes the serializer's GDS and `make picture` its
@@ -229,8 +233,9 @@ model = AMIModel(str(kit.parent / ibis.dll_file))    # parameters in kit.parent 
 `signoff` is the sign-off tool that the project needs. `signoff run
 signoff/kazel.toml` runs every bench of the configuration at the locked
 corners and holds each figure to the specification's limits. `signoff run
-signoff/serializer.toml` checks the drawn serializer (DRC, LVS, extraction
-and its own bench at the three corners). The last line of each run is its
+signoff/serializer.toml` and `signoff run signoff/segment.toml` check the
+drawn serializer and segment (DRC, LVS, extraction, LEF and each one's own
+bench at the three corners). The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason. `make check` runs
 the tests, both sign-off runs and the IBIS-AMI kit writer, and fails if any
@@ -238,11 +243,16 @@ of them fails. No row takes the figures of the `supply` and `decap` benches,
 so the sign-off run leaves them out with a note, and `make check` runs them
 by `signoff sim` at the three corners after it and prints their figures.
 
-In the whole CI run of commit deee3fe both configurations ended in SIGNOFF
-PASS, the transmitter with 29 of 29 rows met and every fault caught, and the
-632 tests passed. The stretch row `energy_budget` was then printed unmet at
-9.50 pJ a bit, and is met in the lane runs of section 2. The table below
-lists what stands in `signoff/pending`.
+In the whole CI run of commit c9fd84f every built row of the transmitter was
+met with the segment extracted in every place, every fault was caught in the
+three configurations, the segment ended in SIGNOFF PASS and the serializer in
+SIGNOFF OPEN on its pending 2.5 Gb/s row, and the 867 tests passed. The run
+took 1621 s and 167 CPU minutes on 8 cores. The transmitter's verdict was
+SIGNOFF FAIL on one item alone, a pending row for the stretch row
+`rate_2g5_energy_budget`, which sign-off prints as not measured and does
+not count as failing, so that row has left the list. The stretch row
+`energy_budget` is printed unmet at 6.84 pJ a bit against its 6.5 pJ. The
+table below lists what stands in `signoff/pending`.
 
 | Item | Reason |
 |---|---|
@@ -268,7 +278,7 @@ The table below lists the folders of the repository.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the parents `driver`, `driver_merged`, `replica`, `tx` |
-| `layout/` | gdstk script of the drawn serializer and its KLayout picture script |
+| `layout/` | gdstk scripts of the drawn serializer and segment, their LEF writer and the KLayout picture script |
 | `flow/` | OpenROAD flow script, configuration and SDC of the logic |
 | `views/` | IBIS writer and the C++ IBIS-AMI transmitter model |
 | `rtl/` | the logic, one SystemVerilog module a file |

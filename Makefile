@@ -127,8 +127,10 @@ pending:
 # The IBIS file is written from the model runs afterwards. The test log and
 # the pending list are printed whatever the verdicts, and every step decides.
 # No row takes the figures of the supply and decap benches, so the sign-off
-# leaves them out, and they run here at every corner once it has finished.
-SHORT_BENCHES := supply decap
+# leaves them out. The decap bench runs here at every corner once it has
+# finished. The lane bench prints the supply bench's figures from its own
+# supply-step run, so the supply bench is left to `signoff sim`.
+SHORT_BENCHES := decap
 LOCKED        := typical slow fast
 
 check: setup extracted ami

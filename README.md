@@ -69,7 +69,7 @@ to the model waveform.
 
 The lane, model, edges, driver, supply and decoupling figures come from the
 whole CI run of commit c9fd84f (`signoff run signoff/kazel.toml` and the
-`supply` and `decap` benches of `make check`), the logic and
+`supply` and `decap` benches that its `make check` ran), the logic and
 flow figures from the same command for the `logic` and `flow` benches on the
 RTL of commit ce80d71, which has not changed since, the serializer figures
 from `signoff run signoff/serializer.toml` on commit d57101e, whose
@@ -101,7 +101,7 @@ fast).
 | AMI eye height over the lane's | 1.031 | 1.055 | 1.053 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
 | pad common mode, peak to peak (mV) | 183.2 | 107.9 | 89.6 | none | extracted | `lane` bench |
 | lane transient ngspice CPU (s) | 434 | 426 | 478 | 900 (plan) | extracted | `lane` bench |
-| pad crossing shift for a supply step, rising / falling (ps/mV) | -1.66 / -1.69 | -2.56 / -2.60 | -1.03 / -1.05 | none | extracted | `supply` bench |
+| pad crossing shift for a supply step, rising / falling (ps/mV) | -1.66 / -1.69 | -2.56 / -2.60 | -1.03 / -1.05 | none | extracted | `lane` bench (the `supply` bench prints the same) |
 | model eye height (mV) | 583.3 | 547.8 | 610.8 | at least 180 | model, extracted edges | `model` bench |
 | model eye width (UI) | 0.9733 | 0.9692 | 0.9763 | at least 0.6 | model, extracted edges | `model` bench |
 | model eye at 1e-12 with no supply term, height (mV) / width (UI) | 488.9 / 0.793 | 453.4 / 0.784 | 513.8 / 0.799 | none | model, extracted edges | `model` bench |
@@ -240,8 +240,10 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason. `make check` runs
 the tests, both sign-off runs and the IBIS-AMI kit writer, and fails if any
 of them fails. No row takes the figures of the `supply` and `decap` benches,
-so the sign-off run leaves them out with a note, and `make check` runs them
-by `signoff sim` at the three corners after it and prints their figures.
+so the sign-off run leaves them out with a note. `make check` runs the
+`decap` bench by `signoff sim` at the three corners after it and prints its
+figures. The `lane` bench prints the `supply` bench's figures from its own
+supply-step run, so `make check` does not run that bench again.
 
 In the whole CI run of commit c9fd84f every built row of the transmitter was
 met with the segment extracted in every place, every fault was caught in the

@@ -53,8 +53,9 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 * base leg, and taps composed from k = 0 and 4 then stood 1.46 % of the swing
 * off the direct runs at typical.
 
-* The leg that turns on overlaps the leg that lets go (by about 20 ps at
-* typical on a rising pad), so the conductance of a switching segment stays
+* The leg that turns on overlaps the leg that lets go (on a rising pad the
+* base legs' gate drivers cross mid-swing 12, 21 and 40 ps apart at fast,
+* typical and slow), so the conductance of a switching segment stays
 * near its steady value and the pad stays linear in the number of segments on
 * each stream, as the model's composed taps assume. With the pull-down letting
 * go 44 ps before the pull-up arrived, taps composed from runs at k = 0 and 4
@@ -124,7 +125,7 @@ xa3 datab k3b a3 vdd vss unweighted_nand2 wn=0.5u  wp=0.4u  $ 9.5 fF, FO6.4
 xa2 datab k2b a2 vdd vss unweighted_nand2 wn=0.4u  wp=0.3u  $ 7.8 fF, FO6.7
 
 * heavy legs: gate drivers
-xgb ab gb vdd vss unweighted_inv wn=0.6u  wp=2u  $ 29 fF of leg and wire, FO5.9 on; lets go late, see above
+xgb ab gb vdd vss unweighted_inv wn=0.6u  wp=2u  $ 29 fF of leg and wire; weak NMOS lets the leg go late, see above
 xg3 a3 g3 vdd vss unweighted_inv wn=0.6u  wp=1.1u  $ 17.3 fF, FO6.4
 xg2 a2 g2 vdd vss unweighted_inv wn=0.4u  wp=0.7u  $ 13.4 fF, FO7.7, a little behind the base leg's edges
 

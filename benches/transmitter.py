@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kazel import bench  # noqa: E402
+from kazel.rate import RATE_2G0, RATE_2G5  # noqa: E402
 
-STAGES = ("driver", "model", "lane", "edges", "supply")
+STAGES = ("driver", "model", "lane", "lane_2g5", "edges", "supply")
 
 
 def main():
@@ -19,13 +20,13 @@ def main():
         print(f"usage: transmitter.py {'|'.join(STAGES)}", file=sys.stderr)
         return 2
     stage = sys.argv[1]
-    if stage == "lane":
+    if stage.startswith("lane"):
         # the longest path of a whole sign-off: every run of it at the lane's priority
         from kazel import spice
         spice.NICENESS = 0
-    run = bench.from_environment()
+    run = bench.from_environment(RATE_2G5 if stage == "lane_2g5" else RATE_2G0)
     watch = bench.Stopwatch()
-    print(f"# {stage} bench at corner {run.corner}, vdd {run.vdd:g} V, {run.temp:g} C")
+    print(f"# {stage} bench at corner {run.corner}, vdd {run.vdd:g} V, {run.temp:g} C, {run.rate.label()}")
     print(f"# {bench.check_segment(run)}")
     measure(stage, run, watch)
     bench.check_decks(run)
@@ -59,7 +60,7 @@ def measure(stage, run, watch):
         return
 
     from kazel import model
-    trained = model.build(run, found, sensitivity=stage == "lane")
+    trained = model.build(run, found, sensitivity=stage.startswith("lane"))
     trained.report(figures=stage == "model")
     watch.lap("model")
     if stage == "model":
@@ -73,6 +74,10 @@ def measure(stage, run, watch):
     result = lane.measure(run, found, trained)
     lane.statistical(run, trained, result)
     watch.lap("lane")
+
+    # The IBIS-AMI kit holds the 2.0 Gb/s edges alone
+    if run.rate != RATE_2G0:
+        return
 
     from kazel import ami
     table = model.EdgeTable.load(run.part("model") / "edges.json",

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kazel import spice, weighted
+from kazel.rate import RATE_2G0, Rate
 
 CONFIGURATION = spice.ROOT / "signoff" / "kazel.toml"
 PARENTS       = [spice.ROOT / "circuits" / f"{name}.sp"
@@ -30,6 +31,7 @@ class Run:
     corner: str
     vdd: float
     temp: float
+    rate: Rate = RATE_2G0
 
     def part(self, name):
         """Own run folder of one step of the bench."""
@@ -52,8 +54,8 @@ def header_value(text, pattern, what):
     return float(found.group(1))
 
 
-def from_environment():
-    """Header, cell netlist, run folder and corner that sign-off hands a command bench."""
+def from_environment(rate=RATE_2G0):
+    """Header, cell netlist, run folder and corner that sign-off hands a command bench, at a line rate."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -68,7 +70,7 @@ def from_environment():
     return Run(header=header, netlist=netlist, folder=Path(os.environ["SIGNOFF_DIR"]).resolve(),
                corner=os.environ["SIGNOFF_CORNER"],
                vdd=header_value(text, r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", "vdd"),
-               temp=header_value(text, r"^\s*\.temp\s+([-+0-9.eE]+)", "temperature"))
+               temp=header_value(text, r"^\s*\.temp\s+([-+0-9.eE]+)", "temperature"), rate=rate)
 
 
 # ------------------------------------------------------------------------------

@@ -12,6 +12,7 @@ from functools import partial
 from pathlib import Path
 
 from kazel import measure, spice, weighted
+from kazel.rate import RATE_2G0
 
 ROOT = spice.ROOT
 DRIVER = ROOT / "circuits" / "driver.sp"
@@ -21,13 +22,19 @@ WIRES = ROOT / "circuits" / "driver_wires.sp"
 # Timing
 # ------------------------------------------------------------------------------
 
-UI            = 0.5e-9
-PHASE_PERIOD  = 2e-9
-BYTE_PERIOD   = 4e-9
+# The bench times follow the unit interval of the run's rate. The names
+# below are those of the edge table's rate, 2.0 Gb/s.
+RATE          = RATE_2G0
+UI            = RATE.ui
+PHASE_PERIOD  = RATE.phase_period
+BYTE_PERIOD   = RATE.byte_period
 EDGE          = 50e-12
-FIRST_PHASE   = 1e-9       # first ck0 rising edge, so bit b sits at 1 ns + b UI
-RESET_RELEASE = 2e-9       # between ck0 edges, so the next one starts clkb
-FIRST_CAPTURE = 3e-9       # first clkb rising edge, where ctlreg takes code 0
+PHASE_UI      = 2          # first ck0 rising edge, so bit b sits at 2 + b UI
+RELEASE_UI    = 4          # reset release between ck0 edges, so the next one starts clkb
+CAPTURE_UI    = 6          # first clkb rising edge, where ctlreg takes code 0
+FIRST_PHASE   = PHASE_UI * UI
+RESET_RELEASE = RELEASE_UI * UI
+FIRST_CAPTURE = CAPTURE_UI * UI
 STEP          = 20e-12     # largest time step
 FINE_STEP     = 10e-12     # runs at fixed codes; at 20 ps a pad edge sits on steps 2 % of the swing off
 SEGMENTS      = 12
@@ -76,10 +83,18 @@ def fixed_bit(index, periods=PERIODS):
     return PERIOD[place % len(PERIOD)] if 0 <= place < periods * len(PERIOD) else 0
 
 
-def fixed_stop(periods=PERIODS):
+def first_phase(rate=RATE):
+    return PHASE_UI * rate.ui
+
+
+def first_capture(rate=RATE):
+    return CAPTURE_UI * rate.ui
+
+
+def fixed_stop(periods=PERIODS, rate=RATE):
     """End of a run at fixed codes: the last falling edge and its record."""
     fall = FIRST_RISE + (periods - 1) * len(PERIOD) + PERIOD.index(0)
-    return FIRST_PHASE + (fall + LATENCY + RECORD) * UI
+    return (PHASE_UI + fall + LATENCY + RECORD) * rate.ui
 
 
 def fixed_slots(periods=PERIODS):
@@ -151,7 +166,7 @@ def levels_source(name, changes):
     return f"v{name} {name}_source 0 pwl({text})"
 
 
-def nibble_flops(stop, sent=bit):
+def nibble_flops(stop, sent=bit, rate=RATE):
     """Kit flops that launch the main and post nibbles of the bits sent, one for each slot and stream.
 
     The flop of slot i is clocked by ph(i-2), so bit b leaves it two UI
@@ -161,13 +176,13 @@ def nibble_flops(stop, sent=bit):
     drives one serializer as a retimer does in the lane.
     """
     lines = []
-    count = int(stop / UI) + 8
+    count = int(stop / rate.ui) + 8
     for stream, late in (("m", 0), ("p", 1)):
         for slot in range(4):
             changes = [(0.0, 0)]
             for index in range(slot, count, 4):
                 # D moves to bit index midway between two captures
-                time = FIRST_PHASE + (index - 4) * UI
+                time = (PHASE_UI + index - 4) * rate.ui
                 level = sent(index - late) if index >= late else 0
                 if time <= 0:
                     changes[0] = (0.0, level)
@@ -180,20 +195,20 @@ def nibble_flops(stop, sent=bit):
     return lines
 
 
-def code_inputs(name, codes):
+def code_inputs(name, codes, rate=RATE):
     """Code bits into ctlreg through kit buffers, moving midway between clkb edges."""
     lines = []
     for index in range(4):
         changes = [(0.0, (codes[0] >> index) & 1)]
         for edge, code in enumerate(codes):
-            changes.append((FIRST_CAPTURE + (edge - 0.5) * BYTE_PERIOD, (code >> index) & 1))
+            changes.append((first_capture(rate) + (edge - 0.5) * rate.byte_period, (code >> index) & 1))
         lines += [levels_source(f"{name}{index}", changes),
                   f"xbuffer_{name}{index} {name}{index} {name}{index}_source vddb 0 sg13g2_buf_1"]
     return lines
 
 
 def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False, stdcell=None, step=STEP,
-         periods=PERIODS, supply_step=0.0, copy=None):
+         periods=PERIODS, supply_step=0.0, copy=None, rate=RATE):
     """Characterisation deck at one tap setting.
 
     With no codes given, both codes step through 0 to 15, one byte each; with
@@ -202,6 +217,8 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
     weighted copy of the netlist's segment, unless full=True puts the
     12-segment driver in their place. supply_step (V) raises the IP's supply
     alone, the bench's drivers and the load's middle staying at their own.
+    The phases run at the rate's phase period. The stepped runs that fill the
+    edge table are made at the edge table's rate alone.
     """
     if tap not in TAPS:
         raise ValueError(f"tap {tap} outside 0 to 4")
@@ -220,6 +237,8 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
 
     # one set of code inputs serves both halves when their codes agree
     if pull_up is None:
+        if rate != RATE:
+            raise ValueError(f"the stepped runs of the edge table are made at {RATE.label()} alone")
         stop, up_codes, down_codes = stepped_stop(), stepped_codes(), None
     else:
         for code in (pull_up, pull_down):
@@ -227,7 +246,7 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
                 raise ValueError(f"code {code} outside 0 to 15")
         if not 1 <= periods <= PERIODS:
             raise ValueError(f"{periods} periods of the fixed pattern, not 1 to {PERIODS}")
-        stop, up_codes = fixed_stop(periods), [pull_up]
+        stop, up_codes = fixed_stop(periods, rate), [pull_up]
         down_codes = None if pull_down == pull_up else [pull_down]
     sent = pattern(pull_up is not None, periods)
     up = "cu"
@@ -236,7 +255,7 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
     thermometer = [1 if index < tap else 0 for index in range(4)]
 
     lines = [
-        f"KAZEL edge characterisation, tap {tap}, {'full driver' if full else 'weighted segments'}",
+        f"KAZEL edge characterisation, tap {tap}, {'full driver' if full else 'weighted segments'}, {rate.label()}",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
         *(f".include {path}" for path in parents),
@@ -250,25 +269,27 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
         "* phases",
     ]
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = FIRST_PHASE + k * UI
-        width = PHASE_PERIOD / 2 - EDGE
-        lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {seconds(delay)} 50p 50p {seconds(width)} 2n)",
+        delay = (PHASE_UI + k) * rate.ui
+        width = rate.phase_period / 2 - EDGE
+        lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {seconds(delay)} 50p 50p {seconds(width)} "
+                  f"{seconds(rate.phase_period)})",
                   f"xbuffer_{name} {name} {name}_source vddb 0 sg13g2_buf_4"]
     lines += [
         "",
         "* reset, released between ck0 edges",
-        f"vrstb rstb_source 0 pwl(0 0 {seconds(RESET_RELEASE)} 0 {seconds(RESET_RELEASE + EDGE)} {{vdd}})",
+        f"vrstb rstb_source 0 pwl(0 0 {seconds(RELEASE_UI * rate.ui)} 0 "
+        f"{seconds(RELEASE_UI * rate.ui + EDGE)} {{vdd}})",
         "xbuffer_rstb rstb rstb_source vddb 0 sg13g2_buf_4",
         "xbuffer_reset reset rstb_source vddb 0 sg13g2_buf_4",
         "xtie_high high vddb 0 sg13g2_tiehi",
         "xtie_low  low  vddb 0 sg13g2_tielo",
         "",
         "* nibbles",
-        *nibble_flops(stop, sent),
+        *nibble_flops(stop, sent, rate),
         "",
         "* codes",
-        *code_inputs("cu", up_codes),
-        *(code_inputs("cd", down_codes) if down_codes else []),
+        *code_inputs("cu", up_codes, rate),
+        *(code_inputs("cd", down_codes, rate) if down_codes else []),
     ]
 
     pu = " ".join(f"qpu{index}" for index in range(4))
@@ -343,10 +364,12 @@ class Job:
 
 
 def job(run, name, tap, **options):
+    """Characterisation run at the run's own rate."""
     folder = run.part(name)
     output = folder / "waves.txt"
     output.unlink(missing_ok=True)
     copy = None if options.get("full") else weighted.write(run.netlist, folder)
+    options.setdefault("rate", run.rate)
     return Job(name, folder, deck(run.header, run.netlist, output, tap, copy=copy, **options))
 
 

@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from kazel import bench, search, spice, weighted
+from kazel import bench, nrz, search, spice, weighted
 from kazel import model as kazel_model
 from kazel import measure as signals
+from kazel.rate import RATE_2G0
 
 ROOT = spice.ROOT
 CELLS = ["clkbuf", "ctlreg", "retimer", "serializer", "segment", "calref", "comparator", "pad", "decap"]
@@ -32,17 +33,43 @@ PARENTS = {
 # Timing
 # ------------------------------------------------------------------------------
 
-UI            = 0.5e-9
-PHASE_PERIOD  = 2e-9
-BYTE_PERIOD   = 4e-9
+# Bench times in unit intervals follow the rate; the names in seconds are
+# those of the 2.0 Gb/s lane. The start-up settles in time, not in bits.
+RATE          = RATE_2G0
+UI            = RATE.ui
+PHASE_PERIOD  = RATE.phase_period
+BYTE_PERIOD   = RATE.byte_period
 EDGE          = 50e-12
-FIRST_PHASE   = 1e-9       # first ck0 rising edge
-RESET_RELEASE = 2.5e-9     # while ck0 is low, so the next ck0 edge starts clkb
-FIRST_LAUNCH  = 3e-9       # ck0 edge that gives the first clkb rising edge
-STOP          = 78e-9      # at least 127 compared bits after start-up and latency
-STEP          = 16e-12     # largest time step; the figures stay within 1 % of a 10 ps cap
+PHASE_UI      = 2          # first ck0 rising edge
+RELEASE_UI    = 5          # reset release while ck0 is low, so the next ck0 edge starts clkb
+LAUNCH_UI     = 6          # ck0 edge that gives the first clkb rising edge
+COMPARED_UI   = 130        # after start-up, so at least 127 bits are compared
 SETTLE        = 10e-9      # from the first launch to the first compared sample
+STEP          = 16e-12     # largest time step; the figures stay within 1 % of a 10 ps cap
 CHECKPOINT    = 10e-9
+
+
+def first_phase(rate=RATE):
+    return PHASE_UI * rate.ui
+
+
+def reset_release(rate=RATE):
+    return RELEASE_UI * rate.ui
+
+
+def first_launch(rate=RATE):
+    return LAUNCH_UI * rate.ui
+
+
+def stop_time(rate=RATE):
+    """End of the lane run: start-up, settling and the compared bits."""
+    return first_launch(rate) + SETTLE + COMPARED_UI * rate.ui
+
+
+FIRST_PHASE   = first_phase()
+RESET_RELEASE = reset_release()
+FIRST_LAUNCH  = first_launch()
+STOP          = stop_time()
 
 # Newton tolerances at twice (reltol), ten (vntol) and a hundred (abstol) times
 # the defaults cut the operating point from about 1,600 iterations to 400 and
@@ -84,6 +111,12 @@ SPLIT_TOLERANCE = 0.01      # the groups' sum against the package current's ener
 
 PROBES = (["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(clkb)", "i(vsupply)", "v(vdd)", "v(vss)"]
           + [f"i(vgroup_{pin})" for pin in GROUPS])
+
+# Nibble of each stream at the serializer pins and, complemented, at the
+# serializer's slot branches, with the phases that bound its slots
+STREAMS = {"main": ("xtx.nm", "xtx.xsermain.nb"), "post": ("xtx.np", "xtx.xserpost.nb")}
+PHASES = [f"v(xtx.ph{slot})" for slot in range(4)]
+NIBBLE_PROBES = PHASES + [f"v({prefix}{slot})" for pins in STREAMS.values() for prefix in pins for slot in range(4)]
 
 
 
@@ -129,14 +162,14 @@ class Controls:
         """Weight of the merged driver's copy on post0; at tap 0 it is one more main copy."""
         return max(self.tap, 1)
 
-    def bits(self, stop=STOP):
+    def bits(self, stop=STOP, rate=RATE):
         """Level of every pull-up and pull-down code bit at each clkb edge, by pin."""
         found = {}
         for half, before, after in (("pu", self.pull_up, self.pull_up_after),
                                     ("pd", self.pull_down, self.pull_down_after)):
             for bit in range(4):
                 found[f"{half}{bit}"] = tuple((before if n < self.step_byte else after) >> bit & 1
-                                              for n in range(launches(stop)))
+                                              for n in range(launches(stop, rate)))
         return found
 
 
@@ -156,13 +189,13 @@ def prbs7(count, state=0x7F):
     return bits
 
 
-def launches(stop=STOP):
-    return int((stop - FIRST_LAUNCH) / BYTE_PERIOD) + 1
+def launches(stop=STOP, rate=RATE):
+    return int((stop - first_launch(rate)) / rate.byte_period) + 1
 
 
-def streams(stop=STOP):
+def streams(stop=STOP, rate=RATE):
     """Main and post bytes, bit 0 first; the post stream is the main one a bit late."""
-    count = launches(stop)
+    count = launches(stop, rate)
     main = prbs7(8 * count)
     post = [0] + main[:-1]
     bytes_main = [main[8 * n:8 * n + 8] for n in range(count)]
@@ -178,28 +211,29 @@ def seconds(value):
     return f"{value * 1e9:.4f}n"
 
 
-def pwl(levels):
+def pwl(levels, rate=RATE):
     """Source that holds level n across clkb edge n, changing between edges."""
     points = [(0.0, 0)]
     for n, level in enumerate(levels):
-        change = FIRST_LAUNCH + n * BYTE_PERIOD - BYTE_PERIOD / 2
+        change = first_launch(rate) + (n - 0.5) * rate.byte_period
         if level != points[-1][1]:
             points += [(change, points[-1][1]), (change + EDGE, level)]
     text = " ".join(f"{seconds(time)} {'{vdd}' if level else '0'}" for time, level in points)
     return f"pwl({text})"
 
 
-def flop(name, levels):
+def flop(name, levels, rate=RATE):
     """Bench flop on clkb with its D input from a source through a kit buffer."""
-    return (f"v{name} {name}_source 0 {pwl(levels)}\n"
+    return (f"v{name} {name}_source 0 {pwl(levels, rate)}\n"
             f"xbuffer_{name} {name}_d {name}_source vddb 0 sg13g2_buf_1\n"
             f"xflop_{name} {name} {name}_n clock {name}_d reset vddb 0 sg13g2_dfrbp_1\n")
 
 
-def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP, stdcell=None,
-         controls=Controls(), solver=SOLVER, copy=None):
-    """Text of the corner's lane deck; the cell netlist and the weighted copy of
-    its segment come before the parents."""
+def deck(header, netlist, output, parents=None, probes=(), stop=None, step=STEP, stdcell=None,
+         controls=Controls(), solver=SOLVER, copy=None, rate=RATE):
+    """Text of the corner's lane deck at a line rate; the cell netlist and the
+    weighted copy of its segment come before the parents."""
+    stop = stop_time(rate) if stop is None else stop
     parents = dict(PARENTS, **(parents or {}))
     stdcell = stdcell or Path(os.environ["PDK_ROOT"]) / spice.STDCELL
     if copy is None:
@@ -207,13 +241,13 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
     for path in [header, netlist, copy, stdcell, *parents.values()]:
         if not Path(path).is_file():
             raise FileNotFoundError(f"lane deck input missing: {path}")
-    _, bytes_main, _ = streams(stop)
+    _, bytes_main, _ = streams(stop, rate)
     tie = {1: "high", 0: "low"}
-    if controls.step_byte >= launches(stop) - 2:
+    if controls.step_byte >= launches(stop, rate) - 2:
         raise ValueError(f"the code step at byte {controls.step_byte} falls outside the run")
 
     lines = [
-        "KAZEL lane, PRBS7 through pads and channel",
+        f"KAZEL lane, PRBS7 at {rate.label()} through pads and channel",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
         f".include {Path(copy).resolve()}",
@@ -235,14 +269,16 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         "* phases",
     ]
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = FIRST_PHASE + k * UI
-        width = PHASE_PERIOD / 2 - EDGE
-        lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {seconds(delay)} 50p 50p {seconds(width)} 2n)",
+        delay = first_phase(rate) + k * rate.ui
+        width = rate.phase_period / 2 - EDGE
+        lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {seconds(delay)} 50p 50p {seconds(width)} "
+                  f"{seconds(rate.phase_period)})",
                   f"xbuffer_{name} {name} {name}_source vddb 0 sg13g2_buf_4"]
+    release = reset_release(rate)
     lines += [
         "",
         "* reset, released between ck0 edges",
-        f"vrstb rstb_source 0 pwl(0 0 {seconds(RESET_RELEASE)} 0 {seconds(RESET_RELEASE + EDGE)} {{vdd}})",
+        f"vrstb rstb_source 0 pwl(0 0 {seconds(release)} 0 {seconds(release + EDGE)} {{vdd}})",
         "xbuffer_rstb rstb rstb_source vddb 0 sg13g2_buf_4",
         "xbuffer_reset reset rstb_source vddb 0 sg13g2_buf_4",
         "",
@@ -258,7 +294,7 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
         lines += ["* main byte; with no post tap the logic holds the post byte at zero"]
         post_byte = ["low"] * 8
     for bit in range(8):
-        lines.append(flop(f"dm{bit}", [byte[bit] for byte in bytes_main]).rstrip())
+        lines.append(flop(f"dm{bit}", [byte[bit] for byte in bytes_main], rate).rstrip())
     if controls.tap:
         lines.append("xflop_dp0 dp0 dp0_n clock dm7 reset vddb 0 sg13g2_dfrbp_1")
 
@@ -267,13 +303,13 @@ def deck(header, netlist, output, parents=None, probes=(), stop=STOP, step=STEP,
     lines += ["", f"* codes {controls.pull_up} and {controls.pull_down}, then {controls.pull_up_after} "
               f"and {controls.pull_down_after} from clkb edge {controls.step_byte}; replicas follow them"]
     nets = {}
-    for pin, levels in controls.bits(stop).items():
+    for pin, levels in controls.bits(stop, rate).items():
         if len(set(levels)) == 1:
             nets[pin] = tie[levels[0]]
         else:
             name = "code_rise" if levels[-1] else "code_fall"
             if name not in nets.values():
-                lines.append(flop(name, levels).rstrip())
+                lines.append(flop(name, levels, rate).rstrip())
             nets[pin] = name
     lines += [
         "",
@@ -348,8 +384,8 @@ def supply(header):
 # Run and figures
 # ------------------------------------------------------------------------------
 
-def simulate(header, netlist, folder, parents=None, probes=(), stop=STOP, step=STEP, stdcell=None,
-             minutes=60, controls=Controls(), solver=SOLVER):
+def simulate(header, netlist, folder, parents=None, probes=(), stop=None, step=STEP, stdcell=None,
+             minutes=60, controls=Controls(), solver=SOLVER, rate=RATE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / "lane.txt"
@@ -357,20 +393,21 @@ def simulate(header, netlist, folder, parents=None, probes=(), stop=STOP, step=S
         output.unlink()
     path = folder / "lane.sp"
     copy = weighted.write(netlist, folder)
-    path.write_text(deck(header, netlist, output, parents, probes, stop, step, stdcell, controls, solver, copy))
+    path.write_text(deck(header, netlist, output, parents, probes, stop, step, stdcell, controls, solver, copy,
+                         rate))
     spice.run(path, folder, minutes=minutes, niceness=0)
     return signals.read_table(output, [*PROBES, *probes])
 
 
-def launch_edges(waves, vdd):
+def launch_edges(waves, vdd, rate=RATE):
     """clkb rising edges after reset, checked against the bench's byte timing."""
     edges = signals.crossings(waves["time"], waves["v(clkb)"], vdd / 2)
-    edges = edges[edges > RESET_RELEASE]
-    expected = FIRST_LAUNCH + np.arange(edges.size) * BYTE_PERIOD
-    if edges.size < launches(waves["time"][-1]) - 1:
+    edges = edges[edges > reset_release(rate)]
+    expected = first_launch(rate) + np.arange(edges.size) * rate.byte_period
+    if edges.size < launches(waves["time"][-1], rate) - 1:
         raise signals.MeasurementError(f"clkb gave {edges.size} rising edges after reset")
     late = edges - expected
-    if np.any(late < 0) or np.any(late > BYTE_PERIOD / 4):
+    if np.any(late < 0) or np.any(late > rate.byte_period / 4):
         raise signals.MeasurementError("clkb does not rise with the expected ph0 edges, "
                                        f"offsets {np.round(late * 1e12)} ps")
     return edges
@@ -387,12 +424,12 @@ def peak_to_peak(time, wave, window):
     return float(values.max() - values.min())
 
 
-def split_energy(waves, vdd, start, count, total):
+def split_energy(waves, vdd, start, count, total, ui=UI):
     """Energy per bit of each supply group (J), which must sum to the total within the tolerance."""
     missing = [pin for pin in GROUPS if f"i(vgroup_{pin})" not in waves]
     if missing:
         raise signals.MeasurementError(f"the lane waveforms lack the current of {', '.join(missing)}")
-    split = {name: signals.energy_per_bit(waves["time"], waves[f"i(vgroup_{pin})"], vdd, start, UI, count)
+    split = {name: signals.energy_per_bit(waves["time"], waves[f"i(vgroup_{pin})"], vdd, start, ui, count)
              for pin, name in GROUPS.items()}
     summed = sum(split.values())
     if not total > 0 or abs(summed - total) > SPLIT_TOLERANCE * total:
@@ -401,33 +438,35 @@ def split_energy(waves, vdd, start, count, total):
     return split
 
 
-def figures(waves, vdd):
+def figures(waves, vdd, rate=RATE):
     missing = [name for name in ["time", *PROBES] if name not in waves]
     if missing:
         raise signals.MeasurementError(f"the lane waveforms lack {', '.join(missing)}")
-    edges = launch_edges(waves, vdd)
+    ui = rate.ui
+    edges = launch_edges(waves, vdd, rate)
     origin = edges[0]
     time = waves["time"]
     stop = time[-1]
-    sent, _, _ = streams(stop)
+    sent, _, _ = streams(stop, rate)
     far = waves["v(rxp)"] - waves["v(rxn)"]
-    window = (origin + SETTLE, stop - UI / 2)
-    eye = signals.eye(time, far, sent, origin, UI, window)
-    first = int(np.ceil((window[0] - origin - eye.delay) / UI - 1e-9))
-    last = int(np.floor((window[1] - origin - eye.delay) / UI + 1e-9))
+    window = (origin + SETTLE, stop - ui / 2)
+    eye = signals.eye(time, far, sent, origin, ui, window)
+    first = int(np.ceil((window[0] - origin - eye.delay) / ui - 1e-9))
+    last = int(np.floor((window[1] - origin - eye.delay) / ui + 1e-9))
 
-    count = 8 * int((stop - window[0]) / BYTE_PERIOD)
-    energy = signals.energy_per_bit(time, -waves["i(vsupply)"], vdd, window[0], UI, count)
-    split = split_energy(waves, vdd, window[0], count, energy)
+    count = 8 * int((stop - window[0]) / rate.byte_period)
+    energy = signals.energy_per_bit(time, -waves["i(vsupply)"], vdd, window[0], ui, count)
+    split = split_energy(waves, vdd, window[0], count, energy, ui)
     common = signals.common_mode_swing(time, waves["v(txp)"], waves["v(txn)"], window)
-    offset = signals.edge_offset(time, far, origin, UI, eye.delay, window)
+    offset = signals.edge_offset(time, far, origin, ui, eye.delay, window)
 
     # rail at the IP, and the current in the package's vdd rail
     rail = peak_to_peak(time, waves["v(vdd)"] - waves["v(vss)"], window)
     current = peak_to_peak(time, waves["i(vsupply)"], window)
     return {
+        "rate": rate,
         "origin": origin,
-        "launch_offset": origin - FIRST_LAUNCH,
+        "launch_offset": origin - first_launch(rate),
         "window": window,
         "eye": eye,
         "sent": sent,
@@ -446,6 +485,26 @@ def figures(waves, vdd):
     }
 
 
+def nibble_margins(waves, vdd, window, streams=tuple(STREAMS)):
+    """Setup and hold (s) of every nibble bit of the given streams to its mux
+    slot, the true bit at the serializer pin and the complement at its slot
+    branch, over the slots that open in the window, by net."""
+    missing = [name for name in ["time", *PHASES] if name not in waves]
+    if missing:
+        raise signals.MeasurementError(f"the lane waveforms lack {', '.join(missing)}")
+    found = {}
+    for stream in streams:
+        for prefix in STREAMS[stream]:
+            for slot in range(4):
+                name = f"v({prefix}{slot})"
+                if name not in waves:
+                    raise signals.MeasurementError(f"the lane waveforms lack {name}")
+                found[name[2:-1]] = nrz.rising_slot_margins(
+                    waves["time"], waves[name], waves[PHASES[slot]], waves[PHASES[(slot + 1) % 4]], vdd / 2,
+                    window[0], window[1])
+    return found
+
+
 def composed_energy(lane_pj, window, interval=search.INTERVAL):
     """Energy per bit of the lane with the replicas off plus one search window's a search interval (pJ)."""
     if not lane_pj > 0:
@@ -458,14 +517,15 @@ def model_wave(trained, result):
     lane's eye, with the model's wave and that window."""
     first, last = result["bits"]
     sent = result["sent"]
-    time, wave = trained.waveform(sent, UI)
+    ui = result["rate"].ui
+    time, wave = trained.waveform(sent, ui)
     time = np.asarray(time, dtype=float)
 
     # The model's latency is its own, so a first pass finds it and the window
     # is then set to sample exactly bits first to last.
-    rough = signals.eye(time, wave, sent, 0.0, UI, (SETTLE, min(time[-1], (last + 1) * UI + SETTLE)))
-    window = (first * UI + rough.delay - UI / 4, last * UI + rough.delay + UI / 4)
-    eye = signals.eye(time, wave, sent, 0.0, UI, window)
+    rough = signals.eye(time, wave, sent, 0.0, ui, (SETTLE, min(time[-1], (last + 1) * ui + SETTLE)))
+    window = (first * ui + rough.delay - ui / 4, last * ui + rough.delay + ui / 4)
+    eye = signals.eye(time, wave, sent, 0.0, ui, window)
     if eye.compared != result["eye"].compared:
         raise signals.MeasurementError(f"the model compared {eye.compared} bits, the lane "
                                        f"{result['eye'].compared}")
@@ -482,20 +542,25 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def transient(run, controls, stop=STOP, step=STEP, stdcell=None):
-    """Whole transistor lane at the run's corner; prints its figures."""
+def transient(run, controls, stop=None, step=STEP, stdcell=None):
+    """Whole transistor lane at the run's corner and rate; prints its figures."""
+    stop = stop_time(run.rate) if stop is None else stop
     start = children_cpu()
-    waves = simulate(run.header, run.netlist, run.part("lane"), stop=stop, step=step, stdcell=stdcell,
-                     controls=controls)
+    waves = simulate(run.header, run.netlist, run.part("lane"), probes=NIBBLE_PROBES, stop=stop, step=step,
+                     stdcell=stdcell, controls=controls, rate=run.rate)
     cpu = children_cpu() - start
-    result = figures(waves, run.vdd)
+    result = figures(waves, run.vdd, run.rate)
+
+    # the post stream's nibble moves only with a post tap
+    streams = ("main", "post") if controls.tap else ("main",)
+    result["nibble"] = nibble_margins(waves, run.vdd, result["window"], streams)
     result["waves"] = waves
     eye = result["eye"]
     log = (run.part("lane") / "lane.log").read_text()
     counts = {name: re.search(rf"^{name} = (\d+)", log, re.M) for name in ("Total iterations", "Transient timepoints")}
 
     tap = "".join(str(bit) for bit in reversed(controls.post()))
-    print(f"# transistor lane at corner {run.corner}, {run.vdd:g} V, {run.temp:g} C, "
+    print(f"# transistor lane at {run.rate.label()}, corner {run.corner}, {run.vdd:g} V, {run.temp:g} C, "
           f"{step * 1e12:.0f} ps step cap, {stop * 1e9:.0f} ns")
     print(f"# package {PACKAGE_INDUCTANCE * 1e9:g} nH and {PACKAGE_RESISTANCE * 1e3:g} mohm in each of "
           "vdd and vss, decap on die")
@@ -514,6 +579,12 @@ def transient(run, controls, stop=STOP, step=STEP, stdcell=None):
     for name, energy in result["split"].items():
         bench.figure(f"energy_{name}_pj_per_bit", energy * 1e12)
     bench.figure("energy_lane_pj_per_bit", result["energy_pj_per_bit"])
+    setup = min(result["nibble"].items(), key=lambda item: item[1][0])
+    hold = min(result["nibble"].items(), key=lambda item: item[1][1])
+    print(f"# nibble to mux slot over the {' and '.join(streams)} stream: smallest setup at {setup[0]}, "
+          f"smallest hold at {hold[0]}")
+    bench.figure("nibble_setup_ps", setup[1][0] * 1e12)
+    bench.figure("nibble_hold_ps", hold[1][1] * 1e12)
     bench.figure("lane_pull_up_code", controls.pull_up)
     bench.figure("lane_pull_down_code", controls.pull_down)
     bench.figure("lane_pull_up_code_after", controls.pull_up_after)
@@ -524,7 +595,7 @@ def transient(run, controls, stop=STOP, step=STEP, stdcell=None):
     return result
 
 
-def measure(run, found, trained, stop=STOP, step=STEP, stdcell=None):
+def measure(run, found, trained, stop=None, step=STEP, stdcell=None):
     """Lane at the found codes and the trained tap, its energy composed with one search
     window's, and the model's eye over the lane's."""
     controls = Controls.from_codes(found.pull_up, found.pull_down, trained.tap)
@@ -552,7 +623,7 @@ def measure(run, found, trained, stop=STOP, step=STEP, stdcell=None):
     bench.figure("model_eye_ratio", model.height / eye.height)
 
     # crossing offset of the model on the same bits, beside the lane's
-    offset = signals.edge_offset(time, wave, 0.0, UI, model.delay, window) * 1e12
+    offset = signals.edge_offset(time, wave, 0.0, run.rate.ui, model.delay, window) * 1e12
     bench.figure("model_crossing_offset_ps", offset)
     print(f"# model less lane crossing offset {offset - result['crossing_offset_ps']:+.2f} ps (plan: within 2 ps)")
     return result
@@ -564,7 +635,7 @@ def statistical(run, trained, result):
     found = kazel_model.with_supply(trained, rail)
     found.save(run.part("lane") / "bathtub.json", corner=run.corner, tap=trained.tap)
     print(f"# statistical eye with the lane's rail of {rail * 1e3:.1f} mV: {found.describe()}; "
-          f"lowest rate 10^{found.log10_rates.min():.1f} {found.best / UI:+.3f} UI from the sampling phase")
+          f"lowest rate 10^{found.log10_rates.min():.1f} {found.best / trained.ui:+.3f} UI from the sampling phase")
     bench.figure("eye_height_1e12_mv", found.height * 1e3)
     bench.figure("eye_width_1e12_ui", found.width)
     bench.figure("ber_log10_estimate", found.estimate)
@@ -573,7 +644,7 @@ def statistical(run, trained, result):
 
 def plot(path, waves, result, title):
     far = waves["v(rxp)"] - waves["v(rxn)"]
-    signals.plot_eye(path, waves["time"], far, result["origin"], UI, result["eye"].delay,
+    signals.plot_eye(path, waves["time"], far, result["origin"], result["rate"].ui, result["eye"].delay,
                      result["window"], title)
 
 

@@ -115,7 +115,7 @@ def _scale(step, peak):
     return abs(step) if abs(step) >= MOVES else peak
 
 
-def _check_edge(edge, what):
+def _check_edge(edge, what, ui=UI):
     response = np.asarray(edge.response, dtype=float)
     if response.ndim != 1 or response.size < 8 or not np.all(np.isfinite(response)):
         raise ModelError(f"{what}: response is not a finite record")
@@ -129,7 +129,7 @@ def _check_edge(edge, what):
     if abs(response[0]) > 0.02 * scale or abs(response[-1] - step) > 0.02 * scale:
         raise ModelError(f"{what}: response runs {response[0] * 1e3:.1f} to {response[-1] * 1e3:.1f} mV, "
                          f"not 0 to its step of {step * 1e3:.1f} mV")
-    if not math.isfinite(edge.start) or abs(edge.start) > 4 * UI:
+    if not math.isfinite(edge.start) or abs(edge.start) > 4 * ui:
         raise ModelError(f"{what}: record start {edge.start} s")
     return Edge(float(edge.before), float(edge.after), response, float(edge.start))
 
@@ -149,6 +149,7 @@ class EdgeTable:
     corner: str
     vdd: float
     edges: dict = field(default_factory=dict)        # (tap, code, side, kind, slot) -> Edge
+    ui: float = UI                                   # unit interval of the runs
 
     def edge(self, tap, code, side, kind, slot):
         key = (tap, code, side, kind, slot)
@@ -170,7 +171,7 @@ class EdgeTable:
             tap, code, side, kind, slot = key
             if tap not in TAPS or code not in CODES or side not in SIDES or kind not in KINDS or slot not in SLOTS:
                 raise ModelError(f"edge table key {key} outside the characterised settings")
-            _check_edge(edge, f"tap {tap} code {code} {side} {kind} slot {slot}")
+            _check_edge(edge, f"tap {tap} code {code} {side} {kind} slot {slot}", self.ui)
         for tap in taps:
             for code in codes:
                 for side in SIDES:
@@ -189,19 +190,19 @@ class EdgeTable:
                  "before": edge.before, "after": edge.after, "start": edge.start,
                  "response": [round(v, 7) for v in edge.response]}
                 for (tap, code, side, kind, slot), edge in sorted(self.edges.items())]
-        Path(path).write_text(json.dumps({"corner": self.corner, "vdd": self.vdd, "ui": UI,
+        Path(path).write_text(json.dumps({"corner": self.corner, "vdd": self.vdd, "ui": self.ui,
                                           "sample": SAMPLE, "edges": rows}))
 
     @classmethod
-    def load(cls, path, taps=TAPS, codes=CODES, slots=SLOTS):
+    def load(cls, path, taps=TAPS, codes=CODES, slots=SLOTS, ui=UI):
         path = Path(path)
         if not path.is_file():
             raise ModelError(f"no edge table {path}")
         try:
             data = json.loads(path.read_text())
-            if data["ui"] != UI or data["sample"] != SAMPLE:
+            if data["ui"] != ui or data["sample"] != SAMPLE:
                 raise ModelError(f"{path} was written for another UI or record grid")
-            table = cls(corner=str(data["corner"]), vdd=float(data["vdd"]))
+            table = cls(corner=str(data["corner"]), vdd=float(data["vdd"]), ui=ui)
             for row in data["edges"]:
                 key = (int(row["tap"]), int(row["code"]), str(row["side"]), str(row["kind"]), int(row["slot"]))
                 if key in table.edges:
@@ -217,13 +218,13 @@ class EdgeTable:
 # Edges from the characterisation runs
 # ------------------------------------------------------------------------------
 
-def record_grid(start=0.0):
+def record_grid(start=0.0, ui=UI):
     """Record times after a bit boundary; start is the pad edge's own delay."""
-    count = int(round((characterise.PRE + characterise.RECORD) * UI / SAMPLE)) + 1
-    return start - characterise.PRE * UI + np.arange(count) * SAMPLE
+    count = int(round((characterise.PRE + characterise.RECORD) * ui / SAMPLE)) + 1
+    return start - characterise.PRE * ui + np.arange(count) * SAMPLE
 
 
-def data_edges(waves, vdd, sent, what):
+def data_edges(waves, vdd, sent, what, rate=characterise.RATE):
     """Bit index, kind, bit boundary and crossing of every edge of the main
     serializer in a run, in time order.
 
@@ -233,16 +234,18 @@ def data_edges(waves, vdd, sent, what):
     that latency is well under the pattern's repeat of 7 or 8 bits.
     """
     time = waves["time"]
+    ui = rate.ui
+    first_phase, first_capture = characterise.first_phase(rate), characterise.first_capture(rate)
     found = []
     for kind, level in (("rise", 1), ("fall", 0)):
         for crossing in measure.crossings(time, waves["v(m)"], vdd / 2, rising=level == 1):
-            if crossing <= characterise.FIRST_CAPTURE:
+            if crossing <= first_capture:
                 continue
-            last = int(math.floor((crossing - characterise.FIRST_PHASE) / UI))
+            last = int(math.floor((crossing - first_phase) / ui))
             index = next((b for b in range(last, last - 8, -1) if sent(b) == level and sent(b - 1) != level), None)
             if index is None:
                 raise ModelError(f"{what}: serializer {kind} at {crossing * 1e9:.3f} ns follows no data {kind}")
-            found.append((index, kind, characterise.FIRST_PHASE + index * UI, float(crossing)))
+            found.append((index, kind, first_phase + index * ui, float(crossing)))
     if not found:
         raise ModelError(f"{what}: no serializer edge after the first clkb edge")
     found.sort()
@@ -250,21 +253,21 @@ def data_edges(waves, vdd, sent, what):
     lags = np.array([crossing - origin for _, _, origin, crossing in found])
     if len(set(indices)) != len(indices):
         raise ModelError(f"{what}: the serializer crosses twice on one data edge")
-    if np.ptp(lags) > 0.2 * UI or np.max(lags) > characterise.LATENCY * UI:
-        raise ModelError(f"{what}: serializer edges lag their bits by {np.min(lags) / UI:.2f} to "
-                         f"{np.max(lags) / UI:.2f} UI")
+    if np.ptp(lags) > 0.2 * ui or np.max(lags) > characterise.LATENCY * ui:
+        raise ModelError(f"{what}: serializer edges lag their bits by {np.min(lags) / ui:.2f} to "
+                         f"{np.max(lags) / ui:.2f} UI")
 
     # every data edge of the pattern inside the run must reach the serializer
     lag = float(np.mean(lags))
-    first = int(math.ceil((characterise.FIRST_CAPTURE - lag - characterise.FIRST_PHASE) / UI + 0.2))
-    last = int(math.floor((time[-1] - lag - characterise.FIRST_PHASE) / UI - 0.2))
+    first = int(math.ceil((first_capture - lag - first_phase) / ui + 0.2))
+    last = int(math.floor((time[-1] - lag - first_phase) / ui - 0.2))
     missing = [b for b in range(first, last + 1) if sent(b) != sent(b - 1) and b not in indices]
     if missing:
         raise ModelError(f"{what}: the serializer sends no data edge at bits {missing}")
     return found
 
 
-def pad_delays(waves, vdd, sent, what="tap 0"):
+def pad_delays(waves, vdd, sent, what="tap 0", rate=characterise.RATE):
     """Delay from each data edge's bit boundary to the next pad crossing of
     its direction, by bit index.
 
@@ -275,7 +278,8 @@ def pad_delays(waves, vdd, sent, what="tap 0"):
     difference = waves["v(txp)"] - waves["v(txn)"]
     crossings = {kind: measure.crossings(time, difference, 0.0, rising=kind == "rise") for kind in KINDS}
     delays = {kind: {} for kind in KINDS}
-    for index, kind, origin, _ in data_edges(waves, vdd, sent, what):
+    ui = rate.ui
+    for index, kind, origin, _ in data_edges(waves, vdd, sent, what, rate):
         after = crossings[kind][crossings[kind] > origin]
         if after.size:
             delays[kind][index] = float(after[0] - origin)
@@ -284,18 +288,18 @@ def pad_delays(waves, vdd, sent, what="tap 0"):
         if not found:
             raise ModelError(f"{what}: the pads never cross after a serializer {kind}")
         middle = float(np.median(list(found.values())))
-        agree = {index: delay for index, delay in found.items() if abs(delay - middle) <= 0.2 * UI}
-        if len(agree) < 0.75 * len(found) or middle > characterise.LATENCY * UI:
-            raise ModelError(f"{what}: pad delays of the {kind}s spread {min(found.values()) / UI:.2f} to "
-                             f"{max(found.values()) / UI:.2f} UI")
+        agree = {index: delay for index, delay in found.items() if abs(delay - middle) <= 0.2 * ui}
+        if len(agree) < 0.75 * len(found) or middle > characterise.LATENCY * ui:
+            raise ModelError(f"{what}: pad delays of the {kind}s spread {min(found.values()) / ui:.2f} to "
+                             f"{max(found.values()) / ui:.2f} UI")
         kept.update(agree)
     return kept
 
 
-def cut(time, wave, origin, kind, what, delay=0.0):
+def cut(time, wave, origin, kind, what, delay=0.0, ui=UI):
     """One pad record around its bit origin, checked to move and to be steady
     at both ends."""
-    grid = origin + record_grid(delay)
+    grid = origin + record_grid(delay, ui)
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise ModelError(f"{what}: record outside the run")
     values = np.interp(grid, time, wave)
@@ -303,7 +307,7 @@ def cut(time, wave, origin, kind, what, delay=0.0):
     peak = np.max(np.abs(values - before))
     if peak < MOVES:
         raise ModelError(f"{what}: the pad moves only {peak * 1e3:.1f} mV in its {kind} record")
-    settle = int(round(0.15 * UI / SAMPLE))
+    settle = int(round(0.15 * ui / SAMPLE))
     scale = _scale(after - before, peak)
     for end, value in ((values[:settle], before), (values[-settle:], after)):
         if np.max(np.abs(end - value)) > 0.01 * scale:
@@ -317,7 +321,8 @@ def held_code(waves, prefix, at, vdd):
                for index in range(4))
 
 
-def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None, periods=characterise.PERIODS):
+def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None, periods=characterise.PERIODS,
+                 rate=characterise.RATE):
     """Rising and falling pad records of one run, by the slot of their bit.
 
     A stepped run sends one code a byte, which is read from ctlreg's outputs;
@@ -333,15 +338,15 @@ def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None, periods=c
     time = waves["time"]
     sent = characterise.pattern(pair is not None, periods)
     if delays is None:
-        delays = pad_delays(waves, vdd, sent, what)
+        delays = pad_delays(waves, vdd, sent, what, rate)
 
     changes = np.concatenate([measure.crossings(time, waves[f"v(q{half}{index})"], vdd / 2, rising=rising)
                               for half in ("pu", "pd") for index in range(4) for rising in (True, False)])
     kept = {}
-    for index, kind, origin, _ in data_edges(waves, vdd, sent, what):
+    for index, kind, origin, _ in data_edges(waves, vdd, sent, what, rate):
         if index not in delays:
             continue
-        grid = origin + record_grid(delays[index])
+        grid = origin + record_grid(delays[index], rate.ui)
         if grid[-1] > time[-1] or np.any((changes > grid[0]) & (changes < grid[-1])):
             continue
         up, down = (held_code(waves, half, (grid[0] + grid[-1]) / 2, vdd) for half in ("pu", "pd"))
@@ -370,7 +375,8 @@ def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None, periods=c
             kind = data_kind if side == "p" else KINDS[1 - KINDS.index(data_kind)]
             code = up if kind == "rise" else down
             table[(tap, code, side, kind, slot)] = cut(time, wave, origin, kind,
-                                                       f"{what} codes {up}/{down} {side} slot {slot}", delay)
+                                                       f"{what} codes {up}/{down} {side} slot {slot}", delay,
+                                                       rate.ui)
     return table
 
 
@@ -524,11 +530,13 @@ class Lane:
     fall: np.ndarray
     rises: tuple = ()           # one response a slot; with none, rise and fall serve every slot
     falls: tuple = ()
+    ui: float = UI              # unit interval the edges were characterised at
 
-    def waveform(self, bits, ui=UI):
+    def waveform(self, bits, ui=None):
         bits = measure.check_bits(bits)
-        if not math.isclose(ui, UI, rel_tol=1e-9):
-            raise ModelError(f"the edges were characterised at {UI * 1e9:g} ns a bit, not {ui * 1e9:g}")
+        ui = self.ui if ui is None else ui
+        if not math.isclose(ui, self.ui, rel_tol=1e-9):
+            raise ModelError(f"the edges were characterised at {self.ui * 1e9:g} ns a bit, not {ui * 1e9:g}")
         rises = self.rises or (self.rise,) * len(SLOTS)
         falls = self.falls or (self.fall,) * len(SLOTS)
         length = self.rise.size
@@ -586,25 +594,26 @@ def lane_model(table, pull_up, pull_down, tap, frequencies, transfer):
         falls.append(far_fall_p - far_rise_n)
         lows.append(gain * (fall_p.after - rise_n.after))
     return Lane(tap=tap, low=float(np.mean(lows)), start=start, rise=np.mean(rises, axis=0),
-                fall=np.mean(falls, axis=0), rises=tuple(rises), falls=tuple(falls))
+                fall=np.mean(falls, axis=0), rises=tuple(rises), falls=tuple(falls), ui=table.ui)
 
 
 def model_eye(lane):
     """Eye of a model lane on PRBS7, the first period discarded."""
     bits = prbs7(127 * PERIODS)
-    time, wave = lane.waveform(bits, UI)
-    window = (127 * UI, (len(bits) - 0.5) * UI)
-    return measure.eye(time, wave, bits, 0.0, UI, window), time, wave, bits
+    ui = lane.ui
+    time, wave = lane.waveform(bits, ui)
+    window = (127 * ui, (len(bits) - 0.5) * ui)
+    return measure.eye(time, wave, bits, 0.0, ui, window), time, wave, bits
 
 
 # ------------------------------------------------------------------------------
 # Statistical eye
 # ------------------------------------------------------------------------------
 
-def statistical_eye(time, wave, bits, delay, budget=BUDGET):
+def statistical_eye(time, wave, bits, delay, budget=BUDGET, ui=UI):
     """Statistical eye of a model pattern at its sampling delay, the first period discarded."""
-    window = (127 * UI, (len(bits) - 0.5) * UI)
-    return stateye.statistical_eye(time, wave, bits, 0.0, UI, window, budget, delay=delay, depth=PATTERN_BITS)
+    window = (127 * ui, (len(bits) - 0.5) * ui)
+    return stateye.statistical_eye(time, wave, bits, 0.0, ui, window, budget, delay=delay, depth=PATTERN_BITS)
 
 
 # ------------------------------------------------------------------------------
@@ -630,6 +639,10 @@ class Trained:
         """Far-end differential of a bit stream, bit k launched at k * ui."""
         return self.lane.waveform(bits, ui)
 
+    @property
+    def ui(self):
+        return self.lane.ui
+
     def report(self, figures=True):
         """Model figures; with figures=False, as comment lines for a bench whose own eye
         figures carry the same names."""
@@ -650,7 +663,7 @@ class Trained:
                                                    if self.tap in near_taps(self.by_tap) else
                                                    f"the tallest, as no tap is within {TAP_MARGIN:.0%} of both"))
         print(f"# statistical eye: {statistical.describe()}; lowest rate 10^{statistical.log10_rates.min():.1f} "
-              f"{statistical.best / UI:+.3f} UI from the sampling phase")
+              f"{statistical.best / self.ui:+.3f} UI from the sampling phase")
         print(f"# characterisation and model ngspice CPU {self.cpu_seconds:.0f} s")
         bench.figure("tap", self.tap)
         bench.figure("eye_height_mv", self.eye.height * 1e3)
@@ -664,7 +677,7 @@ class Trained:
 # Equivalence of the weighted deck
 # ------------------------------------------------------------------------------
 
-def equivalence(full, weighted):
+def equivalence(full, weighted, ui=UI):
     """Largest pad difference over the last rising and falling edge, in percent of the swing.
 
     Each edge's window is a record's length about the full driver's own pad
@@ -677,8 +690,8 @@ def equivalence(full, weighted):
     difference = full["v(txp)"] - full["v(txn)"]
     rises = measure.crossings(points, difference, 0.0, rising=True)
     falls = measure.crossings(points, difference, 0.0, rising=False)
-    begin = max(time[0], points[0]) + characterise.PRE * UI
-    end = min(time[-1], points[-1]) - characterise.RECORD * UI
+    begin = max(time[0], points[0]) + characterise.PRE * ui
+    end = min(time[-1], points[-1]) - characterise.RECORD * ui
 
     # last whole byte: a rise, its fall and the fall's record inside both runs
     chosen = None
@@ -692,7 +705,7 @@ def equivalence(full, weighted):
 
     inside = np.zeros(points.size, dtype=bool)
     for crossing in chosen:
-        inside |= (points >= crossing - characterise.PRE * UI) & (points <= crossing + characterise.RECORD * UI)
+        inside |= (points >= crossing - characterise.PRE * ui) & (points <= crossing + characterise.RECORD * ui)
     if np.count_nonzero(inside) < 16:
         raise ModelError("the full driver run has too few points on its edges")
     worst = 0.0
@@ -728,7 +741,8 @@ def compose(table, ends=DIRECT):
     """
     low, high = ends
     composed = EdgeTable(corner=table.corner, vdd=table.vdd,
-                         edges={key: edge for key, edge in table.edges.items() if not low < key[0] < high})
+                         edges={key: edge for key, edge in table.edges.items() if not low < key[0] < high},
+                         ui=table.ui)
     for (tap, code, side, kind, slot), first in table.edges.items():
         if tap != low:
             continue
@@ -746,17 +760,20 @@ def compose(table, ends=DIRECT):
     return composed
 
 
-def code_periods(tap):
-    """Periods of the fixed pattern in the run at the found codes at a tap."""
+def code_periods(tap, periods=None):
+    """Periods of the fixed pattern in the run at the found codes at a tap,
+    unless one count is given for every tap."""
+    if periods is not None:
+        return periods
     return characterise.PERIODS if tap in DIRECT else BETWEEN_PERIODS
 
 
-def code_jobs(run, pull_up, pull_down, taps=TAPS):
+def code_jobs(run, pull_up, pull_down, taps=TAPS, periods=None):
     """Runs at the found codes at the finer step. At the 20 ps cap ngspice
     crosses a pad edge in two or three steps, and records composed from two
     taps then stood 2.4 % of the swing off the direct run at typical."""
     return [characterise.job(run, f"edges_k{tap}", tap, pull_up=pull_up, pull_down=pull_down,
-                             step=characterise.FINE_STEP, periods=code_periods(tap)) for tap in taps]
+                             step=characterise.FINE_STEP, periods=code_periods(tap, periods)) for tap in taps]
 
 
 def equivalence_job(run, pull_up, pull_down):
@@ -769,20 +786,23 @@ def equivalence_job(run, pull_up, pull_down):
                             full=True, step=characterise.FINE_STEP, periods=1)
 
 
-def code_table(run, waves, pull_up, pull_down, taps=TAPS):
+def code_table(run, waves, pull_up, pull_down, taps=TAPS, periods=None):
     """Edge table at the found codes from the runs at the given taps, any
     other tap composed; records sit at the delays of the run at k = 0. A tap
     run at fewer periods holds only the slots that its pattern reaches."""
-    table = EdgeTable(corner=run.corner, vdd=run.vdd)
-    delays = pad_delays(waves["edges_k0"], run.vdd, characterise.pattern(True))
+    table = EdgeTable(corner=run.corner, vdd=run.vdd, ui=run.rate.ui)
+    sent = characterise.pattern(True, code_periods(0, periods))
+    delays = pad_delays(waves["edges_k0"], run.vdd, sent, rate=run.rate)
     for tap in taps:
         table.edges.update(edges_of_run(waves[f"edges_k{tap}"], run.vdd, tap, pair=(pull_up, pull_down),
-                                        delays=delays, periods=code_periods(tap)))
+                                        delays=delays, periods=code_periods(tap, periods), rate=run.rate))
     if set(taps) != set(TAPS):
         table = compose(table)
 
-    # rises are filed under the pull-up code and falls under the pull-down code
-    short = [tap for tap in taps if code_periods(tap) < characterise.PERIODS]
+    # rises are filed under the pull-up code and falls under the pull-down code;
+    # a composed tap holds the slots of the runs it is composed from
+    short = [tap for tap in TAPS
+             if code_periods(tap if tap in taps else DIRECT[0], periods) < characterise.PERIODS]
     for kind, code in (("rise", pull_up), ("fall", pull_down)):
         table.check(taps=[tap for tap in TAPS if tap not in short], codes=[code], kinds=(kind,))
         table.check(taps=short, codes=[code], slots=None, kinds=(kind,))
@@ -807,14 +827,14 @@ def build(run, found, sensitivity=False):
     table = code_table(run, waves, pull_up, pull_down, DIRECT)
     cpu = sum(seconds.values())
     table.save(run.part("model") / "edges.json")
-    print(f"# edge characterisation: runs at codes {pull_up}/{pull_down} and taps "
+    print(f"# edge characterisation at {run.rate.label()}: runs at codes {pull_up}/{pull_down} and taps "
           + " and ".join(map(str, DIRECT)) + f", taps between them composed, ngspice CPU {cpu:.0f} s", flush=True)
 
     trained = train(run, pull_up, pull_down, table, cpu)
     if sensitivity:
-        trained.sensitivity = supply.sensitivity(waves["edges_k0"], waves[supply.STEPPED],
-                                                 start=characterise.FIRST_CAPTURE,
-                                                 stop=supply.period_end(supply.PERIODS))
+        trained.sensitivity = supply.sensitivity(waves["edges_k0"], waves[supply.STEPPED], ui=run.rate.ui,
+                                                 start=characterise.first_capture(run.rate),
+                                                 stop=supply.period_end(supply.PERIODS, run.rate))
         trained.sensitivity.report()
     return trained
 
@@ -825,7 +845,7 @@ def with_supply(trained, rail):
         raise ModelError("the model holds no supply sensitivity")
     eye, time, wave, bits = model_eye(trained.lane)
     budget = dataclasses.replace(BUDGET, supply=trained.sensitivity.bounded(rail))
-    return statistical_eye(time, wave, bits, eye.delay, budget)
+    return statistical_eye(time, wave, bits, eye.delay, budget, trained.ui)
 
 
 def train(run, pull_up, pull_down, table, cpu):
@@ -846,7 +866,7 @@ def train(run, pull_up, pull_down, table, cpu):
         lanes[tap] = lane_model(table, pull_up, pull_down, tap, frequencies, transfer)
         eyes[tap] = model_eye(lanes[tap])
         eye, time, wave, bits = eyes[tap]
-        by_tap[tap] = statistical_eye(time, wave, bits, eye.delay)
+        by_tap[tap] = statistical_eye(time, wave, bits, eye.delay, ui=table.ui)
     heights = {tap: eyes[tap][0].height for tap in TAPS}
     tap = choose_tap(by_tap)
     eye = eyes[tap][0]

@@ -23,7 +23,7 @@ REPLICA = ROOT / "circuits" / "replica.sp"
 # decisions and the half-weight decision, four strobes each. cmp_clk runs
 # whenever rep_en is high, so the lead holds strobes too, and rep_en falls on
 # the word after the last decision.
-WORD          = 8e-9       # word clock period
+WORD          = 8e-9       # word clock period at 2.0 Gb/s; the run's rate sets its own
 LEAD_WORDS    = 16         # rep_en ahead of the search's first strobe period
 STROBE_WORDS  = 8          # cmp_clk period, word clock / 8
 STROBES       = 12         # strobes of the shortest search
@@ -69,19 +69,19 @@ def pwl(points):
     return "pwl(" + " ".join(f"{seconds(time)} {level}" for time, level in points) + ")"
 
 
-def timing(strobes=STROBES, lead=LEAD_WORDS):
+def timing(strobes=STROBES, lead=LEAD_WORDS, word=WORD):
     """rep_en rise and fall, and the cmp_clk pulses, each high for the second half of its period."""
     if strobes < 1 or lead < 0 or lead % STROBE_WORDS:
         raise ValueError(f"a window of {strobes} strobes after a lead of {lead} words")
     rise = START
-    period = STROBE_WORDS * WORD
+    period = STROBE_WORDS * word
     pulses = [(rise + (k + 0.5) * period, rise + (k + 1) * period) for k in range(strobe_count(strobes, lead))]
-    fall = rise + window_words(strobes, lead) * WORD
+    fall = rise + window_words(strobes, lead) * word
     return rise, fall, pulses
 
 
-def stop_time(strobes=STROBES, lead=LEAD_WORDS):
-    return START + (window_words(strobes, lead) + TAIL_WORDS) * WORD
+def stop_time(strobes=STROBES, lead=LEAD_WORDS, word=WORD):
+    return START + (window_words(strobes, lead) + TAIL_WORDS) * word
 
 
 # ------------------------------------------------------------------------------
@@ -95,14 +95,14 @@ def code_nets(code, name):
 
 
 def deck(header, netlist, output, pull_up, pull_down, step=STEP, stdcell=None, replica=REPLICA,
-         strobes=STROBES, lead=LEAD_WORDS):
+         strobes=STROBES, lead=LEAD_WORDS, word=WORD):
     """Text of the search-window deck: replicas, divider and comparator of tx on their own supply."""
     stdcell = stdcell or Path(os.environ["PDK_ROOT"]) / spice.STDCELL
     for path in (header, netlist, replica, stdcell):
         if not Path(path).is_file():
             raise FileNotFoundError(f"search deck input missing: {path}")
-    rise, fall, pulses = timing(strobes, lead)
-    stop = stop_time(strobes, lead)
+    rise, fall, pulses = timing(strobes, lead, word)
+    stop = stop_time(strobes, lead, word)
     up = code_nets(pull_up, "pull-up")
     down = code_nets(pull_down, "pull-down")
 
@@ -240,7 +240,7 @@ def energy_per_bit(energy, interval=INTERVAL):
     return energy / (interval * BITS_A_WORD)
 
 
-def figures(waves, vdd, strobes=STROBES, lead=LEAD_WORDS):
+def figures(waves, vdd, strobes=STROBES, lead=LEAD_WORDS, word=WORD):
     """Window energy, off state, strobe count and settling from the run's waveforms."""
     missing = [name for name in ["time", *PROBES] if name not in waves]
     if missing:
@@ -248,8 +248,8 @@ def figures(waves, vdd, strobes=STROBES, lead=LEAD_WORDS):
     time = waves["time"]
     rise = edge(time, waves["v(rep_en)"], vdd / 2, True)
     fall = edge(time, waves["v(rep_en)"], vdd / 2, False, rise)
-    expected = window_words(strobes, lead) * WORD
-    if abs((fall - rise) - expected) > WORD / 8:
+    expected = window_words(strobes, lead) * word
+    if abs((fall - rise) - expected) > word / 8:
         raise signals.MeasurementError(f"rep_en is high for {(fall - rise) * 1e9:.2f} ns, "
                                        f"not {expected * 1e9:.0f} ns")
     clock = signals.crossings(time, waves["v(cmp_clk)"], vdd / 2, True)
@@ -292,7 +292,7 @@ def analysis_seconds(log):
 # ------------------------------------------------------------------------------
 
 def window(run, found, folder=None, step=STEP, stdcell=None, strobes=STROBES, lead=LEAD_WORDS):
-    """One search window at the run's corner, replicas held at the found codes."""
+    """One search window at the run's corner and word clock, replicas held at the found codes."""
     folder = Path(folder) if folder else run.part("search")
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / "search.txt"
@@ -300,11 +300,11 @@ def window(run, found, folder=None, step=STEP, stdcell=None, strobes=STROBES, le
         output.unlink()
     path = folder / "search.sp"
     path.write_text(deck(run.header, run.netlist, output, found.pull_up, found.pull_down, step, stdcell,
-                         strobes=strobes, lead=lead))
+                         strobes=strobes, lead=lead, word=run.rate.word_period))
     log = spice.run(path, folder)
     waves = read(output)
     return Window(words=window_words(strobes, lead), cpu=analysis_seconds(log),
-                  **figures(waves, run.vdd, strobes, lead))
+                  **figures(waves, run.vdd, strobes, lead, run.rate.word_period))
 
 
 def measure(run, found, interval=INTERVAL, folder=None, step=STEP, stdcell=None):

@@ -67,9 +67,9 @@ def paired(before, after, ui):
     return shift
 
 
-def period_end(periods):
+def period_end(periods, rate=characterise.RATE):
     """Bit boundary after the given periods of the fixed pattern; a longer run's later crossings lie beyond it."""
-    return characterise.FIRST_PHASE + (characterise.FIRST_RISE + periods * len(characterise.PERIOD)) * characterise.UI
+    return characterise.first_phase(rate) + (characterise.FIRST_RISE + periods * len(characterise.PERIOD)) * rate.ui
 
 
 def sensitivity(nominal, stepped, step=STEP, ui=characterise.UI, start=0.0, stop=float("inf")):
@@ -96,7 +96,7 @@ def measure_run(run, found, workers=2):
     """The short bench: both runs at the found codes, side by side."""
     runs = jobs(run, int(found.pull_up), int(found.pull_down), periods=PERIODS)
     waves, seconds = characterise.simulate_all(runs, workers)
-    result = sensitivity(waves[NOMINAL], waves[STEPPED], start=characterise.FIRST_CAPTURE)
+    result = sensitivity(waves[NOMINAL], waves[STEPPED], ui=run.rate.ui, start=characterise.first_capture(run.rate))
     result.report()
     print(f"# supply runs: ngspice CPU {sum(seconds.values()):.0f} s")
     return result

@@ -272,7 +272,7 @@ def synthetic_result(latency=1.3):
     eye = measure.eye(time, wave, sent, 0.0, UI, window)
     first = int(np.ceil((window[0] - eye.delay) / UI - 1e-9))
     last = int(np.floor((window[1] - eye.delay) / UI + 1e-9))
-    return {"sent": sent, "bits": (first, last), "eye": eye}
+    return {"rate": lane.RATE, "sent": sent, "bits": (first, last), "eye": eye}
 
 
 @pytest.fixture(scope="module")

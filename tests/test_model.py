@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kazel import characterise, edges, measure, model, supply  # noqa: E402
+from kazel.rate import RATE_2G0  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 UI = model.UI
@@ -507,10 +508,10 @@ def test_fixed_run_without_its_codes_or_a_slot_fails():
 # Runs of one period between the direct taps
 # ------------------------------------------------------------------------------
 
-def tap_waves(tap, bend=0.0):
+def tap_waves(tap, bend=0.0, periods=None):
     """Run at codes 9/9 at a tap, as long as the bench runs it: the pads'
     swing about the middle falls by 5 % a post segment, less bend."""
-    waves = fixed_waves(9, 9, periods=model.code_periods(tap))
+    waves = fixed_waves(9, 9, periods=model.code_periods(tap, periods))
     pad = 0.6 + (waves["v(txp)"] - 0.6) * (1 - 0.05 * tap - bend)
     waves.update({"v(txp)": pad, "v(txn)": 1.2 - pad})
     return waves
@@ -541,7 +542,7 @@ def test_one_period_run_read_as_another_length_fails():
 
 
 def test_code_table_takes_short_runs_between_the_direct_taps():
-    run = SimpleNamespace(corner="typical", vdd=1.2)
+    run = SimpleNamespace(corner="typical", vdd=1.2, rate=RATE_2G0)
     waves = {f"edges_k{tap}": tap_waves(tap) for tap in model.TAPS}
     direct = model.code_table(run, waves, 9, 9)
     assert len([key for key in direct.edges if key[0] == 2]) == 4
@@ -561,9 +562,28 @@ def test_code_table_takes_short_runs_between_the_direct_taps():
         edges.check_composition(bent, composed)
 
 
+def test_composition_checks_on_one_period_at_every_tap():
+    run = SimpleNamespace(corner="typical", vdd=1.2, rate=RATE_2G0)
+    waves = {f"edges_k{tap}": tap_waves(tap, periods=1) for tap in model.TAPS}
+    direct = model.code_table(run, waves, 9, 9, periods=1)
+    composed = model.code_table(run, waves, 9, 9, taps=model.DIRECT, periods=1)
+    assert len([key for key in direct.edges if key[0] == 4]) == 4
+    assert len([key for key in composed.edges if key[0] == 2]) == 4
+    assert edges.check_composition(direct, composed)[0] == pytest.approx(0.0, abs=1e-6)
+
+    # a one-period run where the table wants every slot
+    with pytest.raises(model.ModelError, match="sends no data edge"):
+        model.code_table(run, waves, 9, 9)
+
+
+def test_one_count_of_periods_serves_every_tap():
+    assert [model.code_periods(tap, 1) for tap in model.TAPS] == [1] * 5
+    assert [model.code_periods(tap, 3) for tap in model.TAPS] == [3] * 5
+
+
 @pytest.mark.parametrize("pull_up, pull_down", [(9, 4), (4, 9)])
 def test_code_table_takes_unequal_codes(pull_up, pull_down):
-    run = SimpleNamespace(corner="typical", vdd=1.2)
+    run = SimpleNamespace(corner="typical", vdd=1.2, rate=RATE_2G0)
     waves = {f"edges_k{tap}": fixed_waves(pull_up, pull_down, periods=model.code_periods(tap)) for tap in model.TAPS}
     table = model.code_table(run, waves, pull_up, pull_down)
     assert table.slots(4, pull_up, "p", "rise") == list(model.SLOTS)
@@ -576,7 +596,7 @@ def test_code_table_takes_unequal_codes(pull_up, pull_down):
 
 
 def test_code_table_needs_every_short_run():
-    run = SimpleNamespace(corner="typical", vdd=1.2)
+    run = SimpleNamespace(corner="typical", vdd=1.2, rate=RATE_2G0)
     waves = {f"edges_k{tap}": tap_waves(tap) for tap in model.TAPS}
     del waves["edges_k3"]
     with pytest.raises(KeyError):

@@ -24,4 +24,11 @@ asum   [s0 s1 s2 s3] sum serializer_or
 atrue  sum y  serializer_buffer
 acomp  sum yb serializer_inverter
 aout   [y yb] [q qb] serializer_out
+
+* complement nibble at the slot branches, net names of the drawn cell
+anot0  x0 xb0 serializer_inverter
+anot1  x1 xb1 serializer_inverter
+anot2  x2 xb2 serializer_inverter
+anot3  x3 xb3 serializer_inverter
+abranch [xb0 xb1 xb2 xb3] [nb0 nb1 nb2 nb3] serializer_out
 .ends serializer

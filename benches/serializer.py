@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# serializer.py            Serializer cell at 2.0 Gb/s with phase errors
+# serializer.py            Serializer cell at both rates with phase errors
 # ==============================================================================
 
 import argparse
@@ -17,11 +17,11 @@ sys.path.insert(0, str(ROOT))
 
 from kazel import bench, measure, nrz, spice  # noqa: E402
 from kazel.lane import prbs7  # noqa: E402
+from kazel.rate import RATE_2G0, RATES, by_name  # noqa: E402
 
-UI            = nrz.UI
-PERIOD        = 4 * UI
-FIRST         = 1e-9       # first ck0 source edge
-RESET_RELEASE = 2.5e-9     # while ck0 is low, as in the lane
+FIRST         = 2          # UI to the first ck0 source edge
+RESET_RELEASE = 5          # UI, while ck0 is low, as in the lane
+TAIL          = 2          # UI run on after the last cycle
 EDGE          = 50e-12
 SKIPPED       = 4          # first cycle, while the phases start up
 COMPARED      = 127        # a whole PRBS7 period
@@ -59,28 +59,29 @@ RUNS = {
 # Stimulus
 # ------------------------------------------------------------------------------
 
-def slot_start(cycle, slot):
+def slot_start(rate, cycle, slot):
     """Source time of the ph(slot) rising edge that opens the slot, without phase error."""
-    return FIRST + cycle * PERIOD + slot * UI
+    return FIRST * rate.ui + cycle * rate.phase_period + slot * rate.ui
 
 
-def clock_source(phase, vdd, quadrature=0.0, duty=0.0):
+def clock_source(rate, phase, vdd, quadrature=0.0, duty=0.0):
     """Pulse source of one ck input, its rising edge moved by the quadrature error
     when it is the shifted phase and its high time set by the duty error."""
     if abs(duty) >= 0.25:
         raise ValueError(f"duty error {duty} leaves no phase")
-    delay = slot_start(0, phase) + (quadrature if phase == SHIFTED else 0.0)
-    width = PERIOD * (0.5 + duty) - EDGE
+    period = rate.phase_period
+    delay = slot_start(rate, 0, phase) + (quadrature if phase == SHIFTED else 0.0)
+    width = period * (0.5 + duty) - EDGE
     return (f"v{CLOCKS[phase]} {CLOCKS[phase]}_source 0 pulse(0 {vdd:g} {delay * 1e9:.4f}n "
-            f"{EDGE * 1e12:g}p {EDGE * 1e12:g}p {width * 1e9:.4f}n {PERIOD * 1e9:g}n)")
+            f"{EDGE * 1e12:g}p {EDGE * 1e12:g}p {width * 1e9:.4f}n {period * 1e9:g}n)")
 
 
-def data_source(slot, bits, vdd):
+def data_source(rate, slot, bits, vdd):
     """PWL of one data pin, changing midway between two of its slots."""
     points = [(0.0, bits[0])]
     for cycle in range(1, len(bits)):
         if bits[cycle] != bits[cycle - 1]:
-            time = slot_start(cycle, slot) - (PERIOD - UI) / 2
+            time = slot_start(rate, cycle, slot) - (rate.phase_period - rate.ui) / 2
             points += [(time, bits[cycle - 1]), (time + EDGE, bits[cycle])]
     text = " ".join(f"{time * 1e9:.4f}n {level * vdd:.4f}" for time, level in points)
     return f"vd{slot} d{slot} 0 pwl({text})"
@@ -102,12 +103,16 @@ def cell_pins(netlist):
     return pins
 
 
-def deck(run, sent, quadrature=0.0, duty=0.0):
+def stop_time(rate):
+    return slot_start(rate, CYCLES, 0) + TAIL * rate.ui
+
+
+def deck(run, sent, rate, quadrature=0.0, duty=0.0):
     stdcell = Path(os.environ["PDK_ROOT"], spice.STDCELL)
     nets = {pin: pin for pin in PINS} | {"vdd": "vdds", "vss": "0"}
-    stop = slot_start(CYCLES, 0) + 1e-9
+    release = RESET_RELEASE * rate.ui
     lines = [
-        f"* serializer bench, 2.0 Gb/s PRBS7, {quadrature * 1e12:+g} ps on {CLOCKS[SHIFTED]}, "
+        f"* serializer bench, {rate.label()} PRBS7, {quadrature * 1e12:+g} ps on {CLOCKS[SHIFTED]}, "
         f"{duty * 100:+g} % duty",
         f".include {run.header}",
         f".include {stdcell}",
@@ -122,13 +127,13 @@ def deck(run, sent, quadrature=0.0, duty=0.0):
         "* phase sources through kit buffers into the phase buffers",
     ]
     for phase, name in enumerate(CLOCKS):
-        lines += [clock_source(phase, run.vdd, quadrature, duty),
+        lines += [clock_source(rate, phase, run.vdd, quadrature, duty),
                   f"xbuffer_{name} {name} {name}_source vddb 0 sg13g2_buf_4"]
     lines += [
         "",
         "* reset, released between ck0 edges",
-        f"vrstb rstb_source 0 pwl(0 0 {RESET_RELEASE * 1e9:.4f}n 0 "
-        f"{(RESET_RELEASE + EDGE) * 1e9:.4f}n {run.vdd:g})",
+        f"vrstb rstb_source 0 pwl(0 0 {release * 1e9:.4f}n 0 "
+        f"{(release + EDGE) * 1e9:.4f}n {run.vdd:g})",
         "xbuffer_rstb rstb rstb_source vddb 0 sg13g2_buf_4",
         "xclock ck0 ck90 ck180 ck270 rstb ph0 ph1 ph2 ph3 clkb vddb 0 clkbuf",
         f"xwclkb clkb 0 cparasitic c={CLOCK * 1e15:g}f",
@@ -136,7 +141,7 @@ def deck(run, sent, quadrature=0.0, duty=0.0):
         "* data through kit buffers, bit 4c+i in slot i of cycle c",
     ]
     for slot in range(4):
-        lines.append(data_source(slot, sent[slot::4], run.vdd))
+        lines.append(data_source(rate, slot, sent[slot::4], run.vdd))
         lines.append(f"xbd{slot} n{slot} d{slot} vddb 0 sg13g2_buf_4")
     pins = cell_pins(run.netlist)
     twin = nets | {"q": "pq", "qb": "pqb", "vdd": "vddb"}
@@ -159,7 +164,7 @@ def deck(run, sent, quadrature=0.0, duty=0.0):
                   f"xw{net} {net} 0 cparasitic c={(SPINE + ROUTE) * 1e15:g}f"]
     lines += [
         "",
-        f".tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
+        f".tran {STEP * 1e12:g}p {stop_time(rate) * 1e9:.3f}n 0 {STEP * 1e12:g}p",
         ".control",
         "run",
         "set wr_singlescale",
@@ -176,41 +181,42 @@ def deck(run, sent, quadrature=0.0, duty=0.0):
 # Figures of one run
 # ------------------------------------------------------------------------------
 
-def measure_run(waves, sent, vdd):
+def measure_run(waves, sent, vdd, rate):
     missing = [name for name in ["time"] + SIGNALS if name not in waves]
     if missing:
         raise nrz.MeasurementError(f"waveform lacks {', '.join(missing)}")
     time = waves["time"]
     level = vdd / 2
+    ui = rate.ui
 
     # bits at q and inverted at qb
     expected = sent[SKIPPED:SKIPPED + COMPARED]
     starts, found = [], {"bits_compared": 0, "bit_errors": 0}
     for name, wanted in (("q", expected), ("qb", [1 - bit for bit in expected])):
-        bits, first = nrz.sample_bits(time, waves[name], level, FIRST, time[-1])
+        bits, first = nrz.sample_bits(time, waves[name], level, FIRST * ui, time[-1], ui)
         checked, errors, offset = nrz.compare(wanted, bits)
         found["bits_compared"] += checked
         found["bit_errors"] += errors
-        starts.append(first + offset * UI)
+        starts.append(first + offset * ui)
     if found["bit_errors"]:
         return found
-    if abs(starts[1] - starts[0]) > UI / 2:
-        raise nrz.MeasurementError(f"qb carries the stream {(starts[1] - starts[0]) / UI:.1f} UI away from q")
+    if abs(starts[1] - starts[0]) > ui / 2:
+        raise nrz.MeasurementError(f"qb carries the stream {(starts[1] - starts[0]) / ui:.1f} UI away from q")
 
     # window from a quarter UI before the first compared bit to a quarter after the last
-    start = starts[0] - UI / 4
-    stop = starts[0] + COMPARED * UI + UI / 4
+    start = starts[0] - ui / 4
+    stop = starts[0] + COMPARED * ui + ui / 4
 
     # widths, skew and crossing offset of q - qb, sampled mid-bit on the bit grid of q
-    q, qb, worst = nrz.bit_widths(time, waves["q"], waves["qb"], level, start, stop)
-    offset = measure.edge_offset(time, waves["q"] - waves["qb"], starts[0], UI, UI / 2, (start, stop))
+    q, qb, worst = nrz.bit_widths(time, waves["q"], waves["qb"], level, start, stop, ui)
+    offset = measure.edge_offset(time, waves["q"] - waves["qb"], starts[0], ui, ui / 2, (start, stop))
     found |= {"narrowest_bit_q_ui": q, "narrowest_bit_qb_ui": qb, "narrowest_bit_ui": worst,
-              "skew_ps": nrz.skew(time, waves["q"], waves["qb"], level, start, stop) * 1e12,
+              "skew_ps": nrz.skew(time, waves["q"], waves["qb"], level, start, stop, ui) * 1e12,
               "crossing_offset_ps": offset * 1e12}
 
     # data around its slots at the cell pins, slot i from ph(i) rising to ph(i+1) rising
     margins = [nrz.rising_slot_margins(time, waves[f"n{slot}"], waves[f"ph{slot}"], waves[f"ph{(slot + 1) % 4}"],
-                                       level, start - UI, stop) for slot in range(4)]
+                                       level, start - ui, stop) for slot in range(4)]
     found["data_setup_ps"] = min(setup for setup, _ in margins) * 1e12
     found["data_hold_ps"] = min(hold for _, hold in margins) * 1e12
     return found
@@ -255,19 +261,37 @@ def worst(results):
 
 
 # ------------------------------------------------------------------------------
+# Figure names
+# ------------------------------------------------------------------------------
+
+UNITS = ("_ui", "_ps")
+
+
+def named(key, rate):
+    """Figure name at a rate. The 2.0 Gb/s figures keep their names, and the
+    others carry the rate ahead of the unit (narrowest_bit_2g5_ui)."""
+    if rate == RATE_2G0:
+        return key
+    if key.endswith(UNITS):
+        stem, unit = key.rsplit("_", 1)
+        return f"{stem}_{rate.name}_{unit}"
+    return f"{key}_{rate.name}"
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
 def simulate(job):
     """One run in its own folder; its figures and the ngspice CPU time."""
-    name, folder, text, sent, vdd = job
+    label, folder, text, sent, vdd, rate = job
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     path = Path(folder) / "serializer.sp"
     path.write_text(text)
     spice.run(path, folder, minutes=8)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return name, measure_run(nrz.read_waves(Path(folder) / "serializer.dat"), sent, vdd), cpu
+    return label, measure_run(nrz.read_waves(Path(folder) / "serializer.dat"), sent, vdd, rate), cpu
 
 
 def simulate_all(jobs, workers):
@@ -282,30 +306,47 @@ def simulate_all(jobs, workers):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="serializer bench")
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--rate", type=by_name, action="append", metavar="NAME",
+                        help=f"line rate to run ({', '.join(RATES)}); every rate unless given")
     options = parser.parse_args(argv)
+    rates = list(dict.fromkeys(options.rate or RATES.values()))
     run = bench.from_environment()
     watch = bench.Stopwatch()
     print(f"# serializer bench at corner {run.corner}, vdd {run.vdd:g} V, {run.temp:g} C, netlist {run.netlist}")
 
+    # slower rate first, as its runs are the longest
     sent = prbs7(4 * CYCLES)
-    jobs = [(name, run.part(name), deck(run, sent, quadrature, duty), sent, run.vdd)
-            for name, (quadrature, duty) in RUNS.items()]
-    results = {}
-    for name, found, cpu in simulate_all(jobs, options.workers):
+    jobs, runs = [], {}
+    for rate in sorted(rates, key=lambda rate: rate.bits_per_second):
+        for name, (quadrature, duty) in RUNS.items():
+            label = f"{rate.name}_{name}"
+            runs[label] = (rate, name)
+            jobs.append((label, run.part(label), deck(run, sent, rate, quadrature, duty), sent, run.vdd, rate))
+
+    results = {rate: {} for rate in rates}
+    spent = {rate: 0.0 for rate in rates}
+    for label, found, cpu in simulate_all(jobs, options.workers):
+        rate, name = runs[label]
         quadrature, duty = RUNS[name]
         text = ", ".join(f"{key} {value:.4g}" for key, value in found.items())
-        print(f"# {name} ({quadrature * 1e12:+g} ps on {CLOCKS[SHIFTED]}, {duty * 100:+g} % duty): "
+        print(f"# {rate.label()} {name} ({quadrature * 1e12:+g} ps on {CLOCKS[SHIFTED]}, {duty * 100:+g} % duty): "
               f"{text}, {cpu:.0f} CPU s", flush=True)
-        results[name] = found
+        results[rate][name] = found
+        spent[rate] += cpu
 
-    found, which = worst(results)
-    for key, name in which.items():
-        print(f"# worst {key} in run {name}")
-    for name, value in found.items():
-        bench.figure(name, value)
-    if found["bit_errors"]:
-        raise nrz.MeasurementError(f"{found['bit_errors']} of {found['bits_compared']} bits wrong at q and qb, "
-                                   "so no bit width is measured")
+    wrong = []
+    for rate in rates:
+        print(f"# {rate.label()}: {len(results[rate])} transients, {spent[rate]:.0f} ngspice CPU s")
+        found, which = worst(results[rate])
+        for key, name in which.items():
+            print(f"# worst {named(key, rate)} in run {name}")
+        for key, value in found.items():
+            bench.figure(named(key, rate), value)
+        if found["bit_errors"]:
+            wrong.append(f"{found['bit_errors']} of {found['bits_compared']} at {rate.label()}")
+    if wrong:
+        raise nrz.MeasurementError(f"bits wrong at q and qb ({', '.join(wrong)}), so no bit width is measured "
+                                   "at that rate")
     bench.figure("cpu_s", watch.lap(f"{len(jobs)} transients in {min(options.workers, len(jobs))} workers"), 3)
     return 0
 

@@ -505,6 +505,15 @@ def nibble_margins(waves, vdd, window, streams=tuple(STREAMS)):
     return found
 
 
+def worst_margins(margins):
+    """Net and value (s) of the smallest setup and of the smallest hold."""
+    if not margins:
+        raise signals.MeasurementError("no nibble margins to take the worst of")
+    setup = min(margins.items(), key=lambda item: item[1][0])
+    hold = min(margins.items(), key=lambda item: item[1][1])
+    return (setup[0], setup[1][0]), (hold[0], hold[1][1])
+
+
 def composed_energy(lane_pj, window, interval=search.INTERVAL):
     """Energy per bit of the lane with the replicas off plus one search window's a search interval (pJ)."""
     if not lane_pj > 0:
@@ -579,12 +588,11 @@ def transient(run, controls, stop=None, step=STEP, stdcell=None):
     for name, energy in result["split"].items():
         bench.figure(f"energy_{name}_pj_per_bit", energy * 1e12)
     bench.figure("energy_lane_pj_per_bit", result["energy_pj_per_bit"])
-    setup = min(result["nibble"].items(), key=lambda item: item[1][0])
-    hold = min(result["nibble"].items(), key=lambda item: item[1][1])
-    print(f"# nibble to mux slot over the {' and '.join(streams)} stream: smallest setup at {setup[0]}, "
-          f"smallest hold at {hold[0]}")
-    bench.figure("nibble_setup_ps", setup[1][0] * 1e12)
-    bench.figure("nibble_hold_ps", hold[1][1] * 1e12)
+    setup, hold = worst_margins(result["nibble"])
+    print(f"# nibble to mux slot over the {' and '.join(streams)} stream{'s' if len(streams) > 1 else ''}: "
+          f"smallest setup at {setup[0]}, smallest hold at {hold[0]}")
+    bench.figure("nibble_setup_ps", setup[1] * 1e12)
+    bench.figure("nibble_hold_ps", hold[1] * 1e12)
     bench.figure("lane_pull_up_code", controls.pull_up)
     bench.figure("lane_pull_down_code", controls.pull_down)
     bench.figure("lane_pull_up_code_after", controls.pull_up_after)

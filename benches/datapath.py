@@ -12,21 +12,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import bench, lane, spice  # noqa: E402
-from kazel.lane import prbs7  # noqa: E402,F401
+from kazel import bench, lane, rate, spice  # noqa: E402
+from kazel.lane import prbs7, seconds  # noqa: E402,F401
+from kazel.measure import MeasurementError  # noqa: E402
 from kazel.nrz import (compare, crossings, narrowest_bit, read_waves, sample_bits,  # noqa: E402
                        rising_slot_margins, skew)
 
-UI        = lane.UI
-PERIOD    = lane.PHASE_PERIOD
 BYTES     = 18
-TAIL      = 9e-9       # after the last launch, so the last byte leaves the serializer
 SEGMENTS  = 12
 LOAD_PIN  = 4e-15
 LOAD_WIRE = 50e-15
 EXTRACTED = ROOT / "build" / "extracted" / "serializer.spice"
-BRANCHES  = [f"xsermain.nb{bit}" for bit in range(4)]
-SIGNALS   = ["q", "qb", "n0", "n1", "n2", "n3", "ph0", "ph1", "ph2", "ph3", "clkb", *BRANCHES]
+
+# Start-up in unit intervals, so both rates see the same fractions of a period
+FIRST_PHASE   = 2      # first ck0 rising edge
+RESET_RELEASE = 5      # while ck0 is low, so the next ck0 edge starts clkb
+FIRST_LAUNCH  = 6      # ck0 edge that gives the first clkb rising edge
+TAIL          = 18     # after the last launch, so the last byte leaves the serializer
+
+# Main and post slices: nibble pins, complement slot branches, bit latch inputs
+SLICES = {
+    "main": {"pins": "n{}",  "branches": "xsermain.nb{}", "latches": "xretmain.k{}"},
+    "post": {"pins": "np{}", "branches": "xserpost.nb{}", "latches": "xretpost.k{}"},
+}
+BRANCHES = [SLICES[name]["branches"].format(bit) for name in SLICES for bit in range(4)]
+SIGNALS  = ["q", "qb", "ph0", "ph1", "ph2", "ph3", "clkb",
+            *(SLICES[name][kind].format(bit) for name in SLICES
+              for kind in ("pins", "branches", "latches") for bit in range(4))]
 
 
 def extraction(path=None):
@@ -36,7 +48,8 @@ def extraction(path=None):
         raise FileNotFoundError(f"no extracted serializer at {path}: run 'make extracted' "
                                 f"(signoff extract signoff/serializer.toml serializer) first")
     words = set(path.read_text().lower().split())
-    missing = [name.split(".")[1] for name in BRANCHES if name.split(".")[1] not in words]
+    nets = sorted({name.split(".")[1] for name in BRANCHES})
+    missing = [net for net in nets if net not in words]
     if missing:
         raise ValueError(f"{path} has no net {', '.join(missing)}, so the slot branches can't be probed")
     return path
@@ -46,14 +59,35 @@ def extraction(path=None):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(corner, count=BYTES, serializer=None):
+def bench_source(levels, speed):
+    """Source that holds level n across clkb edge n, changing between edges."""
+    launch = FIRST_LAUNCH * speed.ui
+    points = [(0.0, 0)]
+    for n, level in enumerate(levels):
+        change = launch + n * speed.byte_period - speed.byte_period / 2
+        if level != points[-1][1]:
+            points += [(change, points[-1][1]), (change + lane.EDGE, level)]
+    text = " ".join(f"{seconds(time)} {'{vdd}' if level else '0'}" for time, level in points)
+    return f"pwl({text})"
+
+
+def bench_flop(name, levels, speed):
+    """Bench flop on clkb with its D input from a source through a kit buffer."""
+    return (f"v{name} {name}_source 0 {bench_source(levels, speed)}\n"
+            f"xbuffer_{name} {name}_d {name}_source vddb 0 sg13g2_buf_1\n"
+            f"xflop_{name} {name} {name}_n clock {name}_d reset vddb 0 sg13g2_dfrbp_1")
+
+
+def deck(corner, count=BYTES, serializer=None, speed=rate.RATE_2G0):
     """Deck text and the bits sent, bit 0 of each byte first."""
     serializer = extraction(serializer)
     sent = prbs7(8 * count)
-    stop = lane.FIRST_LAUNCH + lane.BYTE_PERIOD * count + TAIL
+    ui, period = speed.ui, speed.phase_period
+    stop = (FIRST_LAUNCH + TAIL) * ui + speed.byte_period * count
+    release = RESET_RELEASE * ui
     stdcell = Path(os.environ["PDK_ROOT"], spice.STDCELL)
     lines = [
-        "* datapath bench, clock buffer, retimers and extracted serializers with PRBS7",
+        f"* datapath bench at {speed.label()}, clock buffer, retimers and extracted serializers with PRBS7",
         spice.header(corner).rstrip(),
         f".include {stdcell}",
         f".include {serializer}",
@@ -71,16 +105,15 @@ def deck(corner, count=BYTES, serializer=None):
         "* phases",
     ]
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = lane.FIRST_PHASE + k * UI
-        width = PERIOD / 2 - lane.EDGE
-        lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {lane.seconds(delay)} 50p 50p "
-                  f"{lane.seconds(width)} {lane.seconds(PERIOD)})",
+        delay = (FIRST_PHASE + k) * ui
+        width = period / 2 - lane.EDGE
+        lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {seconds(delay)} 50p 50p "
+                  f"{seconds(width)} {seconds(period)})",
                   f"xbuffer_{name} {name} {name}_source vddb 0 sg13g2_buf_4"]
     lines += [
         "",
         "* reset, released between ck0 edges",
-        f"vrstb rstb_source 0 pwl(0 0 {lane.seconds(lane.RESET_RELEASE)} 0 "
-        f"{lane.seconds(lane.RESET_RELEASE + lane.EDGE)} {{vdd}})",
+        f"vrstb rstb_source 0 pwl(0 0 {seconds(release)} 0 {seconds(release + lane.EDGE)} {{vdd}})",
         "xbuffer_rstb rstb rstb_source vddb 0 sg13g2_buf_4",
         "xbuffer_reset reset rstb_source vddb 0 sg13g2_buf_4",
         "",
@@ -91,7 +124,7 @@ def deck(corner, count=BYTES, serializer=None):
         "* share the dm0..dm6 flops and dp0 registers dm7 as the logic does",
     ]
     for bit in range(8):
-        lines.append(lane.flop(f"dm{bit}", [sent[8 * k + bit] for k in range(count)]).rstrip())
+        lines.append(bench_flop(f"dm{bit}", [sent[8 * k + bit] for k in range(count)], speed))
     lines.append("xflop_dp0 dp0 dp0_n clock dm7 reset vddb 0 sg13g2_dfrbp_1")
 
     main_byte = " ".join(f"dm{bit}" for bit in range(8))
@@ -151,20 +184,80 @@ def clock_lag(time, phase, clock, level):
     return float(np.mean(clocks - before))
 
 
+def latch_margins(time, data, gate, level, start, stop):
+    """Smallest setup and hold of data around each transparent time of a latch
+    (rising to falling gate), in s, over the times that open in [start, stop].
+
+    Data that moves while the latch is transparent gives negative margins.
+    """
+    opens = crossings(time, gate, level, 1)
+    closes = crossings(time, gate, level, -1)
+    changes = crossings(time, data, level)
+    setup, hold = [], []
+    for opened in opens[(opens >= start) & (opens <= stop)]:
+        after = closes[closes > opened]
+        if after.size == 0:
+            continue
+        closed = after[0]
+        inside = changes[(changes >= opened) & (changes <= closed)]
+        before = changes[changes < opened]
+        later = changes[changes > closed]
+        if inside.size:
+            setup.append(opened - inside.max())
+            hold.append(inside.min() - closed)
+            continue
+        if before.size:
+            setup.append(opened - before[-1])
+        if later.size:
+            hold.append(later[0] - closed)
+    if not setup or not hold:
+        raise MeasurementError("no transparent time with data edges on both sides")
+    return min(setup), min(hold)
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(waves, sent, vdd):
+def slice_margins(waves, names, level, start, stop, ui):
+    """Setup and hold in ps of one slice's nibble at the pins and at the complement
+    slot branches, for the slots that open in [start, stop], and at the bit latch
+    inputs, whose transparent time ends as the bit's slot opens."""
     time = waves["time"]
+    found = {}
+    for kind in ("pins", "branches", "latches"):
+        for i in range(4):
+            data = waves[names[kind].format(i)]
+            if kind == "latches":
+                margins = latch_margins(time, data, waves[f"ph{(i + 2) % 4}"], level,
+                                        start - 2 * ui, stop - 2 * ui)
+            else:
+                margins = rising_slot_margins(time, data, waves[f"ph{i}"], waves[f"ph{(i + 1) % 4}"],
+                                              level, start, stop)
+            found[kind, i] = tuple(value * 1e12 for value in margins)
+    return found
+
+
+def worst(margins, kind):
+    """Smallest setup and smallest hold over the four bits of one kind."""
+    return (min(margins[kind, i][0] for i in range(4)),
+            min(margins[kind, i][1] for i in range(4)))
+
+
+def figures(waves, sent, vdd, speed=rate.RATE_2G0):
+    missing = [name for name in ["time", *SIGNALS, "i(vret)", "i(vser)"] if name not in waves]
+    if missing:
+        raise MeasurementError(f"the run wrote no {', '.join(missing)}")
+    time = waves["time"]
+    ui = speed.ui
     level = vdd / 2
     launch = crossings(time, waves["clkb"], level, 1)
     if launch.size < 2:
         raise ValueError("clkb never toggles")
-    bits, first = sample_bits(time, waves["q"], level, launch[0], time[-1])
+    bits, first = sample_bits(time, waves["q"], level, launch[0], time[-1], ui)
     checked, errors, offset = compare(sent, bits)
-    start = first + offset * UI
-    stop = start + checked * UI
+    start = first + offset * ui
+    stop = start + checked * ui
 
     edges = crossings(time, waves["q"], level)
     edges_b = crossings(time, waves["qb"], level)
@@ -173,61 +266,60 @@ def figures(waves, sent, vdd):
         "bit_errors": errors,
         "latency_ps": (start - launch[0]) * 1e12,
         "clkb_lag_ps": clock_lag(time, waves["ph0"], waves["clkb"], level) * 1e12,
-        "narrowest_bit_q_ui": narrowest_bit(edges[(edges >= start) & (edges <= stop)]),
-        "narrowest_bit_qb_ui": narrowest_bit(edges_b[(edges_b >= start) & (edges_b <= stop)]),
+        "narrowest_bit_q_ui": narrowest_bit(edges[(edges >= start) & (edges <= stop)], ui),
+        "narrowest_bit_qb_ui": narrowest_bit(edges_b[(edges_b >= start) & (edges_b <= stop)], ui),
         "skew_ps": skew(time, waves["q"], waves["qb"], level, start, stop) * 1e12,
     }
 
-    # Nibble at the serializer pins, then the complement nibble at its slot branches
-    for data, suffix in (("n{}", ""), ("xsermain.nb{}", "_nb")):
-        setups, holds = [], []
-        for i in range(4):
-            setup, hold = rising_slot_margins(time, waves[data.format(i)], waves[f"ph{i}"],
-                                              waves[f"ph{(i + 1) % 4}"], level, start - UI, stop)
-            name = f"n{i}" if not suffix else f"nb{i}"
-            found[f"setup_{name}_ps"] = setup * 1e12
-            found[f"hold_{name}_ps"] = hold * 1e12
-            setups.append(setup)
-            holds.append(hold)
-        found[f"setup{suffix}_min_ps"] = min(setups) * 1e12
-        found[f"hold{suffix}_min_ps"] = min(holds) * 1e12
+    # Slots from a UI before the first checked bit
+    labels = {"pins": ("n{}", ""), "branches": ("nb{}", "_nb"), "latches": ("k{}", "_k")}
+    for name, names in SLICES.items():
+        margins = slice_margins(waves, names, level, start - ui, stop, ui)
+        prefix = "" if name == "main" else "_post"
+        for kind, (bit, suffix) in labels.items():
+            if name == "main":
+                for i in range(4):
+                    found[f"setup_{bit.format(i)}_ps"], found[f"hold_{bit.format(i)}_ps"] = margins[kind, i]
+            found[f"setup{prefix}{suffix}_min_ps"], found[f"hold{prefix}{suffix}_min_ps"] = worst(margins, kind)
 
-    cycles = int((stop - start) // (2 * PERIOD))
+    cycles = int((stop - start) // speed.byte_period)
     if cycles < 1:
         raise ValueError("window shorter than one byte clock cycle")
-    window = (time >= start) & (time <= start + cycles * 2 * PERIOD)
+    window = (time >= start) & (time <= start + cycles * speed.byte_period)
     span = time[window][-1] - time[window][0]
     for block, source in (("retimer", "i(vret)"), ("serializer", "i(vser)")):
         found[f"supply_current_{block}_ma"] = -np.trapezoid(waves[source][window], time[window]) / span * 1e3
     return found
 
 
-def run(corner, folder=None, count=BYTES, serializer=None):
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "datapath" / corner)
+def run(corner, folder=None, count=BYTES, serializer=None, speed=rate.RATE_2G0):
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "datapath" / speed.name / corner)
     folder.mkdir(parents=True, exist_ok=True)
-    text, sent = deck(corner, count, serializer)
+    text, sent = deck(corner, count, serializer, speed)
     path = folder / "datapath.sp"
     path.write_text(text)
     spice.run(path, folder)
     waves = read_waves(folder / "datapath.dat")
-    return figures(waves, sent, spice.corners()[corner]["vdd"])
+    return figures(waves, sent, spice.corners()[corner]["vdd"], speed)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical", choices=sorted(spice.corners()))
     parser.add_argument("--folder")
+    parser.add_argument("--rate", default=rate.RATE_2G0.name, choices=sorted(rate.RATES))
     parser.add_argument("--bytes", type=int, default=BYTES)
     parser.add_argument("--serializer", help=f"extracted serializer netlist (default {EXTRACTED.relative_to(ROOT)})")
     options = parser.parse_args()
     watch = bench.Stopwatch()
     try:
-        found = run(options.corner, options.folder, options.bytes, options.serializer)
+        found = run(options.corner, options.folder, options.bytes, options.serializer,
+                    rate.by_name(options.rate))
     except (FileNotFoundError, ValueError) as error:
         sys.exit(f"datapath.py: {error}")
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
-    watch.lap(f"datapath {options.corner}")
+    watch.lap(f"datapath {options.corner} {options.rate}")
 
 
 if __name__ == "__main__":

@@ -70,13 +70,8 @@ xp2 b y s sb vdd vss retimer_pass
 xi1 cn clkb vdd vss retimer_inverter wn=2u wp=4u       $ 2 units into 12 flops, xi2 and 15 fF, about FO9, rows 8,0 and 16,0 of invdelay_typical.csv
 xi2 cp cn   vdd vss retimer_inverter wn=3u wp=6u       $ 3 units into 12 flops, 15 fF and xf12, about FO5, rows 4,0 and 8,0 of invdelay_typical.csv
 
-* select for bits 2 and 3
-* Taken from the clkb pin ahead of the flop clock buffer, because the bit-2
-* latch closes 1 ns after ph0 rises and clkb already lags ph0 by the divider.
-xi8 c23b clkb vdd vss retimer_inverter wn=1u wp=2u     $ unit, two pass gates only, FO1, row 1,0 of invdelay_typical.csv
-
 * phase inverters
-xi3 ph0b ph0 vdd vss retimer_inverter                  $ half unit, one latch each, FO1, row 1,0 of invdelay_typical.csv
+xi3 ph0b ph0 vdd vss retimer_inverter                  $ half unit, one latch and one select flop, FO3, rows 2,0 and 4,0 of invdelay_typical.csv
 xi4 ph1b ph1 vdd vss retimer_inverter
 xi5 ph2b ph2 vdd vss retimer_inverter
 xi6 ph3b ph3 vdd vss retimer_inverter
@@ -97,15 +92,25 @@ xf9  b5 cp cn u1 vdd vss retimer_flop
 xf10 b6 cp cn u2 vdd vss retimer_flop
 xf11 b7 cp cn u3 vdd vss retimer_flop
 
-* select for bits 0 and 1, clkb on rising ph2
-xf12 cp ph2 ph2b s01 vdd vss retimer_flop
-xi7  s01b s01 vdd vss retimer_inverter                 $ half unit, two pass gates, FO2, row 2,0 of invdelay_typical.csv
+* bit selects, clkb passed on one phase a stage
+* Each select moves a UI before its bit latch opens, midway through the
+* latch's opaque time, so every bit is handed over on the latch's opening
+* edge, 2 UI ahead of its slot. sel0 lags sel1 by three phases and so covers
+* the next nibble, which is why bit 0 takes B while sel0 is high.
+xf12 cp   ph2 ph2b sel1 vdd vss retimer_flop
+xf13 sel1 ph3 ph3b sel2 vdd vss retimer_flop
+xf14 sel2 ph0 ph0b sel3 vdd vss retimer_flop
+xf15 sel3 ph1 ph1b sel0 vdd vss retimer_flop
+xi7  sel0b sel0 vdd vss retimer_inverter               $ half unit, one mux, FO1, row 1,0 of invdelay_typical.csv
+xi8  sel1b sel1 vdd vss retimer_inverter
+xi9  sel2b sel2 vdd vss retimer_inverter
+xi10 sel3b sel3 vdd vss retimer_inverter
 
 * bit muxes
-xm0 b0 u0 s01  s01b k0 vdd vss retimer_mux
-xm1 b1 u1 s01  s01b k1 vdd vss retimer_mux
-xm2 u2 b2 clkb c23b k2 vdd vss retimer_mux
-xm3 u3 b3 clkb c23b k3 vdd vss retimer_mux
+xm0 u0 b0 sel0 sel0b k0 vdd vss retimer_mux
+xm1 b1 u1 sel1 sel1b k1 vdd vss retimer_mux
+xm2 b2 u2 sel2 sel2b k2 vdd vss retimer_mux
+xm3 b3 u3 sel3 sel3b k3 vdd vss retimer_mux
 
 * bit latches, each closed through its own slot
 xl0 k0 ph2 ph2b n0 vdd vss retimer_latch
@@ -114,14 +119,18 @@ xl2 k2 ph0 ph0b n2 vdd vss retimer_latch
 xl3 k3 ph1 ph1b n3 vdd vss retimer_latch
 
 * wire loads
-xc1  cn  vss cparasitic c=15f
-xc2  cp  vss cparasitic c=15f
-xc3  n0  vss cparasitic c=10f
-xc4  n1  vss cparasitic c=10f
-xc5  n2  vss cparasitic c=10f
-xc6  n3  vss cparasitic c=10f
-xc7  ph0 vss cparasitic c=5f
-xc8  ph1 vss cparasitic c=5f
-xc9  ph2 vss cparasitic c=5f
-xc10 ph3 vss cparasitic c=5f
+xc1  cn   vss cparasitic c=15f
+xc2  cp   vss cparasitic c=15f
+xc3  n0   vss cparasitic c=10f
+xc4  n1   vss cparasitic c=10f
+xc5  n2   vss cparasitic c=10f
+xc6  n3   vss cparasitic c=10f
+xc7  ph0  vss cparasitic c=5f
+xc8  ph1  vss cparasitic c=5f
+xc9  ph2  vss cparasitic c=5f
+xc10 ph3  vss cparasitic c=5f
+xc11 sel0 vss cparasitic c=5f
+xc12 sel1 vss cparasitic c=5f
+xc13 sel2 vss cparasitic c=5f
+xc14 sel3 vss cparasitic c=5f
 .ends retimer

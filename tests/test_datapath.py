@@ -185,3 +185,14 @@ def test_bench_typical(tmp_path):
     assert found["narrowest_bit_q_ui"] >= 0.9
     assert 100 < found["clkb_lag_ps"] < 400
     assert found["setup_nb_min_ps"] < found["setup_min_ps"]
+
+
+def test_bench_2g5_hands_bits_over_before_latches_open(tmp_path):
+    found = datapath.run("typical", tmp_path, count=10, speed=rate.RATE_2G5)
+    assert found["bits_checked"] >= 64
+    assert found["bit_errors"] == 0
+    assert found["narrowest_bit_q_ui"] >= 0.9
+    assert found["setup_k_min_ps"] > 0 and found["setup_post_k_min_ps"] > 0
+    assert found["hold_k_min_ps"] > 0
+    assert found["setup_nb_min_ps"] >= 100 and found["hold_nb_min_ps"] >= 100
+    assert found["setup_post_nb_min_ps"] >= 100

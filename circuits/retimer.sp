@@ -97,7 +97,7 @@ xf11 b7 cp cn u3 vdd vss retimer_flop
 * latch's opaque time, so every bit is handed over on the latch's opening
 * edge, 2 UI ahead of its slot. sel0 lags sel1 by three phases and so covers
 * the next nibble, which is why bit 0 takes B while sel0 is high.
-xf12 cp   ph2 ph2b sel1 vdd vss retimer_flop
+xf12 cp   ph2 ph2b sel1 vdd vss retimer_flop              $ flop as sized, into one mux, one half unit, the next flop and 5 fF, about FO4, row 4,0 of invdelay_typical.csv
 xf13 sel1 ph3 ph3b sel2 vdd vss retimer_flop
 xf14 sel2 ph0 ph0b sel3 vdd vss retimer_flop
 xf15 sel3 ph1 ph1b sel0 vdd vss retimer_flop

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kazel import bench, calibration, spice  # noqa: E402
+from kazel.rate import RATE_2G0, RATE_2G5  # noqa: E402
 
 CASES   = ROOT / "tests" / "logic" / "logic_cases.py"
 RESET   = ROOT / "tests" / "logic" / "reset_bench.sv"
@@ -130,6 +131,9 @@ def main():
     print("# decision limit run at their hardware values (word clock / 8, 64 decisions); the")
     print(f"# temperature ramp is compressed into {calibration.RAMP_WORDS} words at a search interval")
     print(f"# of {calibration.RAMP_INTERVAL} words, and the hot end is held {calibration.RAMP_SETTLE} words.")
+    print(f"# Cases run on the {RATE_2G0.label()} word clock ({1e9 * RATE_2G0.word_period:.1f} ns) and the typical bring-up")
+    print(f"# and the ramp again on the {RATE_2G5.label()} one ({1e9 * RATE_2G5.word_period:.1f} ns), with every limit")
+    print("# counted in words. Register reads expect the data one word after the address.")
 
     corners = plants(folder / "plants")
     watch.lap("replica plants")

@@ -6,9 +6,10 @@
 
 Each register of the RTL has an attribute of the same name here, except the
 results of the two halves (previous, valid, target), which are lists indexed
-by side (0 pull-up, 1 pull-down), and the strobe flop cmp_clk, which always
-equals count[2] and rep_en. clkb_edge() and word_edge() give their values after one
-rising edge of clkb and of the word clock, so a comparison needs no tolerance.
+by side (0 pull-up, 1 pull-down), the strobe flop cmp_clk, which always
+equals count[2] and rep_en, and the read data, which is the port reg_rdata.
+clkb_edge() and word_edge() give their values after one rising edge of clkb
+and of the word clock, so a comparison needs no tolerance.
 """
 
 # ------------------------------------------------------------------------------
@@ -109,6 +110,7 @@ class Logic:
         self.limit = LIMIT
         self.interval = INTERVAL
         self.post = 0
+        self.reg_rdata = 0
 
         # synchroniser
         self.meta = 0
@@ -218,7 +220,8 @@ class Logic:
         return self.next_side
 
     @property
-    def reg_rdata(self):
+    def selected(self):
+        """Register at reg_addr, which the next word edge takes as the read data."""
         if self.reg_addr == CTRL:
             return ctrl_word(self.enable, self.external, self.long, self.tap, self.cal_enable,
                              self.background)
@@ -266,6 +269,7 @@ class Logic:
         flag_pu, flag_pd = self.flag_pu, self.flag_pd
         target = list(self.target)
         enable, tap = self.enable, self.tap
+        selected = self.selected
 
         # data path
         pattern, self.history = prbs_advance(self.history, self.long)
@@ -301,6 +305,7 @@ class Logic:
 
         # registers
         self.post = thermometer(tap)
+        self.reg_rdata = selected
         if self.reg_we:
             data = self.reg_wdata
             if self.reg_addr == CTRL:
@@ -393,4 +398,4 @@ class Logic:
 
 
 OUTPUTS = ("pu", "pd", "post", "en", "apu", "ahalf", "bpu", "bpd", "bhalf", "calsel", "cmp_clk",
-           "rep_en", "cal_timeout")
+           "rep_en", "cal_timeout", "reg_rdata")

@@ -68,15 +68,20 @@ module regs (
             endcase
         end
 
-    // Reads
-    always_comb
-        case (addr)
-            CTRL:         rdata = {8'd0, background, cal_enable, tap, long, external, enable};
-            CODES:        rdata = {bpd, apu, pd, pu};
-            STATUS:       rdata = {9'd0, flag_pd, flag_pu, cal_timeout, done, state};
-            TIMEOUT:      rdata = {9'd0, limit};
-            CAL_INTERVAL: rdata = interval;
-            default:      rdata = 16'd0;
-        endcase
+    // Reads are registered, so rdata follows addr one word later. The host's
+    // 3 ns at each end of a combinational read leave too little of a 6.4 ns
+    // word for the read mux.
+    always_ff @(posedge clk or negedge rstb)
+        if (!rstb)
+            rdata <= 16'd0;
+        else
+            case (addr)
+                CTRL:         rdata <= {8'd0, background, cal_enable, tap, long, external, enable};
+                CODES:        rdata <= {bpd, apu, pd, pu};
+                STATUS:       rdata <= {9'd0, flag_pd, flag_pu, cal_timeout, done, state};
+                TIMEOUT:      rdata <= {9'd0, limit};
+                CAL_INTERVAL: rdata <= interval;
+                default:      rdata <= 16'd0;
+            endcase
 
 endmodule

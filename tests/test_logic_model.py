@@ -308,20 +308,52 @@ def test_switching_background_off_ends_no_search_early():
     assert rose[1:] == [start - 16 for start in started]
 
 
+def read(logic, address):
+    """Register read: the address before a word edge, the data after it."""
+    logic.reg_addr = address
+    logic.word_edge()
+    return logic.reg_rdata
+
+
 def test_interval_register_reads_back():
     logic = Logic()
-    reads = {}
-    for address in range(8):
-        logic.reg_addr = address
-        reads[address] = logic.reg_rdata
+    reads = {address: read(logic, address) for address in range(8)}
     assert (reads[logic_model.TIMEOUT], reads[logic_model.CAL_INTERVAL]) == (64, 1024)
     assert reads[5] == reads[6] == reads[7] == 0
     write(logic, logic_model.CAL_INTERVAL, 0xBEEF)
     write(logic, 6, 0x1234)
-    logic.reg_addr = logic_model.CAL_INTERVAL
-    assert logic.reg_rdata == 0xBEEF
+    assert read(logic, logic_model.CAL_INTERVAL) == 0xBEEF
+    assert read(logic, logic_model.TIMEOUT) == 64
+
+
+def test_read_data_follows_the_address_one_word_later():
+    logic = Logic()
+    assert logic.reg_rdata == 0
     logic.reg_addr = logic_model.TIMEOUT
+    assert logic.reg_rdata == 0
+    logic.word_edge()
     assert logic.reg_rdata == 64
+    logic.reg_addr = logic_model.CAL_INTERVAL
+    assert logic.reg_rdata == 64
+    logic.word_edge()
+    assert logic.reg_rdata == 1024
+    assert logic.outputs()["reg_rdata"] == 1024
+
+
+def test_read_data_hold_the_registers_from_before_the_edge():
+    logic = Logic()
+    logic.reg_addr, logic.reg_wdata, logic.reg_we = logic_model.CAL_INTERVAL, 0xBEEF, 1
+    logic.word_edge()
+    logic.reg_we = 0
+    assert (logic.interval, logic.reg_rdata) == (0xBEEF, 1024)
+    logic.word_edge()
+    assert logic.reg_rdata == 0xBEEF
+
+    # the first edge moves the sequencer out of idle
+    logic = Logic()
+    assert read(logic, logic_model.STATUS) & 7 == logic_model.IDLE
+    assert logic.state == logic_model.PU_SEARCH
+    assert read(logic, logic_model.STATUS) & 7 == logic_model.PU_SEARCH
 
 
 # ------------------------------------------------------------------------------

@@ -6,18 +6,78 @@ import os
 import random
 
 import cocotb
-from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
+from cocotb.clock import Clock
+from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import plants
 from kazel import calibration, lane, logic_model
-from kazel.calibration import Comparator, Loop, port, reset
+from kazel.calibration import Comparator, Loop, port
 from kazel.logic_model import CAL_INTERVAL, CODES, CTRL, STATUS, TIMEOUT, Logic, ctrl_word
+from kazel.rate import RATE_2G0, RATE_2G5
 
 SETTINGS = plants.load_cases(os.environ["KAZEL_LOGIC_CASES"])
 NOTES    = os.environ["KAZEL_LOGIC_CASES"] + ".notes"
 TARGET_BAND = 0.1        # a target this near a half code may round either way
 SEED        = 20261
+
+
+# ------------------------------------------------------------------------------
+# Clock, reset and register reads
+# ------------------------------------------------------------------------------
+
+CLOCK = {}
+
+
+async def reset(dut, rate=RATE_2G0):
+    """Byte clock of the rate running, every input known, reset released between clkb edges."""
+    await Timer(1, unit="ns")
+    dut.rstb.value = 0
+    dut.cmp_out.value = 0
+    dut.word.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+
+    period_ps = round(rate.byte_period * 1e12)
+    running = CLOCK.get("task")
+    if running is None or running.done() or CLOCK["period_ps"] != period_ps:
+        if running is not None and not running.done():
+            CLOCK["clock"].stop()
+        clock = Clock(dut.clkb, period_ps, unit="ps")
+        CLOCK.update(clock=clock, task=clock.start(), period_ps=period_ps)
+
+    for _ in range(3):
+        await FallingEdge(dut.clkb)
+    dut.rstb.value = 1
+
+
+async def start(dut, comparator, temperature, model=True, rate=RATE_2G0):
+    await reset(dut, rate)
+    loop = Loop(dut, comparator, temperature, Logic() if model else None)
+    return loop
+
+
+async def word_period(loop, rate):
+    """Word clock period between two loop steps, which must be the rate's own."""
+    before = loop.rise_ps
+    await loop.step()
+    period = (loop.rise_ps - before) * 1e-12
+    assert abs(period - rate.word_period) < 1e-12, \
+        f"word clock period {1e9 * period:.3f} ns, not {1e9 * rate.word_period:.3f} ns " \
+        f"for {rate.label()}"
+    return period
+
+
+async def read_register(loop, address):
+    """Register read with its word of latency: the address is set after one word edge
+    and the data taken after the next, with the loop stepped through the word."""
+    await Timer(1, unit="ns")
+    loop.dut.reg_addr.value = address
+    if loop.model is not None:
+        loop.model.reg_addr = address
+    await loop.step()
+    return port(loop.dut, "reg_rdata")
 
 
 # ------------------------------------------------------------------------------
@@ -74,12 +134,6 @@ async def watch_edges(dut, loop, name, errors):
         await Edge(handle)
         if get_sim_time("ps") != loop.rise_ps:
             errors.append(f"{name} changed at {get_sim_time('ps')} ps, off a word edge")
-
-
-async def start(dut, comparator, temperature, model=True):
-    await reset(dut)
-    loop = Loop(dut, comparator, temperature, Logic() if model else None)
-    return loop
 
 
 async def bring_up(loop, words=calibration.BRING_UP):
@@ -226,25 +280,36 @@ async def external_words(dut):
 
 @cocotb.test()
 async def registers(dut):
-    """Reset values, writes and reads of every register, read-only fields kept."""
+    """Reset values, writes and reads of every register, read-only fields kept, and the
+    read data one word behind its address."""
     plant = plants.SegmentPlant(7.2, 7.0)
     loop = await start(dut, Comparator(plant), lambda word, en: 25.0)
+    errors = []
+    cocotb.start_soon(watch_edges(dut, loop, "reg_rdata", errors))
 
     async def read(address):
-        return await loop.read_register(address)
+        return await read_register(loop, address)
 
+    # read latency
+    assert port(dut, "reg_rdata") == 0, "read data not cleared by reset"
     await loop.run(1)
+    assert port(dut, "reg_rdata") == 0xC1, "CTRL not read at the first word edge"
+    await Timer(1, unit="ns")
+    dut.reg_addr.value = loop.model.reg_addr = TIMEOUT
+    await Timer(2, unit="ns")
+    assert port(dut, "reg_rdata") == 0xC1, "read data followed the address within its word"
+    await loop.step()
+    assert port(dut, "reg_rdata") == 64, "TIMEOUT not read one word after its address"
+
+    # reset values
     assert await read(CTRL) == 0xC1, "CTRL reset value"
     assert await read(TIMEOUT) == 64, "TIMEOUT reset value"
     assert await read(CODES) == 0x7777, "CODES reset value"
-    # A read takes 2 ns of a word of 8 ns, so the reads are spread over words
-    # to keep the loop on every word edge.
-    await loop.run(1)
     assert await read(CAL_INTERVAL) == 1024, "CAL_INTERVAL reset value"
     for address in (5, 6, 7):
-        await loop.run(1)
         assert await read(address) == 0, f"unused address {address} reads non-zero"
 
+    # writes
     await loop.run(2)
     for value, expected in ((ctrl_word(tap=3, background=0), ctrl_word(tap=3, background=0)),
                             (ctrl_word(tap=7), ctrl_word(tap=4)),
@@ -258,16 +323,20 @@ async def registers(dut):
         await loop.run(2)
         assert await read(TIMEOUT) == expected, f"TIMEOUT wrote {value:#x}"
 
+    # The read data taken at the edge of a write is the old value
+    previous = 1024
     for value in (0xBEEF, 64, 1024):
         loop.write(CAL_INTERVAL, value)
         await loop.run(2)
+        assert port(dut, "reg_rdata") == previous, f"CAL_INTERVAL read {value:#x} at its write"
         assert await read(CAL_INTERVAL) == value, f"CAL_INTERVAL wrote {value:#x}"
+        previous = value
     loop.write(6, 0xFFFF)
     await loop.run(2)
     assert await read(6) == 0, "unused address took a write"
-    await loop.run(1)
     assert await read(TIMEOUT) == 64, "write to an unused address reached TIMEOUT"
 
+    # read-only registers
     codes = await read(CODES)
     loop.write(CODES, 0x0000)
     await loop.run(2)
@@ -277,6 +346,7 @@ async def registers(dut):
     await loop.run(2)
     assert (await read(STATUS)) & 0x78 == status & 0x78, "STATUS took a write"
     await loop.run(50)
+    assert not errors, errors[:3]
     check_model(loop)
 
 
@@ -310,15 +380,17 @@ async def tap_on_word_boundary(dut):
 # Bring-up on the corner plants
 # ------------------------------------------------------------------------------
 
-async def corner_bring_up(dut, name):
+async def corner_bring_up(dut, name, rate=RATE_2G0):
     plant, temp, vdd = corner(name)
-    loop = await start(dut, Comparator(plant), lambda word, en: temp)
+    loop = await start(dut, Comparator(plant), lambda word, en: temp, rate=rate)
     now, before = await bring_up(loop)
+    words = loop.word
+    period = await word_period(loop, rate)
     pull_up, pull_down = expected_codes(plant, temp)
     target = plant.target(temp)
-    log(dut, f"{name} at {temp:g} C: codes {now['pu']} / {now['pd']}, sweep {pull_up} / "
-             f"{pull_down}, unrounded target {target[0]:.3f} / {target[1]:.3f}, "
-             f"{loop.word} words")
+    log(dut, f"{name} at {temp:g} C, {rate.label()} ({1e9 * period:.1f} ns word): codes "
+             f"{now['pu']} / {now['pd']}, sweep {pull_up} / {pull_down}, unrounded target "
+             f"{target[0]:.3f} / {target[1]:.3f}, {words} words")
     assert now["en"] == 1 and now["cal_timeout"] == 0, f"bring-up did not enable the driver: {now}"
     assert (now["pu"], now["pd"]) == (pull_up, pull_down), "codes are not the nearest ones"
     for index, value in enumerate(target):
@@ -354,6 +426,11 @@ async def bring_up_fast(dut):
 
 
 @cocotb.test()
+async def bring_up_typical_2g5(dut):
+    await corner_bring_up(dut, "typical", RATE_2G5)
+
+
+@cocotb.test()
 async def comparator_offset(dut):
     """A three-sigma comparator offset of either sign moves only the pull-up, to the
     code a search with that offset must report."""
@@ -374,13 +451,12 @@ async def comparator_offset(dut):
 # Background calibration
 # ------------------------------------------------------------------------------
 
-@cocotb.test()
-async def temperature_ramp(dut):
+async def ramp(dut, rate):
     """Background tracking from -40 to 125 C at a 64-word interval written through the
     register: one LSB a step, on word edges, to the hot codes."""
     plant, temp, vdd = corner(SETTINGS["ramp_corner"])
     temperature = calibration.ramp_schedule()
-    loop = await start(dut, Comparator(plant), temperature)
+    loop = await start(dut, Comparator(plant), temperature, rate=rate)
     errors = []
     cold = expected_codes(plant, calibration.RAMP_COLD)
     hot = expected_codes(plant, calibration.RAMP_HOT)
@@ -392,7 +468,8 @@ async def temperature_ramp(dut):
     now, _ = await bring_up(loop)
     assert now["en"] == 1, "bring-up failed at -40 C"
     assert (now["pu"], now["pd"]) == cold, f"cold codes {now['pu']} / {now['pd']}, sweep {cold}"
-    assert await loop.read_register(CAL_INTERVAL) == calibration.RAMP_INTERVAL, "interval not written"
+    period = await word_period(loop, rate)
+    assert await read_register(loop, CAL_INTERVAL) == calibration.RAMP_INTERVAL, "interval not written"
     assert calibration.RAMP_SETTLE >= 8 * calibration.RAMP_INTERVAL, "hot end held too briefly"
 
     hot_from = loop.word + calibration.RAMP_SETTLE + calibration.RAMP_WORDS
@@ -407,8 +484,8 @@ async def temperature_ramp(dut):
         if loop.word % logic_model.STROBE == 0:
             temp = temperature(loop.word, 1)
             worst = max(worst, calibration.impedance_error_pct(plant, now["pu"], now["pd"], temp))
-    log(dut, f"ramp on the {SETTINGS['ramp_corner']} plant at a {calibration.RAMP_INTERVAL}-word "
-             f"interval: codes {cold} at -40 C to {now['pu']} / {now['pd']} at 125 C (sweep "
+    log(dut, f"ramp on the {SETTINGS['ramp_corner']} plant at {rate.label()} ({1e9 * period:.1f} ns "
+             f"word), {calibration.RAMP_INTERVAL}-word interval: codes {cold} at -40 C to {now['pu']} / {now['pd']} at 125 C (sweep "
              f"{hot}), {len(loop.changes)} steps, worst impedance error {worst:.2f} %, "
              f"{hot_searches} searches at the hot end, {loop.word} words")
     assert not errors, errors[:3]
@@ -418,6 +495,16 @@ async def temperature_ramp(dut):
     assert cold != hot and loop.changes, "the ramp moved no code, so it proves nothing"
     check_steps(loop)
     check_model(loop)
+
+
+@cocotb.test()
+async def temperature_ramp(dut):
+    await ramp(dut, RATE_2G0)
+
+
+@cocotb.test()
+async def temperature_ramp_2g5(dut):
+    await ramp(dut, RATE_2G5)
 
 
 def rises(rows, name):
@@ -520,7 +607,7 @@ async def rext_at_bring_up(dut, state):
     loop = await start(dut, Comparator(faulty), lambda word, en: temp)
     now, before = await bring_up(loop)
     await loop.run(400)
-    status = await loop.read_register(STATUS)
+    status = await read_register(loop, STATUS)
     now = loop.last
     log(dut, f"Rext {state} at bring-up: STATUS {status:#x}, codes {now['pu']} / {now['pd']}, "
              f"replica A at {now['apu']}")
@@ -580,7 +667,7 @@ async def rext_in_operation(dut, state):
         return len(reports) >= 4
 
     now = await loop.run(16000, stop)
-    status = await loop.read_register(STATUS)
+    status = await read_register(loop, STATUS)
     log(dut, f"Rext {state} in operation: STATUS {status:#x}, codes {applied} kept as "
              f"{now['pu']} / {now['pd']}, pull-down reports after the fault {reports}")
     assert len(flagged) == 1, f"time-out flag cleared after it was set: {flagged}"
@@ -644,7 +731,7 @@ async def decision_limit(dut):
     now, _ = await bring_up(loop)
     await loop.run(50)
     now = loop.last
-    status = await loop.read_register(STATUS)
+    status = await read_register(loop, STATUS)
     assert now["cal_timeout"] == 1 and status & 7 == logic_model.FAULT, "no time-out"
     assert now["apu"] == 9, f"search stopped at code {now['apu']}, not after three decisions"
     assert (now["pu"], now["pd"]) == (7, 7), "applied codes moved"

@@ -85,6 +85,12 @@ def figures(work):
     }
 
 
+def print_clocks(found):
+    # Six digits, because four would print 156.25 MHz as 156.2
+    bench.figure("word_clock_mhz", found["word_clock_mhz"], digits=6)
+    bench.figure("byte_clock_mhz", found["byte_clock_mhz"], digits=6)
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -106,8 +112,7 @@ def main():
         bench.figure(f"hold_slack_{corner}_ns", found["slacks"][corner]["hold"])
     bench.figure("route_violations", found["route_violations"])
     bench.figure("derate_pct", found["derate_pct"])
-    bench.figure("word_clock_mhz", found["word_clock_mhz"])
-    bench.figure("byte_clock_mhz", found["byte_clock_mhz"])
+    print_clocks(found)
     bench.figure("die_area_um2", float(found["die_area_um2"]), digits=6)
     bench.figure("cell_area_um2", float(found["cell_area_um2"]), digits=6)
     bench.figure("cells", int(found["cells"]))

@@ -6,8 +6,9 @@
 # Clocks
 # ------------------------------------------------------------------------------
 
-# Byte clock from clkbuf, 250 MHz
-create_clock -name clkb -period 4.000 -waveform {0.000 2.000} [get_ports clkb]
+# Byte clock from clkbuf, 312.5 MHz at 2.5 Gb/s. The 2.0 Gb/s clocks are
+# slower, so closing here holds that rate too.
+create_clock -name clkb -period 3.200 -waveform {0.000 1.600} [get_ports clkb]
 
 # Word clock, clkb divided by two in the clocks module
 create_generated_clock -name clkw -source [get_ports clkb] -divide_by 2 \
@@ -44,10 +45,10 @@ set_load 0.010 [all_outputs]
 # Byte ports
 # ------------------------------------------------------------------------------
 
-# The retimers capture each byte on the falling clkb edge 2.0 ns after the
+# The retimers capture each byte on the falling clkb edge 1.6 ns after the
 # rising edge that launches it. The 0.4 ns output delay keeps the logic's
-# clock insertion delay plus clock-to-output under 1.6 ns. The -min value is
-# a retimer hold of 0.1 ns.
+# clock insertion delay plus clock-to-output under 1.2 ns (1.6 ns at
+# 2.0 Gb/s). The -min value is a retimer hold of 0.1 ns.
 set_output_delay -clock clkb -clock_fall -max  0.400 $bytes
 set_output_delay -clock clkb -clock_fall -min -0.100 $bytes
 
@@ -71,8 +72,8 @@ set_output_delay -clock clkb -min -0.200 $controls
 set_input_delay  -clock clkw -max 3.000 $host_in
 set_input_delay  -clock clkw -min 0.300 $host_in
 
-# Reads are combinational from the address, so 3 ns at each end leaves 2 ns
-# for the read mux.
+# Read data is registered, so reg_addr ends at a flop and reg_rdata starts
+# at one, and 3 ns at each end leaves each path 3.4 ns of the 6.4 ns word.
 set_output_delay -clock clkw -max 3.000 $host_out
 set_output_delay -clock clkw -min 0.000 $host_out
 
@@ -81,7 +82,8 @@ set_output_delay -clock clkw -min 0.000 $host_out
 # ------------------------------------------------------------------------------
 
 # The comparator decides within 2 ns of its strobe, which is launched on the
-# word clock, so 4 ns leaves margin for the strobe and the wire.
+# word clock, so 4 ns leaves margin for the strobe and the wire, and 2.4 ns of
+# the 6.4 ns word to the synchroniser.
 set_input_delay -clock clkw -max 4.000 [get_ports cmp_out]
 set_input_delay -clock clkw -min 0.000 [get_ports cmp_out]
 

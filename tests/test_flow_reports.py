@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from kazel import flow_reports  # noqa: E402
 from kazel.flow_reports import FlowReportError  # noqa: E402
 
@@ -73,6 +74,20 @@ def test_clock_frequencies():
         periods = flow_reports.clock_periods(case(name))
         assert flow_reports.frequency_mhz(periods, "clkb") == pytest.approx(250.0)
         assert flow_reports.frequency_mhz(periods, "clkw") == pytest.approx(125.0)
+
+
+def test_flow_bench_prints_the_2g5_clocks_in_full(capsys):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
+    flow_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(flow_bench)
+    text = case("corners.rpt").replace("4.00        0.00      2.00", "3.20        0.00      1.60") \
+        .replace("8.00        0.00      4.00", "6.40        0.00      3.20")
+    periods = flow_reports.clock_periods(text)
+    flow_bench.print_clocks({"word_clock_mhz": flow_reports.frequency_mhz(periods, "clkw"),
+                             "byte_clock_mhz": flow_reports.frequency_mhz(periods, "clkb")})
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["word_clock_mhz = 156.25", "byte_clock_mhz = 312.5"]
 
 
 def test_unknown_clock_fails():

@@ -65,7 +65,7 @@ FIRST_RISE    = 8          # bit index of the first rising edge at fixed codes
 
 PRE           = 0.6        # UI of baseline kept before each pad edge
 RECORD        = 2.0        # UI kept after each pad edge, one past the post edge
-LATENCY       = 3.5        # UI, latest pad crossing after its bit boundary that a run leaves room for
+LATENCY       = 1.75e-9    # s, latest pad crossing after its bit boundary that a run leaves room for; gate delays, not bits
 SAMPLE        = 5e-12      # edge record grid
 SLOTS         = 4          # bit b leaves the serializers in slot b mod 4
 PROBES        = (["v(txp)", "v(txn)", "v(m)", "v(clkb)"] + [f"v(qpu{index})" for index in range(4)]
@@ -94,7 +94,7 @@ def first_capture(rate=RATE):
 def fixed_stop(periods=PERIODS, rate=RATE):
     """End of a run at fixed codes: the last falling edge and its record."""
     fall = FIRST_RISE + (periods - 1) * len(PERIOD) + PERIOD.index(0)
-    return (PHASE_UI + fall + LATENCY + RECORD) * rate.ui
+    return (PHASE_UI + fall + RECORD) * rate.ui + LATENCY
 
 
 def fixed_slots(periods=PERIODS):

@@ -643,7 +643,7 @@ def statistical(run, trained, result):
     found = kazel_model.with_supply(trained, rail)
     found.save(run.part("lane") / "bathtub.json", corner=run.corner, tap=trained.tap)
     print(f"# statistical eye with the lane's rail of {rail * 1e3:.1f} mV: {found.describe()}; "
-          f"lowest rate 10^{found.log10_rates.min():.1f} {found.best / trained.ui:+.3f} UI from the sampling phase")
+          f"lowest rate 10^{found.log10_rates.min():.1f} {found.best / found.ui:+.3f} UI from the sampling phase")
     bench.figure("eye_height_1e12_mv", found.height * 1e3)
     bench.figure("eye_width_1e12_ui", found.width)
     bench.figure("ber_log10_estimate", found.estimate)

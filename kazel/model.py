@@ -253,7 +253,7 @@ def data_edges(waves, vdd, sent, what, rate=characterise.RATE):
     lags = np.array([crossing - origin for _, _, origin, crossing in found])
     if len(set(indices)) != len(indices):
         raise ModelError(f"{what}: the serializer crosses twice on one data edge")
-    if np.ptp(lags) > 0.2 * ui or np.max(lags) > characterise.LATENCY * ui:
+    if np.ptp(lags) > 0.2 * ui or np.max(lags) > characterise.LATENCY:
         raise ModelError(f"{what}: serializer edges lag their bits by {np.min(lags) / ui:.2f} to "
                          f"{np.max(lags) / ui:.2f} UI")
 
@@ -289,7 +289,7 @@ def pad_delays(waves, vdd, sent, what="tap 0", rate=characterise.RATE):
             raise ModelError(f"{what}: the pads never cross after a serializer {kind}")
         middle = float(np.median(list(found.values())))
         agree = {index: delay for index, delay in found.items() if abs(delay - middle) <= 0.2 * ui}
-        if len(agree) < 0.75 * len(found) or middle > characterise.LATENCY * ui:
+        if len(agree) < 0.75 * len(found) or middle > characterise.LATENCY:
             raise ModelError(f"{what}: pad delays of the {kind}s spread {min(found.values()) / ui:.2f} to "
                              f"{max(found.values()) / ui:.2f} UI")
         kept.update(agree)
@@ -663,7 +663,7 @@ class Trained:
                                                    if self.tap in near_taps(self.by_tap) else
                                                    f"the tallest, as no tap is within {TAP_MARGIN:.0%} of both"))
         print(f"# statistical eye: {statistical.describe()}; lowest rate 10^{statistical.log10_rates.min():.1f} "
-              f"{statistical.best / self.ui:+.3f} UI from the sampling phase")
+              f"{statistical.best / statistical.ui:+.3f} UI from the sampling phase")
         print(f"# characterisation and model ngspice CPU {self.cpu_seconds:.0f} s")
         bench.figure("tap", self.tap)
         bench.figure("eye_height_mv", self.eye.height * 1e3)

@@ -161,7 +161,7 @@ def test_fixed_run_ends_after_the_last_record():
     for periods in (1, characterise.PERIODS):
         _, falls = edges_of(characterise.pattern(True, periods), characterise.fixed_stop(periods) + 10 * UI)
         room = characterise.fixed_stop(periods) - characterise.FIRST_PHASE - falls[-1] * UI
-        assert room == pytest.approx((characterise.LATENCY + characterise.RECORD) * UI)
+        assert room == pytest.approx(characterise.LATENCY + characterise.RECORD * UI)
 
 
 def test_fixed_deck_sends_the_fixed_pattern(inputs):

@@ -9,10 +9,13 @@ CORNER ?= typical
 CORES        := $(shell nproc)
 TEST_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 4 ] && n=4; [ $$n -lt 2 ] && n=2; echo $$n)
 
-# Sign-off runs up to one bench a core at once, so each bench's own ngspice
-# workers take a quarter of the machine. Sixteen runs on eight cores cost each
-# run 23 % more CPU than eight did.
-MODEL_WORKERS ?= $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 5 ] && n=5; echo $$n)
+# Sign-off runs up to one bench a core at once, so each bench runs its own
+# ngspice runs one after another on a machine of up to eight cores. Sixteen
+# runs on eight cores cost each run 23 % more CPU than eight did.
+MODEL_WORKERS ?= $(shell n=$$(( $(CORES) / 8 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 5 ] && n=5; echo $$n)
+
+# The drawn cells' sign-off goes beside the transmitter's on a share of the cores
+DRAWN_CORES  := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 
 .PHONY: setup tables channel layout extracted picture ami ibis flow lane lane-taps edges crossed test signoff pending check clean
 
@@ -136,7 +139,8 @@ LOCKED        := typical slow fast
 check: setup extracted ami
 	mkdir -p build
 	nice -n 10 $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests > build/test.log 2>&1 & tests=$$!; \
-	{ signoff run signoff/serializer.toml && signoff run signoff/segment.toml; } > build/serializer-signoff.log 2>&1 & drawn=$$!; \
+	{ signoff run -j $(DRAWN_CORES) signoff/serializer.toml && signoff run -j $(DRAWN_CORES) signoff/segment.toml; } \
+	    > build/serializer-signoff.log 2>&1 & drawn=$$!; \
 	KAZEL_MODEL_WORKERS=$(MODEL_WORKERS) signoff run signoff/kazel.toml; status=$$?; \
 	short_status=0; short=""; \
 	for bench in $(SHORT_BENCHES); do for corner in $(LOCKED); do \

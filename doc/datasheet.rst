@@ -119,11 +119,13 @@ Each block is one SPICE subcircuit in ``circuits/``, sized from the tables in
 that measured them. All figures come from transistor schematics with
 estimated wire loads and no mismatch, unless the row says otherwise. The
 ``benches/datapath.py`` rows come from ``make extracted`` and ``python3
-benches/datapath.py --corner CORNER`` on the uncommitted tree of this change.
-That bench runs both slices as the lane wires them, with the phases and
-``clkb`` from ``clkbuf`` and the extracted serializer, and measures the main
-slice. Its ``clkb`` lags ``ph0`` by 232, 326 and 168 ps at typical, slow and
-fast, and every corner sent 144 PRBS7 bits with no error.
+benches/datapath.py --rate RATE --corner CORNER`` on commit b0c89f9. That
+bench runs both slices as the lane wires them, with the phases and ``clkb``
+from ``clkbuf`` and the extracted serializer, and measures the main slice.
+Its ``clkb`` lags ``ph0`` by 232, 322 and 168 ps at typical, slow and fast,
+and every run sent 144 PRBS7 bits with no error. The serializer bench rows
+come from ``signoff sim signoff/serializer.toml serializer --corner CORNER``
+on commit 3803b49.
 
 .. list-table::
    :header-rows: 1
@@ -166,34 +168,64 @@ fast, and every corner sent 144 PRBS7 bits with no error.
      - ``benches/ctlreg_reset.py``
    * - ``retimer``
      - smallest setup and hold of ``n`` to its slot at the serializer pins
-       (ps), bit 2 the smallest setup
-     - 497 / 698
-     - 284 / 782
-     - 634 / 643
+       (ps), 2.0 Gb/s
+     - 741 / 700
+     - 630 / 787
+     - 817 / 644
+     - ``benches/datapath.py``, 144 bits
+   * - ``retimer``
+     - the same at 2.5 Gb/s (ps)
+     - 541 / 600
+     - 434 / 688
+     - 617 / 544
+     - ``benches/datapath.py``, 144 bits
+   * - ``retimer``
+     - supply current at 2.5 Gb/s (mA)
+     - 0.213
+     - 0.202
+     - 0.227
      - ``benches/datapath.py``, 144 bits
    * - ``serializer``, extracted
      - smallest setup and hold of the complement nibble at its slot
-       branches (ps), bit 2 the smallest setup
-     - 403 / 777
-     - 142 / 892
-     - 575 / 698
+       branches (ps), 2.0 Gb/s
+     - 639 / 774
+     - 479 / 896
+     - 746 / 696
+     - ``benches/datapath.py``, 144 bits
+   * - ``serializer``, extracted
+     - the same at 2.5 Gb/s (ps)
+     - 438 / 674
+     - 281 / 797
+     - 546 / 596
      - ``benches/datapath.py``, 144 bits
    * - ``serializer``, extracted
      - with the retimer in front: narrowest bit on ``q`` (UI), ``q``/``qb``
-       skew (ps)
-     - 0.982, 4.9
-     - 0.970, 8.6
-     - 0.983, 5.6
+       skew (ps), 2.0 Gb/s
+     - 0.987, 4.7
+     - 0.978, 8.6
+     - 0.987, 5.6
+     - ``benches/datapath.py``, 144 bits
+   * - ``serializer``, extracted
+     - the same at 2.5 Gb/s
+     - 0.982, 5.2
+     - 0.956, 9.8
+     - 0.983, 5.7
      - ``benches/datapath.py``, 144 bits
    * - ``serializer``, extracted
      - with 5 ps of quadrature and 2 % of duty error, worst of four sign
        combinations: narrowest bit on ``q`` and ``qb`` (UI), ``q``/``qb``
        skew (ps), mean rising less falling crossing (ps)
-     - 0.977, 5.1, 0.93
-     - 0.967, 7.6, 1.23
-     - 0.975, 5.8, 0.61
+     - 0.976, 5.4, 1.01
+     - 0.964, 9.3, 1.23
+     - 0.974, 6.2, 0.63
      - ``serializer`` bench of ``signoff/serializer.toml``, 254 bits a run
        (section 10)
+   * - ``serializer``, extracted
+     - the same at 2.5 Gb/s
+     - 0.967, 6.0, 1.00
+     - 0.939, 10.4, 1.48
+     - 0.968, 6.4, 0.61
+     - ``serializer`` bench of ``signoff/serializer.toml``, 254 bits a run
    * - ``segment``
      - half resistance at code 7, pull-up / pull-down (ohm)
      - 606.2 / 603.1
@@ -289,6 +321,24 @@ fast, and every corner sent 144 PRBS7 bits with no error.
 The pad's capacitance follows the kit's capacitor corner, because its pad
 metal is a ``cparasitic`` load. The specification holds it at the typical
 corner only.
+
+The retimer captures each byte on the falling edge of ``clkb`` and its upper
+nibble on the next rising edge. Each nibble bit passes a 2:1 mux into a latch
+that is transparent while ph(i+2) is high, so the bit is handed over as the
+latch opens, 2 UI before its serializer slot, and held through the slot. Each
+mux has a select of its own, ``clkb`` passed along four flops clocked on
+successive rising phase edges, and it switches one UI before its latch opens.
+The retimer's timing therefore follows the phases and holds at 2.0 and
+2.5 Gb/s alike. At 2.5 Gb/s and the slow corner the narrowest margin is the
+mux input of bit 0, which settles 5 ps before its latch opens. A later input
+would only delay ``n0`` by the shortfall, because the latch stays transparent
+for 2 UI. The byte must be stable at ``d[7:0]`` at the falling edge of
+``clkb``, as before.
+
+The serializer alone holds its narrowest bit at 2.5 Gb/s with the phase
+errors, 0.939 UI at slow. Its ``q``/``qb`` skew there is 10.4 ps, over the
+10 ps sizing rule, in the runs with 2 % more duty. No locked row holds the
+skew, and it stands in ``signoff/pending`` until the serializer is redrawn.
 
 4. Impedance trim
 -----------------
@@ -760,8 +810,9 @@ At k = 1 the typical lane would draw 6.84 pJ a bit, over the 6.5 pJ of row
 The logic is synthesisable SystemVerilog in ``rtl/``, one module a file:
 ``kazel_logic`` (top), ``clocks``, ``prbs``, ``ser16to8``, ``regs``,
 ``zcal``, ``sequencer`` and ``synchroniser``. It runs on the word clock,
-which is ``clkb`` from the lane divided by two (125 MHz), and hands the lane a
-main byte and a post byte on every rising ``clkb`` edge (250 MHz). Bit 0 of a
+which is ``clkb`` from the lane divided by two (125 MHz at 2.0 Gb/s and
+156.25 MHz at 2.5 Gb/s), and hands the lane a main byte and a post byte on
+every rising ``clkb`` edge (250 or 312.5 MHz). Bit 0 of a
 byte is sent first, and the post byte is the main stream one bit later
 (``p[i] = m[i-1]``, with ``p[0]`` from bit 7 of the previous main byte).
 While the tap is 0 the post byte is held at zero, so the post slice idles.
@@ -789,7 +840,9 @@ The top level has the ports below.
      - external data word, used when CTRL selects the word input
    * - ``reg_addr[2:0]``, ``reg_wdata[15:0]``, ``reg_we``, ``reg_rdata[15:0]``
      - in, out
-     - register port on the word clock, reads combinational from the address
+     - register port on the word clock; ``reg_rdata`` is registered on the
+       word clock edge after ``reg_addr`` is presented (one word of read
+       latency) and is 0 in reset
    * - ``cmp_out``
      - in
      - comparator decision, through a two-flop synchroniser
@@ -821,7 +874,10 @@ The top level has the ports below.
 6.2 Registers
 ~~~~~~~~~~~~~
 
-The registers are 16 bits wide and are written on the word clock.
+The registers are 16 bits wide and are written on the word clock. Reads
+have one word of latency, and the read data is taken from the registers as
+they stood before that edge, so a read in the word of a write returns the old
+value.
 
 .. list-table::
    :header-rows: 1
@@ -959,7 +1015,7 @@ one to code 15, and both end in ``cal_timeout`` with the codes frozen at 7.
 6.4 Logic bench
 ~~~~~~~~~~~~~~~
 
-The ``logic`` bench (``benches/logic.py``) runs 20 cocotb cases on Icarus and
+The ``logic`` bench (``benches/logic.py``) runs 22 cocotb cases on Icarus and
 a reset test. Every case runs the RTL and the bit-by-bit Python model
 (``kazel/logic_model.py``) side by side and compares them on every word, with
 a plant of replica and comparator built from the replica DC runs
@@ -968,8 +1024,8 @@ temperatures at the typical corner. The reset test fails on any unknown output
 after reset.
 
 The table below gives the cases and their results from ``signoff sim
-signoff/kazel.toml logic``, which printed ``failures = 0``, ``tests = 21`` and
-``reset_unknowns = 0``.
+signoff/kazel.toml logic`` on commit 0e87821, which printed ``failures = 0``,
+``tests = 23`` and ``reset_unknowns = 0``.
 
 .. list-table::
    :header-rows: 1
@@ -1001,7 +1057,12 @@ signoff/kazel.toml logic``, which printed ``failures = 0``, ``tests = 21`` and
      - codes 14, 1 and a time-out
    * - register writes and reads, tap change on a word boundary, post byte
        held at tap 0
-     - equal to the model
+     - equal to the model, read data one word after its address, the old
+       value in the word of a write
+   * - bring-up and the -40 to 125 C ramp at the 2.5 Gb/s word clock
+       (6.4 ns)
+     - codes 7/7 in 211 words, 7/7 to 8/8 with a worst impedance error of
+       2.84 %, 27 searches at 125 C
 
 The -40 to 125 C ramp is compressed into 24,000 words after the interval is
 written to 64 words through the register port, and 125 C is held for 3,200
@@ -1024,22 +1085,26 @@ cells and nets at both corners.
    * - Ports
      - Constraint
    * - ``clkb``
-     - 250 MHz byte clock; the 125 MHz word clock is generated by the
-       divider in ``clocks``
+     - 312.5 MHz byte clock of the 2.5 Gb/s rate; the 156.25 MHz word clock
+       is generated by the divider in ``clocks``. The 2.0 Gb/s clocks are
+       slower, so they are held too
    * - ``dm``, ``dp``
      - output delay of 0.4 ns against the falling ``clkb`` edge that the
        retimers capture on, so insertion delay and clock-to-output stay
-       under 1.6 ns; -0.1 ns for the retimer hold
+       under 1.2 ns; -0.1 ns for the retimer hold
    * - ``pu``, ``pd``, ``post``, ``en``, ``rep_en``, replica codes and selects
      - output delay of 0.3 ns (setup) and -0.2 ns (hold) against the next
        rising ``clkb`` edge, where ``ctlreg`` captures them
    * - host word and register ports
-     - 3.0 ns against the word clock
+     - 3.0 ns against the word clock at each end; the read data is
+       registered, so each path keeps 3.4 ns of the 6.4 ns word
 
 The ``flow`` bench (``benches/flow.py``) runs the flow and reads the
 figures below from its reports, timing each corner in its own session. The
-figures are those of ``signoff sim signoff/kazel.toml flow`` on the RTL of
-commit ce80d71, with ``rep_en`` and the CAL_INTERVAL register.
+figures are those of ``signoff sim signoff/kazel.toml flow`` on commit
+1e48534, with the read data registered. The worst setup path is the byte
+output ``dm[7]`` at slow, 0.628 ns of insertion delay and clock-to-output
+against its 1.2 ns.
 
 .. list-table::
    :header-rows: 1
@@ -1049,22 +1114,22 @@ commit ce80d71, with ``rep_en`` and the CAL_INTERVAL register.
      - Slow
      - Fast
    * - setup slack (ns)
-     - 0.558
-     - 1.222
+     - 0.472
+     - 0.833
    * - hold slack (ns)
-     - 0.056
-     - 0.055
+     - 0.095
+     - 0.053
    * - detailed-route and antenna violations
      - 0
      -
    * - cells, without fill
-     - 1359
+     - 1225
      -
    * - cell area / die area (um2)
-     - 22,479 / 67,579
+     - 22,718 / 67,172
      -
    * - flow time on two cores, wall / CPU (s)
-     - 186 / 288
+     - 322 / 544
      -
 
 7. Lane model

@@ -169,6 +169,23 @@ Complement nibble late in the lane (lane deck with probes, slow)
    keeps the ``nb`` nets apart, would return about half of it. The cell is
    left as drawn and signed off.
 
+Bits selected by ``clkb`` at 2.5 Gb/s (``benches/datapath.py --rate 2g5``)
+   Bits 2 and 3 of the retimer were selected by ``clkb`` itself, and bit 0
+   by a select that moved on the ph2 edge that also opens its latch. These
+   bits settled a fixed time after a phase edge while their slots open 2 UI
+   after it, 200 ps sooner at 2.5 Gb/s. At the slow corner the complement
+   bit 2 moved 79 ps inside its slot at the serializer's slot branch, and the
+   narrowest bit on q was 0.816 UI. Each bit's mux now has its own select,
+   ``clkb`` passed along four flops clocked one phase apart, so it switches a
+   UI before its latch opens and every bit is handed over on its latch's
+   opening edge. The complement nibble then keeps 281 ps of setup at slow.
+
+Serializer skew at 2.5 Gb/s (``serializer`` bench)
+   With the phase errors at the slow corner the serializer's ``q``/``qb``
+   skew is 10.4 ps at 2.5 Gb/s (9.3 ps at 2.0 Gb/s), in the runs with 2 %
+   more duty, over its 10 ps sizing rule. The cause is not found yet, and
+   the figure stands in ``signoff/pending``.
+
 Ideal-phase run of the serializer bench (``serializer`` bench)
    The bench first ran the ideal phases beside the four sign combinations of
    quadrature and duty error. That fifth run never set a worst figure and
@@ -343,6 +360,18 @@ RTL and model a word apart (``registers``)
    Register reads taken right after reset crossed the first word edge, so the
    RTL and the Python model were compared one word apart. Reads now fall
    between word edges.
+
+Register read at the 2.5 Gb/s word clock (``flow/kazel_logic.sdc``)
+   The read went straight from ``reg_addr`` through the read mux to
+   ``reg_rdata``. With 3.0 ns of input and 3.0 ns of output delay on the
+   word clock it had 0.558 ns of slack at 8 ns and would have had -1.04 ns
+   at 6.4 ns. The read data is registered on the word clock, which adds one
+   word of read latency. At 156.25 MHz and the slow corner the address keeps
+   1.98 ns of slack to the read flops and the flops 2.31 ns to the port.
+
+Word value of the flow's clocks (``benches/flow.py``)
+   The bench printed its figures to four digits, so a word clock of
+   156.25 MHz read as 156.2, under its own row. It prints six.
 
 Reserved word (``rtl/zcal.sv``)
    A signal named ``weak`` does not compile, because ``weak`` is a reserved
@@ -521,6 +550,13 @@ Characterisation nibbles late for the complement mux (``lane`` bench, slow)
    one serializer a retimer. The nibble flops are now clocked two UI ahead
    of their slot, with flops of their own for the post stream, and the model
    follows the lane's offset within 1.8 ps at every corner.
+
+Latency room in bits at 2.5 Gb/s (``lane_2g5`` bench)
+   A characterisation run left 3.5 UI of room for the pad's delay after its
+   bit boundary. At 2.5 Gb/s and the slow corner the pads crossed 4.12 UI
+   (1.65 ns) after their boundary, and the model refused the run. The delay
+   is set by gates, not bits, so the room is 1.75 ns at every rate, which is
+   3.5 UI at 2.0 Gb/s as before.
 
 1.10 Driver bench
 ~~~~~~~~~~~~~~~~~

@@ -193,6 +193,7 @@ def test_deck_includes_cells_before_the_driver(standin):
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     assert includes[:3] == [str(standin.header.resolve()), str(standin.netlist.resolve()), str(driver.DRIVER)]
     assert not any(line.lower().startswith(".temp") for line in text.splitlines())
+    assert ".option klu gminfactor=5" in text.splitlines()
     driver_line = next(line for line in text.splitlines() if line.startswith("xdriver"))
     assert driver_line.split()[5:18] == ["high", "high", "high", "low", "low", "low", "low", "high",
                                          "high", "high", "high", "high", "high"]

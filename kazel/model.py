@@ -832,9 +832,11 @@ def build(run, found, sensitivity=False):
 
     trained = train(run, pull_up, pull_down, table, cpu)
     if sensitivity:
+        delays = pad_delays(waves["edges_k0"], run.vdd, characterise.pattern(True), rate=run.rate)
+        delay = float(np.median(list(delays.values())))
         trained.sensitivity = supply.sensitivity(waves["edges_k0"], waves[supply.STEPPED], ui=run.rate.ui,
                                                  start=characterise.first_capture(run.rate),
-                                                 stop=supply.period_end(supply.PERIODS, run.rate))
+                                                 stop=supply.window_end(supply.PERIODS, delay, run.rate))
         trained.sensitivity.report()
     return trained
 

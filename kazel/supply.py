@@ -72,6 +72,13 @@ def period_end(periods, rate=characterise.RATE):
     return characterise.first_phase(rate) + (characterise.FIRST_RISE + periods * len(characterise.PERIOD)) * rate.ui
 
 
+def window_end(periods, delay, rate=characterise.RATE):
+    """End of the crossings to pair: midway between the pad's last fall of the
+    given periods and the longer run's next rise, both a pad delay (s) after
+    their bit boundaries."""
+    return period_end(periods, rate) - 2 * rate.ui + delay
+
+
 def sensitivity(nominal, stepped, step=STEP, ui=characterise.UI, start=0.0, stop=float("inf")):
     """Sensitivity from two runs' pad waves (time, v(txp), v(txn)), crossings between start and stop."""
     if not step > 0:

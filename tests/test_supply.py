@@ -91,3 +91,15 @@ def test_period_end_follows_the_fixed_pattern():
     for periods in (1, 2):
         end = supply.period_end(periods)
         assert end == pytest.approx(characterise.FIRST_PHASE + rises[periods] * UI, abs=1e-15)
+
+
+@pytest.mark.parametrize("delay", [0.85e-9, 1.65e-9])
+def test_window_ends_between_the_last_fall_and_the_next_rise(delay):
+    from kazel import characterise
+    from kazel.rate import RATE_2G5
+    ui = RATE_2G5.ui
+    end = supply.window_end(1, delay, RATE_2G5)
+    fall = characterise.first_phase(RATE_2G5) + (characterise.FIRST_RISE + 3) * ui + delay
+    rise = supply.period_end(1, RATE_2G5) + delay
+    assert fall < end < rise
+    assert end - fall == pytest.approx(rise - end, abs=1e-15)

@@ -248,12 +248,14 @@ class Loop:
         return now
 
     async def read_register(self, address):
-        """Register read between word edges; the address is left set."""
+        """Register read with its word of read latency: the address is set
+        between word edges and the data taken after the next word; the
+        address is left set."""
         await Timer(1, unit="ns")
         self.dut.reg_addr.value = address
         if self.model is not None:
             self.model.reg_addr = address
-        await Timer(1, unit="ns")
+        await self.step()
         return port(self.dut, "reg_rdata")
 
 
@@ -279,10 +281,11 @@ async def bring_up(dut):
     loop = Loop(dut, comparator, lambda strobe, en: temp)
     await loop.run(BRING_UP, finished)
     now = await loop.run(2)
+    words, strobes = loop.word, loop.strobe
     status = await loop.read_register(logic_model.STATUS)
     result = {"pull_up": now["pu"], "pull_down": now["pd"], "en": now["en"],
               "cal_timeout": now["cal_timeout"], "state": status & 7,
-              "words": loop.word, "strobes": loop.strobe}
+              "words": words, "strobes": strobes}
     Path(settings["result"]).write_text(json.dumps(result))
 
 

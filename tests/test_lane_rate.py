@@ -42,9 +42,9 @@ def test_deck_at_the_faster_rate(tmp_path):
     assert text.startswith("KAZEL lane, PRBS7 at 2.5 Gb/s")
     ck90 = re.search(r"^vck90 ck90_source 0 pulse\(0 \{vdd\} (\S+) 50p 50p (\S+) (\S+)\)", text, re.M)
     assert [float(value[:-1]) for value in ck90.groups()] == pytest.approx([1.2, 0.75, 1.6])
-    assert "tran 0.0160n 64.4000n" in text
+    assert f"tran {lane.seconds(lane.STEP)} 64.4000n" in text
     slow = lane.deck(header, netlist, tmp_path / "lane.txt", stdcell=STANDINS / "stdcell.sp", copy=copy)
-    assert "tran 0.0160n 78.0000n" in slow
+    assert f"tran {lane.seconds(lane.STEP)} 78.0000n" in slow
 
 
 # ------------------------------------------------------------------------------

@@ -20,9 +20,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import bench, lane  # noqa: E402
+from kazel import bench, lane, rate  # noqa: E402
 
-HEADLINE = re.compile(r"^# lane bench at corner (\w+), vdd ([0-9.]+) V, (-?[0-9.]+) C$", re.M)
+HEADLINE = re.compile(r"^# lane(?:_2g5)? bench at corner (\w+), vdd ([0-9.]+) V, (-?[0-9.]+) C, ([0-9.]+) Gb/s$", re.M)
 
 
 def figure(text, name):
@@ -33,25 +33,29 @@ def figure(text, name):
 
 
 def source(folder):
-    """Run of a finished lane bench folder: its header, cells, corner and codes."""
+    """Run of a finished lane bench folder: its header, cells, corner, rate and codes."""
     folder = Path(folder)
     log = (folder / "command.log").read_text()
     found = HEADLINE.findall(log)
     if len(found) != 1:
         raise ValueError(f"{folder / 'command.log'} names no single lane corner")
-    corner, vdd, temp = found[0]
+    corner, vdd, temp, gbps = found[0]
+    rates = [known for known in rate.RATES.values() if f"{known.gbps:.1f}" == gbps]
+    if len(rates) != 1:
+        raise ValueError(f"{folder / 'command.log'} names no known rate ({gbps} Gb/s)")
     for name in ("header.spice", "cells.spice"):
         if not (folder / name).is_file():
             raise FileNotFoundError(f"lane input missing: {folder / name}")
     codes = (int(figure(log, "lane_pull_up_code")), int(figure(log, "lane_pull_down_code")))
     search = figure(log, "search_energy_pj_per_bit")
-    return corner, float(vdd), float(temp), codes, search
+    return corner, float(vdd), float(temp), rates[0], codes, search
 
 
 def one(folder, out, tap):
-    corner, vdd, temp, (pull_up, pull_down), search = source(folder)
+    corner, vdd, temp, line_rate, (pull_up, pull_down), search = source(folder)
     run = bench.Run(header=Path(folder) / "header.spice", netlist=Path(folder) / "cells.spice",
-                    folder=Path(out) / f"{corner}_k{tap}", corner=corner, vdd=vdd, temp=temp)
+                    folder=Path(out) / f"{corner}_{line_rate.name}_k{tap}", corner=corner, vdd=vdd, temp=temp,
+                    rate=line_rate)
     text = io.StringIO()
     with contextlib.redirect_stdout(text):
         result = lane.transient(run, lane.Controls.from_codes(pull_up, pull_down, tap))

@@ -643,6 +643,16 @@ class Trained:
     def ui(self):
         return self.lane.ui
 
+    def report_taps(self):
+        if not self.by_tap:
+            return
+        print(f"# model at corner {self.corner}, eyes at 1e-12 by tap: "
+              + ", ".join(f"k={k} {eye.height * 1e3:.1f} mV {eye.width:.4f} UI"
+                          for k, eye in sorted(self.by_tap.items()))
+              + f"; trained k={self.tap}, " + (f"the smallest within {TAP_MARGIN:.0%} of the best height and width"
+                                               if self.tap in near_taps(self.by_tap) else
+                                               f"the tallest, as no tap is within {TAP_MARGIN:.0%} of both"))
+
     def report(self, figures=True):
         """Model figures; with figures=False, as comment lines for a bench whose own eye
         figures carry the same names."""
@@ -652,16 +662,11 @@ class Trained:
                   f"{self.eye.width:.4f} UI, at 1e-12 {statistical.height * 1e3:.1f} mV, {statistical.width:.4f} UI, "
                   f"error-rate estimate 10^{statistical.estimate:.1f} at the sampling phase "
                   f"({statistical.describe()}), ngspice CPU {self.cpu_seconds:.0f} s")
+            self.report_taps()
             return
         print(f"# model at corner {self.corner}, codes {self.pull_up}/{self.pull_down}, "
               f"eye heights by tap: " + ", ".join(f"k={k} {h * 1e3:.1f} mV" for k, h in sorted(self.heights.items())))
-        if self.by_tap:
-            print(f"# model at corner {self.corner}, eyes at 1e-12 by tap: "
-                  + ", ".join(f"k={k} {eye.height * 1e3:.1f} mV {eye.width:.4f} UI"
-                              for k, eye in sorted(self.by_tap.items()))
-                  + f"; trained k={self.tap}, " + (f"the smallest within {TAP_MARGIN:.0%} of the best height and width"
-                                                   if self.tap in near_taps(self.by_tap) else
-                                                   f"the tallest, as no tap is within {TAP_MARGIN:.0%} of both"))
+        self.report_taps()
         print(f"# statistical eye: {statistical.describe()}; lowest rate 10^{statistical.log10_rates.min():.1f} "
               f"{statistical.best / statistical.ui:+.3f} UI from the sampling phase")
         print(f"# characterisation and model ngspice CPU {self.cpu_seconds:.0f} s")

@@ -471,8 +471,14 @@ covering part is not built yet stands in ``signoff/pending``.
      - A retimer that hands every bit over on a phase edge at least 2 UI
        ahead of its slot, rows ``rate_2g5_nibble_setup`` and
        ``narrowest_bit_2g5``.
-     - Not built. The rows stand in ``signoff/pending``, and the finding
-       under ``review-R8-1``.
+     - Each nibble bit's mux has its own select, ``clkb`` passed along four
+       flops clocked one phase apart, so every bit is handed over as its
+       latch opens, 2 UI ahead of its slot. ``python3 benches/datapath.py
+       --rate 2g5`` on commit b0c89f9 gives 281, 438 and 546 ps of setup at
+       the complement slot branches at slow, typical and fast, and q's
+       narrowest bit is 0.956 UI at slow. ``test_bench_2g5_hands_bits_over_before_latches_open``
+       runs it at typical, and the ``lane_2g5`` bench prints
+       ``nibble_setup_ps`` for row ``rate_2g5_nibble_setup`` at every corner.
    * - R8-2
      - ``driver`` and ``driver_merged`` placed one ``segment_gate`` of
        weight 12 and twelve ``segment_core``, so with the segment drawn the
@@ -586,9 +592,11 @@ covering part is not built yet stands in ``signoff/pending``.
        clock.
      - moderate
      - Registered read data, one word of latency.
-     - Not built. Rows ``flow_word_clock_2g5`` and ``flow_byte_clock_2g5``
-       stand in ``signoff/pending``, and the finding under
-       ``review-R9-3``.
+     - The flow is timed at 156.25 and 312.5 MHz. ``signoff sim
+       signoff/kazel.toml flow`` on commit 1e48534 gave 0.472 and 0.833 ns
+       of setup slack at slow and fast, with the read path keeping 1.98 ns
+       to the read flops and 2.31 ns to the port at slow. The ``registers``
+       case checks the word of read latency.
    * - R9-4
      - The 2.5 Gb/s lanes and the segment's configuration would take CI to
        about 240 CPU minutes, and twelve placed extractions in the lane
@@ -618,7 +626,9 @@ covering part is not built yet stands in ``signoff/pending``.
      - moderate
      - The retimer hands each bit over at least 2 UI ahead, and the
        serializer stays as drawn.
-     - Not built, with R8-1, under ``review-R9-7``.
+     - The serializer is kept as drawn. The retimer of R8-1 leaves the
+       complement nibble 281 ps of setup at its slot branches at slow and
+       2.5 Gb/s through the serializer's own inverter.
 
 2. Covering runs
 ----------------

@@ -243,7 +243,7 @@ def test_kit_default_is_the_typical_trained_tap(written):
     tap = specific[ami.TAP_NAME]
     assert (tap.pvalue, tap.pdefault) == (0, 0)
     assert tap.pdescription.endswith("The default, k = 0, is the tap trained at the typical corner")
-    assert description.endswith("two-tap FFE of 12 segments, characterised at 2.0 Gb/s")
+    assert description.endswith("two-tap FFE of 12 segments, for lanes at 2.0 and 2.5 Gb/s, characterised at 2.0 Gb/s")
     assert ibis.verify(written, tap=0)
     with pytest.raises(IbisError, match="defaults to 0, but training at the typical corner gave 1"):
         ibis.verify(written, tap=1)
@@ -258,7 +258,7 @@ def test_typical_tap_other_than_the_library_fallback_fails(tmp_path, capsys, lib
 
 @pytest.mark.parametrize("old, new, message", [
     ("(Range 0 0 4) (Default 0)", "(Range 2 0 4) (Default 2)", "falls back to post_segments = 0"),
-    (", characterised at 2.0 Gb/s", "", "does not say that the kit is characterised at 2.0 Gb/s"),
+    (", for lanes at 2.0 and 2.5 Gb/s, characterised at 2.0 Gb/s", "", "does not say that the kit is for lanes at 2.0 and 2.5 Gb/s"),
 ])
 def test_edited_default_or_rate_fails(written, old, new, message):
     edited(written.parent / "kazel_tx.ami", old, new)

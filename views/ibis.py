@@ -20,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import ami, bench, characterise, measure, model, spice, weighted  # noqa: E402
+from kazel import ami, bench, characterise, measure, model, rate, spice, weighted  # noqa: E402
 
 COLUMN    = "ibis_column.json"
 CORNERS   = ("typical", "slow", "fast")     # typ, min and max columns
@@ -792,7 +792,8 @@ def reserved_end(text):
 
 
 def rate_text():
-    return f"characterised at {1 / UI / 1e9:.1f} Gb/s"
+    rates = " and ".join(f"{known.gbps:.1f}" for known in rate.RATES.values())
+    return f"for lanes at {rates} Gb/s, characterised at {1 / UI / 1e9:.1f} Gb/s"
 
 
 def default_tap(text, tap):

@@ -341,6 +341,18 @@ Decoupling damped for the edge spikes (``lane`` bench and replays, every corner)
    1200 pF with 0.3 ohm would peak at 0.54 ohm and gave 20 / 14 / 24 mV in
    replay, at 1.5 times the area.
 
+Narrow eye at slow and 2.5 Gb/s (``lane_2g5`` bench, slow)
+   At the slow corner the pads of a single bit at 2.5 Gb/s reach only about
+   0.85 V of their 0.95 V level before the next edge, because the segment's
+   edge takes about 216 ps from 20 to 80 % there. The far-end crossings then
+   spread by 0.26 UI, in no pattern of slot or run length, and the lane's eye
+   is 0.718 UI wide and 427 mV high at k = 0 (``signoff sim
+   signoff/kazel.toml lane_2g5 --corner slow`` on commit 739d6f6 with the
+   retimer of b0c89f9). The model superposes whole pad edges and gives
+   0.942 UI and 499 mV, 1.169 times the lane's height. Both rows hold, and
+   the ratio is the closest to its limit of 1.2. Faster segment edges at slow,
+   or a model of the pre-driver's pulse shrinkage, are not built yet.
+
 1.7 Logic
 ~~~~~~~~~
 

@@ -347,8 +347,8 @@ Narrow eye at slow and 2.5 Gb/s (``lane_2g5`` bench, slow)
    edge takes about 216 ps from 20 to 80 % there. The far-end crossings then
    spread by 0.26 UI, in no pattern of slot or run length, and the lane's eye
    is 0.718 UI wide and 427 mV high at k = 0 (``signoff sim
-   signoff/kazel.toml lane_2g5 --corner slow`` on commit 739d6f6 with the
-   retimer of b0c89f9). The model superposes whole pad edges and gives
+   signoff/kazel.toml lane_2g5 --corner slow`` on commit 23998a5, 16 ps
+   step cap). The model superposes whole pad edges and gives
    0.942 UI and 499 mV, 1.169 times the lane's height. Both rows hold, and
    the ratio is the closest to its limit of 1.2. Faster segment edges at slow,
    or a model of the pre-driver's pulse shrinkage, are not built yet.

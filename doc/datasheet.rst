@@ -456,9 +456,9 @@ a post segment that is off is one more main segment. The first merged view,
 eight main segments as one beside the four post segments, gave the
 twelve-segment driver's eye, energy and edge figures within 0.01 %, and the
 two copies give that view's figures within 0.002 % at typical. The
-step is capped at 16 ps with ``reltol=2e-3``, ``vntol=1e-5`` and
-``abstol=1e-10``, which holds every figure within 1 % of a 10 ps run with the
-default tolerances. The four recorded attempts are in ``signoff/attempts``.
+step is capped at 20 ps with ``reltol=2e-3``, ``vntol=1e-5`` and
+``abstol=1e-10``, which holds the eye within 0.7 % of a 10 ps run at both
+rates. The four recorded attempts are in ``signoff/attempts``.
 
 The following table gives the figures of the ``lane`` bench on the extracted
 serializer and segment and the other blocks' schematics, from the whole CI

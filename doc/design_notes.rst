@@ -318,9 +318,15 @@ Eye gap inside the crossing cluster (``tests/test_measure.py``)
    bits.
 
 Step cap of 20 ps (``kazel/lane.py``, typical)
-   A 20 ps largest step moved the far-end crossings by 1.5 to 7.4 ps against
-   the 10 ps reference and widened the eye by 1.06 %. The lane runs at 16 ps,
-   within 1 % of the reference.
+   On the first lane deck, with the default tolerances, a 20 ps largest step
+   moved the far-end crossings by 1.5 to 7.4 ps against the 10 ps reference
+   and widened the eye by 1.06 %, so the lane ran at 16 ps. On the merged
+   driver with the looser tolerances the 20 ps cap gives eye heights 0.23 %
+   and 0.53 % and widths 0.28 % and 0.64 % over the 10 ps runs at 2.0 and
+   2.5 Gb/s, crossing offsets within 0.13 ps, and takes 36 % and 34 % less
+   ngspice CPU (``signoff sim`` of ``lane`` and ``lane_2g5`` at typical on
+   commits e4ea16a and 23998a5, the cap edited for the reference), so the
+   lane runs at 20 ps.
 
 Sine phase sources (``kazel/lane.py``, typical)
    Sine sources in place of the pulse sources ahead of the phase buffers set

@@ -325,7 +325,7 @@ Step cap of 20 ps (``kazel/lane.py``, typical)
    and 0.53 % and widths 0.28 % and 0.64 % over the 10 ps runs at 2.0 and
    2.5 Gb/s, crossing offsets within 0.13 ps, and takes 36 % and 34 % less
    ngspice CPU (``signoff sim`` of ``lane`` and ``lane_2g5`` at typical on
-   commits e4ea16a and 23998a5, the cap edited for the reference), so the
+   commits e4ea16a and 00d58dc, the cap edited for the other runs), so the
    lane runs at 20 ps.
 
 Sine phase sources (``kazel/lane.py``, typical)

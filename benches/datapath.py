@@ -16,7 +16,7 @@ from kazel import bench, lane, rate, spice  # noqa: E402
 from kazel.lane import prbs7, seconds  # noqa: E402,F401
 from kazel.measure import MeasurementError  # noqa: E402
 from kazel.nrz import (compare, crossings, narrowest_bit, read_waves, sample_bits,  # noqa: E402
-                       rising_slot_margins, skew)
+                       rising_slot_margins, skew, window_margins)
 
 BYTES     = 18
 SEGMENTS  = 12
@@ -190,29 +190,8 @@ def latch_margins(time, data, gate, level, start, stop):
 
     Data that moves while the latch is transparent gives negative margins.
     """
-    opens = crossings(time, gate, level, 1)
-    closes = crossings(time, gate, level, -1)
-    changes = crossings(time, data, level)
-    setup, hold = [], []
-    for opened in opens[(opens >= start) & (opens <= stop)]:
-        after = closes[closes > opened]
-        if after.size == 0:
-            continue
-        closed = after[0]
-        inside = changes[(changes >= opened) & (changes <= closed)]
-        before = changes[changes < opened]
-        later = changes[changes > closed]
-        if inside.size:
-            setup.append(opened - inside.max())
-            hold.append(inside.min() - closed)
-            continue
-        if before.size:
-            setup.append(opened - before[-1])
-        if later.size:
-            hold.append(later[0] - closed)
-    if not setup or not hold:
-        raise MeasurementError("no transparent time with data edges on both sides")
-    return min(setup), min(hold)
+    return window_margins(crossings(time, data, level), crossings(time, gate, level, 1),
+                          crossings(time, gate, level, -1), start, stop, "transparent time")
 
 
 # ------------------------------------------------------------------------------

@@ -15,13 +15,13 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from kazel import bench, logic_model
+from kazel.rate import RATE_2G0
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 SOURCES = ("clocks", "synchroniser", "prbs", "ser16to8", "regs", "zcal", "sequencer", "kazel_logic")
 
 TARGET_OHM   = 50.3      # a driver side, Rext / 12
-CLKB_NS      = 4.0       # 250 MHz byte clock
 DECISION_NS  = 2.0       # comparator decision after its strobe
 BRING_UP      = 8000     # words allowed for a bring-up
 RAMP_COLD     = -40.0
@@ -141,11 +141,11 @@ def port(dut, name):
     return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
 
 
-CLOCKS = {}
+CLOCK = {}
 
 
-async def reset(dut):
-    """Clock running, every input known, reset released between clkb edges."""
+async def reset(dut, rate=RATE_2G0):
+    """Byte clock of the rate running, every input known, reset released between clkb edges."""
     await Timer(1, unit="ns")
     dut.rstb.value = 0
     dut.cmp_out.value = 0
@@ -153,9 +153,16 @@ async def reset(dut):
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0
-    clock = CLOCKS.get(id(dut))
-    if clock is None or clock.done():
-        CLOCKS[id(dut)] = cocotb.start_soon(Clock(dut.clkb, CLKB_NS, unit="ns").start())
+
+    # one byte clock at a time, restarted when the rate changes
+    period_ps = round(rate.byte_period * 1e12)
+    running = CLOCK.get("task")
+    if running is None or running.done() or CLOCK["period_ps"] != period_ps:
+        if running is not None and not running.done():
+            CLOCK["clock"].stop()
+        clock = Clock(dut.clkb, period_ps, unit="ps")
+        CLOCK.update(clock=clock, task=clock.start(), period_ps=period_ps)
+
     for _ in range(3):
         await FallingEdge(dut.clkb)
     dut.rstb.value = 1

@@ -115,16 +115,10 @@ def skew(time, true, complement, level, start, stop, unit=UI):
     return worst
 
 
-def rising_slot_margins(time, data, opening, closing, level, start, stop):
-    """Smallest setup and hold of data around slots bounded by two rising phase
-    edges, in s, over the slots that open in [start, stop].
-
-    A slot opens on the rising opening phase and closes on the next rising edge
-    of the closing phase.
-    """
-    opens = crossings(time, opening, level, 1)
-    closes = crossings(time, closing, level, 1)
-    changes = crossings(time, data, level)
+def window_margins(changes, opens, closes, start, stop, what="window"):
+    """Smallest setup of the data changes to each opening in [start, stop] and
+    hold after the closing that follows it, in s. A change inside the window
+    gives negative margins."""
     setup, hold = [], []
     for opened in opens[(opens >= start) & (opens <= stop)]:
         after = closes[closes > opened]
@@ -143,8 +137,19 @@ def rising_slot_margins(time, data, opening, closing, level, start, stop):
         if later.size:
             hold.append(later[0] - closed)
     if not setup or not hold:
-        raise MeasurementError("no slot with data edges on both sides")
+        raise MeasurementError(f"no {what} with data edges on both sides")
     return min(setup), min(hold)
+
+
+def rising_slot_margins(time, data, opening, closing, level, start, stop):
+    """Smallest setup and hold of data around slots bounded by two rising phase
+    edges, in s, over the slots that open in [start, stop].
+
+    A slot opens on the rising opening phase and closes on the next rising edge
+    of the closing phase.
+    """
+    return window_margins(crossings(time, data, level), crossings(time, opening, level, 1),
+                          crossings(time, closing, level, 1), start, stop, "slot")
 
 
 # ------------------------------------------------------------------------------

@@ -6,13 +6,12 @@ import os
 import random
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import plants
 from kazel import calibration, lane, logic_model
-from kazel.calibration import Comparator, Loop, port
+from kazel.calibration import Comparator, Loop, port, reset
 from kazel.logic_model import CAL_INTERVAL, CODES, CTRL, STATUS, TIMEOUT, Logic, ctrl_word
 from kazel.rate import RATE_2G0, RATE_2G5
 
@@ -23,34 +22,8 @@ SEED        = 20261
 
 
 # ------------------------------------------------------------------------------
-# Clock, reset and register reads
+# Start and register reads
 # ------------------------------------------------------------------------------
-
-CLOCK = {}
-
-
-async def reset(dut, rate=RATE_2G0):
-    """Byte clock of the rate running, every input known, reset released between clkb edges."""
-    await Timer(1, unit="ns")
-    dut.rstb.value = 0
-    dut.cmp_out.value = 0
-    dut.word.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
-    dut.reg_we.value = 0
-
-    period_ps = round(rate.byte_period * 1e12)
-    running = CLOCK.get("task")
-    if running is None or running.done() or CLOCK["period_ps"] != period_ps:
-        if running is not None and not running.done():
-            CLOCK["clock"].stop()
-        clock = Clock(dut.clkb, period_ps, unit="ps")
-        CLOCK.update(clock=clock, task=clock.start(), period_ps=period_ps)
-
-    for _ in range(3):
-        await FallingEdge(dut.clkb)
-    dut.rstb.value = 1
-
 
 async def start(dut, comparator, temperature, model=True, rate=RATE_2G0):
     await reset(dut, rate)

@@ -462,7 +462,7 @@ rates. The four recorded attempts are in ``signoff/attempts``.
 
 The following table gives the figures of the ``lane`` bench on the extracted
 serializer and segment and the other blocks' schematics, from the whole CI
-run of commit c9fd84f. The model's crossing offset is measured by the lane's
+run of commit 930bffc. The model's crossing offset is measured by the lane's
 own rule on the model waveform of the same bits. The energy is composed as in
 section 5.2.
 
@@ -486,55 +486,61 @@ section 5.2.
      - 0 / 128
      - 0 / 129
    * - far-end eye height (mV)
-     - 566.7
-     - 520.9
-     - 580.7
+     - 569.0
+     - 521.1
+     - 581.0
    * - far-end eye width (UI)
-     - 0.959
-     - 0.923
-     - 0.969
+     - 0.961
+     - 0.933
+     - 0.970
    * - model eye height over the lane's, same bits
-     - 1.030
+     - 1.025
      - 1.054
-     - 1.053
+     - 1.052
    * - AMI eye height over the lane's, same bits
-     - 1.031
+     - 1.027
      - 1.055
      - 1.053
    * - energy per bit (pJ)
-     - 6.84
-     - 6.11
-     - 7.20
+     - 6.90
+     - 6.16
+     - 7.27
    * - pad common mode, peak to peak (mV)
-     - 183.2
-     - 107.9
-     - 89.6
+     - 189.8
+     - 103.1
+     - 87.3
    * - mean rising less falling far-end crossing (ps)
-     - 1.71
-     - 1.21
-     - 1.09
+     - 1.56
+     - 0.99
+     - 1.00
    * - the same on the model waveform (ps)
      - 0.04
      - 0.05
      - 0.17
    * - on-die rail, ``vdd`` less ``vss``, peak to peak (mV)
-     - 15.2
+     - 15.3
      - 12.2
-     - 16.3
+     - 16.1
    * - current in the package's ``vdd``, peak to peak (mA)
      - 25.7
-     - 22.3
-     - 27.0
+     - 22.2
+     - 27.1
    * - eye at 1e-12 with the lane's rail, height (mV) / width (UI)
      - 473.7 / 0.742
      - 437.4 / 0.720
-     - 505.2 / 0.765
+     - 505.3 / 0.765
+   * - smallest nibble setup / hold to its mux slot, true and complement
+       (ps)
+     - 635.9 / 699.9
+     - 476.5 / 787.2
+     - 743.7 / 643.9
    * - lane transient, ngspice CPU (s)
-     - 434
-     - 426
-     - 478
+     - 552
+     - 588
+     - 602
 
-The CPU times include the load of the machine. The run is noiseless and
+The CPU times include the load of the machine, whose load average read 16.8
+on its 8 cores during the run. The run is noiseless and
 short, so it shows that the lane carries data but proves no error rate. Every
 built row of the specification holds at every corner. The model follows the
 lane's crossing offset within 1.7 ps at every corner. On the schematic
@@ -803,6 +809,104 @@ is ``benches/lane_taps.py`` on the folders of the ``lane`` runs above.
 
 At k = 1 the typical lane would draw 6.84 pJ a bit, over the 6.5 pJ of row
 ``energy_budget``.
+
+5.3 Lane at 2.5 Gb/s
+~~~~~~~~~~~~~~~~~~~~
+
+The ``lane_2g5`` bench (``benches/transmitter.py lane_2g5``) runs the same
+deck with 625 MHz phases, so the byte clock is 312.5 MHz and the word clock
+156.25 MHz. Its calibration is the same, the model is characterised and
+trained on edge runs at 2.5 Gb/s, the code step stays at byte 10 and the
+search window runs at the 156.25 MHz word clock, with the calibration
+interval still 1,024 words. The bench and its deck take the same start-up
+times in unit intervals, and the same 10 ns of settling before the first
+compared bit. The IBIS-AMI kit stays at 2.0 Gb/s, so the bench makes no AMI
+comparison.
+
+The following table gives the figures of the ``lane_2g5`` bench from the
+whole CI run of commit 930bffc. The rows at k = 1 come from ``python3
+benches/lane_taps.py`` on that run's folders, with the search window of the
+same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - trained tap, PRBS7 errors / bits compared
+     - 0, 0 / 129
+     - 0, 0 / 128
+     - 0, 0 / 128
+   * - far-end eye height (mV) / width (UI) at k = 0
+     - 517.1 / 0.933
+     - 428.4 / 0.718
+     - 529.3 / 0.954
+   * - far-end eye height (mV) / width (UI) at k = 1
+     - 532.7 / 0.953
+     - 448.4 / 0.764
+     - 543.9 / 0.971
+   * - eye at 1e-12 with the lane's rail, height (mV) / width (UI), k = 0
+     - 399.7 / 0.661
+     - 362.5 / 0.625
+     - 431.0 / 0.693
+   * - model eyes at 1e-12, k = 0 and k = 1, height (mV) / width (UI)
+     - 421.6 / 0.730, 436.4 / 0.758
+     - 389.2 / 0.713, 403.1 / 0.745
+     - 445.5 / 0.738, 458.8 / 0.766
+   * - model eye height over the lane's, same bits
+     - 1.033
+     - 1.164
+     - 1.056
+   * - smallest nibble setup / hold at the slot branches and pins (ps)
+     - 435.4 / 599.5
+     - 277.4 / 687.0
+     - 544.7 / 544.1
+   * - mean rising less falling far-end crossing, lane / model (ps)
+     - 0.02 / 0.22
+     - -1.42 / -0.76
+     - 0.01 / 0.19
+   * - on-die rail, peak to peak (mV)
+     - 16.4
+     - 13.5
+     - 17.6
+   * - energy per bit, composed, k = 0 (pJ)
+     - 6.35
+     - 5.66
+     - 6.67
+   * - energy per bit, composed, k = 1 (pJ)
+     - 7.06
+     - 6.28
+     - 7.42
+   * - output legs, pre-drivers, serializers, retimers, clocks, ``ctlreg``
+       (pJ a bit, replicas off, k = 0)
+     - 2.90, 2.36, 0.35, 0.17, 0.40, 0.04
+     - 2.58, 2.08, 0.32, 0.15, 0.37, 0.03
+     - 3.11, 2.36, 0.39, 0.19, 0.43, 0.04
+   * - search window (nJ), its share a bit at 1,024 words (pJ)
+     - 1.83, 0.112
+     - 1.63, 0.099
+     - 2.02, 0.123
+   * - lane transient, ngspice CPU (s)
+     - 503
+     - 528
+     - 588
+
+Every ``rate_2g5`` row holds at every corner. The output legs take less
+energy a bit than at 2.0 Gb/s, because their static current flows for a
+shorter bit, while the switched charge of the pre-drivers stays. The stretch
+row ``rate_2g5_energy_budget`` is printed unmet at 6.35 pJ against 5.5 pJ.
+At the slow corner the pads of a single bit reach only about 0.85 V of their
+0.95 V level before the next edge, because the segment's edge takes about
+216 ps from 20 to 80 % there. The far-end crossings then spread by 0.26 UI,
+and the lane's eye is 0.718 UI wide against the model's 0.942. The model
+superposes whole pad edges and does not see the shortened pulse, so its
+height is 1.164 times the lane's there, within the row's 1.2. At k = 1, the
+tap of the tallest model eye at 1e-12 at every corner, the slow lane's eye
+opens to 448.4 mV and 0.764 UI for 0.62 pJ a bit more. Training keeps k = 0,
+because the model puts its eye at 1e-12 within 5 % of k = 1 in height and in
+width at every corner.
 
 6. Logic
 --------
@@ -1772,12 +1876,13 @@ because the falling edges of the phases come within 40 ps of the rising
 edges that bound the slots. The cell is sized for its drawn wiring, about 14 fF on each
 closing phase, 12 fF on each slot net and 10 fF on each mux output, so the
 schematic alone shows 10 to 17 ps of skew (section 1.4 of the design notes).
-The extracted cell holds every figure with its wiring. In the slow lane the
-retimers hand over the nibbles 277 ps ahead of their slots at the cell pins,
-and the complement nibbles reach their branches 132 ps ahead, because the
-half-unit complement inverter drives 8.1 fF of wiring across the cell. That
-clears the retimer's 100 ps with the least margin of the data path (design
-notes, section 1.4).
+The extracted cell holds every figure with its wiring. The half-unit
+complement inverter drives 8.1 fF of wiring across the cell, so the
+complement nibble reaches its slot branches later than the true nibble its
+pins. With the retimer handing every bit over 2 UI ahead of its slot, the
+smallest setup of either nibble in the slow lane is 476.5 ps at 2.0 Gb/s and
+277.4 ps at 2.5 Gb/s (whole CI run of commit 930bffc), against the
+retimer's 100 ps (design notes, section 1.4).
 
 11. Views
 ---------

@@ -647,3 +647,20 @@ CPU of the two-polarity serializer and the supply runs (``.ci/run``)
    deck at once on eight cores took 61 to 66 CPU s each against 50 to 54 s
    for eight at once and 55 s alone, so in the sign-off run each bench now
    takes a quarter of the cores as workers (two on eight cores).
+
+CI time with the 2.5 Gb/s lanes (``.ci/run``)
+   The three ``lane_2g5`` benches and the serializer's four runs a corner
+   at 2.5 Gb/s took the whole run on a clean clone of commit 930bffc to
+   2595 s and 244 CPU minutes, against 30 minutes and 180. Three trims went
+   in first, each with its figures held: the lane's step cap from 16 to
+   20 ps, the ``edges`` bench's found-code runs at one period, and fewer
+   Newton iterations in the ``driver`` deck and the replica sweeps. Each
+   bench then ran its ngspice runs one after another, to keep the machine
+   near one run a core. That did not hold: the six lanes, two ``driver``
+   runs, the serializer's four workers and four test workers ran together,
+   the load average read 16.8 midway, and the same runs cost a fifth to a
+   third more CPU than on a quiet machine. The sign-off starts its runs in
+   the order of the locked rows, so the three ``edges`` runs came last and
+   ran alone, one worker each, for ten minutes. The fix is not built: the
+   ``edges`` runs need more workers once the lanes end, and the runs at
+   once a cap near the cores across both sign-off runs and the tests.

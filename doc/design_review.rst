@@ -569,11 +569,17 @@ covering part is not built yet stands in ``signoff/pending``.
      - CI at most 30 minutes and 180 CPU minutes with the 2.5 Gb/s lanes,
        the ``edges`` bench trimmed first.
      - The CPU total that ``.ci/run`` prints. The lane runs on two
-       weighted copies of the segment and the ``edges`` bench runs taps 1
-       to 3 for one period, and the whole CI run of commit c9fd84f took
-       1621 s and 167 CPU minutes on 8 cores. The 2.5 Gb/s lanes are not
-       built, so the finding stands in ``signoff/pending`` under
-       ``review-R8-11``.
+       weighted copies of the segment at a 20 ps step cap, the ``edges``
+       bench runs its found-code taps for one period, and each bench runs
+       its ngspice runs one after another. With the 2.5 Gb/s lanes the whole
+       CI run of commit 930bffc took 2595 s and 244 CPU minutes on 8 cores,
+       with the load average at 16.8 midway, so the finding stands open in
+       ``signoff/pending`` under ``review-R8-11``. The lanes took 2953 and
+       2690 CPU s at 2.0 and 2.5 Gb/s over the three corners, the ``edges``
+       bench 2499, the serializer 1756 and the ``driver`` bench 1223, each
+       a fifth to a third over the same runs on a quiet machine, and the
+       three ``edges`` runs, started last by the order of the rows, ran
+       alone on one worker each for the last ten minutes of the spec group.
    * - R9-1
      - Once the segment is drawn, the three faults that patched its
        schematic reach no simulation.
@@ -607,14 +613,20 @@ covering part is not built yet stands in ``signoff/pending``.
      - The lane's CPU time, printed by the ``lane`` bench: 434, 426 and
        478 s at typical, slow and fast in the whole CI run of commit
        c9fd84f, against about 1,040 s with eight main segments weighted
-       and four placed. The rest of the trim stands under
-       ``review-R8-11``.
+       and four placed. The 20 ps step cap takes 36 % less at typical on a
+       quiet machine, with the eye within 0.3 % of a 10 ps run. The rest of
+       the trim stands under ``review-R8-11``.
    * - R9-5
      - At the full 100 fF allowance the pad's charge would take the
        2.5 Gb/s energy past its 5.5 pJ row.
      - moderate
      - A design target of about 80 fF an output.
-     - Row ``output_capacitance`` of ``signoff/segment.toml``.
+     - Row ``output_capacitance`` of ``signoff/segment.toml``: 53.4 to
+       65.6 fF over the corners in the whole CI run of commit 930bffc. The
+       2.5 Gb/s lane's energy in that run is 6.35 pJ a bit at typical, over
+       the 5.5 pJ stretch row, 2.90 pJ in the output legs and 2.36 pJ in the
+       pre-drivers, so the row waits on the lighter segment of the energy
+       work, not on the pad's charge.
    * - R9-6
      - The kit's ESD diodes are not extracted by Magic, so the pad cannot be
        drawn by the common recipe.

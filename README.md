@@ -1,13 +1,15 @@
-# KAZEL 2.0 Gb/s SST transmitter
+# KAZEL 2.0 and 2.5 Gb/s SST transmitter
 
 KAZEL is a 2.0 Gb/s source-series-terminated NRZ transmitter IP in IHP SG13G2
-1.2 V CMOS for a die-to-die link over about 50 mm of organic package trace. A
-16-bit word enters the logic at 125 MHz. The logic hands a main byte and a post
-byte (the same stream one bit later) to the transistor lane at 250 MHz. Two
-identical slices retime each byte to nibbles (8:4) and serialise them at
-quarter rate with four 500 MHz phases, and a 12-segment SST driver sums the two
-streams at the pads, with 0 to 4 segments on the inverted post stream as a
-two-tap FFE.
+1.2 V CMOS for a die-to-die link over about 50 mm of organic package trace,
+and it runs at 2.5 Gb/s on the same circuits when the integrator supplies
+625 MHz phases. A 16-bit word enters the logic at 125 MHz. The logic hands a
+main byte and a post byte (the same stream one bit later) to the transistor
+lane at 250 MHz. Two identical slices retime each byte to nibbles (8:4) and
+serialise them at quarter rate with four 500 MHz phases, and a 12-segment SST
+driver sums the two streams at the pads, with 0 to 4 segments on the inverted
+post stream as a two-tap FFE. At 2.5 Gb/s the word, byte and phase clocks are
+156.25, 312.5 and 625 MHz.
 
 The pull-up and pull-down halves of every segment are trimmed by separate
 4-bit codes, both referred to one external 1 % resistor (Rext, 604 ohm). The
@@ -67,15 +69,14 @@ transistor simulations are noiseless, and a short PRBS7 run proves no low
 error rate. The model's statistical eye adds a stated jitter and noise budget
 to the model waveform.
 
-The lane, model, edges, driver, supply and decoupling figures come from the
-whole CI run of commit c9fd84f (`signoff run signoff/kazel.toml` and the
-`supply` and `decap` benches that its `make check` ran), the logic and
-flow figures from the same command for the `logic` and `flow` benches on the
-RTL of commit ce80d71, which has not changed since, the serializer figures
-from `signoff run signoff/serializer.toml` on commit d57101e, whose
-serializer is the same, and the channel figure from the whole CI run of
-commit c9fd84f. The lane
-carries PRBS7 at 2.0 Gb/s
+The figures come from the whole CI run of commit 930bffc (`signoff run` of
+`signoff/kazel.toml`, `signoff/serializer.toml` and `signoff/segment.toml`,
+and the `decap` bench that its `make check` ran), except the supply bench's
+figure, which is from the whole CI run of commit c9fd84f, and the lane at
+k = 1 at 2.5 Gb/s, which is `python3 benches/lane_taps.py` on that run's
+`lane_2g5` folders. The model, edges and driver figures of that run equal
+those of commit c9fd84f. The lane
+carries PRBS7 at 2.0 and 2.5 Gb/s
 through the pads, the channel model and the far-end model, with the IP's
 `vdd` and `vss` each behind 0.1 nH and 50 mOhm of package. Each corner's codes
 are found by the RTL bring-up in Icarus on that corner's replica plant, the
@@ -88,19 +89,30 @@ fast).
 | codes found, pull-up / pull-down | 7 / 7 | 10 / 10 | 4 / 4 | 2 to 12 | schematic, logic | `lane` bench |
 | trained tap (post segments) | 0 | 0 | 0 | 0 to 4 | model | `lane` bench |
 | PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 129 | 0, at least 127 | extracted | `lane` bench |
-| far-end eye height (mV) | 566.7 | 520.9 | 580.7 | at least 180, slow | extracted | `lane` bench |
-| far-end eye width (UI) | 0.959 | 0.923 | 0.969 | at least 0.6, slow | extracted | `lane` bench |
-| energy per bit, composed with one search window (pJ) | 6.84 | 6.11 | 7.20 | at most 14, typical; 6.5, stretch | extracted | `lane` bench |
-| energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg, replicas off (pJ) | 3.42, 2.38, 0.36, 0.12, 0.39, 0.04, 0.00 | 3.03, 2.16, 0.32, 0.11, 0.36, 0.03, 0.00 | 3.67, 2.39, 0.40, 0.13, 0.43, 0.04, 0.00 | none | extracted | `lane` bench |
+| far-end eye height (mV) | 569.0 | 521.1 | 581.0 | at least 180, slow | extracted | `lane` bench |
+| far-end eye width (UI) | 0.961 | 0.933 | 0.970 | at least 0.6, slow | extracted | `lane` bench |
+| energy per bit, composed with one search window (pJ) | 6.90 | 6.16 | 7.27 | at most 14, typical; 6.5, stretch | extracted | `lane` bench |
+| energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg, replicas off (pJ) | 3.43, 2.38, 0.36, 0.17, 0.40, 0.04, 0.00 | 3.03, 2.16, 0.32, 0.15, 0.36, 0.03, 0.00 | 3.68, 2.39, 0.40, 0.19, 0.43, 0.04, 0.00 | none | extracted | `lane` bench |
 | search window above leakage (nJ), its share a bit at 1,024 words (pJ) | 2.29, 0.140 | 2.04, 0.124 | 2.52, 0.154 | none | extracted | `lane` bench |
-| on-die rail, vdd less vss, peak to peak (mV) | 15.2 | 12.2 | 16.3 | at most 30 | extracted, package model | `lane` bench |
-| current in the package's vdd, peak to peak (mA) | 25.7 | 22.3 | 27.0 | none | extracted, package model | `lane` bench |
-| mean rising less falling far-end crossing, lane / model (ps) | 1.71 / 0.04 | 1.21 / 0.05 | 1.09 / 0.17 | lane -5 to 5 | extracted / model | `lane` bench |
-| eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 473.7 / 0.742 | 437.4 / 0.720 | 505.2 / 0.765 | none | model, lane rail | `lane` bench |
-| model eye height over the lane's | 1.030 | 1.054 | 1.053 | 0.8 to 1.2 | model and extracted | `lane` bench |
-| AMI eye height over the lane's | 1.031 | 1.055 | 1.053 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
-| pad common mode, peak to peak (mV) | 183.2 | 107.9 | 89.6 | none | extracted | `lane` bench |
-| lane transient ngspice CPU (s) | 434 | 426 | 478 | 900 (plan) | extracted | `lane` bench |
+| on-die rail, vdd less vss, peak to peak (mV) | 15.3 | 12.2 | 16.1 | at most 30 | extracted, package model | `lane` bench |
+| current in the package's vdd, peak to peak (mA) | 25.7 | 22.2 | 27.1 | none | extracted, package model | `lane` bench |
+| mean rising less falling far-end crossing, lane / model (ps) | 1.56 / 0.04 | 0.99 / 0.05 | 1.00 / 0.17 | lane -5 to 5 | extracted / model | `lane` bench |
+| eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 473.7 / 0.742 | 437.4 / 0.720 | 505.3 / 0.765 | none | model, lane rail | `lane` bench |
+| model eye height over the lane's | 1.025 | 1.054 | 1.052 | 0.8 to 1.2 | model and extracted | `lane` bench |
+| AMI eye height over the lane's | 1.027 | 1.055 | 1.053 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
+| pad common mode, peak to peak (mV) | 189.8 | 103.1 | 87.3 | none | extracted | `lane` bench |
+| nibble setup / hold to its mux slot, true at the serializer pins and complement at its slot branches (ps) | 635.9 / 699.9 | 476.5 / 787.2 | 743.7 / 643.9 | none | extracted | `lane` bench |
+| lane transient ngspice CPU (s) | 552 | 588 | 602 | 900 (plan) | extracted | `lane` bench |
+| 2.5 Gb/s: trained tap, PRBS7 errors / bits compared | 0, 0 / 129 | 0, 0 / 128 | 0, 0 / 128 | 0, at least 127 | model, extracted | `lane_2g5` bench |
+| 2.5 Gb/s: far-end eye height (mV) / width (UI) at k = 0 | 517.1 / 0.933 | 428.4 / 0.718 | 529.3 / 0.954 | at least 180 / 0.6, slow | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: far-end eye height (mV) / width (UI), energy per bit composed (pJ) at k = 1 | 532.7 / 0.953, 7.06 | 448.4 / 0.764, 6.28 | 543.9 / 0.971, 7.42 | none | extracted | `benches/lane_taps.py` on the `lane_2g5` runs |
+| 2.5 Gb/s: eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 399.7 / 0.661 | 362.5 / 0.625 | 431.0 / 0.693 | none | model, lane rail | `lane_2g5` bench |
+| 2.5 Gb/s: nibble setup / hold at the slot branches (ps) | 435.4 / 599.5 | 277.4 / 687.0 | 544.7 / 544.1 | setup at least 100 | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: energy per bit, composed (pJ) | 6.35 | 5.66 | 6.67 | 5.5, stretch, typical | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg (pJ), search share (pJ) | 2.90, 2.36, 0.35, 0.17, 0.40, 0.04; 0.112 | 2.58, 2.08, 0.32, 0.15, 0.37, 0.03; 0.099 | 3.11, 2.36, 0.39, 0.19, 0.43, 0.04; 0.123 | none | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: on-die rail (mV), crossing offset lane / model (ps) | 16.4, 0.02 / 0.22 | 13.5, -1.42 / -0.76 | 17.6, 0.01 / 0.19 | at most 30; lane -5 to 5 | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: model eye height over the lane's | 1.033 | 1.164 | 1.056 | 0.8 to 1.2 | model and extracted | `lane_2g5` bench |
+| 2.5 Gb/s: lane transient ngspice CPU (s) | 503 | 528 | 588 | none | extracted | `lane_2g5` bench |
 | pad crossing shift for a supply step, rising / falling (ps/mV) | -1.66 / -1.69 | -2.56 / -2.60 | -1.03 / -1.05 | none | extracted | `lane` bench (the `supply` bench prints the same) |
 | model eye height (mV) | 583.3 | 547.8 | 610.8 | at least 180 | model, extracted edges | `model` bench |
 | model eye width (UI) | 0.9733 | 0.9692 | 0.9763 | at least 0.6 | model, extracted edges | `model` bench |
@@ -112,7 +124,7 @@ fast).
 | weighted deck against the 12 placed extractions at k = 1 (% of swing) | 0.28 | 0.33 | 0.22 | 2 (plan), the bench stops beyond it | extracted | `edges` bench |
 | stepped table of every code, ngspice CPU (s) | 411 | 385 | 467 | 600 (plan) | extracted | `edges` bench |
 | IBIS [Ramp] at k = 0 rise / fall (V/ns); C_comp (pF) typ, min, max | 4.84 / 5.43; 0.962 | 4.38 / 4.06 | 5.81 / 6.03; 0.993 | none | extracted | `model` bench, `make ibis` |
-| AMI Tx_DCD (ps) | 0.86 | 0.60 | 0.54 | none | extracted | `lane` bench, `make ibis` |
+| AMI Tx_DCD (ps) | 0.78 | 0.49 | 0.50 | none | extracted | `lane` bench, `make ibis` |
 | driver impedance a side, 25 C or corner temperature (ohm) | 50.67 to 50.91 | 51.48 to 51.53 | 51.24 to 51.62 | 45 to 55 | extracted | `driver` bench |
 | driver impedance a side, -40 C / 125 C (ohm) | 50.09 to 50.31 / 49.99 to 50.26 | 49.30 to 49.72 at -40 C | 49.37 to 50.38 at 125 C | 45 to 55 | extracted | `driver` bench |
 | driver impedance a side, fast process at 1.14 V and 125 C (ohm) | | | 50.01 to 50.82 | 45 to 55 | extracted | `driver` bench |
@@ -121,16 +133,17 @@ fast).
 | de-emphasis, four post segments (dB) | 9.53 | 9.53 | 9.54 | at least 6.0, slow | extracted | `driver` bench |
 | return loss up to 1 GHz (dB) | 16.53 | 16.40 | 16.21 | at least 12 | extracted | `driver` bench |
 | pad cell capacitance, pad metal and ESD (fF) | 204.7 | 222.2 | 187.5 | 200 to 210, typical | schematic pad | `driver` bench |
-| serializer with 5 ps quadrature and 2 % duty error, worst of four runs: narrowest bit (UI), q/qb skew (ps), crossing offset (ps) | 0.977, 5.1, 0.93 | 0.967, 7.6, 1.23 | 0.975, 5.8, 0.61 | narrowest bit at least 0.9 UI | extracted | `serializer` bench |
+| serializer with 5 ps quadrature and 2 % duty error, worst of four runs: narrowest bit (UI), q/qb skew (ps), crossing offset (ps) | 0.976, 5.4, 1.01 | 0.964, 9.3, 1.23 | 0.974, 6.2, 0.63 | narrowest bit at least 0.9 UI | extracted | `serializer` bench |
+| the same at 2.5 Gb/s | 0.967, 6.0, 1.00 | 0.939, 10.4, 1.48 | 0.968, 6.4, 0.61 | narrowest bit at least 0.9 UI | extracted | `serializer` bench |
 | serializer DRC, LVS, size | no violation, 124 devices match, 102.4 x 19.65 um | | | | layout | `signoff/serializer.toml` |
 | segment DRC, LVS, size | no violation, LVS match, 211.8 x 27.7 um (5,866.9 um2) | | | | layout | `signoff/segment.toml` |
-| segment output capacitance at 1 GHz, code 7 (fF) | 53.9 to 65.6 over the corners | | | at most 100 | extracted | `segment` bench |
+| segment output capacitance at 1 GHz, code 7 (fF) | 53.4 to 65.6 over the corners | | | at most 100 | extracted | `segment` bench |
 | driver column, twelve segments abutted on their vss rails | 211.8 x 332.4 um (70,402 um2) at a 27.7 um pitch | | | | layout, by abutment | `layout/segment.py` |
 | decap capacitance (pF), peak impedance behind the package (ohm) | 792.2, 0.879 | 759.1, 0.879 | 820.1, 0.886 | none | schematic | `decap` bench |
 | channel loss at 1 GHz (dB) | 6.20 | | | 6.0 to 6.5 | channel model | `channel` bench |
-| logic bench failures / tests / unknown outputs after reset | 0 / 21 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
-| routed logic setup / hold slack, 5 % derate (ns) | | 0.558 / 0.056 | 1.222 / 0.055 | at least 0 | routed logic | `flow` bench |
-| routed logic violations, clocks (MHz), cells, area (um2) | 0, 125 and 250, 1359, 22,479 of 67,579 | | | 0, 125 and 250 | routed logic | `flow` bench |
+| logic bench failures / tests / unknown outputs after reset | 0 / 23 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
+| routed logic setup / hold slack, 5 % derate (ns) | | 0.472 / 0.095 | 0.833 / 0.053 | at least 0 | routed logic | `flow` bench |
+| routed logic violations, clocks (MHz), cells, area (um2) | 0, 156.25 and 312.5, 1225, 22,718 of 67,172 | | | 0, at least 156.25 and 312.5 | routed logic | `flow` bench |
 
 The statistical eye weighs the model waveform by 4-bit patterns with 5 ps rms
 of random jitter, a bounded term as a dual-Dirac and 10 mV rms of far-end
@@ -143,7 +156,7 @@ rate at the sampling phase is no statement about a link, and the margins at
 
 Training takes the smallest tap whose eye at 1e-12 is within 5 % of the best
 height and of the best width over taps 0 to 4, and that is k = 0 at every
-corner. The lane runs with the replicas, the divider and the comparator off,
+corner and at both rates. The lane runs with the replicas, the divider and the comparator off,
 as the logic holds them between searches, and its energy figure adds one
 search window's energy from a transistor run of its own, spread over the
 1,024 words between two searches. The datasheet gives the split by supply
@@ -162,6 +175,17 @@ the table, with the model's eye of the same run over it. The bathtub below is th
 the same run, with the supply term of its rail (`python3
 benches/bathtub_figure.py FOLDER --bench lane --png
 doc/figures/bathtub_slow.png`).
+
+The `lane_2g5` bench runs the same deck with 625 MHz phases, the model
+characterised and trained at 2.5 Gb/s, and the search window at the
+156.25 MHz word clock. Its rows all hold. At the slow corner the pads of a
+single bit reach only about 0.85 V of their 0.95 V level before the next edge,
+so the lane's eye is 0.718 UI wide against the model's 0.942, and the model's
+height is 1.164 times the lane's, the closest of any row to its limit (design
+notes, section 1.6). The retimer hands every nibble bit over as its latch
+opens, 2 UI before its slot, so the complement nibble keeps 277 ps of setup at
+its slot branches at slow. Energy at 2.5 Gb/s is 6.35 pJ a bit at typical,
+over the 5.5 pJ of the stretch row `rate_2g5_energy_budget`.
 
 ![Far-end eye at the slow corner, model over transistors](doc/figures/eye_slow.png)
 
@@ -182,11 +206,12 @@ make check
 ```
 
 `make lane` draws the serializer, builds the AMI library and runs `signoff
-sim signoff/kazel.toml lane --corner typical`, which took about 13 CPU
+sim signoff/kazel.toml lane --corner typical`, which took about 16 CPU
 minutes a corner in the whole CI run of section 2: a third of a minute of
-calibration, three and a half of edge runs at taps 0 and 4 and a supply-step
-run in parallel workers with the model, and eight or nine of lane transient
-with the search window run beside it. `make lane-taps` then reruns that lane's
+calibration, four of edge runs at taps 0 and 4 and a supply-step run with the
+model, and nine or ten of lane transient with the search window run beside
+it. `signoff sim signoff/kazel.toml lane_2g5 --corner CORNER` runs the lane
+at 2.5 Gb/s in about the same time. `make lane-taps` then reruns that lane's
 transient at k = 1, the tap of the tallest eye at 0 V (`TAPS=...` sets others). `signoff sim
 signoff/kazel.toml supply --corner CORNER` gives the supply sensitivity alone
 in under two CPU minutes. `make lane CORNER=slow` runs another corner, `python3
@@ -211,7 +236,7 @@ side in `build/views`.
 | File | Contents |
 |---|---|
 | `kazel.ibs` | IBIS 7.1 model of the pads, typical, slow (min) and fast (max) columns except C_comp, whose min and max are its smallest and largest values, waveforms at k = 0, and an [Algorithmic Model] naming the two files below |
-| `kazel_tx.ami` | AMI parameters (AMI_Version 7.1) of the kit characterised at 2.0 Gb/s: `post_segments` (0 to 4, by default the tap trained at the typical corner) and `Tx_DCD` by corner |
+| `kazel_tx.ami` | AMI parameters (AMI_Version 7.1) of the kit for lanes at 2.0 and 2.5 Gb/s, characterised at 2.0 Gb/s: `post_segments` (0 to 4, by default the tap trained at the typical corner) and `Tx_DCD` by corner |
 | `kazel_tx.so` | AMI library for `Linux_gcc_64` with libstdc++ linked as a shared library, needing no symbol newer than GLIBC_2.28 and GLIBCXX_3.4.25, which `make ami` checks |
 
 A simulator takes the kit through the .ibs file alone. With pyibis-ami it is
@@ -245,21 +270,24 @@ so the sign-off run leaves them out with a note. `make check` runs the
 figures. The `lane` bench prints the `supply` bench's figures from its own
 supply-step run, so `make check` does not run that bench again.
 
-In the whole CI run of commit c9fd84f every built row of the transmitter was
-met with the segment extracted in every place, every fault was caught in the
-three configurations, the segment ended in SIGNOFF PASS and the serializer in
-SIGNOFF OPEN on its pending 2.5 Gb/s row, and the 867 tests passed. The run
-took 1621 s and 167 CPU minutes on 8 cores. The transmitter's verdict was
-SIGNOFF FAIL on one item alone, a pending row for the stretch row
-`rate_2g5_energy_budget`, which sign-off prints as not measured and does
-not count as failing, so that row has left the list. The stretch row
-`energy_budget` is printed unmet at 6.84 pJ a bit against its 6.5 pJ. The
-table below lists what stands in `signoff/pending`.
+In the whole CI run of commit 930bffc every built row of the transmitter was
+met at both rates with the segment extracted in every place (39 of 41 items,
+the two idle rows open), every fault was caught in the three configurations,
+the serializer and the segment ended in SIGNOFF PASS, and the 924 tests
+passed. The transmitter's verdict was SIGNOFF OPEN. The stretch rows
+`energy_budget` and `rate_2g5_energy_budget` are printed unmet at 6.90 and
+6.35 pJ a bit against their 6.5 and 5.5 pJ. The run took 2595 s and 244 CPU
+minutes on 8 cores, over the plan's 30 minutes and 180 CPU minutes: the
+six lanes, the three `edges` runs and the serializer's eight runs a corner
+shared the machine with the tests, and the load average read 16.8 on its 8
+cores midway through the run. The table below lists what stands in `signoff/pending`.
 
 | Item | Reason |
 |---|---|
-| 2.5 Gb/s, idle and flow rows at the faster clocks | the 2.5 Gb/s rate and electrical idle are not built yet |
-| `review-R8-1`, `R8-10`, `R8-11`, `R9-3`, `R9-6`, `R9-7` | review findings whose parts are not built yet |
+| `idle_differential`, `idle_common_mode_step`, `review-R8-10` | electrical idle and its pad bias are not built yet |
+| `review-R8-11` | CI over 30 minutes and 180 CPU minutes with the 2.5 Gb/s lanes |
+| `review-R9-6` | the pad stays schematic |
+| `design-serializer-skew-2g5` | the serializer's q/qb skew at slow and 2.5 Gb/s is 10.4 ps, over its 10 ps sizing rule, which no locked row holds |
 
 Each sign-off run also plants the slips under `tests/faults/` in a copy of
 the project and requires a passing item to fail:

@@ -122,7 +122,7 @@ fast).
 | codes stored at every tap | 16 | 16 | 16 | at least 16 | extracted | `edges` bench |
 | composed taps 1 to 3 against direct runs (% of swing) | 0.59 | 0.65 | 0.35 | 1 (plan), the bench stops beyond it | extracted | `edges` bench |
 | weighted deck against the 12 placed extractions at k = 1 (% of swing) | 0.28 | 0.33 | 0.22 | 2 (plan), the bench stops beyond it | extracted | `edges` bench |
-| stepped table of every code, ngspice CPU (s) | 411 | 385 | 467 | 600 (plan) | extracted | `edges` bench |
+| stepped table of every code, ngspice CPU (s) | 419 | 390 | 463 | 600 (plan) | extracted | `edges` bench |
 | IBIS [Ramp] at k = 0 rise / fall (V/ns); C_comp (pF) typ, min, max | 4.84 / 5.43; 0.962 | 4.38 / 4.06 | 5.81 / 6.03; 0.993 | none | extracted | `model` bench, `make ibis` |
 | AMI Tx_DCD (ps) | 0.78 | 0.49 | 0.50 | none | extracted | `lane` bench, `make ibis` |
 | driver impedance a side, 25 C or corner temperature (ohm) | 50.67 to 50.91 | 51.48 to 51.53 | 51.24 to 51.62 | 45 to 55 | extracted | `driver` bench |

@@ -24,11 +24,7 @@ LOAD_PIN  = 4e-15
 LOAD_WIRE = 50e-15
 EXTRACTED = ROOT / "build" / "extracted" / "serializer.spice"
 
-# Start-up in unit intervals, so both rates see the same fractions of a period
-FIRST_PHASE   = 2      # first ck0 rising edge
-RESET_RELEASE = 5      # while ck0 is low, so the next ck0 edge starts clkb
-FIRST_LAUNCH  = 6      # ck0 edge that gives the first clkb rising edge
-TAIL          = 18     # after the last launch, so the last byte leaves the serializer
+TAIL      = 18     # UI after the last launch, so the last byte leaves the serializer
 
 # Main and post slices: nibble pins, complement slot branches, bit latch inputs
 SLICES = {
@@ -59,32 +55,13 @@ def extraction(path=None):
 # Deck
 # ------------------------------------------------------------------------------
 
-def bench_source(levels, speed):
-    """Source that holds level n across clkb edge n, changing between edges."""
-    launch = FIRST_LAUNCH * speed.ui
-    points = [(0.0, 0)]
-    for n, level in enumerate(levels):
-        change = launch + n * speed.byte_period - speed.byte_period / 2
-        if level != points[-1][1]:
-            points += [(change, points[-1][1]), (change + lane.EDGE, level)]
-    text = " ".join(f"{seconds(time)} {'{vdd}' if level else '0'}" for time, level in points)
-    return f"pwl({text})"
-
-
-def bench_flop(name, levels, speed):
-    """Bench flop on clkb with its D input from a source through a kit buffer."""
-    return (f"v{name} {name}_source 0 {bench_source(levels, speed)}\n"
-            f"xbuffer_{name} {name}_d {name}_source vddb 0 sg13g2_buf_1\n"
-            f"xflop_{name} {name} {name}_n clock {name}_d reset vddb 0 sg13g2_dfrbp_1")
-
-
 def deck(corner, count=BYTES, serializer=None, speed=rate.RATE_2G0):
     """Deck text and the bits sent, bit 0 of each byte first."""
     serializer = extraction(serializer)
     sent = prbs7(8 * count)
     ui, period = speed.ui, speed.phase_period
-    stop = (FIRST_LAUNCH + TAIL) * ui + speed.byte_period * count
-    release = RESET_RELEASE * ui
+    stop = lane.first_launch(speed) + TAIL * ui + speed.byte_period * count
+    release = lane.reset_release(speed)
     stdcell = Path(os.environ["PDK_ROOT"], spice.STDCELL)
     lines = [
         f"* datapath bench at {speed.label()}, clock buffer, retimers and extracted serializers with PRBS7",
@@ -105,7 +82,7 @@ def deck(corner, count=BYTES, serializer=None, speed=rate.RATE_2G0):
         "* phases",
     ]
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = (FIRST_PHASE + k) * ui
+        delay = lane.first_phase(speed) + k * ui
         width = period / 2 - lane.EDGE
         lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {seconds(delay)} 50p 50p "
                   f"{seconds(width)} {seconds(period)})",
@@ -124,7 +101,7 @@ def deck(corner, count=BYTES, serializer=None, speed=rate.RATE_2G0):
         "* share the dm0..dm6 flops and dp0 registers dm7 as the logic does",
     ]
     for bit in range(8):
-        lines.append(bench_flop(f"dm{bit}", [sent[8 * k + bit] for k in range(count)], speed))
+        lines.append(lane.flop(f"dm{bit}", [sent[8 * k + bit] for k in range(count)], speed).rstrip())
     lines.append("xflop_dp0 dp0 dp0_n clock dm7 reset vddb 0 sg13g2_dfrbp_1")
 
     main_byte = " ".join(f"dm{bit}" for bit in range(8))

@@ -16,11 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kazel import bench, measure, nrz, spice  # noqa: E402
-from kazel.lane import prbs7  # noqa: E402
+from kazel.lane import first_phase, prbs7, reset_release  # noqa: E402
 from kazel.rate import RATE_2G0, RATES, by_name  # noqa: E402
 
-FIRST         = 2          # UI to the first ck0 source edge
-RESET_RELEASE = 5          # UI, while ck0 is low, as in the lane
 TAIL          = 2          # UI run on after the last cycle
 EDGE          = 50e-12
 SKIPPED       = 4          # first cycle, while the phases start up
@@ -61,7 +59,7 @@ RUNS = {
 
 def slot_start(rate, cycle, slot):
     """Source time of the ph(slot) rising edge that opens the slot, without phase error."""
-    return FIRST * rate.ui + cycle * rate.phase_period + slot * rate.ui
+    return first_phase(rate) + cycle * rate.phase_period + slot * rate.ui
 
 
 def clock_source(rate, phase, vdd, quadrature=0.0, duty=0.0):
@@ -110,7 +108,7 @@ def stop_time(rate):
 def deck(run, sent, rate, quadrature=0.0, duty=0.0):
     stdcell = Path(os.environ["PDK_ROOT"], spice.STDCELL)
     nets = {pin: pin for pin in PINS} | {"vdd": "vdds", "vss": "0"}
-    release = RESET_RELEASE * rate.ui
+    release = reset_release(rate)
     lines = [
         f"* serializer bench, {rate.label()} PRBS7, {quadrature * 1e12:+g} ps on {CLOCKS[SHIFTED]}, "
         f"{duty * 100:+g} % duty",
@@ -193,7 +191,7 @@ def measure_run(waves, sent, vdd, rate):
     expected = sent[SKIPPED:SKIPPED + COMPARED]
     starts, found = [], {"bits_compared": 0, "bit_errors": 0}
     for name, wanted in (("q", expected), ("qb", [1 - bit for bit in expected])):
-        bits, first = nrz.sample_bits(time, waves[name], level, FIRST * ui, time[-1], ui)
+        bits, first = nrz.sample_bits(time, waves[name], level, first_phase(rate), time[-1], ui)
         checked, errors, offset = nrz.compare(wanted, bits)
         found["bits_compared"] += checked
         found["bit_errors"] += errors

@@ -11,6 +11,7 @@ import numpy as np
 
 from kazel import bench, logic_model, spice
 from kazel import measure as signals
+from kazel.rate import RATE_2G0
 
 ROOT = spice.ROOT
 REPLICA = ROOT / "circuits" / "replica.sp"
@@ -23,7 +24,7 @@ REPLICA = ROOT / "circuits" / "replica.sp"
 # decisions and the half-weight decision, four strobes each. cmp_clk runs
 # whenever rep_en is high, so the lead holds strobes too, and rep_en falls on
 # the word after the last decision.
-WORD          = 8e-9       # word clock period at 2.0 Gb/s; the run's rate sets its own
+WORD          = RATE_2G0.word_period   # default word clock; a run's rate sets its own
 LEAD_WORDS    = 16         # rep_en ahead of the search's first strobe period
 STROBE_WORDS  = 8          # cmp_clk period, word clock / 8
 STROBES       = 12         # strobes of the shortest search

@@ -113,14 +113,16 @@ def test_figures_need_every_probe():
 # Rates
 # ------------------------------------------------------------------------------
 
-def test_bench_source_matches_lane_at_2g0():
-    levels = [0, 1, 1, 0, 1]
-    assert datapath.bench_source(levels, rate.RATE_2G0) == lane.pwl(levels)
+def test_bench_flops_are_the_lanes():
+    text, sent = datapath.deck("typical", 2, speed=rate.RATE_2G5)
+    levels = [sent[8 * k] for k in range(2)]
+    assert lane.flop("dm0", levels, rate.RATE_2G5).rstrip() in text
 
 
 def test_bench_source_scales_with_rate():
-    text = datapath.bench_source([0, 1, 1, 0], rate.RATE_2G5)
+    text = lane.pwl([0, 1, 1, 0], rate.RATE_2G5)
     assert text == "pwl(0.0000n 0 4.0000n 0 4.0500n {vdd} 10.4000n {vdd} 10.4500n 0)"
+    assert lane.pwl([0, 1, 1, 0]) == "pwl(0.0000n 0 5.0000n 0 5.0500n {vdd} 13.0000n {vdd} 13.0500n 0)"
 
 
 def test_deck_timing_follows_rate():

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import serializer  # noqa: E402
-from kazel import bench, nrz  # noqa: E402
+from kazel import bench, lane, nrz  # noqa: E402
 from kazel.lane import prbs7  # noqa: E402
 from kazel.rate import RATE_2G0, RATE_2G5  # noqa: E402
 
@@ -154,7 +154,7 @@ def test_deck_drives_the_cell_through_clkbuf(tmp_path, monkeypatch):
 @pytest.mark.parametrize("rate", [RATE_2G0, RATE_2G5])
 def test_reset_released_while_ck0_is_low(rate):
     first = serializer.slot_start(rate, 0, 0)
-    released = serializer.RESET_RELEASE * rate.ui
+    released = lane.reset_release(rate)
     assert first + rate.phase_period / 2 + serializer.EDGE < released
     assert released + serializer.EDGE < first + rate.phase_period
 

@@ -573,8 +573,9 @@ covering part is not built yet stands in ``signoff/pending``.
        bench runs its found-code taps for one period, and each bench runs
        its ngspice runs one after another. With the 2.5 Gb/s lanes the whole
        CI run of commit 930bffc took 2595 s and 244 CPU minutes on 8 cores,
-       with the load average at 16.8 midway, so the finding stands open in
-       ``signoff/pending`` under ``review-R8-11``. The lanes took 2953 and
+       with the load average at 16.8 midway, and the run of commit e56beed
+       2153 s and 201 CPU minutes with the same figures, so the finding
+       stands open in ``signoff/pending`` under ``review-R8-11``. The lanes took 2953 and
        2690 CPU s at 2.0 and 2.5 Gb/s over the three corners, the ``edges``
        bench 2499, the serializer 1756 and the ``driver`` bench 1223, each
        a fifth to a third over the same runs on a quiet machine, and the

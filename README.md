@@ -277,7 +277,9 @@ the serializer and the segment ended in SIGNOFF PASS, and the 924 tests
 passed. The transmitter's verdict was SIGNOFF OPEN. The stretch rows
 `energy_budget` and `rate_2g5_energy_budget` are printed unmet at 6.90 and
 6.35 pJ a bit against their 6.5 and 5.5 pJ. The run took 2595 s and 244 CPU
-minutes on 8 cores, over the plan's 30 minutes and 180 CPU minutes: the
+minutes on 8 cores, and a second whole run of commit e56beed, whose benches
+differ only in how they write their decks, gave the same figures in 2153 s
+and 201 CPU minutes. Both are over the plan's 30 minutes and 180 CPU minutes: the
 six lanes, the three `edges` runs and the serializer's eight runs a corner
 shared the machine with the tests, and the load average read 16.8 on its 8
 cores midway through the run. The table below lists what stands in `signoff/pending`.

@@ -9,10 +9,16 @@ CORNER ?= typical
 CORES        := $(shell nproc)
 TEST_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 4 ] && n=4; [ $$n -lt 2 ] && n=2; echo $$n)
 
-# Sign-off runs up to one bench a core at once, so each bench runs its own
-# ngspice runs one after another on a machine of up to eight cores. Sixteen
-# runs on eight cores cost each run 23 % more CPU than eight did.
-MODEL_WORKERS ?= $(shell n=$$(( $(CORES) / 8 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 5 ] && n=5; echo $$n)
+# In a whole check every ngspice run, of every bench and test, first takes
+# one of the machine's cores (kazel/cores.py), so the runs at once never
+# outnumber the cores, and each bench may start up to five workers, which
+# fill the cores that others leave free. Runs of the same deck on the same
+# inputs, such as the calibration's at a corner and the edge runs at the
+# found codes, are made once and copied to the next run folder that asks
+# (kazel/runstore.py). Both start empty in each check.
+SHARED_CORES  := $(CURDIR)/build/cores:$(CORES)
+RUN_STORE     := $(CURDIR)/build/runs
+MODEL_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 5 ] && n=5; echo $$n)
 
 # The drawn cells' sign-off goes beside the transmitter's on a share of the cores
 DRAWN_CORES  := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
@@ -126,7 +132,8 @@ pending:
 	@cat signoff/pending
 
 # The tests and the drawn serializer's run are short and go beside the
-# lane, which is the longest path; the tests yield the cores to the benches.
+# lane, which is the longest path; the lane's runs look for a free core most
+# often, and the tests run at a lower priority.
 # The IBIS file is written from the model runs afterwards. The test log and
 # the pending list are printed whatever the verdicts, and every step decides.
 # No row takes the figures of the supply and decap benches, so the sign-off
@@ -138,6 +145,7 @@ LOCKED        := typical slow fast
 
 check: setup extracted ami
 	mkdir -p build
+	rm -rf build/cores build/runs; export KAZEL_CORES=$(SHARED_CORES) KAZEL_RUNS=$(RUN_STORE); \
 	nice -n 10 $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests > build/test.log 2>&1 & tests=$$!; \
 	{ signoff run -j $(DRAWN_CORES) signoff/serializer.toml && signoff run -j $(DRAWN_CORES) signoff/segment.toml; } \
 	    > build/serializer-signoff.log 2>&1 & drawn=$$!; \

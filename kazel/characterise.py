@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
-from kazel import measure, spice, weighted
+from kazel import measure, runstore, spice, weighted
 from kazel.rate import RATE_2G0
 
 ROOT = spice.ROOT
@@ -382,6 +382,14 @@ def simulate(job, minutes=20):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return measure.read_table(job.folder / "waves.txt", PROBES), cpu
+
+
+def describe_cpu(job, seconds):
+    """A job's ngspice CPU time, or the run whose outputs it took from the store of runs."""
+    origin = runstore.reused(job.folder)
+    if origin is not None:
+        return f"the same deck's run in {origin}, taken from the store of runs"
+    return f"ngspice CPU {seconds:.0f} s"
 
 
 def simulate_all(jobs, workers):

@@ -11,10 +11,10 @@ COMPOSED_PCT    = 1.0      # composed against direct records, percent of the swi
 EQUIVALENCE_PCT = 2.0      # weighted deck against the 12-segment driver, percent of the swing
 BETWEEN         = [tap for tap in model.TAPS if model.DIRECT[0] < tap < model.DIRECT[1]]
 
-# The runs at the found codes check the composition alone, on the slots that
-# the taps between the direct ones reach in one period, so the direct taps
-# need no more periods here than those.
-FOUND_PERIODS   = model.BETWEEN_PERIODS
+# The runs at the found codes are those of the model at its direct taps,
+# four periods, and one period at the taps between them, whose slots the
+# composition is checked on. In a whole check the direct runs are the lane
+# bench's own, taken from the store of runs (kazel/runstore.py).
 
 # ------------------------------------------------------------------------------
 # Composition and its check
@@ -100,10 +100,10 @@ def measure(run, found):
     # runs, longest first, so that the short ones fill the workers after them
     stepped = [characterise.job(run, f"table_k{tap}", tap) for tap in model.DIRECT]
     jobs = (stepped + [model.equivalence_job(run, pull_up, pull_down)]
-            + model.code_jobs(run, pull_up, pull_down, periods=FOUND_PERIODS))
+            + model.code_jobs(run, pull_up, pull_down))
     waves, seconds = characterise.simulate_all(jobs, model.workers())
     for job in jobs:
-        print(f"# {job.name}: ngspice CPU {seconds[job.name]:.0f} s", flush=True)
+        print(f"# {job.name}: {characterise.describe_cpu(job, seconds[job.name])}", flush=True)
 
     # weighted deck against the 12-segment driver
     percent = model.equivalence(waves["equivalence_full"], waves[f"edges_k{model.EQUIVALENCE_TAP}"])
@@ -114,8 +114,8 @@ def measure(run, found):
         raise ModelError(f"the weighted deck stands {percent:.2f} % of the swing off the 12-segment driver")
 
     # composed taps against direct runs at the found codes
-    direct = model.code_table(run, waves, pull_up, pull_down, periods=FOUND_PERIODS)
-    composed = model.code_table(run, waves, pull_up, pull_down, taps=model.DIRECT, periods=FOUND_PERIODS)
+    direct = model.code_table(run, waves, pull_up, pull_down)
+    composed = model.code_table(run, waves, pull_up, pull_down, taps=model.DIRECT)
     error, where = check_composition(direct, composed)
     print(f"# composition: taps {BETWEEN[0]} to {BETWEEN[-1]} linear between taps {model.DIRECT[0]} and "
           f"{model.DIRECT[1]}, worst at {where}, percent of the swing at tap 0")

@@ -59,3 +59,23 @@ def test_run_within_its_budget_passes(tmp_path):
     deck.write_text(QUICK)
     text = spice.run(deck, tmp_path, minutes=0.1)
     assert "i(vsource)" in text
+
+
+def test_run_waits_for_a_shared_core(tmp_path, monkeypatch):
+    import threading
+    from kazel import cores
+    folder = tmp_path / "cores"
+    monkeypatch.setenv(cores.SETTING, f"{folder}:1")
+    monkeypatch.delenv("KAZEL_RUNS", raising=False)
+    deck = tmp_path / "quick.sp"
+    deck.write_text(QUICK)
+    held = cores.take(folder, 1)
+    found = []
+    runner = threading.Thread(target=lambda: found.append(spice.run(deck, tmp_path, minutes=0.1)))
+    runner.start()
+    runner.join(3)
+    # the quick run takes well under a second once it has a core
+    assert runner.is_alive() and not found
+    held.close()
+    runner.join(60)
+    assert found and "i(vsource)" in found[0]

@@ -20,6 +20,13 @@ SHARED_CORES  := $(CURDIR)/build/cores:$(CORES)
 RUN_STORE     := $(CURDIR)/build/runs
 MODEL_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 5 ] && n=5; echo $$n)
 
+# The transmitter's sign-off runs one bench or fault a slot, and as each
+# ngspice run waits for a shared core, its slots may outnumber the cores.
+# Its fault stage shares the slots among its three faults, so with a
+# multiple of three (nine on eight cores) the model fault runs its three
+# corners at once rather than two and then one.
+SLOTS         := $(shell echo $$(( ($(CORES) + 2) / 3 * 3 )))
+
 # The drawn cells' sign-off goes beside the transmitter's on a share of the cores
 DRAWN_CORES  := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 
@@ -149,7 +156,7 @@ check: setup extracted ami
 	nice -n 10 $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests > build/test.log 2>&1 & tests=$$!; \
 	{ signoff run -j $(DRAWN_CORES) signoff/serializer.toml && signoff run -j $(DRAWN_CORES) signoff/segment.toml; } \
 	    > build/serializer-signoff.log 2>&1 & drawn=$$!; \
-	KAZEL_MODEL_WORKERS=$(MODEL_WORKERS) signoff run signoff/kazel.toml; status=$$?; \
+	KAZEL_MODEL_WORKERS=$(MODEL_WORKERS) signoff run -j $(SLOTS) signoff/kazel.toml; status=$$?; \
 	short_status=0; short=""; \
 	for bench in $(SHORT_BENCHES); do for corner in $(LOCKED); do \
 	    signoff sim signoff/kazel.toml $$bench --corner $$corner --out build/signoff/$$bench-$$corner \

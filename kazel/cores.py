@@ -9,8 +9,10 @@
 # on an idle machine. Every run therefore takes one of a fixed number of
 # cores, a lock file each in one folder, and holds it for as long as ngspice
 # runs; the benches may then start more workers, which wait for a core
-# rather than crowd one, and the lane's runs look for a free core most often.
-# The setting names the folder and the count:
+# rather than crowd one. The lane's runs take the first core that frees.
+# Every other run waits its turn in a queue, so a long run asked for early
+# does not start last behind short ones and end the check alone. The
+# setting names the folder and the count:
 #
 #     KAZEL_CORES=build/cores:8
 #
@@ -18,14 +20,19 @@
 # cores decide when a run starts, never what it computes.
 
 import fcntl
+import itertools
 import os
+import threading
 import time
 from contextlib import contextmanager
 from pathlib import Path
 
 SETTING  = "KAZEL_CORES"
 POLL     = 0.5     # s between looks at the cores while all are taken
-POLL_NOW = 0.1     # s, the same for a run at niceness 0, the lane's, which so mostly starts first
+POLL_NOW = 0.1     # s, the same for a run at niceness 0, the lane's, which passes the queue
+QUEUE    = "queue"
+
+_COUNT   = itertools.count()
 
 
 class CoresError(RuntimeError):
@@ -66,20 +73,78 @@ def poll(niceness):
     return POLL_NOW if os.nice(0) + niceness <= 0 else POLL
 
 
+# ------------------------------------------------------------------------------
+# Queue
+# ------------------------------------------------------------------------------
+
+def ticket(folder):
+    """A place in the queue: a file named by the time asked, locked by its
+    process for as long as it waits, and moved into the queue only once
+    locked, so that no other process takes it for a dead one's."""
+    queue = folder / QUEUE
+    queue.mkdir(parents=True, exist_ok=True)
+    name = f"{time.time_ns():020d}-{os.getpid():07d}-{threading.get_ident()}-{next(_COUNT)}"
+    draft = queue / f".{name}"
+    handle = open(draft, "a")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    os.rename(draft, queue / name)
+    return name, handle
+
+
+def leave(folder, name, handle):
+    (folder / QUEUE / name).unlink(missing_ok=True)
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
+
+
+def first(folder, name):
+    """Whether no waiting ticket is older than this one. A ticket whose lock no
+    process holds is a dead process's, and is removed."""
+    queue = folder / QUEUE
+    for other in sorted(os.listdir(queue)):
+        if other.startswith("."):
+            continue
+        if other >= name:
+            return True
+        try:
+            handle = open(queue / other, "a")
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return False
+        finally:
+            handle.close()
+        (queue / other).unlink(missing_ok=True)
+    return True
+
+
 @contextmanager
 def core(niceness=0, environment=None):
     """Holds one shared core for the length of the block; at once where no cores are set.
 
-    The lock goes with the process, so a run that is killed frees its core.
+    A run at niceness 0 takes the first free core; any other waits until no
+    older run waits. The lock goes with the process, so a run that is killed
+    frees its core and its place.
     """
     shared = setting(environment)
     if shared is None:
         yield None
         return
     folder, count = shared
+    folder.mkdir(parents=True, exist_ok=True)
     wait = poll(niceness)
-    while (handle := take(folder, count)) is None:
-        time.sleep(wait)
+    if wait == POLL_NOW:
+        while (handle := take(folder, count)) is None:
+            time.sleep(wait)
+    else:
+        name, place = ticket(folder)
+        try:
+            while not first(folder, name) or (handle := take(folder, count)) is None:
+                time.sleep(wait)
+        finally:
+            leave(folder, name, place)
     try:
         yield handle
     finally:

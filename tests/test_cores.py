@@ -101,3 +101,49 @@ def test_a_run_at_niceness_0_looks_most_often(monkeypatch):
     # a niced process's runs look as often as the benches' runs
     monkeypatch.setattr(cores.os, "nice", lambda increment: 10)
     assert cores.poll(0) == cores.POLL
+
+
+def test_an_older_waiting_ticket_goes_first(tmp_path):
+    older, held = cores.ticket(tmp_path)
+    younger, mine = cores.ticket(tmp_path)
+    assert older < younger
+    assert cores.first(tmp_path, older)
+    assert not cores.first(tmp_path, younger)
+    cores.leave(tmp_path, older, held)
+    assert cores.first(tmp_path, younger)
+    cores.leave(tmp_path, younger, mine)
+    assert not any((tmp_path / cores.QUEUE).iterdir())
+
+
+def test_a_dead_processes_ticket_is_removed(tmp_path):
+    queue = tmp_path / cores.QUEUE
+    queue.mkdir()
+    (queue / "00000000000000000001-0000001-1-0").write_text("")   # no process holds it
+    name, mine = cores.ticket(tmp_path)
+    assert cores.first(tmp_path, name)
+    assert sorted(path.name for path in queue.iterdir()) == [name]
+    cores.leave(tmp_path, name, mine)
+
+
+def test_a_queued_run_waits_behind_an_older_one_and_the_lane_does_not(tmp_path, monkeypatch):
+    monkeypatch.setattr(cores.os, "nice", lambda increment: 0)
+    setting = {cores.SETTING: f"{tmp_path}:1"}
+    older, held = cores.ticket(tmp_path)
+    done = []
+
+    def queued():
+        with cores.core(5, setting):
+            done.append("queued")
+
+    import threading
+    runner = threading.Thread(target=queued)
+    runner.start()
+    # the lane's run passes the waiting ticket to the free core
+    with cores.core(0, setting):
+        done.append("lane")
+    runner.join(2)
+    # the queued run still waits, behind the older ticket, though the core is free
+    assert runner.is_alive() and done == ["lane"]
+    cores.leave(tmp_path, older, held)
+    runner.join(30)
+    assert done == ["lane", "queued"]

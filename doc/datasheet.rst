@@ -1205,10 +1205,10 @@ cells and nets at both corners.
 
 The ``flow`` bench (``benches/flow.py``) runs the flow and reads the
 figures below from its reports, timing each corner in its own session. The
-figures are those of ``signoff sim signoff/kazel.toml flow`` on commit
-1e48534, with the read data registered. The worst setup path is the byte
-output ``dm[7]`` at slow, 0.628 ns of insertion delay and clock-to-output
-against its 1.2 ns.
+figures are those of the whole CI run of commit fc0d836, with the read data
+registered and the floorplan at 38 % utilisation (design notes, section
+1.12). The worst setup path is the byte output ``dm[7]`` at slow, 0.644 ns
+of insertion delay and clock-to-output against its 1.2 ns.
 
 .. list-table::
    :header-rows: 1
@@ -1218,22 +1218,22 @@ against its 1.2 ns.
      - Slow
      - Fast
    * - setup slack (ns)
-     - 0.472
-     - 0.833
+     - 0.456
+     - 0.828
    * - hold slack (ns)
-     - 0.095
-     - 0.053
+     - 0.115
+     - 0.055
    * - detailed-route and antenna violations
      - 0
      -
    * - cells, without fill
-     - 1225
+     - 1240
      -
    * - cell area / die area (um2)
-     - 22,718 / 67,172
+     - 22,950 / 70,225
      -
    * - flow time on two cores, wall / CPU (s)
-     - 322 / 544
+     - 163 / 219
      -
 
 7. Lane model

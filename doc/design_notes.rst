@@ -661,6 +661,48 @@ CI time with the 2.5 Gb/s lanes (``.ci/run``)
    the load average read 16.8 midway, and the same runs cost a fifth to a
    third more CPU than on a quiet machine. The sign-off starts its runs in
    the order of the locked rows, so the three ``edges`` runs came last and
-   ran alone, one worker each, for ten minutes. The fix is not built: the
-   ``edges`` runs need more workers once the lanes end, and the runs at
-   once a cap near the cores across both sign-off runs and the tests.
+   ran alone, one worker each, for ten minutes. Four changes followed,
+   none to a circuit or a limit:
+
+   * Every ngspice run of a whole check first takes one of the machine's
+     cores, a lock file each (``kazel/cores.py``). The lane's runs take the
+     first core that frees; every other run waits its turn in a queue. Each
+     bench may then start up to five workers, which wait for a core rather
+     than crowd one and fill the cores once the lanes end.
+   * A run of the same deck on the same inputs is made once in a whole check
+     and copied to the next run folder that asks (``kazel/runstore.py``).
+     Its key is the deck with every file it names replaced by that file's
+     contents, comment lines aside, down the include lines, with the files
+     of its folder and the simulator. This takes in the calibration's
+     replica and comparator runs, which every transistor bench at a corner
+     starts with, and the edge runs at the found codes at taps 0 and 4,
+     which the ``lane``, ``model`` and ``edges`` benches all take. The
+     ``edges`` bench takes those at four periods again, as the model does,
+     which left its composition figures as they were, and every transistor
+     bench takes the same cells, so that the decks are the same to the byte.
+     A fault that patches a cell changes the key, so its runs are its own.
+   * The logic's floorplan went from 40 to 38 % utilisation. At 40 % the
+     detailed router spent 260 of its 405 CPU s on three passes over two
+     Metal3 spacing violations between the ``clkb`` pin and a VDD via stack
+     of the core ring; at 38 % it ends clean after its third pass, in 130
+     CPU s in the whole run of commit fc0d836.
+   * The transmitter's sign-off takes a multiple of three slots, nine on
+     eight cores, as its fault stage shares them among three faults; the
+     model fault then runs its three corners at once rather than two and then
+     one.
+
+   With the first three the whole run of commit 089243e took 1827 s and 193
+   CPU minutes. Its lanes ended 11 to 16 minutes in; one ``edges`` run asked
+   for at 16 minutes got a core at 20 and ran alone to 25, and the model
+   fault took 322 s in two waves. The queue and the slots answer those two
+   tails: the whole run of commit fc0d836 took 1373 s and 164 CPU minutes,
+   the spec group 1219 s and the fault stage 139 s, with every figure as
+   before but the CPU times and the logic flow's. The same work costs more or
+   less CPU with the machine's own speed: the ``edges`` bench's stepped runs
+   took 20 to 26 % more CPU in the run of commit 089243e than in that of
+   commit e56beed, and the lane transient at typical 463 CPU s in that run,
+   398 in the run of commit fc0d836 and 419 alone on a quiet machine. The
+   load of the check itself is not the cause: eight copies of a 12 ns cut of
+   the lane deck at once took 76 to 83 CPU s each against 76 s alone, and in
+   a mix of eight different decks the lane and serializer decks took what
+   they did alone within 4 %.

@@ -568,19 +568,23 @@ covering part is not built yet stands in ``signoff/pending``.
      - moderate
      - CI at most 30 minutes and 180 CPU minutes with the 2.5 Gb/s lanes,
        the ``edges`` bench trimmed first.
-     - The CPU total that ``.ci/run`` prints. The lane runs on two
-       weighted copies of the segment at a 20 ps step cap, the ``edges``
-       bench runs its found-code taps for one period, and each bench runs
-       its ngspice runs one after another. With the 2.5 Gb/s lanes the whole
-       CI run of commit 930bffc took 2595 s and 244 CPU minutes on 8 cores,
-       with the load average at 16.8 midway, and the run of commit e56beed
-       2153 s and 201 CPU minutes with the same figures, so the finding
-       stands open in ``signoff/pending`` under ``review-R8-11``. The lanes took 2953 and
-       2690 CPU s at 2.0 and 2.5 Gb/s over the three corners, the ``edges``
-       bench 2499, the serializer 1756 and the ``driver`` bench 1223, each
-       a fifth to a third over the same runs on a quiet machine, and the
-       three ``edges`` runs, started last by the order of the rows, ran
-       alone on one worker each for the last ten minutes of the spec group.
+     - The wall and CPU totals that ``.ci/run`` prints. The lane runs on
+       two weighted copies of the segment at a 20 ps step cap. Every
+       ngspice run of a whole check takes one of the machine's cores, the
+       lane's first and the others in a queue (``kazel/cores.py``), and a
+       run of the same deck on the same inputs is made once
+       (``kazel/runstore.py``), so the ``model`` and ``edges`` benches take
+       the lane's calibration and edge runs at taps 0 and 4 (design notes,
+       section 1.12). The whole CI run of commit fc0d836 took 1373 s and 164
+       CPU minutes on 8 cores with every figure of the run of commit e56beed
+       but the CPU times and the logic flow's; that run had taken 2153 s and
+       201 CPU minutes, and the run of commit 930bffc 2595 s and 244. The
+       lanes took 2092 and 1788 CPU s at 2.0 and 2.5 Gb/s over the three
+       corners, the ``edges`` bench 1969 and the ``model`` bench 163. The
+       same work took 193 CPU minutes in the run of commit 089243e, whose
+       machine ran the same decks up to a quarter slower, so on such a
+       machine the total passes 180 again; the margin of this run is 16 CPU
+       minutes.
    * - R9-1
      - Once the segment is drawn, the three faults that patched its
        schematic reach no simulation.
@@ -602,8 +606,9 @@ covering part is not built yet stands in ``signoff/pending``.
      - The flow is timed at 156.25 and 312.5 MHz. ``signoff sim
        signoff/kazel.toml flow`` on commit 1e48534 gave 0.472 and 0.833 ns
        of setup slack at slow and fast, with the read path keeping 1.98 ns
-       to the read flops and 2.31 ns to the port at slow. The ``registers``
-       case checks the word of read latency.
+       to the read flops and 2.31 ns to the port at slow; with the floorplan
+       at 38 % the whole CI run of commit fc0d836 gave 0.456 and 0.828 ns.
+       The ``registers`` case checks the word of read latency.
    * - R9-4
      - The 2.5 Gb/s lanes and the segment's configuration would take CI to
        about 240 CPU minutes, and twelve placed extractions in the lane
@@ -615,8 +620,9 @@ covering part is not built yet stands in ``signoff/pending``.
        478 s at typical, slow and fast in the whole CI run of commit
        c9fd84f, against about 1,040 s with eight main segments weighted
        and four placed. The 20 ps step cap takes 36 % less at typical on a
-       quiet machine, with the eye within 0.3 % of a 10 ps run. The rest of
-       the trim stands under ``review-R8-11``.
+       quiet machine, with the eye within 0.3 % of a 10 ps run. With the
+       rest of the trim (R8-11) the whole CI run of commit fc0d836 took 164
+       CPU minutes.
    * - R9-5
      - At the full 100 fF allowance the pad's charge would take the
        2.5 Gb/s energy past its 5.5 pJ row.

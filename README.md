@@ -69,13 +69,15 @@ transistor simulations are noiseless, and a short PRBS7 run proves no low
 error rate. The model's statistical eye adds a stated jitter and noise budget
 to the model waveform.
 
-The figures come from the whole CI run of commit 930bffc (`signoff run` of
+The figures come from the whole CI run of commit fc0d836 (`signoff run` of
 `signoff/kazel.toml`, `signoff/serializer.toml` and `signoff/segment.toml`,
 and the `decap` bench that its `make check` ran), except the supply bench's
 figure, which is from the whole CI run of commit c9fd84f, and the lane at
-k = 1 at 2.5 Gb/s, which is `python3 benches/lane_taps.py` on that run's
-`lane_2g5` folders. The model, edges and driver figures of that run equal
-those of commit c9fd84f. The lane
+k = 1 at 2.5 Gb/s, which is `python3 benches/lane_taps.py` on the `lane_2g5`
+folders of the whole CI run of commit 930bffc. Every figure of the run of
+commit fc0d836 but the CPU times and the logic flow's equals that of the run
+of commit 930bffc; the model, edges and driver figures equal those of commit
+c9fd84f. The lane
 carries PRBS7 at 2.0 and 2.5 Gb/s
 through the pads, the channel model and the far-end model, with the IP's
 `vdd` and `vss` each behind 0.1 nH and 50 mOhm of package. Each corner's codes
@@ -102,7 +104,7 @@ fast).
 | AMI eye height over the lane's | 1.027 | 1.055 | 1.053 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
 | pad common mode, peak to peak (mV) | 189.8 | 103.1 | 87.3 | none | extracted | `lane` bench |
 | nibble setup / hold to its mux slot, true at the serializer pins and complement at its slot branches (ps) | 635.9 / 699.9 | 476.5 / 787.2 | 743.7 / 643.9 | none | extracted | `lane` bench |
-| lane transient ngspice CPU (s) | 552 | 588 | 602 | 900 (plan) | extracted | `lane` bench |
+| lane transient ngspice CPU (s) | 398 | 411 | 439 | 900 (plan) | extracted | `lane` bench |
 | 2.5 Gb/s: trained tap, PRBS7 errors / bits compared | 0, 0 / 129 | 0, 0 / 128 | 0, 0 / 128 | 0, at least 127 | model, extracted | `lane_2g5` bench |
 | 2.5 Gb/s: far-end eye height (mV) / width (UI) at k = 0 | 517.1 / 0.933 | 428.4 / 0.718 | 529.3 / 0.954 | at least 180 / 0.6, slow | extracted | `lane_2g5` bench |
 | 2.5 Gb/s: far-end eye height (mV) / width (UI), energy per bit composed (pJ) at k = 1 | 532.7 / 0.953, 7.06 | 448.4 / 0.764, 6.28 | 543.9 / 0.971, 7.42 | none | extracted | `benches/lane_taps.py` on the `lane_2g5` runs |
@@ -112,7 +114,7 @@ fast).
 | 2.5 Gb/s: energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg (pJ), search share (pJ) | 2.90, 2.36, 0.35, 0.17, 0.40, 0.04; 0.112 | 2.58, 2.08, 0.32, 0.15, 0.37, 0.03; 0.099 | 3.11, 2.36, 0.39, 0.19, 0.43, 0.04; 0.123 | none | extracted | `lane_2g5` bench |
 | 2.5 Gb/s: on-die rail (mV), crossing offset lane / model (ps) | 16.4, 0.02 / 0.22 | 13.5, -1.42 / -0.76 | 17.6, 0.01 / 0.19 | at most 30; lane -5 to 5 | extracted | `lane_2g5` bench |
 | 2.5 Gb/s: model eye height over the lane's | 1.033 | 1.164 | 1.056 | 0.8 to 1.2 | model and extracted | `lane_2g5` bench |
-| 2.5 Gb/s: lane transient ngspice CPU (s) | 503 | 528 | 588 | none | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: lane transient ngspice CPU (s) | 343 | 381 | 401 | none | extracted | `lane_2g5` bench |
 | pad crossing shift for a supply step, rising / falling (ps/mV) | -1.66 / -1.69 | -2.56 / -2.60 | -1.03 / -1.05 | none | extracted | `lane` bench (the `supply` bench prints the same) |
 | model eye height (mV) | 583.3 | 547.8 | 610.8 | at least 180 | model, extracted edges | `model` bench |
 | model eye width (UI) | 0.9733 | 0.9692 | 0.9763 | at least 0.6 | model, extracted edges | `model` bench |
@@ -122,7 +124,7 @@ fast).
 | codes stored at every tap | 16 | 16 | 16 | at least 16 | extracted | `edges` bench |
 | composed taps 1 to 3 against direct runs (% of swing) | 0.59 | 0.65 | 0.35 | 1 (plan), the bench stops beyond it | extracted | `edges` bench |
 | weighted deck against the 12 placed extractions at k = 1 (% of swing) | 0.28 | 0.33 | 0.22 | 2 (plan), the bench stops beyond it | extracted | `edges` bench |
-| stepped table of every code, ngspice CPU (s) | 419 | 390 | 463 | 600 (plan) | extracted | `edges` bench |
+| stepped table of every code, ngspice CPU (s) | 376 | 332 | 391 | 600 (plan) | extracted | `edges` bench |
 | IBIS [Ramp] at k = 0 rise / fall (V/ns); C_comp (pF) typ, min, max | 4.84 / 5.43; 0.962 | 4.38 / 4.06 | 5.81 / 6.03; 0.993 | none | extracted | `model` bench, `make ibis` |
 | AMI Tx_DCD (ps) | 0.78 | 0.49 | 0.50 | none | extracted | `lane` bench, `make ibis` |
 | driver impedance a side, 25 C or corner temperature (ohm) | 50.67 to 50.91 | 51.48 to 51.53 | 51.24 to 51.62 | 45 to 55 | extracted | `driver` bench |
@@ -142,8 +144,8 @@ fast).
 | decap capacitance (pF), peak impedance behind the package (ohm) | 792.2, 0.879 | 759.1, 0.879 | 820.1, 0.886 | none | schematic | `decap` bench |
 | channel loss at 1 GHz (dB) | 6.20 | | | 6.0 to 6.5 | channel model | `channel` bench |
 | logic bench failures / tests / unknown outputs after reset | 0 / 23 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
-| routed logic setup / hold slack, 5 % derate (ns) | | 0.472 / 0.095 | 0.833 / 0.053 | at least 0 | routed logic | `flow` bench |
-| routed logic violations, clocks (MHz), cells, area (um2) | 0, 156.25 and 312.5, 1225, 22,718 of 67,172 | | | 0, at least 156.25 and 312.5 | routed logic | `flow` bench |
+| routed logic setup / hold slack, 5 % derate (ns) | | 0.456 / 0.115 | 0.828 / 0.055 | at least 0 | routed logic | `flow` bench |
+| routed logic violations, clocks (MHz), cells, area (um2) | 0, 156.25 and 312.5, 1240, 22,950 of 70,225 | | | 0, at least 156.25 and 312.5 | routed logic | `flow` bench |
 
 The statistical eye weighs the model waveform by 4-bit patterns with 5 ps rms
 of random jitter, a bounded term as a dual-Dirac and 10 mV rms of far-end
@@ -206,10 +208,10 @@ make check
 ```
 
 `make lane` draws the serializer, builds the AMI library and runs `signoff
-sim signoff/kazel.toml lane --corner typical`, which took about 16 CPU
+sim signoff/kazel.toml lane --corner typical`, which took 11 to 12 CPU
 minutes a corner in the whole CI run of section 2: a third of a minute of
-calibration, four of edge runs at taps 0 and 4 and a supply-step run with the
-model, and nine or ten of lane transient with the search window run beside
+calibration, three of edge runs at taps 0 and 4 and a supply-step run with the
+model, and seven or eight of lane transient with the search window run beside
 it. `signoff sim signoff/kazel.toml lane_2g5 --corner CORNER` runs the lane
 at 2.5 Gb/s in about the same time. `make lane-taps` then reruns that lane's
 transient at k = 1, the tap of the tallest eye at 0 V (`TAPS=...` sets others). `signoff sim
@@ -222,7 +224,9 @@ finished `model` runs and `python3 benches/bathtub_figure.py FOLDER...
 
 `make edges` runs `signoff sim signoff/kazel.toml edges --corner
 $(CORNER)`, the edge table of every code and tap, which the sign-off also
-runs at every corner (about 15 CPU minutes a corner). `make crossed` runs
+runs at every corner (10 to 11 CPU minutes a corner in that run, whose edge
+runs at taps 0 and 4 came from the `lane` bench's, and about three more
+alone). `make crossed` runs
 each block's shortest bench at the crossed corners, outside sign-off. `make
 tables` and `make channel` rebuild the generated sizing tables and channel
 netlist. `make layout` writes the serializer's GDS and `make picture` its
@@ -270,24 +274,29 @@ so the sign-off run leaves them out with a note. `make check` runs the
 figures. The `lane` bench prints the `supply` bench's figures from its own
 supply-step run, so `make check` does not run that bench again.
 
-In the whole CI run of commit 930bffc every built row of the transmitter was
+In the whole CI run of commit fc0d836 every built row of the transmitter was
 met at both rates with the segment extracted in every place (39 of 41 items,
 the two idle rows open), every fault was caught in the three configurations,
-the serializer and the segment ended in SIGNOFF PASS, and the 924 tests
+the serializer and the segment ended in SIGNOFF PASS, and the 951 tests
 passed. The transmitter's verdict was SIGNOFF OPEN. The stretch rows
 `energy_budget` and `rate_2g5_energy_budget` are printed unmet at 6.90 and
-6.35 pJ a bit against their 6.5 and 5.5 pJ. The run took 2595 s and 244 CPU
-minutes on 8 cores, and a second whole run of commit e56beed, whose benches
-differ only in how they write their decks, gave the same figures in 2153 s
-and 201 CPU minutes. Both are over the plan's 30 minutes and 180 CPU minutes: the
-six lanes, the three `edges` runs and the serializer's eight runs a corner
-shared the machine with the tests, and the load average read 16.8 on its 8
-cores midway through the run. The table below lists what stands in `signoff/pending`.
+6.35 pJ a bit against their 6.5 and 5.5 pJ. The run took 1373 s and 164 CPU
+minutes on 8 cores, within the plan's 30 minutes and 180 CPU minutes.
+
+In a whole check every ngspice run, of every bench and test, first takes one
+of the machine's cores (`kazel/cores.py`): the lane's runs take the first
+core that frees, and the others wait their turn in a queue. A run of the same
+deck on the same inputs, such as the calibration's at a corner or the edge
+runs at the found codes that the `lane`, `model` and `edges` benches share,
+is made once and copied to the next run folder that asks for it
+(`kazel/runstore.py`); such a run's folder holds `reused.txt`, which names
+the run it came from, and its bench says so. Both decide only when and
+where a run is made, never what it gives. The table below lists what stands
+in `signoff/pending`.
 
 | Item | Reason |
 |---|---|
 | `idle_differential`, `idle_common_mode_step`, `review-R8-10` | electrical idle and its pad bias are not built yet |
-| `review-R8-11` | CI over 30 minutes and 180 CPU minutes with the 2.5 Gb/s lanes |
 | `review-R9-6` | the pad stays schematic |
 | `design-serializer-skew-2g5` | the serializer's q/qb skew at slow and 2.5 Gb/s is 10.4 ps, over its 10 ps sizing rule, which no locked row holds |
 

@@ -384,12 +384,13 @@ def simulate(job, minutes=20):
     return measure.read_table(job.folder / "waves.txt", PROBES), cpu
 
 
-def describe_cpu(job, seconds):
-    """A job's ngspice CPU time, or the run whose outputs it took from the store of runs."""
-    origin = runstore.reused(job.folder)
-    if origin is not None:
-        return f"the same deck's run in {origin}, taken from the store of runs"
-    return f"ngspice CPU {seconds:.0f} s"
+def report(jobs, seconds):
+    """Prints each job's ngspice CPU time, or the run whose outputs it took from the store of runs."""
+    for job in jobs:
+        origin = runstore.reused(job.folder)
+        spent = (f"the same deck's run in {origin}, taken from the store of runs" if origin is not None
+                 else f"ngspice CPU {seconds[job.name]:.0f} s")
+        print(f"# {job.name}: {spent}", flush=True)
 
 
 def simulate_all(jobs, workers):

@@ -102,8 +102,7 @@ def measure(run, found):
     jobs = (stepped + [model.equivalence_job(run, pull_up, pull_down)]
             + model.code_jobs(run, pull_up, pull_down))
     waves, seconds = characterise.simulate_all(jobs, model.workers())
-    for job in jobs:
-        print(f"# {job.name}: {characterise.describe_cpu(job, seconds[job.name])}", flush=True)
+    characterise.report(jobs, seconds)
 
     # weighted deck against the 12-segment driver
     percent = model.equivalence(waves["equivalence_full"], waves[f"edges_k{model.EQUIVALENCE_TAP}"])

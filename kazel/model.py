@@ -829,8 +829,7 @@ def build(run, found, sensitivity=False):
     if sensitivity:
         jobs += supply.jobs(run, pull_up, pull_down, nominal=False, periods=supply.PERIODS)
     waves, seconds = characterise.simulate_all(jobs, workers())
-    for job in jobs:
-        print(f"# {job.name}: {characterise.describe_cpu(job, seconds[job.name])}", flush=True)
+    characterise.report(jobs, seconds)
     table = code_table(run, waves, pull_up, pull_down, DIRECT)
     cpu = sum(seconds.values())
     table.save(run.part("model") / "edges.json")

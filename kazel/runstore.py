@@ -110,10 +110,11 @@ def key(deck, folder, log):
     deck, folder = Path(deck).resolve(), Path(folder).resolve()
     digest = hashlib.sha256(simulator().encode())
     digest.update(deck_text(deck.read_text(), folder).encode())
+    # a relative include is looked for beside the deck and in the folder that ngspice runs in
     for name in INCLUDE.findall(deck.read_text()):
         if not Path(name).is_absolute():
-            target = folder / name
-            digest.update((file_key(target) if target.is_file() else f"missing:{name}").encode())
+            for target in (deck.parent / name, folder / name):
+                digest.update((file_key(target) if target.is_file() else f"missing:{name}").encode())
     for name in snapshot(folder):
         path = folder / name
         if path.resolve() in (deck, Path(log).resolve()) or name == MARK:

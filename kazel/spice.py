@@ -99,11 +99,11 @@ def run(deck, folder, minutes=30, niceness=None):
     # same budget as on a quiet one, where a wall-clock limit would stop a run
     # that merely waited for a core. prlimit sets it in the child's own image,
     # as no start-up hook may while the benches' threads run beside it.
-    # A whole check shares its cores among the runs of every bench and test,
-    # so a run first waits for one of them.
     seconds = max(1, int(minutes * 60))
 
     def simulate():
+        # a whole check shares its cores among the runs of every bench and
+        # test, so a run first waits for one of them
         with cores.core(niceness):
             done = subprocess.run(["prlimit", f"--cpu={seconds}:{seconds + 5}", "nice", "-n", str(niceness),
                                    "ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True, text=True)

@@ -169,3 +169,17 @@ def test_comment_lines_of_an_include_do_not_count(tmp_path, setting):
         folder = tmp_path / name / "plant"
         made(bench(folder, cells), folder, simulator, setting)
     assert simulator.runs == 1
+
+
+def test_changed_relative_include_beside_a_deck_outside_its_folder_is_made_again(tmp_path, setting):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    deck = benches / "channel.sp"
+    deck.write_text("title\n.include parts.sp\n.end\n")
+    simulator = Simulator()
+    for index, content in enumerate(["r1 a 0 1k\n", "r1 a 0 2k\n"]):
+        (benches / "parts.sp").write_text(content)
+        folder = tmp_path / f"run{index}"
+        folder.mkdir()
+        made(deck, folder, simulator, setting)
+    assert simulator.runs == 2

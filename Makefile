@@ -7,28 +7,43 @@ CORNER ?= typical
 
 # Test workers follow the machine, at most four beside the benches
 CORES        := $(shell nproc)
-TEST_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 4 ] && n=4; [ $$n -lt 2 ] && n=2; echo $$n)
+TEST_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 4 ] && n=4; echo $$n)
 
 # In a whole check every ngspice run, of every bench and test, first takes
 # one of the machine's cores (kazel/cores.py), so the runs at once never
-# outnumber the cores, and each bench may start up to five workers, which
-# fill the cores that others leave free. Runs of the same deck on the same
-# inputs, such as the calibration's at a corner and the edge runs at the
-# found codes, are made once and copied to the next run folder that asks
-# (kazel/runstore.py). Both start empty in each check.
-SHARED_CORES  := $(CURDIR)/build/cores:$(CORES)
-RUN_STORE     := $(CURDIR)/build/runs
-MODEL_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 5 ] && n=5; echo $$n)
+# outnumber the cores. Runs of the same deck on the same inputs, such as the
+# calibration's at a corner and the edge runs at the found codes, are made
+# once and copied to the next run folder that asks (kazel/runstore.py). Both
+# start empty in each check.
+SHARED_CORES := $(CURDIR)/build/cores:$(CORES)
+RUN_STORE    := $(CURDIR)/build/runs
 
-# The transmitter's sign-off runs one bench or fault a slot, and as each
-# ngspice run waits for a shared core, its slots may outnumber the cores.
-# Its fault stage shares the slots among its three faults, so with a
-# multiple of three (nine on eight cores) the model fault runs its three
-# corners at once rather than two and then one.
-SLOTS         := $(shell echo $$(( ($(CORES) + 2) / 3 * 3 )))
+# On four cores or more the tests and the drawn cells' sign-off go beside
+# the transmitter's. The transmitter's sign-off then runs one bench or fault
+# a slot, its slots may outnumber the cores, and each bench may start up to
+# five workers, which fill the cores that others leave free. Its fault stage
+# shares the slots among its three faults, so with a multiple of three (nine
+# on eight cores) the model fault runs its three corners at once. The drawn
+# cells take a quarter of the cores and at least two, because their DRC,
+# LVS and extraction wait for a core of theirs while their bench holds one.
+#
+# On fewer cores a run that waits for a core would spend its bench's
+# time-out, which holds only the bench's own simulation. The tests, the
+# transmitter's sign-off and the drawn cells' sign-off then run one after
+# another, each with every core, with one slot a core and one worker a slot.
+SMALL := $(shell [ $(CORES) -lt 4 ] && echo yes)
 
-# The drawn cells' sign-off goes beside the transmitter's on a share of the cores
-DRAWN_CORES  := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
+ifeq ($(SMALL),yes)
+SLOTS              := $(CORES)
+MODEL_WORKERS      := 1
+DRAWN_CORES        := $(CORES)
+SERIALIZER_WORKERS := 1
+else
+SLOTS              := $(shell echo $$(( ($(CORES) + 2) / 3 * 3 )))
+MODEL_WORKERS      := $(shell n=$(CORES); [ $$n -gt 5 ] && n=5; echo $$n)
+DRAWN_CORES        := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 2 ] && n=2; echo $$n)
+SERIALIZER_WORKERS := 4
+endif
 
 .PHONY: setup tables channel layout extracted picture ami ibis flow lane lane-taps edges crossed test signoff pending check clean
 
@@ -138,9 +153,10 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# The tests and the drawn serializer's run are short and go beside the
-# lane, which is the longest path; the lane's runs look for a free core most
-# often, and the tests run at a lower priority.
+# On four cores or more the tests and the drawn cells' sign-off are short and
+# go beside the lane, which is the longest path; the lane's runs look for a
+# free core most often, and the tests run at a lower priority. On fewer
+# cores each waits for the step before it (SMALL above).
 # The IBIS file is written from the model runs afterwards. The test log and
 # the pending list are printed whatever the verdicts, and every step decides.
 # No row takes the figures of the supply and decap benches, so the sign-off
@@ -149,22 +165,26 @@ pending:
 # supply-step run, so the supply bench is left to `signoff sim`.
 SHORT_BENCHES := decap
 LOCKED        := typical slow fast
+BESIDE        := $(if $(SMALL),;,&)
 
 check: setup extracted ami
 	mkdir -p build
 	rm -rf build/cores build/runs; export KAZEL_CORES=$(SHARED_CORES) KAZEL_RUNS=$(RUN_STORE); \
-	nice -n 10 $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests > build/test.log 2>&1 & tests=$$!; \
-	{ signoff run -j $(DRAWN_CORES) signoff/serializer.toml && signoff run -j $(DRAWN_CORES) signoff/segment.toml; } \
-	    > build/serializer-signoff.log 2>&1 & drawn=$$!; \
+	echo "whole check on $(CORES) cores: $(SLOTS) transmitter slots, $(MODEL_WORKERS) model workers," \
+	    "drawn cells on $(DRAWN_CORES)$(if $(SMALL), after the transmitter, beside it)"; \
+	nice -n 10 $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests > build/test.log 2>&1 $(BESIDE) \
+	tests_status=$$?; tests=$$!; \
+	drawn() { KAZEL_SERIALIZER_WORKERS=$(SERIALIZER_WORKERS) signoff run -j $(DRAWN_CORES) signoff/serializer.toml \
+	    && signoff run -j $(DRAWN_CORES) signoff/segment.toml; } > build/serializer-signoff.log 2>&1; \
+	$(if $(SMALL),,drawn & drawn=$$!;) \
 	KAZEL_MODEL_WORKERS=$(MODEL_WORKERS) signoff run -j $(SLOTS) signoff/kazel.toml; status=$$?; \
+	$(if $(SMALL),drawn; drawn_status=$$?,wait $$drawn; drawn_status=$$?; wait $$tests; tests_status=$$?); \
 	short_status=0; short=""; \
 	for bench in $(SHORT_BENCHES); do for corner in $(LOCKED); do \
 	    signoff sim signoff/kazel.toml $$bench --corner $$corner --out build/signoff/$$bench-$$corner \
-	        > build/$$bench-$$corner.log 2>&1 & short="$$short $$!"; \
+	        > build/$$bench-$$corner.log 2>&1 $(BESIDE) short_status=$$(( short_status | $$? )); short="$$short $$!"; \
 	done; done; \
-	for job in $$short; do wait $$job || short_status=1; done; \
-	wait $$drawn; drawn_status=$$?; \
-	wait $$tests; tests_status=$$?; \
+	$(if $(SMALL),,for job in $$short; do wait $$job || short_status=1; done;) \
 	echo; for bench in $(SHORT_BENCHES); do for corner in $(LOCKED); do \
 	    grep "^$$bench $$corner:\|Error\|error" build/$$bench-$$corner.log || { echo "$$bench $$corner: no figures"; short_status=1; }; \
 	done; done; \

@@ -33,7 +33,7 @@ STEP          = 20e-12     # within 1 ps of a 5 ps step on widths and skew
 QUADRATURE    = 5e-12      # on ck90 alone
 DUTY          = 0.02       # of the period, on all four phases
 SHIFTED       = 1          # phase that carries the quadrature error
-WORKERS       = 4          # at most; in a whole check each run also waits for a shared core (kazel/cores.py)
+WORKERS       = 4          # at most, KAZEL_SERIALIZER_WORKERS fewer; in a whole check each run also waits for a shared core
 PINS          = ["n0", "n1", "n2", "n3", "ph0", "ph1", "ph2", "ph3", "q", "qb", "vdd", "vss"]
 SIGNALS       = ["q", "qb", "ph0", "ph1", "ph2", "ph3", "n0", "n1", "n2", "n3"]
 CLOCKS        = ["ck0", "ck90", "ck180", "ck270"]
@@ -303,7 +303,7 @@ def simulate_all(jobs, workers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="serializer bench")
-    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--workers", type=int, default=bench.workers("KAZEL_SERIALIZER_WORKERS", WORKERS, WORKERS))
     parser.add_argument("--rate", type=by_name, action="append", metavar="NAME",
                         help=f"line rate to run ({', '.join(RATES)}); every rate unless given")
     options = parser.parse_args(argv)

@@ -73,6 +73,17 @@ def from_environment(rate=RATE_2G0):
                temp=header_value(text, r"^\s*\.temp\s+([-+0-9.eE]+)", "temperature"), rate=rate)
 
 
+def workers(setting, default, most, environment=None):
+    """Worker processes a bench may start, from an environment setting; the default where unset."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(setting, "")
+    if not text:
+        return default
+    if not text.strip().isdigit() or not 1 <= int(text) <= most:
+        raise BenchError(f"{setting} is {text!r}, not a whole number from 1 to {most}")
+    return int(text)
+
+
 # ------------------------------------------------------------------------------
 # Drawn segment
 # ------------------------------------------------------------------------------

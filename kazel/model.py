@@ -5,7 +5,6 @@
 import dataclasses
 import json
 import math
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -729,10 +728,7 @@ def equivalence(full, weighted, ui=UI):
 # ------------------------------------------------------------------------------
 
 def workers():
-    value = int(os.environ.get("KAZEL_MODEL_WORKERS", "5"))
-    if not 1 <= value <= 5:
-        raise ModelError("KAZEL_MODEL_WORKERS must be 1 to 5")
-    return value
+    return bench.workers("KAZEL_MODEL_WORKERS", 5, 5)
 
 
 def compose(table, ends=DIRECT):

@@ -706,3 +706,25 @@ CI time with the 2.5 Gb/s lanes (``.ci/run``)
    the lane deck at once took 76 to 83 CPU s each against 76 s alone, and in
    a mix of eight different decks the lane and serializer decks took what
    they did alone within 4 %.
+
+Two cores (``.ci/run`` under ``taskset -c 0,1``)
+   On a machine whose ``nproc`` reads 2, the whole run on a clean clone of
+   commit 60b92f4 exited 2 after 4213 s. The drawn cells' sign-off ran
+   beside the transmitter's with one slot of its own (``-j 1``, a quarter
+   of the cores rounded down to one). The sign-off starts its DRC, LVS,
+   extraction and bench checks side by side, and each tool run takes one of
+   its ``-j`` slots before it starts. The serializer bench took the only
+   slot, and its ngspice runs waited in the shared core queue behind the
+   lanes until its 20-minute wall limit ran out. The DRC's three KLayout
+   runs waited for that slot, so the DRC took 2085 s, where alone on two
+   cores it takes 8 s (``signoff run signoff/serializer.toml --only drc``
+   under ``taskset -c 0,1`` on an idle machine). The fix is in the order of
+   the steps and not in the checks. On fewer than four cores the tests, the
+   transmitter's sign-off and the drawn cells' sign-off run one after
+   another with every core, the transmitter's sign-off takes one slot a
+   core, and every bench starts one ngspice worker
+   (``KAZEL_MODEL_WORKERS``, ``KAZEL_SERIALIZER_WORKERS``), so that a
+   bench's time-out covers its own simulation. On four cores or more the
+   steps stay side by side as before, and the drawn cells take at least two
+   slots. On two cores the DRC still waited 340 s behind two corners of its
+   bench in the run of commit ec2581f, within its limit.

@@ -25,7 +25,8 @@ by hand against the specification, the measured figures and the netlists
 (R7-1 to R7-5). The built design was reviewed once more, with the waveforms
 of one clean-clone run, the IBIS-AMI kit and a what-if of the serializer and
 retimer at 2.5 Gb/s (R8-1 to R8-11), and the plan changed after it was read
-again (R9-1 to R9-7).
+again (R9-1 to R9-7). A whole run on a machine of two cores found one more
+fault (R10-8).
 
 Each finding is listed below with its failing case, its severity, the fix and
 the test or run that covers it. Test names are those of ``tests/test_*.py``
@@ -648,6 +649,17 @@ covering part is not built yet stands in ``signoff/pending``.
      - The serializer is kept as drawn. The retimer of R8-1 leaves the
        complement nibble 281 ps of setup at its slot branches at slow and
        2.5 Gb/s through the serializer's own inverter.
+   * - R10-8
+     - CI fails on a machine of two cores. The serializer bench's runs wait
+       in the shared core queue until its 20-minute limit runs out, and the
+       serializer's DRC waits 2085 s for the drawn sign-off's one slot.
+     - serious
+     - On fewer than four cores the tests, the transmitter's sign-off and
+       the drawn cells' sign-off run one after another, with one slot a
+       core and one ngspice worker a bench. Test, model and serializer
+       workers keep to ``nproc``, and the drawn cells take at least two
+       slots (design notes, section 1.12).
+     - Whole CI runs of commit ec2581f: 5331 s and 159 CPU minutes under ``taskset -c 0,1``, 1728 s and 153 under ``taskset -c 2-7``, with the same verdicts. The serializer DRC still took 340 s on two cores, waiting for a slot behind two corners of its bench.
 
 2. Covering runs
 ----------------

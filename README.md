@@ -84,7 +84,9 @@ through the pads, the channel model and the far-end model, with the IP's
 are found by the RTL bring-up in Icarus on that corner's replica plant, the
 tap is trained by the model at that corner, and both codes take one live
 step of one LSB at byte 10 (7 to 8 at typical, 10 to 9 at slow, 4 to 3 at
-fast).
+fast). The rows of whole CI runs name their own runs. The two
+runs of commit ec2581f ran at once on the same machine, each on its own
+cores.
 
 | Figure | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
@@ -146,6 +148,9 @@ fast).
 | logic bench failures / tests / unknown outputs after reset | 0 / 23 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
 | routed logic setup / hold slack, 5 % derate (ns) | | 0.456 / 0.115 | 0.828 / 0.055 | at least 0 | routed logic | `flow` bench |
 | routed logic violations, clocks (MHz), cells, area (um2) | 0, 156.25 and 312.5, 1240, 22,950 of 70,225 | | | 0, at least 156.25 and 312.5 | routed logic | `flow` bench |
+| whole CI run on 8 cores, wall (s) / CPU (minutes) | 1373 / 164 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit fc0d836 |
+| whole CI run on 6 of 8 cores (`taskset -c 2-7`), wall (s) / CPU (minutes) | 1728 / 153 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit ec2581f |
+| whole CI run on 2 cores (`taskset -c 0,1`), wall (s) / CPU (minutes) | 5331 / 159 | | | 7200 / 180 | whole check | `.ci/run`, commit ec2581f |
 
 The statistical eye weighs the model waveform by 4-bit patterns with 5 ps rms
 of random jitter, a bounded term as a dual-Dirac and 10 mV rms of far-end
@@ -283,8 +288,13 @@ passed. The transmitter's verdict was SIGNOFF OPEN. The stretch rows
 6.35 pJ a bit against their 6.5 and 5.5 pJ. The run took 1373 s and 164 CPU
 minutes on 8 cores, within the plan's 30 minutes and 180 CPU minutes.
 
-In a whole check every ngspice run, of every bench and test, first takes one
-of the machine's cores (`kazel/cores.py`): the lane's runs take the first
+On four cores or more `make check` runs the tests and the drawn cells'
+sign-off beside the transmitter's. On fewer it runs the tests, the
+transmitter's sign-off and the drawn cells' sign-off one after another, with
+one sign-off slot a core and one ngspice worker a bench, so that a bench's
+time-out is spent on its own simulation and not on waiting for a core that
+another step holds. In a whole check every ngspice run, of every bench and
+test, first takes one of the machine's cores (`kazel/cores.py`): the lane's runs take the first
 core that frees, and the others wait their turn in a queue. A run of the same
 deck on the same inputs, such as the calibration's at a corner or the edge
 runs at the found codes that the `lane`, `model` and `edges` benches share,
@@ -299,6 +309,10 @@ in `signoff/pending`.
 | `idle_differential`, `idle_common_mode_step`, `review-R8-10` | electrical idle and its pad bias are not built yet |
 | `review-R9-6` | the pad stays schematic |
 | `design-serializer-skew-2g5` | the serializer's q/qb skew at slow and 2.5 Gb/s is 10.4 ps, over its 10 ps sizing rule, which no locked row holds |
+| `narrowest_pad_bit`, `rate_2g5_narrowest_pad_bit` | the lane benches do not print the narrowest pad bit yet, and the pre-driver shortens one-bit pulses at slow (review finding R10-2) |
+| `pad_common_mode`, `rate_2g5_pad_common_mode` | the pads' common mode moves up to 189.8 mV peak to peak after the live code step (review finding R10-4) |
+| `stretch-model-agreement-tight` | the stretch rows `model_agreement_tight` and `rate_2g5_model_agreement_tight` are printed unmet (review findings R10-3 and R11-5) |
+| `clkbuf-drawn`, `retimer-drawn`, `ctlreg-drawn`, `decap-drawn`, `calref-drawn`, `comparator-drawn`, `pad-drawn` | the cells' limits are locked, and their layouts, configurations and rows are not built yet |
 
 Each sign-off run also plants the slips under `tests/faults/` in a copy of
 the project and requires a passing item to fail:

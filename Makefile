@@ -11,12 +11,8 @@ TEST_WORKERS ?= $(shell n=$(CORES); [ $$n -gt 4 ] && n=4; echo $$n)
 
 # In a whole check every ngspice run, of every bench and test, first takes
 # one of the machine's cores (kazel/cores.py), so the runs at once never
-# outnumber the cores. Runs of the same deck on the same inputs, such as the
-# calibration's at a corner and the edge runs at the found codes, are made
-# once and copied to the next run folder that asks (kazel/runstore.py). Both
-# start empty in each check.
+# outnumber the cores.
 SHARED_CORES := $(CURDIR)/build/cores:$(CORES)
-RUN_STORE    := $(CURDIR)/build/runs
 
 # On four cores or more the tests and the drawn cells' sign-off go beside
 # the transmitter's. The transmitter's sign-off then runs one bench or fault
@@ -169,7 +165,7 @@ BESIDE        := $(if $(SMALL),;,&)
 
 check: setup extracted ami
 	mkdir -p build
-	rm -rf build/cores build/runs; export KAZEL_CORES=$(SHARED_CORES) KAZEL_RUNS=$(RUN_STORE); \
+	rm -rf build/cores; export KAZEL_CORES=$(SHARED_CORES); \
 	echo "whole check on $(CORES) cores: $(SLOTS) transmitter slots, $(MODEL_WORKERS) model workers," \
 	    "drawn cells on $(DRAWN_CORES)$(if $(SMALL), after the transmitter, beside it)"; \
 	nice -n 10 $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests > build/test.log 2>&1 $(BESIDE) \

@@ -34,9 +34,7 @@ def main():
 
 
 def measure(stage, run, watch):
-    # Each bench finds its own codes from its own runs. In a whole check a
-    # run of the same deck on the same inputs is made once and copied to the
-    # next bench that asks (kazel/runstore.py).
+    # each bench finds its own codes from its own runs
     from kazel import calibration, replica
     found = calibration.calibrate(run, replica.TEMPS if stage == "model" else None)
     found.report()

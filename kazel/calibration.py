@@ -14,7 +14,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from kazel import bench, logic_model, runstore
+from kazel import bench, logic_model
 from kazel.rate import RATE_2G0
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -387,9 +387,6 @@ def calibrate(run, temps=None):
         offset = pool.submit(replica.comparator_offset, run, folder / "offset", False)
         plant, offset = plant.result(), offset.result()
     cpu = watch.lap(f"calibration: replica plant at {len(temps)} temperatures and comparator offset, side by side")
-    taken = runstore.reused_under(folder)
-    if taken:
-        print(f"# calibration: {', '.join(taken)} taken from the store of runs")
     result = rtl_bring_up(plant, run.temp, offset, folder / "logic")
     cpu += watch.lap("calibration: RTL bring-up in Icarus")
     if result["cal_timeout"] or not result["en"]:

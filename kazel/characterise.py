@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
-from kazel import measure, runstore, spice, weighted
+from kazel import measure, spice, weighted
 from kazel.rate import RATE_2G0
 
 ROOT = spice.ROOT
@@ -385,12 +385,9 @@ def simulate(job, minutes=20):
 
 
 def report(jobs, seconds):
-    """Prints each job's ngspice CPU time, or the run whose outputs it took from the store of runs."""
+    """Prints each job's ngspice CPU time."""
     for job in jobs:
-        origin = runstore.reused(job.folder)
-        spent = (f"the same deck's run in {origin}, taken from the store of runs" if origin is not None
-                 else f"ngspice CPU {seconds[job.name]:.0f} s")
-        print(f"# {job.name}: {spent}", flush=True)
+        print(f"# {job.name}: ngspice CPU {seconds[job.name]:.0f} s", flush=True)
 
 
 def simulate_all(jobs, workers):

@@ -13,8 +13,7 @@ BETWEEN         = [tap for tap in model.TAPS if model.DIRECT[0] < tap < model.DI
 
 # The runs at the found codes are those of the model at its direct taps,
 # four periods, and one period at the taps between them, whose slots the
-# composition is checked on. In a whole check the direct runs are the lane
-# bench's own, taken from the store of runs (kazel/runstore.py).
+# composition is checked on.
 
 # ------------------------------------------------------------------------------
 # Composition and its check

@@ -9,7 +9,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from kazel import cores, runstore
+from kazel import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kazel.limits.toml"
@@ -101,26 +101,21 @@ def run(deck, folder, minutes=30, niceness=None):
     # as no start-up hook may while the benches' threads run beside it.
     seconds = max(1, int(minutes * 60))
 
-    def simulate():
-        # a whole check shares its cores among the runs of every bench and
-        # test, so a run first waits for one of them
-        with cores.core(niceness):
-            done = subprocess.run(["prlimit", f"--cpu={seconds}:{seconds + 5}", "nice", "-n", str(niceness),
-                                   "ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True, text=True)
-        text = done.stdout + done.stderr
-        log.write_text(text)
-        if done.returncode == -signal.SIGXCPU:
-            raise SimulationError(f"ngspice spent its budget of {minutes:g} CPU minutes on {deck.name} and "
-                                  f"was stopped; see {log}")
-        found = ERROR.search(text)
-        if done.returncode != 0 or found:
-            reason = found.group(0) if found else f"exit code {done.returncode}"
-            raise SimulationError(f"ngspice failed on {deck.name}: {reason}; see {log}")
-        return text
-
-    # A deck that another run of a whole check has made on the same inputs is
-    # taken from the store of runs, which names that run in reused.txt.
-    return runstore.run(deck, folder, log, simulate)
+    # a whole check shares its cores among the runs of every bench and
+    # test, so a run first waits for one of them
+    with cores.core(niceness):
+        done = subprocess.run(["prlimit", f"--cpu={seconds}:{seconds + 5}", "nice", "-n", str(niceness),
+                               "ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode == -signal.SIGXCPU:
+        raise SimulationError(f"ngspice spent its budget of {minutes:g} CPU minutes on {deck.name} and "
+                              f"was stopped; see {log}")
+    found = ERROR.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0) if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck.name}: {reason}; see {log}")
+    return text
 
 
 STALL = "Timestep too small"

@@ -233,14 +233,9 @@ def test_stepped_codes_take_every_code_once_one_bit_a_step():
         assert bin(before ^ after).count("1") == 1
 
 
-def test_report_names_a_run_taken_from_the_store(tmp_path, capsys):
-    from kazel import runstore
-    made, taken = tmp_path / "edges_k1", tmp_path / "edges_k0"
-    made.mkdir()
-    taken.mkdir()
-    (taken / runstore.MARK).write_text("/runs/lane/typical/edges_k0\n")
-    jobs = [characterise.Job("edges_k1", made, ""), characterise.Job("edges_k0", taken, "")]
-    characterise.report(jobs, {"edges_k1": 41.6, "edges_k0": 0.0})
+def test_report_gives_each_run_its_own_cpu(tmp_path, capsys):
+    jobs = [characterise.Job("edges_k1", tmp_path / "edges_k1", ""),
+            characterise.Job("edges_k0", tmp_path / "edges_k0", "")]
+    characterise.report(jobs, {"edges_k1": 41.6, "edges_k0": 170.2})
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["# edges_k1: ngspice CPU 42 s",
-                     "# edges_k0: the same deck's run in /runs/lane/typical/edges_k0, taken from the store of runs"]
+    assert lines == ["# edges_k1: ngspice CPU 42 s", "# edges_k0: ngspice CPU 170 s"]

@@ -66,7 +66,6 @@ def test_run_waits_for_a_shared_core(tmp_path, monkeypatch):
     from kazel import cores
     folder = tmp_path / "cores"
     monkeypatch.setenv(cores.SETTING, f"{folder}:1")
-    monkeypatch.delenv("KAZEL_RUNS", raising=False)
     deck = tmp_path / "quick.sp"
     deck.write_text(QUICK)
     held = cores.take(folder, 1)

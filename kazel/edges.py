@@ -11,9 +11,11 @@ COMPOSED_PCT    = 1.0      # composed against direct records, percent of the swi
 EQUIVALENCE_PCT = 2.0      # weighted deck against the 12-segment driver, percent of the swing
 BETWEEN         = [tap for tap in model.TAPS if model.DIRECT[0] < tap < model.DIRECT[1]]
 
-# The runs at the found codes are those of the model at its direct taps,
-# four periods, and one period at the taps between them, whose slots the
-# composition is checked on.
+# The runs at the found codes hold one period of the fixed pattern at every
+# tap, because the composition is checked only on the slots that the runs
+# between the direct taps reach. Four periods at the direct taps cost about
+# 100 CPU s a corner more for the same figure (design notes, section 1.12).
+CODE_PERIODS = model.BETWEEN_PERIODS
 
 # ------------------------------------------------------------------------------
 # Composition and its check
@@ -99,7 +101,7 @@ def measure(run, found):
     # runs, longest first, so that the short ones fill the workers after them
     stepped = [characterise.job(run, f"table_k{tap}", tap) for tap in model.DIRECT]
     jobs = (stepped + [model.equivalence_job(run, pull_up, pull_down)]
-            + model.code_jobs(run, pull_up, pull_down))
+            + model.code_jobs(run, pull_up, pull_down, periods=CODE_PERIODS))
     waves, seconds = characterise.simulate_all(jobs, model.workers())
     characterise.report(jobs, seconds)
 
@@ -112,8 +114,8 @@ def measure(run, found):
         raise ModelError(f"the weighted deck stands {percent:.2f} % of the swing off the 12-segment driver")
 
     # composed taps against direct runs at the found codes
-    direct = model.code_table(run, waves, pull_up, pull_down)
-    composed = model.code_table(run, waves, pull_up, pull_down, taps=model.DIRECT)
+    direct = model.code_table(run, waves, pull_up, pull_down, periods=CODE_PERIODS)
+    composed = model.code_table(run, waves, pull_up, pull_down, taps=model.DIRECT, periods=CODE_PERIODS)
     error, where = check_composition(direct, composed)
     print(f"# composition: taps {BETWEEN[0]} to {BETWEEN[-1]} linear between taps {model.DIRECT[0]} and "
           f"{model.DIRECT[1]}, worst at {where}, percent of the swing at tap 0")

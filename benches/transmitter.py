@@ -75,13 +75,11 @@ def measure(stage, run, watch):
     lane.statistical(run, trained, result)
     watch.lap("lane")
 
-    # The IBIS-AMI kit holds the 2.0 Gb/s edges alone
-    if run.rate != RATE_2G0:
-        return
-
+    # The kit's edges are the 2.0 Gb/s ones; at 2.5 Gb/s its AMI model
+    # equalises the bench's own edges at that rate.
     from kazel import ami
     table = model.EdgeTable.load(run.part("model") / "edges.json",
-                                 codes=sorted({trained.pull_up, trained.pull_down}))
+                                 codes=sorted({trained.pull_up, trained.pull_down}), ui=run.rate.ui)
     bench.figure("ami_eye_ratio", ami.eye_ratio(trained, table, result))
     watch.lap("AMI comparison")
 

@@ -115,7 +115,7 @@ class Equalised:
     def levels(self, bits, steps):
         """Model output level of every bit, and the settled low just before the first."""
         impulse = np.diff(self.analog.rise, prepend=0.0) / SAMPLE
-        ami, _ = load(self.tap, impulse, self.library)
+        ami, _ = load(self.tap, impulse, self.library, ui=self.analog.ui)
         stimulus = np.repeat(np.concatenate([np.zeros(LEAD_BITS, dtype=int), bits]) - 0.5, steps)
         output, _, _ = ami.getWave(stimulus)
         if output.size != stimulus.size or not np.all(np.isfinite(output)):
@@ -125,10 +125,11 @@ class Equalised:
             raise AmiError("the AMI output moves inside a bit")
         return output[LEAD_BITS:, 0], output[LEAD_BITS - 1, 0]
 
-    def waveform(self, bits, ui=UI):
+    def waveform(self, bits, ui=None):
         bits = measure.check_bits(bits)
-        if not math.isclose(ui, UI, rel_tol=1e-9):
-            raise AmiError(f"the edges were characterised at {UI * 1e9:g} ns a bit, not {ui * 1e9:g}")
+        ui = self.analog.ui if ui is None else ui
+        if not math.isclose(ui, self.analog.ui, rel_tol=1e-9):
+            raise AmiError(f"the edges were characterised at {self.analog.ui * 1e9:g} ns a bit, not {ui * 1e9:g}")
         steps = int(round(ui / SAMPLE))
         levels, held = self.levels(bits, steps)
 

@@ -457,8 +457,11 @@ def figures(waves, vdd, rate=RATE):
     count = 8 * int((stop - window[0]) / rate.byte_period)
     energy = signals.energy_per_bit(time, -waves["i(vsupply)"], vdd, window[0], ui, count)
     split = split_energy(waves, vdd, window[0], count, energy, ui)
-    common = signals.common_mode_swing(time, waves["v(txp)"], waves["v(txn)"], window)
     offset = signals.edge_offset(time, far, origin, ui, eye.delay, window)
+
+    # pads over the compared bits, at their own latency
+    pads = pad_bits(time, waves["v(txp)"] - waves["v(txn)"], sent, origin, ui, window, (first, last))
+    common = signals.common_mode_swing(time, waves["v(txp)"], waves["v(txn)"], pads["span"])
 
     # rail at the IP, and the current in the package's vdd rail
     rail = peak_to_peak(time, waves["v(vdd)"] - waves["v(vss)"], window)
@@ -478,11 +481,26 @@ def figures(waves, vdd, rate=RATE):
         "energy_pj_per_bit": energy * 1e12,
         "energy_bits": count,
         "split": split,
+        "pads": pads,
+        "narrowest_pad_bit_ui": pads["runs"].narrowest()[1] / ui,
         "pad_common_mode_pp_mv": common * 1e3,
         "crossing_offset_ps": offset * 1e12,
         "rail_ripple_mv": rail * 1e3,
         "supply_current_pp_ma": current * 1e3,
     }
+
+
+def pad_bits(time, pad, sent, origin, ui, window, bits):
+    """Pad eye, the time span of the compared bits at the pads, and their one-bit runs.
+
+    The pads lead the far end by the channel's delay, so their latency is
+    found on their own differential over the far end's window.
+    """
+    first, last = bits
+    eye = signals.eye(time, pad, sent, origin, ui, window)
+    span = (origin + (first - 0.5) * ui + eye.delay, origin + (last + 0.5) * ui + eye.delay)
+    runs = signals.one_bit_runs(time, pad, sent, origin, ui, eye.delay, first, last)
+    return {"eye": eye, "span": span, "runs": runs}
 
 
 def nibble_margins(waves, vdd, window, streams=tuple(STREAMS)):
@@ -521,13 +539,13 @@ def composed_energy(lane_pj, window, interval=search.INTERVAL):
     return lane_pj + window.per_bit(interval) * 1e12
 
 
-def model_wave(trained, result):
+def model_wave(trained, result, step=None):
     """Model eye on the bits the lane sent, over the same bit indices as the
-    lane's eye, with the model's wave and that window."""
+    lane's eye, with the model's wave and that window; a code step if given."""
     first, last = result["bits"]
     sent = result["sent"]
     ui = result["rate"].ui
-    time, wave = trained.waveform(sent, ui)
+    time, wave = trained.waveform(sent, ui) if step is None else trained.waveform(sent, ui, step)
     time = np.asarray(time, dtype=float)
 
     # The model's latency is its own, so a first pass finds it and the window
@@ -582,8 +600,16 @@ def transient(run, controls, stop=None, step=STEP, stdcell=None):
     print("# ngspice " + ", ".join(f"{name.lower()} {found.group(1) if found else 'not reported'}"
                                    for name, found in counts.items()))
     for name in ("prbs7_errors", "prbs7_bits", "eye_height_mv", "eye_width_ui",
-                 "pad_common_mode_pp_mv", "crossing_offset_ps", "rail_ripple_mv", "supply_current_pp_ma"):
+                 "crossing_offset_ps", "rail_ripple_mv", "supply_current_pp_ma"):
         bench.figure(name, result[name])
+    pads = result["pads"]
+    index, width = pads["runs"].narrowest()
+    print(f"# pads over bits {result['bits'][0]} to {result['bits'][1]}, {pads['span'][0] * 1e9:.3f} to "
+          f"{pads['span'][1] * 1e9:.3f} ns, sampled {pads['eye'].delay * 1e9:.3f} ns after launch; "
+          f"{pads['runs'].widths.size} one-bit runs, narrowest at bit {index} {width * 1e12:.1f} ps, mean "
+          f"{pads['runs'].mean(1) * 1e12:.1f} ps for a one and {pads['runs'].mean(0) * 1e12:.1f} ps for a zero")
+    bench.figure("narrowest_pad_bit_ui", result["narrowest_pad_bit_ui"])
+    bench.figure("pad_common_mode_pp_mv", result["pad_common_mode_pp_mv"])
     print(f"# energy over {result['energy_bits']} bits by supply group, replicas off:")
     for name, energy in result["split"].items():
         bench.figure(f"energy_{name}_pj_per_bit", energy * 1e12)
@@ -627,14 +653,53 @@ def measure(run, found, trained, stop=None, step=STEP, stdcell=None):
         raise signals.MeasurementError("the lane eye is closed, so the model has no ratio to it")
     model, time, wave, window = model_wave(trained, result)
     print(f"# model eye {model.height * 1e3:.1f} mV over the same {model.compared} bits, "
-          f"{model.errors} errors")
-    bench.figure("model_eye_ratio", model.height / eye.height)
+          f"{model.errors} errors, at the found codes alone")
+    bench.figure("model_eye_height_bare_mv", model.height * 1e3)
+    bench.figure("model_eye_ratio_bare", model.height / eye.height)
+    result["model_terms"] = model_terms(run, found, trained, controls, result)
 
     # crossing offset of the model on the same bits, beside the lane's
     offset = signals.edge_offset(time, wave, 0.0, run.rate.ui, model.delay, window) * 1e12
     bench.figure("model_crossing_offset_ps", offset)
     print(f"# model less lane crossing offset {offset - result['crossing_offset_ps']:+.2f} ps (plan: within 2 ps)")
     return result
+
+
+def model_terms(run, found, trained, controls, result):
+    """Model eye height with the lane's code step, then also with its rail, each over the lane's.
+
+    The code step is composed from the found codes' edges and the replica
+    plant's impedances at both code pairs, with no transistor run of the
+    second pair. The rail enters as the statistical eye takes it, every
+    edge moved by the supply sensitivity times half the lane's ripple, here
+    at the sign that closes the eye more.
+    """
+    lane_height = result["eye"].height
+    if trained.sensitivity is None:
+        raise signals.MeasurementError("the model holds no supply sensitivity for the rail term")
+    if trained.source is None:
+        raise signals.MeasurementError("the model keeps no source impedance for the code step")
+    gain = kazel_model.step_gain(trained.source, found.plant,
+                                 (controls.pull_up, controls.pull_down),
+                                 (controls.pull_up_after, controls.pull_down_after), run.temp)
+    step = kazel_model.CodeStep(index=8 * controls.step_byte, gain=gain)
+    stepped, time, wave, window = model_wave(trained, result, step)
+    shift = trained.sensitivity.bounded(result["rail_ripple_mv"] * 1e-3)
+    railed = signals.worst_height(time, wave, result["sent"], 0.0, result["rate"].ui, stepped.delay, window,
+                                  shift)
+
+    print(f"# model term code step: codes {controls.pull_up} / {controls.pull_down} to "
+          f"{controls.pull_up_after} / {controls.pull_down_after} from bit {step.index}, "
+          f"pad swing times {gain:.4f} from the replica plant's impedances")
+    bench.figure("model_eye_height_code_step_mv", stepped.height * 1e3)
+    bench.figure("model_eye_ratio_code_step", stepped.height / lane_height)
+    print(f"# model term rail: {result['rail_ripple_mv']:.1f} mV peak to peak moves every edge "
+          f"{shift * 1e12:.2f} ps, at the worse sign, with the code step")
+    bench.figure("model_eye_height_rail_mv", railed * 1e3)
+    bench.figure("model_eye_ratio_rail", railed / lane_height)
+    print("# model_eye_ratio is the model with every term it carries: the code step and the rail")
+    bench.figure("model_eye_ratio", railed / lane_height)
+    return {"code_step": stepped.height, "rail": railed, "gain": gain, "shift": shift}
 
 
 def statistical(run, trained, result):

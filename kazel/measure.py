@@ -188,6 +188,83 @@ def eye(time, wave, bits, origin, ui, window, steps=32, longest=40):
                width=float(gap / ui) if height > 0 else 0.0, heights=heights)
 
 
+def worst_height(time, wave, bits, origin, ui, delay, window, shift):
+    """Eye height with the sampling phase moved shift (s) early and late, the lower of the two."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    check_wave(time, wave)
+    bits = check_bits(bits)
+    check_window(time, window)
+    if not ui > 0 or not np.isfinite(delay) or not (np.isfinite(shift) and 0 <= shift < ui / 2):
+        raise MeasurementError(f"unit interval {ui}, delay {delay} or shift {shift} out of range")
+    return float(min(opening(*sampled(time, wave, bits, origin, ui, delay + sign * shift, window))
+                     for sign in (-1, 1)))
+
+
+# ------------------------------------------------------------------------------
+# One-bit runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class OneBitRuns:
+    indices: np.ndarray     # bit index of each one-bit run
+    levels: np.ndarray      # 1 for a one between zeros, opened by a rising crossing
+    widths: np.ndarray      # s, closing less opening 0 V crossing
+
+    def narrowest(self):
+        """Bit index and width (s) of the shortest run; the first of equal ones."""
+        index = int(np.argmin(self.widths))
+        return int(self.indices[index]), float(self.widths[index])
+
+    def mean(self, level):
+        chosen = self.widths[self.levels == level]
+        if chosen.size == 0:
+            raise MeasurementError(f"no one-bit run of level {level}")
+        return float(chosen.mean())
+
+
+def one_bit_runs(time, wave, bits, origin, ui, delay, first, last):
+    """Width of every one-bit run among bits first to last of a differential wave.
+
+    Bit k is sampled at origin + k * ui + delay, so the transition into it is
+    expected half a unit interval earlier. Each transition that bounds a
+    one-bit run owns the 0 V crossings within half a unit interval of that
+    time and must hold exactly one, in its own direction. A missing crossing,
+    or a second one that leaves the run's width undefined, fails.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    check_wave(time, wave)
+    bits = check_bits(bits)
+    if not ui > 0 or not np.isfinite(origin) or not np.isfinite(delay):
+        raise MeasurementError(f"unit interval {ui}, origin {origin} or delay {delay} out of range")
+    if int(first) != first or int(last) != last or not 1 <= first <= last <= bits.size - 2:
+        raise MeasurementError(f"bits {first} to {last} do not lie inside the {bits.size} bits sent "
+                               "with a neighbour on each side")
+    first, last = int(first), int(last)
+    check_window(time, (origin + (first - 1) * ui + delay, origin + (last + 1) * ui + delay))
+    rising = crossings(time, wave, 0.0, rising=True)
+    falling = crossings(time, wave, 0.0, rising=False)
+
+    def crossing(k):
+        """The one crossing of the transition into bit k."""
+        expected = origin + (k - 0.5) * ui + delay
+        wanted, other = (rising, falling) if bits[k] else (falling, rising)
+        near = wanted[np.abs(wanted - expected) < ui / 2]
+        stray = other[np.abs(other - expected) < ui / 2]
+        if near.size != 1 or stray.size:
+            raise MeasurementError(f"the transition into bit {k} near {expected * 1e9:.4f} ns has "
+                                   f"{near.size} {'rising' if bits[k] else 'falling'} and {stray.size} "
+                                   "opposite 0 V crossings, not exactly one")
+        return float(near[0])
+
+    indices = [k for k in range(first, last + 1) if bits[k - 1] != bits[k] != bits[k + 1]]
+    if not indices:
+        raise MeasurementError(f"bits {first} to {last} hold no one-bit run")
+    widths = [crossing(k + 1) - crossing(k) for k in indices]
+    return OneBitRuns(indices=np.array(indices), levels=bits[indices], widths=np.array(widths))
+
+
 # ------------------------------------------------------------------------------
 # Edge balance
 # ------------------------------------------------------------------------------

@@ -392,6 +392,47 @@ def source_impedance(table, pull_up, pull_down, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Live code step
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class CodeStep:
+    """Codes that change from one sent bit on, and what that does to the pad swing."""
+    index: int          # first bit sent at the new codes
+    gain: float         # differential swing after the step over that before
+
+    def check(self, count):
+        if int(self.index) != self.index or not 0 < self.index < count:
+            raise ModelError(f"code step at bit {self.index} outside the {count} bits sent")
+        if not (math.isfinite(self.gain) and 0.5 < self.gain < 2):
+            raise ModelError(f"code step gain {self.gain}")
+
+
+def step_gain(source, plant, before, after, temp, load=LOAD):
+    """Differential swing into the characterisation load after a code step over that before.
+
+    Each side's source impedance at the found codes is moved by the ratio
+    of the replica plant's impedances at the two code pairs, and each side
+    holds the pad at load / (load + impedance) of half the supply from the
+    middle. The edges keep their shape and delay and the far end's transfer
+    is kept, so the small change in the source's match to the channel is
+    left out.
+    """
+    up, down = source
+    if not (up > 0 and down > 0):
+        raise ModelError(f"source impedances {up} and {down} ohm")
+    old = plant.impedance(*before, temp)
+    new = plant.impedance(*after, temp)
+    if min(*old, *new) <= 0 or not all(math.isfinite(value) for value in (*old, *new)):
+        raise ModelError(f"plant impedances {old} and {new} ohm")
+
+    def swing(ratios):
+        return sum(load / (load + impedance * ratio) for impedance, ratio in zip((up, down), ratios))
+
+    return swing((new[0] / old[0], new[1] / old[1])) / swing((1.0, 1.0))
+
+
+# ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
 
@@ -531,7 +572,8 @@ class Lane:
     falls: tuple = ()
     ui: float = UI              # unit interval the edges were characterised at
 
-    def waveform(self, bits, ui=None):
+    def waveform(self, bits, ui=None, step=None):
+        """Far-end wave of a bit stream; a code step scales every edge from its bit on."""
         bits = measure.check_bits(bits)
         ui = self.ui if ui is None else ui
         if not math.isclose(ui, self.ui, rel_tol=1e-9):
@@ -542,20 +584,35 @@ class Lane:
         if len(rises) != len(SLOTS) or len(falls) != len(SLOTS) or any(
                 response.size != length for response in (*rises, *falls, self.fall)):
             raise ModelError("the lane needs responses of one length for each of the four slots")
+        if step is not None:
+            step.check(bits.size)
+            if abs(self.rise[-1]) < MOVES:
+                raise ModelError("the lane's rise settles too near zero to shape a code step")
         steps = int(round(ui / SAMPLE))
         count = bits.size * steps + length
         wave = np.full(count, self.low)
-        previous = 0
+
+        def add(index, response):
+            first = index * steps
+            wave[first:first + length] += response
+            wave[first + length:] += response[-1]
+
+        previous, level, gain = 0, self.low, 1.0
         for index, bit in enumerate(bits):
+            if step is not None and index == step.index:
+                # The legs change while the data holds, so the settled level
+                # moves to its new size along the mean rise's shape.
+                gain = step.gain
+                add(index, (gain - 1) * level * self.rise / self.rise[-1])
+                level *= gain
             if bit != previous:
                 # Bit k goes out in serializer slot k mod 4, as the transistor
                 # lane's sent bit k does: its retimers hand byte bit j to
                 # serializer input j mod 4, and a byte is two nibbles.
                 slot = index % len(SLOTS)
-                response = rises[slot] if bit else falls[slot]
-                first = index * steps
-                wave[first:first + length] += response
-                wave[first + length:] += response[-1]
+                response = gain * (rises[slot] if bit else falls[slot])
+                add(index, response)
+                level += response[-1]
             previous = bit
         time = self.start + np.arange(count) * SAMPLE
         return time, wave
@@ -633,10 +690,11 @@ class Trained:
     channel: tuple = None       # frequencies and far-end over pad transfer
     sensitivity: supply.Sensitivity = None
     by_tap: dict = None         # statistical eye of every tap
+    source: tuple = None        # ohm, pull-up and pull-down source impedance at the found codes
 
-    def waveform(self, bits, ui):
+    def waveform(self, bits, ui, step=None):
         """Far-end differential of a bit stream, bit k launched at k * ui."""
-        return self.lane.waveform(bits, ui)
+        return self.lane.waveform(bits, ui, step)
 
     @property
     def ui(self):
@@ -879,7 +937,8 @@ def train(run, pull_up, pull_down, table, cpu):
 
     trained = Trained(corner=run.corner, pull_up=pull_up, pull_down=pull_down, tap=tap, eye=eye,
                       heights=heights, statistical=statistical,
-                      cpu_seconds=cpu, lane=lanes[tap], channel=(frequencies, transfer), by_tap=by_tap)
+                      cpu_seconds=cpu, lane=lanes[tap], channel=(frequencies, transfer), by_tap=by_tap,
+                      source=(up, down))
     plot_training({run.corner: (by_tap, tap)}, run.part("model") / "training.png")
     return trained
 

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kazel import ami, lane, measure, model  # noqa: E402
+from kazel.rate import RATE_2G5  # noqa: E402
 from views.ami import symbols  # noqa: E402
 
 UI      = model.UI
@@ -311,3 +312,67 @@ def test_closed_lane_eye_or_missing_channel_fails(library, synthetic):
         ami.eye_ratio(trained, table, closed, library)
     with pytest.raises(ami.AmiError):
         ami.eye_ratio(SimpleNamespace(pull_up=CODE, pull_down=CODE, tap=1, channel=None), table, result, library)
+
+
+# ------------------------------------------------------------------------------
+# Lane comparison at 2.5 Gb/s
+# ------------------------------------------------------------------------------
+
+FAST = RATE_2G5.ui
+
+
+def fast_table():
+    """The synthetic table on the 2.5 Gb/s record grid, its edges as long as at 2.0 Gb/s."""
+    table = model.EdgeTable(corner="typical", vdd=1.2, ui=FAST)
+    grid = model.record_grid(ui=FAST)
+    shape = 0.5 - 0.5 * np.cos(math.pi * np.clip((grid - 0.7 * FAST) / 75e-12, 0, 1))
+    for side in model.SIDES:
+        for slot in model.SLOTS:
+            table.edges[(0, CODE, side, "rise", slot)] = model.Edge(PAD_LOW, PAD_HIGH, (PAD_HIGH - PAD_LOW) * shape,
+                                                                    grid[0])
+            table.edges[(0, CODE, side, "fall", slot)] = model.Edge(PAD_HIGH, PAD_LOW, (PAD_LOW - PAD_HIGH) * shape,
+                                                                    grid[0])
+    return table
+
+
+def fast_result(latency=1.3):
+    sent = lane.prbs7(200)
+    time = np.arange(0, (len(sent) + 4) * FAST, SAMPLE)
+    wave = np.full(time.size, -LANE_SWING / 2)
+    for index, bit in enumerate(sent):
+        edge = (index + latency) * FAST
+        wave += LANE_SWING * (bit - (sent[index - 1] if index else 0)) * np.clip((time - edge) / (0.2 * FAST), 0, 1)
+    window = (lane.SETTLE, time[-1] - FAST / 2)
+    eye = measure.eye(time, wave, sent, 0.0, FAST, window)
+    first = int(np.ceil((window[0] - eye.delay) / FAST - 1e-9))
+    last = int(np.floor((window[1] - eye.delay) / FAST + 1e-9))
+    return {"rate": RATE_2G5, "sent": sent, "bits": (first, last), "eye": eye}
+
+
+@pytest.mark.parametrize("tap", [0, 1, 3])
+def test_eye_ratio_at_the_faster_rate(library, synthetic, tap):
+    _, channel, _ = synthetic
+    result = fast_result()
+    trained = SimpleNamespace(pull_up=CODE, pull_down=CODE, tap=tap, channel=channel)
+    swing = 2 * (PAD_HIGH - PAD_LOW) * FAR_GAIN * (1 - 2 * tap / SEGMENTS)
+    assert ami.eye_ratio(trained, fast_table(), result, library) == pytest.approx(swing / LANE_SWING, rel=2e-3)
+
+
+def test_tap_zero_gives_the_analog_lane_at_the_faster_rate(library, synthetic):
+    _, (frequencies, transfer), _ = synthetic
+    analog = model.lane_model(fast_table(), CODE, CODE, 0, frequencies, transfer)
+    bits = lane.prbs7(60)
+    time, wave = ami.Equalised(analog, 0, library).waveform(bits, FAST)
+    expected_time, expected = analog.waveform(bits, FAST)
+    assert time == pytest.approx(expected_time, abs=1e-18)
+    assert wave == pytest.approx(expected, abs=1e-12)
+
+
+def test_edges_of_one_rate_refuse_the_other(library, synthetic):
+    table, (frequencies, transfer), _ = synthetic
+    analog = model.lane_model(table, CODE, CODE, 0, frequencies, transfer)
+    with pytest.raises(ami.AmiError):
+        ami.Equalised(analog, 1, library).waveform(lane.prbs7(40), FAST)
+    fast = model.lane_model(fast_table(), CODE, CODE, 0, frequencies, transfer)
+    with pytest.raises(ami.AmiError):
+        ami.Equalised(fast, 1, library).waveform(lane.prbs7(40), UI)

@@ -19,14 +19,28 @@ MODEL_AMPLITUDE = 0.2
 MODEL_LATENCY = 3.5
 
 
+MODEL_SHIFT = 0.4           # UI, edge shift of the stand-in's rail term
+STEP_GAIN = 0.8             # swing after the code step, 50 ohm sources moved from 40 to 60 ohm of the plant
+
+
+class Plant:
+    """Replica plant stand-in: 40 ohm a side at the found codes, 60 after the step."""
+
+    def impedance(self, pull_up, pull_down, temp):
+        return {(7, 10): (40.0, 40.0), (8, 9): (60.0, 60.0)}[(pull_up, pull_down)]
+
+
 class Trained:
-    """Stand-in model: linear-edge NRZ of known height, bit k launched at k * ui."""
+    """Stand-in model: linear-edge NRZ of known height, bit k launched at k * ui;
+    a code step scales the wave from half a bit before the step's bit is sampled."""
 
     def __init__(self, tap=2, length=None):
         self.tap = tap
         self.length = length
+        self.source = (50.0, 50.0)
+        self.sensitivity = SimpleNamespace(bounded=lambda rail: MODEL_SHIFT * lane.UI)
 
-    def waveform(self, bits, ui):
+    def waveform(self, bits, ui, step=None):
         bits = np.asarray(bits)
         count = self.length or bits.size
         time = np.arange(0, (count + 6) * ui, ui / 64)
@@ -35,6 +49,8 @@ class Trained:
         wave = np.full(time.shape, levels[0])
         for k in range(1, bits.size):
             wave += (levels[k] - levels[k - 1]) * np.clip((time - centres[k] + ui / 2) / (0.3 * ui) + 0.5, 0, 1)
+        if step is not None:
+            wave[time >= centres[step.index] - ui / 2] *= step.gain
         return time, wave
 
 
@@ -168,7 +184,7 @@ def staged(inputs, tmp_path_factory):
     header, netlist, _ = inputs
     run = bench.Run(header=header, netlist=netlist, folder=tmp_path_factory.mktemp("lane"), corner="typical",
                     vdd=1.2, temp=25)
-    found = SimpleNamespace(pull_up=7, pull_down=10)
+    found = SimpleNamespace(pull_up=7, pull_down=10, plant=Plant())
     capture = pytest.MonkeyPatch()
     lines = []
     capture.setattr("builtins.print", lambda *text, **_: lines.append(" ".join(map(str, text))))
@@ -201,7 +217,48 @@ def test_lane_prints_codes_step_and_tap(staged):
 def test_model_ratio_is_model_over_lane(staged):
     _, figures, _ = staged
     expected = 2 * MODEL_AMPLITUDE * 1e3 / figures["eye_height_mv"]
-    assert figures["model_eye_ratio"] == pytest.approx(expected, rel=1e-3)
+    assert figures["model_eye_ratio_bare"] == pytest.approx(expected, rel=1e-3)
+    assert figures["model_eye_height_bare_mv"] == pytest.approx(2 * MODEL_AMPLITUDE * 1e3, rel=1e-3)
+
+
+def test_model_terms_in_turn(staged):
+    _, figures, _ = staged
+    lane_height = figures["eye_height_mv"]
+
+    # the step leaves STEP_GAIN of the swing; sampled 0.4 UI off centre, a
+    # 0.3 UI edge towards a changed neighbour leaves 2/3 of the level
+    stepped = 2 * MODEL_AMPLITUDE * STEP_GAIN * 1e3
+    railed = stepped * (2 / 3)
+    assert figures["model_eye_height_code_step_mv"] == pytest.approx(stepped, rel=1e-3)
+    assert figures["model_eye_ratio_code_step"] == pytest.approx(stepped / lane_height, rel=1e-3)
+    assert figures["model_eye_height_rail_mv"] == pytest.approx(railed, rel=1e-3)
+    assert figures["model_eye_ratio_rail"] == pytest.approx(railed / lane_height, rel=1e-3)
+    assert figures["model_eye_ratio"] == figures["model_eye_ratio_rail"]
+
+
+def test_pad_figures_on_standins(staged):
+    result, figures, _ = staged
+    pads = result["pads"]
+    first, last = result["bits"]
+    ui = lane.UI
+    assert pads["span"] == pytest.approx((result["origin"] + (first - 0.5) * ui + pads["eye"].delay,
+                                          result["origin"] + (last + 0.5) * ui + pads["eye"].delay), abs=1e-15)
+    assert set(pads["runs"].indices) == {k for k in range(first, last + 1)
+                                         if result["sent"][k - 1] != result["sent"][k] != result["sent"][k + 1]}
+    assert 0.5 < figures["narrowest_pad_bit_ui"] <= 1.0
+    assert figures["narrowest_pad_bit_ui"] == pytest.approx(pads["runs"].narrowest()[1] / ui, rel=1e-3)
+    assert pads["eye"].delay < result["eye"].delay
+
+
+def test_model_terms_need_sensitivity_and_source(staged):
+    result, _, run = staged
+    found = SimpleNamespace(pull_up=7, pull_down=10, plant=Plant())
+    controls = lane.Controls.from_codes(7, 10, 2)
+    for missing in ("sensitivity", "source"):
+        trained = Trained()
+        setattr(trained, missing, None)
+        with pytest.raises(measure.MeasurementError):
+            lane.model_terms(run, found, trained, controls, result)
 
 
 def test_model_eye_takes_the_lane_bits(staged):

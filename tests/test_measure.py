@@ -373,3 +373,161 @@ def test_eye_picture_is_written(tmp_path):
     path = tmp_path / "eye.png"
     measure.plot_eye(path, time, wave, ORIGIN, UI, LATENCY, WINDOW, "test")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# ------------------------------------------------------------------------------
+# One-bit runs and the shifted height
+# ------------------------------------------------------------------------------
+
+PAD_BITS = np.array(lane.prbs7(60))
+PAD_FIRST, PAD_LAST = 5, 50
+ONE_BIT = [k for k in range(PAD_FIRST, PAD_LAST + 1) if PAD_BITS[k - 1] != PAD_BITS[k] != PAD_BITS[k + 1]]
+
+
+def shortened(narrowed=None, dropped=(), glitch=None):
+    """Pad differential with linear edges centred on the bit boundaries.
+
+    narrowed maps a one-bit run's index to its width in UI, taken off its
+    closing edge; a dropped bit keeps the level of the bit before it; a
+    glitch is a 20 ps spike through 0 V at a time.
+    """
+    bits = PAD_BITS.copy()
+    for index in dropped:
+        bits[index] = bits[index - 1]
+    time = np.arange(0, ORIGIN + LATENCY + (len(bits) + 2) * UI, UI / 512)
+    levels = np.where(bits == 1, AMPLITUDE, -AMPLITUDE)
+    wave = np.full(time.shape, levels[0])
+    for k in range(1, len(bits)):
+        step = levels[k] - levels[k - 1]
+        crossing = ORIGIN + LATENCY + (k - 0.5) * UI
+        if k - 1 in (narrowed or {}):
+            crossing -= (1 - narrowed[k - 1]) * UI
+        wave += step * np.clip((time - crossing) / (0.2 * UI) + 0.5, 0, 1)
+    if glitch is not None:
+        wave -= 2.5 * np.sign(np.interp(glitch, time, wave)) * AMPLITUDE * np.clip(
+            1 - np.abs(time - glitch) / 20e-12, 0, 1)
+    return time, wave
+
+
+def pad_runs(time, wave, bits=PAD_BITS, first=PAD_FIRST, last=PAD_LAST, delay=LATENCY):
+    return measure.one_bit_runs(time, wave, bits, ORIGIN, UI, delay, first, last)
+
+
+def test_one_bit_runs_of_clean_edges_are_one_ui():
+    runs = pad_runs(*shortened())
+    assert list(runs.indices) == ONE_BIT
+    assert list(runs.levels) == [PAD_BITS[k] for k in ONE_BIT]
+    assert runs.widths == pytest.approx(UI, abs=1e-15)
+
+
+def test_narrowed_run_reads_its_width():
+    index = ONE_BIT[3]
+    runs = pad_runs(*shortened({index: 0.8}))
+    assert runs.narrowest() == (index, pytest.approx(0.8 * UI, abs=1e-15))
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_narrowed_run_keeps_its_polarity(level):
+    # the closing edge moved early must not open another one-bit run
+    index = next(k for k in ONE_BIT if PAD_BITS[k] == level and k + 1 not in ONE_BIT)
+    runs = pad_runs(*shortened({index: 0.7}))
+    assert runs.narrowest()[0] == index
+    count = np.count_nonzero(runs.levels == level)
+    assert runs.mean(level) == pytest.approx(UI - 0.3 * UI / count, abs=1e-15)
+    assert runs.mean(1 - level) == pytest.approx(UI, abs=1e-15)
+
+
+@pytest.mark.parametrize("widths", [(0.85, 0.8), (0.8, 0.85)])
+def test_narrowest_of_two_in_either_order(widths):
+    early, late = ONE_BIT[1], ONE_BIT[-2]
+    runs = pad_runs(*shortened({early: widths[0], late: widths[1]}))
+    assert runs.narrowest() == (early if widths[0] < widths[1] else late, pytest.approx(0.8 * UI, abs=1e-15))
+
+
+def test_pad_latency_from_the_pad_eye():
+    time, wave = shortened({ONE_BIT[2]: 0.9})
+    window = (ORIGIN + LATENCY + 2 * UI, ORIGIN + LATENCY + 55 * UI)
+    delay = measure.eye(time, wave, PAD_BITS, ORIGIN, UI, window).delay
+    # the narrowed run's early crossing moves the midpoint of the crossings by half its loss
+    assert delay == pytest.approx(LATENCY - 0.05 * UI, abs=UI / 64)
+    assert pad_runs(time, wave, delay=delay).narrowest()[1] == pytest.approx(0.9 * UI, abs=1e-15)
+
+
+def test_missing_crossing_fails():
+    with pytest.raises(measure.MeasurementError, match="not exactly one"):
+        pad_runs(*shortened(dropped=[ONE_BIT[4]]))
+
+
+def test_extra_crossing_inside_a_run_fails():
+    with pytest.raises(measure.MeasurementError, match="not exactly one"):
+        pad_runs(*shortened(glitch=ORIGIN + LATENCY + (ONE_BIT[4] + 0.2) * UI))
+
+
+def test_latency_a_bit_off_fails():
+    with pytest.raises(measure.MeasurementError):
+        pad_runs(*shortened(), delay=LATENCY + UI)
+
+
+def test_run_without_a_one_bit_run_fails():
+    time, wave = shortened()
+    bits = np.zeros(PAD_BITS.size, dtype=int)
+    with pytest.raises(measure.MeasurementError):
+        pad_runs(time, np.full(time.size, -AMPLITUDE), bits)
+
+
+def test_garbled_one_bit_inputs_fail():
+    time, wave = shortened()
+    broken = wave.copy()
+    broken[100] = np.nan
+    unsorted = time.copy()
+    unsorted[[10, 11]] = unsorted[[11, 10]]
+    for args in [(time, broken), (unsorted, wave), (time, wave[:-1])]:
+        with pytest.raises(measure.MeasurementError):
+            pad_runs(*args)
+    for first, last in [(0, 50), (5, 59), (20, 10), (5.5, 50)]:
+        with pytest.raises(measure.MeasurementError):
+            pad_runs(time, wave, first=first, last=last)
+    with pytest.raises(measure.MeasurementError, match="outside the waveform"):
+        pad_runs(time[time < ORIGIN + LATENCY + 40 * UI], wave[time < ORIGIN + LATENCY + 40 * UI])
+    with pytest.raises(measure.MeasurementError):
+        measure.one_bit_runs(time, wave, PAD_BITS, ORIGIN, -UI, LATENCY, PAD_FIRST, PAD_LAST)
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_worst_height_takes_the_worse_side(offset):
+    time, wave = triangle(BITS)
+    delay = LATENCY + offset * UI
+
+    # a triangle keeps 1 - 2 f of its level f of a UI towards a changed neighbour
+    height = measure.worst_height(time, wave, BITS, ORIGIN, UI, delay, WINDOW, 0.1 * UI)
+    assert height == pytest.approx(2 * AMPLITUDE * (1 - 2 * 0.15), rel=1e-9)
+    assert measure.worst_height(time, wave, BITS, ORIGIN, UI, LATENCY, WINDOW, 0.0) == pytest.approx(
+        2 * AMPLITUDE, rel=1e-9)
+
+
+def test_worst_height_bad_inputs_fail():
+    time, wave = triangle(BITS)
+    for shift in (-1e-12, UI / 2, np.nan):
+        with pytest.raises(measure.MeasurementError):
+            measure.worst_height(time, wave, BITS, ORIGIN, UI, LATENCY, WINDOW, shift)
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_height(time, wave[:-1], BITS, ORIGIN, UI, LATENCY, WINDOW, 0.1 * UI)
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_height(time, wave, BITS, ORIGIN, UI, LATENCY, (0.0, time[-1] + UI), 0.1 * UI)
+
+
+def test_pad_bits_span_the_compared_bits_at_the_pads():
+    time, wave = shortened({ONE_BIT[5]: 0.85})
+    window = (ORIGIN + LATENCY + 2 * UI, ORIGIN + LATENCY + 55 * UI)
+    pads = lane.pad_bits(time, wave, PAD_BITS, ORIGIN, UI, window, (PAD_FIRST, PAD_LAST))
+    delay = pads["eye"].delay
+    assert pads["span"] == pytest.approx((ORIGIN + (PAD_FIRST - 0.5) * UI + delay,
+                                          ORIGIN + (PAD_LAST + 0.5) * UI + delay), abs=1e-18)
+    assert pads["runs"].narrowest() == (ONE_BIT[5], pytest.approx(0.85 * UI, abs=1e-15))
+
+
+def test_pad_bits_fail_on_a_lost_pulse():
+    time, wave = shortened(dropped=[ONE_BIT[5]])
+    window = (ORIGIN + LATENCY + 2 * UI, ORIGIN + LATENCY + 55 * UI)
+    with pytest.raises(measure.MeasurementError):
+        lane.pad_bits(time, wave, PAD_BITS, ORIGIN, UI, window, (PAD_FIRST, PAD_LAST))

@@ -698,3 +698,90 @@ def test_near_taps_lists_every_tap_within_both_margins():
     eyes = openings([(0.485, 0.784), (0.500, 0.800), (0.470, 0.760), (0.300, 0.500), (0.0, 0.0)])
     assert model.near_taps(eyes) == [0, 1]
     assert model.near_taps(openings([(0.0, 0.0)] * 5)) == []
+
+
+# ------------------------------------------------------------------------------
+# Live code step
+# ------------------------------------------------------------------------------
+
+class StepPlant:
+    """Replica plant stand-in: both sides 40 ohm at the first codes, 60 at the second."""
+
+    def impedance(self, pull_up, pull_down, temp):
+        return {(7, 10): (40.0, 40.0), (8, 9): (60.0, 60.0), (5, 5): (0.0, 40.0)}[(pull_up, pull_down)]
+
+
+def test_step_gain_in_both_directions():
+    # 50 ohm sources moved by 3/2 hold 0.4 of half the supply against 0.5, and by 2/3 hold 0.6
+    assert model.step_gain((50.0, 50.0), StepPlant(), (7, 10), (8, 9), 25.0) == pytest.approx(0.8, rel=1e-12)
+    assert model.step_gain((50.0, 50.0), StepPlant(), (8, 9), (7, 10), 25.0) == pytest.approx(1.2, rel=1e-12)
+    assert model.step_gain((50.0, 50.0), StepPlant(), (7, 10), (7, 10), 25.0) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_step_gain_weighs_each_side():
+    # pull-up 25 ohm moved to 37.5 holds 4/7.5, pull-down 100 ohm moved to 150 holds 1/4
+    found = model.step_gain((25.0, 100.0), StepPlant(), (7, 10), (8, 9), 25.0)
+    assert found == pytest.approx((50 / 87.5 + 0.25) / (50 / 75 + 50 / 150), rel=1e-12)
+
+
+def test_step_gain_refuses_bad_impedances():
+    for source, before in [((0.0, 50.0), (7, 10)), ((50.0, np.nan), (7, 10)), ((50.0, 50.0), (5, 5))]:
+        with pytest.raises(model.ModelError):
+            model.step_gain(source, StepPlant(), before, (8, 9), 25.0)
+
+
+def step_lane():
+    """Ideal lane: +/-0.3 V levels and a rise and fall that settle within the record."""
+    return model.Lane(0, -0.3, START, 0.6 * ramp_shape(0.2, 0.3), -0.6 * ramp_shape(0.2, 0.3))
+
+
+def settled(time, wave, bit):
+    """Level late in a bit, after its edge has settled."""
+    return float(np.interp((bit + 0.9) * UI, time, wave))
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.25])
+def test_code_step_scales_the_levels_from_its_bit(gain):
+    bits = [0, 0, 1, 1, 1, 1, 0, 0, 0, 1, 0, 0, 0, 0]
+    time, wave = step_lane().waveform(bits, UI, model.CodeStep(index=4, gain=gain))
+    assert settled(time, wave, 1) == pytest.approx(-0.3, abs=1e-9)
+    assert settled(time, wave, 3) == pytest.approx(0.3, abs=1e-9)
+    assert settled(time, wave, 5) == pytest.approx(0.3 * gain, abs=1e-9)
+    assert settled(time, wave, 8) == pytest.approx(-0.3 * gain, abs=1e-9)
+    assert settled(time, wave, 13) == pytest.approx(-0.3 * gain, abs=1e-9)
+
+
+@pytest.mark.parametrize("index", [3, 6])
+def test_code_step_on_an_edge_or_a_held_bit(index):
+    bits = [0, 0, 1, 1, 1, 1, 0, 0, 0, 0]
+    time, wave = step_lane().waveform(bits, UI, model.CodeStep(index=index, gain=0.9))
+    assert settled(time, wave, index - 1) == pytest.approx(0.3, abs=1e-9)
+    assert settled(time, wave, index) == pytest.approx(0.27 if bits[index] else -0.27, abs=1e-9)
+    assert settled(time, wave, 9) == pytest.approx(-0.27, abs=1e-9)
+
+
+def test_code_step_of_unit_gain_changes_nothing():
+    bits = model.prbs7(60)
+    lane = step_lane()
+    _, plain = lane.waveform(bits, UI)
+    _, stepped = lane.waveform(bits, UI, model.CodeStep(index=30, gain=1.0))
+    assert stepped == pytest.approx(plain, abs=1e-12)
+
+
+def test_trained_passes_the_code_step():
+    trained = trained_on_ramps(None)
+    bits = [0, 1, 1, 1, 1, 1]
+    time, wave = trained.waveform(bits, UI, model.CodeStep(index=3, gain=0.6))
+    assert settled(time, wave, 5) == pytest.approx(0.18, abs=1e-9)
+
+
+@pytest.mark.parametrize("index, gain", [(0, 0.9), (10, 0.9), (2.5, 0.9), (3, np.nan), (3, 0.0), (3, 3.0)])
+def test_garbled_code_step_fails(index, gain):
+    with pytest.raises(model.ModelError):
+        step_lane().waveform([0, 1, 0, 1, 1, 0, 0, 1, 0, 1], UI, model.CodeStep(index=index, gain=gain))
+
+
+def test_code_step_needs_a_settling_rise():
+    lane = model.Lane(0, -0.3, START, 1e-3 * ramp_shape(0.2, 0.3), -1e-3 * ramp_shape(0.2, 0.3))
+    with pytest.raises(model.ModelError):
+        lane.waveform([0, 1, 0, 1], UI, model.CodeStep(index=2, gain=0.9))

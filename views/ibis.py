@@ -708,7 +708,10 @@ def render(columns, name, lanes=(), date=None):
             f"post-cursor tap, trained to k = {taps} at the typical, slow and fast corners. C_comp is "
             f"taken at VDD/2 and {AC_POINTS[0] / 1e6:g} MHz, the mean of the driven-high and driven-low "
             "pad. The model is at the die pad and holds no package. Tx_DCD in the .ami file is half "
-            "the mean rising less falling far-end crossing of the transistor lane at each corner."),
+            "the mean rising less falling far-end crossing of the transistor lane at each corner. "
+            "The waveforms, and so the algorithmic model's output, are edges that follow a long run of "
+            "equal bits. Where the pre-driver shortens a one-bit pulse, that loss is not in this model "
+            "and must be taken from the narrowest pad bit of the transistor lane."),
         *(line for note in notes for line in paragraph(f"Fixture: {note}.")),
         "|",
         f"[Component]      {COMPONENT}",

@@ -41,8 +41,11 @@ def measure(stage, run, watch):
     watch.lap("calibration")
 
     if stage == "driver":
-        from kazel import driver
-        driver.measure(run, found)
+        # Away from the corner's own supply and temperature, and with mismatch,
+        # only the impedance rows read this bench, so the return loss and the
+        # de-emphasis states are left out there.
+        from kazel import driver, spice
+        driver.measure(run, found, bench.at_corner(run, spice.corners()))
         driver.trim_linearity(found.plant, run.temp)
         watch.lap("driver")
         return

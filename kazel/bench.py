@@ -73,6 +73,16 @@ def from_environment(rate=RATE_2G0):
                temp=header_value(text, r"^\s*\.temp\s+([-+0-9.eE]+)", "temperature"), rate=rate)
 
 
+def at_corner(run, corners):
+    """True where the run is at its corner's own supply and temperature, with no mismatch models."""
+    if run.corner not in corners:
+        raise BenchError(f"corner {run.corner!r} is not one of {', '.join(sorted(corners))}")
+    corner = corners[run.corner]
+    if re.search(r"^\s*\.lib\s+\S+\s+\S*_mismatch\b", Path(run.header).read_text(), re.M):
+        return False
+    return abs(run.vdd - float(corner["vdd"])) < 1e-9 and abs(run.temp - float(corner["temp"])) < 1e-9
+
+
 def workers(setting, default, most, environment=None):
     """Worker processes a bench may start, from an environment setting; the default where unset."""
     environment = os.environ if environment is None else environment

@@ -126,13 +126,15 @@ def stdcell():
 # The two sides are copies, so the steady state of the other polarity is the
 # mirror of this one and is not run.
 DC_STATES = {"transition_high": (1, 0), "transition_low": (0, 1), "steady_high": (1, 1)}
+IMPEDANCE_STATES = ("transition_high", "transition_low")
 AC_STATES = {"ac_high": (1, 0), "ac_low": (0, 1)}
 DC_PROBES = ["v(main)", "v(term)", "v(txp)", "v(txn)", "i(vportp)", "i(vportn)"]
 AC_PROBES = ["v(txp)", "v(txn)", "i(vportp)", "i(vportn)", "v(alone)", "i(valone)"]
 
 
-def deck(header, netlist, vdd, pull_up, pull_down, tables):
-    """Full driver with both pads at the calibrated codes and k = 4, and the pad cell alone."""
+def deck(header, netlist, vdd, pull_up, pull_down, tables, full=True):
+    """Full driver with both pads at the calibrated codes and k = 4, and the pad cell alone;
+    without full, the two transition states alone, which give the impedance."""
     controls = code_nets(pull_up, "pull-up") + code_nets(pull_down, "pull-down") + ["high"] * POST
     for path in (header, netlist, DRIVER):
         if not Path(path).is_file():
@@ -185,7 +187,7 @@ def deck(header, netlist, vdd, pull_up, pull_down, tables):
 
     # Each state is a cold operating point: continuation from another data state
     # fails and costs more than a fresh start. The termination steps are cheap.
-    for name, (main, post) in DC_STATES.items():
+    for name, (main, post) in dc_states(full).items():
         lines += [f"alter vmain dc={main * vdd:.6g}",
                   f"alter vpost dc={post * vdd:.6g}",
                   f"dc vterm {low:.6g} {high + STEP / 2:.6g} {STEP:.6g}",
@@ -193,7 +195,7 @@ def deck(header, netlist, vdd, pull_up, pull_down, tables):
 
     # Both ports are driven at once. The pads couple only through the static
     # controls, which moved either impedance by less than 1e-7 at typical.
-    for name, (main, post) in AC_STATES.items():
+    for name, (main, post) in (AC_STATES if full else {}).items():
         lines += [f"alter vmain dc={main * vdd:.6g}",
                   f"alter vpost dc={post * vdd:.6g}",
                   f"ac dec {PER_DEC} {START:.6g} {STOP:.6g}",
@@ -240,10 +242,15 @@ def sweep_points():
 # Figures
 # ------------------------------------------------------------------------------
 
-def states(tables, vdd):
+def dc_states(full=True):
+    """Data states of the DC sweeps: every one, or those that give the impedance."""
+    return DC_STATES if full else {name: DC_STATES[name] for name in IMPEDANCE_STATES}
+
+
+def states(tables, vdd, full=True):
     """DC levels of each data state at the three termination points."""
     found = {}
-    for name, (main, post) in DC_STATES.items():
+    for name, (main, post) in dc_states(full).items():
         columns = read_table(tables[name], DC_PROBES, 3)
         for row in range(3):
             level, term = columns["v(main)"][row], columns["v(term)"][row]
@@ -254,10 +261,8 @@ def states(tables, vdd):
     return found
 
 
-def dc_figures(found):
-    """Impedance of each pad both ways, and the k = 4 de-emphasis."""
-
-    # chord through the load points either side of 50 ohm to VDD/2
+def impedances(found):
+    """Impedance of each pad both ways, by the chord through the load points either side of 50 ohm to VDD/2."""
     ohms = {}
     for name, ways in (("transition_high", ("high", "low")), ("transition_low", ("low", "high"))):
         points = found[name]
@@ -265,6 +270,12 @@ def dc_figures(found):
             ohms[f"{pad} pulling {way}"] = impedance(
                 [points[0][f"v({pad})"], points[2][f"v({pad})"]],
                 [points[0][f"i({port})"], points[2][f"i({port})"]])
+    return ohms
+
+
+def dc_figures(found):
+    """Impedance of each pad both ways, and the k = 4 de-emphasis."""
+    ohms = impedances(found)
 
     # The DC levels at the middle point (exactly VDD/2) are the settled
     # transition and steady bits, so the ratio leaves out the edges and the
@@ -318,25 +329,32 @@ def trim_linearity(plant, temp):
     return value
 
 
-def measure(run, found):
-    """Driver figures at the codes that calibration found; prints and returns them."""
+def measure(run, found, full=True):
+    """Driver figures at the codes that calibration found; prints and returns them.
+    Without full, only the impedance."""
     folder = run.part("driver")
     tables = {name: folder / f"{name}.txt" for name in list(DC_STATES) + list(AC_STATES)}
     for path in tables.values():
         path.unlink(missing_ok=True)
     path = folder / "driver.sp"
     path.write_text(deck(run.header, run.netlist, run.vdd, found.pull_up, found.pull_down,
-                         {name: table.name for name, table in tables.items()}))
+                         {name: table.name for name, table in tables.items()}, full))
     before = bench.cpu_seconds()
     spice.run(path, folder)
     cpu = bench.cpu_seconds() - before
 
-    ohms, levels, db = dc_figures(states(tables, run.vdd))
-    loss_db, (pad, way, frequency), pad_ff = ac_figures(tables)
-
+    found_states = states(tables, run.vdd, full)
+    ohms = impedances(found_states)
     print("# impedance_ohm in order: " + ", ".join(ohms), flush=True)
     for value in ohms.values():
         bench.figure("impedance_ohm", value)
+    result = {"impedance_ohm": list(ohms.values()), "impedance_labels": list(ohms), "cpu_s": cpu}
+    if not full:
+        print(f"# driver deck, transition states alone: {cpu:.1f} CPU s in ngspice", flush=True)
+        return result
+
+    _, levels, db = dc_figures(found_states)
+    loss_db, (pad, way, frequency), pad_ff = ac_figures(tables)
     print(f"# k = {POST} differential levels into 50 ohm to VDD/2: transition "
           f"{levels['transition'] * 1e3:.1f} mV, steady {levels['steady'] * 1e3:.1f} mV", flush=True)
     bench.figure("deemphasis_db", db)
@@ -344,5 +362,4 @@ def measure(run, found):
     bench.figure("return_loss_db", loss_db)
     bench.figure("pad_cap_ff", pad_ff)
     print(f"# driver deck: {cpu:.1f} CPU s in ngspice", flush=True)
-    return {"impedance_ohm": list(ohms.values()), "impedance_labels": list(ohms),
-            "deemphasis_db": db, "return_loss_db": loss_db, "pad_cap_ff": pad_ff, "cpu_s": cpu}
+    return {**result, "deemphasis_db": db, "return_loss_db": loss_db, "pad_cap_ff": pad_ff}

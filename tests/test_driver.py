@@ -259,6 +259,25 @@ def test_measure_on_standins(standin, capsys):
     assert names == ["impedance_ohm"] * 4 + ["deemphasis_db", "return_loss_db", "pad_cap_ff"]
 
 
+def test_measure_impedance_alone_gives_the_same_impedance(standin, capsys):
+    up, down = leg(9), leg(5)
+    result = driver.measure(standin, SimpleNamespace(pull_up=9, pull_down=5), full=False)
+    high, low = 1 / (12 * up) + STRAP, 1 / (12 * down) + STRAP
+    assert result["impedance_ohm"] == pytest.approx([high, low, low, high], rel=1e-5)
+    assert "return_loss_db" not in result and "deemphasis_db" not in result
+    printed = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("# ")]
+    assert [line.split("=")[0].strip() for line in printed] == ["impedance_ohm"] * 4
+
+
+def test_impedance_deck_holds_the_transition_states_alone(standin):
+    tables = {name: f"{name}.txt" for name in list(driver.DC_STATES) + list(driver.AC_STATES)}
+    text = driver.deck(standin.header, standin.netlist, VDD, 7, 8, tables, full=False)
+    assert "transition_high.txt" in text and "transition_low.txt" in text
+    assert "steady_high.txt" not in text and "\nac " not in text
+    full = driver.deck(standin.header, standin.netlist, VDD, 7, 8, tables)
+    assert "steady_high.txt" in full and full.count("\nac ") == 2
+
+
 def test_measure_fails_on_a_missing_cell(standin, tmp_path):
     netlist = tmp_path / "no_pad.sp"
     text = STANDINS.read_text()

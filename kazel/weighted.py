@@ -141,6 +141,54 @@ def device(statement, cells):
     return " ".join(multiplied(words, "m"))
 
 
+def terminals(words):
+    """Instance name, nodes, model and parameters of a device line."""
+    heads = [word for word in words if "=" not in word]
+    if words[:len(heads)] != heads or len(heads) < 3:
+        raise CopyError(f"garbled device line: {' '.join(words)!r}")
+    settings = [setting(word, heads[0]) for word in words[len(heads):]]
+    if len({item for item, _ in settings}) != len(settings):
+        raise CopyError(f"{heads[0]} sets a parameter twice")
+    return heads[0], heads[1:-1], heads[-1], dict(settings)
+
+
+def merged(body):
+    """Flat body with parallel copies of one device joined into one line of summed m.
+
+    An extraction gives every finger of a device a line of its own. Fingers
+    that join the same nodes with the same model and sizes are one device of
+    m fingers, and a MOSFET read with drain and source exchanged (and its
+    drain and source areas and perimeters with them) is the same device. The
+    first line of each device is kept with its m set to the sum. Capacitors
+    are left as they are.
+    """
+    order, found, kept = [], {}, []
+    for statement in body:
+        words = statement.split()
+        if words[0][0].lower() != "x":
+            kept.append(statement)
+            continue
+        name, nodes, model, settings = terminals(words)
+        count = number(settings.pop("m", "1"), name)
+        if not count > 0:
+            raise CopyError(f"{name}: m of {count:g}")
+        if "mos" in model and len(nodes) == 4 and nodes[2] < nodes[0]:
+            nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]
+            exchanged = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+            settings = {exchanged.get(item, item): value for item, value in settings.items()}
+        key = (tuple(nodes), model, tuple(sorted(settings.items())))
+        if key not in found:
+            order.append(key)
+            found[key] = [words, 0.0]
+        found[key][1] += count
+    lines = []
+    for key in order:
+        words, count = found[key]
+        kept_words = [word for word in words if word.partition("=")[0].lower() != "m" or "=" not in word]
+        lines.append(" ".join(kept_words + [f"m={count!r}"]))
+    return lines + kept
+
+
 def copy(text, where="the netlist"):
     """Text of segment_weighted, the segment of the netlist at a weight of its own.
 
@@ -157,7 +205,7 @@ def copy(text, where="the netlist"):
     elif cell["parameters"]:
         raise CopyError(f"{CELL} in {where} takes parameters but no weight: {', '.join(cell['parameters'])}")
     else:
-        body = [device(statement, cells) for statement in cell["body"]]
+        body = [device(statement, cells) for statement in merged(cell["body"])]
         if not body:
             raise CopyError(f"{CELL} in {where} holds no device")
         source = "flat"

@@ -39,6 +39,40 @@ def test_flat_copy_scales_every_device_and_capacitance():
     ]
 
 
+def test_fingers_of_one_device_are_joined():
+    lines = weighted.merged([
+        "X0 y a vss vss sg13_lv_nmos ad=0.2p pd=1.8u as=0.1p ps=1u w=0.5u l=0.13u",
+        "X1 vss a y vss sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=1.8u w=0.5u l=0.13u",  # drain and source exchanged
+        "X2 y a vss vss sg13_lv_nmos ad=0.2p pd=1.8u as=0.1p ps=1u w=0.5u l=0.13u m=2",
+        "X3 y a vss vss sg13_lv_nmos ad=0.2p pd=1.8u as=0.1p ps=1u w=1u l=0.13u",     # wider
+        "X4 vss a y vss sg13_lv_nmos ad=0.2p pd=1.8u as=0.1p ps=1u w=0.5u l=0.13u",   # areas not exchanged
+        "C0 y vss 1f",
+        "C1 y vss 1f",
+    ])
+    assert lines == [
+        "X0 y a vss vss sg13_lv_nmos ad=0.2p pd=1.8u as=0.1p ps=1u w=0.5u l=0.13u m=4.0",
+        "X3 y a vss vss sg13_lv_nmos ad=0.2p pd=1.8u as=0.1p ps=1u w=1u l=0.13u m=1.0",
+        "X4 vss a y vss sg13_lv_nmos ad=0.2p pd=1.8u as=0.1p ps=1u w=0.5u l=0.13u m=1.0",
+        "C0 y vss 1f",
+        "C1 y vss 1f",
+    ]
+
+
+def test_resistor_bars_are_joined_only_in_the_same_order():
+    lines = weighted.merged(["X0 a b vss rppd w=0.5u l=5u b=0", "X1 a b vss rppd w=0.5u l=5u b=0",
+                             "X2 b a vss rppd w=0.5u l=5u b=0"])
+    assert lines == ["X0 a b vss rppd w=0.5u l=5u b=0 m=2.0", "X2 b a vss rppd w=0.5u l=5u b=0 m=1.0"]
+
+
+def test_joined_copy_scales_the_summed_fingers():
+    text = FLAT.read_text().replace("Cw0 m vss 2.5e-15", "X9 vss m y vss sg13_lv_nmos ad=0.2p pd=1.8u as=0.2p "
+                                    "ps=1.8u w=0.5u l=0.13u pre_layout=0\nCw0 m vss 2.5e-15")
+    lines = body(weighted.copy(text))
+    assert lines[1] == ("X0 y m vss vss sg13_lv_nmos ad=0.2p pd=1.8u as=0.2p ps=1.8u w=0.5u l=0.13u "
+                        "pre_layout=0 m={2.0*weight}")
+    assert not any(line.startswith("X9") for line in lines)
+
+
 def test_schematic_copy_passes_the_weight_down():
     assert body(weighted.copy(SCHEMATIC.read_text())) == [
         ".subckt segment_weighted a y vdd vss weight=1",

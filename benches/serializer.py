@@ -57,6 +57,19 @@ RUNS = {
 # Stimulus
 # ------------------------------------------------------------------------------
 
+def select_gate(path=ROOT / "circuits" / "segment.sp", instance="xs1"):
+    """Subcircuit and sizes of the segment's main-input select gate, as the segment places it."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] == instance:
+            heads = [word for word in words if "=" not in word]
+            sizes = [word for word in words if "=" in word and not word.startswith("weight=")]
+            if len(heads) != 7 or not sizes:
+                raise ValueError(f"{instance} in {path} is not a two-input gate with sizes: {line!r}")
+            return " ".join([heads[-1], *sizes])
+    raise ValueError(f"no {instance} in {path}")
+
+
 def slot_start(rate, cycle, slot):
     """Source time of the ph(slot) rising edge that opens the slot, without phase error."""
     return first_phase(rate) + cycle * rate.phase_period + slot * rate.ui
@@ -157,8 +170,9 @@ def deck(run, sent, rate, quadrature=0.0, duty=0.0):
         "",
         "* route to the driver, data spine and the main-input NAND2 of twelve segment sides",
     ]
+    gate = select_gate()
     for net in ("q", "qb", "pq", "pqb"):
-        lines += [f"xl{net} {net} vddb y{net} vddb 0 segment_nand2 wn=0.4u wp=0.4u weight={SEGMENTS}",
+        lines += [f"xl{net} {net} vddb y{net} vddb 0 {gate} weight={SEGMENTS}",
                   f"xw{net} {net} 0 cparasitic c={(SPINE + ROUTE) * 1e15:g}f"]
     lines += [
         "",

@@ -24,6 +24,15 @@ xmp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
 xmp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
 .ends segment_nand2
 
+* NAND2 whose b input is a static select. Its series NMOS is drawn wide,
+* which speeds the falling edge without loading the data input.
+.subckt segment_select a b y vdd vss wn=0.4u wnb=0.4u wp=0.4u ngn=1 ngp=1 weight=1
+xmn1 y a n1 vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m={weight}
+xmn2 n1 b vss vss sg13_lv_nmos w={wnb} l=0.13u ng={ngn} m={weight}
+xmp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
+xmp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
+.ends segment_select
+
 .subckt segment_nor2 a b y vdd vss wn=0.2u wp=0.6u ngn=1 ngp=1 weight=1
 xmp1 y a n1 vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
 xmp2 n1 b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m={weight}
@@ -45,26 +54,31 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m={weight}
 
 * Gate capacitance of the legs is taken at 1.5 fF/um for the PMOS and
 * 1.75 fF/um for the NMOS, the mean of Cgg at 0.6 and 1.2 V in
-* gmid_{pmos,nmos}_typical.csv. The gate drivers aim at gate edges near 100 ps
-* (FO5 to FO7, rows 4,0 and 8,0 of invdelay_typical.csv) rather than 60 ps.
-* The channel's 6 dB at 1 GHz hides the difference: the model's far-end eye at
-* typical stays within 1 mV of the eye with the faster edges. Each load below
-* is the gates it drives and the wire of the drawn cell's extraction, which
-* puts 6 to 18 fF on every leg line, gating output and spine: the sizes first
-* drawn for the schematic's 1 to 8 fF left the light legs 200 ps behind the
-* base leg, and taps composed from k = 0 and 4 then stood 1.46 % of the swing
-* off the direct runs at typical.
+* gmid_{pmos,nmos}_typical.csv. Each load below is the gates it drives and the
+* wire of the drawn cell's extraction, which puts 5 to 18 fF on every leg
+* line, gating output and spine, and a fan-out counts that load against the
+* input of the inverter of equal drive.
 
-* The leg that turns on overlaps the leg that lets go (on a rising pad the
-* base legs' gate drivers cross mid-swing 12, 21 and 40 ps apart at fast,
-* typical and slow), so the conductance of a switching segment stays
-* near its steady value and the pad stays linear in the number of segments on
-* each stream, as the model's composed taps assume. With the pull-down letting
-* go 44 ps before the pull-up arrived, taps composed from runs at k = 0 and 4
-* stood 1.06 % of the swing off the direct runs at fast, against 0.41 % with
-* the overlap. On the drawn cell the pull-down base leg let go first again at
-* slow, and composition stood at 1.07 %, so its gate driver pulls down
-* through an NMOS of 0.6 um and lets the leg go later at every corner.
+* A stage whose output has not settled when its input turns back shortens a
+* one-bit pulse, and the losses add along the chain: at slow and 2.5 Gb/s the
+* first drawn sizes lost 100 ps of a one-bit pulse at the pads, most of it in
+* the select pair, the pull-up gating NOR2s and the pull-down base driver.
+* Every gate is therefore balanced at slow, where the NMOS carries 1.9 times
+* the current of the PMOS at VGS = VDD (gmid_{nmos,pmos}_slow.csv): inverters
+* at wp = 2 wn, NAND2s at wn = wp and NOR2s at wp = 4 wn, less where the
+* overlap below asks. The slowest stages stay near FO6 to FO8 to hold the
+* energy, because every fF on the spine and the leg lines is switched in all
+* 24 halves of the driver at every transition.
+
+* The leg that turns on overlaps the leg that lets go, so the conductance of a
+* switching segment stays near its steady value and the pad stays linear in
+* the number of segments on each stream, as the model's composed taps assume.
+* The overlap comes from the gating gates, whose device that turns a leg off
+* (the PMOS of a pull-down NAND2, the NMOS of a pull-up NOR2) is drawn below
+* its balanced width, so the lightly loaded gating output moves later on that
+* edge and the gate driver passes it on with its own fast edge. A weak
+* pull-down in the base leg's gate driver once set the overlap instead, and
+* its slow ramp took 180 ps of a one-bit pulse at slow and 2.5 Gb/s.
 
 * ------------------------------------------------------------------------------
 * Pull-up half
@@ -81,18 +95,18 @@ xi2 c2 c2b vdd vss segment_inv wn=0.3u wp=0.6u weight={weight}  $ 4.4 fF of xa2 
 xi3 c3 c3b vdd vss segment_inv wn=0.3u wp=0.6u weight={weight}
 
 * heavy legs: gating
-xab datab enb ab vdd vss segment_nor2 wn=0.45u wp=1.2u weight={weight}  $ 2.6 fF on datab, 16.8 fF of xgb and wire, FO6.4
-xa3 datab c3b a3 vdd vss segment_nor2 wn=0.25u wp=1u   weight={weight}  $ 1.9 fF on datab, 11.3 fF of xg3 and wire, FO5.8
-xa2 datab c2b a2 vdd vss segment_nor2 wn=0.25u wp=1u   weight={weight}  $ 10.3 fF of xg2 and wire, FO5.3
+xab datab enb ab vdd vss segment_nor2 wn=0.45u wp=1.8u weight={weight}  $ 3.5 fF on datab, 16.9 fF of xgb and wire, FO7.9, PMOS stack at balance
+xa3 datab c3b a3 vdd vss segment_nor2 wn=0.3u  wp=1.4u weight={weight}  $ 11.4 fF of xg3 and wire, FO6.9
+xa2 datab c2b a2 vdd vss segment_nor2 wn=0.25u wp=1.2u weight={weight}  $ 10.5 fF of xg2 and wire, FO7.3
 
 * heavy legs: gate drivers
 xgb ab gb vdd vss segment_inv wn=1.8u  wp=4u   ngp=2 weight={weight}  $ 54 fF of leg and wire, FO5.9
-xg3 a3 g3 vdd vss segment_inv wn=0.9u  wp=1.9u       weight={weight}  $ 28 fF, FO6.3
-xg2 a2 g2 vdd vss segment_inv wn=0.8u  wp=1.2u       weight={weight}  $ 17.5 fF, FO5.5
+xg3 a3 g3 vdd vss segment_inv wn=0.9u  wp=1.9u       weight={weight}  $ 27.6 fF, FO6.3
+xg2 a2 g2 vdd vss segment_inv wn=0.8u  wp=1.2u       weight={weight}  $ 17.6 fF, FO5.5
 
 * light legs: one gate each
-xg1 data c1 g1 vdd vss segment_nand2 wn=0.8u  wp=0.5u  weight={weight}  $ 12.6 fF, FO5.9; the NMOS stack is twice the PMOS
-xg0 data c0 g0 vdd vss segment_nand2 wn=0.6u  wp=0.4u  weight={weight}  $ 10 fF, FO6
+xg1 data c1 g1 vdd vss segment_nand2 wn=0.6u  wp=0.45u weight={weight}  $ 12.7 fF, FO8.9; NMOS stack balanced, PMOS a little under it
+xg0 data c0 g0 vdd vss segment_nand2 wn=0.5u  wp=0.35u weight={weight}  $ 10 fF, FO8.4
 xgh data ch gh vdd vss segment_nand2 wn=0.15u wp=0.15u weight={weight}  $ 6.8 fF, replicas only, so left at minimum
 
 * legs
@@ -122,18 +136,18 @@ xi2 k2 k2b vdd vss segment_inv wn=0.3u wp=0.6u weight={weight}  $ 4.2 fF, FO3
 xi3 k3 k3b vdd vss segment_inv wn=0.3u wp=0.6u weight={weight}
 
 * heavy legs: gating
-xab datab en  ab vdd vss segment_nand2 wn=0.6u  wp=0.5u  weight={weight}  $ 1.8 fF on datab, 11.1 fF of xgb and wire, FO6.2
-xa3 datab k3b a3 vdd vss segment_nand2 wn=0.5u  wp=0.4u  weight={weight}  $ 9.5 fF, FO6.4
-xa2 datab k2b a2 vdd vss segment_nand2 wn=0.4u  wp=0.3u  weight={weight}  $ 7.8 fF, FO6.7
+xab datab en  ab vdd vss segment_nand2 wn=0.7u  wp=0.6u  weight={weight}  $ 2.1 fF on datab, 11 fF of xgb and wire, FO6.7; PMOS at 0.85 of balance
+xa3 datab k3b a3 vdd vss segment_nand2 wn=0.5u  wp=0.45u weight={weight}  $ 9.2 fF, FO7.7, PMOS at 0.9 of balance
+xa2 datab k2b a2 vdd vss segment_nand2 wn=0.5u  wp=0.35u weight={weight}  $ 8.1 fF, FO6.8
 
 * heavy legs: gate drivers
-xgb ab gb vdd vss segment_inv wn=0.6u  wp=2u    weight={weight}  $ 29 fF of leg and wire; weak NMOS lets the leg go late, see above
-xg3 a3 g3 vdd vss segment_inv wn=0.6u  wp=1.1u  weight={weight}  $ 17.3 fF, FO6.4
-xg2 a2 g2 vdd vss segment_inv wn=0.4u  wp=0.7u  weight={weight}  $ 13.4 fF, FO7.7, a little behind the base leg's edges
+xgb ab gb vdd vss segment_inv wn=1u    wp=2u    weight={weight}  $ 28.9 fF of leg and wire, FO6.1
+xg3 a3 g3 vdd vss segment_inv wn=0.5u  wp=1u    weight={weight}  $ 17.3 fF, FO7.2
+xg2 a2 g2 vdd vss segment_inv wn=0.45u wp=0.85u weight={weight}  $ 13.5 fF, FO6.5
 
 * light legs: one gate each
-xg1 data k1 g1 vdd vss segment_nor2 wn=0.25u wp=1u    weight={weight}  $ 10.5 fF, FO5.4; the PMOS stack is four times the NMOS
-xg0 data k0 g0 vdd vss segment_nor2 wn=0.2u  wp=0.8u  weight={weight}  $ 7.6 fF, FO4.9
+xg1 data k1 g1 vdd vss segment_nor2 wn=0.25u wp=1.3u  weight={weight}  $ 10.5 fF, FO6.8; PMOS stack balanced, NMOS a little under it
+xg0 data k0 g0 vdd vss segment_nor2 wn=0.2u  wp=1u    weight={weight}  $ 7.6 fF, FO6.4
 xgh data kh gh vdd vss segment_nor2 wn=0.15u wp=0.15u weight={weight}  $ 4 fF, replicas only, so left at minimum
 
 * legs
@@ -156,11 +170,11 @@ xrh out dh vss rppd w=0.5u l=54.28u b=0 m={weight}
 * ------------------------------------------------------------------------------
 
 .subckt segment_side main post sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh out vddo vdd vss weight=1
-xs1 main  selb s1    vdd vss segment_nand2 wn=0.4u  wp=0.4u       weight={weight}  $ 1.2 fF input pin, the serializer drives 12, Cgg at 0.6 V, gmid_{nmos,pmos}_typical.csv
-xs2 post  sel  s2    vdd vss segment_nand2 wn=0.4u  wp=0.4u       weight={weight}
-xs3 s1    s2   s3    vdd vss segment_nand2 wn=0.6u  wp=0.6u       weight={weight}  $ 10.4 fF of xb1 and wire, FO5.3, row 4,0 of invdelay_typical.csv
-xb1 s3    datab      vdd vss segment_inv   wn=1.6u  wp=2.2u ngp=2 weight={weight}  $ 30 fF of spine gates and wire, FO4.9
-xb2 datab data       vdd vss segment_inv   wn=1u    wp=1.8u       weight={weight}  $ 26 fF of light-leg gates and wire, FO5.8, so the light legs keep pace with the heavy ones
+xs1 main  selb s1    vdd vss segment_select wn=0.4u wnb=0.8u wp=0.5u       weight={weight}  $ 1.45 fF input pin, the serializer drives 12, Cgg at 0.6 V, gmid_{nmos,pmos}_typical.csv
+xs2 post  sel  s2    vdd vss segment_select wn=0.4u wnb=0.8u wp=0.5u       weight={weight}
+xs3 s1    s2   s3    vdd vss segment_nand2  wn=0.9u          wp=0.9u       weight={weight}  $ 11.5 fF of xb1 and wire, FO5.4, row 4,10 of invdelay_slow.csv
+xb1 s3    datab      vdd vss segment_inv    wn=1.4u          wp=2.6u ngp=2 weight={weight}  $ 31 fF of spine gates and wire, FO4.9
+xb2 datab data       vdd vss segment_inv    wn=0.8u          wp=1.6u       weight={weight}  $ 26 fF of light-leg gates and wire, FO6.8, so the light legs keep pace with the heavy ones
 xup data datab enb u0 u1 u2 u3 uh out vddo vdd vss segment_pullup weight={weight}
 xdn data datab en  k0 k1 k2 k3 kh out vdd vss segment_pulldown     weight={weight}
 .ends segment_side

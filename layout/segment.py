@@ -68,7 +68,7 @@ BAR_X    = 3.0         # body of every bar starts here, its out contact towards 
 GAP      = 0.8         # from a bar's implant to its transistor
 LEG_ROOM = 2.0         # widest leg finger
 
-LEAVES  = {"segment_inv": "inv", "segment_nand2": "nand2", "segment_nor2": "nor2"}
+LEAVES  = {"segment_inv": "inv", "segment_nand2": "nand2", "segment_select": "nand2", "segment_nor2": "nor2"}
 OUTPUTS = {"xsp": "outp", "xsn": "outn"}
 KINDS   = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 

@@ -101,6 +101,13 @@ def test_half_bar_follows_the_netlist(tmp_path):
     assert lengths[40.0] == 2 and lengths[54.28] == 2
 
 
+def test_select_gate_keeps_its_own_select_device():
+    gates = layout.read_segment()["gates"]
+    for side in ("xsp", "xsn"):
+        devices = gates[f"xcore/{side}/xs1"]["devices"]
+        assert (devices["xmn1"]["finger"], devices["xmn2"]["finger"]) == (0.4, 0.8)
+
+
 def test_sides_mirror_each_other(drawn):
     (top,) = gdstk.read_gds(str(drawn)).top_level()
     (_, _), (width, _) = top.bounding_box()

@@ -459,3 +459,24 @@ def test_bench_without_sign_off_inputs_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError):
         serializer.main([])
+
+
+# ------------------------------------------------------------------------------
+# Load of the segments' select gates
+# ------------------------------------------------------------------------------
+
+def test_select_gate_follows_the_segment(tmp_path):
+    path = tmp_path / "segment.sp"
+    path.write_text("xs1 main  selb s1 vdd vss segment_select wn=0.4u wnb=0.8u wp=0.5u weight={weight}  $ note\n")
+    assert serializer.select_gate(path) == "segment_select wn=0.4u wnb=0.8u wp=0.5u"
+    assert serializer.select_gate().split()[0].startswith("segment_")
+
+
+@pytest.mark.parametrize("text", ["xs2 main selb s1 vdd vss segment_select wn=0.4u\n",
+                                  "xs1 main selb vdd vss segment_select wn=0.4u\n",
+                                  "xs1 main selb s1 vdd vss segment_select weight={weight}\n", ""])
+def test_select_gate_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "segment.sp"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        serializer.select_gate(path)

@@ -48,12 +48,14 @@ CODES         = range(16)
 # Stepped runs send one byte a code: a rising edge, three high bits, a
 # falling edge and four low bits. OFFSET places the byte so that ctlreg moves
 # the legs in the low bits, between the falling edge's record and the next
-# rising edge. A code carry (7 to 8) disturbs the pad for 0.7 ns at the slow
-# corner, so the records are cut around the pad edges, not the bit boundaries.
-# At an offset of 5 the slow corner's falling record, behind gate drivers
-# sized for 100 ps edges, still ran when ctlreg moved the legs.
+# rising edge. A code move reaches the pads 0.6 to 0.7 ns after ctlreg at the
+# slow corner. Behind the first drawn gate drivers, sized for 100 ps edges, an
+# offset of 5 left the falling record still running when the legs moved. The
+# balanced pre-driver brings the data to the pads sooner, and at an offset of
+# 4 the move from code 14 to 10 then reached the pads 0.2 ns after the next
+# rising record began at slow.
 BYTE          = (0, 1, 1, 1, 0, 0, 0, 0)
-OFFSET        = 4          # bit index of the first bit of a byte, modulo 8
+OFFSET        = 5          # bit index of the first bit of a byte, modulo 8
 
 # Runs at fixed codes repeat three high and four low bits. The period of 7
 # is 3 modulo 4, so four periods put a rising and a falling edge in every

@@ -348,16 +348,78 @@ Decoupling damped for the edge spikes (``lane`` bench and replays, every corner)
    replay, at 1.5 times the area.
 
 Narrow eye at slow and 2.5 Gb/s (``lane_2g5`` bench, slow)
-   At the slow corner the pads of a single bit at 2.5 Gb/s reach only about
-   0.85 V of their 0.95 V level before the next edge, because the segment's
-   edge takes about 216 ps from 20 to 80 % there. The far-end crossings then
-   spread by 0.26 UI, in no pattern of slot or run length, and the lane's eye
-   is 0.718 UI wide and 427 mV high at k = 0 (``signoff sim
-   signoff/kazel.toml lane_2g5 --corner slow`` on commit 23998a5, 16 ps
-   step cap). The model superposes whole pad edges and gives
-   0.942 UI and 499 mV, 1.169 times the lane's height. Both rows hold, and
-   the ratio is the closest to its limit of 1.2. Faster segment edges at slow,
-   or a model of the pre-driver's pulse shrinkage, are not built yet.
+   At the slow corner and 2.5 Gb/s the first drawn segment left the lane's
+   eye 0.718 UI wide and 427 mV high at k = 0 (``signoff sim
+   signoff/kazel.toml lane_2g5 --corner slow`` on commit 23998a5). The
+   early far-end crossings are exactly those that end a one-bit run: the
+   pre-driver shortened every one-bit pulse, and the pads held the shortest
+   for only 0.75 UI, while runs of two bits or more kept their widths within
+   10 ps. A stage whose output has not settled when its input turns back
+   starts late on the pulse's first edge and on time on its second, so the
+   losses add along the chain. ``sizing/pulse_widths.py`` runs the extracted
+   segment at a weight of 12 behind the two extracted serializers into the
+   characterisation load and times one-bit highs and lows, one in every
+   slot, at every node of the chain. The table below gives the narrowest
+   one-bit high and low at code 10, slow and 2.5 Gb/s (UI 400 ps), in ps,
+   for the first drawn cell and the balanced one that replaced it
+   (``build/predriver/landed_slow_2g5`` and ``v12_slow_2g5``).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 35 35
+
+      * - Node
+        - First drawn cell (high / low)
+        - Balanced cell (high / low)
+      * - serializer output ``m``
+        - 384 / 382
+        - 384 / 382
+      * - select output ``s3``
+        - 351 / 363
+        - 370 / 379
+      * - spine ``datab``
+        - 364 / 344
+        - 365 / 382
+      * - pull-up base gate ``gb``
+        - 296 / 330
+        - 384 / 335
+      * - pull-down base gate ``gb``
+        - 208 / 442
+        - 306 / 425
+      * - pads
+        - 323 / 324 (0.807 UI)
+        - 363 / 363 (0.907 UI)
+
+   The pull-down base leg's driver pulled down through a 0.6 um NMOS to let
+   the leg go late, and its slow ramp took 180 ps of a one-bit pulse. The
+   select NAND2s and the pull-up gating NOR2s, at FO7 to FO12 with
+   unbalanced stacks, took most of the rest. Every gate is now balanced at
+   slow, the select gates take a wide NMOS on their static input, and the
+   base legs' overlap comes from the gating gates' off-devices with fast
+   edges at the leg gates. In the lanes the narrowest pad bit is 0.870 UI
+   at slow and 2.5 Gb/s and the eye 459 mV and 0.848 UI, 0.960 UI at slow
+   and 2.0 Gb/s, 0.981 at typical and 2.0 Gb/s and 0.974 at fast and
+   2.5 Gb/s. The lane reads about 0.03 UI below the pulse bench, because
+   its narrowest runs follow runs of two and three bits. The row at 2.5 Gb/s
+   is still missed at slow (three attempts under ``signoff/attempts/``):
+   the serializer's outputs lose 14 to 18 ps, the chain about 18 ps more,
+   and each 3 ps gained in the select pair and gating gates costs about 1 %
+   of the pre-drivers' energy.
+
+One chain for every leg (``sizing/pulse_widths.py``, slow, 2.5 Gb/s)
+   A gating gate and an inverter for every leg, with ``xb2`` removed, gave
+   0.799 UI, 153 mV of common mode and 30 % more pre-driver energy. The
+   spine then drove twice the wire (28.6 fF against 14.4) and 20 fF of
+   pull-up NOR2 inputs. The landed topology was kept, and the legs were
+   aligned by size instead: the weight-8 legs cross within 12 ps of their
+   half's base leg at slow, the light legs within 40 ps. The pads' common
+   mode across the step from code 7 to 8 fell from 160 to 85 mV in the
+   bench at typical and 2.0 Gb/s.
+
+Unbalanced select gate (``sizing/pulse_widths.py``, slow, 2.5 Gb/s)
+   A 1.2 um select NMOS with a 0.4 um PMOS put 40 ps between the rising and
+   falling delays at ``s3`` and 185 mV of common mode at the pads. The
+   select gate is 0.8 um and 0.5 um.
 
 1.7 Logic
 ~~~~~~~~~

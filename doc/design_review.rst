@@ -26,7 +26,10 @@ by hand against the specification, the measured figures and the netlists
 of one clean-clone run, the IBIS-AMI kit and a what-if of the serializer and
 retimer at 2.5 Gb/s (R8-1 to R8-11), and the plan changed after it was read
 again (R9-1 to R9-7). A whole run on a machine of two cores found one more
-fault (R10-8).
+fault (R10-8). The drawn segment and the 2.5 Gb/s rate were reviewed with the
+waveforms of a clean-clone run and the slow 2.5 Gb/s lane probed stage by
+stage (R10-1 to R10-7), and the changed plan was read once more (R11-1 to
+R11-5).
 
 Each finding is listed below with its failing case, its severity, the fix and
 the test or run that covers it. Test names are those of ``tests/test_*.py``
@@ -660,6 +663,114 @@ covering part is not built yet stands in ``signoff/pending``.
        workers keep to ``nproc``, and the drawn cells take at least two
        slots (design notes, section 1.12).
      - Whole CI runs of commit ec2581f: 5331 s and 159 CPU minutes under ``taskset -c 0,1``, 1728 s and 153 under ``taskset -c 2-7``, with the same verdicts. The serializer DRC still took 340 s on two cores, waiting for a slot behind two corners of its bench.
+   * - R10-1
+     - Benches share runs through a store of runs, so one bench's figures
+       rest on another bench's runs.
+     - serious
+     - The store and its setting are gone, and every bench makes every run
+       it uses in its own run folder.
+     - The whole CI run (README, section 4). The trims that pay for it are in
+       the design notes, section 1.12: one period at every tap in the
+       ``edges`` bench's runs at the found codes (composition 0.5895 % at
+       typical with one and with four periods), the transition states alone
+       in the ``driver`` bench away from its corner's own supply and
+       temperature and under mismatch, and the extraction's parallel fingers
+       joined in the weighted segment copy (lane figures unchanged, about a
+       tenth less ngspice CPU).
+   * - R10-2
+     - One-bit pulses shrink in the segment's pre-driver, 0.75 UI at the
+       pads at slow and 2.5 Gb/s.
+     - serious
+     - Every gate of the chain balanced at slow, wide select devices, the
+       weak base-leg driver removed and the overlap taken from the gating
+       gates.
+     - Rows ``narrowest_pad_bit`` and ``rate_2g5_narrowest_pad_bit``.
+       ``signoff sim`` lanes on commit 63fc210: 0.981, 0.960 and 0.988 UI at
+       typical, slow and fast at 2.0 Gb/s, 0.961, 0.870 and 0.974 UI at
+       2.5 Gb/s. The slow 2.5 Gb/s figure misses 0.9 after three recorded
+       attempts and stays in ``signoff/pending``. Stage losses before and
+       after are in the design notes, section 1.6.
+   * - R10-3
+     - The model cannot see the pulse loss, 1.164 times the lane's eye at
+       slow and 2.5 Gb/s, and training picks from a wrong eye.
+     - serious
+     - The circuit first. The lane benches print the model's eye with the
+       code step and the rail added in turn, and ``model_eye_ratio`` is the
+       model with every term it carries.
+     - Rows ``model_agreement_tight`` and ``rate_2g5_model_agreement_tight``:
+       1.008, 1.006 and 1.019 at 2.0 Gb/s, 0.995, 1.025 and 1.013 at
+       2.5 Gb/s on commit 63fc210. The edge that ends a one-bit run after a
+       long one is not stored, because every ratio is within 5 % without
+       it. The held-out channels were not run.
+   * - R10-4
+     - The pads' common mode dips 100 to 168 mV at every transition after
+       the live step from code 7 to 8.
+     - moderate
+     - Every trim leg's gate chain sized to cross with its half's base leg.
+     - Rows ``pad_common_mode`` and ``rate_2g5_pad_common_mode``: 95.3, 66.4
+       and 69.7 mV at 2.0 Gb/s, 96.2, 85.4 and 69.2 mV at 2.5 Gb/s on commit
+       63fc210, against 183 to 193 mV before.
+   * - R10-5
+     - A design note denies that the early crossings follow the run length.
+     - moderate
+     - The note gives the stage losses and the run that measured them.
+     - Design notes, section 1.6, note on the narrow eye at slow and
+       2.5 Gb/s.
+   * - R10-6
+     - The energy rose with the drawing, 6.90 pJ a bit at typical.
+     - moderate
+     - No pre-driver change spends more than the drawn cell.
+     - Not met. The balanced pre-driver spends 2.441 pJ a bit at typical
+       and 2.0 Gb/s against 2.38, and the lane's composed energy is 6.947
+       pJ against 6.90, under ``design-predriver-energy``.
+   * - R10-7
+     - CI has no room left for more cells.
+     - moderate
+     - Runs that no row needs, runs shortened where each figure holds, and
+       no more simultaneous runs than cores.
+     - The wall and CPU times that ``.ci/run`` prints (README, section 4).
+       A 25 ps step cap in the lanes was tried and not kept, because the
+       pads' common mode read 2.2 to 2.9 % lower than at 20 ps.
+   * - R11-1
+     - A flat extraction of the drawn decap would swamp every lane.
+     - serious
+     - The decap is drawn as a tile array, and the lanes take a weighted copy
+       of one tile.
+     - Not built. The decap stays schematic, under ``decap-drawn``.
+   * - R11-2
+     - The CI budget had no room for what the plan asks.
+     - serious
+     - Every addition lands with its measured CPU and the trims that pay for
+       it. One-bit records are taken only at the found codes.
+     - No one-bit record is taken. The model terms add under 1 CPU s a lane
+       run. The CPU of every bench is in the README.
+   * - R11-3
+     - The narrowest pad bit was defined over stretches with no data.
+     - moderate
+     - The one-bit runs of the sent pattern over the compared bits, each
+       from the crossing that opens it to the one that closes it.
+     - ``kazel/measure.py`` ``one_bit_runs``, with the cases
+       ``test_narrowed_run_reads_its_width``,
+       ``test_narrowest_of_two_in_either_order``,
+       ``test_missing_crossing_fails`` and
+       ``test_garbled_one_bit_inputs_fail``.
+   * - R11-4
+     - The energy budgets held the schematic segment's figures.
+     - moderate
+     - The budgets take the drawn figures, and the stretch rows stay printed
+       unmet.
+     - Rows ``energy_budget`` and ``rate_2g5_energy_budget``, printed unmet
+       at typical (6.947 and 6.403 pJ on commit 63fc210).
+   * - R11-5
+     - Pulse loss alone cannot explain the model's excess at 2.0 Gb/s.
+     - moderate
+     - The lane benches print the model's eye with the code step and the
+       rail added in turn.
+     - Figures ``model_eye_ratio_bare``, ``model_eye_ratio_code_step`` and
+       ``model_eye_ratio_rail`` of both lane benches. At typical and
+       2.0 Gb/s on the first drawn cell they read 1.025, 1.025 and 1.006:
+       the code step moves no weakest bit, and the rail's edge shift takes
+       1.9 % of the model's eye.
 
 2. Covering runs
 ----------------

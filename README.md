@@ -295,13 +295,10 @@ one sign-off slot a core and one ngspice worker a bench, so that a bench's
 time-out is spent on its own simulation and not on waiting for a core that
 another step holds. In a whole check every ngspice run, of every bench and
 test, first takes one of the machine's cores (`kazel/cores.py`): the lane's runs take the first
-core that frees, and the others wait their turn in a queue. A run of the same
-deck on the same inputs, such as the calibration's at a corner or the edge
-runs at the found codes that the `lane`, `model` and `edges` benches share,
-is made once and copied to the next run folder that asks for it
-(`kazel/runstore.py`); such a run's folder holds `reused.txt`, which names
-the run it came from, and its bench says so. Both decide only when and
-where a run is made, never what it gives. The table below lists what stands
+core that frees, and the others wait their turn in a queue. This decides only
+when a run is made, never what it gives. Every bench makes every run it uses
+in its own run folder, so a calibration or an edge run at the found codes is
+made again by each bench that needs it. The table below lists what stands
 in `signoff/pending`.
 
 | Item | Reason |
@@ -309,9 +306,8 @@ in `signoff/pending`.
 | `idle_differential`, `idle_common_mode_step`, `review-R8-10` | electrical idle and its pad bias are not built yet |
 | `review-R9-6` | the pad stays schematic |
 | `design-serializer-skew-2g5` | the serializer's q/qb skew at slow and 2.5 Gb/s is 10.4 ps, over its 10 ps sizing rule, which no locked row holds |
-| `narrowest_pad_bit`, `rate_2g5_narrowest_pad_bit` | the lane benches do not print the narrowest pad bit yet, and the pre-driver shortens one-bit pulses at slow (review finding R10-2) |
-| `pad_common_mode`, `rate_2g5_pad_common_mode` | the pads' common mode moves up to 189.8 mV peak to peak after the live code step (review finding R10-4) |
-| `stretch-model-agreement-tight` | the stretch rows `model_agreement_tight` and `rate_2g5_model_agreement_tight` are printed unmet (review findings R10-3 and R11-5) |
+| `rate_2g5_narrowest_pad_bit` | the shortest one-bit run at the pads is 0.870 UI at slow and 2.5 Gb/s against 0.9, after three recorded attempts (review finding R10-2) |
+| `design-predriver-energy` | the balanced pre-driver spends 2.441 pJ a bit at typical against the 2.38 pJ of the cell before it (review finding R10-6) |
 | `clkbuf-drawn`, `retimer-drawn`, `ctlreg-drawn`, `decap-drawn`, `calref-drawn`, `comparator-drawn`, `pad-drawn` | the cells' limits are locked, and their layouts, configurations and rows are not built yet |
 
 Each sign-off run also plants the slips under `tests/faults/` in a copy of

@@ -48,12 +48,11 @@ CODES         = range(16)
 # Stepped runs send one byte a code: a rising edge, three high bits, a
 # falling edge and four low bits. OFFSET places the byte so that ctlreg moves
 # the legs in the low bits, between the falling edge's record and the next
-# rising edge. A code move reaches the pads 0.6 to 0.7 ns after ctlreg at the
-# slow corner. Behind the first drawn gate drivers, sized for 100 ps edges, an
-# offset of 5 left the falling record still running when the legs moved. The
-# balanced pre-driver brings the data to the pads sooner, and at an offset of
-# 4 the move from code 14 to 10 then reached the pads 0.2 ns after the next
-# rising record began at slow.
+# rising edge, and a code move reaches the pads 0.55 to 0.85 ns after ctlreg
+# at the slow corner. Behind the balanced pre-driver no offset holds at slow:
+# at 4 the move from code 14 to 10 reaches the pads 0.2 ns into the next
+# rising record, and at 5 ctlreg moves 60 ps before each falling record ends,
+# which no record may hold. Typical and fast hold at 5.
 BYTE          = (0, 1, 1, 1, 0, 0, 0, 0)
 OFFSET        = 5          # bit index of the first bit of a byte, modulo 8
 

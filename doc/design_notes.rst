@@ -790,3 +790,33 @@ Two cores (``.ci/run`` under ``taskset -c 0,1``)
    steps stay side by side as before, and the drawn cells take at least two
    slots. On two cores the DRC still waited 340 s behind two corners of its
    bench in the run of commit ec2581f, within its limit.
+
+Benches with runs of their own (``signoff run signoff/kazel.toml``)
+   With the store of runs removed, every bench makes each calibration and
+   each edge run at the found codes that it uses. The transmitter's sign-off
+   alone then took 11,303 CPU s (188 CPU minutes) on commit 7216d50, run
+   with three slots and one worker a bench on an otherwise lightly loaded
+   machine: ``lane`` 2832 s, ``lane_2g5`` 2676, ``edges`` 2419, ``driver``
+   1150 in 20 runs, ``model`` 800, ``flow`` 248, ``logic`` 74, and the
+   fault stage 1085. Each lane bench spends about 27 CPU s on calibration,
+   290 on its edge and supply runs and 600 on the lane and the search
+   window. Three trims followed, each with its figures held:
+
+   * The ``edges`` bench runs one period of the fixed pattern at every tap
+     at the found codes, since the composition is checked only on the slots
+     that the taps between reach. Composition read 0.5895 % at typical with
+     one period and with four.
+   * Away from its corner's own supply and temperature, and under mismatch,
+     the ``driver`` deck holds the two transition states alone, which give
+     the impedance, because no other row reads those runs. The deck took
+     16.6 CPU s against 30.0 at typical.
+   * The weighted segment copy joins the extraction's parallel fingers (the
+     same nodes, model and sizes, a MOSFET also with drain and source
+     exchanged) into one device of summed m, 282 devices against 410. An
+     edge run at tap 4 took 98 CPU s against 111 with the pads within
+     10 pV, and the lane at typical and 2.0 Gb/s gave every printed figure
+     to its last digit; at 2.5 Gb/s the eye moved 0.02 %.
+
+   A 25 ps step cap in the lanes took 23 and 31 % less CPU at typical, but
+   the pads' common mode read 2.2 and 2.9 % lower than at 20 ps, because the
+   coarser step misses its narrow peaks, so it was not kept.

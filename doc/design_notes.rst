@@ -820,3 +820,22 @@ Benches with runs of their own (``signoff run signoff/kazel.toml``)
    A 25 ps step cap in the lanes took 23 and 31 % less CPU at typical, but
    the pads' common mode read 2.2 and 2.9 % lower than at 20 ps, because the
    coarser step misses its narrow peaks, so it was not kept.
+
+   With the three trims and the balanced pre-driver, the whole CI run of
+   commit e2e47c5 took 1530 s and 194 CPU minutes on 8 cores, over the
+   180 CPU minutes of the plan. The lane benches took 834 to 879 CPU s a
+   corner by their laps (calibration about 25, edge and supply runs 249 to
+   303, lane and search window 452 to 568).
+
+Stepped edge runs at slow behind the balanced pre-driver (``edges`` bench, slow)
+   A code move reaches the pads 0.55 to 0.85 ns after ctlreg at slow, and
+   the balanced pre-driver brings the data edges to the pads sooner than
+   before. With the byte at bit offset 4 the move from code 14 to 10 then
+   reached the pads 0.2 ns into the next rising record, whose start moved
+   6.4 mV against the 5.7 mV allowed. At offset 5 ctlreg moves 60 ps before
+   every falling record ends, and no record may hold a code move. The
+   ``edges`` bench therefore stops at slow (``edge_table`` in the pending
+   list); typical and fast hold all 16 codes at offset 5. A record test
+   that follows the code to the legs rather than to ctlreg's outputs, or a
+   faster code path in the segment, are not built yet.
+

@@ -669,7 +669,8 @@ covering part is not built yet stands in ``signoff/pending``.
      - serious
      - The store and its setting are gone, and every bench makes every run
        it uses in its own run folder.
-     - The whole CI run (README, section 4). The trims that pay for it are in
+     - The whole CI run of commit e2e47c5, whose run folders hold no copied
+       run (README, section 4). The trims that pay for part of it are in
        the design notes, section 1.12: one period at every tap in the
        ``edges`` bench's runs at the found codes (composition 0.5895 % at
        typical with one and with four periods), the transition states alone
@@ -728,8 +729,8 @@ covering part is not built yet stands in ``signoff/pending``.
      - moderate
      - Runs that no row needs, runs shortened where each figure holds, and
        no more simultaneous runs than cores.
-     - The wall and CPU times that ``.ci/run`` prints (README, section 4).
-       A 25 ps step cap in the lanes was tried and not kept, because the
+     - Not met. The whole CI run of commit e2e47c5 took 1530 s and 194
+       CPU minutes on 8 cores, under ``design-ci-cpu``. A 25 ps step cap in the lanes was tried and not kept, because the
        pads' common mode read 2.2 to 2.9 % lower than at 20 ps.
    * - R11-1
      - A flat extraction of the drawn decap would swamp every lane.

@@ -69,15 +69,18 @@ transistor simulations are noiseless, and a short PRBS7 run proves no low
 error rate. The model's statistical eye adds a stated jitter and noise budget
 to the model waveform.
 
-The figures come from the whole CI run of commit fc0d836 (`signoff run` of
-`signoff/kazel.toml`, `signoff/serializer.toml` and `signoff/segment.toml`,
-and the `decap` bench that its `make check` ran), except the supply bench's
+The rows of the `lane` and `lane_2g5` benches come from the whole CI run of
+commit e2e47c5, on the balanced pre-driver, in which every bench made its own
+runs. The other figures come from the whole CI run of commit fc0d836
+(`signoff run` of `signoff/kazel.toml`, `signoff/serializer.toml` and
+`signoff/segment.toml`, and the `decap` bench that its `make check` ran), on
+the segment before the balanced pre-driver, except the supply bench's
 figure, which is from the whole CI run of commit c9fd84f, and the lane at
 k = 1 at 2.5 Gb/s, which is `python3 benches/lane_taps.py` on the `lane_2g5`
-folders of the whole CI run of commit 930bffc. Every figure of the run of
-commit fc0d836 but the CPU times and the logic flow's equals that of the run
-of commit 930bffc; the model, edges and driver figures equal those of commit
-c9fd84f. The lane
+folders of the whole CI run of commit 930bffc. In the run of commit e2e47c5
+the `edges` bench stopped at the slow corner (section 4), and the `driver`,
+`model`, `edges`, serializer and segment rows it printed were not copied
+into this table. The lane
 carries PRBS7 at 2.0 and 2.5 Gb/s
 through the pads, the channel model and the far-end model, with the IP's
 `vdd` and `vss` each behind 0.1 nH and 50 mOhm of package. Each corner's codes
@@ -92,31 +95,34 @@ cores.
 |---|---|---|---|---|---|---|
 | codes found, pull-up / pull-down | 7 / 7 | 10 / 10 | 4 / 4 | 2 to 12 | schematic, logic | `lane` bench |
 | trained tap (post segments) | 0 | 0 | 0 | 0 to 4 | model | `lane` bench |
-| PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 129 | 0, at least 127 | extracted | `lane` bench |
-| far-end eye height (mV) | 569.0 | 521.1 | 581.0 | at least 180, slow | extracted | `lane` bench |
-| far-end eye width (UI) | 0.961 | 0.933 | 0.970 | at least 0.6, slow | extracted | `lane` bench |
-| energy per bit, composed with one search window (pJ) | 6.90 | 6.16 | 7.27 | at most 14, typical; 6.5, stretch | extracted | `lane` bench |
-| energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg, replicas off (pJ) | 3.43, 2.38, 0.36, 0.17, 0.40, 0.04, 0.00 | 3.03, 2.16, 0.32, 0.15, 0.36, 0.03, 0.00 | 3.68, 2.39, 0.40, 0.19, 0.43, 0.04, 0.00 | none | extracted | `lane` bench |
-| search window above leakage (nJ), its share a bit at 1,024 words (pJ) | 2.29, 0.140 | 2.04, 0.124 | 2.52, 0.154 | none | extracted | `lane` bench |
-| on-die rail, vdd less vss, peak to peak (mV) | 15.3 | 12.2 | 16.1 | at most 30 | extracted, package model | `lane` bench |
-| current in the package's vdd, peak to peak (mA) | 25.7 | 22.2 | 27.1 | none | extracted, package model | `lane` bench |
-| mean rising less falling far-end crossing, lane / model (ps) | 1.56 / 0.04 | 0.99 / 0.05 | 1.00 / 0.17 | lane -5 to 5 | extracted / model | `lane` bench |
-| eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 473.7 / 0.742 | 437.4 / 0.720 | 505.3 / 0.765 | none | model, lane rail | `lane` bench |
-| model eye height over the lane's | 1.025 | 1.054 | 1.052 | 0.8 to 1.2 | model and extracted | `lane` bench |
-| AMI eye height over the lane's | 1.027 | 1.055 | 1.053 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
-| pad common mode, peak to peak (mV) | 189.8 | 103.1 | 87.3 | none | extracted | `lane` bench |
-| nibble setup / hold to its mux slot, true at the serializer pins and complement at its slot branches (ps) | 635.9 / 699.9 | 476.5 / 787.2 | 743.7 / 643.9 | none | extracted | `lane` bench |
-| lane transient ngspice CPU (s) | 398 | 411 | 439 | 900 (plan) | extracted | `lane` bench |
+| PRBS7 errors / bits compared | 0 / 128 | 0 / 129 | 0 / 129 | 0, at least 127 | extracted | `lane` bench |
+| far-end eye height (mV) | 569.2 | 523.6 | 579.5 | at least 180, slow | extracted | `lane` bench |
+| far-end eye width (UI) | 0.960 | 0.947 | 0.969 | at least 0.6, slow | extracted | `lane` bench |
+| energy per bit, composed with one search window (pJ) | 6.95 | 6.23 | 7.32 | at most 14, typical; 6.5, stretch | extracted | `lane` bench |
+| energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg, replicas off (pJ) | 3.42, 2.44, 0.36, 0.17, 0.40, 0.04, 0.00 | 3.04, 2.21, 0.32, 0.15, 0.36, 0.03, 0.00 | 3.67, 2.46, 0.40, 0.19, 0.43, 0.04, 0.00 | pre-drivers 2.38 (plan) | extracted | `lane` bench |
+| search window, its share a bit at 1,024 words (pJ) | 0.140 | 0.124 | 0.154 | none | extracted | `lane` bench |
+| on-die rail, vdd less vss, peak to peak (mV) | 16.0 | 13.1 | 17.5 | at most 30 | extracted, package model | `lane` bench |
+| current in the package's vdd, peak to peak (mA) | 25.9 | 22.6 | 27.6 | none | extracted, package model | `lane` bench |
+| mean rising less falling far-end crossing, lane / model (ps) | 1.87 / 0.09 | 1.21 / 0.00 | 1.21 / 0.17 | lane -5 to 5 | extracted / model | `lane` bench |
+| eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 475.6 / 0.745 | 437.7 / 0.722 | 505.5 / 0.766 | none | model, lane rail | `lane` bench |
+| model eye height over the lane's: found codes alone, with the code step, with the code step and the rail (the row's figure) | 1.026, 1.026, 1.008 | 1.046, 1.031, 1.006 | 1.055, 1.032, 1.019 | 0.8 to 1.2; 0.95 to 1.05, stretch | model and extracted | `lane` bench |
+| AMI eye height over the lane's | 1.027 | 1.048 | 1.056 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
+| pads' common mode over the compared bits, code step included, peak to peak (mV) | 95.3 | 66.4 | 69.7 | at most 100 | extracted | `lane` bench |
+| narrowest one-bit run at the pads (UI) | 0.981 | 0.960 | 0.988 | at least 0.9 | extracted | `lane` bench |
+| nibble setup / hold to its mux slot, true at the serializer pins and complement at its slot branches (ps) | 636.2 / 700.0 | 476.6 / 787.4 | 743.6 / 643.5 | none | extracted | `lane` bench |
+| lane transient ngspice CPU (s) | 441 | 432 | 492 | 900 (plan) | extracted | `lane` bench |
 | 2.5 Gb/s: trained tap, PRBS7 errors / bits compared | 0, 0 / 129 | 0, 0 / 128 | 0, 0 / 128 | 0, at least 127 | model, extracted | `lane_2g5` bench |
-| 2.5 Gb/s: far-end eye height (mV) / width (UI) at k = 0 | 517.1 / 0.933 | 428.4 / 0.718 | 529.3 / 0.954 | at least 180 / 0.6, slow | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: far-end eye height (mV) / width (UI) at k = 0 | 519.0 / 0.938 | 459.2 / 0.848 | 529.8 / 0.957 | at least 180 / 0.6, slow | extracted | `lane_2g5` bench |
 | 2.5 Gb/s: far-end eye height (mV) / width (UI), energy per bit composed (pJ) at k = 1 | 532.7 / 0.953, 7.06 | 448.4 / 0.764, 6.28 | 543.9 / 0.971, 7.42 | none | extracted | `benches/lane_taps.py` on the `lane_2g5` runs |
-| 2.5 Gb/s: eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 399.7 / 0.661 | 362.5 / 0.625 | 431.0 / 0.693 | none | model, lane rail | `lane_2g5` bench |
-| 2.5 Gb/s: nibble setup / hold at the slot branches (ps) | 435.4 / 599.5 | 277.4 / 687.0 | 544.7 / 544.1 | setup at least 100 | extracted | `lane_2g5` bench |
-| 2.5 Gb/s: energy per bit, composed (pJ) | 6.35 | 5.66 | 6.67 | 5.5, stretch, typical | extracted | `lane_2g5` bench |
-| 2.5 Gb/s: energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg (pJ), search share (pJ) | 2.90, 2.36, 0.35, 0.17, 0.40, 0.04; 0.112 | 2.58, 2.08, 0.32, 0.15, 0.37, 0.03; 0.099 | 3.11, 2.36, 0.39, 0.19, 0.43, 0.04; 0.123 | none | extracted | `lane_2g5` bench |
-| 2.5 Gb/s: on-die rail (mV), crossing offset lane / model (ps) | 16.4, 0.02 / 0.22 | 13.5, -1.42 / -0.76 | 17.6, 0.01 / 0.19 | at most 30; lane -5 to 5 | extracted | `lane_2g5` bench |
-| 2.5 Gb/s: model eye height over the lane's | 1.033 | 1.164 | 1.056 | 0.8 to 1.2 | model and extracted | `lane_2g5` bench |
-| 2.5 Gb/s: lane transient ngspice CPU (s) | 343 | 381 | 401 | none | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 399.8 / 0.661 | 363.2 / 0.630 | 431.7 / 0.694 | none | model, lane rail | `lane_2g5` bench |
+| 2.5 Gb/s: nibble setup / hold at the slot branches (ps) | 435.3 / 599.6 | 278.3 / 687.6 | 543.3 / 544.1 | setup at least 100 | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: energy per bit, composed (pJ) | 6.40 | 5.74 | 6.71 | 5.5, stretch, typical | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg (pJ), search share (pJ) | 2.90, 2.42, 0.35, 0.17, 0.40, 0.04; 0.112 | 2.58, 2.17, 0.32, 0.15, 0.37, 0.03; 0.099 | 3.10, 2.42, 0.39, 0.19, 0.43, 0.04; 0.123 | none | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: on-die rail (mV), crossing offset lane / model (ps) | 18.3, 0.27 / 0.04 | 14.8, -1.34 / 0.22 | 18.7, 0.11 / 0.20 | at most 30; lane -5 to 5 | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: model eye height over the lane's: found codes alone, with the code step, with the code step and the rail (the row's figure) | 1.027, 1.027, 0.995 | 1.089, 1.070, 1.025 | 1.056, 1.033, 1.013 | 0.8 to 1.2; 0.95 to 1.05, stretch | model and extracted | `lane_2g5` bench |
+| 2.5 Gb/s: AMI eye height over the lane's | 1.029 | 1.089 | 1.056 | none | AMI model, extracted | `lane_2g5` bench |
+| 2.5 Gb/s: pads' common mode (mV), narrowest one-bit run at the pads (UI) | 96.2, 0.961 | 85.4, 0.870 | 69.2, 0.974 | at most 100; at least 0.9 | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: lane transient ngspice CPU (s) | 392 | 383 | 450 | none | extracted | `lane_2g5` bench |
 | pad crossing shift for a supply step, rising / falling (ps/mV) | -1.66 / -1.69 | -2.56 / -2.60 | -1.03 / -1.05 | none | extracted | `lane` bench (the `supply` bench prints the same) |
 | model eye height (mV) | 583.3 | 547.8 | 610.8 | at least 180 | model, extracted edges | `model` bench |
 | model eye width (UI) | 0.9733 | 0.9692 | 0.9763 | at least 0.6 | model, extracted edges | `model` bench |
@@ -148,7 +154,8 @@ cores.
 | logic bench failures / tests / unknown outputs after reset | 0 / 23 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
 | routed logic setup / hold slack, 5 % derate (ns) | | 0.456 / 0.115 | 0.828 / 0.055 | at least 0 | routed logic | `flow` bench |
 | routed logic violations, clocks (MHz), cells, area (um2) | 0, 156.25 and 312.5, 1240, 22,950 of 70,225 | | | 0, at least 156.25 and 312.5 | routed logic | `flow` bench |
-| whole CI run on 8 cores, wall (s) / CPU (minutes) | 1373 / 164 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit fc0d836 |
+| whole CI run on 8 cores, wall (s) / CPU (minutes) | 1530 / 194 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit e2e47c5 |
+| whole CI run on 8 cores with a store of runs shared between benches, wall (s) / CPU (minutes) | 1373 / 164 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit fc0d836 |
 | whole CI run on 6 of 8 cores (`taskset -c 2-7`), wall (s) / CPU (minutes) | 1728 / 153 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit ec2581f |
 | whole CI run on 2 cores (`taskset -c 0,1`), wall (s) / CPU (minutes) | 5331 / 159 | | | 7200 / 180 | whole check | `.ci/run`, commit ec2581f |
 
@@ -279,14 +286,16 @@ so the sign-off run leaves them out with a note. `make check` runs the
 figures. The `lane` bench prints the `supply` bench's figures from its own
 supply-step run, so `make check` does not run that bench again.
 
-In the whole CI run of commit fc0d836 every built row of the transmitter was
-met at both rates with the segment extracted in every place (39 of 41 items,
-the two idle rows open), every fault was caught in the three configurations,
-the serializer and the segment ended in SIGNOFF PASS, and the 951 tests
-passed. The transmitter's verdict was SIGNOFF OPEN. The stretch rows
-`energy_budget` and `rate_2g5_energy_budget` are printed unmet at 6.90 and
-6.35 pJ a bit against their 6.5 and 5.5 pJ. The run took 1373 s and 164 CPU
-minutes on 8 cores, within the plan's 30 minutes and 180 CPU minutes.
+In the whole CI run of commit e2e47c5 the transmitter's verdict was SIGNOFF
+OPEN with 41 of 45 items passed. The four failures stand in
+`signoff/pending`: the two idle rows, `rate_2g5_narrowest_pad_bit` at slow
+(0.870 UI against 0.9) and `edge_table` at slow, where the stepped edge runs
+keep no clean falling record behind the balanced pre-driver. Every fault was
+caught in the three configurations, the serializer and the segment ended in
+SIGNOFF PASS, and the 1008 tests passed. The stretch rows `energy_budget`
+and `rate_2g5_energy_budget` are printed unmet at 6.95 and 6.40 pJ a bit.
+The run took 1530 s and 194 CPU minutes on 8 cores, within the plan's 30
+minutes but over its 180 CPU minutes, which stands in `signoff/pending`.
 
 On four cores or more `make check` runs the tests and the drawn cells'
 sign-off beside the transmitter's. On fewer it runs the tests, the
@@ -307,6 +316,8 @@ in `signoff/pending`.
 | `review-R9-6` | the pad stays schematic |
 | `design-serializer-skew-2g5` | the serializer's q/qb skew at slow and 2.5 Gb/s is 10.4 ps, over its 10 ps sizing rule, which no locked row holds |
 | `rate_2g5_narrowest_pad_bit` | the shortest one-bit run at the pads is 0.870 UI at slow and 2.5 Gb/s against 0.9, after three recorded attempts (review finding R10-2) |
+| `edge_table` | at slow the stepped edge runs keep no clean falling record: behind the balanced pre-driver no whole-bit placement of the stepped byte puts a code move between two records |
+| `design-ci-cpu` | the whole CI run on 8 cores took 194 CPU minutes against 180 |
 | `design-predriver-energy` | the balanced pre-driver spends 2.441 pJ a bit at typical against the 2.38 pJ of the cell before it (review finding R10-6) |
 | `clkbuf-drawn`, `retimer-drawn`, `ctlreg-drawn`, `decap-drawn`, `calref-drawn`, `comparator-drawn`, `pad-drawn` | the cells' limits are locked, and their layouts, configurations and rows are not built yet |
 

@@ -462,8 +462,8 @@ rates. The four recorded attempts are in ``signoff/attempts``.
 
 The following table gives the figures of the ``lane`` bench on the extracted
 serializer and segment and the other blocks' schematics, from the whole CI
-run of commit 930bffc. The model's crossing offset is measured by the lane's
-own rule on the model waveform of the same bits. The energy is composed as in
+run of commit e2e47c5, on the balanced pre-driver. The model's crossing
+offset is measured by the lane's own rule on the model waveform of the same bits. The energy is composed as in
 section 5.2.
 
 .. list-table::
@@ -483,76 +483,82 @@ section 5.2.
      - 0
    * - PRBS7 errors / bits compared
      - 0 / 128
-     - 0 / 128
+     - 0 / 129
      - 0 / 129
    * - far-end eye height (mV)
-     - 569.0
-     - 521.1
-     - 581.0
+     - 569.2
+     - 523.6
+     - 579.5
    * - far-end eye width (UI)
-     - 0.961
-     - 0.933
-     - 0.970
-   * - model eye height over the lane's, same bits
-     - 1.025
-     - 1.054
-     - 1.052
+     - 0.960
+     - 0.947
+     - 0.969
+   * - model eye height over the lane's, same bits: found codes alone, with
+       the code step, with the code step and the rail
+     - 1.026, 1.026, 1.008
+     - 1.046, 1.031, 1.006
+     - 1.055, 1.032, 1.019
    * - AMI eye height over the lane's, same bits
      - 1.027
-     - 1.055
-     - 1.053
+     - 1.048
+     - 1.056
    * - energy per bit (pJ)
-     - 6.90
-     - 6.16
-     - 7.27
+     - 6.95
+     - 6.23
+     - 7.32
    * - pad common mode, peak to peak (mV)
-     - 189.8
-     - 103.1
-     - 87.3
+     - 95.3
+     - 66.4
+     - 69.7
+   * - narrowest one-bit run at the pads (UI)
+     - 0.981
+     - 0.960
+     - 0.988
    * - mean rising less falling far-end crossing (ps)
-     - 1.56
-     - 0.99
-     - 1.00
+     - 1.87
+     - 1.21
+     - 1.21
    * - the same on the model waveform (ps)
-     - 0.04
-     - 0.05
+     - 0.09
+     - 0.00
      - 0.17
    * - on-die rail, ``vdd`` less ``vss``, peak to peak (mV)
-     - 15.3
-     - 12.2
-     - 16.1
+     - 16.0
+     - 13.1
+     - 17.5
    * - current in the package's ``vdd``, peak to peak (mA)
-     - 25.7
-     - 22.2
-     - 27.1
+     - 25.9
+     - 22.6
+     - 27.6
    * - eye at 1e-12 with the lane's rail, height (mV) / width (UI)
-     - 473.7 / 0.742
-     - 437.4 / 0.720
-     - 505.3 / 0.765
+     - 475.6 / 0.745
+     - 437.7 / 0.722
+     - 505.5 / 0.766
    * - smallest nibble setup / hold to its mux slot, true and complement
        (ps)
-     - 635.9 / 699.9
-     - 476.5 / 787.2
-     - 743.7 / 643.9
+     - 636.2 / 700.0
+     - 476.6 / 787.4
+     - 743.6 / 643.5
    * - lane transient, ngspice CPU (s)
-     - 552
-     - 588
-     - 602
+     - 441
+     - 432
+     - 492
 
-The CPU times include the load of the machine, whose load average read 16.8
-on its 8 cores during the run. The run is noiseless and
+The CPU times include the load of the whole check around the lane. The run is noiseless and
 short, so it shows that the lane carries data but proves no error rate. Every
 built row of the specification holds at every corner. The model follows the
-lane's crossing offset within 1.7 ps at every corner. On the schematic
+lane's crossing offset within 1.8 ps at every corner. On the schematic
 segment (commit 359f5a5) the eye was 571.0, 529.8 and 585.4 mV and the
 energy 5.99, 5.41 and 6.36 pJ a bit. The extraction's diffusion and wire
 capacitance and the gate drivers resized to it raise the pre-driver energy
-by about 0.65 pJ a bit at typical. The pad common mode moves because the leg
-that turns on overlaps the leg that lets go, and more at typical, where the
-pull-down base leg now lets go later. No row holds it.
+by about 0.65 pJ a bit at typical, and the balanced pre-driver adds 0.06 pJ
+more. The pads' common mode is taken over the compared bits, the code step
+included, and the narrowest pad bit over the one-bit runs of the same bits
+(rows ``pad_common_mode`` and ``narrowest_pad_bit``).
 
 The eye plots in ``doc/figures`` were drawn by ``benches/eye_figure.py`` from
-the slow and typical runs of the table, with the model's eye of the same run
+the slow and typical runs of the whole CI run of commit 930bffc, on the
+segment before the balanced pre-driver, with the model's eye of the same run
 drawn over them.
 
 .. image:: figures/eye_slow.png
@@ -820,11 +826,12 @@ trained on edge runs at 2.5 Gb/s, the code step stays at byte 10 and the
 search window runs at the 156.25 MHz word clock, with the calibration
 interval still 1,024 words. The bench and its deck take the same start-up
 times in unit intervals, and the same 10 ns of settling before the first
-compared bit. The IBIS-AMI kit stays at 2.0 Gb/s, so the bench makes no AMI
-comparison.
+compared bit. The IBIS-AMI kit holds the 2.0 Gb/s edges, and the bench
+compares the AMI model built on its own 2.5 Gb/s edges with the lane.
 
-The following table gives the figures of the ``lane_2g5`` bench from the
-whole CI run of commit 930bffc. The rows at k = 1 come from ``python3
+The following table gives the figures of the ``lane_2g5`` bench on the
+segment before the balanced pre-driver, from the whole CI run of commit
+930bffc. The rows at k = 1 come from ``python3
 benches/lane_taps.py`` on that run's folders, with the search window of the
 same run.
 
@@ -892,6 +899,70 @@ same run.
      - 503
      - 528
      - 588
+
+The next table gives the same bench on the balanced pre-driver, from the
+whole CI run of commit e2e47c5. The trained tap is 0 at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - PRBS7 errors / bits compared
+     - 0 / 129
+     - 0 / 128
+     - 0 / 128
+   * - far-end eye height (mV) / width (UI)
+     - 519.0 / 0.938
+     - 459.2 / 0.848
+     - 529.8 / 0.957
+   * - eye at 1e-12 with the lane's rail, height (mV) / width (UI)
+     - 399.8 / 0.661
+     - 363.2 / 0.630
+     - 431.7 / 0.694
+   * - narrowest one-bit run at the pads (UI)
+     - 0.961
+     - 0.870
+     - 0.974
+   * - pads' common mode, peak to peak (mV)
+     - 96.2
+     - 85.4
+     - 69.2
+   * - model eye height over the lane's: found codes alone, with the code
+       step, with the code step and the rail
+     - 1.027, 1.027, 0.995
+     - 1.089, 1.070, 1.025
+     - 1.056, 1.033, 1.013
+   * - AMI eye height over the lane's
+     - 1.029
+     - 1.089
+     - 1.056
+   * - mean rising less falling far-end crossing, lane / model (ps)
+     - 0.27 / 0.04
+     - -1.34 / 0.22
+     - 0.11 / 0.20
+   * - on-die rail, peak to peak (mV)
+     - 18.3
+     - 14.8
+     - 18.7
+   * - energy per bit, composed (pJ)
+     - 6.40
+     - 5.74
+     - 6.71
+   * - output legs, pre-drivers, serializers, retimers, clocks, ``ctlreg``
+       (pJ a bit, replicas off)
+     - 2.90, 2.42, 0.35, 0.17, 0.40, 0.04
+     - 2.58, 2.17, 0.32, 0.15, 0.37, 0.03
+     - 3.10, 2.42, 0.39, 0.19, 0.43, 0.04
+   * - smallest nibble setup / hold at the slot branches and pins (ps)
+     - 435.3 / 599.6
+     - 278.3 / 687.6
+     - 543.3 / 544.1
+
+At slow the narrowest pad bit misses its 0.9 UI row, and the row stands in
+the pending list with its three recorded attempts.
 
 Every ``rate_2g5`` row holds at every corner. The output legs take less
 energy a bit than at 2.0 Gb/s, because their static current flows for a

@@ -46,13 +46,12 @@ CODES         = range(16)
 # ------------------------------------------------------------------------------
 
 # Stepped runs send one byte a code: a rising edge, three high bits, a
-# falling edge and four low bits. OFFSET places the byte so that ctlreg moves
-# the legs in the low bits, between the falling edge's record and the next
-# rising edge, and a code move reaches the pads 0.55 to 0.85 ns after ctlreg
-# at the slow corner. Behind the balanced pre-driver no offset holds at slow:
-# at 4 the move from code 14 to 10 reaches the pads 0.2 ns into the next
-# rising record, and at 5 ctlreg moves 60 ps before each falling record ends,
-# which no record may hold. Typical and fast hold at 5.
+# falling edge and four low bits. OFFSET places the byte so that the code
+# lines move in the low bits, between the falling edge's record and the next
+# rising edge. At the slow corner ctlreg moves 40 ps before a falling record
+# ends, its code lines 0.1 to 0.3 ns after ctlreg, and the legs 0.55 ns after
+# it. At 4 the move from code 14 to 10 reached the pads 0.2 ns into the next
+# rising record.
 BYTE          = (0, 1, 1, 1, 0, 0, 0, 0)
 OFFSET        = 5          # bit index of the first bit of a byte, modulo 8
 
@@ -71,6 +70,7 @@ SAMPLE        = 5e-12      # edge record grid
 SLOTS         = 4          # bit b leaves the serializers in slot b mod 4
 PROBES        = (["v(txp)", "v(txn)", "v(m)", "v(clkb)"] + [f"v(qpu{index})" for index in range(4)]
                  + [f"v(qpd{index})" for index in range(4)])
+CODE_LINES    = [f"{line}{index}" for line in ("u", "k") for index in range(4)]   # a segment's gated codes, up and down
 
 
 def bit(index):
@@ -82,6 +82,20 @@ def fixed_bit(index, periods=PERIODS):
     """Bit of the pattern at fixed codes, low before and after its periods."""
     place = index - FIRST_RISE
     return PERIOD[place % len(PERIOD)] if 0 <= place < periods * len(PERIOD) else 0
+
+
+def code_lines(tap):
+    """Code lines of each segment copy of the weighted deck at tap, behind
+    the copy's code gating. Each line drives its legs' gates through at most
+    three gates, where the data passes five from the mux output, so the
+    records are checked against code moves there."""
+    copies = ["xmain"] + (["xpost"] if tap else [])
+    return [f"v({copy}.{line})" for copy in copies for line in CODE_LINES]
+
+
+def probes(tap, full=False):
+    """Nets a run writes: PROBES, and on the weighted deck its code lines."""
+    return list(PROBES) + ([] if full else code_lines(tap))
 
 
 def first_phase(rate=RATE):
@@ -342,9 +356,9 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(PROBES),
+        "save " + " ".join(probes(tap, full)),
         f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}",
-        f"wrdata {Path(output).name} " + " ".join(PROBES),
+        f"wrdata {Path(output).name} " + " ".join(probes(tap, full)),
         "quit",
         ".endc",
         ".end",
@@ -362,6 +376,7 @@ class Job:
     name: str
     folder: Path
     text: str
+    probes: list
 
 
 def job(run, name, tap, **options):
@@ -371,7 +386,8 @@ def job(run, name, tap, **options):
     output.unlink(missing_ok=True)
     copy = None if options.get("full") else weighted.write(run.netlist, folder)
     options.setdefault("rate", run.rate)
-    return Job(name, folder, deck(run.header, run.netlist, output, tap, copy=copy, **options))
+    return Job(name, folder, deck(run.header, run.netlist, output, tap, copy=copy, **options),
+               probes(tap, options.get("full", False)))
 
 
 def simulate(job, minutes=20):
@@ -382,7 +398,7 @@ def simulate(job, minutes=20):
     spice.run(path, job.folder, minutes=minutes)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return measure.read_table(job.folder / "waves.txt", PROBES), cpu
+    return measure.read_table(job.folder / "waves.txt", job.probes), cpu
 
 
 def report(jobs, seconds):

@@ -21,7 +21,9 @@ ROOT = spice.ROOT
 CELLS = ["clkbuf", "ctlreg", "retimer", "serializer", "segment", "calref", "comparator", "pad", "decap"]
 # The lane takes the merged view of the driver, two weighted copies of the
 # segment at the deck's static tap; with no mismatch it gives the
-# twelve-segment driver's levels and edges from two segments' devices.
+# twelve-segment driver's levels and edges from two segments' devices. Its
+# runs place the replica's two segments as weighted copies at weight 1, the
+# segment with its parallel fingers joined (weighted.write_replica).
 PARENTS = {
     "driver":  ROOT / "circuits" / "driver_merged.sp",
     "replica": ROOT / "circuits" / "replica.sp",
@@ -393,6 +395,7 @@ def simulate(header, netlist, folder, parents=None, probes=(), stop=None, step=S
         output.unlink()
     path = folder / "lane.sp"
     copy = weighted.write(netlist, folder)
+    parents = {"replica": weighted.write_replica(PARENTS["replica"], folder), **(parents or {})}
     path.write_text(deck(header, netlist, output, parents, probes, stop, step, stdcell, controls, solver, copy,
                          rate))
     spice.run(path, folder, minutes=minutes, niceness=0)

@@ -328,10 +328,15 @@ def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None, periods=c
     the last record of each code and kind is kept. A run at fixed codes gives
     pair = (pull_up, pull_down) and the periods of the fixed pattern it sent,
     and must hold each kind in every slot where those periods place it. No
-    code bit may move inside a record. Rising pad records are filed under the
-    pull-up code and falling ones under the pull-down code. The records sit
-    at the pad delays given, those of the same bits in the run at k = 0, or
-    at the run's own: with a post tap the pads need not cross at all.
+    code may move inside a record on the code lines of a segment copy, which
+    are behind the segment's code gating. A line drives its legs' gates
+    through at most three gates and the data passes five from the mux
+    output, so a record spans, on the lines, from its lead before the mux
+    output's crossing to its end at the pads. Rising pad records are filed
+    under the pull-up code and falling ones under the pull-down code. The
+    records sit at the pad delays given, those of the same bits in the run
+    at k = 0, or at the run's own: with a post tap the pads need not cross
+    at all.
     """
     what = f"tap {tap}"
     time = waves["time"]
@@ -339,14 +344,19 @@ def edges_of_run(waves, vdd, tap, codes=CODES, pair=None, delays=None, periods=c
     if delays is None:
         delays = pad_delays(waves, vdd, sent, what, rate)
 
-    changes = np.concatenate([measure.crossings(time, waves[f"v(q{half}{index})"], vdd / 2, rising=rising)
-                              for half in ("pu", "pd") for index in range(4) for rising in (True, False)])
+    lines = characterise.code_lines(tap)
+    missing = [name for name in lines if name not in waves]
+    if missing:
+        raise ModelError(f"{what}: the run holds no code lines {missing}")
+    changes = np.concatenate([measure.crossings(time, waves[name], vdd / 2, rising=rising)
+                              for name in lines for rising in (True, False)])
     kept = {}
-    for index, kind, origin, _ in data_edges(waves, vdd, sent, what, rate):
+    for index, kind, origin, crossing in data_edges(waves, vdd, sent, what, rate):
         if index not in delays:
             continue
         grid = origin + record_grid(delays[index], rate.ui)
-        if grid[-1] > time[-1] or np.any((changes > grid[0]) & (changes < grid[-1])):
+        start = min(grid[0], crossing - characterise.PRE * rate.ui)
+        if grid[-1] > time[-1] or np.any((changes > start) & (changes < grid[-1])):
             continue
         up, down = (held_code(waves, half, (grid[0] + grid[-1]) / 2, vdd) for half in ("pu", "pd"))
         if pair is None and up != down:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kazel import bench, logic_model, spice
+from kazel import bench, logic_model, spice, weighted
 from kazel import measure as signals
 from kazel.rate import RATE_2G0
 
@@ -96,10 +96,11 @@ def code_nets(code, name):
 
 
 def deck(header, netlist, output, pull_up, pull_down, step=STEP, stdcell=None, replica=REPLICA,
-         strobes=STROBES, lead=LEAD_WORDS, word=WORD):
-    """Text of the search-window deck: replicas, divider and comparator of tx on their own supply."""
+         strobes=STROBES, lead=LEAD_WORDS, word=WORD, copy=None):
+    """Text of the search-window deck: replicas, divider and comparator of tx on their own supply.
+    A replica placed on the weighted copy of the segment comes with that copy."""
     stdcell = stdcell or Path(os.environ["PDK_ROOT"]) / spice.STDCELL
-    for path in (header, netlist, replica, stdcell):
+    for path in (header, netlist, replica, stdcell, *([copy] if copy else [])):
         if not Path(path).is_file():
             raise FileNotFoundError(f"search deck input missing: {path}")
     rise, fall, pulses = timing(strobes, lead, word)
@@ -116,6 +117,7 @@ def deck(header, netlist, output, pull_up, pull_down, step=STEP, stdcell=None, r
         f"KAZEL search window, codes {pull_up} / {pull_down}, {lead}-word lead and {strobes} search strobes",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
+        *([f".include {Path(copy).resolve()}"] if copy else []),
         f".include {Path(replica).resolve()}",
         f".include {Path(stdcell).resolve()}",
         "",
@@ -300,8 +302,11 @@ def window(run, found, folder=None, step=STEP, stdcell=None, strobes=STROBES, le
     if output.exists():
         output.unlink()
     path = folder / "search.sp"
+    # no mismatch here, so the replica's segments are weighted copies at weight 1
+    copy = weighted.write(run.netlist, folder)
+    replica = weighted.write_replica(REPLICA, folder)
     path.write_text(deck(run.header, run.netlist, output, found.pull_up, found.pull_down, step, stdcell,
-                         strobes=strobes, lead=lead, word=run.rate.word_period))
+                         replica, strobes=strobes, lead=lead, word=run.rate.word_period, copy=copy))
     log = spice.run(path, folder)
     waves = read(output)
     return Window(words=window_words(strobes, lead), cpu=analysis_seconds(log),

@@ -74,6 +74,18 @@ def test_cells_come_before_the_driver_parent(inputs):
     assert ".tran" not in text and "tran " in text
 
 
+def test_weighted_runs_write_the_code_lines_of_each_copy(inputs):
+    header, stdcell, copy = inputs
+    lines = [f"{line}{bit}" for line in ("u", "k") for bit in range(4)]
+    for tap, copies in ((0, ["xmain"]), (3, ["xmain", "xpost"])):
+        text = characterise.deck(header, NETLIST, "waves.txt", tap, stdcell=stdcell, copy=copy)
+        written = lines_of(text, "wrdata")[0].split()[2:]
+        assert written == characterise.PROBES + [f"v({name}.{line})" for name in copies for line in lines]
+        assert lines_of(text, "save")[0].split()[1:] == written
+    full = characterise.deck(header, NETLIST, "waves.txt", 2, 7, 8, full=True, stdcell=stdcell)
+    assert lines_of(full, "wrdata")[0].split()[2:] == characterise.PROBES
+
+
 def test_step_cap_reaches_the_transient(inputs):
     header, stdcell, copy = inputs
     coarse = characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell, copy=copy)
@@ -234,8 +246,8 @@ def test_stepped_codes_take_every_code_once_one_bit_a_step():
 
 
 def test_report_gives_each_run_its_own_cpu(tmp_path, capsys):
-    jobs = [characterise.Job("edges_k1", tmp_path / "edges_k1", ""),
-            characterise.Job("edges_k0", tmp_path / "edges_k0", "")]
+    jobs = [characterise.Job("edges_k1", tmp_path / "edges_k1", "", characterise.probes(1)),
+            characterise.Job("edges_k0", tmp_path / "edges_k0", "", characterise.probes(0))]
     characterise.report(jobs, {"edges_k1": 41.6, "edges_k0": 170.2})
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["# edges_k1: ngspice CPU 42 s", "# edges_k0: ngspice CPU 170 s"]

@@ -383,31 +383,39 @@ def test_equivalence_without_a_whole_byte_fails():
 # Stepped run
 # ------------------------------------------------------------------------------
 
-def run_waves(sent, codes, lag=1.2, slot_delay=(0.0, 0.0, 0.0, 0.0)):
+LINE_LAG = 0.15e-9  # segment code lines behind ctlreg's outputs
+
+
+def run_waves(sent, codes, lag=1.2, slot_delay=(0.0, 0.0, 0.0, 0.0), line_lag=LINE_LAG):
     """A run of the pattern sent: the serializer lags each bit by lag UI, and
-    the pads follow it at levels that the code on ctlreg sets, each rising
-    pad edge slot_delay of its slot later."""
+    the pads follow it at levels that the code on the segments' code lines
+    sets, line_lag after ctlreg's outputs, each rising pad edge slot_delay of
+    its slot later."""
     vdd = 1.2
     time = np.arange(0, 20e-9, 1e-12)
     index = np.floor((time - characterise.FIRST_PHASE) / UI - lag).astype(int)
     data = np.array([sent(b) for b in index])
     code = codes(time)
+    line = codes(time - line_lag)
     rising = (data == 1) & (np.array([sent(b - 1) for b in index]) == 0)
     late = np.array(slot_delay)[index % 4] * rising
     held = (time - characterise.FIRST_PHASE - (index + lag) * UI) >= late
     high = np.where(rising & ~held, 0, data)
-    pad = np.where(high == 1, 0.85 + 0.01 * code, 0.35 - 0.01 * code)
+    pad = np.where(high == 1, 0.85 + 0.01 * line, 0.35 - 0.01 * line)
     waves = {"time": time, "v(m)": data * vdd, "v(txp)": pad, "v(txn)": 1.2 - pad}
-    for half in ("pu", "pd"):
+    for half, name in (("pu", "u"), ("pd", "k")):
         for bit in range(4):
             waves[f"v(q{half}{bit})"] = ((code >> bit) & 1) * vdd
+            for copy in ("xmain", "xpost"):
+                waves[f"v({copy}.{name}{bit})"] = ((line >> bit) & 1) * vdd
     return waves
 
 
-def stepped_waves(settle=0.7e-9):
+def stepped_waves(settle=0.7e-9, line_lag=LINE_LAG):
     """Three bytes of the stepped pattern, one code each."""
     changes = characterise.FIRST_CAPTURE + np.arange(3) * characterise.BYTE_PERIOD + settle
-    return run_waves(characterise.bit, lambda time: np.clip(np.searchsorted(changes, time) - 1, 0, 2))
+    return run_waves(characterise.bit, lambda time: np.clip(np.searchsorted(changes, time) - 1, 0, 2),
+                     line_lag=line_lag)
 
 
 def test_stepped_run_gives_each_code_its_levels():
@@ -425,6 +433,46 @@ def test_stepped_run_gives_each_code_its_levels():
 def test_stepped_run_with_code_change_inside_an_edge_fails():
     with pytest.raises(model.ModelError, match="no clean record"):
         model.edges_of_run(stepped_waves(settle=1.9e-9), 1.2, 0, codes=range(3))
+
+
+# In the stepped waves a falling record ends 14.2 UI after the first phase
+# and the next rising record starts at 16.6 UI, both on the pads and at the
+# mux output's crossing less the lead; the codes move at 14 UI plus settle.
+
+def test_stepped_run_keeps_a_record_that_ctlreg_moves_in_before_its_code_lines():
+    # ctlreg moves 0.2 UI before the falling record ends, its lines 0.2 UI after
+    waves = stepped_waves(settle=-0.1e-9, line_lag=0.2e-9)
+    table = model.edges_of_run(waves, 1.2, 0, codes=range(3))
+    assert len(table) == 3 * 4
+    with pytest.raises(model.ModelError, match="no clean record"):
+        model.edges_of_run(stepped_waves(settle=-0.1e-9, line_lag=0.05e-9), 1.2, 0, codes=range(3))
+
+
+def test_stepped_run_with_code_lines_inside_the_lead_of_a_record_fails():
+    # lines at 16.7 UI, inside the rising record; at 16.5 UI, just before it
+    with pytest.raises(model.ModelError, match="no clean record"):
+        model.edges_of_run(stepped_waves(settle=1.2e-9, line_lag=0.15e-9), 1.2, 0, codes=range(3))
+    assert len(model.edges_of_run(stepped_waves(settle=1.1e-9, line_lag=0.15e-9), 1.2, 0, codes=range(3))) == 12
+
+
+def test_record_span_on_the_lines_starts_at_the_mux_output_when_the_pads_lag_it():
+    # records placed 0.3 UI later start on the pads at 16.9 UI; lines at
+    # 16.7 UI are still inside the lead before the mux output's crossing
+    delays = model.pad_delays(stepped_waves(), 1.2, characterise.pattern(False))
+    later = {index: delay + 0.3 * UI for index, delay in delays.items()}
+    assert len(model.edges_of_run(stepped_waves(), 1.2, 0, codes=range(3), delays=later)) == 12
+    with pytest.raises(model.ModelError, match="no clean record"):
+        model.edges_of_run(stepped_waves(settle=1.2e-9, line_lag=0.15e-9), 1.2, 0, codes=range(3), delays=later)
+
+
+def test_stepped_run_without_code_lines_fails():
+    waves = stepped_waves()
+    del waves["v(xmain.k2)"]
+    with pytest.raises(model.ModelError, match=r"no code lines \['v\(xmain.k2\)'\]"):
+        model.edges_of_run(waves, 1.2, 0, codes=range(3))
+    del waves["v(xpost.k2)"]
+    with pytest.raises(model.ModelError, match="no code lines"):
+        model.edges_of_run(waves, 1.2, 2, codes=range(3))
 
 
 def fixed_waves(pull_up, pull_down, slot_delay=(0.0, 0.0, 0.0, 0.0), periods=characterise.PERIODS):

@@ -384,7 +384,7 @@ def column(run, found, trained):
     if not re.match(rf"KAZEL edge characterisation, tap {EDGE_TAP}\b", title):
         raise IbisError(f"{folder} holds no characterisation deck at tap {EDGE_TAP}")
     load = fixture(text, run.vdd)
-    waves = measure.read_table(folder / "waves.txt", characterise.PROBES)
+    waves = measure.read_table(folder / "waves.txt", characterise.probes(EDGE_TAP))
     records = edges(waves, run.vdd, pull_up, pull_down)
     ramps = {kind: ramp(record["time"], record["volts"], kind == "rising") for kind, record in records.items()}
 

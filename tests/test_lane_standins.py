@@ -206,6 +206,17 @@ def test_lane_on_standins(staged):
     assert figures["lane_ngspice_cpu_s"] > 0
 
 
+def test_lane_run_places_the_replica_on_weighted_copies(staged):
+    _, _, run = staged
+    folder = run.part("lane")
+    includes = [line.split()[1] for line in (folder / "lane.sp").read_text().splitlines()
+                if line.startswith(".include")]
+    view = folder / weighted.REPLICA_FILE
+    assert str(view.resolve()) in includes and str(lane.PARENTS["replica"].resolve()) not in includes
+    assert includes.index(str((folder / weighted.FILE).resolve())) < includes.index(str(view.resolve()))
+    assert view.read_text() == weighted.replica(lane.PARENTS["replica"].read_text(), lane.PARENTS["replica"].name)
+
+
 def test_lane_prints_codes_step_and_tap(staged):
     _, figures, _ = staged
     assert (figures["lane_pull_up_code"], figures["lane_pull_up_code_after"]) == (7, 8)

@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from kazel import bench, lane, measure, search, spice  # noqa: E402
+from kazel import bench, lane, measure, search, spice, weighted  # noqa: E402
 from kazel.measure import MeasurementError  # noqa: E402
 
 STANDINS = ROOT / "tests" / "standins"
@@ -266,6 +266,19 @@ def test_deck_drives_the_pins_from_kit_cells(inputs, tmp_path):
 
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     assert includes.index(str(netlist.resolve())) < includes.index(str(search.REPLICA.resolve()))
+
+
+def test_deck_places_the_replica_view_after_its_weighted_copy(inputs, tmp_path):
+    header, netlist = inputs
+    copy = weighted.write(netlist, tmp_path)
+    view = weighted.write_replica(search.REPLICA, tmp_path)
+    text = search.deck(header, netlist, tmp_path / "search.txt", 7, 7, stdcell=STANDINS / "stdcell.sp",
+                       replica=view, copy=copy)
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes[1:4] == [str(netlist.resolve()), str(copy.resolve()), str(view.resolve())]
+    with pytest.raises(FileNotFoundError):
+        search.deck(header, netlist, tmp_path / "search.txt", 7, 7, stdcell=STANDINS / "stdcell.sp",
+                    replica=view, copy=tmp_path / "none.sp")
 
 
 def test_deck_refuses_bad_inputs(inputs, tmp_path):

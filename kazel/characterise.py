@@ -49,9 +49,10 @@ CODES         = range(16)
 # falling edge and four low bits. OFFSET places the byte so that the code
 # lines move in the low bits, between the falling edge's record and the next
 # rising edge. At the slow corner ctlreg moves 40 ps before a falling record
-# ends, its code lines 0.1 to 0.3 ns after ctlreg, and the legs 0.55 ns after
-# it. At 4 the move from code 14 to 10 reached the pads 0.2 ns into the next
-# rising record.
+# ends and its code lines 117 to 292 ps after it, so the lines clear the
+# falling record by 125 ps and the next rising record's span by 302 ps
+# (edges bench, slow, on the balanced pre-driver). At 4 the move from code
+# 14 to 10 reached the pads 0.2 ns into the next rising record.
 BYTE          = (0, 1, 1, 1, 0, 0, 0, 0)
 OFFSET        = 5          # bit index of the first bit of a byte, modulo 8
 

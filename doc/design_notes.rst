@@ -827,15 +827,32 @@ Benches with runs of their own (``signoff run signoff/kazel.toml``)
    corner by their laps (calibration about 25, edge and supply runs 249 to
    303, lane and search window 452 to 568).
 
+Replica on weighted copies in the lane (``lane`` bench, typical)
+   The replica's two segments were the extraction's own, 722 of the lane's
+   2,660 transistors, although the lane carries no mismatch and the replicas
+   are off outside the search window. The lane and search-window runs now
+   place them as the weighted copy at weight 1, the segment with its
+   parallel fingers joined (516 transistors). The lane transient took 379
+   against 515 ngspice CPU s and the search window 44 against 85, and every
+   printed figure held to its last digit but the search's input error,
+   which stays below 10 fV.
+
 Stepped edge runs at slow behind the balanced pre-driver (``edges`` bench, slow)
-   A code move reaches the pads 0.55 to 0.85 ns after ctlreg at slow, and
-   the balanced pre-driver brings the data edges to the pads sooner than
-   before. With the byte at bit offset 4 the move from code 14 to 10 then
-   reached the pads 0.2 ns into the next rising record, whose start moved
-   6.4 mV against the 5.7 mV allowed. At offset 5 ctlreg moves 60 ps before
-   every falling record ends, and no record may hold a code move. The
-   ``edges`` bench therefore stops at slow (``edge_table`` in the pending
-   list); typical and fast hold all 16 codes at offset 5. A record test
-   that follows the code to the legs rather than to ctlreg's outputs, or a
-   faster code path in the segment, are not built yet.
+   A record was refused when ctlreg's outputs moved inside it, although a
+   code passes the segment's code gating and its legs' gates before it
+   reaches the pads. Behind the balanced pre-driver the data edges reach
+   the pads sooner than before, and at slow ctlreg then moved 40 ps before
+   every falling record ended. With the byte one bit earlier the move from
+   code 14 to 10 reached the pads 0.2 ns into the next rising record, whose
+   start moved 6.4 mV against the 5.7 mV allowed. No whole-bit placement
+   served both, so the ``edges`` bench stopped at slow. The records are now
+   checked against the code lines of each segment copy, behind its code
+   gating, which the weighted deck writes. A line passes at most three gates
+   to its legs and the data five from the mux output, so a record spans the
+   lines from its lead before the mux output's crossing to its end at the
+   pads. At slow the lines move 117 to 292 ps after ctlreg, 125 ps after the
+   falling record ends and 302 ps before the next rising record's span
+   (table run at tap 0 of the ``edges`` bench, slow). Every corner holds all
+   16 codes, with the composition and equivalence figures of the whole CI run
+   of commit e2e47c5 (0.725 and 0.287 % at slow).
 

@@ -832,10 +832,11 @@ Replica on weighted copies in the lane (``lane`` bench, typical)
    2,660 transistors, although the lane carries no mismatch and the replicas
    are off outside the search window. The lane and search-window runs now
    place them as the weighted copy at weight 1, the segment with its
-   parallel fingers joined (516 transistors). The lane transient took 379
-   against 515 ngspice CPU s and the search window 44 against 85, and every
-   printed figure held to its last digit but the search's input error,
-   which stays below 10 fV.
+   parallel fingers joined (516 transistors). Run side by side on the same
+   inputs at typical, the lane deck took 439 against 472 CPU s with its
+   waves within 0.4 uV, and the search-window deck 55 against 76. The lane
+   bench then printed every figure of the whole CI run of commit b753fde to
+   its last digit but the search's input error, which stays below 10 fV.
 
 Stepped edge runs at slow behind the balanced pre-driver (``edges`` bench, slow)
    A record was refused when ctlreg's outputs moved inside it, although a

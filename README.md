@@ -316,7 +316,6 @@ in `signoff/pending`.
 | `review-R9-6` | the pad stays schematic |
 | `design-serializer-skew-2g5` | the serializer's q/qb skew at slow and 2.5 Gb/s is 10.4 ps, over its 10 ps sizing rule, which no locked row holds |
 | `rate_2g5_narrowest_pad_bit` | the shortest one-bit run at the pads is 0.870 UI at slow and 2.5 Gb/s against 0.9, after three recorded attempts (review finding R10-2) |
-| `edge_table` | at slow the stepped edge runs keep no clean falling record: behind the balanced pre-driver no whole-bit placement of the stepped byte puts a code move between two records |
 | `design-ci-cpu` | the whole CI run on 8 cores took 194 CPU minutes against 180 |
 | `design-predriver-energy` | the balanced pre-driver spends 2.441 pJ a bit at typical against the 2.38 pJ of the cell before it (review finding R10-6) |
 | `clkbuf-drawn`, `retimer-drawn`, `ctlreg-drawn`, `decap-drawn`, `calref-drawn`, `comparator-drawn`, `pad-drawn` | the cells' limits are locked, and their layouts, configurations and rows are not built yet |

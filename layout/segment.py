@@ -721,6 +721,8 @@ def draw_row(cell, frame, specs, starts, leg_y, leg_via, trunks, risers):
     # height that the driver's output strap reaches
     legs, blocked, jogs, entry = {}, [], [], {}
     low, high = row.reach("n")[0], row.reach("p")[1]
+    taken = [(height - y if upper else y, leg_via[net] < centre) for net, y in leg_y.items() if net in taps]
+    taken = [(local, left) for local, left in taken if low <= local <= high]
     for net, y in leg_y.items():
         if net not in taps:
             continue
@@ -729,6 +731,15 @@ def draw_row(cell, frame, specs, starts, leg_y, leg_via, trunks, risers):
         x_driver = min(taps[net], key=lambda x: abs(x - x_via))
         target = round(min(max(local, low), high), 3)
         if abs(target - local) > 1e-6:
+            # Narrow leg strips can bring a straight line within reach of the
+            # jog's landing, so the landing steps inward until it is clear
+            step = -0.05 if local > high else 0.05
+            left = x_via < centre
+            while any(abs(target - other) < CLEAR for other, side in taken if side == left):
+                target = round(target + step, 3)
+            if not low <= target <= high:
+                raise SizeError(f"the leg line {net} finds no clear height that its driver reaches")
+            taken.append((target, left))
             x_jog = x_via + (0.8 if x_via < centre else -0.8)
             jogs.append((net, x_via, x_jog, local, target))
             x_via = x_jog

@@ -5,9 +5,9 @@
 * Loads of the driver parent outside its twelve drawn segments, placed by both
 * views of the driver and by the weighted characterisation deck. Each segment's
 * extraction holds its own share of the column: the data trunks run the cell's
-* height on Metal3 (3.3 to 4.3 fF a cell, 0.13 to 0.17 fF/um at the 25.7 um
-* pitch), the code trunks likewise (4.4 to 6.1 fF a cell) and the output bus
-* 5.1 fF a cell (0.2 fF/um of 2 um Metal3). What is left is the jog from the
+* height on Metal3 (3.4 to 4.5 fF a cell, 0.13 to 0.17 fF/um at the 26.7 um
+* pitch), the code trunks likewise (4.4 to 6.3 fF a cell) and the output bus
+* 5.2 fF a cell (0.2 fF/um of 2 um Metal3). What is left is the jog from the
 * column's end to the driver's pins, about 30 um of each trunk and bus.
 .subckt driver_wires m mb p pb pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 en outp outn vss
 xcm    m    vss cparasitic c=5f                $ 30 um of Metal3 trunk at 0.17 fF/um

@@ -88,12 +88,12 @@ def test_abstract_is_written_beside_the_layout(drawn):
 
 
 def test_every_bar_is_drawn_at_its_netlist_length(drawn):
-    assert bar_lengths(drawn) == Counter({51.895: 2, 25.725: 2, 12.725: 2, 6.22: 2, 6.15: 2, 2.58: 2,
-                                          54.28: 2, 25.63: 2, 12.675: 2, 6.2: 2, 6.13: 2, 2.57: 2})
+    assert bar_lengths(drawn) == Counter({53.945: 2, 26.715: 2, 13.22: 2, 6.47: 2, 6.4: 2, 2.69: 2,
+                                          54.28: 2, 26.695: 2, 13.21: 2, 6.465: 2, 6.395: 2, 2.685: 2})
 
 
 def test_half_bar_follows_the_netlist(tmp_path):
-    old = "xrh dh out vss rppd w=0.5u l=51.895u b=0 m={weight}"
+    old = "xrh dh out vss rppd w=0.5u l=53.945u b=0 m={weight}"
     netlist = edited(tmp_path, old, "xrh dh out vss rppd w=0.5u l=40u b=0 m={weight}")
     path = tmp_path / "segment.gds"
     done = draw("--netlist", str(netlist), "--out", str(path))
@@ -166,7 +166,7 @@ def edit(old, new):
     (garbled, ["xcore/xsp/xup/xm2", "'six'"]),
     (renamed, ["no subcircuit segment"]),
     (loaded, ["xcore/xsp/xup/xc", "cparasitic"]),
-    (edit("xgb ab gb vdd vss segment_inv wn=1.1u", "xgb ab gb vdd vss segment_inv wn=1.1u wp=6u ngp=2"),
+    (edit("xgb ab gb vdd vss segment_inv wn=1.6u", "xgb ab gb vdd vss segment_inv wn=1.6u wp=6u ngp=2"),
      ["xcore/xsp/xup/xgb", "3 um", "2.0 um"]),
     (edit("xab datab en  ab vdd vss segment_nand2", "xab datab en ab vdd vss segment_nand2 wn=0.3u ngn=2"),
      ["xcore/xsp/xdn/xab", "ng=2", "one finger"]),

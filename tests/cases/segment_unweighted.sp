@@ -87,10 +87,13 @@ xmn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 * of the heavy legs are short and wide, so their contact heads carry up to 9%
 * of the bar and track the unit bar within 1% over corners and temperature.
 
-* The leg transistors take 13% of each leg at typical (16% at slow), near the
-* least share the bars may keep, because their gates are switched in every
-* half at every transition. At 8.6% the pre-drivers spent 0.34 pJ a bit more
-* in the pulse-width deck of sizing/pulse_widths.py at typical.
+* The leg transistors take 9.6% of each leg at typical, because their gates
+* are switched in every half at every transition. Slow transistors against
+* fast resistors at 125 C (ss_bcs_passive of benches/crossed.py) raise the
+* share to 14%, so the bars keep the 85% of the leg rule there. At 13% the
+* pre-drivers spent 0.32 pJ a bit less in the typical lane, but the bars
+* carried 81% at that crossing.
+
 .subckt unweighted_pullup data datab enb c0 c1 c2 c3 ch out vddo vdd vss
 
 * code inverters, static
@@ -98,33 +101,33 @@ xi2 c2 c2b vdd vss unweighted_inv wn=0.3u wp=0.6u  $ 4.4 fF of xa2 and wire, FO3
 xi3 c3 c3b vdd vss unweighted_inv wn=0.3u wp=0.6u
 
 * heavy legs: gating
-xab datab enb ab vdd vss unweighted_nor2 wn=0.35u wp=1.4u  $ 2.7 fF on datab, 12.9 fF of xgb and wire, FO7.7, PMOS stack at balance
-xa3 datab c3b a3 vdd vss unweighted_nor2 wn=0.28u wp=1.3u  $ 11.5 fF of xg3 and wire, FO7.5
-xa2 datab c2b a2 vdd vss unweighted_nor2 wn=0.25u wp=1.2u  $ 9.7 fF of xg2 and wire, FO6.8
+xab datab enb ab vdd vss unweighted_nor2 wn=0.42u wp=1.7u  $ 3.3 fF on datab, 15.2 fF of xgb and wire, FO7.5, PMOS stack at balance
+xa3 datab c3b a3 vdd vss unweighted_nor2 wn=0.3u  wp=1.4u  $ 11.2 fF of xg3 and wire, FO6.8
+xa2 datab c2b a2 vdd vss unweighted_nor2 wn=0.25u wp=1.2u  $ 9.5 fF of xg2 and wire, FO6.7
 
 * heavy legs: gate drivers
-xgb ab gb vdd vss unweighted_inv wn=1.1u  wp=2.4u ngp=2  $ 36.6 fF of leg and wire, FO6.6; at FO5.9 the base legs overlapped 70 ps on a rising bit at slow, against 53 ps here
-xg3 a3 g3 vdd vss unweighted_inv wn=0.7u  wp=1.5u  $ 21.5 fF, FO6.2
-xg2 a2 g2 vdd vss unweighted_inv wn=0.65u wp=1u  $ 14.7 fF, FO5.6
+xgb ab gb vdd vss unweighted_inv wn=1.6u  wp=3.6u ngp=2  $ 49.2 fF of leg and wire, FO6
+xg3 a3 g3 vdd vss unweighted_inv wn=0.85u wp=1.8u  $ 26 fF, FO6.2
+xg2 a2 g2 vdd vss unweighted_inv wn=0.75u wp=1.15u  $ 16.8 fF, FO5.5
 
 * light legs: one gate each
-xg1 data c1 g1 vdd vss unweighted_nand2 wn=0.55u wp=0.5u  $ 11.1 fF, FO8.5; NMOS stack balanced, PMOS a little under it
-xg0 data c0 g0 vdd vss unweighted_nand2 wn=0.45u wp=0.4u  $ 10.5 fF, FO9.8
+xg1 data c1 g1 vdd vss unweighted_nand2 wn=0.6u  wp=0.6u  $ 12.4 fF, FO8.7; at balance, so the leg lets go within 35 ps of the base leg at slow
+xg0 data c0 g0 vdd vss unweighted_nand2 wn=0.5u  wp=0.4u  $ 9.7 fF, FO8.2
 xgh data ch gh vdd vss unweighted_nand2 wn=0.15u wp=0.15u  $ 6.8 fF, replicas only, so left at minimum
 
 * legs
-xmb db gb vddo vddo sg13_lv_pmos w=18u  l=0.13u ng=18  $ 18 units
-xm0 d0 g0 vddo vddo sg13_lv_pmos w=1u   l=0.13u ng=1  $ unit, 1.99k of a 15.2k leg (13%) at 0.45 V, row 0.060 of ron_typical.csv
-xm1 d1 g1 vddo vddo sg13_lv_pmos w=2u   l=0.13u ng=2  $ 2 units
-xm2 d2 g2 vddo vddo sg13_lv_pmos w=4u   l=0.13u ng=4  $ 4 units
-xm3 d3 g3 vddo vddo sg13_lv_pmos w=8u   l=0.13u ng=8  $ 8 units
-xmh dh gh vddo vddo sg13_lv_pmos w=0.5u l=0.13u ng=1  $ half unit
-xrb db out vss rppd w=1u   l=2.58u   b=0              $ 733 ohm, 1/18 of the unit bar, rows 2 and 5 um of rppd_typical.csv
-xr0 d0 out vss rppd w=0.5u l=25.725u b=0              $ 13.2k, so 25 unit legs make the 604 ohm of code 7; 256.8 ohm/sq sheet of rppd_typical.csv
-xr1 d1 out vss rppd w=0.5u l=12.725u b=0              $ 6.6k
-xr2 d2 out vss rppd w=0.5u l=6.22u   b=0              $ 3.3k
-xr3 d3 out vss rppd w=1u   l=6.15u   b=0              $ 1.65k, rows 5 and 10 um of rppd_typical.csv
-xrh dh out vss rppd w=0.5u l=51.895u b=0              $ 26.5k
+xmb db gb vddo vddo sg13_lv_pmos w=24.3u l=0.13u ng=18  $ 18 units
+xm0 d0 g0 vddo vddo sg13_lv_pmos w=1.35u l=0.13u ng=1  $ unit, 1.47k of a 15.2k leg (9.6%) at 0.45 V, rows 0.030 and 0.060 of ron_typical.csv
+xm1 d1 g1 vddo vddo sg13_lv_pmos w=2.7u  l=0.13u ng=2  $ 2 units
+xm2 d2 g2 vddo vddo sg13_lv_pmos w=5.4u  l=0.13u ng=4  $ 4 units
+xm3 d3 g3 vddo vddo sg13_lv_pmos w=10.8u l=0.13u ng=8  $ 8 units
+xmh dh gh vddo vddo sg13_lv_pmos w=0.7u  l=0.13u ng=1  $ half unit, rounded up to the drawing grid, its bar a little longer
+xrb db out vss rppd w=1u   l=2.69u   b=0             $ 761 ohm, 1/18 of the unit bar, rows 2 and 5 um of rppd_typical.csv
+xr0 d0 out vss rppd w=0.5u l=26.715u b=0             $ 13.7k, so 25 unit legs make the 604 ohm of code 7; 256.8 ohm/sq sheet of rppd_typical.csv
+xr1 d1 out vss rppd w=0.5u l=13.22u  b=0             $ 6.85k
+xr2 d2 out vss rppd w=0.5u l=6.47u   b=0             $ 3.42k
+xr3 d3 out vss rppd w=1u   l=6.4u    b=0             $ 1.71k, rows 5 and 10 um of rppd_typical.csv
+xrh dh out vss rppd w=0.5u l=53.945u b=0             $ 27.5k
 .ends unweighted_pullup
 
 * ------------------------------------------------------------------------------
@@ -139,32 +142,32 @@ xi2 k2 k2b vdd vss unweighted_inv wn=0.3u wp=0.6u  $ 4.2 fF, FO3
 xi3 k3 k3b vdd vss unweighted_inv wn=0.3u wp=0.6u
 
 * heavy legs: gating
-xab datab en  ab vdd vss unweighted_nand2 wn=0.65u wp=0.55u  $ 2 fF on datab, 10.5 fF of xgb and wire, FO6.8; PMOS at 0.85 of balance
-xa3 datab k3b a3 vdd vss unweighted_nand2 wn=0.5u  wp=0.45u  $ 10.5 fF, FO8.8, PMOS at 0.9 of balance
-xa2 datab k2b a2 vdd vss unweighted_nand2 wn=0.5u  wp=0.35u  $ 10.1 fF, FO8.5
+xab datab en  ab vdd vss unweighted_nand2 wn=0.7u  wp=0.6u  $ 2.1 fF on datab, 10.7 fF of xgb and wire, FO6.4; PMOS at 0.85 of balance
+xa3 datab k3b a3 vdd vss unweighted_nand2 wn=0.6u  wp=0.55u  $ 11 fF, FO7.7, PMOS at 0.9 of balance
+xa2 datab k2b a2 vdd vss unweighted_nand2 wn=0.5u  wp=0.35u  $ 7.9 fF, FO6.6
 
 * heavy legs: gate drivers
-xgb ab gb vdd vss unweighted_inv wn=0.8u  wp=1.6u  $ 22.7 fF of leg and wire, FO6
-xg3 a3 g3 vdd vss unweighted_inv wn=0.55u wp=1.1u  $ 14.5 fF, FO5.5; at FO7 the weight-8 leg lagged the base leg by 45 ps at slow
-xg2 a2 g2 vdd vss unweighted_inv wn=0.4u  wp=0.75u  $ 11.9 fF, FO6.5
+xgb ab gb vdd vss unweighted_inv wn=0.95u wp=1.9u  $ 27 fF of leg and wire, FO6
+xg3 a3 g3 vdd vss unweighted_inv wn=0.65u wp=1.3u  $ 16.4 fF, FO5.3; with xa3 at 0.5 um and this gate at FO7 the leg lagged the base leg by 60 ps at slow
+xg2 a2 g2 vdd vss unweighted_inv wn=0.45u wp=0.8u  $ 13.1 fF, FO6.6
 
 * light legs: one gate each
-xg1 data k1 g1 vdd vss unweighted_nor2 wn=0.3u  wp=1.4u  $ 10.4 fF, FO6.3; PMOS stack balanced, NMOS a little under it
-xg0 data k0 g0 vdd vss unweighted_nor2 wn=0.2u  wp=1u  $ 8.4 fF, FO7.1
+xg1 data k1 g1 vdd vss unweighted_nor2 wn=0.25u wp=1.3u  $ 10.4 fF, FO6.7; PMOS stack balanced, NMOS a little under it
+xg0 data k0 g0 vdd vss unweighted_nor2 wn=0.2u  wp=1u  $ 7.5 fF, FO6.3
 xgh data kh gh vdd vss unweighted_nor2 wn=0.15u wp=0.15u  $ 4 fF, replicas only, so left at minimum
 
 * legs
-xmb db gb vss vss sg13_lv_nmos w=7.2u l=0.13u ng=18  $ 18 units
-xm0 d0 g0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1  $ unit, 1.97k of a 15.1k leg (13%) at 0.45 V by simulation; row 0.060 of ron_typical.csv gives 1.85k
-xm1 d1 g1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=2  $ 2 units
-xm2 d2 g2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=4  $ 4 units
-xm3 d3 g3 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=8  $ 8 units
-xmh dh gh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ narrowest leg finger, 2.5k of a 30.2k half leg
-xrb out db vss rppd w=1u   l=2.57u   b=0              $ 730 ohm; every bar here brings its leg to the 15.1k unit of this half
-xr0 out d0 vss rppd w=0.5u l=25.63u  b=0
-xr1 out d1 vss rppd w=0.5u l=12.675u b=0
-xr2 out d2 vss rppd w=0.5u l=6.2u    b=0
-xr3 out d3 vss rppd w=1u   l=6.13u   b=0
+xmb db gb vss vss sg13_lv_nmos w=9.72u l=0.13u ng=18  $ 18 units
+xm0 d0 g0 vss vss sg13_lv_nmos w=0.54u l=0.13u ng=1  $ unit, 1.41k of a 15.1k leg (9.3%) at 0.45 V by simulation; rows 0.030 and 0.060 of ron_typical.csv give 1.35k
+xm1 d1 g1 vss vss sg13_lv_nmos w=1.08u l=0.13u ng=2  $ 2 units
+xm2 d2 g2 vss vss sg13_lv_nmos w=2.16u l=0.13u ng=4  $ 4 units
+xm3 d3 g3 vss vss sg13_lv_nmos w=4.32u l=0.13u ng=8  $ 8 units
+xmh dh gh vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ narrowest leg finger, 2.5k of a 30.2k half leg
+xrb out db vss rppd w=1u   l=2.685u  b=0             $ 760 ohm; every bar here brings its leg to the 15.1k unit of this half
+xr0 out d0 vss rppd w=0.5u l=26.695u b=0
+xr1 out d1 vss rppd w=0.5u l=13.21u  b=0
+xr2 out d2 vss rppd w=0.5u l=6.465u  b=0
+xr3 out d3 vss rppd w=1u   l=6.395u  b=0
 xrh out dh vss rppd w=0.5u l=54.28u  b=0
 .ends unweighted_pulldown
 
@@ -175,9 +178,9 @@ xrh out dh vss rppd w=0.5u l=54.28u  b=0
 .subckt unweighted_side main post sel selb en u0 u1 u2 u3 uh enb k0 k1 k2 k3 kh out vddo vdd vss
 xs1 main  selb s1    vdd vss unweighted_select wn=0.4u wnb=0.8u wp=0.5u  $ 1.45 fF input pin, the serializer drives 12, Cgg at 0.6 V, gmid_{nmos,pmos}_typical.csv
 xs2 post  sel  s2    vdd vss unweighted_select wn=0.4u wnb=0.8u wp=0.5u
-xs3 s1    s2   s3    vdd vss unweighted_nand2  wn=0.9u          wp=0.9u  $ 10.7 fF of xb1 and wire, FO5, row 4,10 of invdelay_slow.csv
-xb1 s3    datab      vdd vss unweighted_inv    wn=1.4u          wp=2.6u ngp=2  $ 29.6 fF of spine gates and wire, FO4.7
-xb2 datab data       vdd vss unweighted_inv    wn=0.8u          wp=1.6u  $ 26 fF of light-leg gates and wire, FO6.8, so the light legs keep pace with the heavy ones
+xs3 s1    s2   s3    vdd vss unweighted_nand2  wn=0.9u          wp=0.9u  $ 11.2 fF of xb1 and wire, FO5.3, row 4,10 of invdelay_slow.csv
+xb1 s3    datab      vdd vss unweighted_inv    wn=1.4u          wp=2.6u ngp=2  $ 31.7 fF of spine gates and wire, FO5
+xb2 datab data       vdd vss unweighted_inv    wn=0.8u          wp=1.6u  $ 25 fF of light-leg gates and wire, FO6.6, so the light legs keep pace with the heavy ones
 xup data datab enb u0 u1 u2 u3 uh out vddo vdd vss unweighted_pullup
 xdn data datab en  k0 k1 k2 k3 kh out vdd vss unweighted_pulldown
 .ends unweighted_side

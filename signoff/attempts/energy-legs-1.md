@@ -38,7 +38,8 @@ took 13 to 18 ps off the select pair and the spine. The pull-up base leg,
 whose driver lost the most load, ran 48 ps ahead of its landed timing and
 widened the base legs' overlap on a rising bit from 25 to 70 ps.
 
-The fix, in the landed sizes, draws the pull-up base driver under its load
+The fix, taken into attempt 2, draws the pull-up base driver under its load
 (1.1/2.4 um), the pull-up gating NOR2 at 0.35/1.4 um, the weight-8 pull-down
 driver at 0.55/1.1 um and the light-leg gates' slow devices wider, which
-brings every trim leg within 37 ps of its base leg at slow.
+brings every trim leg within 37 ps of its base leg at slow
+(`build/pw/c2-slow`).

@@ -282,6 +282,24 @@ Code move inside a stepped record (``edges`` bench, slow, extraction)
    1.6 um a segment deck of weight 12 gave a 2 mV overshoot, settled after
    566 ps, and the bench stored all 16 codes at slow and fast.
 
+Narrow legs against the rppd share at the crossed corner (``benches/crossed.py --block segment``)
+   To cut the pre-drivers' energy, the leg transistors were narrowed to two
+   thirds of their widths, so that each took 13 % of its leg at typical, and
+   the bars were shortened to keep every leg's resistance. Every lane and
+   driver row held and the lane at typical saved 0.46 pJ a bit, but with
+   slow transistors against fast resistors at 125 C the bars carried only
+   81 % of a leg, below the 85 % of the rule, because there the transistor's
+   share grows to about 1.45 times its typical value. The legs are now at
+   0.9 of their first widths (9.6 % of the pull-up leg and 9.3 % of the
+   pull-down leg at typical), which keeps 86.2 % at that crossing, and the
+   pre-driver was scaled back toward its first sizes with the weight-8
+   pull-down gating and driver widened, so every trim leg crosses within
+   38 ps of its base leg at slow. At typical the lane then takes 6.820 pJ a
+   bit at 2.0 Gb/s and 6.276 pJ at 2.5 Gb/s against 6.947 and 6.403, and
+   the pre-drivers 2.357 pJ against 2.441 (``lane`` and ``lane_2g5``
+   benches, typical). The details are in ``signoff/attempts/energy-legs-1.md``
+   and ``energy-legs-2.md``.
+
 1.6 Lane
 ~~~~~~~~
 

@@ -677,7 +677,10 @@ covering part is not built yet stands in ``signoff/pending``.
        in the ``driver`` bench away from its corner's own supply and
        temperature and under mismatch, and the extraction's parallel fingers
        joined in the weighted segment copy (lane figures unchanged, about a
-       tenth less ngspice CPU).
+       tenth less ngspice CPU), and the replica's segments placed as
+       weighted copies at weight 1 in the lane and search runs (7 % less
+       lane transient CPU, every lane figure unchanged). The whole CI run of
+       commit 15ada01 again holds no copied run.
    * - R10-2
      - One-bit pulses shrink in the segment's pre-driver, 0.75 UI at the
        pads at slow and 2.5 Gb/s.
@@ -685,11 +688,12 @@ covering part is not built yet stands in ``signoff/pending``.
      - Every gate of the chain balanced at slow, wide select devices, the
        weak base-leg driver removed and the overlap taken from the gating
        gates.
-     - Rows ``narrowest_pad_bit`` and ``rate_2g5_narrowest_pad_bit``.
-       ``signoff sim`` lanes on commit 63fc210: 0.981, 0.960 and 0.988 UI at
-       typical, slow and fast at 2.0 Gb/s, 0.961, 0.870 and 0.974 UI at
-       2.5 Gb/s. The slow 2.5 Gb/s figure misses 0.9 after three recorded
-       attempts and stays in ``signoff/pending``. Stage losses before and
+     - Rows ``narrowest_pad_bit`` and ``rate_2g5_narrowest_pad_bit``. The
+       whole CI run of commit 15ada01, on the segment with lighter legs:
+       0.982, 0.963 and 0.987 UI at typical, slow and fast at 2.0 Gb/s,
+       0.964, 0.886 and 0.974 UI at 2.5 Gb/s (0.870 on the balanced
+       pre-driver alone). The slow 2.5 Gb/s figure misses 0.9 after three
+       recorded attempts and stays in ``signoff/pending``. Stage losses before and
        after are in the design notes, section 1.6.
    * - R10-3
      - The model cannot see the pulse loss, 1.164 times the lane's eye at
@@ -699,8 +703,8 @@ covering part is not built yet stands in ``signoff/pending``.
        code step and the rail added in turn, and ``model_eye_ratio`` is the
        model with every term it carries.
      - Rows ``model_agreement_tight`` and ``rate_2g5_model_agreement_tight``:
-       1.008, 1.006 and 1.019 at 2.0 Gb/s, 0.995, 1.025 and 1.013 at
-       2.5 Gb/s on commit 63fc210. The edge that ends a one-bit run after a
+       1.011, 1.006 and 1.012 at 2.0 Gb/s, 1.000, 1.012 and 1.007 at
+       2.5 Gb/s in the whole CI run of commit 15ada01. The edge that ends a one-bit run after a
        long one is not stored, because every ratio is within 5 % without
        it. The held-out channels were not run.
    * - R10-4
@@ -708,9 +712,9 @@ covering part is not built yet stands in ``signoff/pending``.
        the live step from code 7 to 8.
      - moderate
      - Every trim leg's gate chain sized to cross with its half's base leg.
-     - Rows ``pad_common_mode`` and ``rate_2g5_pad_common_mode``: 95.3, 66.4
-       and 69.7 mV at 2.0 Gb/s, 96.2, 85.4 and 69.2 mV at 2.5 Gb/s on commit
-       63fc210, against 183 to 193 mV before.
+     - Rows ``pad_common_mode`` and ``rate_2g5_pad_common_mode``: 65.3, 67.0
+       and 39.0 mV at 2.0 Gb/s, 68.2, 82.2 and 39.6 mV at 2.5 Gb/s in the
+       whole CI run of commit 15ada01, against 183 to 193 mV before.
    * - R10-5
      - A design note denies that the early crossings follow the run length.
      - moderate
@@ -721,16 +725,21 @@ covering part is not built yet stands in ``signoff/pending``.
      - The energy rose with the drawing, 6.90 pJ a bit at typical.
      - moderate
      - No pre-driver change spends more than the drawn cell.
-     - Not met. The balanced pre-driver spends 2.441 pJ a bit at typical
-       and 2.0 Gb/s against 2.38, and the lane's composed energy is 6.947
-       pJ against 6.90, under ``design-predriver-energy``.
+     - Met in the whole CI run of commit 15ada01. With the legs at 0.9 of
+       their first widths the pre-drivers spend 2.357 pJ a bit at typical
+       and 2.0 Gb/s against 2.38, and the lane's composed energy is 6.820 pJ
+       against 6.90 (6.276 against 6.35 at 2.5 Gb/s). The balanced
+       pre-driver alone had spent 2.441 pJ. The narrower legs keep 86.2 % of
+       each leg in the rppd bar where slow transistors meet fast resistors
+       (design notes, section 1.5).
    * - R10-7
      - CI has no room left for more cells.
      - moderate
      - Runs that no row needs, runs shortened where each figure holds, and
        no more simultaneous runs than cores.
-     - Not met. The whole CI run of commit e2e47c5 took 1530 s and 194
-       CPU minutes on 8 cores, under ``design-ci-cpu``. A 25 ps step cap in the lanes was tried and not kept, because the
+     - Not met. The whole CI run of commit 15ada01 took 1468 s and 186
+       CPU minutes on 8 cores, with the edge table's slow corner whole again
+       (about 12 CPU minutes), under ``design-ci-cpu``. A 25 ps step cap in the lanes was tried and not kept, because the
        pads' common mode read 2.2 to 2.9 % lower than at 20 ps.
    * - R11-1
      - A flat extraction of the drawn decap would swamp every lane.
@@ -761,7 +770,8 @@ covering part is not built yet stands in ``signoff/pending``.
      - The budgets take the drawn figures, and the stretch rows stay printed
        unmet.
      - Rows ``energy_budget`` and ``rate_2g5_energy_budget``, printed unmet
-       at typical (6.947 and 6.403 pJ on commit 63fc210).
+       at typical (6.820 and 6.276 pJ in the whole CI run of commit
+       15ada01).
    * - R11-5
      - Pulse loss alone cannot explain the model's excess at 2.0 Gb/s.
      - moderate

@@ -462,7 +462,8 @@ rates. The four recorded attempts are in ``signoff/attempts``.
 
 The following table gives the figures of the ``lane`` bench on the extracted
 serializer and segment and the other blocks' schematics, from the whole CI
-run of commit e2e47c5, on the balanced pre-driver. The model's crossing
+run of commit 15ada01, on the segment with its legs at 0.9 of their first
+widths. The model's crossing
 offset is measured by the lane's own rule on the model waveform of the same bits. The energy is composed as in
 section 5.2.
 
@@ -475,7 +476,7 @@ section 5.2.
      - Fast
    * - codes found, step at byte 10
      - 7 / 7 to 8 / 8
-     - 10 / 10 to 9 / 9
+     - 11 / 11 to 12 / 12
      - 4 / 4 to 3 / 3
    * - trained tap (post segments)
      - 0
@@ -486,63 +487,63 @@ section 5.2.
      - 0 / 129
      - 0 / 129
    * - far-end eye height (mV)
-     - 569.2
-     - 523.6
-     - 579.5
+     - 568.0
+     - 540.6
+     - 584.8
    * - far-end eye width (UI)
-     - 0.960
-     - 0.947
-     - 0.969
+     - 0.956
+     - 0.936
+     - 0.975
    * - model eye height over the lane's, same bits: found codes alone, with
        the code step, with the code step and the rail
-     - 1.026, 1.026, 1.008
-     - 1.046, 1.031, 1.006
-     - 1.055, 1.032, 1.019
+     - 1.029, 1.029, 1.011
+     - 1.032, 1.032, 1.006
+     - 1.047, 1.024, 1.012
    * - AMI eye height over the lane's, same bits
-     - 1.027
+     - 1.030
+     - 1.034
      - 1.048
-     - 1.056
    * - energy per bit (pJ)
-     - 6.95
-     - 6.23
-     - 7.32
+     - 6.82
+     - 6.38
+     - 7.17
    * - pad common mode, peak to peak (mV)
-     - 95.3
-     - 66.4
-     - 69.7
+     - 65.3
+     - 67.0
+     - 39.0
    * - narrowest one-bit run at the pads (UI)
-     - 0.981
-     - 0.960
-     - 0.988
+     - 0.982
+     - 0.963
+     - 0.987
    * - mean rising less falling far-end crossing (ps)
-     - 1.87
-     - 1.21
-     - 1.21
+     - 1.86
+     - 1.63
+     - 1.14
    * - the same on the model waveform (ps)
-     - 0.09
-     - 0.00
+     - 0.06
+     - 0.05
      - 0.17
    * - on-die rail, ``vdd`` less ``vss``, peak to peak (mV)
-     - 16.0
-     - 13.1
-     - 17.5
+     - 15.7
+     - 14.1
+     - 16.9
    * - current in the package's ``vdd``, peak to peak (mA)
-     - 25.9
-     - 22.6
-     - 27.6
+     - 25.3
+     - 23.1
+     - 26.8
    * - eye at 1e-12 with the lane's rail, height (mV) / width (UI)
-     - 475.6 / 0.745
-     - 437.7 / 0.722
-     - 505.5 / 0.766
+     - 476.3 / 0.746
+     - 446.8 / 0.722
+     - 506.5 / 0.768
    * - smallest nibble setup / hold to its mux slot, true and complement
        (ps)
-     - 636.2 / 700.0
-     - 476.6 / 787.4
-     - 743.6 / 643.5
+     - 636.4 / 700.0
+     - 476.2 / 787.4
+     - 743.7 / 643.5
    * - lane transient, ngspice CPU (s)
-     - 441
-     - 432
-     - 492
+     - 400
+     - 397
+     - 460
 
 The CPU times include the load of the whole check around the lane. The run is noiseless and
 short, so it shows that the lane carries data but proves no error rate. Every
@@ -551,8 +552,8 @@ lane's crossing offset within 1.8 ps at every corner. On the schematic
 segment (commit 359f5a5) the eye was 571.0, 529.8 and 585.4 mV and the
 energy 5.99, 5.41 and 6.36 pJ a bit. The extraction's diffusion and wire
 capacitance and the gate drivers resized to it raise the pre-driver energy
-by about 0.65 pJ a bit at typical, and the balanced pre-driver adds 0.06 pJ
-more. The pads' common mode is taken over the compared bits, the code step
+by about 0.65 pJ a bit at typical, the balanced pre-driver added 0.06 pJ
+more, and the legs at 0.9 of their first widths took 0.13 pJ off again. The pads' common mode is taken over the compared bits, the code step
 included, and the narrowest pad bit over the one-bit runs of the same bits
 (rows ``pad_common_mode`` and ``narrowest_pad_bit``).
 
@@ -688,8 +689,8 @@ bits sent between two searches at the default CAL_INTERVAL of 1,024 words.
 The bench prints both parts and gives their sum as the figure of rows
 ``energy`` and ``energy_budget``, as a composed figure.
 
-The following table gives the split from the ``lane`` runs of section 5, at
-the trained tap (k = 0) at every corner.
+The following table gives the split from the ``lane`` runs of section 5 (the
+whole CI run of commit 15ada01), at the trained tap (k = 0) at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -699,63 +700,63 @@ the trained tap (k = 0) at every corner.
      - Slow
      - Fast
    * - output legs and output pads (``vddo``)
-     - 3.246
-     - 2.875
-     - 3.519
+     - 3.375
+     - 3.094
+     - 3.634
    * - pre-drivers and gate drivers (``vdd_predriver``)
-     - 1.726
-     - 1.618
-     - 1.729
+     - 2.357
+     - 2.298
+     - 2.343
    * - serializers (``vdd_serializer``)
-     - 0.338
-     - 0.307
-     - 0.377
+     - 0.355
+     - 0.319
+     - 0.397
    * - retimers (``vdd_retimer``)
-     - 0.120
-     - 0.108
-     - 0.134
+     - 0.172
+     - 0.154
+     - 0.192
    * - clock buffers and divider (``vdd_clock``)
-     - 0.392
-     - 0.360
-     - 0.427
+     - 0.397
+     - 0.365
+     - 0.434
    * - ``ctlreg`` (``vdd_register``)
-     - 0.036
-     - 0.032
-     - 0.040
+     - 0.035
+     - 0.033
+     - 0.044
    * - replicas, divider and comparator with ``rep_en`` low
        (``vdd_calibration``)
      - 0.000
      - 0.000
      - 0.000
    * - decoupling (``vdd_decap``)
-     - -0.009
-     - -0.011
-     - -0.020
+     - -0.010
+     - -0.015
+     - -0.027
    * - lane, replicas off
-     - 5.849
-     - 5.289
-     - 6.206
+     - 6.681
+     - 6.249
+     - 7.016
    * - search window above leakage (nJ), 113 words
      - 2.287
-     - 2.034
-     - 2.518
+     - 2.081
+     - 2.521
    * - search window a bit at 1,024 words
      - 0.140
-     - 0.124
+     - 0.127
      - 0.154
    * - composed energy a bit (rows ``energy`` and ``energy_budget``)
-     - 5.989
-     - 5.413
-     - 6.359
+     - 6.820
+     - 6.376
+     - 7.169
    * - search window, ngspice CPU (s)
-     - 41
-     - 41
-     - 42
+     - 40
+     - 44
+     - 43
 
-The stretch row ``energy_budget`` (6.5 pJ a bit at typical) is met with 0.51
-pJ to spare. The decoupling's small negative share is the charge it gives back
+The stretch row ``energy_budget`` (6.5 pJ a bit at typical) is missed by
+0.32 pJ, most of it in the extraction's wire on the pre-drivers' lines. The decoupling's small negative share is the charge it gives back
 over a window that does not end exactly where it began. The serializers,
-retimers, clocks and ``ctlreg`` take 0.89 pJ a bit at k = 0, where the post
+retimers, clocks and ``ctlreg`` take 0.96 pJ a bit at k = 0, where the post
 slice's bytes are held and only its clocks switch. The three cells draw 7.5,
 1.4 and 1.2 nA with ``rep_en`` low at typical (section 3). In the window the
 replicas draw about 2 mA and the divider 120 uA, and ``vref`` and ``vin``
@@ -900,8 +901,8 @@ same run.
      - 528
      - 588
 
-The next table gives the same bench on the balanced pre-driver, from the
-whole CI run of commit e2e47c5. The trained tap is 0 at every corner.
+The next table gives the same bench on the segment with lighter legs, from
+the whole CI run of commit 15ada01. The trained tap is 0 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -915,51 +916,51 @@ whole CI run of commit e2e47c5. The trained tap is 0 at every corner.
      - 0 / 128
      - 0 / 128
    * - far-end eye height (mV) / width (UI)
-     - 519.0 / 0.938
-     - 459.2 / 0.848
-     - 529.8 / 0.957
+     - 517.6 / 0.929
+     - 483.4 / 0.845
+     - 534.7 / 0.962
    * - eye at 1e-12 with the lane's rail, height (mV) / width (UI)
-     - 399.8 / 0.661
-     - 363.2 / 0.630
-     - 431.7 / 0.694
+     - 403.5 / 0.664
+     - 372.7 / 0.631
+     - 433.5 / 0.698
    * - narrowest one-bit run at the pads (UI)
-     - 0.961
-     - 0.870
+     - 0.964
+     - 0.886
      - 0.974
    * - pads' common mode, peak to peak (mV)
-     - 96.2
-     - 85.4
-     - 69.2
+     - 68.2
+     - 82.2
+     - 39.6
    * - model eye height over the lane's: found codes alone, with the code
        step, with the code step and the rail
-     - 1.027, 1.027, 0.995
-     - 1.089, 1.070, 1.025
-     - 1.056, 1.033, 1.013
+     - 1.032, 1.032, 1.000
+     - 1.057, 1.057, 1.012
+     - 1.049, 1.025, 1.007
    * - AMI eye height over the lane's
-     - 1.029
-     - 1.089
-     - 1.056
+     - 1.033
+     - 1.057
+     - 1.049
    * - mean rising less falling far-end crossing, lane / model (ps)
-     - 0.27 / 0.04
-     - -1.34 / 0.22
-     - 0.11 / 0.20
+     - 0.36 / 0.01
+     - -1.08 / 0.39
+     - 0.13 / 0.19
    * - on-die rail, peak to peak (mV)
-     - 18.3
-     - 14.8
-     - 18.7
+     - 17.7
+     - 15.8
+     - 18.0
    * - energy per bit, composed (pJ)
-     - 6.40
-     - 5.74
-     - 6.71
+     - 6.28
+     - 5.90
+     - 6.56
    * - output legs, pre-drivers, serializers, retimers, clocks, ``ctlreg``
        (pJ a bit, replicas off)
-     - 2.90, 2.42, 0.35, 0.17, 0.40, 0.04
-     - 2.58, 2.17, 0.32, 0.15, 0.37, 0.03
-     - 3.10, 2.42, 0.39, 0.19, 0.43, 0.04
+     - 2.86, 2.34, 0.35, 0.17, 0.40, 0.04
+     - 2.63, 2.27, 0.32, 0.15, 0.37, 0.03
+     - 3.06, 2.31, 0.39, 0.19, 0.43, 0.04
    * - smallest nibble setup / hold at the slot branches and pins (ps)
-     - 435.3 / 599.6
-     - 278.3 / 687.6
-     - 543.3 / 544.1
+     - 435.4 / 599.6
+     - 278.2 / 687.6
+     - 543.7 / 544.1
 
 At slow the narrowest pad bit misses its 0.9 UI row, and the row stands in
 the pending list with its three recorded attempts.
@@ -967,7 +968,7 @@ the pending list with its three recorded attempts.
 Every ``rate_2g5`` row holds at every corner. The output legs take less
 energy a bit than at 2.0 Gb/s, because their static current flows for a
 shorter bit, while the switched charge of the pre-drivers stays. The stretch
-row ``rate_2g5_energy_budget`` is printed unmet at 6.35 pJ against 5.5 pJ.
+row ``rate_2g5_energy_budget`` is printed unmet at 6.28 pJ against 5.5 pJ.
 At the slow corner the pads of a single bit reach only about 0.85 V of their
 0.95 V level before the next edge, because the segment's edge takes about
 216 ps from 20 to 80 % there. The far-end crossings then spread by 0.26 UI,

@@ -845,6 +845,15 @@ Benches with runs of their own (``signoff run signoff/kazel.toml``)
    corner by their laps (calibration about 25, edge and supply runs 249 to
    303, lane and search window 452 to 568).
 
+   With the edge table whole at slow again, the replica on weighted copies
+   in the lane and the lighter legs, the whole CI run of commit 15ada01 took
+   1468 s and 186 CPU minutes on 8 cores. By the benches' laps ``lane``
+   took 2052 CPU s, ``lane_2g5`` 1784, ``edges`` 2250 (705 at slow),
+   ``driver`` 943 in 20 runs, ``model`` 763 and the fault stage 947, and the
+   serializer bench 1332. Looser Newton tolerances (``reltol=2e-3``, as in
+   the lanes) on an edge run at tap 4 took 89 CPU s, as the default did, so
+   they were not taken into the characterisation decks.
+
 Replica on weighted copies in the lane (``lane`` bench, typical)
    The replica's two segments were the extraction's own, 722 of the lane's
    2,660 transistors, although the lane carries no mismatch and the replicas

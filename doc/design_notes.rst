@@ -422,7 +422,11 @@ Narrow eye at slow and 2.5 Gb/s (``lane_2g5`` bench, slow)
    is still missed at slow (three attempts under ``signoff/attempts/``):
    the serializer's outputs lose 14 to 18 ps, the chain about 18 ps more,
    and each 3 ps gained in the select pair and gating gates costs about 1 %
-   of the pre-drivers' energy.
+   of the pre-drivers' energy. With the legs at 0.9 of their first widths, whose
+   lighter leg lines let the gate drivers shrink, the narrowest pad bit is
+   0.886 UI at slow and 2.5 Gb/s and the eye 483 mV and 0.845 UI, with
+   0.963 UI at slow and 2.0 Gb/s (whole CI run of commit 15ada01). Its
+   stage losses were not timed again.
 
 One chain for every leg (``sizing/pulse_widths.py``, slow, 2.5 Gb/s)
    A gating gate and an inverter for every leg, with ``xb2`` removed, gave

@@ -239,30 +239,27 @@ def replica(text, where="the replica"):
                       f".subckt {REPLICA} {' '.join(heads)}", *body, f".ends {REPLICA}", ""])
 
 
-def write_replica(source, folder):
-    """Writes the replica on weighted copies of the segment into the folder; returns its path."""
+def written(source, folder, name, make, what):
+    """Writes make(text of source, its file name) into folder/name; returns its path."""
     source = Path(source)
     try:
         text = source.read_text()
     except OSError as error:
-        raise CopyError(f"replica netlist unreadable: {error}") from error
-    path = Path(folder) / REPLICA_FILE
+        raise CopyError(f"{what} unreadable: {error}") from error
+    path = Path(folder) / name
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(replica(text, source.name))
+    path.write_text(make(text, source.name))
     return path
+
+
+def write_replica(source, folder):
+    """Writes the replica on weighted copies of the segment into the folder; returns its path."""
+    return written(source, folder, REPLICA_FILE, replica, "replica netlist")
 
 
 def write(netlist, folder):
     """Writes the weighted copy of the netlist's segment into the folder; returns its path."""
-    netlist = Path(netlist)
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise CopyError(f"cell netlist unreadable: {error}") from error
-    path = Path(folder) / FILE
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(copy(text, netlist.name))
-    return path
+    return written(netlist, folder, FILE, copy, "cell netlist")
 
 
 # ------------------------------------------------------------------------------

@@ -851,8 +851,8 @@ Benches with runs of their own (``signoff run signoff/kazel.toml``)
 
    With the edge table whole at slow again, the replica on weighted copies
    in the lane and the lighter legs, the whole CI run of commit 15ada01 took
-   1468 s and 186 CPU minutes on 8 cores, and that of commit bdfc39e, the
-   same work, 1320 s and 167. By the laps of the first ``lane``
+   1468 s and 186 CPU minutes on 8 cores, and those of commits bdfc39e
+   and c184602, the same work, 1320 s and 167 and 1489 s and 182. By the laps of the first ``lane``
    took 2052 CPU s, ``lane_2g5`` 1784, ``edges`` 2250 (705 at slow),
    ``driver`` 943 in 20 runs, ``model`` 763 and the fault stage 947, and the
    serializer bench 1332. Looser Newton tolerances (``reltol=2e-3``, as in

@@ -737,9 +737,9 @@ covering part is not built yet stands in ``signoff/pending``.
      - moderate
      - Runs that no row needs, runs shortened where each figure holds, and
        no more simultaneous runs than cores.
-     - Held without margin. The whole CI runs of commits 15ada01 and
-       bdfc39e, the same work, took 186 and 167 CPU minutes on 8 cores
-       (1468 and 1320 s), with the edge table's slow corner whole again
+     - Not met. The whole CI runs of commits 15ada01, bdfc39e and c184602,
+       the same work, took 186, 167 and 182 CPU minutes on 8 cores (1468,
+       1320 and 1489 s), with the edge table's slow corner whole again
        (about 12 CPU minutes), under ``design-ci-cpu``. A 25 ps step cap in the lanes was tried and not kept, because the
        pads' common mode read 2.2 to 2.9 % lower than at 20 ps.
    * - R11-1

@@ -149,7 +149,8 @@ cores.
 | logic bench failures / tests / unknown outputs after reset | 0 / 23 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
 | routed logic setup / hold slack, 5 % derate (ns) | | 0.456 / 0.115 | 0.828 / 0.055 | at least 0 | routed logic | `flow` bench |
 | routed logic violations, clocks (MHz), cells, area (um2) | 0, 156.25 and 312.5, 1240, 22,950 of 70,225 | | | 0, at least 156.25 and 312.5 | routed logic | `flow` bench |
-| whole CI run on 8 cores, wall (s) / CPU (minutes) | 1320 / 167 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit bdfc39e |
+| whole CI run on 8 cores, wall (s) / CPU (minutes) | 1489 / 182 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit c184602 |
+| the same work in an earlier run, wall (s) / CPU (minutes) | 1320 / 167 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit bdfc39e |
 | the same work in an earlier run, wall (s) / CPU (minutes) | 1468 / 186 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit 15ada01 |
 | whole CI run on 8 cores with a store of runs shared between benches, wall (s) / CPU (minutes) | 1373 / 164 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit fc0d836 |
 | whole CI run on 6 of 8 cores (`taskset -c 2-7`), wall (s) / CPU (minutes) | 1728 / 153 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit ec2581f |
@@ -291,9 +292,10 @@ the 1021 tests passed. The stretch rows `energy_budget` and
 `rate_2g5_energy_budget` are printed unmet at 6.82 and 6.28 pJ a bit. The
 run took 1468 s and 186 CPU minutes on 8 cores. The whole CI run of commit
 bdfc39e, whose code differs only in how the weighted copies are written,
-gave the same verdicts and figures in 1320 s and 167 CPU minutes. Both are
-within the plan's 30 minutes, and the CPU budget of 180 minutes is held
-only in the second, so it stays in `signoff/pending`.
+gave the same verdicts and figures in 1320 s and 167 CPU minutes, and that
+of commit c184602, whose changes after it are documents, in 1489 s and 182.
+All three are within the plan's 30 minutes, and the CPU budget of 180
+minutes is held only in the second, so it stays in `signoff/pending`.
 
 On four cores or more `make check` runs the tests and the drawn cells'
 sign-off beside the transmitter's. On fewer it runs the tests, the
@@ -314,7 +316,7 @@ in `signoff/pending`.
 | `review-R9-6` | the pad stays schematic |
 | `design-serializer-skew-2g5` | the serializer's q/qb skew at slow and 2.5 Gb/s is 10.4 ps, over its 10 ps sizing rule, which no locked row holds |
 | `rate_2g5_narrowest_pad_bit` | the shortest one-bit run at the pads is 0.886 UI at slow and 2.5 Gb/s against 0.9, after three recorded attempts (review finding R10-2) |
-| `design-ci-cpu` | two whole CI runs of the same work took 186 and 167 CPU minutes against 180, so the budget has no margin |
+| `design-ci-cpu` | three whole CI runs of the same work took 186, 167 and 182 CPU minutes against 180 |
 | `clkbuf-drawn`, `retimer-drawn`, `ctlreg-drawn`, `decap-drawn`, `calref-drawn`, `comparator-drawn`, `pad-drawn` | the cells' limits are locked, and their layouts, configurations and rows are not built yet |
 
 Each sign-off run also plants the slips under `tests/faults/` in a copy of

@@ -13,13 +13,14 @@
 .subckt driver m mb p pb pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 post0 post1 post2 post3 en outp outn vddo vdd vss
 
 * main segments
-xmain m mb p pb vss   pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vddo vdd vss segment_weighted
+xmain m mb p pb vss   pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en cp cn co vdd cg segment_weighted
 + weight={12-driver_post_weight}
 
 * post segments
-xpost m mb p pb post0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en outp outn vddo vdd vss segment_weighted
+xpost m mb p pb post0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vss vss en cp cn co vdd cg segment_weighted
 + weight={driver_post_weight}
 
-* wire loads
+* column and wire loads
+xcolumn cp cn co cg outp outn vddo vss driver_column_lumped
 xwires m mb p pb pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 en outp outn vss driver_wires
 .ends driver

@@ -330,10 +330,11 @@ def deck(header, netlist, output, tap, pull_up=None, pull_down=None, full=False,
     else:
         cell = weighted.NAME
         lines += ["* driver as one main and one post segment carrying 12 - k and k",
-                  f"xmain m mb p pb low {pu} {pd} low low qen outp outn vdd vdd 0 {cell} weight={SEGMENTS - tap}"]
+                  f"xmain m mb p pb low {pu} {pd} low low qen cp cn co vdd cg {cell} weight={SEGMENTS - tap}"]
         if tap:
-            lines.append(f"xpost m mb p pb qpost0 {pu} {pd} low low qen outp outn vdd vdd 0 {cell} weight={tap}")
-        lines += ["* wire loads of the driver parent",
+            lines.append(f"xpost m mb p pb qpost0 {pu} {pd} low low qen cp cn co vdd cg {cell} weight={tap}")
+        lines += ["* column and wire loads of the driver parent",
+                  "xcolumn cp cn co cg outp outn vdd 0 driver_column_lumped",
                   f"xwires m mb p pb {pu} {pd} qen outp outn 0 driver_wires"]
     lines += [
         "",

@@ -208,6 +208,76 @@ def test_deck_refuses_bad_codes_and_inputs(standin, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Column resistance
+# ------------------------------------------------------------------------------
+
+WIRES = ROOT / "circuits" / "driver_wires.sp"
+TC1   = 0.00353        # kit's Rparasitic, aluminium
+TNOM  = 27.0
+
+
+def column_resistors(path=WIRES, temp=25.0):
+    """Resistors of the driver_column subcircuit as (node, node, ohms) at a temperature, from the
+    file's parameters."""
+    lines, inside, params, found = Path(path).read_text().splitlines(), False, {}, []
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "driver_column"
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif words[0].lower() == ".param":
+            name, value = "".join(words[1:]).split("=")
+            params[name] = eval(value.strip("{}"), {}, dict(params))
+        elif inside and words[0][0].lower() == "x" and words[3].lower() == "rparasitic":
+            ohms = eval(words[4].split("=", 1)[1].strip("{}"), {}, dict(params))
+            found.append((words[1], words[2], ohms * (1 + TC1 * (temp - TNOM))))
+    assert found, f"no driver_column resistors in {path}"
+    return found
+
+
+def column_solve(ups, downs, omega=0.0, drive=None):
+    """Voltage at outp of twelve stand-in segments on the column, with leg conductances
+    ups[k] from vddo and downs[k] to vss. With drive None, 1 A flows into outp and both
+    supplies are grounded, so the result is the impedance there; with drive = VDD the
+    supplies are set and outp is loaded by the pad's strap and 50 ohm to VDD/2."""
+    # the outn side is the mirror of the outp side
+    elements = [(a, b, 1 / ohms) for a, b, ohms in column_resistors()
+                if not any(node == "outn" or node.startswith(("sn", "on")) for node in (a, b))]
+    for k in range(12):
+        elements += [(f"so{k}", f"sp{k}", ups[k]), (f"sp{k}", f"sg{k}", downs[k]),
+                     (f"sp{k}", f"sg{k}", 1j * omega * SEGMENT_CAP)]
+    elements.append(("outp", "ground", 1j * omega * BUS_CAP))
+    if drive is not None:
+        elements.append(("outp", "middle", 1 / (STRAP + 50.0)))
+    fixed = {"ground": 0.0, "vddo": 0.0 if drive is None else drive, "vss": 0.0,
+             "middle": 0.0 if drive is None else drive / 2}
+    nodes = sorted({node for a, b, _ in elements for node in (a, b)} - set(fixed))
+    index = {node: k for k, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+    current = np.zeros(len(nodes), dtype=complex)
+    for a, b, admittance in elements:
+        for one, other in ((a, b), (b, a)):
+            if one in index:
+                matrix[index[one], index[one]] += admittance
+                if other in index:
+                    matrix[index[one], index[other]] -= admittance
+                else:
+                    current[index[one]] += admittance * fixed[other]
+    if drive is None:
+        current[index["outp"]] += 1.0
+    return complex(np.linalg.solve(matrix, current)[index["outp"]])
+
+
+def column_impedance(conductance, side):
+    """Impedance at outp with every segment pulling one way."""
+    ups, downs = ([conductance] * 12, [0.0] * 12) if side == "high" else ([0.0] * 12, [conductance] * 12)
+    return column_solve(ups, downs).real
+
+
+# ------------------------------------------------------------------------------
 # Whole bench on stand-in cells
 # ------------------------------------------------------------------------------
 
@@ -224,33 +294,65 @@ def leg(code):
     return (1 + LSB * (code - 7)) / SEGMENT_OHMS
 
 
-def pad_level(up, down):
-    """Pad voltage with conductances up to VDD and down to ground against 50 ohm to VDD/2."""
-    source, ohms = VDD * up / (up + down), 1 / (up + down) + STRAP
-    return (source * 50 + VDD / 2 * ohms) / (50 + ohms)
+def pad_level(ups, downs):
+    """Pad voltage with the segments' conductances up to VDD and down to ground against 50 ohm to VDD/2."""
+    outp = column_solve(ups, downs, drive=VDD).real
+    return outp + (VDD / 2 - outp) * STRAP / (STRAP + 50.0)
 
 
-def expected_return_loss(conductance, frequency):
-    omega = 2 * math.pi * frequency
-    core = 1 / (conductance + 1j * omega * (12 * SEGMENT_CAP + BUS_CAP))
-    ohms = 1 / (1j * omega * PAD_CAP + 1 / (STRAP + core))
-    return driver.return_loss(ohms)
+def pad_impedances(txp_way, up, down, omega):
+    """Impedances of txp and txn in the AC deck, both ports driven at once, with txp
+    pulling txp_way and txn the other way. The two sides meet only at the segments'
+    supply feeds."""
+    elements = [(a, b, 1 / ohms) for a, b, ohms in column_resistors()]
+    for side, pad, way in (("sp", "txp", txp_way), ("sn", "txn", "low" if txp_way == "high" else "high")):
+        pin = "outp" if side == "sp" else "outn"
+        for k in range(12):
+            elements += [(f"so{k}", f"{side}{k}", up if way == "high" else 0.0),
+                         (f"{side}{k}", f"sg{k}", down if way == "low" else 0.0),
+                         (f"{side}{k}", f"sg{k}", 1j * omega * SEGMENT_CAP)]
+        elements += [(pin, "ground", 1j * omega * BUS_CAP), (pin, pad, 1 / STRAP),
+                     (pad, "ground", 1j * omega * PAD_CAP), (pad, "port", 1 / 50.0)]
+    fixed = {"ground": 0.0, "vddo": 0.0, "vss": 0.0, "port": 1.0}
+    nodes = sorted({node for a, b, _ in elements for node in (a, b)} - set(fixed))
+    index = {node: k for k, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+    current = np.zeros(len(nodes), dtype=complex)
+    for a, b, admittance in elements:
+        for one, other in ((a, b), (b, a)):
+            if one in index:
+                matrix[index[one], index[one]] += admittance
+                if other in index:
+                    matrix[index[one], index[other]] -= admittance
+                else:
+                    current[index[one]] += admittance * fixed[other]
+    volts = np.linalg.solve(matrix, current)
+    return [volts[index[pad]] / ((1 - volts[index[pad]]) / 50.0) for pad in ("txp", "txn")]
+
+
+def expected_return_loss(up, down, frequency):
+    """Worst return loss of both pads in both AC states over the frequencies."""
+    found = [pad_impedances(way, up, down, omega) for way in ("high", "low")
+             for omega in 2 * math.pi * np.atleast_1d(frequency)]
+    return driver.return_loss(np.ravel(found)).min()
 
 
 def test_measure_on_standins(standin, capsys):
     up, down = leg(9), leg(5)
     result = driver.measure(standin, SimpleNamespace(pull_up=9, pull_down=5))
 
-    high, low = 1 / (12 * up) + STRAP, 1 / (12 * down) + STRAP
+    high, low = column_impedance(up, "high") + STRAP, column_impedance(down, "low") + STRAP
     assert result["impedance_labels"] == ["txp pulling high", "txn pulling low", "txp pulling low", "txn pulling high"]
     assert result["impedance_ohm"] == pytest.approx([high, low, low, high], rel=1e-5)
 
-    transition = pad_level(12 * up, 0) - pad_level(0, 12 * down)
-    steady = pad_level(8 * up, 4 * down) - pad_level(4 * up, 8 * down)
+    # post segments are the column's last four
+    transition = pad_level([up] * 12, [0.0] * 12) - pad_level([0.0] * 12, [down] * 12)
+    steady = (pad_level([up] * 8 + [0.0] * 4, [0.0] * 8 + [down] * 4)
+              - pad_level([0.0] * 8 + [up] * 4, [down] * 8 + [0.0] * 4))
     assert result["deemphasis_db"] == pytest.approx(20 * math.log10(transition / steady), abs=1e-3)
 
     grid = np.logspace(6, 9, 31)
-    worst = min(expected_return_loss(12 * up, grid).min(), expected_return_loss(12 * down, grid).min())
+    worst = expected_return_loss(up, down, grid)
     assert result["return_loss_db"] == pytest.approx(worst, abs=1e-3)
     assert result["pad_cap_ff"] == pytest.approx(200.0, rel=1e-6)
 
@@ -262,7 +364,7 @@ def test_measure_on_standins(standin, capsys):
 def test_measure_impedance_alone_gives_the_same_impedance(standin, capsys):
     up, down = leg(9), leg(5)
     result = driver.measure(standin, SimpleNamespace(pull_up=9, pull_down=5), full=False)
-    high, low = 1 / (12 * up) + STRAP, 1 / (12 * down) + STRAP
+    high, low = column_impedance(up, "high") + STRAP, column_impedance(down, "low") + STRAP
     assert result["impedance_ohm"] == pytest.approx([high, low, low, high], rel=1e-5)
     assert "return_loss_db" not in result and "deemphasis_db" not in result
     printed = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("# ")]

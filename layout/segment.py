@@ -12,8 +12,8 @@ ROOT    = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from layout.lef import LefError, write_lef  # noqa: E402
-from layout.serializer import (ACTIV, CONT, GATPOLY, GRID, LENGTH, METAL, NWELL, PSD, SIDE,  # noqa: E402
-                               STRAP, TRACK, SizeError, box, contact_rows, gate_pad, label,
+from layout.serializer import (ACTIV, CONT, GATPOLY, GRID, LENGTH, METAL, NWELL, PIN, PSD, SIDE,  # noqa: E402
+                               STRAP, TEXT, TRACK, SizeError, box, contact_rows, gate_pad, label,
                                layout_columns, number, read_netlist, square, via1, via2)
 
 OUTPUT  = ROOT / "build" / "layout" / "segment.gds"
@@ -28,6 +28,11 @@ EXTBLOCK = (111, 0)
 POLYRES  = (128, 0)
 METAL4   = (50, 0)
 VIA3     = (49, 0)
+VIA4     = (66, 0)
+METAL5   = (67, 0)
+TOPVIA1  = (125, 0)
+TOPMETAL = {1: (126, 0), 2: (134, 0)}
+TOPVIA2  = (133, 0)
 
 END      = 0.18        # GatPoly beyond Activ
 DOGBONE  = 0.3         # Activ under a contact; narrower devices widen to this at their contacts
@@ -37,6 +42,39 @@ SUPPLY   = 0.8         # Metal3 of a supply trunk
 BUS      = 2.0         # Metal3 of an output bus
 LEVEL    = 0.5         # between channel tracks
 CLEAR    = 0.47        # least distance between two Metal2 tracks
+
+# Vias of the upper stack as (size, space, enclosure below, enclosure above).
+# Via3 and Via4 keep the 0.29 um space of a via array (Vn_b1 in the kit's rule
+# values), although the kit's KLayout deck checks only the 0.22 um of Vn.b.
+VIAS = {"via3":    (0.19, 0.29, 0.05, 0.05),
+        "via4":    (0.19, 0.29, 0.05, 0.05),
+        "topvia1": (0.42, 0.42, 0.10, 0.42),
+        "topvia2": (0.90, 1.06, 0.50, 0.50)}
+
+# ------------------------------------------------------------------------------
+# Output and supply straps
+# ------------------------------------------------------------------------------
+
+# Each output has a TopMetal2 strap over its Metal3 bus and bars, joined to the
+# bus by a stack as wide as the bus. Vias keep half their space from the top
+# and bottom edges, so the straps and stacks of abutted copies join into one
+# column. The leg supplies get TopMetal1 straps that end short of the
+# TopMetal2 straps, to keep supply overlap off the outputs. They clear the
+# stacks' TopMetal1 by far more than the 1.64 um of TM1.b.
+OUTPUT_STRAP  = 10.0       # TopMetal2 width
+OUTPUT_EDGE   = 0.2        # from the cell's edge to the strap's outer edge
+SUPPLY_STRAP  = 4.0        # TopMetal1 height
+SUPPLY_PAD    = 1.5        # Metal4 and Metal5 over a supply trunk
+SUPPLY_INSET  = 3.0        # strap centre from the bottom (vss) or top (vddo) edge
+SUPPLY_EDGE   = 13.0       # from the cell's edge to the strap's end
+
+# Drawn figures of the 211.8 by 26.7 um cell, which the driver's wire-load netlist cites
+WIDTH         = 211.8
+HEIGHT        = 26.7
+OUTPUT_VIAS   = {"via3": 220, "via4": 220, "topvia1": 31, "topvia2": 13}   # a side
+SUPPLY_VIAS   = {"via3": 16, "via4": 24, "topvia1": 8}                     # a trunk, two trunks a strap
+SUPPLY_Y      = {"vss": SUPPLY_INSET, "vddo": round(HEIGHT - SUPPLY_INSET, 3)}
+SUPPLY_SPAN   = (SUPPLY_EDGE, round(WIDTH - SUPPLY_EDGE, 3))
 
 # ------------------------------------------------------------------------------
 # Logic rows
@@ -704,6 +742,7 @@ def draw(design, places, row):
 
     draw_trunks(cell, trunks, height, middle)
     draw_supplies(cell, row, height, middle, width, x_logic, x_end, geometry, places)
+    draw_straps(cell, height, width, geometry)
     return library
 
 
@@ -896,22 +935,74 @@ def draw_supplies(cell, row, height, middle, width, x_logic, x_end, geometry, pl
             box(cell, METAL[2], x - 0.3, y - 0.15, x + 0.3, y + 0.15)
             via2(cell, x, y)
 
-    # Both vddo trunks joined over the cell on Metal4
-    y = height - 3.0
+    # Both vddo trunks joined over the cell on Metal4, under the vddo strap's
+    # stacks, whose Via3 arrays take the place of the bar's own vias
+    y = height - SUPPLY_INSET
     box(cell, METAL4, geometry["vddo"] - SUPPLY / 2, y - 0.5, width - geometry["vddo"] + SUPPLY / 2, y + 0.5)
-    for x in (geometry["vddo"], width - geometry["vddo"]):
-        square(cell, VIA3, x, y, 0.19)
 
     # Output buses on the edges
     box(cell, METAL[3], 0.2, 0.0, 0.2 + BUS, height)
     box(cell, METAL[3], width - 0.2 - BUS, 0.0, width - 0.2, height)
-    label(cell, 3, "outp", 0.2 + BUS / 2, middle)
-    label(cell, 3, "outn", width - 0.2 - BUS / 2, middle)
-    for x in (geometry["vddo"], width - geometry["vddo"]):
-        label(cell, 3, "vddo", x, middle + 1.0)
-    for x in (geometry["vss"], width - geometry["vss"]):
-        label(cell, 3, "vss", x, middle + 1.0)
     label(cell, 3, "vdd", width / 2, middle + 1.0)
+
+
+def via_array(cell, name, x0, y0, x1, y1):
+    """As many vias as fit in a box, centred in it."""
+    size, space, _, _ = VIAS[name]
+    pitch = size + space
+    layer = {"via3": VIA3, "via4": VIA4, "topvia1": TOPVIA1, "topvia2": TOPVIA2}[name]
+    places = []
+    for low, high in ((x0, x1), (y0, y1)):
+        count = int((high - low + space) / pitch + 1e-6)
+        first = round(((low + high) / 2 - (count - 1) * pitch / 2) / GRID) * GRID
+        if first - size / 2 < low - 1e-9:
+            first += GRID
+        places.append([round(first + pitch * k, 3) for k in range(count)])
+    for x in places[0]:
+        for y in places[1]:
+            square(cell, layer, x, y, size)
+
+
+def top_label(cell, level, text, x, y):
+    layer = TOPMETAL[level][0]
+    square(cell, (layer, PIN), x, y, 1.0)
+    cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=TEXT))
+
+
+def draw_straps(cell, height, width, geometry):
+    # Output stack over the left bus, mirrored to the right
+    scratch = gdstk.Library().new_cell("stack")
+    left, right = 0.2, 0.2 + BUS
+    for layer in (METAL4, METAL5, TOPMETAL[1]):
+        box(scratch, layer, left, 0.0, right, height)
+    box(scratch, TOPMETAL[2], OUTPUT_EDGE, 0.0, OUTPUT_EDGE + OUTPUT_STRAP, height)
+    for name, (_, space, below, above) in VIAS.items():
+        inset = max(below, above)
+        edge = max(inset, space / 2)
+        via_array(scratch, name, left + inset, edge, right - inset, height - edge)
+    shapes = [polygon.copy() for polygon in scratch.polygons]
+    cell.add(*shapes)
+    for shape in shapes:
+        mirrored = shape.copy()
+        mirrored.mirror((width / 2, 0), (width / 2, 1))
+        cell.add(mirrored)
+    top_label(cell, 2, "outp", OUTPUT_EDGE + OUTPUT_STRAP / 2, height / 2)
+    top_label(cell, 2, "outn", width - OUTPUT_EDGE - OUTPUT_STRAP / 2, height / 2)
+
+    # Supply straps, each tied to both trunks of its net
+    for net, y in (("vss", SUPPLY_INSET), ("vddo", height - SUPPLY_INSET)):
+        low, high = y - SUPPLY_STRAP / 2, y + SUPPLY_STRAP / 2
+        box(cell, TOPMETAL[1], SUPPLY_EDGE, low, width - SUPPLY_EDGE, high)
+        top_label(cell, 1, net, width / 2, y)
+        for x in (geometry[net], width - geometry[net]):
+            for layer in (METAL4, METAL5):
+                box(cell, layer, x - SUPPLY_PAD / 2, low, x + SUPPLY_PAD / 2, high)
+
+            # Across the trunk only the metal below is narrow, along it both metals end
+            for name, pad in (("via3", SUPPLY), ("via4", SUPPLY_PAD), ("topvia1", SUPPLY_PAD)):
+                _, _, below, above = VIAS[name]
+                end = max(below, above)
+                via_array(cell, name, x - pad / 2 + below, low + end, x + pad / 2 - below, high - end)
 
 
 def write(library, path):

@@ -66,6 +66,18 @@ def test_size_pins_and_obstruction(tmp_path):
     assert "DIRECTION INPUT ;" in a and "USE SIGNAL ;" in a
 
 
+def test_top_metal_ports_leave_the_metal_below_as_obstruction(tmp_path):
+    cell = small()
+    cell.add(gdstk.rectangle((0, 0), (4, 0.6), layer=30))
+    cell.add(gdstk.rectangle((0, 0), (4, 2.0), layer=134))
+    cell.add(gdstk.rectangle((1.5, 0.5), (2.5, 1.5), layer=134, datatype=2))
+    cell.add(gdstk.Label("out", (2.0, 1.0), layer=134, texttype=25))
+    text = write_lef(cell, dict(PORTS, out="output"), tmp_path / "small.lef").read_text()
+    found = sections(text)
+    assert found["out"] == [("TopMetal2", (0.0, 0.0, 4.0, 2.0))]
+    assert ("Metal3", (0.0, 0.0, 4.0, 0.6)) in found["OBS"]
+
+
 def test_port_with_no_pin_shape_fails(tmp_path):
     with pytest.raises(LefError, match="port a .* has no pin shape"):
         write_lef(small(pin_a=False), PORTS, tmp_path / "small.lef")

@@ -18,10 +18,14 @@ NETLIST = ROOT / "circuits" / "segment.sp"
 DECK    = ROOT / "benches" / "segment_cap.sp"
 PORTS   = {"m", "mb", "p", "pb", "sel", "pu0", "pu1", "pu2", "pu3", "pd0", "pd1", "pd2", "pd3",
            "hpu", "hpd", "en", "outp", "outn", "vddo", "vdd", "vss"}
-TWICE   = {"vddo", "vss"}  # one trunk on each side
+TOP     = {"outp": 134, "outn": 134, "vddo": 126, "vss": 126}   # ports on the straps
 LABEL   = 25
 PIN     = 2
 POLYRES = 128
+
+# Via layer to (metal below, metal above)
+STACK   = {49: (30, 50), 66: (50, 67), 125: (67, 126), 133: (126, 134)}
+NAMES   = {49: "via3", 66: "via4", 125: "topvia1", 133: "topvia2"}
 
 spec = importlib.util.spec_from_file_location("segment_layout", SCRIPT)
 layout = importlib.util.module_from_spec(spec)
@@ -71,10 +75,11 @@ def test_top_cell_labels_every_port_on_a_pin(drawn):
     assert top.name == "segment"
     names = Counter(label.text for label in top.labels)
     assert set(names) == PORTS
-    assert all(names[name] == (2 if name in TWICE else 1) for name in PORTS)
+    assert all(names[name] == 1 for name in PORTS)
     pins = [polygon for polygon in top.polygons if polygon.datatype == PIN]
     for label in top.labels:
         assert label.texttype == LABEL, label.text
+        assert label.layer == TOP.get(label.text, 30), label.text
         assert any(polygon.layer == label.layer and polygon.contain(label.origin) for polygon in pins), label.text
 
 
@@ -85,6 +90,78 @@ def test_abstract_is_written_beside_the_layout(drawn):
     (_, _), (width, height) = top.bounding_box()
     (size,) = re.findall(r"^  SIZE (\S+) BY (\S+) ;$", text, re.M)
     assert [float(value) for value in size] == pytest.approx([width, height], abs=1e-3)
+
+
+def test_abstract_puts_outputs_and_leg_supplies_on_their_straps(drawn):
+    text = drawn.with_suffix(".lef").read_text()
+    for name, metal in (("outp", "TopMetal2"), ("outn", "TopMetal2"), ("vddo", "TopMetal1"), ("vss", "TopMetal1")):
+        pin = text[text.index(f"  PIN {name}\n"):text.index(f"  END {name}\n")]
+        assert re.findall(r"LAYER (\S+) ;", pin) == [metal], name
+    obstruction = text[text.index("  OBS"):]
+    assert all(f"LAYER {metal} ;" in obstruction for metal in ("Metal3", "Metal4", "Metal5", "TopMetal1"))
+
+
+# ------------------------------------------------------------------------------
+# Output and supply straps
+# ------------------------------------------------------------------------------
+
+def boxes(top, layer):
+    return [tuple(round(value, 3) for corner in polygon.bounding_box() for value in corner)
+            for polygon in top.polygons if (polygon.layer, polygon.datatype) == (layer, 0)]
+
+
+def test_straps_span_the_stated_places(drawn):
+    (top,) = gdstk.read_gds(str(drawn)).top_level()
+    (_, _), (width, height) = top.bounding_box()
+    assert (width, height) == pytest.approx((layout.WIDTH, layout.HEIGHT))
+    edge, strap = layout.OUTPUT_EDGE, layout.OUTPUT_STRAP
+    assert sorted(boxes(top, 134)) == [(edge, 0.0, edge + strap, height),
+                                       (round(width - edge - strap, 3), 0.0, round(width - edge, 3), height)]
+    supplies = {(x0, y0, x1, y1) for x0, y0, x1, y1 in boxes(top, 126) if x1 - x0 > 10}
+    start, stop = layout.SUPPLY_SPAN
+    half = layout.SUPPLY_STRAP / 2
+    assert supplies == {(start, round(y - half, 3), stop, round(y + half, 3)) for y in layout.SUPPLY_Y.values()}
+    assert stop - start == pytest.approx(width - 2 * layout.SUPPLY_EDGE)
+    for label in top.labels:
+        if label.text in layout.SUPPLY_Y:
+            assert label.origin[1] == pytest.approx(layout.SUPPLY_Y[label.text])
+
+
+def test_via_counts_follow_the_exported_figures(drawn):
+    (top,) = gdstk.read_gds(str(drawn)).top_level()
+    (_, _), (width, _) = top.bounding_box()
+    for layer, name in NAMES.items():
+        size = layout.VIAS[name][0]
+        vias = boxes(top, layer)
+        assert {(round(x1 - x0, 3), round(y1 - y0, 3)) for x0, y0, x1, y1 in vias} == {(size, size)}
+        left = [via for via in vias if via[2] < layout.OUTPUT_EDGE + layout.OUTPUT_STRAP]
+        right = [via for via in vias if via[0] > width - layout.OUTPUT_EDGE - layout.OUTPUT_STRAP]
+        assert len(left) == len(right) == layout.OUTPUT_VIAS[name], name
+        supply = len(vias) - len(left) - len(right)
+        assert supply == 4 * layout.SUPPLY_VIAS.get(name, 0), name
+    assert all(count >= least for count, least in zip(layout.OUTPUT_VIAS.values(), (100, 100, 20, 10)))
+
+
+def test_every_via_is_enclosed_by_the_metals_of_its_stack(drawn):
+    (top,) = gdstk.read_gds(str(drawn)).top_level()
+    metal = {layer: [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (layer, 0)]
+             for layer in (30, 50, 67, 126, 134)}
+    for layer, (below, above) in STACK.items():
+        vias = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (layer, 0)]
+        _, _, inside_below, inside_above = layout.VIAS[NAMES[layer]]
+        for other, enclosure in ((below, inside_below), (above, inside_above)):
+            grown = gdstk.offset(vias, enclosure - 0.001, join="bevel")
+            assert not gdstk.boolean(grown, metal[other], "not"), (NAMES[layer], other)
+
+
+def test_abutted_copies_keep_the_via_space(drawn):
+    (top,) = gdstk.read_gds(str(drawn)).top_level()
+    (_, _), (_, height) = top.bounding_box()
+    for layer, name in NAMES.items():
+        space = layout.VIAS[name][1]
+        vias = boxes(top, layer)
+        assert min(y0 for _, y0, _, _ in vias) >= space / 2 - 1e-6, name
+        assert height - max(y1 for _, _, _, y1 in vias) >= space / 2 - 1e-6, name
 
 
 def test_every_bar_is_drawn_at_its_netlist_length(drawn):

@@ -357,6 +357,17 @@ that turns on overlaps the leg that lets go by about 20 ps on a rising pad at
 typical, so a switching segment keeps its conductance and the pad stays
 linear in the number of segments on each stream.
 
+The twelve segments abut in a column at a 26.7 um pitch. Each output leaves
+its segment on a 10 um TopMetal2 strap that runs the column's height and ends
+about 30 um from the driver's pins, and each segment takes ``vddo`` and
+``vss`` from two 4 um TopMetal1 straps across it. The supply grid must drop
+onto both straps of every segment, at their middle or nearer the trunks. The
+resistance outside the cells is placed in the driver deck
+(``circuits/driver_wires.sp``) at the kit's high-end sheet resistance, with
+each segment on its own tap of the straps and behind its own stack and
+supply feeds. It adds about 0.4 ohm to the impedance at 25 C, which the
+calibration does not see because the replica stands alone.
+
 The following table gives the half resistance against code from
 ``benches/segment_codes.py``, with the pad held at 3/4 VDD for the pull-up
 and 1/4 VDD for the pull-down. The legs and bars are those of the first
@@ -452,7 +463,9 @@ two weighted copies of the segment: 12 - n on the main data and n on
 ``post0``, with n = max(k, 1) set by the lane deck, so at k = 0 both copies
 carry the main data. Identical segments on the same nets carry the same
 currents in a run with no mismatch, and the tap is static in a lane run, so
-a post segment that is off is one more main segment. The first merged view,
+a post segment that is off is one more main segment. Both copies sit behind
+the column's resistance of section 4 taken as one tap
+(``driver_column_lumped``). The first merged view,
 eight main segments as one beside the four post segments, gave the
 twelve-segment driver's eye, energy and edge figures within 0.01 %, and the
 two copies give that view's figures within 0.002 % at typical. The
@@ -1587,9 +1600,8 @@ The table below gives the bench's figures at the corners, both temperature
 ends and the crossed corner of row ``impedance_crossed`` (fast process at
 1.14 V and 125 C), from the ``driver`` bench of the whole CI run of commit
 c9fd84f, with the segment extracted in all twelve places and both replicas.
-The extraction adds capacitance and no resistance, so the impedance, DNL and
-de-emphasis are those of the schematic segment to the printed digits, and
-the return loss fell by about 1 dB (17.50, 17.11 and 17.33 dB before).
+The extraction adds capacitance and no resistance, and the driver deck adds
+the column's resistance of section 4.
 
 .. list-table::
    :header-rows: 1

@@ -300,6 +300,25 @@ Narrow legs against the rppd share at the crossed corner (``benches/crossed.py -
    benches, typical). The details are in ``signoff/attempts/energy-legs-1.md``
    and ``energy-legs-2.md``.
 
+Column resistance outside every simulation (``driver`` bench)
+   The segment carried ``outp`` and ``outn`` as 2 um Metal3 strips over its
+   height, so the twelve abutted segments formed a 320 um output bus on each
+   side, about 16 ohm end to end, and the driver's pins lay about 30 um past
+   the column's end. The extraction holds capacitance only, the driver deck
+   joined the twelve outputs at one node and the replica has no bus, so the
+   bus's share of the impedance was in no simulation and no calibration.
+   With every segment on its own tap of that bus, behind the jog and its own
+   supply feeds, the bench read 56.95 to 57.22 ohm at typical and 25 C,
+   58.82 ohm at 125 C and up to 57.65 ohm over the mismatch samples
+   (``driver`` bench, typical, commit 319eac8), against 55. Each output now
+   runs on a 10 um TopMetal2 strap over the bus and the bars, tied to the bus
+   by 220 Via3, 220 Via4, 31 TopVia1 and 13 TopVia2 a side, and the legs
+   take their supplies from two 4 um TopMetal1 straps a segment, onto which
+   the grid drops. The column then adds about 0.4 ohm at 25 C, and the same
+   bench reads 51.05 to 51.32 ohm at typical and 25 C and at most 51.75 ohm
+   over the samples (commit e7931bd). The strap adds about 8.5 fF to each
+   segment output, so the return loss at typical fell from 16.5 to 16.0 dB.
+
 1.6 Lane
 ~~~~~~~~
 

@@ -29,7 +29,8 @@ again (R9-1 to R9-7). A whole run on a machine of two cores found one more
 fault (R10-8). The drawn segment and the 2.5 Gb/s rate were reviewed with the
 waveforms of a clean-clone run and the slow 2.5 Gb/s lane probed stage by
 stage (R10-1 to R10-7), and the changed plan was read once more (R11-1 to
-R11-5).
+R11-5). A DC run of the drawn column with its wire resistance found one more
+fault (R12-1).
 
 Each finding is listed below with its failing case, its severity, the fix and
 the test or run that covers it. Test names are those of ``tests/test_*.py``
@@ -783,6 +784,12 @@ covering part is not built yet stands in ``signoff/pending``.
        2.0 Gb/s on the first drawn cell they read 1.025, 1.025 and 1.006:
        the code step moves no weakest bit, and the rail's edge shift takes
        1.9 % of the model's eye.
+   * - R12-1
+     - The column's Metal3 output bus, in no simulation, gave 56.95 to 57.22 ohm.
+     - moderate
+     - TopMetal2 output and TopMetal1 supply straps, each segment on its own
+       tap in the driver deck.
+     - Row ``impedance_column``, ``driver`` bench.
 
 2. Covering runs
 ----------------

@@ -285,7 +285,7 @@ def column_impedance(conductance, side):
 SEGMENT_OHMS = 604.0
 LSB          = 0.04
 SEGMENT_CAP  = 40e-15
-BUS_CAP      = 6e-15        # driver output jog, cparasitic at the typical corner
+BUS_CAP      = 10e-15       # driver output jog, cparasitic at the typical corner
 PAD_CAP      = 200e-15
 STRAP        = 1.0
 

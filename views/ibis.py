@@ -84,14 +84,15 @@ class IbisError(ValueError):
 # Decks
 # ------------------------------------------------------------------------------
 
-# One weighted segment stands for the 12 segments at tap 0, as in the
-# characterisation deck. The pad is one node for three copies of the driver,
+# One weighted segment stands for the 12 segments at tap 0 on the column's
+# lumped resistance, as in the characterisation deck. The pad is one node for three copies of the driver,
 # each behind its own sense source, so one sweep gives the driven-high,
 # driven-low and disabled currents into the pin.
 DECK = """KAZEL IBIS {title} of the txp pad, codes {pull_up}/{pull_down}
 .include {header}
 .include {netlist}
 .include {copy}
+.include {wires}
 
 vsupply vdd    0 {{vdd}}
 vmiddle middle 0 {{vdd/2}}
@@ -111,7 +112,8 @@ quit
 """
 
 COPY = """* driver {state}
-xdriver_{state} {data} {data_bar} {data} {data_bar} low {up} {down} low low {enable} out_{state} outn_{state} vdd vdd 0 segment_weighted weight={segments}
+xdriver_{state} {data} {data_bar} {data} {data_bar} low {up} {down} low low {enable} cp_{state} cn_{state} co_{state} vdd cg_{state} segment_weighted weight={segments}
+xcolumn_{state} cp_{state} cn_{state} co_{state} cg_{state} out_{state} outn_{state} vdd 0 driver_column_lumped
 xwire_{state}  out_{state}  0 cparasitic c={driver_wire}
 xwirel_{state} out_{state}  0 cparasitic c={lane_wire}
 xwiren_{state} outn_{state} 0 cparasitic c={driver_wire}
@@ -141,7 +143,8 @@ def deck(run, pull_up, pull_down, title, analysis):
                                   segments=SEGMENTS, driver_wire=f"{driver_wire:.4g}", lane_wire=f"{lane_wire:.4g}"))
     return DECK.format(title=title, pull_up=pull_up, pull_down=pull_down, header=Path(run.header).resolve(),
                        netlist=Path(run.netlist).resolve(),
-                       copy=weighted.write(run.netlist, run.part("ibis")), copies="\n".join(copies), analysis=analysis)
+                       copy=weighted.write(run.netlist, run.part("ibis")), wires=characterise.WIRES,
+                       copies="\n".join(copies), analysis=analysis)
 
 
 def dc_deck(run, pull_up, pull_down):

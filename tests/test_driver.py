@@ -238,6 +238,27 @@ def column_resistors(path=WIRES, temp=25.0):
     return found
 
 
+def node_voltages(elements, fixed, injected=None):
+    """Nodal solution of (node, node, admittance) elements with some nodes held at
+    fixed voltages and currents injected into others."""
+    nodes = sorted({node for a, b, _ in elements for node in (a, b)} - set(fixed))
+    index = {node: k for k, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+    current = np.zeros(len(nodes), dtype=complex)
+    for a, b, admittance in elements:
+        for one, other in ((a, b), (b, a)):
+            if one in index:
+                matrix[index[one], index[one]] += admittance
+                if other in index:
+                    matrix[index[one], index[other]] -= admittance
+                else:
+                    current[index[one]] += admittance * fixed[other]
+    for node, amps in (injected or {}).items():
+        current[index[node]] += amps
+    volts = np.linalg.solve(matrix, current)
+    return {node: complex(volts[k]) for node, k in index.items()}
+
+
 def column_solve(ups, downs, omega=0.0, drive=None):
     """Voltage at outp of twelve stand-in segments on the column, with leg conductances
     ups[k] from vddo and downs[k] to vss. With drive None, 1 A flows into outp and both
@@ -254,21 +275,7 @@ def column_solve(ups, downs, omega=0.0, drive=None):
         elements.append(("outp", "middle", 1 / (STRAP + 50.0)))
     fixed = {"ground": 0.0, "vddo": 0.0 if drive is None else drive, "vss": 0.0,
              "middle": 0.0 if drive is None else drive / 2}
-    nodes = sorted({node for a, b, _ in elements for node in (a, b)} - set(fixed))
-    index = {node: k for k, node in enumerate(nodes)}
-    matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
-    current = np.zeros(len(nodes), dtype=complex)
-    for a, b, admittance in elements:
-        for one, other in ((a, b), (b, a)):
-            if one in index:
-                matrix[index[one], index[one]] += admittance
-                if other in index:
-                    matrix[index[one], index[other]] -= admittance
-                else:
-                    current[index[one]] += admittance * fixed[other]
-    if drive is None:
-        current[index["outp"]] += 1.0
-    return complex(np.linalg.solve(matrix, current)[index["outp"]])
+    return node_voltages(elements, fixed, {"outp": 1.0} if drive is None else {})["outp"]
 
 
 def column_impedance(conductance, side):
@@ -314,20 +321,8 @@ def pad_impedances(txp_way, up, down, omega):
         elements += [(pin, "ground", 1j * omega * BUS_CAP), (pin, pad, 1 / STRAP),
                      (pad, "ground", 1j * omega * PAD_CAP), (pad, "port", 1 / 50.0)]
     fixed = {"ground": 0.0, "vddo": 0.0, "vss": 0.0, "port": 1.0}
-    nodes = sorted({node for a, b, _ in elements for node in (a, b)} - set(fixed))
-    index = {node: k for k, node in enumerate(nodes)}
-    matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
-    current = np.zeros(len(nodes), dtype=complex)
-    for a, b, admittance in elements:
-        for one, other in ((a, b), (b, a)):
-            if one in index:
-                matrix[index[one], index[one]] += admittance
-                if other in index:
-                    matrix[index[one], index[other]] -= admittance
-                else:
-                    current[index[one]] += admittance * fixed[other]
-    volts = np.linalg.solve(matrix, current)
-    return [volts[index[pad]] / ((1 - volts[index[pad]]) / 50.0) for pad in ("txp", "txn")]
+    volts = node_voltages(elements, fixed)
+    return [volts[pad] / ((1 - volts[pad]) / 50.0) for pad in ("txp", "txn")]
 
 
 def expected_return_loss(up, down, frequency):
@@ -335,6 +330,37 @@ def expected_return_loss(up, down, frequency):
     found = [pad_impedances(way, up, down, omega) for way in ("high", "low")
              for omega in 2 * math.pi * np.atleast_1d(frequency)]
     return driver.return_loss(np.ravel(found)).min()
+
+
+def column_parameters(path=WIRES):
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == ".param" and words[1].startswith("column_"):
+            params[words[1]] = float(words[3])
+    return params
+
+
+def test_column_resistance_follows_the_drawn_straps():
+    # kit's high-end sheet resistance (ohm/sq) and via resistance (ohm)
+    from layout import segment
+    topmetal2, via = 0.015, {"via3": 9.0, "via4": 9.0, "topvia1": 2.2, "topvia2": 1.1}
+    found = column_parameters()
+    assert found["column_section"] == pytest.approx(segment.HEIGHT / segment.OUTPUT_STRAP * topmetal2, rel=0.01)
+    assert found["column_jog"] == pytest.approx(30.0 / segment.OUTPUT_STRAP * topmetal2, rel=0.01)
+    stack = sum(via[name] / count for name, count in segment.OUTPUT_VIAS.items())
+    assert found["column_stack"] == pytest.approx(stack, rel=0.01)
+    supply = sum(via[name] / count for name, count in segment.SUPPLY_VIAS.items())
+    assert supply < found["column_feed"] < supply + 1.0
+
+
+def test_column_lumped_tap_holds_the_ladder():
+    # equal segments: the lumped tap against the twelve taps, pulling high
+    up = leg(7)
+    found = column_parameters()
+    lumped = (found["column_jog"] + 506 / 144 * found["column_section"] + found["column_stack"] / 12
+              + found["column_feed"] / 12) * (1 + TC1 * (25.0 - TNOM))
+    assert column_impedance(up, "high") - 1 / (12 * up) == pytest.approx(lumped, rel=0.02)
 
 
 def test_measure_on_standins(standin, capsys):

@@ -475,8 +475,8 @@ rates. The four recorded attempts are in ``signoff/attempts``.
 
 The following table gives the figures of the ``lane`` bench on the extracted
 serializer and segment and the other blocks' schematics, from the whole CI
-run of commit 15ada01, on the segment with its legs at 0.9 of their first
-widths. The model's crossing
+run of commit 6e6ecdb, on the segment with its legs at 0.9 of their first
+widths and its outputs on TopMetal2 straps. The model's crossing
 offset is measured by the lane's own rule on the model waveform of the same bits. The energy is composed as in
 section 5.2.
 
@@ -500,63 +500,63 @@ section 5.2.
      - 0 / 129
      - 0 / 129
    * - far-end eye height (mV)
-     - 568.0
-     - 540.6
-     - 584.8
+     - 563.2
+     - 535.4
+     - 580.2
    * - far-end eye width (UI)
-     - 0.956
-     - 0.936
-     - 0.975
+     - 0.953
+     - 0.935
+     - 0.974
    * - model eye height over the lane's, same bits: found codes alone, with
        the code step, with the code step and the rail
-     - 1.029, 1.029, 1.011
-     - 1.032, 1.032, 1.006
-     - 1.047, 1.024, 1.012
+     - 1.029, 1.029, 1.012
+     - 1.032, 1.033, 1.007
+     - 1.048, 1.025, 1.013
    * - AMI eye height over the lane's, same bits
-     - 1.030
-     - 1.034
-     - 1.048
+     - 1.031
+     - 1.032
+     - 1.049
    * - energy per bit (pJ)
-     - 6.82
-     - 6.38
-     - 7.17
+     - 6.85
+     - 6.39
+     - 7.20
    * - pad common mode, peak to peak (mV)
-     - 65.3
-     - 67.0
-     - 39.0
+     - 65.2
+     - 70.2
+     - 37.7
    * - narrowest one-bit run at the pads (UI)
      - 0.982
      - 0.963
-     - 0.987
+     - 0.988
    * - mean rising less falling far-end crossing (ps)
-     - 1.86
-     - 1.63
-     - 1.14
+     - 1.93
+     - 1.64
+     - 1.15
    * - the same on the model waveform (ps)
-     - 0.06
-     - 0.05
-     - 0.17
+     - 0.09
+     - 0.76
+     - 0.14
    * - on-die rail, ``vdd`` less ``vss``, peak to peak (mV)
-     - 15.7
-     - 14.1
-     - 16.9
+     - 15.5
+     - 14.0
+     - 16.8
    * - current in the package's ``vdd``, peak to peak (mA)
-     - 25.3
-     - 23.1
-     - 26.8
+     - 25.4
+     - 23.2
+     - 27.0
    * - eye at 1e-12 with the lane's rail, height (mV) / width (UI)
-     - 476.3 / 0.746
-     - 446.8 / 0.722
-     - 506.5 / 0.768
+     - 471.7 / 0.745
+     - 440.3 / 0.716
+     - 502.5 / 0.766
    * - smallest nibble setup / hold to its mux slot, true and complement
        (ps)
-     - 636.4 / 700.0
+     - 636.3 / 700.0
      - 476.2 / 787.4
-     - 743.7 / 643.5
+     - 743.6 / 643.3
    * - lane transient, ngspice CPU (s)
-     - 400
-     - 397
-     - 460
+     - 455
+     - 477
+     - 505
 
 The CPU times include the load of the whole check around the lane. The run is noiseless and
 short, so it shows that the lane carries data but proves no error rate. Every
@@ -703,7 +703,7 @@ The bench prints both parts and gives their sum as the figure of rows
 ``energy`` and ``energy_budget``, as a composed figure.
 
 The following table gives the split from the ``lane`` runs of section 5 (the
-whole CI run of commit 15ada01), at the trained tap (k = 0) at every corner.
+whole CI run of commit 6e6ecdb), at the trained tap (k = 0) at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -713,17 +713,17 @@ whole CI run of commit 15ada01), at the trained tap (k = 0) at every corner.
      - Slow
      - Fast
    * - output legs and output pads (``vddo``)
-     - 3.375
-     - 3.094
-     - 3.634
+     - 3.390
+     - 3.102
+     - 3.653
    * - pre-drivers and gate drivers (``vdd_predriver``)
-     - 2.357
-     - 2.298
-     - 2.343
+     - 2.367
+     - 2.306
+     - 2.352
    * - serializers (``vdd_serializer``)
-     - 0.355
-     - 0.319
-     - 0.397
+     - 0.357
+     - 0.321
+     - 0.399
    * - retimers (``vdd_retimer``)
      - 0.172
      - 0.154
@@ -746,9 +746,9 @@ whole CI run of commit 15ada01), at the trained tap (k = 0) at every corner.
      - -0.015
      - -0.027
    * - lane, replicas off
-     - 6.681
-     - 6.249
-     - 7.016
+     - 6.706
+     - 6.266
+     - 7.047
    * - search window above leakage (nJ), 113 words
      - 2.287
      - 2.081
@@ -758,16 +758,16 @@ whole CI run of commit 15ada01), at the trained tap (k = 0) at every corner.
      - 0.127
      - 0.154
    * - composed energy a bit (rows ``energy`` and ``energy_budget``)
-     - 6.820
-     - 6.376
-     - 7.169
+     - 6.846
+     - 6.393
+     - 7.200
    * - search window, ngspice CPU (s)
-     - 40
-     - 44
-     - 43
+     - 55
+     - 55
+     - 53
 
 The stretch row ``energy_budget`` (6.5 pJ a bit at typical) is missed by
-0.32 pJ, most of it in the extraction's wire on the pre-drivers' lines. The decoupling's small negative share is the charge it gives back
+0.35 pJ, most of it in the extraction's wire on the pre-drivers' lines. The decoupling's small negative share is the charge it gives back
 over a window that does not end exactly where it began. The serializers,
 retimers, clocks and ``ctlreg`` take 0.96 pJ a bit at k = 0, where the post
 slice's bytes are held and only its clocks switch. The three cells draw 7.5,
@@ -914,8 +914,9 @@ same run.
      - 528
      - 588
 
-The next table gives the same bench on the segment with lighter legs, from
-the whole CI run of commit 15ada01. The trained tap is 0 at every corner.
+The next table gives the same bench on the segment with lighter legs and
+TopMetal2 output straps, from the whole CI run of commit 6e6ecdb. The
+trained tap is 0 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -929,51 +930,51 @@ the whole CI run of commit 15ada01. The trained tap is 0 at every corner.
      - 0 / 128
      - 0 / 128
    * - far-end eye height (mV) / width (UI)
-     - 517.6 / 0.929
-     - 483.4 / 0.845
-     - 534.7 / 0.962
+     - 511.9 / 0.930
+     - 478.6 / 0.845
+     - 528.5 / 0.961
    * - eye at 1e-12 with the lane's rail, height (mV) / width (UI)
-     - 403.5 / 0.664
-     - 372.7 / 0.631
-     - 433.5 / 0.698
+     - 398.2 / 0.661
+     - 364.3 / 0.617
+     - 430.7 / 0.694
    * - narrowest one-bit run at the pads (UI)
-     - 0.964
-     - 0.886
-     - 0.974
+     - 0.963
+     - 0.887
+     - 0.973
    * - pads' common mode, peak to peak (mV)
-     - 68.2
-     - 82.2
-     - 39.6
+     - 68.6
+     - 85.2
+     - 38.3
    * - model eye height over the lane's: found codes alone, with the code
        step, with the code step and the rail
-     - 1.032, 1.032, 1.000
-     - 1.057, 1.057, 1.012
-     - 1.049, 1.025, 1.007
+     - 1.034, 1.034, 1.002
+     - 1.051, 1.055, 1.009
+     - 1.051, 1.028, 1.009
    * - AMI eye height over the lane's
-     - 1.033
-     - 1.057
-     - 1.049
+     - 1.034
+     - 1.052
+     - 1.052
    * - mean rising less falling far-end crossing, lane / model (ps)
-     - 0.36 / 0.01
-     - -1.08 / 0.39
-     - 0.13 / 0.19
+     - 0.33 / 0.39
+     - -1.04 / 1.76
+     - 0.14 / 0.21
    * - on-die rail, peak to peak (mV)
-     - 17.7
-     - 15.8
+     - 17.5
+     - 15.6
      - 18.0
    * - energy per bit, composed (pJ)
-     - 6.28
-     - 5.90
-     - 6.56
+     - 6.30
+     - 5.91
+     - 6.59
    * - output legs, pre-drivers, serializers, retimers, clocks, ``ctlreg``
        (pJ a bit, replicas off)
-     - 2.86, 2.34, 0.35, 0.17, 0.40, 0.04
-     - 2.63, 2.27, 0.32, 0.15, 0.37, 0.03
-     - 3.06, 2.31, 0.39, 0.19, 0.43, 0.04
+     - 2.87, 2.34, 0.35, 0.17, 0.40, 0.04
+     - 2.64, 2.27, 0.32, 0.15, 0.37, 0.03
+     - 3.08, 2.32, 0.40, 0.19, 0.43, 0.04
    * - smallest nibble setup / hold at the slot branches and pins (ps)
-     - 435.4 / 599.6
-     - 278.2 / 687.6
-     - 543.7 / 544.1
+     - 435.3 / 599.6
+     - 278.2 / 687.5
+     - 543.5 / 543.9
 
 At slow the narrowest pad bit misses its 0.9 UI row, and the row stands in
 the pending list with its three recorded attempts.
@@ -981,7 +982,7 @@ the pending list with its three recorded attempts.
 Every ``rate_2g5`` row holds at every corner. The output legs take less
 energy a bit than at 2.0 Gb/s, because their static current flows for a
 shorter bit, while the switched charge of the pre-drivers stays. The stretch
-row ``rate_2g5_energy_budget`` is printed unmet at 6.28 pJ against 5.5 pJ.
+row ``rate_2g5_energy_budget`` is printed unmet at 6.30 pJ against 5.5 pJ.
 At the slow corner the pads of a single bit reach only about 0.85 V of their
 0.95 V level before the next edge, because the segment's edge takes about
 216 ps from 20 to 80 % there. The far-end crossings then spread by 0.26 UI,
@@ -1599,9 +1600,10 @@ from the replica sweeps (section 8.1).
 The table below gives the bench's figures at the corners, both temperature
 ends and the crossed corner of row ``impedance_crossed`` (fast process at
 1.14 V and 125 C), from the ``driver`` bench of the whole CI run of commit
-c9fd84f, with the segment extracted in all twelve places and both replicas.
+6e6ecdb, with the segment extracted in all twelve places and both replicas.
 The extraction adds capacitance and no resistance, and the driver deck adds
-the column's resistance of section 4.
+the column's resistance of section 4. Away from a corner's own supply and
+temperature the bench measures the impedance and the DNL alone.
 
 .. list-table::
    :header-rows: 1
@@ -1615,67 +1617,65 @@ the column's resistance of section 4.
      - Trim DNL (steps)
    * - typical, 25 C
      - 7 / 7
-     - 50.67 to 50.91
-     - 9.53
-     - 16.53
+     - 51.05 to 51.32
+     - 9.51
+     - 15.96
      - 204.7
-     - 0.015
+     - 0.013
    * - typical, -40 C
      - 7 / 7
-     - 50.09 to 50.31
-     - 9.53
-     - 16.58
-     - 202.4
-     - 0.026
+     - 50.35 to 50.59
+     -
+     -
+     -
+     - 0.025
    * - typical, 125 C
      - 8 / 8
-     - 49.99 to 50.26
-     - 9.53
-     - 16.42
-     - 207.1
-     - 0.022
+     - 50.56 to 50.88
+     -
+     -
+     -
+     - 0.018
    * - slow, 125 C
-     - 10 / 10
-     - 51.48 to 51.53
-     - 9.53
-     - 16.40
+     - 11 / 11
+     - 50.43
+     - 9.48
+     - 16.14
      - 222.2
-     - 0.037
+     - 0.032
    * - slow, -40 C
      - 10 / 10
-     - 49.30 to 49.72
-     - 9.53
-     - 16.52
-     - 217.3
-     - 0.010
+     - 49.65 to 50.08
+     -
+     -
+     -
+     - 0.009
    * - fast, -40 C
      - 4 / 4
-     - 51.24 to 51.62
-     - 9.54
-     - 16.21
+     - 51.44 to 51.84
+     - 9.52
+     - 15.65
      - 187.5
-     - 0.047
+     - 0.044
    * - fast, 125 C
      - 5 / 6
-     - 49.37 to 50.38
-     - 9.54
-     - 16.48
-     - 192.0
-     - 0.012
+     - 49.98 to 50.86
+     -
+     -
+     -
+     - 0.011
    * - fast, 1.14 V, 125 C
      - 5 / 6
-     - 50.01 to 50.82
-     - 9.53
-     - 16.42
-     - 193.0
-     - 0.012
+     - 50.71 to 51.36
+     -
+     -
+     -
+     - 0.013
 
 The row ``impedance_mismatch`` runs the whole bench in ten mismatch samples
 at the typical corner, replica, comparator and driver alike, with the
 comparator left untrimmed. The ten samples of the whole CI run of commit
-c9fd84f gave 48.83 to 51.40 ohm over the 40 impedances, and those of the run
-of commit 359f5a5 49.02 to 51.28 ohm. Its replicas, divider and comparator hold more devices,
-so the draws differ. The pad capacitance follows the kit's
+6e6ecdb gave 49.37 to 51.75 ohm over the 40 impedances. The pad capacitance follows the kit's
 capacitor corner. The specification holds it at the typical corner only.
 
 8.1 Trim linearity

@@ -314,10 +314,12 @@ Column resistance outside every simulation (``driver`` bench)
    runs on a 10 um TopMetal2 strap over the bus and the bars, tied to the bus
    by 220 Via3, 220 Via4, 31 TopVia1 and 13 TopVia2 a side, and the legs
    take their supplies from two 4 um TopMetal1 straps a segment, onto which
-   the grid drops. The column then adds about 0.4 ohm at 25 C, and the same
-   bench reads 51.05 to 51.32 ohm at typical and 25 C and at most 51.75 ohm
-   over the samples (commit e7931bd). The strap adds about 8.5 fF to each
-   segment output, so the return loss at typical fell from 16.5 to 16.0 dB.
+   the grid drops. The column then adds about 0.4 ohm at 25 C, and the
+   bench reads 49.65 to 51.84 ohm over every corner and temperature end and
+   49.37 to 51.75 ohm over the mismatch samples (whole CI run of commit
+   6e6ecdb). The strap adds about 8.5 fF to each segment output, so the
+   return loss at typical fell from 16.78 to 15.96 dB and C_comp rose from
+   0.934 to 1.032 pF.
 
 1.6 Lane
 ~~~~~~~~

@@ -69,10 +69,11 @@ transistor simulations are noiseless, and a short PRBS7 run proves no low
 error rate. The model's statistical eye adds a stated jitter and noise budget
 to the model waveform.
 
-The figures come from the whole CI run of commit 15ada01 (`signoff run` of
+The figures come from the whole CI run of commit 6e6ecdb (`signoff run` of
 `signoff/kazel.toml`, `signoff/serializer.toml` and `signoff/segment.toml`,
 and the `decap` bench that its `make check` ran), on the segment with its
-legs at 0.9 of their first widths, in which every bench made its own runs.
+legs at 0.9 of their first widths and its outputs on TopMetal2 straps, in
+which every bench made its own runs.
 The lane at k = 1 at 2.5 Gb/s is `python3 benches/lane_taps.py` on the
 `lane_2g5` folders of the whole CI run of commit 930bffc, and was not made
 again. The lane
@@ -91,65 +92,66 @@ cores.
 | codes found, pull-up / pull-down | 7 / 7 | 11 / 11 | 4 / 4 | 2 to 12 | schematic, logic | `lane` bench |
 | trained tap (post segments) | 0 | 0 | 0 | 0 to 4 | model | `lane` bench |
 | PRBS7 errors / bits compared | 0 / 128 | 0 / 129 | 0 / 129 | 0, at least 127 | extracted | `lane` bench |
-| far-end eye height (mV) | 568.0 | 540.6 | 584.8 | at least 180, slow | extracted | `lane` bench |
-| far-end eye width (UI) | 0.956 | 0.936 | 0.975 | at least 0.6, slow | extracted | `lane` bench |
-| energy per bit, composed with one search window (pJ) | 6.82 | 6.38 | 7.17 | at most 14, typical; 6.5, stretch | extracted | `lane` bench |
-| energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg, replicas off (pJ) | 3.38, 2.36, 0.36, 0.17, 0.40, 0.03, 0.00 | 3.09, 2.30, 0.32, 0.15, 0.36, 0.03, 0.00 | 3.63, 2.34, 0.40, 0.19, 0.43, 0.04, 0.00 | pre-drivers 2.38 (plan) | extracted | `lane` bench |
+| far-end eye height (mV) | 563.2 | 535.4 | 580.2 | at least 180, slow | extracted | `lane` bench |
+| far-end eye width (UI) | 0.953 | 0.935 | 0.974 | at least 0.6, slow | extracted | `lane` bench |
+| energy per bit, composed with one search window (pJ) | 6.85 | 6.39 | 7.20 | at most 14, typical; 6.5, stretch | extracted | `lane` bench |
+| energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg, replicas off (pJ) | 3.39, 2.37, 0.36, 0.17, 0.40, 0.04, 0.00 | 3.10, 2.31, 0.32, 0.15, 0.36, 0.03, 0.00 | 3.65, 2.35, 0.40, 0.19, 0.43, 0.04, 0.00 | pre-drivers 2.38 (plan) | extracted | `lane` bench |
 | search window, its share a bit at 1,024 words (pJ) | 0.140 | 0.127 | 0.154 | none | extracted | `lane` bench |
-| on-die rail, vdd less vss, peak to peak (mV) | 15.7 | 14.1 | 16.9 | at most 30 | extracted, package model | `lane` bench |
-| current in the package's vdd, peak to peak (mA) | 25.3 | 23.1 | 26.8 | none | extracted, package model | `lane` bench |
-| mean rising less falling far-end crossing, lane / model (ps) | 1.86 / 0.06 | 1.63 / 0.05 | 1.14 / 0.17 | lane -5 to 5 | extracted / model | `lane` bench |
-| eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 476.3 / 0.746 | 446.8 / 0.722 | 506.5 / 0.768 | none | model, lane rail | `lane` bench |
-| model eye height over the lane's: found codes alone, with the code step, with the code step and the rail (the row's figure) | 1.029, 1.029, 1.011 | 1.032, 1.032, 1.006 | 1.047, 1.024, 1.012 | 0.8 to 1.2; 0.95 to 1.05, stretch | model and extracted | `lane` bench |
-| AMI eye height over the lane's | 1.030 | 1.034 | 1.048 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
-| pads' common mode over the compared bits, code step included, peak to peak (mV) | 65.3 | 67.0 | 39.0 | at most 100 | extracted | `lane` bench |
-| narrowest one-bit run at the pads (UI) | 0.982 | 0.963 | 0.987 | at least 0.9 | extracted | `lane` bench |
-| nibble setup / hold to its mux slot, true at the serializer pins and complement at its slot branches (ps) | 636.4 / 700.0 | 476.2 / 787.4 | 743.7 / 643.5 | none | extracted | `lane` bench |
-| lane transient ngspice CPU (s) | 400 | 397 | 460 | 900 (plan) | extracted | `lane` bench |
+| on-die rail, vdd less vss, peak to peak (mV) | 15.5 | 14.0 | 16.8 | at most 30 | extracted, package model | `lane` bench |
+| current in the package's vdd, peak to peak (mA) | 25.4 | 23.2 | 27.0 | none | extracted, package model | `lane` bench |
+| mean rising less falling far-end crossing, lane / model (ps) | 1.93 / 0.09 | 1.64 / 0.76 | 1.15 / 0.14 | lane -5 to 5 | extracted / model | `lane` bench |
+| eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 471.7 / 0.745 | 440.3 / 0.716 | 502.5 / 0.766 | none | model, lane rail | `lane` bench |
+| model eye height over the lane's: found codes alone, with the code step, with the code step and the rail (the row's figure) | 1.029, 1.029, 1.012 | 1.032, 1.033, 1.007 | 1.048, 1.025, 1.013 | 0.8 to 1.2; 0.95 to 1.05, stretch | model and extracted | `lane` bench |
+| AMI eye height over the lane's | 1.031 | 1.032 | 1.049 | 0.9 to 1.1, stretch | AMI model, IBIS edges, extracted | `lane` bench |
+| pads' common mode over the compared bits, code step included, peak to peak (mV) | 65.2 | 70.2 | 37.7 | at most 100 | extracted | `lane` bench |
+| narrowest one-bit run at the pads (UI) | 0.982 | 0.963 | 0.988 | at least 0.9 | extracted | `lane` bench |
+| nibble setup / hold to its mux slot, true at the serializer pins and complement at its slot branches (ps) | 636.3 / 700.0 | 476.2 / 787.4 | 743.6 / 643.3 | none | extracted | `lane` bench |
+| lane transient ngspice CPU (s) | 455 | 477 | 505 | 900 (plan) | extracted | `lane` bench |
 | 2.5 Gb/s: trained tap, PRBS7 errors / bits compared | 0, 0 / 129 | 0, 0 / 128 | 0, 0 / 128 | 0, at least 127 | model, extracted | `lane_2g5` bench |
-| 2.5 Gb/s: far-end eye height (mV) / width (UI) at k = 0 | 517.6 / 0.929 | 483.4 / 0.845 | 534.7 / 0.962 | at least 180 / 0.6, slow | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: far-end eye height (mV) / width (UI) at k = 0 | 511.9 / 0.930 | 478.6 / 0.845 | 528.5 / 0.961 | at least 180 / 0.6, slow | extracted | `lane_2g5` bench |
 | 2.5 Gb/s: far-end eye height (mV) / width (UI), energy per bit composed (pJ) at k = 1 | 532.7 / 0.953, 7.06 | 448.4 / 0.764, 6.28 | 543.9 / 0.971, 7.42 | none | extracted | `benches/lane_taps.py` on the `lane_2g5` runs |
-| 2.5 Gb/s: eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 403.5 / 0.664 | 372.7 / 0.631 | 433.5 / 0.698 | none | model, lane rail | `lane_2g5` bench |
-| 2.5 Gb/s: nibble setup / hold at the slot branches (ps) | 435.4 / 599.6 | 278.2 / 687.6 | 543.7 / 544.1 | setup at least 100 | extracted | `lane_2g5` bench |
-| 2.5 Gb/s: energy per bit, composed (pJ) | 6.28 | 5.90 | 6.56 | 5.5, stretch, typical | extracted | `lane_2g5` bench |
-| 2.5 Gb/s: energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg (pJ), search share (pJ) | 2.86, 2.34, 0.35, 0.17, 0.40, 0.04; 0.112 | 2.63, 2.27, 0.32, 0.15, 0.37, 0.03; 0.102 | 3.06, 2.31, 0.39, 0.19, 0.43, 0.04; 0.123 | none | extracted | `lane_2g5` bench |
-| 2.5 Gb/s: on-die rail (mV), crossing offset lane / model (ps) | 17.7, 0.36 / 0.01 | 15.8, -1.08 / 0.39 | 18.0, 0.13 / 0.19 | at most 30; lane -5 to 5 | extracted | `lane_2g5` bench |
-| 2.5 Gb/s: model eye height over the lane's: found codes alone, with the code step, with the code step and the rail (the row's figure) | 1.032, 1.032, 1.000 | 1.057, 1.057, 1.012 | 1.049, 1.025, 1.007 | 0.8 to 1.2; 0.95 to 1.05, stretch | model and extracted | `lane_2g5` bench |
-| 2.5 Gb/s: AMI eye height over the lane's | 1.033 | 1.057 | 1.049 | none | AMI model, extracted | `lane_2g5` bench |
-| 2.5 Gb/s: pads' common mode (mV), narrowest one-bit run at the pads (UI) | 68.2, 0.964 | 82.2, 0.886 | 39.6, 0.974 | at most 100; at least 0.9 | extracted | `lane_2g5` bench |
-| 2.5 Gb/s: lane transient ngspice CPU (s) | 332 | 329 | 408 | none | extracted | `lane_2g5` bench |
-| pad crossing shift for a supply step, rising / falling (ps/mV) | -1.54 / -1.56 | -2.34 / -2.38 | -0.95 / -0.96 | none | extracted | `lane` bench (the `supply` bench prints the same) |
-| model eye height (mV) | 584.2 | 557.7 | 611.9 | at least 180 | model, extracted edges | `model` bench |
-| model eye width (UI) | 0.9739 | 0.9709 | 0.9768 | at least 0.6 | model, extracted edges | `model` bench |
-| model eye at 1e-12 with no supply term, height (mV) / width (UI) | 488.9 / 0.795 | 463.1 / 0.789 | 515.1 / 0.800 | none | model, extracted edges | `model` bench |
-| rate at the sampling phase with no supply term, log10 | -176.1 | -161.4 | -191.9 | none | model, extracted edges | `model` bench |
+| 2.5 Gb/s: eye at 1e-12 with the lane's rail, height (mV) / width (UI) | 398.2 / 0.661 | 364.3 / 0.617 | 430.7 / 0.694 | none | model, lane rail | `lane_2g5` bench |
+| 2.5 Gb/s: nibble setup / hold at the slot branches (ps) | 435.3 / 599.6 | 278.2 / 687.5 | 543.5 / 543.9 | setup at least 100 | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: energy per bit, composed (pJ) | 6.30 | 5.91 | 6.59 | 5.5, stretch, typical | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: energy per bit: output legs, pre-drivers, serializers, retimers, clocks, ctlreg (pJ), search share (pJ) | 2.87, 2.34, 0.35, 0.17, 0.40, 0.04; 0.112 | 2.64, 2.27, 0.32, 0.15, 0.37, 0.03; 0.102 | 3.08, 2.32, 0.40, 0.19, 0.43, 0.04; 0.123 | none | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: on-die rail (mV), crossing offset lane / model (ps) | 17.5, 0.33 / 0.39 | 15.6, -1.04 / 1.76 | 18.0, 0.14 / 0.21 | at most 30; lane -5 to 5 | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: model eye height over the lane's: found codes alone, with the code step, with the code step and the rail (the row's figure) | 1.034, 1.034, 1.002 | 1.051, 1.055, 1.009 | 1.051, 1.028, 1.009 | 0.8 to 1.2; 0.95 to 1.05, stretch | model and extracted | `lane_2g5` bench |
+| 2.5 Gb/s: AMI eye height over the lane's | 1.034 | 1.052 | 1.052 | none | AMI model, extracted | `lane_2g5` bench |
+| 2.5 Gb/s: pads' common mode (mV), narrowest one-bit run at the pads (UI) | 68.6, 0.963 | 85.2, 0.887 | 38.3, 0.973 | at most 100; at least 0.9 | extracted | `lane_2g5` bench |
+| 2.5 Gb/s: lane transient ngspice CPU (s) | 399 | 394 | 446 | none | extracted | `lane_2g5` bench |
+| pad crossing shift for a supply step, rising / falling (ps/mV) | -1.53 / -1.55 | -2.35 / -2.39 | -0.95 / -0.96 | none | extracted | `lane` bench (the `supply` bench prints the same) |
+| model eye height (mV) | 579.5 | 551.4 | 607.7 | at least 180 | model, extracted edges | `model` bench |
+| model eye width (UI) | 0.9728 | 0.9653 | 0.9758 | at least 0.6 | model, extracted edges | `model` bench |
+| model eye at 1e-12 with no supply term, height (mV) / width (UI) | 484.4 / 0.793 | 458.1 / 0.782 | 510.9 / 0.798 | none | model, extracted edges | `model` bench |
+| rate at the sampling phase with no supply term, log10 | -173.2 | -154.4 | -189.1 | none | model, extracted edges | `model` bench |
 | impedance error through a -40 to 125 C ramp at a 64-word search interval (%) | 3.13 | 2.38 | 4.69 | at most 5, stretch | model | `model` bench |
 | codes stored at every tap | 16 | 16 | 16 | at least 16 | extracted | `edges` bench |
-| composed taps 1 to 3 against direct runs (% of swing) | 0.34 | 0.63 | 0.17 | 1 (plan), the bench stops beyond it | extracted | `edges` bench |
-| weighted deck against the 12 placed extractions at k = 1 (% of swing) | 0.27 | 0.33 | 0.22 | 2 (plan), the bench stops beyond it | extracted | `edges` bench |
-| stepped table of every code, ngspice CPU (s) | 374 | 340 | 393 | 600 (plan) | extracted | `edges` bench |
-| IBIS [Ramp] at k = 0 rise / fall (V/ns); C_comp (pF) typ, min, max | 6.25 / 5.37; 0.934 | 5.43 / 4.63; 0.919 | 6.77 / 6.06; 0.964 | none | extracted | `model` bench, `make ibis` |
-| AMI Tx_DCD (ps) | 0.93 | 0.81 | 0.57 | none | extracted | `lane` bench, `make ibis` |
-| driver impedance a side, 25 C or corner temperature (ohm) | 50.67 to 50.94 | 49.92 | 51.15 to 51.55 | 45 to 55 | extracted | `driver` bench |
-| driver impedance a side, -40 C / 125 C (ohm) | 50.06 to 50.30 / 50.05 to 50.37 | 49.35 to 49.79 at -40 C | 49.47 to 50.35 at 125 C | 45 to 55 | extracted | `driver` bench |
-| driver impedance a side, fast process at 1.14 V and 125 C (ohm) | | | 50.19 to 50.85 | 45 to 55 | extracted | `driver` bench |
-| driver impedance a side, ten mismatch samples with an untrimmed comparator (ohm) | 48.99 to 51.37 | | | 45 to 55 | extracted, mismatch | `driver` bench |
+| composed taps 1 to 3 against direct runs (% of swing) | 0.27 | 0.36 | 0.13 | 1 (plan), the bench stops beyond it | extracted | `edges` bench |
+| weighted deck against the 12 placed extractions at k = 1 (% of swing) | 0.26 | 0.28 | 0.22 | 2 (plan), the bench stops beyond it | extracted | `edges` bench |
+| stepped table of every code, ngspice CPU (s) | 432 | 395 | 514 | 600 (plan) | extracted | `edges` bench |
+| IBIS [Ramp] at k = 0 rise / fall (V/ns); C_comp (pF) typ, min, max | 5.87 / 5.10; 1.032 | 5.13 / 4.40; 1.015 | 6.35 / 5.78; 1.063 | none | extracted | `model` bench, `make ibis` |
+| AMI Tx_DCD (ps) | 0.96 | 0.82 | 0.58 | none | extracted | `lane` bench, `make ibis` |
+| driver impedance a side, 25 C or corner temperature (ohm) | 51.05 to 51.32 | 50.43 | 51.44 to 51.84 | 45 to 55 | extracted | `driver` bench |
+| driver impedance a side, -40 C / 125 C (ohm) | 50.35 to 50.59 / 50.56 to 50.88 | 49.65 to 50.08 at -40 C | 49.98 to 50.86 at 125 C | 45 to 55 | extracted | `driver` bench |
+| driver impedance a side, fast process at 1.14 V and 125 C (ohm) | | | 50.71 to 51.36 | 45 to 55 | extracted | `driver` bench |
+| driver impedance a side, ten mismatch samples with an untrimmed comparator (ohm) | 49.37 to 51.75 | | | 45 to 55 | extracted, mismatch | `driver` bench |
 | trim DNL, worst of pull-up and pull-down (steps) | 0.013 | 0.032 | 0.044 | at most 0.5 | extracted replicas | `driver` bench |
-| de-emphasis, four post segments (dB) | 9.53 | 9.52 | 9.54 | at least 6.0, slow | extracted | `driver` bench |
-| return loss up to 1 GHz (dB) | 16.78 | 16.94 | 16.47 | at least 12 | extracted | `driver` bench |
+| de-emphasis, four post segments (dB) | 9.51 | 9.48 | 9.52 | at least 6.0, slow | extracted | `driver` bench |
+| return loss up to 1 GHz (dB) | 15.96 | 16.14 | 15.65 | at least 12 | extracted | `driver` bench |
 | pad cell capacitance, pad metal and ESD (fF) | 204.7 | 222.2 | 187.5 | 200 to 210, typical | schematic pad | `driver` bench |
 | serializer with 5 ps quadrature and 2 % duty error, worst of four runs: narrowest bit (UI), q/qb skew (ps), crossing offset (ps) | 0.977, 5.3, 1.02 | 0.964, 9.1, 1.23 | 0.974, 6.1, 0.66 | narrowest bit at least 0.9 UI | extracted | `serializer` bench |
 | the same at 2.5 Gb/s | 0.967, 5.8, 1.00 | 0.939, 10.2, 1.48 | 0.968, 6.3, 0.58 | narrowest bit at least 0.9 UI | extracted | `serializer` bench |
 | serializer DRC, LVS, size | no violation, 124 devices match, 102.4 x 19.65 um | | | | layout | `signoff/serializer.toml` |
 | segment DRC, LVS, size | no violation, LVS match, 211.8 x 26.7 um (5,655.1 um2) | | | | layout | `signoff/segment.toml` |
-| segment output capacitance at 1 GHz, code 7 (fF) | 51.5 to 63.1 over the corners | | | at most 100 | extracted | `segment` bench |
+| segment output capacitance at 1 GHz, code 7 (fF) | 60.0 to 71.6 over the corners | | | at most 100 | extracted | `segment` bench |
 | driver column, twelve segments abutted on their vss rails | 211.8 x 320.4 um (67,861 um2) at a 26.7 um pitch | | | | layout, by abutment | `layout/segment.py` |
 | decap capacitance (pF), peak impedance behind the package (ohm) | 792.2, 0.879 | 759.1, 0.879 | 820.1, 0.886 | none | schematic | `decap` bench |
 | channel loss at 1 GHz (dB) | 6.20 | | | 6.0 to 6.5 | channel model | `channel` bench |
 | logic bench failures / tests / unknown outputs after reset | 0 / 23 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
 | routed logic setup / hold slack, 5 % derate (ns) | | 0.456 / 0.115 | 0.828 / 0.055 | at least 0 | routed logic | `flow` bench |
 | routed logic violations, clocks (MHz), cells, area (um2) | 0, 156.25 and 312.5, 1240, 22,950 of 70,225 | | | 0, at least 156.25 and 312.5 | routed logic | `flow` bench |
-| whole CI run on 8 cores, wall (s) / CPU (minutes) | 1489 / 182 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit c184602 |
+| whole CI run on 8 cores, wall (s) / CPU (minutes) | 1762 / 216 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit 6e6ecdb |
+| the same work before the column's straps, wall (s) / CPU (minutes) | 1489 / 182 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit c184602 |
 | the same work in an earlier run, wall (s) / CPU (minutes) | 1320 / 167 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit bdfc39e |
 | the same work in an earlier run, wall (s) / CPU (minutes) | 1468 / 186 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit 15ada01 |
 | whole CI run on 8 cores with a store of runs shared between benches, wall (s) / CPU (minutes) | 1373 / 164 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit fc0d836 |

@@ -880,6 +880,15 @@ Benches with runs of their own (``signoff run signoff/kazel.toml``)
    the lanes) on an edge run at tap 4 took 89 CPU s, as the default did, so
    they were not taken into the characterisation decks.
 
+   With the column's straps and resistance, the whole CI run of commit
+   6e6ecdb took 1762 s and 216 CPU minutes (``lane`` 2344 CPU s by its laps,
+   ``lane_2g5`` 2057, ``edges`` 2737, ``model`` 807, ``driver`` 1043). The
+   change does not account for the rise. The typical lane deck of commit
+   35584b3, before the straps, and that of the straps' lane run, run side by
+   side on this machine, took 484.5 and 473 CPU s for 19,066 and 19,088
+   Newton iterations, against 400 s for the former in the run of commit
+   15ada01.
+
 Replica on weighted copies in the lane (``lane`` bench, typical)
    The replica's two segments were the extraction's own, 722 of the lane's
    2,660 transistors, although the lane carries no mismatch and the replicas

@@ -741,7 +741,9 @@ covering part is not built yet stands in ``signoff/pending``.
      - Not met. The whole CI runs of commits 15ada01, bdfc39e and c184602,
        the same work, took 186, 167 and 182 CPU minutes on 8 cores (1468,
        1320 and 1489 s), with the edge table's slow corner whole again
-       (about 12 CPU minutes), under ``design-ci-cpu``. A 25 ps step cap in the lanes was tried and not kept, because the
+       (about 12 CPU minutes), under ``design-ci-cpu``. That of commit
+       6e6ecdb took 216 CPU minutes in 1762 s, on a lane deck whose CPU the
+       column's straps left unchanged. A 25 ps step cap in the lanes was tried and not kept, because the
        pads' common mode read 2.2 to 2.9 % lower than at 20 ps.
    * - R11-1
      - A flat extraction of the drawn decap would swamp every lane.

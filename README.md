@@ -318,7 +318,7 @@ in `signoff/pending`.
 | `review-R9-6` | the pad stays schematic |
 | `design-serializer-skew-2g5` | the serializer's q/qb skew at slow and 2.5 Gb/s is 10.4 ps, over its 10 ps sizing rule, which no locked row holds |
 | `rate_2g5_narrowest_pad_bit` | the shortest one-bit run at the pads is 0.886 UI at slow and 2.5 Gb/s against 0.9, after three recorded attempts (review finding R10-2) |
-| `design-ci-cpu` | three whole CI runs of the same work took 186, 167 and 182 CPU minutes against 180 |
+| `design-ci-cpu` | whole CI runs took 186, 167 and 182 CPU minutes on the same work and 216 with the column's straps, against 180, and the lane deck takes the same CPU before and after the straps |
 | `clkbuf-drawn`, `retimer-drawn`, `ctlreg-drawn`, `decap-drawn`, `calref-drawn`, `comparator-drawn`, `pad-drawn` | the cells' limits are locked, and their layouts, configurations and rows are not built yet |
 
 Each sign-off run also plants the slips under `tests/faults/` in a copy of

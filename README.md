@@ -285,19 +285,18 @@ so the sign-off run leaves them out with a note. `make check` runs the
 figures. The `lane` bench prints the `supply` bench's figures from its own
 supply-step run, so `make check` does not run that bench again.
 
-In the whole CI run of commit 15ada01 the transmitter's verdict was SIGNOFF
-OPEN with 42 of 45 items passed. The three failures stand in
+In the whole CI run of commit 6e6ecdb the transmitter's verdict was SIGNOFF
+OPEN with 43 of 46 items passed. The three failures stand in
 `signoff/pending`: the two idle rows and `rate_2g5_narrowest_pad_bit` at
-slow (0.886 UI against 0.9). Every fault was caught in the three
+slow (0.887 UI against 0.9). Every fault was caught in the three
 configurations, the serializer and the segment ended in SIGNOFF PASS, and
-the 1021 tests passed. The stretch rows `energy_budget` and
-`rate_2g5_energy_budget` are printed unmet at 6.82 and 6.28 pJ a bit. The
-run took 1468 s and 186 CPU minutes on 8 cores. The whole CI run of commit
-bdfc39e, whose code differs only in how the weighted copies are written,
-gave the same verdicts and figures in 1320 s and 167 CPU minutes, and that
-of commit c184602, whose changes after it are documents, in 1489 s and 182.
-All three are within the plan's 30 minutes, and the CPU budget of 180
-minutes is held only in the second, so it stays in `signoff/pending`.
+the 1027 tests passed. The stretch rows `energy_budget` and
+`rate_2g5_energy_budget` are printed unmet at 6.85 and 6.30 pJ a bit. The
+run took 1762 s and 216 CPU minutes on 8 cores, over the plan's 30 minutes
+and 180 CPU minutes, so `design-ci-cpu` stays in `signoff/pending`. The
+earlier runs of commits 15ada01, bdfc39e and c184602, on the segment before
+its output straps, took 1468, 1320 and 1489 s and 186, 167 and 182 CPU
+minutes.
 
 On four cores or more `make check` runs the tests and the drawn cells'
 sign-off beside the transmitter's. On fewer it runs the tests, the

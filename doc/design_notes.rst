@@ -309,8 +309,10 @@ Column resistance outside every simulation (``driver`` bench)
    bus's share of the impedance was in no simulation and no calibration.
    With every segment on its own tap of that bus, behind the jog and its own
    supply feeds, the bench read 56.95 to 57.22 ohm at typical and 25 C,
-   58.82 ohm at 125 C and up to 57.65 ohm over the mismatch samples
-   (``driver`` bench, typical, commit 319eac8), against 55. Each output now
+   58.82 ohm at 125 C, up to 57.65 ohm over the mismatch samples, 54.19 to
+   58.37 ohm at slow and 56.01 to 59.31 ohm at fast over both temperature
+   ends and the crossed corner (``driver`` bench by ``signoff sim`` at each
+   corner, commit 319eac8), against 55. Each output now
    runs on a 10 um TopMetal2 strap over the bus and the bars, tied to the bus
    by 220 Via3, 220 Via4, 31 TopVia1 and 13 TopVia2 a side, and the legs
    take their supplies from two 4 um TopMetal1 straps a segment, onto which

@@ -1,5 +1,5 @@
 * ==============================================================================
-* driver_wires.sp          Trunk and bus loads of the driver
+* driver_wires.sp          Wire loads and column resistance of the driver
 * ==============================================================================
 
 * Loads of the driver parent outside its twelve drawn segments, placed by both

@@ -64,6 +64,15 @@ def test_weighted_deck_takes_the_copy_and_the_driver_wires(inputs):
         characterise.deck(header, NETLIST, "waves.txt", 1, 7, 8, stdcell=stdcell)
 
 
+def test_weighted_copies_sit_behind_the_column(inputs):
+    header, stdcell, copy = inputs
+    text = characterise.deck(header, NETLIST, "waves.txt", 2, 7, 8, stdcell=stdcell, copy=copy)
+    for name in ("xmain", "xpost"):
+        assert lines_of(text, name)[0].split()[-7:-2] == ["cp", "cn", "co", "vdd", "cg"]
+    assert lines_of(text, "xcolumn")[0].split() == ["xcolumn", "cp", "cn", "co", "cg", "outp", "outn", "vdd", "0",
+                                                   "driver_column_lumped"]
+
+
 def test_cells_come_before_the_driver_parent(inputs):
     header, stdcell, copy = inputs
     text = characterise.deck(header, NETLIST, "waves.txt", 2, 7, 8, full=True, stdcell=stdcell)

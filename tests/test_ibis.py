@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazel import ami, bench, measure  # noqa: E402
+from kazel import ami, bench, characterise, measure  # noqa: E402
 from views import ibis, tables  # noqa: E402
 from views.ibis import IbisError  # noqa: E402
 
@@ -585,6 +585,20 @@ def test_decks_sweep_past_the_ibis_range(tmp_path):
     assert "xdriver_off low high low high low high low low high low high high low low low low" in text
     assert text.count("segment_weighted weight=12") == 3
     assert "ac dec 1 1e+08 1e+09" in ibis.ac_deck(run, 9, 6)
+
+
+def test_decks_place_each_copy_behind_the_column(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES.parent / "weighted_flat.sp").read_text())
+    run = bench.Run(header=Path("header.spice"), netlist=cells, folder=tmp_path / "run",
+                    corner="typical", vdd=1.2, temp=25)
+    text = ibis.dc_deck(run, 9, 6)
+    assert f".include {characterise.WIRES}" in text
+    for state in ibis.STATES:
+        copy = next(line for line in text.splitlines() if line.startswith(f"xdriver_{state} "))
+        assert copy.split()[-7:-2] == [f"cp_{state}", f"cn_{state}", f"co_{state}", "vdd", f"cg_{state}"]
+        assert (f"xcolumn_{state} cp_{state} cn_{state} co_{state} cg_{state} out_{state} outn_{state} "
+                "vdd 0 driver_column_lumped") in text
 
 
 # ------------------------------------------------------------------------------

@@ -84,10 +84,11 @@ class IbisError(ValueError):
 # Decks
 # ------------------------------------------------------------------------------
 
-# One weighted segment stands for the 12 segments at tap 0 on the column's
-# lumped resistance, as in the characterisation deck. The pad is one node for three copies of the driver,
-# each behind its own sense source, so one sweep gives the driven-high,
-# driven-low and disabled currents into the pin.
+# One weighted segment stands for the 12 segments at tap 0 behind the
+# column's resistance as one tap, as in the characterisation deck. The pad is
+# one node for three copies of the driver, each behind its own sense source,
+# so one sweep gives the driven-high, driven-low and disabled currents into
+# the pin.
 DECK = """KAZEL IBIS {title} of the txp pad, codes {pull_up}/{pull_down}
 .include {header}
 .include {netlist}

@@ -150,7 +150,8 @@ cores.
 | logic bench failures / tests / unknown outputs after reset | 0 / 23 / 0 | | | 0 / at least 6 / 0 | RTL | `logic` bench |
 | routed logic setup / hold slack, 5 % derate (ns) | | 0.456 / 0.115 | 0.828 / 0.055 | at least 0 | routed logic | `flow` bench |
 | routed logic violations, clocks (MHz), cells, area (um2) | 0, 156.25 and 312.5, 1240, 22,950 of 70,225 | | | 0, at least 156.25 and 312.5 | routed logic | `flow` bench |
-| whole CI run on 8 cores, wall (s) / CPU (minutes) | 2201 / 264 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit 02b0138 |
+| whole CI run on 8 cores, wall (s) / CPU (minutes) | 2227 / 282 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit 0db9a97 |
+| the same figures in an earlier run, wall (s) / CPU (minutes) | 2201 / 264 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit 02b0138 |
 | the same figures in an earlier run, wall (s) / CPU (minutes) | 1762 / 216 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit 6e6ecdb |
 | the same work before the column's straps, wall (s) / CPU (minutes) | 1489 / 182 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit c184602 |
 | the same work in an earlier run, wall (s) / CPU (minutes) | 1320 / 167 | | | 1800 / 180 (plan) | whole check | `.ci/run`, commit bdfc39e |
@@ -298,8 +299,10 @@ minutes and over its 180 CPU minutes, so `design-ci-cpu` stays in
 `signoff/pending`. The
 whole CI run of commit 02b0138, whose changes after 6e6ecdb are tests and
 documents, printed every figure identically and passed 1029 tests, in 2201 s
-and 264 CPU minutes, over both of the plan's figures, because the same lane
-deck took 558 CPU s at typical there against 455. The earlier runs of commits 15ada01, bdfc39e and c184602,
+and 264 CPU minutes, and that of commit 0db9a97, which adds two deck tests,
+in 2227 s and 282 CPU minutes with 1031 tests, over both of the plan's
+figures, because the same lane deck took 558 and 594 CPU s at typical there
+against 455. The earlier runs of commits 15ada01, bdfc39e and c184602,
 on the segment before its output straps, took 1468, 1320 and 1489 s and 186,
 167 and 182 CPU minutes.
 
@@ -322,7 +325,7 @@ in `signoff/pending`.
 | `review-R9-6` | the pad stays schematic |
 | `design-serializer-skew-2g5` | the serializer's q/qb skew at slow and 2.5 Gb/s is 10.4 ps, over its 10 ps sizing rule, which no locked row holds |
 | `rate_2g5_narrowest_pad_bit` | the shortest one-bit run at the pads is 0.887 UI at slow and 2.5 Gb/s against 0.9, after three recorded attempts (review finding R10-2) |
-| `design-ci-cpu` | whole CI runs took 186, 167 and 182 CPU minutes on the same work, and 216 and 264 with the column's straps, against 180, while the lane deck takes the same CPU before and after the straps |
+| `design-ci-cpu` | whole CI runs took 186, 167 and 182 CPU minutes on the same work, and 216, 264 and 282 with the column's straps, against 180, while the lane deck takes the same CPU before and after the straps |
 | `clkbuf-drawn`, `retimer-drawn`, `ctlreg-drawn`, `decap-drawn`, `calref-drawn`, `comparator-drawn`, `pad-drawn` | the cells' limits are locked, and their layouts, configurations and rows are not built yet |
 
 Each sign-off run also plants the slips under `tests/faults/` in a copy of

@@ -574,11 +574,16 @@ def test_run_with_no_clkb_edge_or_other_codes_fails():
         ibis.edges(waves, 1.2, 9, 6)
 
 
-def test_decks_sweep_past_the_ibis_range(tmp_path):
+@pytest.fixture
+def flat_run(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text((CASES.parent / "weighted_flat.sp").read_text())
-    run = bench.Run(header=Path("header.spice"), netlist=cells, folder=tmp_path / "run",
-                    corner="typical", vdd=1.2, temp=25)
+    return bench.Run(header=Path("header.spice"), netlist=cells, folder=tmp_path / "run",
+                     corner="typical", vdd=1.2, temp=25)
+
+
+def test_decks_sweep_past_the_ibis_range(flat_run):
+    run = flat_run
     text = ibis.dc_deck(run, 9, 6)
     assert text.startswith("KAZEL IBIS V-I sweeps of the txp pad, codes 9/6")
     assert "dc vpad -1.5 2.715 0.03" in text
@@ -587,11 +592,8 @@ def test_decks_sweep_past_the_ibis_range(tmp_path):
     assert "ac dec 1 1e+08 1e+09" in ibis.ac_deck(run, 9, 6)
 
 
-def test_decks_place_each_copy_behind_the_column(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text((CASES.parent / "weighted_flat.sp").read_text())
-    run = bench.Run(header=Path("header.spice"), netlist=cells, folder=tmp_path / "run",
-                    corner="typical", vdd=1.2, temp=25)
+def test_decks_place_each_copy_behind_the_column(flat_run):
+    run = flat_run
     text = ibis.dc_deck(run, 9, 6)
     assert f".include {characterise.WIRES}" in text
     for state in ibis.STATES:
